@@ -1,0 +1,1 @@
+"""elasticdelay: a V/T-scaling delay calculator for small sky130 cells."""

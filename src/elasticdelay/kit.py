@@ -1,0 +1,90 @@
+"""Where the process kit's files lie, and the identity of its model files.
+
+The kit's files are used where they lie under $PDK_ROOT; nothing is copied into the
+repository.
+"""
+from __future__ import annotations
+
+import hashlib
+import os
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import config
+
+
+class KitError(RuntimeError):
+    """A kit, a kit file or a tool is missing."""
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    root: Path
+
+    @property
+    def combined_lib(self) -> Path:
+        return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    @property
+    def hd_liberty_dir(self) -> Path:
+        return self.root / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+
+    def hd_liberty(self, name: str = config.KIT_LIBERTY) -> Path:
+        return self.hd_liberty_dir / name
+
+    @property
+    def hd_spice(self) -> Path:
+        return self.root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+    @property
+    def hd_mag_dir(self) -> Path:
+        return self.root / "libs.ref" / "sky130_fd_sc_hd" / "mag"
+
+    @property
+    def magicrc(self) -> Path:
+        return self.root / "libs.tech" / "magic" / f"{self.name}.magicrc"
+
+    def require(self, *paths: Path) -> None:
+        for p in paths:
+            if not p.exists():
+                raise KitError(f"kit {self.name}: missing file {p}")
+
+    def model_identity(self) -> str:
+        """A digest of the model files a deck loads (path, size, mtime of each).
+
+        Part of every cache key, so that a changed model file means new runs.
+        """
+        h = hashlib.sha256()
+        comb = self.combined_lib.parent
+        files = [self.combined_lib]
+        for sub in ("continuous", "corners"):
+            d = comb / sub
+            if d.is_dir():
+                files.extend(sorted(p for p in d.rglob("*.spice")))
+        for p in files:
+            st = p.stat()
+            h.update(f"{p.relative_to(comb)}|{st.st_size}|{int(st.st_mtime)}\n".encode())
+        return h.hexdigest()
+
+
+def get_kit(name: str = config.KIT_NAME) -> Kit:
+    """Find kit `name` under $PDK_ROOT; raise KitError with a clear message if absent."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set: the sky130A kit is needed under $PDK_ROOT")
+    root = Path(pdk_root) / name
+    if not root.is_dir():
+        raise KitError(f"kit '{name}' not found under PDK_ROOT={pdk_root}")
+    kit = Kit(name=name, root=root)
+    kit.require(kit.combined_lib, kit.hd_liberty())
+    return kit
+
+
+def require_tool(tool: str) -> str:
+    """Path of `tool` on PATH, or KitError naming it."""
+    p = shutil.which(tool)
+    if not p:
+        raise KitError(f"tool '{tool}' is not on PATH")
+    return p
