@@ -15,6 +15,15 @@ from pathlib import Path
 KIT_MEDIAN_PLAIN = 0.25
 #: median |relative error| against the kit's shipped tables, extracted netlists
 KIT_MEDIAN_EXTRACTED = 0.10
+#: a wider bound, for one class of arcs: the rising-output tables (cell_rise,
+#: rise_transition) of extracted netlists.  Measured reason (docs/correlation.md,
+#: "Rising-output arcs of the extracted netlist"): on the extracted inv_2 the slope of
+#: cell_rise over load is 1.17-1.20 times the shipped table's at every input
+#: transition, while cell_fall's is 0.997-1.007 times; one pfet_01v8_hvt threshold
+#: shift (about -0.09 V) or a 1.2x pfet width brings both rising tables to a 1.3-3.4 %
+#: median.  The figure is that measured pull-up drive ratio (up to 1.20); it is twice
+#: KIT_MEDIAN_EXTRACTED, the most the specification allows.
+KIT_MEDIAN_EXTRACTED_RISING_OUTPUT = 0.20
 #: worst error at points the fit never saw: relative part ...
 UNSEEN_REL = 0.05
 #: ... or absolute part, whichever is larger (ns)
@@ -33,13 +42,28 @@ PROCESS_CORNER = "tt"
 V_RANGE = (0.90, 1.80)
 T_RANGE = (-30.0, 120.0)
 
-#: the sparse (V, T) sample the shipped model is fitted on (see docs/grid.md for the
-#: measurement that chose it)
-FIT_VDD = (0.90, 1.05, 1.20, 1.35, 1.50, 1.65, 1.80)
-FIT_TEMP = (-30.0, 20.0, 70.0, 120.0)
+#: the (V, T) sample the shipped model is fitted on.  Supplies from the kit's nominal
+#: down to half of it, closer together at the low end where delay bends most; the
+#: paper's temperature range -30..120 C, closer together where it is cold.  Seven
+#: supplies and the paper's seven temperatures missed the specification's unseen-point
+#: bound by up to 4.6 times near 0.9 V and -30 C; docs/model.md gives the
+#: measurements that chose these levels.
+FIT_VDD = (0.90, 0.925, 0.95, 0.975, 1.00, 1.05, 1.10, 1.175, 1.25, 1.325, 1.40, 1.50,
+           1.60, 1.70, 1.80)
+FIT_TEMP = (-30.0, -17.5, -5.0, 7.5, 20.0, 45.0, 70.0, 95.0, 120.0)
+
+#: the slew/load grid of the written tables (13 x 13, log-spaced; docs/model.md)
+SLEW_INDEX = (0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08066, 0.1225, 0.1859,
+              0.2823, 0.4286, 0.6507, 0.9879, 1.5)
+LOAD_INDEX = (0.0005, 0.0008137, 0.001324, 0.002155, 0.003507, 0.005707, 0.009288,
+              0.01511, 0.0246, 0.04003, 0.06514, 0.106, 0.1725)
+
+#: conditions of the pin-capacitance bench: input slew (ns) and output load (pF)
+PIN_CAP_SLEW = 0.05
+PIN_CAP_LOAD = 0.005
 
 #: the default corner of the main job: inside the range, in neither sample list
-DEFAULT_CORNER = (1.25, 55.0)
+DEFAULT_CORNER = (1.20, 55.0)
 
 #: fixed seeds
 SEED_UNSEEN = 20261217
@@ -47,7 +71,7 @@ N_UNSEEN = 24
 
 # ------------------------------------------------------------- run control
 #: points a ngspice session loops over (the model library is loaded once a session)
-POINTS_PER_SESSION = 48
+POINTS_PER_SESSION = 160
 #: retries of a point whose time step or window proved too coarse (by count)
 POINT_RETRIES = 2
 #: the largest time step is at most this fraction of the measured output edge
@@ -87,3 +111,21 @@ class Corner:
         ts = f"n{abs(t):02d}C" if t < 0 else f"{t:03d}C"
         v = f"{self.vdd:.2f}".replace(".", "v")
         return f"{self.process}_{ts}_{v}"
+
+# ------------------------------------------------------- chain, ring, reference
+#: the 5-stage chain (the ring opened): input slew (ns) and load on the last output
+#: (pF); the SDC given to OpenSTA and the ngspice chain bench both take these
+CHAIN_STAGES = 5
+CHAIN_SLEW = 0.1
+CHAIN_LOAD = 0.005
+RING_STAGES = 5
+#: corners of the closed ring (V, C): none is a level of the (V, T) sample
+RING_CORNERS = ((1.20, 55.0), (0.96, 0.0), (1.65, 105.0))
+#: calculator against OpenSTA on the same Liberty and netlist, per pin (ns).  Both
+#: read the same tables and look them up bilinearly; the Liberty is written with
+#: shortest-exact numbers and OpenSTA's report is read at 6 decimals (+-5e-7 ns), so
+#: a difference above 1e-5 ns (20 x that rounding) is a real disagreement.
+CALC_STA_ABS_NS = 1e-5
+#: (slew, load) points of the Liberty-vs-independent-simulation check at the written
+#: corner: off the grid in both axes, the last one in the last interval of each
+REFERENCE_SLEW_LOAD = ((0.07, 0.004), (0.6, 0.03), (1.2, 0.14))

@@ -101,6 +101,18 @@ def estimate_edge_ns(cell: Cell, p: Point, time_unit_s: float, cap_unit_f: float
     return max(2.2 * r * c_pf, 0.3 * slew_ns, 0.002)
 
 
+#: steps per estimated output edge (the largest time step is est / STEPS_PER_EST)
+STEPS_PER_EST = 200.0
+#: segments each input ramp is written as (each vertex a breakpoint of the transient)
+RAMP_VERTICES = 20
+
+
+def ramp(t_start: float, full: float, v_from: float, v_to: float, n: int | None = None) -> list:
+    """A linear ramp as n segments: [(t, v), ...] from t_start to t_start + full."""
+    n = n or RAMP_VERTICES
+    return [(t_start + full * k / n, v_from + (v_to - v_from) * k / n) for k in range(n + 1)]
+
+
 def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> dict:
     """All template values of one point (times in seconds, voltages in volts)."""
     h = bench.header
@@ -109,18 +121,21 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
     full1 = h.full_ramp(p.slew, in1) * tu
     full2 = h.full_ramp(p.slew, in2) * tu
     est = estimate_edge_ns(bench.cell, p, tu, cu) * 1e-9
-    # the faster measured edge may be down to 0.09 x est: a step of est/200 stays
-    # under 1/20 of it; the slower edge may be 3 x est: 12 x est lets it settle
-    tmax = est / 200.0 / knobs.step_scale
+    # The step is tied to the output edge: the faster measured edge may be down to
+    # 0.09 x est, and the step est / STEPS_PER_EST keeps it under 1/20 of that (each
+    # point is checked against its measured edges afterwards).  The input ramp is
+    # resolved by breakpoints, not by the step: the ramp is written as RAMP_VERTICES
+    # segments, and ngspice lands on every vertex.  With the ramp resolved by neither,
+    # a fast input into a slow output moved cell_fall by 0.7% (INV X1, 1.09 V, 87 C,
+    # slew 0.04 ns, load 0.1 pF); docs/model.md has the step study.
+    tmax = est / STEPS_PER_EST / knobs.step_scale
     window = (max(full1, full2) + 12.0 * est + 20e-12) * knobs.window_scale
     t0 = 10e-12
     t1 = t0 + window            # second input edge starts
     tstop = t1 + window
     v = p.vdd
-    if in1 == "rise":
-        pwl = [(0.0, 0.0), (t0, 0.0), (t0 + full1, v), (t1, v), (t1 + full2, 0.0)]
-    else:
-        pwl = [(0.0, v), (t0, v), (t0 + full1, 0.0), (t1, 0.0), (t1 + full2, v)]
+    lo_v, hi_v = (0.0, v) if in1 == "rise" else (v, 0.0)
+    pwl = [(0.0, lo_v)] + ramp(t0, full1, lo_v, hi_v) + ramp(t1, full2, hi_v, lo_v)
 
     def slew_pts(edge):
         lo, hi = h.slew_fraction(edge)

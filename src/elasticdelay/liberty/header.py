@@ -61,14 +61,19 @@ class KitHeader:
         return lo, hi
 
     def full_ramp(self, slew: float, edge: str = "rise") -> float:
-        """Full 0-100% ramp time whose measured slew equals the table index `slew`.
+        """Full 0-100% ramp time whose transition, as the library counts it, is `slew`.
 
-        Under slew_derate_from_library d a table index is d * (t_hi - t_lo), so a
-        linear ramp with t_hi - t_lo = index / d lasts (index / d) / (hi - lo) from
-        rail to rail (hi, lo: the slew thresholds as fractions).
+        Liberty's slew_derate_from_library d: a table transition times d is the time
+        between the slew thresholds.  So a linear ramp whose table slew is `slew`
+        takes slew * d between the thresholds and slew * d / (hi - lo) from rail to
+        rail (hi, lo: the slew thresholds as fractions).
         """
         lo, hi = self.slew_fraction(edge)
-        return slew / self.slew_derate_from_library / (hi - lo)
+        return slew * self.slew_derate_from_library / (hi - lo)
+
+    def table_transition(self, measured: float) -> float:
+        """A measured threshold-to-threshold time as a table transition (divide by d)."""
+        return measured / self.slew_derate_from_library
 
 
 _NUMERIC = [

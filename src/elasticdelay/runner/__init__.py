@@ -33,6 +33,10 @@ set num_threads=1
 """
 
 
+#: part of every cache key; changes when what a cache entry holds changes
+CACHE_FORMAT = "raw-block-2"
+
+
 class SimulationError(RuntimeError):
     """A point could not be measured; the message names cell, arc and point."""
 
@@ -146,7 +150,7 @@ class SessionRunner:
     def _key(self, bench: Bench, head: str, block0: str) -> str:
         h = hashlib.sha256()
         netlist_text = Path(bench.netlist_file).read_text()
-        for part in (head, block0, netlist_text, self._model_id, ngspice_version()):
+        for part in (CACHE_FORMAT, head, block0, netlist_text, self._model_id, ngspice_version()):
             h.update(part.encode())
             h.update(b"\0")
         return h.hexdigest()
@@ -236,8 +240,9 @@ class SessionRunner:
             tu = bench.header.time_unit_s
             d1, t1 = TABLE_OF_EDGE[meta["out1"]]
             d2, t2 = TABLE_OF_EDGE[meta["out2"]]
-            out = {d1: vals["d_first"] / tu, t1: vals["t_first"] / tu,
-                   d2: vals["d_second"] / tu, t2: vals["t_second"] / tu}
+            h = bench.header
+            out = {d1: vals["d_first"] / tu, t1: h.table_transition(vals["t_first"]) / tu,
+                   d2: vals["d_second"] / tu, t2: h.table_transition(vals["t_second"]) / tu}
             return "ok", out
         if bench.kind == "pin_cap":
             for n in ("q_first", "q_second"):
@@ -260,39 +265,43 @@ class SessionRunner:
 
     # -- public
     def run(self, bench: Bench, points: list[Point]) -> list[dict]:
-        """Measured values (library units) for each point, in order."""
+        """Measured values (library units) for each point, in order.
+
+        The cache holds what ngspice printed for a point (its raw block), never a
+        value derived from it: the reading (_judge) is applied afresh every time.
+        """
         results: list[dict | None] = [None] * len(points)
+        #: the largest time step each returned point ran with (s), for checks
+        self.last_steps = [None] * len(points)
         pending = [self._job(bench, i, p, Knobs(), 0) for i, p in enumerate(points)]
         while pending:
-            todo = []
+            todo, judged = [], []
             for job in pending:
                 entry = self.cache.get(job.key)
-                while entry is not None and "retry" in entry:
-                    k = Knobs(**entry["retry"])
-                    job = self._job(bench, job.pos, job.point, k, job.tries + 1)
-                    entry = self.cache.get(job.key)
-                if entry is not None:
-                    results[job.pos] = entry["values"]
+                if entry is not None and "raw" in entry:
+                    judged.append((job, entry))
                 else:
                     todo.append(job)
             sessions = [todo[i:i + self.pps] for i in range(0, len(todo), self.pps)]
-            outs = []
             if sessions:
                 with ThreadPoolExecutor(max_workers=self.jobs) as ex:
                     outs = list(ex.map(lambda s: self._run_session(bench, s), sessions))
+                for sess, blocks in zip(sessions, outs):
+                    for i, job in enumerate(sess):
+                        raw = blocks.get(i)
+                        if raw is not None and raw.get("complete"):
+                            self.cache.put(job.key, {"raw": raw, "point": job.point.__dict__,
+                                                     "bench": bench.label})
+                        judged.append((job, {"raw": raw}))
             pending = []
-            for sess, blocks in zip(sessions, outs):
-                for i, job in enumerate(sess):
-                    verdict, got = self._judge(bench, job, blocks.get(i))
-                    if verdict == "ok":
-                        self.cache.put(job.key, {"values": got, "point": job.point.__dict__,
-                                                 "bench": bench.label})
-                        results[job.pos] = got
-                    else:
-                        self.cache.put(job.key, {"retry": got.__dict__})
-                        pending.append(self._job(bench, job.pos, job.point, got, job.tries + 1))
+            for job, entry in judged:
+                verdict, got = self._judge(bench, job, entry["raw"])
+                if verdict == "ok":
+                    results[job.pos] = got
+                    self.last_steps[job.pos] = job.meta["tmax"]
+                else:
+                    pending.append(self._job(bench, job.pos, job.point, got, job.tries + 1))
         return results  # type: ignore[return-value]
-
 
 def write_netlist(cell, flavour: str, work: Path | None = None) -> Path:
     """The cell's rendered netlist, written once under the work folder (outside the

@@ -1,0 +1,149 @@
+"""The calculator: slew and delay propagated stage by stage through chains of cells,
+and ring periods, from library tables (a written Liberty read back).
+
+A stage's load is the sum of the capacitances of the pins its output drives (the
+capacitance of the edge the net makes: rise_capacitance on a rising net,
+fall_capacitance on a falling one) plus any extra load on that net.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..liberty.tables import ArcTables, CellTables, LibraryTables
+from .interp import bilinear
+
+FLIP = {"rise": "fall", "fall": "rise"}
+
+
+class PathError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One cell on a path: its input pin `related_pin` is driven by the previous
+    stage (or the path's input), its output `pin` drives `fanout` pins plus
+    `extra_load` (capacitance unit)."""
+
+    inst: str
+    cell: str
+    related_pin: str = "A"
+    pin: str = "Y"
+    fanout: tuple = ()          # ((cell, pin), ...) driven by this stage's output
+    extra_load: float = 0.0
+
+
+@dataclass
+class StageResult:
+    inst: str
+    in_edge: str
+    out_edge: str
+    in_slew: float
+    load: float
+    delay: float
+    out_slew: float
+    arrival: float              # at this stage's output
+
+
+def find_cell(lib: LibraryTables, name: str) -> CellTables:
+    for c in lib.cells:
+        if c.name == name:
+            return c
+    raise PathError(f"library {lib.name} has no cell {name}")
+
+
+def find_arc(cell: CellTables, related_pin: str, pin: str) -> ArcTables:
+    for a in cell.arcs:
+        if a.related_pin == related_pin and a.pin == pin:
+            return a
+    raise PathError(f"cell {cell.name} has no arc {related_pin}->{pin}")
+
+
+def out_edge_of(sense: str, in_edge: str) -> str:
+    if sense == "negative_unate":
+        return FLIP[in_edge]
+    if sense == "positive_unate":
+        return in_edge
+    raise PathError(f"timing_sense {sense!r} is not handled")
+
+
+def arc_eval(arc: ArcTables, in_edge: str, in_slew: float, load: float) -> tuple[str, float, float]:
+    """(output edge, delay, output slew) of one arc for one input edge."""
+    e = out_edge_of(arc.sense, in_edge)
+    d = bilinear(arc.index_1, arc.index_2, arc.tables[f"cell_{e}"], in_slew, load)
+    s = bilinear(arc.index_1, arc.index_2, arc.tables[f"{e}_transition"], in_slew, load)
+    return e, d, s
+
+
+def net_load(lib: LibraryTables, stage: Stage, edge: str) -> float:
+    c = stage.extra_load
+    for cell_name, pin in stage.fanout:
+        cap = find_cell(lib, cell_name).input_caps[pin]
+        c += cap.rise if edge == "rise" else cap.fall
+    return c
+
+
+def propagate(lib: LibraryTables, stages: list[Stage], in_edge: str, in_slew: float,
+              t0: float = 0.0) -> list[StageResult]:
+    out = []
+    edge, slew, t = in_edge, in_slew, t0
+    for st in stages:
+        arc = find_arc(find_cell(lib, st.cell), st.related_pin, st.pin)
+        oe = out_edge_of(arc.sense, edge)
+        load = net_load(lib, st, oe)
+        oe, d, s = arc_eval(arc, edge, slew, load)
+        t += d
+        out.append(StageResult(st.inst, edge, oe, slew, load, d, s, t))
+        edge, slew = oe, s
+    return out
+
+
+@dataclass
+class RingResult:
+    period: float
+    iterations: int
+    laps: list                  # the last two laps' StageResults (an edge and its opposite)
+
+
+def ring_period(lib: LibraryTables, stages: list[Stage], start_slew: float,
+                max_iterations: int = 100, rel_tol: float = 1e-9) -> RingResult:
+    """Period of a closed ring of inverting stages (an odd count).
+
+    An edge goes round the ring twice a period, once each way; the input slew of
+    each stage is the output slew of the one before.  Starting from `start_slew`,
+    laps are propagated until the slew entering the ring repeats (to rel_tol) two laps
+    apart; the period is the time of those two laps.  The count of laps is limited.
+    """
+    if len(stages) % 2 == 0:
+        raise PathError("a ring of inverters needs an odd count of stages")
+    slew, edge = start_slew, "rise"
+    prev_period = None
+    for it in range(1, max_iterations + 1):
+        lap1 = propagate(lib, stages, edge, slew)
+        lap2 = propagate(lib, stages, lap1[-1].out_edge, lap1[-1].out_slew)
+        period = lap1[-1].arrival + lap2[-1].arrival
+        new_slew = lap2[-1].out_slew
+        if lap2[-1].out_edge != edge:
+            raise PathError("ring stages are not all inverting")
+        if prev_period is not None and abs(new_slew - slew) <= rel_tol * abs(slew) \
+                and abs(period - prev_period) <= rel_tol * period:
+            return RingResult(period, it, lap1 + lap2)
+        prev_period, slew = period, new_slew
+    raise PathError(f"ring slew did not repeat within {max_iterations} laps")
+
+
+def chain_stages(cell: str, n: int, terminal_load: float, related_pin: str = "A",
+                 pin: str = "Y") -> list[Stage]:
+    """n stages of `cell` in a chain X1..Xn; stage k drives stage k+1's input; the
+    last drives `terminal_load`."""
+    st = []
+    for k in range(1, n + 1):
+        fan = ((cell, related_pin),) if k < n else ()
+        st.append(Stage(f"X{k}", cell, related_pin, pin, fan, 0.0 if k < n else terminal_load))
+    return st
+
+
+def ring_stages(cell: str, n: int, related_pin: str = "A", pin: str = "Y") -> list[Stage]:
+    """n stages of `cell` closed into a ring: each drives the next, the last the first."""
+    return [Stage(f"X{k}", cell, related_pin, pin, ((cell, related_pin),), 0.0)
+            for k in range(1, n + 1)]

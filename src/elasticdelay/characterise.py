@@ -1,0 +1,100 @@
+"""Cell -> deck -> run -> measurement -> fit: characterise a cell over the (V, T)
+sample and the slew/load grid, and fit the shipped model; then the library tables at
+any corner inside the fitted range.
+"""
+from __future__ import annotations
+
+import itertools
+from pathlib import Path
+
+import numpy as np
+
+from . import config
+from .cells import Cell
+from .config import Corner
+from .decks import Point
+from .fit.vt_quadratic import VTModel, fit_model
+from .kit import Kit
+from .liberty.header import KitHeader
+from .liberty.tables import TABLES, ArcTables, CellTables, LibraryTables, PinCap
+from .runner import SessionRunner, make_bench
+
+
+def sample_points(v_levels, t_levels, slews, loads) -> list[Point]:
+    return [Point(float(v), float(t), float(s), float(l))
+            for v, t, s, l in itertools.product(v_levels, t_levels, slews, loads)]
+
+
+def characterise_arc(runner: SessionRunner, cell: Cell, arc, flavour: str, kit: Kit,
+                     header: KitHeader, v_levels=config.FIT_VDD, t_levels=config.FIT_TEMP,
+                     slews=config.SLEW_INDEX, loads=config.LOAD_INDEX) -> tuple[dict, dict]:
+    """Measured samples: (table -> (nV, nT, n1, n2) array, cap -> (nV, nT) array)."""
+    bench = make_bench("comb_arc", cell, arc, flavour, kit, header, runner.work)
+    pts = sample_points(v_levels, t_levels, slews, loads)
+    res = runner.run(bench, pts)
+    shape = (len(v_levels), len(t_levels), len(slews), len(loads))
+    samples = {n: np.array([r[n] for r in res], float).reshape(shape) for n in TABLES}
+    cbench = make_bench("pin_cap", cell, arc, flavour, kit, header, runner.work)
+    cpts = sample_points(v_levels, t_levels, [config.PIN_CAP_SLEW], [config.PIN_CAP_LOAD])
+    cres = runner.run(cbench, cpts)
+    cshape = (len(v_levels), len(t_levels))
+    caps = {n: np.array([r[n] for r in cres], float).reshape(cshape)
+            for n in ("rise_capacitance", "fall_capacitance")}
+    return samples, caps
+
+
+def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
+                 header: KitHeader, **grid) -> list[VTModel]:
+    models = []
+    for arc in cell.arcs:
+        samples, caps = characterise_arc(runner, cell, arc, flavour, kit, header, **grid)
+        v_levels = grid.get("v_levels", config.FIT_VDD)
+        t_levels = grid.get("t_levels", config.FIT_TEMP)
+        meta = {"kit": kit.name, "process": config.PROCESS_CORNER,
+                "netlist_sha256": cell.digest(flavour), "model_identity": kit.model_identity(),
+                "header": header.source,
+                "pin_cap_bench": {"slew": config.PIN_CAP_SLEW, "load": config.PIN_CAP_LOAD}}
+        models.append(fit_model(cell.name, flavour, arc.related_pin, arc.pin, arc.sense,
+                                v_levels, t_levels, grid.get("slews", config.SLEW_INDEX),
+                                grid.get("loads", config.LOAD_INDEX), samples, caps, meta))
+    return models
+
+
+def library_name(flavour: str, corner: Corner) -> str:
+    return f"elasticdelay_{flavour}_{corner.name}"
+
+
+def cell_tables(cell: Cell, models: list[VTModel], corner: Corner) -> CellTables:
+    arcs = []
+    caps: dict[str, list[PinCap]] = {}
+    for m in models:
+        t = m.tables(corner.vdd, corner.temp)
+        arcs.append(ArcTables(m.related_pin, m.pin, m.sense, np.asarray(m.index_1),
+                              np.asarray(m.index_2), t))
+        caps.setdefault(m.related_pin, []).append(
+            PinCap(m.pin_cap("rise_capacitance", corner.vdd, corner.temp),
+                   m.pin_cap("fall_capacitance", corner.vdd, corner.temp)))
+    input_caps = {}
+    for pin, lst in caps.items():
+        # one pin with several arcs: the largest measured value of each edge
+        input_caps[pin] = PinCap(max(c.rise for c in lst), max(c.fall for c in lst))
+    max_cap = {}
+    for a in arcs:
+        max_cap[a.pin] = float(a.index_2[-1])
+    return CellTables(name=cell.name, functions=dict(cell.functions), input_caps=input_caps,
+                      arcs=arcs, pg_pins=cell.pg_pins, max_capacitance=max_cap)
+
+
+def library_at(cells_models: list[tuple[Cell, list[VTModel]]], flavour: str, corner: Corner,
+               header: KitHeader, notes: list[str] | None = None) -> LibraryTables:
+    lo_v, hi_v = min(config.FIT_VDD), max(config.FIT_VDD)
+    for _c, ms in cells_models:
+        for m in ms:
+            lo_v, hi_v = min(m.v_levels), max(m.v_levels)
+            lo_t, hi_t = min(m.t_levels), max(m.t_levels)
+            if not (lo_v <= corner.vdd <= hi_v and lo_t <= corner.temp <= hi_t):
+                raise ValueError(f"corner {corner.name} is outside the fitted range "
+                                 f"{lo_v}-{hi_v} V, {lo_t}..{hi_t} C")
+    return LibraryTables(name=library_name(flavour, corner), corner=corner, header=header,
+                         cells=[cell_tables(c, ms, corner) for c, ms in cells_models],
+                         notes=list(notes or []))

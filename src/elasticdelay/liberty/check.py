@@ -1,0 +1,605 @@
+"""Liberty parse-back: check a written library with liberty-parser, and read it back.
+
+OpenSTA accepts many malformed files without a word (an unknown attribute, a missing
+voltage_map, a table missing from an arc), so every library the project writes is
+parsed again here, independently of the writer, and each group and attribute the
+project needs is checked.  ``check_liberty`` returns the list of problems found
+(empty: no problem found); a file that does not parse is a problem, never a pass.
+``read_library`` reads a file that passes back into LibraryTables, for the calculator.
+
+The check is strict about the project's own format: an attribute or group the
+writer does not write is reported as unknown.
+"""
+from __future__ import annotations
+
+import itertools
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from liberty.boolean_functions import parse_boolean_function
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString, Group
+
+from ..config import Corner
+from .header import _UNIT_SCALE, HeaderError, KitHeader, _unit
+from .tables import TABLES, ArcTables, CellTables, LibraryTables, PinCap
+
+# What the library must hold, stated here again rather than imported from the
+# writer, so that a slip in the writer's own lists is not mirrored by the check.
+PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+SUPPLY_PG = ("VPWR", "VPB")
+SENSES = ("negative_unate", "positive_unate", "non_unate")
+UNIT_ATTRS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+              "leakage_power_unit")
+THRESHOLD_ATTRS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+)
+
+
+class LibertyCheckError(ValueError):
+    """A library failed its parse-back check; .problems lists why."""
+
+    def __init__(self, path, problems):
+        self.problems = list(problems)
+        super().__init__(f"{path}: {len(self.problems)} problem(s):\n  " + "\n  ".join(self.problems))
+
+
+# ------------------------------------------------------------- what may appear
+_LIB_ATTRS = set(UNIT_ATTRS) | set(THRESHOLD_ATTRS) | {
+    "technology", "delay_model", "capacitive_load_unit", "slew_derate_from_library",
+    "nom_process", "nom_voltage", "nom_temperature", "default_operating_conditions",
+    "voltage_map",
+}
+_LIB_GROUPS = {"operating_conditions", "lu_table_template", "cell"}
+_OC_ATTRS = {"process", "voltage", "temperature"}
+_TEMPLATE_ATTRS = {"variable_1", "variable_2", "index_1", "index_2"}
+_CELL_GROUPS = {"pg_pin", "pin"}
+_PG_ATTRS = {"voltage_name", "pg_type"}
+_IN_PIN_ATTRS = {"direction", "related_power_pin", "related_ground_pin", "capacitance",
+                 "rise_capacitance", "fall_capacitance"}
+_OUT_PIN_ATTRS = {"direction", "function", "related_power_pin", "related_ground_pin",
+                  "max_capacitance"}
+_TIMING_ATTRS = {"related_pin", "timing_sense", "timing_type"}
+_TABLE_ATTRS = {"index_1", "index_2", "values"}
+#: tables whose values are transitions: finite and > 0
+_TRANSITIONS = ("rise_transition", "fall_transition")
+
+
+def _s(v) -> str | None:
+    """A name or quoted string as text; None for anything else."""
+    if isinstance(v, EscapedString):
+        return v.value
+    if isinstance(v, str):
+        return v
+    return None
+
+
+def _f(v) -> float | None:
+    """A finite number, or None."""
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        return None
+    v = float(v)
+    return v if math.isfinite(v) else None
+
+
+def _vector(v) -> np.ndarray:
+    """A quoted comma list as a float vector; ValueError on anything else."""
+    text = _s(v)
+    if text is None:
+        raise ValueError(f"not a quoted number list: {v!r}")
+    parts = [p.strip() for p in text.replace("\\\n", "").split(",")]
+    if not parts or any(p == "" for p in parts):
+        raise ValueError(f"empty entry in number list {text!r}")
+    out = []
+    for p in parts:
+        try:
+            x = float(p)
+        except ValueError:
+            raise ValueError(f"not a number: {p!r} in {text!r}") from None
+        if not math.isfinite(x):
+            raise ValueError(f"non-finite number {p!r} in {text!r}")
+        out.append(x)
+    return np.array(out)
+
+
+class _Checker:
+    def __init__(self, path: Path):
+        self.path = path
+        self.problems: list[str] = []
+
+    def bad(self, where: str, msg: str) -> None:
+        self.problems.append(f"{where}: {msg}")
+
+    # ------------------------------------------------------------ generic
+    def known(self, g: Group, where: str, attrs: set, groups: set = frozenset(),
+              multi: set = frozenset()) -> None:
+        """Unknown or repeated attributes and unknown groups of g are problems."""
+        for d in g.defines:
+            self.bad(where, f"unexpected define({d.attribute_name})")
+        seen = set()
+        for a in g.attributes:
+            if a.name not in attrs:
+                self.bad(where, f"unknown attribute '{a.name}'")
+            elif a.name in seen and a.name not in multi:
+                self.bad(where, f"attribute '{a.name}' given more than once")
+            seen.add(a.name)
+        for sub in g.groups:
+            if sub.group_name not in groups:
+                self.bad(where, f"unknown group '{sub.group_name}'")
+
+    def attr(self, g: Group, name: str, where: str):
+        vals = g.get_attributes(name)
+        if not vals:
+            self.bad(where, f"lacks {name}")
+            return None
+        return vals[0]
+
+    def number(self, g: Group, name: str, where: str) -> float | None:
+        v = self.attr(g, name, where)
+        if v is None:
+            return None
+        x = _f(v)
+        if x is None:
+            self.bad(where, f"{name} = {v!r} is not a finite number")
+        return x
+
+    def name(self, g: Group, name: str, where: str) -> str | None:
+        v = self.attr(g, name, where)
+        if v is None:
+            return None
+        s = _s(v)
+        if s is None:
+            self.bad(where, f"{name} = {v!r} is not a name")
+        return s
+
+    def vector(self, g: Group, name: str, where: str, increasing: bool = False):
+        v = self.attr(g, name, where)
+        if v is None:
+            return None
+        if not isinstance(v, list) or len(v) != 1:
+            self.bad(where, f"{name} must be one quoted list, got {v!r}")
+            return None
+        try:
+            a = _vector(v[0])
+        except ValueError as e:
+            self.bad(where, f"{name}: {e}")
+            return None
+        if increasing and (len(a) < 2 or np.any(np.diff(a) <= 0)):
+            self.bad(where, f"{name} is not a strictly increasing list of at least two: {a.tolist()}")
+            return None
+        return a
+
+    def one_arg(self, g: Group, where: str) -> str | None:
+        if len(g.args) != 1 or _s(g.args[0]) is None:
+            self.bad(where, f"{g.group_name} needs one name argument, got {g.args!r}")
+            return None
+        return _s(g.args[0])
+
+
+def _truth(func: str):
+    """sympy expression of func and its free variable names."""
+    expr = parse_boolean_function(func)
+    return expr, sorted(str(s) for s in expr.free_symbols)
+
+
+def _unateness(expr, inputs: list[str], pin: str) -> str:
+    """negative_unate / positive_unate / non_unate of expr in pin (over all inputs)."""
+    import sympy
+    syms = {n: sympy.Symbol(n) for n in inputs}
+    others = [n for n in inputs if n != pin]
+    rises = falls = False
+    for combo in itertools.product((False, True), repeat=len(others)):
+        env = dict(zip((syms[n] for n in others), combo))
+        lo = bool(expr.subs({**env, syms[pin]: False}))
+        hi = bool(expr.subs({**env, syms[pin]: True}))
+        rises |= (not lo) and hi
+        falls |= lo and (not hi)
+    if rises and falls:
+        return "non_unate"
+    if falls:
+        return "negative_unate"
+    if rises:
+        return "positive_unate"
+    return "independent"
+
+
+def parse_file(path) -> tuple[Group | None, list[str]]:
+    """(parsed library or None, problems) — a file that doesn't parse is a problem."""
+    path = Path(path)
+    if not path.exists():
+        return None, [f"{path}: missing file"]
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        return None, [f"{path}: can't read: {e}"]
+    if not text.strip():
+        return None, [f"{path}: empty file"]
+    try:
+        lib = parse_liberty(text)
+    except Exception as e:  # liberty-parser raises several types
+        return None, [f"{path}: does not parse: {type(e).__name__}: {e}"]
+    if lib.group_name != "library":
+        return None, [f"{path}: top group is '{lib.group_name}', not library"]
+    return lib, []
+
+
+def check_liberty(path, header: KitHeader | None = None,
+                  corner: Corner | None = None) -> list[str]:
+    """Problems found in the written library at `path` (empty list: none found).
+
+    With `header`, units, thresholds and slew derate must equal the kit header's;
+    with `corner`, the operating conditions must be that corner.
+    """
+    path = Path(path)
+    lib, problems = parse_file(path)
+    if lib is None:
+        return problems
+    c = _Checker(path)
+    _check_library(c, lib, header, corner)
+    return c.problems
+
+
+def _check_library(c: _Checker, lib: Group, header, corner) -> None:
+    W = "library"
+    c.one_arg(lib, W)
+    c.known(lib, W, _LIB_ATTRS, _LIB_GROUPS, multi={"voltage_map"})
+    dm = c.name(lib, "delay_model", W)
+    if dm is not None and dm != "table_lookup":
+        c.bad(W, f"delay_model is {dm!r}, not table_lookup")
+    # units
+    units = {}
+    for name in ("time_unit", "voltage_unit"):
+        s = c.name(lib, name, W)
+        if s is not None:
+            try:
+                units[name] = _unit(s, name)
+            except HeaderError as e:
+                c.bad(W, str(e))
+    cl = c.attr(lib, "capacitive_load_unit", W)
+    if cl is not None:
+        if (not isinstance(cl, list) or len(cl) != 2 or _f(cl[0]) is None
+                or _s(cl[1]) is None or _s(cl[1]).lower() not in _UNIT_SCALE):
+            c.bad(W, f"capacitive_load_unit {cl!r} is not (number, unit)")
+        else:
+            units["capacitive_load_unit"] = _f(cl[0]) * _UNIT_SCALE[_s(cl[1]).lower()]
+    for name in ("current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        if name in lib:
+            c.name(lib, name, W)  # present: must be a name
+    # thresholds and derate
+    th = {n: c.number(lib, n, W) for n in THRESHOLD_ATTRS}
+    for n, v in th.items():
+        if v is not None and not 0.0 < v < 100.0:
+            c.bad(W, f"{n} = {v} is outside (0, 100)")
+    for edge in ("rise", "fall"):
+        lo, hi = th[f"slew_lower_threshold_pct_{edge}"], th[f"slew_upper_threshold_pct_{edge}"]
+        if lo is not None and hi is not None and not lo < hi:
+            c.bad(W, f"slew thresholds of {edge}: lower {lo} is not below upper {hi}")
+    derate = c.number(lib, "slew_derate_from_library", W)
+    if derate is not None and not derate > 0:
+        c.bad(W, f"slew_derate_from_library = {derate} is not > 0")
+    if header is not None:
+        for n in THRESHOLD_ATTRS + ("slew_derate_from_library",):
+            v = derate if n == "slew_derate_from_library" else th[n]
+            if v is not None and v != getattr(header, n):
+                c.bad(W, f"{n} = {v} differs from the kit header's {getattr(header, n)}")
+        for n, want in (("time_unit", header.time_unit_s), ("voltage_unit", header.voltage_unit_v),
+                        ("capacitive_load_unit", header.cap_unit_f)):
+            if n in units and not math.isclose(units[n], want, rel_tol=1e-12):
+                c.bad(W, f"{n} scale {units[n]} differs from the kit header's {want}")
+    # operating conditions
+    nom = {n: c.number(lib, n, W) for n in ("nom_process", "nom_voltage", "nom_temperature")}
+    ocs = {}
+    for g in lib.get_groups("operating_conditions"):
+        name = c.one_arg(g, "operating_conditions")
+        where = f"operating_conditions {name}"
+        c.known(g, where, _OC_ATTRS)
+        if g.groups:
+            c.bad(where, "unexpected subgroup")
+        ocs[name] = {n: c.number(g, n, where) for n in sorted(_OC_ATTRS)}
+    if not ocs:
+        c.bad(W, "lacks operating_conditions")
+    default = c.name(lib, "default_operating_conditions", W)
+    vdd = None
+    if default is not None:
+        if default not in ocs:
+            c.bad(W, f"default_operating_conditions {default!r} names no operating_conditions group")
+        else:
+            oc = ocs[default]
+            vdd = oc["voltage"]
+            for n in ("process", "voltage", "temperature"):
+                if oc[n] is not None and nom[f"nom_{n}"] is not None and oc[n] != nom[f"nom_{n}"]:
+                    c.bad(W, f"nom_{n} = {nom[f'nom_{n}']} differs from {default}'s {n} = {oc[n]}")
+            vu = units.get("voltage_unit")
+            if oc["voltage"] is not None and oc["temperature"] is not None and vu:
+                proc = default.split("_")[0]
+                expect = Corner(oc["voltage"] * vu, oc["temperature"], proc).name
+                if expect != default:
+                    c.bad(W, f"operating_conditions {default!r} holds {oc['voltage']} V, "
+                          f"{oc['temperature']} C: its name should be {expect!r}")
+                if corner is not None and (default != corner.name
+                                           or not math.isclose(oc["voltage"] * vu, corner.vdd, rel_tol=1e-12)
+                                           or oc["temperature"] != corner.temp):
+                    c.bad(W, f"corner is {default} ({oc['voltage']} V, {oc['temperature']} C), "
+                          f"expected {corner.name} ({corner.vdd} V, {corner.temp} C)")
+    # voltage_map
+    vmap = {}
+    for v in lib.get_attributes("voltage_map"):
+        if not isinstance(v, list) or len(v) != 2 or _s(v[0]) is None or _f(v[1]) is None:
+            c.bad(W, f"voltage_map {v!r} is not (name, voltage)")
+            continue
+        if _s(v[0]) in vmap:
+            c.bad(W, f"voltage_map {_s(v[0])} given more than once")
+        vmap[_s(v[0])] = _f(v[1])
+    for pg in PG_TYPES:
+        if pg not in vmap:
+            c.bad(W, f"lacks voltage_map for {pg}")
+        elif vdd is not None:
+            want = vdd if pg in SUPPLY_PG else 0.0
+            if vmap[pg] != want:
+                c.bad(W, f"voltage_map {pg} = {vmap[pg]}, expected {want}")
+    # templates
+    templates = {}
+    for g in lib.get_groups("lu_table_template"):
+        name = c.one_arg(g, "lu_table_template")
+        where = f"lu_table_template {name}"
+        c.known(g, where, _TEMPLATE_ATTRS)
+        if g.groups:
+            c.bad(where, "unexpected subgroup")
+        if c.name(g, "variable_1", where) not in (None, "input_net_transition"):
+            c.bad(where, "variable_1 is not input_net_transition")
+        if c.name(g, "variable_2", where) not in (None, "total_output_net_capacitance"):
+            c.bad(where, "variable_2 is not total_output_net_capacitance")
+        if name in templates:
+            c.bad(where, "defined more than once")
+        templates[name] = (c.vector(g, "index_1", where, True), c.vector(g, "index_2", where, True))
+    if not templates:
+        c.bad(W, "lacks lu_table_template")
+    cells = lib.get_groups("cell")
+    if not cells:
+        c.bad(W, "holds no cell")
+    names = set()
+    for cell in cells:
+        cname = c.one_arg(cell, "cell")
+        if cname in names:
+            c.bad(f"cell {cname}", "defined more than once")
+        names.add(cname)
+        _check_cell(c, cell, cname, vmap, templates)
+
+
+def _check_cell(c: _Checker, cell: Group, cname: str, vmap: dict, templates: dict) -> None:
+    W = f"cell {cname}"
+    c.known(cell, W, set(), _CELL_GROUPS)
+    pgs = {}
+    for g in cell.get_groups("pg_pin"):
+        pg = c.one_arg(g, f"{W} pg_pin")
+        where = f"{W} pg_pin {pg}"
+        c.known(g, where, _PG_ATTRS)
+        if g.groups:
+            c.bad(where, "unexpected subgroup")
+        pgs[pg] = c.name(g, "pg_type", where)
+        vn = c.name(g, "voltage_name", where)
+        if vn is not None and vn not in vmap:
+            c.bad(where, f"voltage_name {vn} has no voltage_map")
+    for pg, typ in PG_TYPES.items():
+        if pg not in pgs:
+            c.bad(W, f"lacks pg_pin {pg}")
+        elif pgs[pg] != typ:
+            c.bad(W, f"pg_pin {pg} has pg_type {pgs[pg]}, expected {typ}")
+    extra = set(pgs) - set(PG_TYPES)
+    if extra:
+        c.bad(W, f"unexpected pg_pins {sorted(extra)}")
+    pins = {}
+    for g in cell.get_groups("pin"):
+        pname = c.one_arg(g, f"{W} pin")
+        if pname in pins:
+            c.bad(f"{W} pin {pname}", "defined more than once")
+        pins[pname] = g
+    inputs = [p for p, g in pins.items() if _s(g.get("direction")) == "input"]
+    outputs = [p for p, g in pins.items() if _s(g.get("direction")) == "output"]
+    if not inputs:
+        c.bad(W, "has no input pin")
+    if not outputs:
+        c.bad(W, "has no output pin")
+    for pname, g in pins.items():
+        where = f"{W} pin {pname}"
+        d = c.name(g, "direction", where)
+        if d not in (None, "input", "output"):
+            c.bad(where, f"direction {d!r} is neither input nor output")
+            continue
+        for rel, typ in (("related_power_pin", "primary_power"), ("related_ground_pin", "primary_ground")):
+            r = c.name(g, rel, where)
+            if r is not None and pgs.get(r) != typ:
+                c.bad(where, f"{rel} {r} is not a {typ} pg_pin")
+        if d == "input":
+            c.known(g, where, _IN_PIN_ATTRS)
+            if g.groups:
+                c.bad(where, "unexpected subgroup of an input pin")
+            caps = {n: c.number(g, n, where) for n in ("capacitance", "rise_capacitance", "fall_capacitance")}
+            for n, v in caps.items():
+                if v is not None and not v > 0:
+                    c.bad(where, f"{n} = {v} is not > 0")
+            if None not in caps.values() and caps["capacitance"] != max(caps["rise_capacitance"], caps["fall_capacitance"]):
+                c.bad(where, f"capacitance {caps['capacitance']} is not the larger of rise "
+                      f"{caps['rise_capacitance']} and fall {caps['fall_capacitance']}")
+        elif d == "output":
+            c.known(g, where, _OUT_PIN_ATTRS, {"timing"})
+            mc = c.number(g, "max_capacitance", where)
+            if mc is not None and not mc > 0:
+                c.bad(where, f"max_capacitance = {mc} is not > 0")
+            func = c.name(g, "function", where)
+            expr = None
+            if func is not None:
+                try:
+                    expr, fvars = _truth(func)
+                    unknown = [v for v in fvars if v not in inputs]
+                    if unknown:
+                        c.bad(where, f"function {func!r} uses {unknown}, not input pins")
+                        expr = None
+                except Exception as e:
+                    c.bad(where, f"function {func!r} does not parse: {e}")
+            timings = g.get_groups("timing")
+            if not timings:
+                c.bad(where, "has no timing group")
+            related = set()
+            for k, t in enumerate(timings):
+                _check_timing(c, t, f"{where} timing #{k}", inputs, expr, templates, related)
+
+
+def _check_timing(c: _Checker, t: Group, where: str, inputs, expr, templates, related) -> None:
+    if t.args:
+        c.bad(where, f"unexpected timing arguments {t.args!r}")
+    c.known(t, where, _TIMING_ATTRS, set(TABLES))
+    rp = c.name(t, "related_pin", where)
+    if rp is not None:
+        where = f"{where} (related_pin {rp})"
+        if rp not in inputs:
+            c.bad(where, f"related_pin {rp} is not an input pin")
+        if rp in related:
+            c.bad(where, f"a second timing group for related_pin {rp}")
+        related.add(rp)
+    sense = c.name(t, "timing_sense", where)
+    if sense is not None and sense not in SENSES:
+        c.bad(where, f"timing_sense {sense!r} not in {SENSES}")
+    elif sense is not None and expr is not None and rp in inputs:
+        want = _unateness(expr, inputs, rp)
+        if want != sense:
+            c.bad(where, f"timing_sense {sense} contradicts the function, which is {want} in {rp}")
+    tt = c.name(t, "timing_type", where)
+    if tt is not None and tt != "combinational":
+        c.bad(where, f"timing_type {tt!r} is not combinational")
+    for tname in TABLES:
+        gs = t.get_groups(tname)
+        if len(gs) != 1:
+            c.bad(where, f"has {len(gs)} {tname} tables, expected 1")
+            continue
+        g = gs[0]
+        tw = f"{where} {tname}"
+        tmpl = c.one_arg(g, tw)
+        c.known(g, tw, _TABLE_ATTRS)
+        if g.groups:
+            c.bad(tw, "unexpected subgroup")
+        if tmpl is not None and tmpl not in templates:
+            c.bad(tw, f"template {tmpl!r} is not defined")
+        i1 = c.vector(g, "index_1", tw, True)
+        i2 = c.vector(g, "index_2", tw, True)
+        if tmpl in templates and i1 is not None and i2 is not None:
+            ti1, ti2 = templates[tmpl]
+            if ti1 is not None and len(ti1) != len(i1) or ti2 is not None and len(ti2) != len(i2):
+                c.bad(tw, f"index sizes ({len(i1)}, {len(i2)}) differ from template {tmpl}'s")
+        vals = c.attr(g, "values", tw)
+        if vals is None:
+            continue
+        if not isinstance(vals, list) or not vals:
+            c.bad(tw, f"values {vals!r} is not a list of rows")
+            continue
+        rows = []
+        for r in vals:
+            try:
+                rows.append(_vector(r))
+            except ValueError as e:
+                c.bad(tw, f"values: {e}")
+                rows = None
+                break
+        if rows is None or i1 is None or i2 is None:
+            continue
+        if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+            c.bad(tw, f"values shape {[len(r) for r in rows]} does not match index_1 ({len(i1)}) "
+                  f"x index_2 ({len(i2)})")
+            continue
+        if tname in _TRANSITIONS and np.any(np.array(rows) <= 0):
+            c.bad(tw, "a transition value is not > 0")
+
+
+# ------------------------------------------------------------------ read back
+def _table(g: Group) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    i1 = _vector(g.get("index_1")[0])
+    i2 = _vector(g.get("index_2")[0])
+    v = np.array([_vector(r) for r in g.get("values")])
+    return i1, i2, v
+
+
+def _read_notes(text: str) -> list[str]:
+    m = re.match(r"\s*/\*(.*?)\*/", text, re.S)
+    if not m:
+        return []
+    notes = []
+    for line in m.group(1).splitlines():
+        line = re.sub(r"^\s*\* ?", "", line)
+        if line.startswith("note: "):
+            notes.append(line[len("note: "):])
+    return notes
+
+
+def read_library(path, header: KitHeader | None = None, corner: Corner | None = None,
+                 check: bool = True) -> LibraryTables:
+    """Read a written library back into LibraryTables.
+
+    The file is checked first (check_liberty, with `header`/`corner` if given); a file
+    with any problem raises LibertyCheckError.  With check=False the tables are read
+    as they stand (the fault tests compare such a file's values with simulation; a
+    file that does not parse still raises).  The KitHeader returned is rebuilt from
+    the file's own header (source: the file's path).
+    """
+    path = Path(path)
+    if check:
+        problems = check_liberty(path, header, corner)
+        if problems:
+            raise LibertyCheckError(path, problems)
+    text = path.read_text()
+    lib = parse_liberty(text)
+    unit_text = {n: _s(lib.get(n)) for n in UNIT_ATTRS if n in lib}
+    cl = lib.get("capacitive_load_unit")
+    unit_text["capacitive_load_unit"] = (float(cl[0]), _s(cl[1]))
+    default = _s(lib.get("default_operating_conditions"))
+    oc = lib.get_group("operating_conditions", default)
+    vu = _unit(unit_text["voltage_unit"], "voltage_unit")
+    vdd = float(oc.get("voltage")) * vu
+    temp = float(oc.get("temperature"))
+    kh = KitHeader(
+        source=str(path),
+        time_unit_s=_unit(unit_text["time_unit"], "time_unit"),
+        voltage_unit_v=vu,
+        cap_unit_f=float(cl[0]) * _UNIT_SCALE[_s(cl[1]).lower()],
+        nom_voltage=float(lib.get("nom_voltage")) * vu,
+        nom_temperature=float(lib.get("nom_temperature")),
+        unit_text=unit_text,
+        slew_derate_from_library=float(lib.get("slew_derate_from_library")),
+        **{n: float(lib.get(n)) for n in THRESHOLD_ATTRS},
+    )
+    cells = []
+    for cg in lib.get_groups("cell"):
+        functions, caps, arcs, maxcap = {}, {}, [], {}
+        for pg in cg.get_groups("pin"):
+            pin = _s(pg.args[0])
+            if _s(pg.get("direction")) == "input":
+                caps[pin] = PinCap(rise=float(pg.get("rise_capacitance")),
+                                   fall=float(pg.get("fall_capacitance")))
+                continue
+            functions[pin] = _s(pg.get("function"))
+            maxcap[pin] = float(pg.get("max_capacitance"))
+            for t in pg.get_groups("timing"):
+                tabs = {}
+                i1 = i2 = None
+                for tname in TABLES:
+                    a1, a2, v = _table(t.get_group(tname))
+                    if i1 is None:
+                        i1, i2 = a1, a2
+                    elif not (np.array_equal(a1, i1) and np.array_equal(a2, i2)):
+                        raise LibertyCheckError(path, [
+                            f"cell {_s(cg.args[0])} pin {pin}: {tname} has other indices than "
+                            f"{TABLES[0]}; ArcTables holds one index pair per arc"])
+                    tabs[tname] = v
+                arcs.append(ArcTables(
+                    related_pin=_s(t.get("related_pin")), pin=pin,
+                    sense=_s(t.get("timing_sense")), index_1=i1, index_2=i2, tables=tabs,
+                    timing_type=_s(t.get("timing_type"))))
+        pg_pins = tuple(_s(g.args[0]) for g in cg.get_groups("pg_pin"))
+        cells.append(CellTables(name=_s(cg.args[0]), functions=functions, input_caps=caps,
+                                arcs=arcs, pg_pins=pg_pins, max_capacitance=maxcap))
+    return LibraryTables(name=_s(lib.args[0]), corner=Corner(vdd, temp, default.split("_")[0]),
+                         header=kh, cells=cells, notes=_read_notes(text))

@@ -1,0 +1,63 @@
+"""Points the fit never saw: drawn with a fixed seed, off the (V, T) sample levels and
+off the slew/load grid, run directly in ngspice and compared with the model.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from . import config
+from .calc.interp import bilinear
+from .decks import Point
+from .fit.vt_quadratic import VTModel
+from .gates import Item, Verdict, judge_worst, worst_error_item
+from .liberty.tables import TABLES
+
+
+def _near(x: float, levels, tol: float) -> bool:
+    return any(abs(x - l) <= tol * max(abs(l), 1e-12) for l in levels)
+
+
+def draw_unseen(n: int = config.N_UNSEEN, seed: int = config.SEED_UNSEEN,
+                v_levels=config.FIT_VDD, t_levels=config.FIT_TEMP,
+                slews=config.SLEW_INDEX, loads=config.LOAD_INDEX,
+                v_range=config.V_RANGE, t_range=config.T_RANGE,
+                max_draws: int | None = None) -> list[Point]:
+    """n points, uniform in V and T, log-uniform in slew and load inside the grid,
+    none within 1% (V), 1 C (T) or 2% (slew, load) of a sample level or grid value."""
+    rng = np.random.default_rng(seed)
+    max_draws = max_draws or 100 * n
+    out = []
+    for _ in range(max_draws):
+        v = float(rng.uniform(*v_range))
+        t = float(rng.uniform(*t_range))
+        s = float(np.exp(rng.uniform(np.log(slews[0]), np.log(slews[-1]))))
+        l = float(np.exp(rng.uniform(np.log(loads[0]), np.log(loads[-1]))))
+        if _near(v, v_levels, 0.01) or any(abs(t - x) <= 1.0 for x in t_levels):
+            continue
+        if _near(s, slews, 0.02) or _near(l, loads, 0.02):
+            continue
+        out.append(Point(round(v, 4), round(t, 2), round(s, 6), round(l, 7)))
+        if len(out) == n:
+            return out
+    raise ValueError(f"only {len(out)} of {n} unseen points found in {max_draws} draws")
+
+
+def model_values(model: VTModel, p: Point) -> dict:
+    """The model's four values at a point: the corner's tables, then the look-up."""
+    tabs = model.tables(p.vdd, p.temp)
+    return {n: bilinear(model.index_1, model.index_2, tabs[n], p.slew, p.load) for n in TABLES}
+
+
+def judge_unseen(label: str, points: list[Point], model_vals: list[dict], sim_vals: list[dict],
+                 rel: float = config.UNSEEN_REL, abs_floor: float = config.UNSEEN_ABS_NS) -> Verdict:
+    items = []
+    if len(points) != len(model_vals) or len(points) != len(sim_vals):
+        return Verdict(f"unseen points {label}", False, [], "point lists of unequal length")
+    for p, m, s in zip(points, model_vals, sim_vals):
+        for n in TABLES:
+            if n not in m or n not in s:
+                items.append(Item(f"{label} {n} at {p.label()}", float("nan"), float("nan"),
+                                  float("inf"), rel, False, "(value missing)"))
+                continue
+            items.append(worst_error_item(f"{label} {n} at {p.label()}", m[n], s[n], rel, abs_floor))
+    return judge_worst(f"unseen points {label} (worst <= {rel:.0%} or {abs_floor * 1000:g} ps)", items)

@@ -1,0 +1,107 @@
+"""Planted faults.  Each is a patch (tests/cases/faults/*.patch) that this test applies
+to a copy of the code, never a switch in the product.  The copy characterises INV X1
+on a small sample and writes a Liberty at a corner outside it; the unpatched code then
+compares that Liberty's values with the independent simulation at the corner.  The
+copy's own steps must succeed (a simulator error is not a catch); the comparison must
+fail on arc A->Y by a value outside its tolerance.  The same steps with no patch (the
+control) must pass, so the catch is the fault's and not the small sample's.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from elasticdelay import config
+from elasticdelay.config import Corner
+from elasticdelay.liberty.check import check_liberty, read_library
+from elasticdelay.main_job import liberty_vs_reference
+
+from conftest import CASES, REPO
+
+FAULTS = sorted(p.stem for p in (CASES / "faults").glob("*.patch"))
+#: the small sample of the fault runs, and the corner written from it
+V_LEVELS, T_LEVELS = "1.1,1.25,1.4", "20,45,70"
+SLEWS, LOADS = (0.02, 0.1, 0.5), (0.002, 0.01, 0.05)
+CORNER = Corner(1.2, 55.0)
+
+pytestmark = pytest.mark.ngspice
+
+
+def test_every_fault_of_the_issue_has_a_patch():
+    assert FAULTS == sorted(["nfet_length_doubled", "rise_fall_swapped", "temperature_in_kelvin",
+                             "unit_off_by_1000", "vdd2_sign_flipped", "wrong_timing_sense"])
+    for name in FAULTS:
+        first = (CASES / "faults" / f"{name}.patch").read_text().splitlines()[0]
+        assert first.startswith("Deliberate test bug")
+
+
+def _copy_with(patch: str | None, dest: Path) -> Path:
+    src = dest / "src"
+    shutil.copytree(REPO / "src" / "elasticdelay", src / "elasticdelay",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        r = subprocess.run(["git", "apply", "-p1", str(CASES / "faults" / f"{patch}.patch")],
+                           cwd=dest, capture_output=True, text=True)
+        assert r.returncode == 0, f"patch {patch} does not apply: {r.stderr}"
+    return src
+
+
+def _run_copy(src: Path, out: Path, work: Path) -> Path:
+    env = dict(os.environ, PYTHONPATH=str(src))
+    base = [sys.executable, "-m", "elasticdelay", "--work", str(work)]
+    r = subprocess.run(base + ["characterise", "--out", str(out), "--vdd-levels", V_LEVELS,
+                               "--temps", T_LEVELS, "--slews", ",".join(map(str, SLEWS)),
+                               "--loads", ",".join(map(str, LOADS))],
+                       env=env, capture_output=True, text=True)
+    assert r.returncode == 0, f"characterise failed (not a catch):\n{r.stdout}\n{r.stderr}"
+    lib = out / "fault.lib"
+    r = subprocess.run(base + ["liberty", "--model", str(out / "models" / "INV_X1_std.model.json.gz"),
+                               "--corner", f"{CORNER.vdd},{CORNER.temp}", "--out", str(lib)],
+                       env=env, capture_output=True, text=True)
+    assert r.returncode == 0, f"liberty failed (not a catch):\n{r.stdout}\n{r.stderr}"
+    return lib
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory):
+    # the copies share one run cache: unchanged decks never run twice
+    return Path(os.environ.get("ELASTICDELAY_WORK") or tmp_path_factory.mktemp("work"))
+
+
+@pytest.fixture(scope="module")
+def reference(kit, header, work):
+    """The independent simulation at the corner, on the small sample's grid nodes."""
+    from elasticdelay.reference import Thresholds, measure_inv_x1
+    pts = [(CORNER.vdd, CORNER.temp, s, l) for s in SLEWS for l in LOADS]
+    return measure_inv_x1(pts, Thresholds.from_header(header), kit=kit, work=work)
+
+
+def _verdict(lib_path, header, reference):
+    lib = read_library(lib_path, header, CORNER, check=False)
+    return liberty_vs_reference(lib, CORNER, "INV_X1", reference)
+
+
+def test_control_without_a_patch_passes(tmp_path, header, reference, work):
+    src = _copy_with(None, tmp_path)
+    lib = _run_copy(src, tmp_path / "out", work)
+    v = _verdict(lib, header, reference)
+    assert v.passed, v.text()
+    assert check_liberty(lib, header, CORNER) == []
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_fault_is_caught_on_its_arc(fault, tmp_path, header, reference, work):
+    src = _copy_with(fault, tmp_path)
+    lib = _run_copy(src, tmp_path / "out", work)
+    v = _verdict(lib, header, reference)
+    assert not v.passed, f"{fault} was not caught:\n{v.text()}"
+    bad = v.failures()
+    assert bad and all("INV_X1" in i.name for i in bad)
+    # caught by values outside their tolerance on arc A->Y (or its input pin A)
+    value_misses = [i for i in bad if "A->Y" in i.name and i.error > i.limit]
+    assert value_misses, v.text()

@@ -1,0 +1,125 @@
+"""The shipped model form: per-grid-point quadratics in (Vdd, T) on (V, T) patches."""
+import gzip
+
+import numpy as np
+import pytest
+
+from elasticdelay.fit.vt_quadratic import (I_V2, ModelError, VTModel, basis, fit_model,
+                                           fit_patch, patch_of, patches)
+from elasticdelay.liberty.tables import TABLES
+
+V = [0.9, 1.0, 1.1, 1.3, 1.5, 1.6, 1.8]
+T = [-30.0, 0.0, 30.0, 60.0, 120.0]
+S = [0.01, 0.1, 1.0]
+L = [0.001, 0.01, 0.1]
+
+
+def quad(c, v, t):
+    return c[0] + c[1] * v + c[2] * t + c[3] * v * v + c[4] * v * t + c[5] * t * t
+
+
+def test_patches_share_their_ends():
+    assert patches(V) == [(0, 2), (2, 4), (4, 6)]
+    assert patches(T) == [(0, 2), (2, 4)]
+    assert patches([1, 2, 3, 4]) == [(0, 2), (1, 3)]
+
+
+def test_patch_of_boundary_and_range():
+    assert patch_of(V, 0.95) == 0
+    assert patch_of(V, 1.1) == 0          # a shared level belongs to the lower patch
+    assert patch_of(V, 1.11) == 1
+    assert patch_of(V, 1.8) == 2
+    with pytest.raises(ModelError):
+        patch_of(V, 1.81)
+    with pytest.raises(ModelError):
+        patch_of(T, -31)
+
+
+def test_fit_patch_recovers_a_quadratic_and_names_its_vdd2_coefficient():
+    c = [0.3, -0.2, 0.001, 0.05, -0.0004, 2e-6]
+    vv, tt = np.meshgrid([1.0, 1.1, 1.2], [0.0, 20.0, 40.0], indexing="ij")
+    y = quad(c, vv.ravel(), tt.ravel())
+    got = fit_patch(vv.ravel(), tt.ravel(), y, 0.002)
+    assert got == pytest.approx(c, rel=1e-8, abs=1e-12)
+    assert got[I_V2] == pytest.approx(0.05)
+
+
+def _samples(fn):
+    return np.array([[[[fn(v, t, s, l) for l in L] for s in S] for t in T] for v in V])
+
+
+def _model():
+    # a different quadratic per table, each varying with slew and load
+    fns = {
+        "cell_rise": lambda v, t, s, l: 0.2 + 0.5 * s + 3 * l - 0.1 * v + 0.04 * v * v + 1e-4 * t,
+        "cell_fall": lambda v, t, s, l: 0.1 + 0.3 * s + 2 * l - 0.05 * v + 0.03 * v * v + 1e-6 * t * t,
+        "rise_transition": lambda v, t, s, l: 0.05 + 0.2 * s + 5 * l + 0.01 * v * t * 1e-2,
+        "fall_transition": lambda v, t, s, l: 0.04 + 0.1 * s + 4 * l + 0.02 * v * v,
+    }
+    samples = {n: _samples(f) for n, f in fns.items()}
+    caps = {"rise_capacitance": np.array([[0.002 + 1e-4 * v + 1e-7 * t for t in T] for v in V]),
+            "fall_capacitance": np.array([[0.0019 + 1e-4 * v for t in T] for v in V])}
+    return fit_model("INV_X1", "std", "A", "Y", "negative_unate", V, T, S, L, samples, caps), fns
+
+
+def test_model_reproduces_quadratic_data_off_the_sample():
+    m, fns = _model()
+    for v, t in ((0.95, -10.0), (1.45, 100.0), (1.8, 120.0)):
+        for n in TABLES:
+            tab = m.table(n, v, t)
+            want = np.array([[fns[n](v, t, s, l) for l in L] for s in S])
+            assert tab == pytest.approx(want, rel=1e-9)
+    assert m.pin_cap("rise_capacitance", 1.2, 50) == pytest.approx(0.002 + 1e-4 * 1.2 + 1e-7 * 50)
+
+
+def test_model_refuses_a_corner_outside_the_fit():
+    m, _ = _model()
+    with pytest.raises(ModelError):
+        m.tables(1.9, 25)
+    with pytest.raises(ModelError):
+        m.tables(1.2, 130)
+
+
+def test_model_file_round_trip(tmp_path):
+    m, _ = _model()
+    for name in ("m.json", "m.json.gz"):
+        p = tmp_path / name
+        m.save(p)
+        back = VTModel.load(p)
+        for n in TABLES:
+            assert back.table(n, 1.234, 56.7) == pytest.approx(m.table(n, 1.234, 56.7), rel=1e-12)
+
+
+def test_garbled_or_missing_model_file_fails(tmp_path):
+    with pytest.raises(ModelError):
+        VTModel.load(tmp_path / "none.json")
+    m, _ = _model()
+    p = tmp_path / "m.json.gz"
+    m.save(p)
+    data = gzip.decompress(p.read_bytes())
+    p2 = tmp_path / "cut.json"
+    p2.write_bytes(data[: len(data) // 2])
+    with pytest.raises(ModelError):
+        VTModel.load(p2)
+    p3 = tmp_path / "cut.json.gz"
+    p3.write_bytes(p.read_bytes()[:100])
+    with pytest.raises(ModelError):
+        VTModel.load(p3)
+    # a table missing
+    d = m.to_json()
+    del d["coefs"]["cell_fall"]
+    import json
+    p4 = tmp_path / "lack.json"
+    p4.write_text(json.dumps(d))
+    with pytest.raises(ModelError, match="cell_fall"):
+        VTModel.load(p4)
+
+
+def test_non_finite_samples_fail():
+    _m, fns = _model()
+    samples = {n: _samples(f) for n, f in fns.items()}
+    samples["cell_rise"][1, 1, 1, 1] = np.nan
+    caps = {"rise_capacitance": np.ones((len(V), len(T))) * 0.002,
+            "fall_capacitance": np.ones((len(V), len(T))) * 0.002}
+    with pytest.raises(ModelError):
+        fit_model("INV_X1", "std", "A", "Y", "negative_unate", V, T, S, L, samples, caps)

@@ -1,0 +1,80 @@
+"""The pure verdicts: just past each limit on each side, one item failing among
+passing ones, worst values on unequal inputs in both orders, nothing to judge."""
+import math
+
+import pytest
+
+from elasticdelay import config
+from elasticdelay.gates import judge_medians, judge_worst, worst_error_item
+
+REL, ABS = config.UNSEEN_REL, config.UNSEEN_ABS_NS
+
+
+@pytest.mark.parametrize("ref", [0.2, 1.0, 3.0])          # where the relative part rules
+def test_relative_side_just_inside_and_just_past(ref):
+    assert worst_error_item("x", ref * (1 + REL * 0.999), ref).ok
+    assert worst_error_item("x", ref * (1 - REL * 0.999), ref).ok
+    assert not worst_error_item("x", ref * (1 + REL * 1.001), ref).ok
+    assert not worst_error_item("x", ref * (1 - REL * 1.001), ref).ok
+
+
+@pytest.mark.parametrize("ref", [0.005, 0.02, -0.01])     # where the 2 ps part rules
+def test_absolute_side_just_inside_and_just_past(ref):
+    assert worst_error_item("x", ref + ABS * 0.999, ref).ok
+    assert worst_error_item("x", ref - ABS * 0.999, ref).ok
+    assert not worst_error_item("x", ref + ABS * 1.001, ref).ok
+    assert not worst_error_item("x", ref - ABS * 1.001, ref).ok
+
+
+def test_the_boundary_between_the_two_parts():
+    ref = ABS / REL                 # 40 ps: both parts allow 2 ps
+    assert worst_error_item("x", ref + ABS * 0.999, ref).ok
+    assert not worst_error_item("x", ref + ABS * 1.001, ref).ok
+
+
+def test_non_finite_values_fail():
+    assert not worst_error_item("x", math.nan, 1.0).ok
+    assert not worst_error_item("x", 1.0, math.inf).ok
+
+
+def _items(bad_at):
+    vals = [1.0, 1.01, 0.99, 1.02]
+    items = [worst_error_item(f"p{i}", v, 1.0) for i, v in enumerate(vals)]
+    items.insert(bad_at, worst_error_item("bad", 1.0 + REL * 1.001, 1.0))
+    return items
+
+
+@pytest.mark.parametrize("bad_at", [0, 2, 4])
+def test_one_item_failing_among_passing_ones_fails_and_is_named(bad_at):
+    v = judge_worst("g", _items(bad_at))
+    assert not v.passed
+    assert [i.name for i in v.failures()] == ["bad"]
+    assert "bad" in v.summary
+
+
+def test_worst_is_reported_in_both_orders():
+    a = worst_error_item("small", 1.01, 1.0)
+    b = worst_error_item("large", 1.04, 1.0)
+    for items in ([a, b], [b, a]):
+        v = judge_worst("g", items)
+        assert v.passed and "worst large" in v.summary
+
+
+def test_nothing_to_judge_fails():
+    assert not judge_worst("g", []).passed
+    assert not judge_medians("g", {}, {}).passed
+
+
+def test_medians_just_past_each_limit_and_one_table_failing():
+    lim = {"cell_rise": 0.25, "cell_fall": 0.25}
+    ok = judge_medians("g", {"cell_rise": [0.2499] * 3, "cell_fall": [0.1, 0.2, 0.3]}, lim)
+    assert ok.passed
+    bad = judge_medians("g", {"cell_rise": [0.2501] * 3, "cell_fall": [0.1, 0.2, 0.3]}, lim)
+    assert not bad.passed and [i.name for i in bad.failures()] == ["cell_rise"]
+    # the median, not the worst or the least: unequal errors in both orders
+    for errs in ([0.0, 0.1, 0.9], [0.9, 0.1, 0.0]):
+        v = judge_medians("g", {"cell_rise": errs}, {"cell_rise": 0.1})
+        assert v.passed and v.items[0].error == pytest.approx(0.1)
+    # negative errors count by their size
+    assert not judge_medians("g", {"t": [-0.3, -0.3, 0.0]}, {"t": 0.25}).passed
+    assert not judge_medians("g", {"t": [math.nan, 0.1, 0.1]}, {"t": 0.25}).passed

@@ -1,0 +1,115 @@
+"""The main job on the default sample, end to end: every gate of the spine must pass.
+The job runs once (a session fixture); each test reads one gate's verdict."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from elasticdelay import config
+from elasticdelay.config import Corner
+from elasticdelay.main_job import SAMPLE_DIR, run_main
+from elasticdelay.report import SECTIONS
+
+pytestmark = pytest.mark.ngspice
+
+CORNER = Corner(*config.DEFAULT_CORNER)
+
+
+@pytest.fixture(scope="session")
+def state(tmp_path_factory):
+    out = tmp_path_factory.mktemp("main_job")
+    return run_main(config.KIT_NAME, out, CORNER, None, None, set())
+
+
+def _verdict(state, pattern):
+    found = [v for v in state.verdicts if re.search(pattern, v.gate)]
+    assert found, f"no verdict matching {pattern!r}; have {[v.gate for v in state.verdicts]}"
+    return found
+
+
+def _assert_pass(state, pattern):
+    for v in _verdict(state, pattern):
+        assert v.passed, v.text()
+
+
+def test_every_step_ran(state):
+    assert state.not_run == []
+    bad = [v.gate for v in state.verdicts if "could not run" in v.gate]
+    assert not bad, "\n".join(v.text() for v in state.verdicts if "could not run" in v.gate)
+
+
+def test_liberty_parse_back(state):
+    _assert_pass(state, r"^Liberty parse-back")
+
+
+def test_opensta_reads_every_liberty(state):
+    _assert_pass(state, r"^OpenSTA reads every Liberty")
+
+
+def test_unseen_points(state):
+    _assert_pass(state, r"^unseen points")
+    un = state.figures["unseen"]
+    assert un["points"] >= 20 and un["seed"] == config.SEED_UNSEEN
+
+
+def test_liberty_entries_vs_independent_simulation(state):
+    _assert_pass(state, r"^Liberty entries vs independent simulation at")
+
+
+def test_committed_sample_vs_independent_simulation(state):
+    _assert_pass(state, r"committed sample")
+
+
+def test_calculator_vs_opensta_stage_by_stage(state):
+    _assert_pass(state, r"^calculator vs OpenSTA")
+    rows = state.figures["chain"]["rows"]
+    assert len(rows) == 2 * config.CHAIN_STAGES
+
+
+def test_chain_vs_ngspice(state):
+    _assert_pass(state, r"^calculator vs ngspice over the whole chain")
+
+
+def test_ring_vs_ngspice(state):
+    _assert_pass(state, r"^ring period vs ngspice")
+    assert len(state.figures["ring"]) == len(config.RING_CORNERS)
+
+
+def test_yosys_maps_and_opensta_times(state):
+    _assert_pass(state, r"^Yosys maps")
+
+
+def test_kit_correlation(state):
+    _assert_pass(state, r"(?i)correlation|kit")
+
+
+def test_report_has_every_section(state):
+    text = (state.out / "report.md").read_text()
+    for s in SECTIONS:
+        assert s in text, s
+
+
+def test_committed_sample_matches_this_run(state):
+    """The committed sample equals what this run writes, to the digits written."""
+    from elasticdelay.liberty.check import read_library
+    fresh = read_library(state.libs[CORNER.name], state.header, CORNER)
+    sample = read_library(SAMPLE_DIR / f"elasticdelay_std_{CORNER.name}.lib", state.header, CORNER)
+    import numpy as np
+    for a, b in zip(fresh.cells[0].arcs, sample.cells[0].arcs):
+        for n in a.tables:
+            assert np.allclose(a.tables[n], b.tables[n], rtol=1e-6, atol=1e-9), n
+
+
+def test_sdc_carries_the_bench_values(state, header):
+    """The SDC given to OpenSTA holds the chain bench's input slew and load, in the
+    library's units (the kit header's)."""
+    sdc = (state.out / "sta" / "chain5.sdc").read_text()
+    m = re.search(r"set_input_transition\s+(?:-\S+\s+)*([0-9.eE+-]+)", sdc)
+    assert m and float(m.group(1)) == pytest.approx(config.CHAIN_SLEW)
+    m = re.search(r"set_load\s+(?:-\S+\s+)*([0-9.eE+-]+)", sdc)
+    assert m and float(m.group(1)) == pytest.approx(config.CHAIN_LOAD)
+    assert re.search(r"set_units\s+.*-time\s+1ns", sdc) or "1ns" in sdc
+    ch = state.figures["chain"]
+    assert ch["slew"] == config.CHAIN_SLEW and ch["load"] == config.CHAIN_LOAD

@@ -1,0 +1,291 @@
+"""The independent reference (INV X1, inline devices) and the chain and ring benches.
+
+The first part checks the waveform measurements on synthetic waveforms built here,
+whose answers are known exactly.  The ngspice part runs the reference against the
+main flow's session runner at one point, and the transistor-level chain and ring.
+A check that can't run (no kit, no ngspice, a failed run) fails; nothing is skipped.
+"""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from elasticdelay.reference import (DEVICES, NoCrossing, RefPoint, ReferenceFailure,
+                                    Thresholds, crossing, crossings, edge_measure,
+                                    input_capacitance, integrate, measure_inv_x1,
+                                    transition, transition_around, value_at)
+
+NS = 1e-9
+
+# thresholds with unequal values everywhere, so that a swapped or hard-coded
+# threshold changes the answer
+ODD = Thresholds(input_rise=0.45, input_fall=0.55, output_rise=0.4, output_fall=0.6,
+                 slew_lower_rise=0.1, slew_upper_rise=0.9, slew_lower_fall=0.3,
+                 slew_upper_fall=0.7, slew_derate=0.5)
+
+
+def pwl(points, n_between=7):
+    """A sampled piecewise-linear waveform through (t, v) corners, with n_between
+    uneven samples inside each segment (linear interpolation is then exact)."""
+    ts, vs = [], []
+    fr = np.array([0.0, 0.03, 0.11, 0.3, 0.47, 0.62, 0.8, 0.97])[: n_between + 1]
+    for (t0, v0), (t1, v1) in zip(points[:-1], points[1:]):
+        for f in fr:
+            ts.append(t0 + f * (t1 - t0))
+            vs.append(v0 + f * (v1 - v0))
+    ts.append(points[-1][0])
+    vs.append(points[-1][1])
+    return np.array(ts), np.array(vs)
+
+
+# ------------------------------------------------------------------ crossings
+def test_crossing_rise_and_fall_known_answers():
+    t, v = pwl([(0, 0.0), (1 * NS, 0.0), (2 * NS, 1.8), (5 * NS, 1.8), (5.5 * NS, 0.0), (7 * NS, 0.0)])
+    assert crossing(t, v, 0.9, "rise") == pytest.approx(1.5 * NS, rel=1e-12)
+    assert crossing(t, v, 0.36, "rise") == pytest.approx(1.2 * NS, rel=1e-12)
+    assert crossing(t, v, 0.9, "fall") == pytest.approx(5.25 * NS, rel=1e-12)
+    assert crossing(t, v, 1.44, "fall") == pytest.approx(5.1 * NS, rel=1e-12)
+    # 'after' selects a later edge
+    assert crossing(t, v, 0.9, "fall", after=2 * NS) == pytest.approx(5.25 * NS, rel=1e-12)
+
+
+def test_crossings_of_a_triangle_counts_each_edge_once():
+    corners = [(0, 0.0)]
+    for k in range(4):
+        corners += [((2 * k + 1) * NS, 1.0), ((2 * k + 2) * NS, 0.0)]
+    t, v = pwl(corners)
+    up = crossings(t, v, 0.25, "rise")
+    dn = crossings(t, v, 0.25, "fall")
+    np.testing.assert_allclose(up, [(2 * k + 0.25) * NS for k in range(4)], rtol=1e-12)
+    np.testing.assert_allclose(dn, [(2 * k + 1.75) * NS for k in range(4)], rtol=1e-12)
+    # a sample exactly on the level counts once
+    t2 = np.array([0.0, 1.0, 2.0, 3.0])
+    v2 = np.array([0.0, 0.5, 1.0, 1.0])
+    np.testing.assert_allclose(crossings(t2, v2, 0.5, "rise"), [1.0])
+
+
+def test_linear_interpolation_between_coarse_samples():
+    t = np.array([0.0, 1.0, 3.0])
+    v = np.array([0.0, 0.2, 1.0])
+    # between samples 1 and 2: 0.2 + 0.4 * (t - 1) = 0.5 at t = 1.75
+    assert crossing(t, v, 0.5, "rise") == pytest.approx(1.75, rel=1e-14)
+
+
+def test_never_crossing_raises_and_names_the_point():
+    t, v = pwl([(0, 0.0), (1 * NS, 0.0), (2 * NS, 1.2), (3 * NS, 1.2)])
+    with pytest.raises(NoCrossing, match="point P7"):
+        crossing(t, v, 1.5, "rise", what="point P7")        # never reaches the level
+    with pytest.raises(NoCrossing, match="point P8"):
+        crossing(t, v, 0.6, "fall", what="point P8")        # wrong direction
+    with pytest.raises(NoCrossing):
+        crossing(t, v, 0.6, "rise", after=2.5 * NS)         # only before 'after'
+    with pytest.raises(NoCrossing):
+        transition(t, v, 0.2, 1.5, "rise", what="x")       # upper level never reached
+    with pytest.raises(NoCrossing):
+        transition_around(t, v, 1.5 * NS, 0.2, 1.5, "rise", what="x")
+    with pytest.raises(ValueError):
+        crossing(t, v, 0.6, "up")
+
+
+# ------------------------------------------------------------------ transitions
+def test_transition_both_edges_known_answers():
+    # rise 0 -> 1.8 over 1 ns, fall 1.8 -> 0 over 2 ns
+    t, v = pwl([(0, 0.0), (1 * NS, 0.0), (2 * NS, 1.8), (4 * NS, 1.8), (6 * NS, 0.0), (7 * NS, 0.0)])
+    assert transition(t, v, 0.36, 1.44, "rise") == pytest.approx(0.6 * NS, rel=1e-12)
+    assert transition(t, v, 0.36, 1.44, "fall") == pytest.approx(1.2 * NS, rel=1e-12)
+    assert transition_around(t, v, 1.5 * NS, 0.36, 1.44, "rise") == pytest.approx(0.6 * NS, rel=1e-12)
+    assert transition_around(t, v, 5.0 * NS, 0.36, 1.44, "fall") == pytest.approx(1.2 * NS, rel=1e-12)
+    with pytest.raises(ValueError):
+        transition(t, v, 1.44, 0.36, "rise")
+
+
+def test_edge_measure_uses_the_given_thresholds_for_both_edges():
+    vdd = 1.0
+    # input rises 1..2 ns; output falls 2..4 ns; input falls 10..11 ns; output rises 11..12 ns
+    t, vin = pwl([(0, 0), (1 * NS, 0), (2 * NS, 1), (10 * NS, 1), (11 * NS, 0), (20 * NS, 0)])
+    tout, vout = pwl([(0, 1), (2 * NS, 1), (4 * NS, 0), (11 * NS, 0), (12 * NS, 1), (20 * NS, 1)])
+    grid = np.union1d(t, tout)
+    vin = np.interp(grid, t, vin)
+    vout = np.interp(grid, tout, vout)
+    # input rise at 0.45 -> 1.45 ns; output fall at 0.6 -> 2.8 ns: delay 1.35 ns
+    # fall transition 0.7 -> 0.3: 0.8 ns, over derate 0.5 -> 1.6 ns
+    d, tr = edge_measure(grid, vin, vout, vdd, ODD, "rise", "fall", 0.0, "p")
+    assert d == pytest.approx(1.35 * NS, rel=1e-12)
+    assert tr == pytest.approx(1.6 * NS, rel=1e-12)
+    # input fall at 0.55 -> 10.45 ns; output rise at 0.4 -> 11.4 ns: delay 0.95 ns
+    # rise transition 0.1 -> 0.9: 0.8 ns, over derate 0.5 -> 1.6 ns
+    d2, tr2 = edge_measure(grid, vin, vout, vdd, ODD, "fall", "rise", 5 * NS, "p")
+    assert d2 == pytest.approx(0.95 * NS, rel=1e-12)
+    assert tr2 == pytest.approx(1.6 * NS, rel=1e-12)
+    # the same waveforms with 50% thresholds give other answers: nothing is hard-coded
+    half = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    d3, tr3 = edge_measure(grid, vin, vout, vdd, half, "rise", "fall", 0.0, "p")
+    assert d3 == pytest.approx(1.5 * NS, rel=1e-12)
+    assert tr3 == pytest.approx(1.2 * NS, rel=1e-12)
+
+
+def test_edge_measure_raises_when_the_output_never_switches():
+    t, vin = pwl([(0, 0), (1 * NS, 0), (2 * NS, 1), (10 * NS, 1)])
+    vout = np.ones_like(t)
+    with pytest.raises(NoCrossing, match="point Q"):
+        edge_measure(t, vin, vout, 1.0, ODD, "rise", "fall", 0.0, "point Q")
+
+
+# ------------------------------------------------------------------ charge
+def test_integrate_and_input_capacitance_known_answers():
+    # a triangular current pulse of -2 uA peak over 1 ns: charge -1 fC
+    t, i = pwl([(0, 0), (1 * NS, 0), (1.5 * NS, -2e-6), (2 * NS, 0), (3 * NS, 0),
+                (3.5 * NS, 3e-6), (4 * NS, 0), (5 * NS, 0)])
+    assert integrate(t, i, 0.0, 2.5 * NS) == pytest.approx(-1e-15, rel=1e-12)
+    assert integrate(t, i, 2.5 * NS, 5 * NS) == pytest.approx(1.5e-15, rel=1e-12)
+    # a part of a segment: from 1.25 ns to 1.5 ns, area of a trapezoid -1 uA .. -2 uA
+    assert integrate(t, i, 1.25 * NS, 1.5 * NS) == pytest.approx(-0.375e-15, rel=1e-12)
+    assert input_capacitance(t, i, 0.5, 0.0, 2.5 * NS, "rise", "p") == pytest.approx(2e-15, rel=1e-12)
+    assert input_capacitance(t, i, 0.5, 2.5 * NS, 5 * NS, "fall", "p") == pytest.approx(3e-15, rel=1e-12)
+    with pytest.raises(ReferenceFailure, match="wrong sign"):
+        input_capacitance(t, i, 0.5, 0.0, 2.5 * NS, "fall", "p")
+    with pytest.raises(ValueError):
+        integrate(t, i, 0.0, 9 * NS)
+    assert value_at(t, i, 1.25 * NS) == pytest.approx(-1e-6, rel=1e-12)
+
+
+# ------------------------------------------------------------------ thresholds
+class _Header:
+    input_threshold_pct_rise = 45.0
+    input_threshold_pct_fall = 55.0
+    output_threshold_pct_rise = 40.0
+    output_threshold_pct_fall = 60.0
+    slew_lower_threshold_pct_rise = 10.0
+    slew_upper_threshold_pct_rise = 90.0
+    slew_lower_threshold_pct_fall = 30.0
+    slew_upper_threshold_pct_fall = 70.0
+    slew_derate_from_library = 0.5
+
+
+def test_thresholds_from_header_and_ramp():
+    th = Thresholds.from_header(_Header)
+    assert th == ODD
+    # measured 10-90 time = index * derate: full ramp = 1 ns * 0.5 / 0.8
+    assert th.full_ramp(1.0, "rise") == pytest.approx(0.625)
+    assert th.full_ramp(1.0, "fall") == pytest.approx(1.25)
+    with pytest.raises(ValueError):
+        Thresholds(0.5, 0.5, 0.5, 0.5, 0.8, 0.2, 0.2, 0.8, 1.0)
+    with pytest.raises(ValueError):
+        Thresholds(50, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+
+
+def test_device_table_is_the_specified_inv_x1():
+    assert DEVICES["n"].model == "sky130_fd_pr__nfet_01v8"
+    assert (DEVICES["n"].w, DEVICES["n"].l) == (0.65, 0.15)
+    assert DEVICES["p"].model == "sky130_fd_pr__pfet_01v8"
+    assert (DEVICES["p"].w, DEVICES["p"].l) == (1.0, 0.15)
+
+
+# ------------------------------------------------------------------ ngspice
+@pytest.fixture(scope="module")
+def kit_and_header():
+    from elasticdelay.kit import get_kit
+    from elasticdelay.liberty.header import read_header
+    kit = get_kit()
+    return kit, read_header(kit.hd_liberty())
+
+
+#: the point of the reference-vs-runner check: inside the fit range, in neither sample
+#: list of the fit, unequal rise and fall
+REF_POINT = RefPoint(vdd=1.25, temp=55.0, slew=0.15, load=0.02)
+#: agreement asked of the two measuring paths (relative)
+REF_AGREE = 0.01
+
+
+@pytest.mark.ngspice
+def test_reference_agrees_with_the_session_runner(kit_and_header, capsys):
+    from elasticdelay.cells import INV_X1
+    from elasticdelay.decks import Point
+    from elasticdelay.runner import SessionRunner, make_bench
+
+    kit, h = kit_and_header
+    th = Thresholds.from_header(h)
+    (ref,) = measure_inv_x1([REF_POINT], th, kit=kit)
+    runner = SessionRunner(kit)
+    arc = INV_X1.arcs[0]
+    p = Point(*REF_POINT)
+    (arc_vals,) = runner.run(make_bench("comb_arc", INV_X1, arc, "std", kit, h), [p])
+    (cap_vals,) = runner.run(make_bench("pin_cap", INV_X1, arc, "std", kit, h), [p])
+    got = {**arc_vals, **cap_vals}
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+             "rise_capacitance", "fall_capacitance")
+    assert set(got) == set(names)
+    diffs = {n: (got[n] - getattr(ref, n)) / getattr(ref, n) for n in names}
+    with capsys.disabled():
+        for n in names:
+            print(f"\n  {n}: runner {got[n]:.6g} reference {getattr(ref, n):.6g} "
+                  f"difference {diffs[n] * 100:+.4f}%", end="")
+        print()
+    bad = {n: d for n, d in diffs.items() if abs(d) > REF_AGREE}
+    assert not bad, f"runner and reference differ by more than {REF_AGREE:.0%}: {bad}"
+    # the comparison can tell the edges apart at this point: a swap would show
+    assert abs(ref.cell_rise - ref.cell_fall) / ref.cell_fall > 3 * REF_AGREE
+    assert abs(ref.rise_transition - ref.fall_transition) / ref.fall_transition > 3 * REF_AGREE
+
+
+@pytest.mark.ngspice
+def test_reference_refuses_a_step_too_coarse_for_the_edge(kit_and_header):
+    kit, h = kit_and_header
+    th = Thresholds.from_header(h)
+    with pytest.raises(ReferenceFailure, match="fixed steps"):
+        measure_inv_x1([RefPoint(1.8, 25.0, 0.05, 0.002)], th, kit=kit, max_step_ps=5.0)
+
+
+@pytest.mark.ngspice
+def test_a_deck_ngspice_rejects_raises(tmp_path):
+    from elasticdelay.reference.spice import run_deck
+    deck = "* broken\nVDD vdd 0 1.8\nX1 a b nosuchcell\n.tran 1p 1n\n.end\n"
+    with pytest.raises(ReferenceFailure, match="broken deck"):
+        run_deck(deck, tmp_path, "broken", 1e-9, "broken deck")
+
+
+#: the corner of the chain and ring check: inside the fit range, not a sample point
+BENCH_CORNER = (1.25, 55.0)
+
+
+@pytest.mark.ngspice
+def test_chain_and_ring_are_consistent(kit_and_header, capsys):
+    from elasticdelay.reference.benches import run_chain, run_ring
+
+    kit, h = kit_and_header
+    th = Thresholds.from_header(h)
+    vdd, temp = BENCH_CORNER
+    chain = run_chain(vdd, temp, 0.1, 0.01, th, kit=kit)
+    ring = run_ring(vdd, temp, th, kit=kit)
+    with capsys.disabled():
+        print(f"\n  chain at {BENCH_CORNER}, slew 0.1 ns, load 0.01 pF:")
+        for e in ("rise", "fall"):
+            print(f"    input {e}: arrivals (ns) {[round(x, 5) for x in chain.arrivals[e]]}"
+                  f" slews (ns) {[round(x, 5) for x in chain.slews[e]]}")
+        print(f"  ring: period {ring.period:.6g} ns, sum of stage delays "
+              f"{ring.sum_of_delays:.6g} ns, spread {ring.period_spread:.2g}")
+    flip = {"rise": "fall", "fall": "rise"}
+    for e in ("rise", "fall"):
+        arr = chain.arrivals[e]
+        assert len(arr) == 5 and arr[0] > 0
+        assert all(b > a for a, b in zip(arr, arr[1:])), f"arrivals not increasing: {arr}"
+        assert chain.edges[e] == [flip[e], e, flip[e], e, flip[e]]
+        assert all(s > 0 for s in chain.slews[e])
+    # the ring: an edge travels round twice a period, so the period is the sum of
+    # every stage's rise and fall delay
+    assert len(ring.periods) == ring.measure_periods == 5
+    assert ring.sum_of_delays == pytest.approx(ring.period, rel=0.03)
+    assert ring.period_spread < 1e-3
+    # every stage of the closed ring is the same in steady state
+    for d in (ring.rise_delays, ring.fall_delays):
+        assert max(d) - min(d) < 0.01 * np.mean(d)
+    # the chain's inner stages (3 and 4: driven and loaded by stages like their own)
+    # predict the ring: period ~ stages x (mean inner rise + mean inner fall delay)
+    inner = {"rise": [], "fall": []}
+    for e in ("rise", "fall"):
+        for k in (2, 3):
+            inner[chain.edges[e][k]].append(chain.stage_delays[e][k])
+    predicted = 5 * (np.mean(inner["rise"]) + np.mean(inner["fall"]))
+    with capsys.disabled():
+        print(f"  ring period from the chain's inner stages {predicted:.6g} ns")
+    assert predicted == pytest.approx(ring.period, rel=0.05)

@@ -1,0 +1,101 @@
+"""The session runner: reading ngspice's output, failures that must raise with the
+cell, arc and point named, and the cache."""
+import dataclasses
+import os
+
+import pytest
+
+from elasticdelay.cells import INV_X1, Cell
+from elasticdelay.decks import Point
+from elasticdelay.kit import KitError
+from elasticdelay.runner import SessionRunner, SimulationError, make_bench, parse_blocks
+
+from conftest import CASES
+
+GOOD = """junk before
+@@point 0
+tend = 2.000000000000e-09
+d_first = 1.500000000000e-11
+ meas tran x failed!
+@@end 0
+@@point 1
+tend = 2.000000000000e-09
+d_first = 1.600000000000e-11
+@@end 1
+@@point 2
+tend = 1.0e-09
+"""
+
+
+def test_parse_blocks_marks_errors_and_incomplete_points():
+    b = parse_blocks(GOOD)
+    assert b[0]["complete"] and b[0]["errors"] and b[0]["values"]["d_first"] == 1.5e-11
+    assert b[1]["complete"] and not b[1]["errors"] and b[1]["values"]["d_first"] == 1.6e-11
+    assert not b[2]["complete"]
+
+
+def test_parse_blocks_error_words():
+    for line in ("Error: no such vector d_first", "Warning from checkvalid: vector x is not available",
+                 "tran simulation(s) aborted", "doAnalyses: TRAN:  Timestep too small"):
+        b = parse_blocks(f"@@point 0\n{line}\n@@end 0\n")
+        assert b[0]["errors"], line
+
+
+POINT = Point(1.2, 55.0, 0.05, 0.005)
+
+
+@pytest.mark.ngspice
+def test_failed_meas_raises_naming_cell_arc_and_point(tmp_path, kit, header):
+    # thresholds the output can never cross: .meas fails, and nothing gets a default
+    bad = dataclasses.replace(header, output_threshold_pct_fall=150.0)
+    r = SessionRunner(kit, work=tmp_path, jobs=1)
+    b = make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", kit, bad, tmp_path)
+    with pytest.raises(SimulationError) as e:
+        r.run(b, [POINT])
+    msg = str(e.value)
+    assert "INV_X1" in msg and "A->Y" in msg and "V=1.2" in msg and "slew=0.05" in msg
+
+
+@pytest.mark.ngspice
+def test_broken_netlist_raises(tmp_path, kit, header):
+    cell = dataclasses.replace(INV_X1, netlist=str(CASES / "inv_x1_broken.spice"), templated=False)
+    r = SessionRunner(kit, work=tmp_path, jobs=1)
+    b = make_bench("comb_arc", cell, cell.arcs[0], "std", kit, header, tmp_path)
+    with pytest.raises(SimulationError, match="INV_X1"):
+        r.run(b, [POINT])
+
+
+def test_no_ngspice_fails(tmp_path, kit, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(KitError, match="ngspice"):
+        SessionRunner(kit, work=tmp_path, jobs=1)
+
+
+@pytest.mark.ngspice
+def test_cache_hit_runs_nothing_and_a_changed_netlist_runs_again(tmp_path, kit, header):
+    r = SessionRunner(kit, work=tmp_path, jobs=2)
+    b = make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", kit, header, tmp_path)
+    pts = [POINT, Point(1.8, 25.0, 0.01, 0.001)]
+    first = r.run(b, pts)
+    n = r.points_run
+    assert n >= 2
+    again = r.run(b, pts)
+    assert r.points_run == n and again == first
+    # the lvt flavour is another netlist: it must run
+    b2 = make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "hvt", kit, header, tmp_path)
+    r.run(b2, pts[:1])
+    assert r.points_run > n
+
+
+@pytest.mark.ngspice
+def test_step_is_tied_to_the_output_edge(tmp_path, kit, header):
+    # a slow input into a tiny load: the output edge is far faster than the ramp; the
+    # step each point ran with must be under 1/20 of its faster measured edge
+    r = SessionRunner(kit, work=tmp_path, jobs=1)
+    b = make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", kit, header, tmp_path)
+    p = Point(1.8, 25.0, 1.5, 0.0005)
+    res = r.run(b, [p])[0]
+    edge = min(res["rise_transition"], res["fall_transition"]) * 1e-9
+    full_ramp = header.full_ramp(p.slew) * 1e-9
+    assert edge < full_ramp / 5                         # the case is what it claims
+    assert r.last_steps[0] <= edge / 20

@@ -1,0 +1,74 @@
+"""Unseen points: drawn with a fixed seed, off the sample and the grid; judged worst."""
+import pytest
+
+from elasticdelay import config
+from elasticdelay.decks import Point
+from elasticdelay.unseen import draw_unseen, judge_unseen
+
+
+def test_draw_is_fixed_by_its_seed_and_off_the_sample():
+    a = draw_unseen()
+    assert a == draw_unseen()
+    assert len(a) == config.N_UNSEEN >= 20
+    for p in a:
+        assert config.V_RANGE[0] <= p.vdd <= config.V_RANGE[1]
+        assert config.T_RANGE[0] <= p.temp <= config.T_RANGE[1]
+        assert config.SLEW_INDEX[0] <= p.slew <= config.SLEW_INDEX[-1]
+        assert config.LOAD_INDEX[0] <= p.load <= config.LOAD_INDEX[-1]
+        assert all(abs(p.vdd - v) > 0.005 for v in config.FIT_VDD)
+        assert all(abs(p.temp - t) >= 1.0 for t in config.FIT_TEMP)
+        assert all(abs(p.slew / s - 1) > 0.02 for s in config.SLEW_INDEX)
+        assert all(abs(p.load / l - 1) > 0.02 for l in config.LOAD_INDEX)
+    assert draw_unseen(seed=1) != a
+
+
+def test_draw_that_cannot_fill_fails():
+    with pytest.raises(ValueError):
+        draw_unseen(n=5, max_draws=3, v_levels=[x / 1000 for x in range(900, 1801)])
+
+
+PTS = [Point(1.0, 0.0, 0.1, 0.01), Point(1.5, 80.0, 0.5, 0.05), Point(1.7, -20.0, 0.02, 0.002)]
+SIM = [{"cell_rise": 0.3, "cell_fall": 0.2, "rise_transition": 0.35, "fall_transition": 0.25},
+       {"cell_rise": 0.5, "cell_fall": 0.4, "rise_transition": 0.6, "fall_transition": 0.45},
+       {"cell_rise": 0.03, "cell_fall": 0.02, "rise_transition": 0.025, "fall_transition": 0.015}]
+
+
+def _model(scale_at=None, table="cell_fall", factor=1.0, add=0.0):
+    out = []
+    for k, s in enumerate(SIM):
+        d = dict(s)
+        if k == scale_at:
+            d[table] = d[table] * factor + add
+        out.append(d)
+    return out
+
+
+def test_all_equal_passes_and_empty_fails():
+    assert judge_unseen("x", PTS, _model(), SIM).passed
+    assert not judge_unseen("x", [], [], []).passed
+
+
+@pytest.mark.parametrize("k", [0, 1])
+@pytest.mark.parametrize("factor", [1 + config.UNSEEN_REL * 1.002, 1 - config.UNSEEN_REL * 1.002])
+def test_one_point_just_past_the_relative_limit_fails(k, factor):
+    v = judge_unseen("x", PTS, _model(k, "rise_transition", factor), SIM)
+    assert not v.passed and len(v.failures()) == 1
+    assert "rise_transition" in v.failures()[0].name
+
+
+@pytest.mark.parametrize("add", [config.UNSEEN_ABS_NS * 1.002, -config.UNSEEN_ABS_NS * 1.002])
+def test_one_point_just_past_the_absolute_limit_fails(add):
+    v = judge_unseen("x", PTS, _model(2, "fall_transition", add=add), SIM)
+    assert not v.passed and len(v.failures()) == 1
+
+
+@pytest.mark.parametrize("add", [config.UNSEEN_ABS_NS * 0.998, -config.UNSEEN_ABS_NS * 0.998])
+def test_just_inside_the_absolute_limit_passes(add):
+    assert judge_unseen("x", PTS, _model(2, "fall_transition", add=add), SIM).passed
+
+
+def test_a_missing_value_fails():
+    m = _model()
+    del m[1]["cell_rise"]
+    assert not judge_unseen("x", PTS, m, SIM).passed
+    assert not judge_unseen("x", PTS[:2], _model(), SIM).passed

@@ -1,0 +1,52 @@
+# Unmet figures
+
+Every row, cell, arc, corner and fault of the specification that is not yet built or
+not yet met, with its reason or its measured error.  CI prints this file on every
+run.  It is empty only when all is built; no release while it holds a row.
+
+Accuracy gates (kit median, unseen points, timed paths) never stand here: they fail
+CI when missed.
+
+## Cells and flavours (Release 1)
+
+| item | state | reason |
+|---|---|---|
+| INV X4 | not built | this issue built INV X1 only (the spine); the netlist, arcs and benches of X4 come next |
+| NAND2 | not built | as above; needs side-input handling in the comb_arc deck (the template has it, untested) |
+| NOR2 | not built | as above |
+| AOI21 | not built | as above |
+| transmission-gate MUX2 | not built | as above; non-unate arcs (S->Y) are not handled by the deck or the calculator yet |
+| _lvt flavour (nfet_01v8_lvt/pfet_01v8_lvt) | not built | only the nfet_01v8/pfet_01v8 flavour was run; pfet_01v8_lvt's model bins start at L = 0.35 um, so an L = 0.15 lvt pfet has no bin: the lvt cells need their own lengths |
+| _hvt flavour (nfet_01v8/pfet_01v8_hvt) | not built | only the std flavour was run |
+| g5v0d10v5 inverter at its own supply | not built | not started |
+| sky130_fd_sc_hd__nor2_1 kit correlation | not built | only inv_2 was correlated |
+
+## Scaling model and Liberty (Release 2)
+
+| item | state | reason |
+|---|---|---|
+| the paper's eq. 2 form (D = P·θ + Q·θ², θ = [Vdd, T, Sin, CL], random points, nonlinear regression) and its error | not built | the shipped per-grid-point form was built first |
+| seven-supply fit for every cell and flavour | partly built | INV X1 std only |
+| one Liberty per flavour and corner | partly built | INV X1 std only, one corner per run |
+| temperature-inversion supply per flavour, bracketed by direct runs | not built | not started |
+
+## Rings and paths (Release 3)
+
+| item | state | reason |
+|---|---|---|
+| rings per flavour | partly built | the 5-stage INV X1 std ring only |
+| the calculator along a Yosys-mapped design on all cells | partly built | the mapped design uses INV X1 only; the calculator follows chains and rings, not a general mapped netlist |
+| measured-frequency CSV (measured-to-predicted ratios) | not built | not started |
+
+## Peers, faults, later phases
+
+| item | state | reason |
+|---|---|---|
+| CharLib comparison and its histogram | not built | not started |
+| planted fault: the LVT NFET card swapped in for the standard one in a single cell | not built | needs a second cell and the lvt flavour |
+| planted fault: corner selection fed unequal fastest and slowest corners in both orders | not built | there is no corner-selection step yet (one corner a run) |
+| Phase 2: process-variation model (eqs. 3-4, 100-sample fixed-seed Monte Carlo per deck) | not built | later phase |
+| Phase 2: Clark's MAX for ring-period sigma | not built | later phase |
+| Phase 2: lognormal leakage (eq. 11) | not built | later phase |
+| SDF output and its OpenSTA read | not built | nothing writes SDF yet |
+| SPEF output and its OpenSTA read; corner-RC pairs | not built | nothing writes SPEF yet; no RC corners are used |
