@@ -33,10 +33,14 @@ def allowed(y):
 
 
 def runner():
+    """The project's runner and its comb_arc bench, with the characterisation's input
+    waveform (the measured driver shape)."""
+    from elasticdelay.characterise import driver_shape
     kit = get_kit()
     h = read_header(kit.hd_liberty())
     r = SessionRunner(kit)
-    return r, make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", kit, h, r.work)
+    return r, make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", kit, h, r.work,
+                         driver=driver_shape(r, kit, h))
 
 
 # ------------------------------------------------------------------ forms and samples
@@ -158,7 +162,7 @@ def step_study():
     for steps, verts in ((1000, 100), (200, 20)):
         decks.STEPS_PER_EST, decks.RAMP_VERTICES = steps, verts
         r = SR(kit)
-        b = make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", kit, h, r.work)
+        b = make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", kit, h, r.work)  # linear ramp
         out[steps] = r.run(b, pts)
         if steps != 1000:
             ref = out[1000]

@@ -75,10 +75,14 @@ def work(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def reference(kit, header, work):
-    """The independent simulation at the corner, on the small sample's grid nodes."""
+    """The independent simulation at the corner, on the small sample's grid nodes,
+    with the input waveform the unpatched code characterises with."""
+    from elasticdelay.characterise import driver_shape
     from elasticdelay.reference import Thresholds, measure_inv_x1
+    from elasticdelay.runner import SessionRunner
+    driver = driver_shape(SessionRunner(kit, work=work), kit, header)
     pts = [(CORNER.vdd, CORNER.temp, s, l) for s in SLEWS for l in LOADS]
-    return measure_inv_x1(pts, Thresholds.from_header(header), kit=kit, work=work)
+    return measure_inv_x1(pts, Thresholds.from_header(header), kit=kit, work=work, driver=driver)
 
 
 def _verdict(lib_path, header, reference):

@@ -47,10 +47,15 @@ def test_unseen_and_path_limits(spec):
 def test_wider_bound_cap(spec):
     assert re.search(r"twice this brief's at most", spec)
     assert config.WIDER_BOUND_MAX_FACTOR == 2.0
-    for name in dir(config):
-        if name.startswith("KIT_MEDIAN_") and name.endswith("_WIDER"):
-            base = config.KIT_MEDIAN_EXTRACTED
-            assert getattr(config, name) <= config.WIDER_BOUND_MAX_FACTOR * base
+    # the one wider bound: the rising-output tables of extracted netlists, with its
+    # measured reason in docs/correlation.md; at most twice the specification's own
+    assert config.KIT_MEDIAN_EXTRACTED < config.KIT_MEDIAN_EXTRACTED_RISING_OUTPUT \
+        <= config.WIDER_BOUND_MAX_FACTOR * config.KIT_MEDIAN_EXTRACTED
+    wider = [n for n in dir(config) if n.startswith("KIT_MEDIAN_")]
+    assert sorted(wider) == ["KIT_MEDIAN_EXTRACTED", "KIT_MEDIAN_EXTRACTED_RISING_OUTPUT",
+                             "KIT_MEDIAN_PLAIN"]
+    doc = (Path(__file__).resolve().parents[1] / "docs" / "correlation.md").read_text()
+    assert "rising" in doc.lower()
 
 
 def test_supply_and_temperature_ranges(spec, header):

@@ -12,12 +12,12 @@ import numpy as np
 from . import config
 from .cells import Cell
 from .config import Corner
-from .decks import Point
+from .decks import DriverShape, Point
 from .fit.vt_quadratic import VTModel, fit_model
 from .kit import Kit
 from .liberty.header import KitHeader
 from .liberty.tables import TABLES, ArcTables, CellTables, LibraryTables, PinCap
-from .runner import SessionRunner, make_bench
+from .runner import SessionRunner, make_bench, measure_driver
 
 
 def sample_points(v_levels, t_levels, slews, loads) -> list[Point]:
@@ -25,16 +25,25 @@ def sample_points(v_levels, t_levels, slews, loads) -> list[Point]:
             for v, t, s, l in itertools.product(v_levels, t_levels, slews, loads)]
 
 
+def driver_shape(runner: SessionRunner, kit: Kit, header: KitHeader) -> DriverShape:
+    """The input waveform of every characterisation bench: an INV_X1 (std) output
+    driving an INV_X1, measured at the kit header's nominal supply and temperature."""
+    from .cells import INV_X1
+    return measure_driver(runner, INV_X1, "std", kit, header, header.nom_voltage,
+                          header.nom_temperature)
+
+
 def characterise_arc(runner: SessionRunner, cell: Cell, arc, flavour: str, kit: Kit,
                      header: KitHeader, v_levels=config.FIT_VDD, t_levels=config.FIT_TEMP,
-                     slews=config.SLEW_INDEX, loads=config.LOAD_INDEX) -> tuple[dict, dict]:
+                     slews=config.SLEW_INDEX, loads=config.LOAD_INDEX,
+                     driver: DriverShape | None = None) -> tuple[dict, dict]:
     """Measured samples: (table -> (nV, nT, n1, n2) array, cap -> (nV, nT) array)."""
-    bench = make_bench("comb_arc", cell, arc, flavour, kit, header, runner.work)
+    bench = make_bench("comb_arc", cell, arc, flavour, kit, header, runner.work, driver=driver)
     pts = sample_points(v_levels, t_levels, slews, loads)
     res = runner.run(bench, pts)
     shape = (len(v_levels), len(t_levels), len(slews), len(loads))
     samples = {n: np.array([r[n] for r in res], float).reshape(shape) for n in TABLES}
-    cbench = make_bench("pin_cap", cell, arc, flavour, kit, header, runner.work)
+    cbench = make_bench("pin_cap", cell, arc, flavour, kit, header, runner.work, driver=driver)
     cpts = sample_points(v_levels, t_levels, [config.PIN_CAP_SLEW], [config.PIN_CAP_LOAD])
     cres = runner.run(cbench, cpts)
     cshape = (len(v_levels), len(t_levels))
@@ -46,14 +55,17 @@ def characterise_arc(runner: SessionRunner, cell: Cell, arc, flavour: str, kit: 
 def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
                  header: KitHeader, **grid) -> list[VTModel]:
     models = []
+    driver = driver_shape(runner, kit, header)
     for arc in cell.arcs:
-        samples, caps = characterise_arc(runner, cell, arc, flavour, kit, header, **grid)
+        samples, caps = characterise_arc(runner, cell, arc, flavour, kit, header, driver=driver,
+                                         **grid)
         v_levels = grid.get("v_levels", config.FIT_VDD)
         t_levels = grid.get("t_levels", config.FIT_TEMP)
         meta = {"kit": kit.name, "process": config.PROCESS_CORNER,
                 "netlist_sha256": cell.digest(flavour), "model_identity": kit.model_identity(),
                 "header": header.source,
-                "pin_cap_bench": {"slew": config.PIN_CAP_SLEW, "load": config.PIN_CAP_LOAD}}
+                "pin_cap_bench": {"slew": config.PIN_CAP_SLEW, "load": config.PIN_CAP_LOAD},
+                "driver": driver.to_json()}
         models.append(fit_model(cell.name, flavour, arc.related_pin, arc.pin, arc.sense,
                                 v_levels, t_levels, grid.get("slews", config.SLEW_INDEX),
                                 grid.get("loads", config.LOAD_INDEX), samples, caps, meta))
@@ -87,7 +99,6 @@ def cell_tables(cell: Cell, models: list[VTModel], corner: Corner) -> CellTables
 
 def library_at(cells_models: list[tuple[Cell, list[VTModel]]], flavour: str, corner: Corner,
                header: KitHeader, notes: list[str] | None = None) -> LibraryTables:
-    lo_v, hi_v = min(config.FIT_VDD), max(config.FIT_VDD)
     for _c, ms in cells_models:
         for m in ms:
             lo_v, hi_v = min(m.v_levels), max(m.v_levels)

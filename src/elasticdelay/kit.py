@@ -51,21 +51,52 @@ class Kit:
             if not p.exists():
                 raise KitError(f"kit {self.name}: missing file {p}")
 
-    def model_identity(self) -> str:
+    def model_files(self, section: str = config.PROCESS_CORNER) -> list[Path]:
+        """Every file a deck's `.lib combined/sky130.lib.spice <section>` loads:
+        the library itself and, recursively, each .include and .lib it names
+        (relative to the including file)."""
+        seen: list[Path] = []
+
+        def visit(path: Path, want_section: str | None) -> None:
+            path = path.resolve()
+            if not path.exists():
+                raise KitError(f"kit {self.name}: model file {path} is missing")
+            if want_section is None and path in seen:
+                return
+            if path not in seen:
+                seen.append(path)
+            inside = want_section is None
+            for line in path.read_text(errors="replace").splitlines():
+                w = line.strip().split()
+                if not w:
+                    continue
+                key = w[0].lower()
+                if want_section is not None:
+                    if key == ".lib" and len(w) == 2 and w[1].lower() == want_section.lower():
+                        inside = True
+                        continue
+                    if key == ".endl" and inside:
+                        inside = False
+                        continue
+                if not inside:
+                    continue
+                if key == ".include" and len(w) >= 2:
+                    visit(path.parent / w[1].strip("\"'"), None)
+                elif key == ".lib" and len(w) >= 3:
+                    visit(path.parent / w[1].strip("\"'"), w[2])
+
+        visit(self.combined_lib, section)
+        return seen
+
+    def model_identity(self, section: str = config.PROCESS_CORNER) -> str:
         """A digest of the model files a deck loads (path, size, mtime of each).
 
         Part of every cache key, so that a changed model file means new runs.
         """
         h = hashlib.sha256()
-        comb = self.combined_lib.parent
-        files = [self.combined_lib]
-        for sub in ("continuous", "corners"):
-            d = comb / sub
-            if d.is_dir():
-                files.extend(sorted(p for p in d.rglob("*.spice")))
-        for p in files:
+        for p in self.model_files(section):
             st = p.stat()
-            h.update(f"{p.relative_to(comb)}|{st.st_size}|{int(st.st_mtime)}\n".encode())
+            h.update(f"{p}|{st.st_size}|{int(st.st_mtime)}\n".encode())
         return h.hexdigest()
 
 

@@ -39,6 +39,11 @@ def _git_commit() -> str:
 
 
 # ---------------------------------------------------------------- the steps
+def driver_of(state: RunState):
+    from .decks import DriverShape
+    return DriverShape.from_json(state.models[0].meta["driver"])
+
+
 def step_characterise(state: RunState) -> None:
     state.models = characterise(state, INV_X1.name, "std")
     m = state.models[0]
@@ -56,7 +61,9 @@ def step_liberty(state: RunState, corners: list[Corner]) -> None:
     notes = [f"INV_X1 std characterised by elasticdelay with ngspice on {state.kit.name} "
              f"({config.PROCESS_CORNER}); model: ln(D) quadratic in (Vdd, T) per grid point "
              f"and (V, T) patch, fitted on supplies {list(state.models[0].v_levels)} V and "
-             f"temperatures {list(state.models[0].t_levels)} C; evaluated at this corner"]
+             f"temperatures {list(state.models[0].t_levels)} C; evaluated at this corner",
+             "input waveform of every table (a table's input transition is its "
+             "slew-threshold time): " + driver_of(state).source]
     items = []
     for c in corners:
         path = write_library(state, [(INV_X1, state.models)], "std", c, notes)
@@ -89,7 +96,7 @@ def step_unseen(state: RunState) -> None:
     pts = draw_unseen()
     m = state.models[0]
     bench = make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", state.kit, state.header,
-                       state.runner.work)
+                       state.runner.work, driver=driver_of(state))
     sim = state.runner.run(bench, pts)
     mv = [model_values(m, p) for p in pts]
     v = judge_unseen("INV_X1/std A->Y", pts, mv, sim)
@@ -147,7 +154,8 @@ def step_reference(state: RunState, corner: Corner) -> None:
     from .reference import Thresholds, measure_inv_x1
     th = Thresholds.from_header(state.header)
     pts = [(corner.vdd, corner.temp, s, l) for s, l in config.REFERENCE_SLEW_LOAD]
-    refs = measure_inv_x1(pts, th, kit=state.kit, work=state.runner.work, jobs=state.runner.jobs)
+    refs = measure_inv_x1(pts, th, kit=state.kit, work=state.runner.work, jobs=state.runner.jobs,
+                          driver=driver_of(state))
     lib = _read(state, state.libs[corner.name], corner)
     state.verdicts.append(liberty_vs_reference(lib, corner, INV_X1.name, refs))
     sample = SAMPLE_DIR / f"elasticdelay_std_{corner.name}.lib"
@@ -178,7 +186,7 @@ def step_chain(state: RunState, corner: Corner) -> None:
     sta_by_pin = {a.pin: a for a in sta}
     th = Thresholds.from_header(state.header)
     sim = run_chain(corner.vdd, corner.temp, config.CHAIN_SLEW, config.CHAIN_LOAD, th,
-                    kit=state.kit, work=state.runner.work)
+                    kit=state.kit, work=state.runner.work, driver=driver_of(state))
     sta_items, path_items, rows = [], [], []
     for in_edge in ("rise", "fall"):
         calc = propagate(lib, stages, in_edge, config.CHAIN_SLEW)
@@ -252,10 +260,17 @@ def step_yosys(state: RunState, corner: Corner) -> None:
 
 
 def step_correlate(state: RunState) -> None:
-    from .correlate import run_correlation
-    verdicts, figures = run_correlation(state.kit, state.header, state.runner, state.out / "correlation")
-    state.verdicts.extend(verdicts)
-    state.figures["correlation"] = figures
+    """sky130_fd_sc_hd__inv_2, plain and extracted, against the kit's shipped tt tables
+    (the kit's linear-ramp input, as its header names it)."""
+    from .correlate import judge, markdown_summary, run_correlation, write_report
+    res = run_correlation(kit=state.kit, header=state.header, runner=state.runner,
+                          work=state.runner.work)
+    write_report(res, state.out / "correlation")
+    v = judge(res)
+    state.verdicts.append(Verdict("kit correlation of sky130_fd_sc_hd__inv_2 (plain and extracted "
+                                  "medians against the shipped tt tables)", v.passed, [], v.message))
+    state.figures["correlation"] = {"medians": {k: r.medians for k, r in res.items()},
+                                    "markdown": markdown_summary(res, v)}
 
 
 # ---------------------------------------------------------------- the job

@@ -51,6 +51,62 @@ class Point:
         return f"V={self.vdd:.4g} T={self.temp:.4g} slew={self.slew:.4g} load={self.load:.4g}"
 
 
+#: the levels (fractions of the swing) at which the driver waveform is sampled
+DRIVER_LEVELS = (0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9,
+                 0.95, 0.98, 0.99)
+
+
+@dataclass(frozen=True)
+class DriverShape:
+    """The normalized shape of the input waveform a bench applies.
+
+    For each input edge, tau[k] is the time at which the waveform crosses
+    levels[k] of its swing, in units of its lower-to-upper slew-threshold time and
+    counted from its lower-threshold crossing (so the slew thresholds sit at tau 0
+    and 1).  The project measures it with ngspice (the `driver` bench: an INV_X1
+    driving an INV_X1, driven by one) so that a table's input transition means the
+    transition of a real gate's output, not of a linear ramp; the source says where
+    it was measured.
+    """
+
+    levels: tuple
+    rise: tuple
+    fall: tuple
+    source: str = ""
+
+    def waveform(self, edge: str, t_lo: float, slew_time: float, v_from: float,
+                 v_to: float) -> list:
+        """[(t, v)] of one edge whose lower slew-threshold crossing is at t_lo and
+        whose threshold-to-threshold time is slew_time; the tails are extended
+        linearly from the outermost samples to the rails."""
+        lv = list(self.levels)
+        tau = list(getattr(self, edge))
+        t_first = tau[0] - (tau[1] - tau[0]) * lv[0] / (lv[1] - lv[0])
+        t_last = tau[-1] + (tau[-1] - tau[-2]) * (1 - lv[-1]) / (lv[-1] - lv[-2])
+        pts = [(t_first, 0.0)] + list(zip(tau, lv)) + [(t_last, 1.0)]
+        return [(t_lo + x * slew_time, v_from + (v_to - v_from) * y) for x, y in pts]
+
+    def lead(self, edge: str) -> float:
+        """Time from the waveform's start to its lower slew-threshold crossing, in
+        units of the slew time."""
+        tau = getattr(self, edge)
+        lv = self.levels
+        return -(tau[0] - (tau[1] - tau[0]) * lv[0] / (lv[1] - lv[0]))
+
+    def span(self, edge: str) -> float:
+        """Whole rail-to-rail time in units of the slew time."""
+        w = self.waveform(edge, 0.0, 1.0, 0.0, 1.0)
+        return w[-1][0] - w[0][0]
+
+    def to_json(self) -> dict:
+        return {"levels": list(self.levels), "rise": list(self.rise), "fall": list(self.fall),
+                "source": self.source}
+
+    @classmethod
+    def from_json(cls, d: dict) -> "DriverShape":
+        return cls(tuple(d["levels"]), tuple(d["rise"]), tuple(d["fall"]), d.get("source", ""))
+
+
 @dataclass(frozen=True)
 class Bench:
     """What a session needs to render and read one kind of deck for one arc."""
@@ -64,6 +120,9 @@ class Bench:
     process: str
     netlist_file: str         # rendered netlist, outside the repository
     options: str = "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"
+    #: the input waveform: None for the linear ramp the kit's header names
+    #: (driver_waveform "ramp"), else the measured shape of a real gate's output
+    driver: DriverShape | None = None
 
     @property
     def label(self) -> str:
@@ -118,8 +177,13 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
     h = bench.header
     tu, cu = h.time_unit_s, h.cap_unit_f
     (in1, out1), (in2, out2) = EDGES[bench.arc.sense]
-    full1 = h.full_ramp(p.slew, in1) * tu
-    full2 = h.full_ramp(p.slew, in2) * tu
+    if bench.driver is None:
+        full1 = h.full_ramp(p.slew, in1) * tu
+        full2 = h.full_ramp(p.slew, in2) * tu
+    else:
+        # the whole span of the shaped edge, from rail to rail
+        full1 = bench.driver.span(in1) * p.slew * h.slew_derate_from_library * tu
+        full2 = bench.driver.span(in2) * p.slew * h.slew_derate_from_library * tu
     est = estimate_edge_ns(bench.cell, p, tu, cu) * 1e-9
     # The step is tied to the output edge: the faster measured edge may be down to
     # 0.09 x est, and the step est / STEPS_PER_EST keeps it under 1/20 of that (each
@@ -135,7 +199,13 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
     tstop = t1 + window
     v = p.vdd
     lo_v, hi_v = (0.0, v) if in1 == "rise" else (v, 0.0)
-    pwl = [(0.0, lo_v)] + ramp(t0, full1, lo_v, hi_v) + ramp(t1, full2, hi_v, lo_v)
+    if bench.driver is None:
+        pwl = [(0.0, lo_v)] + ramp(t0, full1, lo_v, hi_v) + ramp(t1, full2, hi_v, lo_v)
+    else:
+        st = p.slew * h.slew_derate_from_library * tu
+        d = bench.driver
+        pwl = ([(0.0, lo_v)] + d.waveform(in1, t0 + d.lead(in1) * st, st, lo_v, hi_v)
+               + d.waveform(in2, t1 + d.lead(in2) * st, st, hi_v, lo_v))
 
     def slew_pts(edge):
         lo, hi = h.slew_fraction(edge)
@@ -183,6 +253,28 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
         t_settle_second=fmt(tstop - 0.5 * tmax),
         t_first_from=fmt(0.0), t_first_to=fmt(t1), t_second_from=fmt(t1),
     )
+    if bench.kind == "driver":
+        # X1 is driven by `in`; out = X2's output; the input edge 1 makes out move
+        # the same way (two inversions)
+        def ports(a, y):
+            m = {bench.arc.related_pin: a, bench.arc.pin: y, "VPWR": "vdd", "VPB": "vdd",
+                 "VGND": "vss", "VNB": "vss"}
+            return " ".join(m[q] for q in bench.cell.ports)
+        nodes = ["in", "n1", "out", "n3", "n4"]
+        for k in range(4):
+            vals[f"ports_{k + 1}"] = ports(nodes[k], nodes[k + 1])
+        meas, prints = [], []
+        # the last crossing of each level inside each edge's half of the run: a
+        # fast input's kick through the gates' overlap capacitance can move node out
+        # by a few percent before its real transition, and a first crossing would
+        # catch that kick
+        for k, lv in enumerate(DRIVER_LEVELS):
+            for e, name, a, b in ((in1, "a", 0.0, t1), (in2, "b", t1, tstop)):
+                meas.append(f"meas tran {name}_{k} when v(out)={fmt(lv * v if e == 'rise' else (1 - lv) * v)} "
+                            f"{e}=LAST from={fmt(a)} to={fmt(b)}")
+                prints.append(f"print {name}_{k}")
+        vals["level_meas"] = "\n".join(meas)
+        vals["level_print"] = "\n".join(prints)
     # numbers the reader needs, not the template
     vals["_meta"] = dict(tmax=tmax, tstop=tstop, vdd=v, out1=out1, out2=out2,
                          in1=in1, in2=in2, t1=t1)

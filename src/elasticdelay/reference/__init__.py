@@ -168,17 +168,37 @@ def _settle_guess(p: RefPoint) -> float:
     return 6.0 * r_ohm * c + 20e-12
 
 
-def inv_x1_deck(p: RefPoint, th: Thresholds, model_lib: Path | str, process: str,
-                max_step: float, settle: float, devices: dict = DEVICES) -> tuple[str, dict]:
-    """(deck text, timing) for one point: input rises at t0, falls at t1."""
-    v = p.vdd
-    full_r = th.full_ramp(p.slew, "rise") * 1e-9
-    full_f = th.full_ramp(p.slew, "fall") * 1e-9
-    lead = max(20e-12, 40 * max_step)
-    t0 = lead
+def input_pwl(v: float, slew: float, th: Thresholds, t0: float, settle: float,
+              driver=None) -> tuple[list, float, float, float, float]:
+    """(pwl, t1, tstop, full_r, full_f): an input that rises from t0 and falls from t1.
+
+    driver None: linear ramps; else a DriverShape (its normalized waveform, the same
+    convention the characterisation declares), scaled so that its slew-threshold
+    time is slew (ns) times the derate."""
+    if driver is None:
+        full_r = th.full_ramp(slew, "rise") * 1e-9
+        full_f = th.full_ramp(slew, "fall") * 1e-9
+        t1 = t0 + full_r + settle
+        tstop = t1 + full_f + settle
+        pwl = [(0.0, 0.0), (t0, 0.0), (t0 + full_r, v), (t1, v), (t1 + full_f, 0.0), (tstop, 0.0)]
+        return pwl, t1, tstop, full_r, full_f
+    st = slew * th.slew_derate * 1e-9
+    full_r, full_f = driver.span("rise") * st, driver.span("fall") * st
     t1 = t0 + full_r + settle
     tstop = t1 + full_f + settle
-    pwl = [(0.0, 0.0), (t0, 0.0), (t0 + full_r, v), (t1, v), (t1 + full_f, 0.0), (tstop, 0.0)]
+    pwl = ([(0.0, 0.0)] + driver.waveform("rise", t0 + driver.lead("rise") * st, st, 0.0, v)
+           + driver.waveform("fall", t1 + driver.lead("fall") * st, st, v, 0.0) + [(tstop, 0.0)])
+    return pwl, t1, tstop, full_r, full_f
+
+
+def inv_x1_deck(p: RefPoint, th: Thresholds, model_lib: Path | str, process: str,
+                max_step: float, settle: float, devices: dict = DEVICES,
+                driver=None) -> tuple[str, dict]:
+    """(deck text, timing) for one point: input rises at t0, falls at t1."""
+    v = p.vdd
+    lead = max(20e-12, 40 * max_step)
+    t0 = lead
+    pwl, t1, tstop, full_r, full_f = input_pwl(v, p.slew, th, t0, settle, driver)
     n, pf = devices["n"], devices["p"]
     text = "\n".join([
         "* elasticdelay reference: INV X1, transistors inline (independent of the project's",
@@ -225,11 +245,12 @@ class InvMeasurement:
 
 def _measure_point(p: RefPoint, th: Thresholds, kit: Kit, folder: Path, process: str,
                    max_step: float, settle_tries: int, devices: dict,
-                   min_steps_per_edge: int) -> InvMeasurement:
+                   min_steps_per_edge: int, driver=None) -> InvMeasurement:
     settle = _settle_guess(p)
     what = p.label()
     for attempt in range(settle_tries + 1):
-        text, tm = inv_x1_deck(p, th, kit.combined_lib, process, max_step, settle, devices)
+        text, tm = inv_x1_deck(p, th, kit.combined_lib, process, max_step, settle, devices,
+                               driver)
         w = run_deck(text, folder, "inv_x1", tm["tstop"], what)
         t = w["time"]
         tm["tend"] = float(t[-1])   # tstop, as ngspice's last time point holds it
@@ -265,7 +286,7 @@ def measure_inv_x1(points: Iterable, thresholds: Thresholds, *, kit: Kit | None 
                    work: Path | None = None, process: str = config.PROCESS_CORNER,
                    max_step_ps: float = 0.25, settle_tries: int = 3,
                    min_steps_per_edge: int = 20, jobs: int | None = None,
-                   devices: dict = DEVICES) -> list[InvMeasurement]:
+                   devices: dict = DEVICES, driver=None) -> list[InvMeasurement]:
     """Measure INV X1 at each point (vdd V, temp C, slew ns, load pF) independently.
 
     `points`: RefPoint or any 4-sequence / object with .vdd .temp .slew .load.
@@ -282,7 +303,7 @@ def measure_inv_x1(points: Iterable, thresholds: Thresholds, *, kit: Kit | None 
 
     def one(p):
         return _measure_point(p, thresholds, kit, folder, process, max_step, settle_tries,
-                              devices, min_steps_per_edge)
+                              devices, min_steps_per_edge, driver)
 
     if n == 1 or len(pts) <= 1:
         return [one(p) for p in pts]

@@ -23,7 +23,7 @@ from .. import config
 from ..cells import INV_X1, Cell
 from ..kit import Kit, get_kit
 from ..runner import write_netlist
-from . import Thresholds
+from . import Thresholds, input_pwl
 from .spice import need, run_deck
 from .waves import ReferenceFailure, crossing, crossings, transition_around, value_at
 
@@ -106,13 +106,9 @@ class ChainResult:
 
 def chain_deck(cell: Cell, flavour: str, netlist: Path, kit: Kit, process: str, stages: int,
                vdd: float, temp: float, slew: float, load: float, th: Thresholds,
-               max_step: float, settle: float) -> tuple[str, dict]:
-    full_r = th.full_ramp(slew, "rise") * 1e-9
-    full_f = th.full_ramp(slew, "fall") * 1e-9
+               max_step: float, settle: float, driver=None) -> tuple[str, dict]:
     t0 = max(20e-12, 40 * max_step)
-    t1 = t0 + full_r + settle
-    tstop = t1 + full_f + settle
-    pwl = [(0.0, 0.0), (t0, 0.0), (t0 + full_r, vdd), (t1, vdd), (t1 + full_f, 0.0), (tstop, 0.0)]
+    pwl, t1, tstop, _fr, _ff = input_pwl(vdd, slew, th, t0, settle, driver)
     nodes = [f"n{k}" for k in range(stages + 1)]
     text = _template("chain").substitute(
         stages=stages, subckt=cell.name, flavour=flavour,
@@ -131,7 +127,7 @@ def run_chain(vdd: float, temp: float, slew: float, load: float, thresholds: Thr
               cell: Cell = INV_X1, flavour: str = "std", stages: int = 5,
               kit: Kit | None = None, work: Path | None = None,
               process: str = config.PROCESS_CORNER, max_step_ps: float = 0.25,
-              settle_tries: int = 3) -> ChainResult:
+              settle_tries: int = 3, driver=None) -> ChainResult:
     """A `stages`-long chain of `cell` driven by an ideal ramp of slew index `slew` (ns)
     with `load` (pF) on the last output; the input rises, then falls.
 
@@ -154,7 +150,7 @@ def run_chain(vdd: float, temp: float, slew: float, load: float, thresholds: Thr
     nodes = [f"v(n{k})" for k in range(stages + 1)]
     for attempt in range(settle_tries + 1):
         text, tm = chain_deck(cell, flavour, netlist, kit, process, stages, vdd, temp, slew,
-                              load, th, max_step, settle)
+                              load, th, max_step, settle, driver)
         w = run_deck(text, folder, f"chain{stages}", tm["tstop"], what)
         t = w["time"]
         vs = [need(w, n, what) for n in nodes]

@@ -18,6 +18,8 @@ import os
 import re
 import subprocess
 import threading
+
+import numpy as np
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -261,6 +263,36 @@ class SessionRunner:
                 raise SimulationError(f"{where}: input charge has the wrong sign ({q1}, {q2})")
             c = {meta["in1"]: abs(q1) / v / cu, meta["in2"]: abs(q2) / v / cu}
             return "ok", {"rise_capacitance": c["rise"], "fall_capacitance": c["fall"]}
+        if bench.kind == "driver":
+            from ..decks import DRIVER_LEVELS
+            # node out follows the input (two inversions): it ends the first edge at
+            # the input's first level and the second at its second
+            if not (settled("v_settle_first", meta["in1"]) and settled("v_settle_second", meta["in2"])):
+                if job.tries >= config.POINT_RETRIES:
+                    raise SimulationError(f"{where}: output not settled after {job.tries} retries")
+                return "retry", Knobs(job.knobs.step_scale, job.knobs.window_scale * 2.0)
+            out = {}
+            for e, name in ((meta["in1"], "a"), (meta["in2"], "b")):
+                ts = []
+                for k in range(len(DRIVER_LEVELS)):
+                    x = vals.get(f"{name}_{k}")
+                    if x is None:
+                        raise SimulationError(f"{where}: .meas gave no value for {name}_{k}")
+                    ts.append(x)
+                if any(b <= a for a, b in zip(ts, ts[1:])):
+                    raise SimulationError(f"{where}: the {e} edge is not monotonic at the sampled levels")
+                lo, hi = bench.header.slew_fraction(e)
+                t_lo = float(np.interp(lo, DRIVER_LEVELS, ts))
+                t_hi = float(np.interp(hi, DRIVER_LEVELS, ts))
+                st = t_hi - t_lo
+                if st * config.STEP_PER_EDGE < meta["tmax"]:
+                    if job.tries >= config.POINT_RETRIES:
+                        raise SimulationError(f"{where}: time step still coarser than the edge after retries")
+                    scale = job.knobs.step_scale * 2.0 * meta["tmax"] / (st * config.STEP_PER_EDGE)
+                    return "retry", Knobs(scale, job.knobs.window_scale)
+                out[e] = [(t - t_lo) / st for t in ts]
+                out[f"{e}_slew"] = bench.header.table_transition(st) / bench.header.time_unit_s
+            return "ok", out
         raise SimulationError(f"unknown bench kind {bench.kind}")
 
     # -- public
@@ -320,7 +352,21 @@ def write_netlist(cell, flavour: str, work: Path | None = None) -> Path:
 
 
 def make_bench(kind: str, cell, arc, flavour: str, kit: Kit, header, work: Path | None = None,
-               process: str = config.PROCESS_CORNER) -> Bench:
+               process: str = config.PROCESS_CORNER, driver=None) -> Bench:
     return Bench(kind=kind, cell=cell, arc=arc, flavour=flavour, header=header,
                  model_lib=str(kit.combined_lib), process=process,
-                 netlist_file=str(write_netlist(cell, flavour, work)))
+                 netlist_file=str(write_netlist(cell, flavour, work)), driver=driver)
+
+
+def measure_driver(runner: "SessionRunner", cell, flavour: str, kit: Kit, header,
+                   vdd: float, temp: float, slew: float = config.DRIVER_RAMP_SLEW,
+                   load: float = config.DRIVER_EST_LOAD):
+    """The driver waveform: the normalized shape of an edge of `cell` driven by
+    `cell` and loaded by `cell`, measured with ngspice at (vdd, temp)."""
+    from ..decks import DRIVER_LEVELS, DriverShape
+    bench = make_bench("driver", cell, cell.arcs[0], flavour, kit, header, runner.work)
+    r = runner.run(bench, [Point(vdd, temp, slew, load)])[0]
+    return DriverShape(DRIVER_LEVELS, tuple(r["rise"]), tuple(r["fall"]),
+                       source=f"{cell.name}/{flavour} driven by {cell.name}, loaded by {cell.name}, "
+                              f"at {vdd:g} V, {temp:g} C (ngspice, the project's driver deck); "
+                              f"measured slews rise {r['rise_slew']:.6g}, fall {r['fall_slew']:.6g}")

@@ -1,0 +1,38 @@
+* elasticdelay deck template: the driver waveform, a real gate's output edge
+* ${subckt} X1 is driven by a linear ramp (slew index ${slew_ns} ns); X1 drives X2,
+* X2 drives X3 and X3 drives X4.  The edges of X2's output (node out: a gate driven
+* by a gate, loaded by a gate) are sampled at fixed fractions of the swing; their
+* normalized shape is the input waveform of the characterisation benches.
+.lib ${model_lib} ${process}
+.include ${netlist}
+.options ${options}
+.temp ${temp}
+VDD vdd 0 ${vdd}
+VSS vss 0 0
+VIN in 0 pwl(${pwl})
+X1 ${ports_1} ${subckt}
+X2 ${ports_2} ${subckt}
+X3 ${ports_3} ${subckt}
+X4 ${ports_4} ${subckt}
+.control
+set numdgt=12
+*>>> point
+echo @@point ${idx}
+alter vdd dc=${vdd}
+alter vin pwl = [ ${pwl_vec} ]
+option temp=${temp}
+tran ${tmax} ${tstop} 0 ${tmax}
+let tend = time[length(time)-1]
+print tend
+${level_meas}
+meas tran v_settle_first find v(out) at=${t_settle_first}
+meas tran v_settle_second find v(out) at=${t_settle_second}
+${level_print}
+print v_settle_first
+print v_settle_second
+echo @@end ${idx}
+destroy all
+*<<< point
+quit
+.endc
+.end
