@@ -32,15 +32,15 @@ def allowed(y):
     return np.maximum(config.UNSEEN_REL * np.abs(y), config.UNSEEN_ABS_NS)
 
 
-def runner():
+def runner(vts):
     """The project's runner and its comb_arc bench, with the characterisation's input
-    waveform (the measured driver shape)."""
-    from elasticdelay.characterise import driver_shape
+    waveform (the driver edge measured at each point's supply and temperature)."""
+    from elasticdelay.characterise import drivers_at
     kit = get_kit()
     h = read_header(kit.hd_liberty())
     r = SessionRunner(kit)
     return r, make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", kit, h, r.work,
-                         driver=driver_shape(r, kit, h))
+                         driver=drivers_at(r, kit, h, vts))
 
 
 # ------------------------------------------------------------------ forms and samples
@@ -74,7 +74,7 @@ def predict(vv, tt, y, v, t, form):
 
 
 def vt_study():
-    r, b = runner()
+    r, b = runner([(float(v), float(t)) for v in DENSE_V for t in DENSE_T])
     pts = [Point(float(v), float(t), s, l) for v in DENSE_V for t in DENSE_T for s, l in SL]
     res = r.run(b, pts)
     data = collections.defaultdict(dict)
@@ -117,10 +117,10 @@ def vt_study():
 
 # ------------------------------------------------------------------ grid density
 def grid_study():
-    r, b = runner()
     S = np.geomspace(0.01, 1.5, 25)
     L = np.geomspace(0.0005, 0.18, 25)
     corners = ((0.9, -30.0), (1.8, 25.0), (1.2, 120.0))
+    r, b = runner(corners)
     pts = [Point(v, t, float(s), float(l)) for v, t in corners for s in S for l in L]
     res = r.run(b, pts)
     D = collections.defaultdict(dict)

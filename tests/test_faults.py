@@ -80,7 +80,7 @@ def reference(kit, header, work):
     from elasticdelay.characterise import driver_shape
     from elasticdelay.reference import Thresholds, measure_inv_x1
     from elasticdelay.runner import SessionRunner
-    driver = driver_shape(SessionRunner(kit, work=work), kit, header)
+    driver = driver_shape(SessionRunner(kit, work=work), kit, header, CORNER.vdd, CORNER.temp)
     pts = [(CORNER.vdd, CORNER.temp, s, l) for s in SLEWS for l in LOADS]
     return measure_inv_x1(pts, Thresholds.from_header(header), kit=kit, work=work, driver=driver)
 

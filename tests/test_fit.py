@@ -123,3 +123,25 @@ def test_non_finite_samples_fail():
             "fall_capacitance": np.ones((len(V), len(T))) * 0.002}
     with pytest.raises(ModelError):
         fit_model("INV_X1", "std", "A", "Y", "negative_unate", V, T, S, L, samples, caps)
+
+
+def test_a_pin_with_several_arcs_gets_the_larger_capacitance_in_both_orders():
+    """cell_tables: one input pin in two arcs takes the larger measured rise and the
+    larger measured fall capacitance, whichever arc comes first."""
+    import dataclasses
+
+    from elasticdelay.cells import INV_X1
+    from elasticdelay.characterise import cell_tables
+    from elasticdelay.config import Corner
+
+    m1, _ = _model()
+    m2 = dataclasses.replace(m1, cap_coefs={k: v.copy() for k, v in m1.cap_coefs.items()})
+    m2.cap_coefs["rise_capacitance"][..., 0] += 0.001      # larger rise on m2
+    m1.cap_coefs["fall_capacitance"][..., 0] += 0.002      # larger fall on m1
+    c = Corner(1.2, 50.0)
+    want_rise = m2.pin_cap("rise_capacitance", c.vdd, c.temp)
+    want_fall = m1.pin_cap("fall_capacitance", c.vdd, c.temp)
+    for order in ([m1, m2], [m2, m1]):
+        ct = cell_tables(INV_X1, order, c)
+        assert ct.input_caps["A"].rise == pytest.approx(want_rise)
+        assert ct.input_caps["A"].fall == pytest.approx(want_fall)

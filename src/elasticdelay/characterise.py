@@ -17,7 +17,7 @@ from .fit.vt_quadratic import VTModel, fit_model
 from .kit import Kit
 from .liberty.header import KitHeader
 from .liberty.tables import TABLES, ArcTables, CellTables, LibraryTables, PinCap
-from .runner import SessionRunner, make_bench, measure_driver
+from .runner import SessionRunner, make_bench, measure_drivers
 
 
 def sample_points(v_levels, t_levels, slews, loads) -> list[Point]:
@@ -25,18 +25,30 @@ def sample_points(v_levels, t_levels, slews, loads) -> list[Point]:
             for v, t, s, l in itertools.product(v_levels, t_levels, slews, loads)]
 
 
-def driver_shape(runner: SessionRunner, kit: Kit, header: KitHeader) -> DriverShape:
-    """The input waveform of every characterisation bench: an INV_X1 (std) output
-    driving an INV_X1, measured at the kit header's nominal supply and temperature."""
+def drivers_at(runner: SessionRunner, kit: Kit, header: KitHeader, vts) -> dict:
+    """The input waveform of the characterisation benches at each (vdd, temp): an
+    INV_X1 (std) output edge driving an INV_X1, measured at that supply and
+    temperature ({vt_key: DriverShape})."""
     from .cells import INV_X1
-    return measure_driver(runner, INV_X1, "std", kit, header, header.nom_voltage,
-                          header.nom_temperature)
+    return measure_drivers(runner, INV_X1, "std", kit, header, vts)
+
+
+def driver_shape(runner: SessionRunner, kit: Kit, header: KitHeader, vdd: float,
+                 temp: float) -> DriverShape:
+    """The input waveform at one (vdd, temp)."""
+    return next(iter(drivers_at(runner, kit, header, [(vdd, temp)]).values()))
+
+
+DRIVER_CONVENTION = ("input waveform of every table: the edge of an INV_X1 (std) output driving "
+                     "an INV_X1, measured with ngspice at the table's own supply and temperature "
+                     "and scaled in time so that its slew-threshold time is the table's input "
+                     "transition (decks/driver.spice)")
 
 
 def characterise_arc(runner: SessionRunner, cell: Cell, arc, flavour: str, kit: Kit,
                      header: KitHeader, v_levels=config.FIT_VDD, t_levels=config.FIT_TEMP,
                      slews=config.SLEW_INDEX, loads=config.LOAD_INDEX,
-                     driver: DriverShape | None = None) -> tuple[dict, dict]:
+                     driver=None) -> tuple[dict, dict]:
     """Measured samples: (table -> (nV, nT, n1, n2) array, cap -> (nV, nT) array)."""
     bench = make_bench("comb_arc", cell, arc, flavour, kit, header, runner.work, driver=driver)
     pts = sample_points(v_levels, t_levels, slews, loads)
@@ -55,7 +67,9 @@ def characterise_arc(runner: SessionRunner, cell: Cell, arc, flavour: str, kit: 
 def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
                  header: KitHeader, **grid) -> list[VTModel]:
     models = []
-    driver = driver_shape(runner, kit, header)
+    v_levels = grid.get("v_levels", config.FIT_VDD)
+    t_levels = grid.get("t_levels", config.FIT_TEMP)
+    driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels])
     for arc in cell.arcs:
         samples, caps = characterise_arc(runner, cell, arc, flavour, kit, header, driver=driver,
                                          **grid)
@@ -65,7 +79,7 @@ def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
                 "netlist_sha256": cell.digest(flavour), "model_identity": kit.model_identity(),
                 "header": header.source,
                 "pin_cap_bench": {"slew": config.PIN_CAP_SLEW, "load": config.PIN_CAP_LOAD},
-                "driver": driver.to_json()}
+                "driver": DRIVER_CONVENTION}
         models.append(fit_model(cell.name, flavour, arc.related_pin, arc.pin, arc.sense,
                                 v_levels, t_levels, grid.get("slews", config.SLEW_INDEX),
                                 grid.get("loads", config.LOAD_INDEX), samples, caps, meta))

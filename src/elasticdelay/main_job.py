@@ -16,6 +16,7 @@ from . import config
 from .calc.paths import (PathError, arc_eval, chain_stages, find_arc, find_cell, propagate,
                          ring_period, ring_stages)
 from .cells import INV_X1
+from .characterise import DRIVER_CONVENTION
 from .config import Corner
 from .gates import Item, Verdict, judge_worst, worst_error_item
 from .kit import get_kit
@@ -39,9 +40,15 @@ def _git_commit() -> str:
 
 
 # ---------------------------------------------------------------- the steps
-def driver_of(state: RunState):
-    from .decks import DriverShape
-    return DriverShape.from_json(state.models[0].meta["driver"])
+def drivers_for(state: RunState, vts) -> dict:
+    """The characterisation's input waveform at each (vdd, temp) of `vts`."""
+    from .characterise import drivers_at
+    return drivers_at(state.runner, state.kit, state.header, vts)
+
+
+def driver_at(state: RunState, corner: Corner):
+    from .decks import vt_key
+    return drivers_for(state, [(corner.vdd, corner.temp)])[vt_key(corner.vdd, corner.temp)]
 
 
 def step_characterise(state: RunState) -> None:
@@ -62,8 +69,7 @@ def step_liberty(state: RunState, corners: list[Corner]) -> None:
              f"({config.PROCESS_CORNER}); model: ln(D) quadratic in (Vdd, T) per grid point "
              f"and (V, T) patch, fitted on supplies {list(state.models[0].v_levels)} V and "
              f"temperatures {list(state.models[0].t_levels)} C; evaluated at this corner",
-             "input waveform of every table (a table's input transition is its "
-             "slew-threshold time): " + driver_of(state).source]
+             DRIVER_CONVENTION]
     items = []
     for c in corners:
         path = write_library(state, [(INV_X1, state.models)], "std", c, notes)
@@ -95,8 +101,9 @@ def step_unseen(state: RunState) -> None:
     from .unseen import draw_unseen, judge_unseen, model_values
     pts = draw_unseen()
     m = state.models[0]
+    drivers = drivers_for(state, [(p.vdd, p.temp) for p in pts])
     bench = make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", state.kit, state.header,
-                       state.runner.work, driver=driver_of(state))
+                       state.runner.work, driver=drivers)
     sim = state.runner.run(bench, pts)
     mv = [model_values(m, p) for p in pts]
     v = judge_unseen("INV_X1/std A->Y", pts, mv, sim)
@@ -155,7 +162,7 @@ def step_reference(state: RunState, corner: Corner) -> None:
     th = Thresholds.from_header(state.header)
     pts = [(corner.vdd, corner.temp, s, l) for s, l in config.REFERENCE_SLEW_LOAD]
     refs = measure_inv_x1(pts, th, kit=state.kit, work=state.runner.work, jobs=state.runner.jobs,
-                          driver=driver_of(state))
+                          driver=driver_at(state, corner))
     lib = _read(state, state.libs[corner.name], corner)
     state.verdicts.append(liberty_vs_reference(lib, corner, INV_X1.name, refs))
     sample = SAMPLE_DIR / f"elasticdelay_std_{corner.name}.lib"
@@ -186,7 +193,7 @@ def step_chain(state: RunState, corner: Corner) -> None:
     sta_by_pin = {a.pin: a for a in sta}
     th = Thresholds.from_header(state.header)
     sim = run_chain(corner.vdd, corner.temp, config.CHAIN_SLEW, config.CHAIN_LOAD, th,
-                    kit=state.kit, work=state.runner.work, driver=driver_of(state))
+                    kit=state.kit, work=state.runner.work, driver=driver_at(state, corner))
     sta_items, path_items, rows = [], [], []
     for in_edge in ("rise", "fall"):
         calc = propagate(lib, stages, in_edge, config.CHAIN_SLEW)

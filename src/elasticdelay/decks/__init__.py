@@ -107,6 +107,11 @@ class DriverShape:
         return cls(tuple(d["levels"]), tuple(d["rise"]), tuple(d["fall"]), d.get("source", ""))
 
 
+def vt_key(vdd: float, temp: float) -> tuple:
+    """The key of a (supply, temperature) pair in a dict of driver waveforms."""
+    return (round(float(vdd), 9), round(float(temp), 9))
+
+
 @dataclass(frozen=True)
 class Bench:
     """What a session needs to render and read one kind of deck for one arc."""
@@ -121,8 +126,18 @@ class Bench:
     netlist_file: str         # rendered netlist, outside the repository
     options: str = "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"
     #: the input waveform: None for the linear ramp the kit's header names
-    #: (driver_waveform "ramp"), else the measured shape of a real gate's output
-    driver: DriverShape | None = None
+    #: (driver_waveform "ramp"); a DriverShape for one shape at every point; or a
+    #: dict {(vdd, temp): DriverShape}, the shape measured at each point's supply and
+    #: temperature (what the characterisation uses)
+    driver: object = None
+
+    def driver_at(self, vdd: float, temp: float):
+        if self.driver is None or isinstance(self.driver, DriverShape):
+            return self.driver
+        key = vt_key(vdd, temp)
+        if key not in self.driver:
+            raise KeyError(f"{self.label}: no driver waveform measured at {vdd:g} V, {temp:g} C")
+        return self.driver[key]
 
     @property
     def label(self) -> str:
@@ -177,13 +192,14 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
     h = bench.header
     tu, cu = h.time_unit_s, h.cap_unit_f
     (in1, out1), (in2, out2) = EDGES[bench.arc.sense]
-    if bench.driver is None:
+    drv = bench.driver_at(p.vdd, p.temp)
+    if drv is None:
         full1 = h.full_ramp(p.slew, in1) * tu
         full2 = h.full_ramp(p.slew, in2) * tu
     else:
         # the whole span of the shaped edge, from rail to rail
-        full1 = bench.driver.span(in1) * p.slew * h.slew_derate_from_library * tu
-        full2 = bench.driver.span(in2) * p.slew * h.slew_derate_from_library * tu
+        full1 = drv.span(in1) * p.slew * h.slew_derate_from_library * tu
+        full2 = drv.span(in2) * p.slew * h.slew_derate_from_library * tu
     est = estimate_edge_ns(bench.cell, p, tu, cu) * 1e-9
     # The step is tied to the output edge: the faster measured edge may be down to
     # 0.09 x est, and the step est / STEPS_PER_EST keeps it under 1/20 of that (each
@@ -199,13 +215,19 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
     tstop = t1 + window
     v = p.vdd
     lo_v, hi_v = (0.0, v) if in1 == "rise" else (v, 0.0)
-    if bench.driver is None:
+    st = p.slew * h.slew_derate_from_library * tu    # slew-threshold time of the input
+    if drv is None:
         pwl = [(0.0, lo_v)] + ramp(t0, full1, lo_v, hi_v) + ramp(t1, full2, hi_v, lo_v)
+        # the input's slew-threshold crossings
+        f1, f2 = h.slew_fraction(in1), h.slew_fraction(in2)
+        win1 = (t0 + f1[0] * full1, t0 + f1[1] * full1)
+        win2 = (t1 + (1 - f2[1]) * full2, t1 + (1 - f2[0]) * full2)
     else:
-        st = p.slew * h.slew_derate_from_library * tu
-        d = bench.driver
+        d = drv
         pwl = ([(0.0, lo_v)] + d.waveform(in1, t0 + d.lead(in1) * st, st, lo_v, hi_v)
                + d.waveform(in2, t1 + d.lead(in2) * st, st, hi_v, lo_v))
+        win1 = (t0 + d.lead(in1) * st, t0 + d.lead(in1) * st + st)
+        win2 = (t1 + d.lead(in2) * st, t1 + d.lead(in2) * st + st)
 
     def slew_pts(edge):
         lo, hi = h.slew_fraction(edge)
@@ -251,7 +273,8 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
         slew_ns=f"{p.slew:g}",
         tmax=fmt(tmax), tstop=fmt(tstop), t_settle_first=fmt(t1),
         t_settle_second=fmt(tstop - 0.5 * tmax),
-        t_first_from=fmt(0.0), t_first_to=fmt(t1), t_second_from=fmt(t1),
+        t_win1_from=fmt(win1[0]), t_win1_to=fmt(win1[1]),
+        t_win2_from=fmt(win2[0]), t_win2_to=fmt(win2[1]),
     )
     if bench.kind == "driver":
         # X1 is driven by `in`; out = X2's output; the input edge 1 makes out move
@@ -277,7 +300,9 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
         vals["level_print"] = "\n".join(prints)
     # numbers the reader needs, not the template
     vals["_meta"] = dict(tmax=tmax, tstop=tstop, vdd=v, out1=out1, out2=out2,
-                         in1=in1, in2=in2, t1=t1)
+                         in1=in1, in2=in2, t1=t1,
+                         swing1=(h.slew_fraction(in1)[1] - h.slew_fraction(in1)[0]) * v,
+                         swing2=(h.slew_fraction(in2)[1] - h.slew_fraction(in2)[0]) * v)
     return vals
 
 

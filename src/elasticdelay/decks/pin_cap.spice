@@ -1,8 +1,11 @@
 * elasticdelay deck template: input capacitance of pin ${related_pin} of ${subckt}
-* The input is driven by an ideal ramp (slew index ${slew_ns} ns) while the output
-* ${pin} switches into its load; the capacitance of each edge is the charge the
-* source delivers from the start of the ramp until everything has settled, divided
-* by the swing: C = |Q| / Vdd.
+* The input is driven by the benches' input waveform (slew index ${slew_ns} ns) while
+* the output ${pin} switches into its load; the capacitance of each edge is the charge
+* the source delivers while the input moves between its slew thresholds, divided by
+* that voltage step: C = |Q| / ((hi - lo) * Vdd).  (The whole edge's charge includes
+* the overlap charge that arrives after the input has settled, as the cell's output
+* swings; it overstated the load an INV_X1 input presents to its driver by 15% at
+* 1.2 V, 55 C -- docs/model.md.)
 .lib ${model_lib} ${process}
 .include ${netlist}
 .options ${options}
@@ -25,9 +28,9 @@ option temp=${temp}
 tran ${tmax} ${tstop} 0 ${tmax}
 let tend = time[length(time)-1]
 print tend
-meas tran q_first integ i(vin) from=${t_first_from} to=${t_first_to}
-meas tran q_second integ i(vin) from=${t_second_from} to=${tstop}
-meas tran v_settle_first find v(out) at=${t_first_to}
+meas tran q_first integ i(vin) from=${t_win1_from} to=${t_win1_to}
+meas tran q_second integ i(vin) from=${t_win2_from} to=${t_win2_to}
+meas tran v_settle_first find v(out) at=${t_settle_first}
 meas tran v_settle_second find v(out) at=${t_settle_second}
 print q_first
 print q_second

@@ -17,9 +17,9 @@ Conventions (library units of the kit header: ns, pF):
   transition times the derate is the time between the slew thresholds);
 - delay: input crossing its input threshold to output crossing its output threshold;
 - output transition: time between the slew thresholds divided by the derate;
-- input capacitance of an edge: |charge delivered by the input source from the start
-  of that input ramp until the next edge starts| / Vdd, the output switching into the
-  point's load.
+- input capacitance of an edge: |charge delivered by the input source while the
+  input moves between its slew thresholds| / ((upper - lower) * Vdd), the output
+  switching into the point's load.
 Thresholds come in as arguments (Thresholds.from_header on the kit's Liberty header);
 none is written here.
 """
@@ -127,18 +127,31 @@ def edge_measure(t, vin, vout, vdd: float, th: Thresholds, in_edge: str, out_edg
 
 
 def input_capacitance(t, i_src, vdd: float, t0: float, t1: float, in_edge: str,
-                      what: str) -> float:
-    """|charge| delivered by the input source over [t0, t1], over vdd (farad).
+                      what: str, vin=None, th: "Thresholds | None" = None) -> float:
+    """The input capacitance of one edge (farad).
 
+    With `vin` and `th`: |charge| delivered by the input source while the input moves
+    between its slew thresholds (found on the waveform, within [t0, t1]), over that
+    voltage step.  Without them: |charge| over [t0, t1], over vdd.
     `i_src` is the source's branch current as SPICE reports it (into its + node): a
     rising input draws negative current, a falling one positive.  A charge of the
     wrong sign raises.
     """
+    if vin is not None and th is not None:
+        lo, hi = th.slew(in_edge)
+        first, second = (lo, hi) if in_edge == "rise" else (hi, lo)
+        ta = crossing(t, vin, first * vdd, in_edge, t0, f"{what}: input {in_edge} window start")
+        tb = crossing(t, vin, second * vdd, in_edge, ta, f"{what}: input {in_edge} window end")
+        if tb > t1:
+            raise ReferenceFailure(f"{what}: input {in_edge} window ends after {t1} s")
+        t0, t1, step = ta, tb, (hi - lo) * vdd
+    else:
+        step = vdd
     q = integrate(t, i_src, t0, t1)
     sign = -1.0 if in_edge == "rise" else 1.0
     if sign * q <= 0:
         raise ReferenceFailure(f"{what}: input charge of the {in_edge} edge has the wrong sign ({q} C)")
-    return abs(q) / vdd
+    return abs(q) / step
 
 
 # --------------------------------------------------------------- the deck
@@ -271,8 +284,9 @@ def _measure_point(p: RefPoint, th: Thresholds, kit: Kit, folder: Path, process:
             raise ReferenceFailure(f"{what}: {name} {x:.4g} s spans fewer than "
                                    f"{min_steps_per_edge} of the fixed steps ({max_step:.3g} s); "
                                    "call with a finer max step")
-    c_rise = input_capacitance(t, iin, p.vdd, tm["t0"], tm["t1"], "rise", what)
-    c_fall = input_capacitance(t, iin, p.vdd, tm["t1"], tm["tend"], "fall", what)
+    # the charge while the input crosses its slew thresholds, over that voltage step
+    c_rise = input_capacitance(t, iin, p.vdd, tm["t0"], tm["t1"], "rise", what, vin, th)
+    c_fall = input_capacitance(t, iin, p.vdd, tm["t1"], tm["tend"], "fall", what, vin, th)
     return InvMeasurement(
         vdd=p.vdd, temp=p.temp, slew=p.slew, load=p.load,
         cell_rise=d_rise / 1e-9, cell_fall=d_fall / 1e-9,

@@ -261,7 +261,8 @@ class SessionRunner:
             s1 = -1.0 if meta["in1"] == "rise" else 1.0
             if s1 * q1 <= 0 or -s1 * q2 <= 0:
                 raise SimulationError(f"{where}: input charge has the wrong sign ({q1}, {q2})")
-            c = {meta["in1"]: abs(q1) / v / cu, meta["in2"]: abs(q2) / v / cu}
+            # the charge while the input crosses its slew thresholds, over that step
+            c = {meta["in1"]: abs(q1) / meta["swing1"] / cu, meta["in2"]: abs(q2) / meta["swing2"] / cu}
             return "ok", {"rise_capacitance": c["rise"], "fall_capacitance": c["fall"]}
         if bench.kind == "driver":
             from ..decks import DRIVER_LEVELS
@@ -281,7 +282,9 @@ class SessionRunner:
                     ts.append(x)
                 if any(b <= a for a, b in zip(ts, ts[1:])):
                     raise SimulationError(f"{where}: the {e} edge is not monotonic at the sampled levels")
-                lo, hi = bench.header.slew_fraction(e)
+                lo, hi = bench.header.slew_fraction(e)     # fractions of the voltage
+                if e == "fall":                               # ... as fractions of the swing
+                    lo, hi = 1.0 - hi, 1.0 - lo
                 t_lo = float(np.interp(lo, DRIVER_LEVELS, ts))
                 t_hi = float(np.interp(hi, DRIVER_LEVELS, ts))
                 st = t_hi - t_lo
@@ -358,15 +361,26 @@ def make_bench(kind: str, cell, arc, flavour: str, kit: Kit, header, work: Path 
                  netlist_file=str(write_netlist(cell, flavour, work)), driver=driver)
 
 
-def measure_driver(runner: "SessionRunner", cell, flavour: str, kit: Kit, header,
-                   vdd: float, temp: float, slew: float = config.DRIVER_RAMP_SLEW,
-                   load: float = config.DRIVER_EST_LOAD):
-    """The driver waveform: the normalized shape of an edge of `cell` driven by
-    `cell` and loaded by `cell`, measured with ngspice at (vdd, temp)."""
-    from ..decks import DRIVER_LEVELS, DriverShape
+def measure_drivers(runner: "SessionRunner", cell, flavour: str, kit: Kit, header, vts,
+                    slew: float = config.DRIVER_RAMP_SLEW, load: float = config.DRIVER_EST_LOAD) -> dict:
+    """The driver waveform at each (vdd, temp) of `vts`: the normalized shape of an
+    edge of `cell` driven by `cell` and loaded by `cell`, measured with ngspice.
+    Returns {vt_key(vdd, temp): DriverShape}."""
+    from ..decks import DRIVER_LEVELS, DriverShape, vt_key
     bench = make_bench("driver", cell, cell.arcs[0], flavour, kit, header, runner.work)
-    r = runner.run(bench, [Point(vdd, temp, slew, load)])[0]
-    return DriverShape(DRIVER_LEVELS, tuple(r["rise"]), tuple(r["fall"]),
-                       source=f"{cell.name}/{flavour} driven by {cell.name}, loaded by {cell.name}, "
-                              f"at {vdd:g} V, {temp:g} C (ngspice, the project's driver deck); "
-                              f"measured slews rise {r['rise_slew']:.6g}, fall {r['fall_slew']:.6g}")
+    vts = [(float(v), float(t)) for v, t in vts]
+    res = runner.run(bench, [Point(v, t, slew, load) for v, t in vts])
+    out = {}
+    for (v, t), r in zip(vts, res):
+        out[vt_key(v, t)] = DriverShape(
+            DRIVER_LEVELS, tuple(r["rise"]), tuple(r["fall"]),
+            source=f"{cell.name}/{flavour} driven by {cell.name}, loaded by {cell.name}, at "
+                   f"{v:g} V, {t:g} C (ngspice, the project's driver deck); its slews: rise "
+                   f"{r['rise_slew']:.6g}, fall {r['fall_slew']:.6g}")
+    return out
+
+
+def measure_driver(runner: "SessionRunner", cell, flavour: str, kit: Kit, header,
+                   vdd: float, temp: float, **kw):
+    """The driver waveform at one (vdd, temp)."""
+    return next(iter(measure_drivers(runner, cell, flavour, kit, header, [(vdd, temp)], **kw).values()))

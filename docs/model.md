@@ -1,0 +1,88 @@
+# The shipped model: form, sample, grid, time step, input waveform, pin capacitance
+
+What was measured to choose each part of the shipped model of INV X1 (std flavour),
+with the command that measured it.  The tables below were printed by
+`studies/model_form.py` (run on 2026-12-17, at the commit named with each table,
+`ELASTICDELAY_JOBS=8`); the experiments in the last two sections were single decks run
+by hand-written scratch files during the same session, described well enough to run
+again but not kept.
+
+Errors are given as a fraction of what the specification's unseen-point bound allows
+at the value (max(5% of it, 2 ps)): a figure above 1 is a miss.
+
+## Form and (V, T) sample
+
+`python studies/model_form.py vt` — held-out values: INV X1 at supplies every 0.025 V
+over 0.9-1.8 V and temperatures every 12.5 C over -30..120 C plus -23.75, -11.25,
+1.25 and 13.75 C, at six (slew, load) points chosen where delay bends most (slow
+inputs into small loads, where the delay crosses zero, and the corners of the grid).
+Every value not on a sample level is predicted from the sample and compared.
+
+TABLE_VT
+
+Findings:
+- One quadratic in (V, T) over the whole range misses by far: at 0.9 V and -30 C the
+  std pfet is close to its threshold (cell_rise grows 15-fold from 1.8 V to 0.9 V at
+  -30 C, 3-fold at 120 C), and with slow inputs into small loads the delay crosses zero
+  (so ln D, which bends the right way at low supply, cannot be used there).
+- Patches of 3 x 3 sample levels, each with its own quadratic in (V, T) of D fitted by
+  least squares weighted by 1 / max(5% |D|, 2 ps), meet the bound with the 15 x 9
+  sample; seven supplies do not.
+- The specification's "seven supply levels" is met as "at least seven": the sample
+  has fifteen, from the kit's nominal 1.8 V to half of it.
+
+## Slew/load grid
+
+`python studies/model_form.py grid` — held-out values: a 25 x 25 log-spaced grid
+(0.01-1.5 ns, 0.0005-0.18 pF) at (0.9 V, -30 C), (1.8 V, 25 C) and (1.2 V, 120 C);
+sub-grids every k-th point are looked up bilinearly (as OpenSTA does) at the others.
+
+TABLE_GRID
+
+The 13 x 13 grid (every second point) is shipped; its worst look-up error leaves room
+for the (V, T) model's own error within the bound, where 7 x 7 (the kit's habit)
+does not.
+
+## Time step
+
+`python studies/model_form.py step` — 96 points drawn with numpy's default_rng(7)
+over the whole (V, T, slew, load) box, run with the shipped deck settings and with a
+step five times finer and ramps of 100 segments.
+
+TABLE_STEP
+
+The step is tied to the output edge (est / 200, checked against the measured faster
+edge: at most 1/20 of it, else a retry with a finer step, at most two retries).  The
+input ramp is resolved by breakpoints: it is written as 20 segments.  Before that, a
+fast input into a slow output (1.09 V, 87 C, slew 0.04 ns, load 0.1 pF) gave cell_fall
+0.9552 ns at 20 steps per output edge against 0.9611 ns with a step five times finer
+(0.6%): the step was coarser than the input ramp.
+
+## Input waveform
+
+A linear ramp (the kit header's `driver_waveform` "ramp") into INV X1 made the tables
+describe a stage badly when that stage is driven by a real gate: at 1.2 V, 55 C, an
+INV X1 driven by an INV X1 output of 20-80% slew 41.9 ps and loaded by an INV X1
+(itself loaded) gave a fall delay of 53.6 ps and a fall transition of 28.6 ps; a
+linear ramp of the same 20-80% slew gave 43.5 ps and 20.3 ps (-19%, -29%).  A real
+gate's edge has a long tail after 80% (99% at 3.0 slew times after 20% on a rising
+edge, against 1.3 for a ramp).  With ramp-characterised tables the 5-stage ring missed
+by -8.7% (1.20 V, 55 C) and -13.9% (0.96 V, 0 C).
+
+So every characterisation bench takes its input waveform from the `driver` deck
+(`decks/driver.spice`): an INV X1 driven by an INV X1 and loaded by an INV X1, at the
+kit header's nominal 1.8 V and 25 C; its edges are sampled at 17 levels and normalized
+to their own 20-80% time (`decks.DriverShape`).  The normalized shapes measured at
+1.8 V 25 C, 1.2 V 55 C and 0.96 V 0 C agree to a few hundredths of a slew time at
+every level from 1% to 98% of the swing.  The kit correlation keeps the kit's linear
+ramp, since the kit's header names it.
+
+## Pin capacitance
+
+The charge an INV X1 input draws over the whole edge, over Vdd, was 1.98 fF at 1.2 V,
+55 C; the same input as the load of a driving INV X1 acted like 1.66-1.77 fF (the
+capacitor that gives the same delay and transition); the charge while the input
+crosses its slew thresholds, over that voltage step, was 1.72 fF.  The rest of the
+whole-edge charge is the gate-drain overlap charge that flows after the input has
+settled, while the cell's output swings.  The pin capacitance is measured over the
+slew-threshold window (`decks/pin_cap.spice`).
