@@ -82,7 +82,7 @@ def test_yosys_maps_and_opensta_times(state):
 
 
 def test_kit_correlation(state):
-    _assert_pass(state, r"(?i)correlation|kit")
+    _assert_pass(state, r"^kit correlation")
 
 
 def test_report_has_every_section(state):

@@ -66,7 +66,7 @@ def step_liberty(state: RunState, corners: list[Corner]) -> None:
     from .liberty.check import check_liberty
     from .sta import StaError, sta_read
     notes = [f"INV_X1 std characterised by elasticdelay with ngspice on {state.kit.name} "
-             f"({config.PROCESS_CORNER}); model: ln(D) quadratic in (Vdd, T) per grid point "
+             f"({config.PROCESS_CORNER}); model: D quadratic in (Vdd, T) per grid point "
              f"and (V, T) patch, fitted on supplies {list(state.models[0].v_levels)} V and "
              f"temperatures {list(state.models[0].t_levels)} C; evaluated at this corner",
              DRIVER_CONVENTION]

@@ -70,12 +70,22 @@ edge, against 1.3 for a ramp).  With ramp-characterised tables the 5-stage ring 
 by -8.7% (1.20 V, 55 C) and -13.9% (0.96 V, 0 C).
 
 So every characterisation bench takes its input waveform from the `driver` deck
-(`decks/driver.spice`): an INV X1 driven by an INV X1 and loaded by an INV X1, at the
-kit header's nominal 1.8 V and 25 C; its edges are sampled at 17 levels and normalized
-to their own 20-80% time (`decks.DriverShape`).  The normalized shapes measured at
-1.8 V 25 C, 1.2 V 55 C and 0.96 V 0 C agree to a few hundredths of a slew time at
-every level from 1% to 98% of the swing.  The kit correlation keeps the kit's linear
-ramp, since the kit's header names it.
+(`decks/driver.spice`): an INV X1 driven by an INV X1 and loaded by an INV X1; its
+edges are sampled at 17 levels and normalized to their own 20-80% time
+(`decks.DriverShape`), and the shape is measured at the bench point's own supply and
+temperature.  A table entry at (V, T, slew, load) is thus the response to a real INV X1
+edge at (V, T), stretched in time to that slew.
+
+A single shape measured at the kit header's nominal 1.8 V, 25 C was tried first; its
+tails are longer than those of an edge at 0.96 V, 0 C (the rising edge reaches 90% at
+1.49 slew times against 1.41, the falling edge 95% at 1.51 against 1.43), and the
+5-stage ring at 0.96 V, 0 C came out +8.7% (2.0481 ns against 1.8849 ns).  With tables
+made at that corner with the corner's own shape it came out -0.9% (1.8673 ns); at
+1.2 V, 55 C +2.3% and +1.4%.  (Scratch experiment: 13 x 13 tables characterised
+directly at the corner, no (V, T) model, pin capacitance from the pin_cap deck, and
+`calc.paths.ring_period`; ngspice ring from `reference.benches.run_ring`.)
+
+The kit correlation keeps the kit's linear ramp, since the kit's header names it.
 
 ## Pin capacitance
 
