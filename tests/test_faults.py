@@ -94,6 +94,7 @@ def test_control_without_a_patch_passes(tmp_path, header, reference, work):
     src = _copy_with(None, tmp_path)
     lib = _run_copy(src, tmp_path / "out", work)
     v = _verdict(lib, header, reference)
+    print(f"\ncontrol: {v.summary}")
     assert v.passed, v.text()
     assert check_liberty(lib, header, CORNER) == []
 
@@ -103,6 +104,7 @@ def test_fault_is_caught_on_its_arc(fault, tmp_path, header, reference, work):
     src = _copy_with(fault, tmp_path)
     lib = _run_copy(src, tmp_path / "out", work)
     v = _verdict(lib, header, reference)
+    print(f"\n{fault}: {v.summary}")
     assert not v.passed, f"{fault} was not caught:\n{v.text()}"
     bad = v.failures()
     assert bad and all("INV_X1" in i.name for i in bad)

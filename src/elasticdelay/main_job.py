@@ -83,7 +83,10 @@ def step_liberty(state: RunState, corners: list[Corner]) -> None:
     libs = list(state.libs.values())
     sample = SAMPLE_DIR / f"elasticdelay_std_{corners[0].name}.lib"
     try:
-        names = sta_read(libs + ([sample] if sample.exists() else []))
+        # the committed sample has the fresh corner library's name: a session of its own
+        names = sta_read(libs)
+        if sample.exists():
+            names += sta_read([sample])
         ok = sample.exists()
         state.verdicts.append(Verdict("OpenSTA reads every Liberty with no error or warning", ok, [],
                                       f"read {names}" + ("" if ok else f"; committed sample {sample} missing")))
