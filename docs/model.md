@@ -2,10 +2,9 @@
 
 What was measured to choose each part of the shipped model of INV X1 (std flavour),
 with the command that measured it.  The tables below were printed by
-`studies/model_form.py` (run on 2026-12-17, at the commit named with each table,
-`ELASTICDELAY_JOBS=8`); the experiments in the last two sections were single decks run
-by hand-written scratch files during the same session, described well enough to run
-again but not kept.
+`studies/model_form.py` (the run is named with each table); the experiments in the
+last two sections were single decks run from scratch files during the same session,
+described well enough to run again but not kept.
 
 Errors are given as a fraction of what the specification's unseen-point bound allows
 at the value (max(5% of it, 2 ps)): a figure above 1 is a miss.
@@ -18,7 +17,30 @@ over 0.9-1.8 V and temperatures every 12.5 C over -30..120 C plus -23.75, -11.25
 inputs into small loads, where the delay crosses zero, and the corners of the grid).
 Every value not on a sample level is predicted from the sample and compared.
 
-TABLE_VT
+Run: `ELASTICDELAY_JOBS=8 python studies/model_form.py vt`, 2026-12-17 20:51-20:58 UTC, commit d8555aa.
+
+| (V, T) sample | form | worst error / allowed | share of held-out values above 1 |
+|---|---|---|---|
+| 7 V x 7 T uniform (paper's levels) | one quadratic, D | 15.3 | 54.03% |
+| 7 V x 7 T uniform (paper's levels) | one quadratic, ln D | inf | 44.40% |
+| 7 V x 7 T uniform (paper's levels) | 3x3 patches, ln D | inf | 2.82% |
+| 7 V x 7 T uniform (paper's levels) | 3x3 patches, D (shipped) | 5.57 | 7.29% |
+| 7 V (dense low) x 7 T | one quadratic, D | 14.6 | 62.16% |
+| 7 V (dense low) x 7 T | one quadratic, ln D | inf | 46.21% |
+| 7 V (dense low) x 7 T | 3x3 patches, ln D | inf | 3.99% |
+| 7 V (dense low) x 7 T | 3x3 patches, D (shipped) | 4.06 | 4.88% |
+| 15 V x 7 T | one quadratic, D | 14.7 | 56.21% |
+| 15 V x 7 T | one quadratic, ln D | inf | 40.32% |
+| 15 V x 7 T | 3x3 patches, ln D | inf | 1.03% |
+| 15 V x 7 T | 3x3 patches, D (shipped) | 1.37 | 0.05% |
+| 15 V x 9 T (shipped) | one quadratic, D | 14.5 | 56.32% |
+| 15 V x 9 T (shipped) | one quadratic, ln D | inf | 39.49% |
+| 15 V x 9 T (shipped) | 3x3 patches, ln D | inf | 1.06% |
+| 15 V x 9 T (shipped) | 3x3 patches, D (shipped) | 0.448 | 0.00% |
+
+held-out values: V step 0.025 V over 0.9-1.8 V, T step 12.5 C over -30..120 C plus -23.75, -11.25, 1.25, 13.75 C, at (slew ns, load pF) [(1.5, 0.0005), (0.9879, 0.0008137), (0.6507, 0.0005), (0.01, 0.0005), (0.1225, 0.009288), (1.5, 0.1725)]
+
+`inf`: ln D can't be fitted where a sample delay is zero or negative (slow inputs into small loads).
 
 Findings:
 - One quadratic in (V, T) over the whole range misses by far: at 0.9 V and -30 C the
@@ -37,7 +59,16 @@ Findings:
 (0.01-1.5 ns, 0.0005-0.18 pF) at (0.9 V, -30 C), (1.8 V, 25 C) and (1.2 V, 120 C);
 sub-grids every k-th point are looked up bilinearly (as OpenSTA does) at the others.
 
-TABLE_GRID
+Run: `ELASTICDELAY_JOBS=8 python studies/model_form.py grid`, 2026-12-17 20:58 UTC, commit d8555aa.
+
+| grid (slews x loads, log-spaced) | worst error / allowed | 95th percentile |
+|---|---|---|
+| 7 x 7 | 1.69 | 0.65 |
+| 9 x 9 | 1.1 | 0.378 |
+| 13 x 9 | 0.724 | 0.286 |
+| 13 x 13 | 0.539 | 0.174 |
+
+held-out values: a 25 x 25 log-spaced grid (0.01-1.5 ns, 0.0005-0.18 pF) at (V, C) ((0.9, -30.0), (1.8, 25.0), (1.2, 120.0))
 
 The 13 x 13 grid (every second point) is shipped; its worst look-up error leaves room
 for the (V, T) model's own error within the bound, where 7 x 7 (the kit's habit)
@@ -49,7 +80,13 @@ does not.
 over the whole (V, T, slew, load) box, run with the shipped deck settings and with a
 step five times finer and ramps of 100 segments.
 
-TABLE_STEP
+Run: `ELASTICDELAY_JOBS=8 python studies/model_form.py step`, 2026-12-17 20:58 UTC, commit d8555aa (the linear-ramp input, on which the step was chosen).
+
+| steps per estimated edge | ramp segments | points run (with retries) | worst |difference| vs the finest, / allowed | worst relative difference |
+|---|---|---|---|---|
+| 200 | 20 | 96 | 0.00786 | 0.000831 |
+
+96 points drawn with numpy default_rng(7) over the whole (V, T, slew, load) box
 
 The step is tied to the output edge (est / 200, checked against the measured faster
 edge: at most 1/20 of it, else a retry with a finer step, at most two retries).  The

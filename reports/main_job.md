@@ -1,0 +1,75 @@
+# elasticdelay run report
+
+## Run
+
+- command: `elasticdelay run` (corner tt_055C_1v20)
+- date: 2026-12-17 20:48 UTC; commit: d8555aa; unseen-point seed: 20261217; ngspice workers: 7
+
+- sample: 15 supplies x 9 temperatures, 13 slews x 13 loads; ngspice sessions run this time: 0, points run: 0 (the rest came from the cache)
+
+## Gates
+
+| gate | verdict | summary |
+|---|---|---|
+| Liberty parse-back (required groups and attributes) | pass | 3 libraries checked |
+| OpenSTA reads every Liberty with no error or warning | pass | read ['elasticdelay_std_tt_055C_1v20', 'elasticdelay_std_tt_000C_0v96', 'elasticdelay_std_tt_105C_1v65', 'elasticdelay_std_tt_055C_1v20'] |
+| unseen points INV_X1/std A->Y (worst <= 5% or 2 ps) | pass | 96 values, 0 outside; worst INV_X1/std A->Y rise_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248: error 0.01455 (limit 0.05) |
+| Liberty entries vs independent simulation at tt_055C_1v20 | pass | 15 values, 0 outside; worst INV_X1 pin A rise_capacitance: error 0.01047 (limit 0.05) |
+| Liberty entries vs independent simulation committed sample at tt_055C_1v20 | pass | 15 values, 0 outside; worst committed sample INV_X1 pin A rise_capacitance: error 0.01047 (limit 0.05) |
+| calculator vs OpenSTA stage by stage (|difference| <= 1e-05 ns) | pass | 20 values, 0 outside; worst chain X2/Y rise slew (input rise): error 4.458e-07 (limit 1e-05) |
+| calculator vs ngspice over the whole chain (<= 10%) | pass | 2 values, 0 outside; worst chain5 whole path, input rise: error 0.01916 (limit 0.1) |
+| ring period vs ngspice (<= 10%) | pass | 3 values, 0 outside; worst ring of 5 INV_X1 at tt_105C_1v65 period: error 0.04312 (limit 0.1) |
+| Yosys maps a small design on the written Liberty; OpenSTA times it | pass | cells {'INV_X1': 4} via techmap; 4 pins with arrivals |
+| kit correlation of sky130_fd_sc_hd__inv_2 (plain and extracted medians against the shipped tt tables) | pass | PASS: every table's median /rel. error/ is within its limit |
+
+## Unseen points
+
+24 points drawn with seed 20261217; worst relative error 0.014548 (the bound: 5% or 2 ps, whichever is larger).
+
+## Chain
+
+5-stage INV_X1 chain at tt_055C_1v20, input slew 0.1 ns, last load 0.005 pF; arrivals (ns) from the input's 50% crossing
+
+| input | stage | edge | calculator | OpenSTA | ngspice | calc slew | OpenSTA slew | ngspice slew |
+|---|---|---|---|---|---|---|---|---|
+| rise | 1 | fall | 0.0826501 | 0.08265 | 0.0824855 | 0.0394618 | 0.039462 | 0.0399758 |
+| rise | 2 | rise | 0.143136 | 0.143136 | 0.140937 | 0.0429584 | 0.042958 | 0.042996 |
+| rise | 3 | fall | 0.197821 | 0.197821 | 0.19461 | 0.0291498 | 0.02915 | 0.0286844 |
+| rise | 4 | rise | 0.25271 | 0.25271 | 0.249671 | 0.0414784 | 0.041478 | 0.0412483 |
+| rise | 5 | fall | 0.335657 | 0.335657 | 0.329347 | 0.0590119 | 0.059012 | 0.0570334 |
+| fall | 1 | rise | 0.0895956 | 0.089596 | 0.0900693 | 0.0541671 | 0.054167 | 0.0551222 |
+| fall | 2 | fall | 0.150469 | 0.150469 | 0.147157 | 0.0312737 | 0.031274 | 0.0296883 |
+| fall | 3 | rise | 0.206534 | 0.206534 | 0.20148 | 0.0417669 | 0.041767 | 0.0423995 |
+| fall | 4 | fall | 0.260555 | 0.260555 | 0.255332 | 0.0289227 | 0.028923 | 0.028605 |
+| fall | 5 | rise | 0.356914 | 0.356914 | 0.351302 | 0.0975867 | 0.097587 | 0.0984718 |
+
+## Ring
+
+| corner | predicted period (ns) | ngspice period (ns) | error |
+|---|---|---|---|
+| tt_055C_1v20 | 0.542834 | 0.53765 | +0.96% |
+| tt_000C_0v96 | 1.87376 | 1.88494 | -0.59% |
+| tt_105C_1v65 | 0.272188 | 0.260935 | +4.31% |
+
+## Kit correlation
+
+# Kit correlation: sky130_fd_sc_hd__inv_2, tt
+Corner 1.80 V, 25 C; grid: the shipped table's 7 x 7 (input transition, load) points; relative error = (ours - kit) / |kit|.
+
+| netlist | table | median \|rel. error\| | limit | max \|rel. error\| | mean rel. error | result |
+|---|---|---|---|---|---|---|
+| plain | cell_rise | 11.31% | 25% | 18.98% | +8.91% | pass |
+| plain | cell_fall | 6.47% | 25% | 835.09% | -35.32% | pass |
+| plain | rise_transition | 11.77% | 25% | 17.90% | +4.96% | pass |
+| plain | fall_transition | 2.43% | 25% | 27.16% | -5.02% | pass |
+| extracted | cell_rise | 14.99% | 20% | 33.24% | +15.72% | pass |
+| extracted | cell_fall | 1.97% | 10% | 458.29% | -15.71% | pass |
+| extracted | rise_transition | 16.98% | 20% | 29.58% | +13.56% | pass |
+| extracted | fall_transition | 1.03% | 10% | 7.53% | +1.85% | pass |
+
+Verdict: PASS: every table's median |rel. error| is within its limit
+
+
+## Not run
+
+- every step ran
