@@ -7,6 +7,10 @@
     elasticdelay characterise   sample and fit a cell (the model file)
     elasticdelay liberty        write a Liberty at a corner from a model file
     elasticdelay unmet          print the list of unmet figures
+    elasticdelay unseen | reference | chain | ring | yosys | correlate
+                                one gate of the main job alone (with the
+                                characterisation and the Liberty it needs; cached runs
+                                are not run again)
 """
 from __future__ import annotations
 
@@ -15,6 +19,10 @@ import sys
 from pathlib import Path
 
 from . import config
+
+
+#: gates of the main job that can run alone
+STEP_COMMANDS = ("unseen", "reference", "chain", "ring", "yosys", "correlate")
 
 
 def _floats(text: str) -> tuple:
@@ -71,6 +79,11 @@ def main(argv: list[str] | None = None) -> int:
 
     sub.add_parser("unmet", help="print the unmet list")
 
+    for step in STEP_COMMANDS:
+        p = sub.add_parser(step, help=f"the main job's {step} gate alone")
+        p.add_argument("--out", type=Path, default=Path("results"))
+        p.add_argument("--corner", type=_corner, default=config.Corner(*config.DEFAULT_CORNER))
+
     ns = ap.parse_args(argv)
     from .kit import KitError
     try:
@@ -88,6 +101,11 @@ def main(argv: list[str] | None = None) -> int:
         if ns.cmd == "run":
             skip = {s.strip() for s in ns.skip.split(",") if s.strip()}
             return pipeline.cmd_run(ns.kit, ns.out, ns.corner, ns.jobs, ns.work, skip)
+        if ns.cmd in STEP_COMMANDS:
+            from .main_job import STEPS
+            keep = {ns.cmd} | ({"characterise", "liberty"} if ns.cmd != "correlate" else set())
+            return pipeline.cmd_run(ns.kit, ns.out, ns.corner, ns.jobs, ns.work,
+                                    set(STEPS) - keep)
     except KitError as e:
         print(f"elasticdelay: {e}", file=sys.stderr)
         return 2

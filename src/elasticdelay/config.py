@@ -119,8 +119,11 @@ CHAIN_STAGES = 5
 CHAIN_SLEW = 0.1
 CHAIN_LOAD = 0.005
 RING_STAGES = 5
-#: corners of the closed ring (V, C): none is a level of the (V, T) sample
-RING_CORNERS = ((1.20, 55.0), (0.96, 0.0), (1.65, 105.0))
+#: corners of the closed ring (V, C): none is a level of the (V, T) sample.  The
+#: first three were run while the input waveform and the pin-capacitance window were
+#: chosen (docs/model.md), so they are not blind; the last two were added after those
+#: choices and had never been run when they were (2026-12-17).
+RING_CORNERS = ((1.20, 55.0), (0.96, 0.0), (1.65, 105.0), (1.02, -20.0), (1.45, 85.0))
 #: calculator against OpenSTA on the same Liberty and netlist, per pin (ns).  Both
 #: read the same tables and look them up bilinearly; the Liberty is written with
 #: shortest-exact numbers and OpenSTA's report is read at 6 decimals (+-5e-7 ns), so

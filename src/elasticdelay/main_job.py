@@ -314,7 +314,7 @@ def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set) ->
     needs_model = {"liberty", "unseen", "reference", "chain", "ring", "yosys"}
     for name in STEPS:
         if name in skip:
-            state.not_run.append((name, "left out with --skip"))
+            state.not_run.append((name, "left out: not asked for in this run"))
             continue
         if name in needs_model and not state.models:
             state.not_run.append((name, "no model: characterisation did not run or failed"))

@@ -55,7 +55,8 @@ flavour, taken through every step.  Everything else the specification asks for i
    entry type against an independent simulation (`reference/`: its own deck, spicelib,
    waveforms measured in Python); the 5-stage chain (calculator vs OpenSTA stage by
    stage, and vs an ngspice transient of the transistor-level chain); the closed ring
-   at three held-out corners; Yosys maps a small design on the written Liberty and
+   at five corners outside the fit sample (three of them were looked at while the
+   input waveform and pin capacitance were chosen, two were not: `config.RING_CORNERS`); Yosys maps a small design on the written Liberty and
    OpenSTA times it; the kit correlation of sky130_fd_sc_hd__inv_2 (plain and
    extracted with Magic, with the kit's linear ramp).  The correlation's rising-output
    tables of the extracted netlist are held to 20%, not the specification's 10%: a

@@ -124,6 +124,11 @@ directly at the corner, no (V, T) model, pin capacitance from the pin_cap deck, 
 
 The kit correlation keeps the kit's linear ramp, since the kit's header names it.
 
+These choices were made looking at the ring at 1.20 V 55 C and 0.96 V 0 C (and the
+main job's ring at 1.65 V 105 C and the chain at 1.20 V 55 C were seen in the same
+runs), so those corners are not blind.  The ring corners 1.02 V -20 C and 1.45 V 85 C
+were added to the gate after the choices, without having been run.
+
 ## Pin capacitance
 
 The charge an INV X1 input draws over the whole edge, over Vdd, was 1.98 fF at 1.2 V,
