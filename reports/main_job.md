@@ -3,7 +3,7 @@
 ## Run
 
 - command: `elasticdelay run` (corner tt_055C_1v20)
-- date: 2026-12-17 20:48 UTC; commit: d8555aa; unseen-point seed: 20261217; ngspice workers: 7
+- date: 2026-12-17 21:13 UTC; commit: aa45b9b; unseen-point seed: 20261217; ngspice workers: 8
 
 - sample: 15 supplies x 9 temperatures, 13 slews x 13 loads; ngspice sessions run this time: 0, points run: 0 (the rest came from the cache)
 
@@ -11,14 +11,14 @@
 
 | gate | verdict | summary |
 |---|---|---|
-| Liberty parse-back (required groups and attributes) | pass | 3 libraries checked |
-| OpenSTA reads every Liberty with no error or warning | pass | read ['elasticdelay_std_tt_055C_1v20', 'elasticdelay_std_tt_000C_0v96', 'elasticdelay_std_tt_105C_1v65', 'elasticdelay_std_tt_055C_1v20'] |
+| Liberty parse-back (required groups and attributes) | pass | 5 libraries checked |
+| OpenSTA reads every Liberty with no error or warning | pass | read ['elasticdelay_std_tt_055C_1v20', 'elasticdelay_std_tt_000C_0v96', 'elasticdelay_std_tt_105C_1v65', 'elasticdelay_std_tt_n20C_1v02', 'elasticdelay_std_tt_085C_1v45', 'elasticdelay_std_tt_055C_1v20'] |
 | unseen points INV_X1/std A->Y (worst <= 5% or 2 ps) | pass | 96 values, 0 outside; worst INV_X1/std A->Y rise_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248: error 0.01455 (limit 0.05) |
 | Liberty entries vs independent simulation at tt_055C_1v20 | pass | 15 values, 0 outside; worst INV_X1 pin A rise_capacitance: error 0.01047 (limit 0.05) |
 | Liberty entries vs independent simulation committed sample at tt_055C_1v20 | pass | 15 values, 0 outside; worst committed sample INV_X1 pin A rise_capacitance: error 0.01047 (limit 0.05) |
 | calculator vs OpenSTA stage by stage (|difference| <= 1e-05 ns) | pass | 20 values, 0 outside; worst chain X2/Y rise slew (input rise): error 4.458e-07 (limit 1e-05) |
 | calculator vs ngspice over the whole chain (<= 10%) | pass | 2 values, 0 outside; worst chain5 whole path, input rise: error 0.01916 (limit 0.1) |
-| ring period vs ngspice (<= 10%) | pass | 3 values, 0 outside; worst ring of 5 INV_X1 at tt_105C_1v65 period: error 0.04312 (limit 0.1) |
+| ring period vs ngspice (<= 10%) | pass | 5 values, 0 outside; worst ring of 5 INV_X1 at tt_105C_1v65 period: error 0.04312 (limit 0.1) |
 | Yosys maps a small design on the written Liberty; OpenSTA times it | pass | cells {'INV_X1': 4} via techmap; 4 pins with arrivals |
 | kit correlation of sky130_fd_sc_hd__inv_2 (plain and extracted medians against the shipped tt tables) | pass | PASS: every table's median /rel. error/ is within its limit |
 
@@ -50,6 +50,8 @@
 | tt_055C_1v20 | 0.542834 | 0.53765 | +0.96% |
 | tt_000C_0v96 | 1.87376 | 1.88494 | -0.59% |
 | tt_105C_1v65 | 0.272188 | 0.260935 | +4.31% |
+| tt_n20C_1v02 | 1.52247 | 1.53682 | -0.93% |
+| tt_085C_1v45 | 0.33987 | 0.329304 | +3.21% |
 
 ## Kit correlation
 
