@@ -78,3 +78,20 @@ def test_medians_just_past_each_limit_and_one_table_failing():
     # negative errors count by their size
     assert not judge_medians("g", {"t": [-0.3, -0.3, 0.0]}, {"t": 0.25}).passed
     assert not judge_medians("g", {"t": [math.nan, 0.1, 0.1]}, {"t": 0.25}).passed
+
+
+def test_absolute_gate_just_inside_and_just_past_on_both_sides():
+    """The calculator-vs-OpenSTA gate: |difference| <= config.CALC_STA_ABS_NS."""
+    from elasticdelay.gates import abs_error_item
+    lim = config.CALC_STA_ABS_NS
+    for ref in (0.0, 0.3, 2.5):
+        assert abs_error_item("x", ref + lim * 0.99, ref, lim).ok
+        assert abs_error_item("x", ref - lim * 0.99, ref, lim).ok
+        assert not abs_error_item("x", ref + lim * 1.01, ref, lim).ok
+        assert not abs_error_item("x", ref - lim * 1.01, ref, lim).ok
+    assert not abs_error_item("x", 0.3, None, lim).ok          # OpenSTA gave no value
+    assert not abs_error_item("x", math.nan, 0.3, lim).ok
+    items = [abs_error_item(f"p{k}", 0.1 * k, 0.1 * k, lim) for k in range(4)]
+    items.insert(2, abs_error_item("bad", 0.5 + lim * 1.01, 0.5, lim))
+    v = judge_worst("g", items)
+    assert not v.passed and [i.name for i in v.failures()] == ["bad"]

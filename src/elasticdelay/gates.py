@@ -59,6 +59,17 @@ def worst_error_item(name: str, model: float, ref: float, rel: float = config.UN
     return Item(name, model, ref, err / abs(ref), allowed / abs(ref), err <= allowed)
 
 
+def abs_error_item(name: str, model, reference, limit: float) -> Item:
+    """One value against another by absolute difference: passes when
+    |model - reference| <= limit.  A missing or non-finite value fails."""
+    if reference is None or model is None or not _finite(model, reference):
+        return Item(name, float("nan") if model is None else model,
+                    float("nan") if reference is None else reference, float("inf"), limit,
+                    False, "(value missing or not finite)")
+    err = abs(model - reference)
+    return Item(name, model, reference, err, limit, err <= limit)
+
+
 def judge_worst(gate: str, items: list[Item]) -> Verdict:
     """All items within their limits; the worst one reported."""
     if not items:

@@ -18,7 +18,7 @@ from .calc.paths import (PathError, arc_eval, chain_stages, find_arc, find_cell,
 from .cells import INV_X1
 from .characterise import DRIVER_CONVENTION
 from .config import Corner
-from .gates import Item, Verdict, judge_worst, worst_error_item
+from .gates import Item, Verdict, abs_error_item, judge_worst, worst_error_item
 from .kit import get_kit
 from .liberty.header import read_header
 from .pipeline import RunState, characterise, write_library
@@ -211,10 +211,8 @@ def step_chain(state: RunState, corner: Corner) -> None:
             sa = a.arrival_rise if r.out_edge == "rise" else a.arrival_fall
             ss = a.slew_rise if r.out_edge == "rise" else a.slew_fall
             for what, mine, theirs in (("arrival", r.arrival, sa), ("slew", r.out_slew, ss)):
-                err = abs(mine - theirs) if theirs is not None else float("inf")
-                sta_items.append(Item(f"chain {pin} {r.out_edge} {what} (input {in_edge})", mine,
-                                      theirs if theirs is not None else float("nan"), err,
-                                      config.CALC_STA_ABS_NS, err <= config.CALC_STA_ABS_NS))
+                sta_items.append(abs_error_item(f"chain {pin} {r.out_edge} {what} (input {in_edge})",
+                                                mine, theirs, config.CALC_STA_ABS_NS))
             rows.append({"input": in_edge, "stage": k + 1, "edge": r.out_edge,
                          "calc_arrival": r.arrival, "sta_arrival": sa,
                          "ngspice_arrival": sim.arrivals[in_edge][k],
