@@ -33,7 +33,7 @@ def test_chain_by_hand():
     arc = L.cells[0].arcs[0]
     st = chain_stages("INV_X1", 3, 0.01)
     res = propagate(L, st, "rise", 0.1)
-    # by hand: stage 1 falls into the next input's fall capacitance, stage 2 rises ...
+    # step by step in the test: stage 1 falls into the next input's fall capacitance, stage 2 rises ...
     slew, t, edge = 0.1, 0.0, "rise"
     loads = [0.0019, 0.0021, 0.01]
     for k, r in enumerate(res):

@@ -42,7 +42,7 @@ def test_on_grid_points_return_the_table_value():
 
 
 def test_hand_computed_cell_of_a_curved_table():
-    # a non-bilinear table: the look-up in the last cell, computed by hand
+    # a non-bilinear table: the look-up in the last cell, written out step by step
     t = table(lambda a, b: a * a + 10 * b * b + a * b * 3)
     x, y = 1.0, 0.1
     fx = (x - I1[3]) / (I1[4] - I1[3])

@@ -135,10 +135,10 @@ REFERENCE_SLEW_LOAD = ((0.07, 0.004), (0.6, 0.03), (1.2, 0.14))
 
 # ------------------------------------------------------------- driver waveform
 #: the input waveform of the characterisation benches is the measured shape of an
-#: INV_X1 output driving an INV_X1 (decks/driver.spice), taken at the kit header's
-#: nominal supply and temperature.  With a linear ramp instead, the tables
-#: under-predicted a real gate-driven stage by about 20% in delay and 40% in
-#: transition (INV_X1 at 1.2 V, 55 C, docs/model.md), and the ring missed by 14%.
+#: INV_X1 output driving an INV_X1 (decks/driver.spice), taken at each bench point's
+#: own supply and temperature.  With a linear ramp instead, the tables under-predicted
+#: a real gate-driven stage by 19% in delay and 29% in transition (INV_X1 at 1.2 V,
+#: 55 C, docs/model.md), and the ring missed by up to 14%.
 #: The ramp that drives the shape's own chain (ns), and the load that only places
 #: its first step and window (pF).
 DRIVER_RAMP_SLEW = 0.03
