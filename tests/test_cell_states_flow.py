@@ -11,7 +11,8 @@ import numpy as np
 import pytest
 
 from elasticdelay.config import Corner
-from elasticdelay.liberty.check import check_liberty, read_library
+from elasticdelay.liberty.check import check_liberty
+from elasticdelay.liberty.reader import read_library
 from elasticdelay.liberty.tables import TABLES
 
 pytestmark = pytest.mark.ngspice

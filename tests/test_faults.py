@@ -18,7 +18,8 @@ import pytest
 
 from elasticdelay import config
 from elasticdelay.config import Corner
-from elasticdelay.liberty.check import check_liberty, read_library
+from elasticdelay.liberty.check import check_liberty
+from elasticdelay.liberty.reader import read_library
 from elasticdelay.main_job import liberty_vs_reference
 
 from conftest import CASES, REPO

@@ -20,7 +20,8 @@ from liberty.parser import parse_liberty
 
 from elasticdelay import sta
 from elasticdelay.decks import DRIVER_LEVELS, DriverShape
-from elasticdelay.liberty.check import check_liberty, read_library
+from elasticdelay.liberty.check import check_liberty
+from elasticdelay.liberty.reader import read_library
 from elasticdelay.liberty.tables import DriverWaveform
 from elasticdelay.liberty.writer import LibertyWriteError, liberty_text, write_liberty
 

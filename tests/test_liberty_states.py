@@ -21,8 +21,8 @@ from liberty.parser import parse_liberty
 from elasticdelay import sta
 from elasticdelay.calc.paths import PathError, Stage, find_arc, propagate
 from elasticdelay.calc.interp import bilinear
-from elasticdelay.liberty.check import (check_liberty, condition_problems, read_library,
-                                        sdf_to_liberty)
+from elasticdelay.liberty.check import check_liberty, condition_problems, sdf_to_liberty
+from elasticdelay.liberty.reader import read_library
 from elasticdelay.liberty.tables import (TABLES, ArcStateError, ArcTables, CellTables, PinCap,
                                          unconditional_arc)
 from elasticdelay.liberty.writer import LibertyWriteError, liberty_text, write_liberty

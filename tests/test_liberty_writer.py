@@ -16,7 +16,8 @@ from liberty.parser import parse_liberty
 
 from elasticdelay.config import Corner
 from elasticdelay.kit import get_kit
-from elasticdelay.liberty.check import LibertyCheckError, check_liberty, read_library
+from elasticdelay.liberty.check import LibertyCheckError, check_liberty
+from elasticdelay.liberty.reader import read_library
 from elasticdelay.liberty.header import read_header
 from elasticdelay.liberty.tables import TABLES, ArcTables, CellTables, LibraryTables, PinCap
 from elasticdelay.liberty.writer import LibertyWriteError, liberty_text, write_liberty

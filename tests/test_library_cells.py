@@ -8,7 +8,8 @@ from elasticdelay.cells import CELLS
 from elasticdelay.characterise import cell_tables, library_at
 from elasticdelay.config import Corner
 from elasticdelay.fit.vt_spline import build_model
-from elasticdelay.liberty.check import check_liberty, read_library
+from elasticdelay.liberty.check import check_liberty
+from elasticdelay.liberty.reader import read_library
 from elasticdelay.liberty.tables import TABLES
 from elasticdelay.liberty.writer import write_liberty
 

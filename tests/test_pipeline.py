@@ -93,7 +93,7 @@ def test_report_has_every_section(state):
 
 def test_committed_sample_matches_this_run(state):
     """The committed sample equals what this run writes, to the digits written."""
-    from elasticdelay.liberty.check import read_library
+    from elasticdelay.liberty.reader import read_library
     fresh = read_library(state.libs[CORNER.name], state.header, CORNER)
     sample = read_library(SAMPLE_DIR / f"elasticdelay_std_{CORNER.name}.lib", state.header, CORNER)
     import numpy as np
@@ -110,7 +110,7 @@ def test_committed_sample_matches_this_run(state):
 def test_every_liberty_declares_its_driver_waveform(state):
     """Each written Liberty declares the waveform of its own corner, and the reference
     check ran with the waveform read back from the file."""
-    from elasticdelay.liberty.check import read_library
+    from elasticdelay.liberty.reader import read_library
     from elasticdelay.main_job import declared_driver
     shapes = {}
     for name, path in state.libs.items():

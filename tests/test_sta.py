@@ -10,7 +10,8 @@ import re
 
 import pytest
 
-from elasticdelay import sta
+from elasticdelay import sta, synthesis, tools
+from elasticdelay.sta.report import _split_reports
 from elasticdelay.calc.interp import bilinear
 from elasticdelay.liberty.check import check_liberty
 from elasticdelay.liberty.writer import write_liberty
@@ -90,16 +91,16 @@ def test_sta_not_on_path_fails(inv_lib, chain_sdc, tmp_path, monkeypatch):
         sta.sta_read([path], work_dir=tmp_path)
     with pytest.raises(sta.ToolMissingError, match="sta"):
         sta.sta_arrivals(path, sta.script_path("chain5.v"), "chain5", chain_sdc, work_dir=tmp_path)
-    with pytest.raises(sta.ToolMissingError, match="yosys"):
-        sta.yosys_map(path, sta.script_path("inv_bank.v"), "inv_bank", tmp_path / "m.v",
-                      work_dir=tmp_path)
+    with pytest.raises(synthesis.ToolMissingError, match="yosys"):
+        synthesis.yosys_map(path, synthesis.design_path("inv_bank.v"), "inv_bank", tmp_path / "m.v",
+                            work_dir=tmp_path)
 
 
 # ------------------------------------------------------------------ yosys_map
 def test_yosys_maps_inv_bank_onto_the_inverter_library(inv_lib, tmp_path):
     _, path = inv_lib
-    r = sta.yosys_map(path, sta.script_path("inv_bank.v"), "inv_bank", tmp_path / "inv_bank_mapped.v",
-                      work_dir=tmp_path)
+    r = synthesis.yosys_map(path, synthesis.design_path("inv_bank.v"), "inv_bank", tmp_path / "inv_bank_mapped.v",
+                            work_dir=tmp_path)
     assert r.cells == {"INV_X1": 4}
     assert r.route == "techmap"  # ABC refuses a library of one function class
     text = r.netlist.read_text()
@@ -108,34 +109,34 @@ def test_yosys_maps_inv_bank_onto_the_inverter_library(inv_lib, tmp_path):
 
 def test_yosys_maps_with_abc_onto_a_three_class_library(tmp_path):
     path = write_liberty(three_class_library(), tmp_path / "three.lib")
-    r = sta.yosys_map(path, CASES / "sta_small_logic.v", "small_logic", tmp_path / "small_mapped.v",
-                      work_dir=tmp_path)
+    r = synthesis.yosys_map(path, CASES / "sta_small_logic.v", "small_logic", tmp_path / "small_mapped.v",
+                            work_dir=tmp_path)
     assert r.route == "abc"
     assert set(r.cells) <= {"INV_X1", "NAND2_X1", "NOR2_X1"} and sum(r.cells.values()) >= 2
     # OpenSTA times the mapped design on the same library
     t, c = sta.sdc_units(three_class_library().header)
     sdc = sta.write_sdc(tmp_path / "s.sdc", TIN, LOAD, time_unit=t, cap_unit=c)
     pins = sta.sta_arrivals(path, r.netlist, "small_logic", sdc, from_port="a", to_port="y",
-                            work_dir=tmp_path)
+                                  work_dir=tmp_path)
     assert pins[0].pin == "a" and pins[-1].pin == "y"
     assert pins[-1].arrival_rise > 0 and pins[-1].arrival_fall > 0
 
 
 def test_yosys_map_fails_when_the_design_needs_a_gate_the_library_lacks(inv_lib, tmp_path):
     _, path = inv_lib
-    with pytest.raises(sta.StaError):
-        sta.yosys_map(path, CASES / "sta_small_logic.v", "small_logic", tmp_path / "m.v",
-                      work_dir=tmp_path)
+    with pytest.raises(synthesis.SynthesisError):
+        synthesis.yosys_map(path, CASES / "sta_small_logic.v", "small_logic", tmp_path / "m.v",
+                            work_dir=tmp_path)
 
 
 def test_netlist_check_flags_foreign_cells_and_constants():
     text = ("module t(a, y);\n  input a;\n  output y;\n  \\$_AND_ _1_ (\n    .A(a),\n    .B(a),\n"
             "    .Y(y)\n  );\nendmodule\n")
-    assert sta.netlist_cells(text, "t") == {"\\$_AND_": 1}
-    with pytest.raises(sta.StaError, match="constant"):
-        sta.netlist_cells("module t(y);\n  output y;\n  assign y = 1'h0;\nendmodule\n", "t")
-    with pytest.raises(sta.StaError, match="no module"):
-        sta.netlist_cells(text, "other")
+    assert synthesis.netlist_cells(text, "t") == {"\\$_AND_": 1}
+    with pytest.raises(synthesis.SynthesisError, match="constant"):
+        synthesis.netlist_cells("module t(y);\n  output y;\n  assign y = 1'h0;\nendmodule\n", "t")
+    with pytest.raises(synthesis.SynthesisError, match="no module"):
+        synthesis.netlist_cells(text, "other")
 
 
 # ------------------------------------------------------------------ sta_arrivals
@@ -280,9 +281,9 @@ def test_a_stray_sta_line_outside_the_reports_is_an_error(reports):
              + ["Warning: stray"]
              + ["ED_REPORT_BEGIN fall"] + reports["fall"].splitlines() + ["ED_REPORT_END fall", "ED_DONE"])
     with pytest.raises(sta.StaError, match="outside"):
-        sta._split_reports(lines)
+        _split_reports(lines)
     with pytest.raises(sta.StaError):
-        sta._split_reports(lines[:3])
+        _split_reports(lines[:3])
 
 
 def test_reports_of_different_paths_do_not_merge(reports):
@@ -297,5 +298,5 @@ def test_reports_of_different_paths_do_not_merge(reports):
 
 
 def test_a_tool_time_out_is_an_error(tmp_path):
-    with pytest.raises(sta.StaError, match="timed out"):
-        sta._run(["sleep", "30"], tmp_path, timeout=0.5)
+    with pytest.raises(tools.ToolError, match="timed out"):
+        tools.run_tool(["sleep", "30"], tmp_path, timeout=0.5)

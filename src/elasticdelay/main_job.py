@@ -100,7 +100,8 @@ def step_characterise(state: RunState) -> None:
 
 def step_liberty(state: RunState, corners: list[Corner]) -> None:
     from .liberty.check import check_liberty
-    from .sta import StaError, sta_read
+    from .sta import sta_read
+    from .tools import ToolError
     from .fit.vt_spline import FORM_TEXT
     m = state.models[0]
     notes = [f"INV_X1 std characterised by elasticdelay with ngspice on {state.kit.name} "
@@ -130,13 +131,13 @@ def step_liberty(state: RunState, corners: list[Corner]) -> None:
         ok = sample.exists()
         state.verdicts.append(Verdict("OpenSTA reads every Liberty with no error or warning", ok, [],
                                       f"read {names}" + ("" if ok else f"; committed sample {sample} missing")))
-    except StaError as e:
+    except ToolError as e:
         state.verdicts.append(Verdict("OpenSTA reads every Liberty with no error or warning",
                                       False, [], str(e)[:2000]))
 
 
 def _read(state: RunState, path: Path, corner: Corner):
-    from .liberty.check import read_library
+    from .liberty.reader import read_library
     return read_library(path, state.header, corner)
 
 
@@ -314,11 +315,12 @@ def step_ring(state: RunState, corners: list[Corner]) -> None:
 
 
 def step_yosys(state: RunState, corner: Corner) -> None:
-    from .sta import script_path, sta_arrivals, write_sdc, sdc_units, yosys_map
+    from .sta import sta_arrivals, write_sdc, sdc_units
+    from .synthesis import design_path, yosys_map
     lib_path = state.libs[corner.name]
     work = state.out / "yosys"
     work.mkdir(parents=True, exist_ok=True)
-    res = yosys_map(lib_path, script_path("inv_bank.v"), "inv_bank", work / "inv_bank_mapped.v")
+    res = yosys_map(lib_path, design_path("inv_bank.v"), "inv_bank", work / "inv_bank_mapped.v")
     tu, cu = sdc_units(state.header)
     sdc = write_sdc(work / "inv_bank.sdc", config.CHAIN_SLEW, config.CHAIN_LOAD,
                     time_unit=tu, cap_unit=cu)

@@ -15,7 +15,7 @@ written file: ``process``/``nom_process`` (Liberty's process multiplier, written
 where CellTables.max_capacitance lacks an output, that output's ``max_capacitance``
 (the largest load index of its arcs' tables, i.e. the largest load characterised).
 No area is written, since none is measured; the Yosys mapping step
-(elasticdelay.sta.yosys_map) gives ABC a script that maps such a library.
+(elasticdelay.synthesis.yosys_map) gives ABC a script that maps such a library.
 
 Arc-states (ArcTables with a ``when``): each is written as its own ``timing()`` group
 with ``when`` and ``sdf_cond``, followed, for its related pin, by one group with no
