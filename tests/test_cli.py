@@ -142,7 +142,7 @@ def test_out_pointing_at_a_file(tmp_path):
 
 def test_an_unknown_step_to_skip():
     assert_one_line_error(run("--kit", "nokit", "run", "--skip", "ring,rign"), "--skip ring,rign",
-                          "rign", "characterise, liberty")
+                          "rign", "characterise, unseen, liberty")
 
 
 def test_an_unknown_cell():
@@ -313,3 +313,19 @@ def test_an_unexpected_error_reading_a_model_keeps_its_traceback(tmp_path, monke
     with pytest.raises(ZeroDivisionError):
         cli.main(["liberty", "--model", str(tmp_path / "m"), "--corner", "1.2,55",
                   "--out", str(tmp_path / "x.lib")])
+
+
+# ------------------------------------------------------------------ --cells
+@pytest.mark.parametrize("cells, what", [
+    ("INV_X1,NAND3_X1", "unknown cell"),
+    ("INV_X1,INV_X1", "each cell once"),
+    ("NAND2_X1", "INV_X1 must be among them"),
+    (",", "at least one"),
+])
+def test_a_bad_cells_list_is_one_line_and_exit_2(cells, what, capsys, tmp_path):
+    from elasticdelay import cli
+    rc = cli.main(["run", "--cells", cells, "--out", str(tmp_path / "o"),
+                   "--work", str(tmp_path / "w")])
+    err = capsys.readouterr().err.strip()
+    assert rc == 2 and len(err.splitlines()) == 1
+    assert "--cells" in err and what in err, err

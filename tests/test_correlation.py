@@ -187,6 +187,23 @@ def test_relative_errors_sign_and_negative_delay():
         relative_errors({**ours, "cell_rise": [[np.nan, 1, 1], [1, 1, 1]]}, kit)
 
 
+@pytest.mark.parametrize("errs", [[0.0, -0.1, 0.9], [0.9, -0.1, 0.0]], ids=["rising", "falling"])
+def test_the_gated_figure_is_the_median_of_the_sizes_in_both_orders(errs):
+    """The kit-median gate's figure (medians_of, then verdict): the median of |error|,
+    not the largest or the least, whichever order the errors come in; a negative error
+    counts by its size."""
+    med = medians_of({t: np.array(errs) for t in TABLES})
+    assert med == {t: pytest.approx(0.1) for t in TABLES}
+    lim = {"plain": {t: 0.1 + 1e-9 for t in TABLES}}
+    assert verdict({"plain": med}, lim).passed
+    # sizes 0.3, 0.3, 0: median 0.3 past a 0.25 limit, though the signed median is -0.3
+    med = medians_of({t: np.array([-0.3, -0.3, 0.0]) for t in TABLES})
+    assert not verdict({"plain": med}, {"plain": limits_for("plain")}).passed
+    # an error that is not a number leaves a median that is not one: it fails
+    med = medians_of({t: np.array([math.nan, 0.1, 0.1]) for t in TABLES})
+    assert not verdict({"plain": med}, {"plain": limits_for("plain")}).passed
+
+
 def _result(variant, rel_cell_rise):
     i1, i2 = np.array([0.1, 0.2]), np.array([0.01, 0.02])
     rel = {t: np.full((2, 2), 0.01) for t in TABLES}

@@ -6,7 +6,7 @@ import math
 import pytest
 
 from elasticdelay import config
-from elasticdelay.gates import (Item, abs_error_item, judge_medians, judge_worst, reported_worst,
+from elasticdelay.gates import (Item, abs_error_item, judge_worst, reported_worst,
                                 worst_error_item, worst_item)
 
 REL, ABS = config.UNSEEN_REL, config.UNSEEN_ABS_NS
@@ -64,22 +64,6 @@ def test_worst_is_reported_in_both_orders():
 
 def test_nothing_to_judge_fails():
     assert not judge_worst("g", []).passed
-    assert not judge_medians("g", {}, {}).passed
-
-
-def test_medians_just_past_each_limit_and_one_table_failing():
-    lim = {"cell_rise": 0.25, "cell_fall": 0.25}
-    ok = judge_medians("g", {"cell_rise": [0.2499] * 3, "cell_fall": [0.1, 0.2, 0.3]}, lim)
-    assert ok.passed
-    bad = judge_medians("g", {"cell_rise": [0.2501] * 3, "cell_fall": [0.1, 0.2, 0.3]}, lim)
-    assert not bad.passed and [i.name for i in bad.failures()] == ["cell_rise"]
-    # the median, not the worst or the least: unequal errors in both orders
-    for errs in ([0.0, 0.1, 0.9], [0.9, 0.1, 0.0]):
-        v = judge_medians("g", {"cell_rise": errs}, {"cell_rise": 0.1})
-        assert v.passed and v.items[0].error == pytest.approx(0.1)
-    # negative errors count by their size
-    assert not judge_medians("g", {"t": [-0.3, -0.3, 0.0]}, {"t": 0.25}).passed
-    assert not judge_medians("g", {"t": [math.nan, 0.1, 0.1]}, {"t": 0.25}).passed
 
 
 def test_absolute_gate_just_inside_and_just_past_on_both_sides():

@@ -1,4 +1,5 @@
 """Kit header in: the values the decks and the writer take from the kit's tt header."""
+import re
 from pathlib import Path
 
 import pytest
@@ -7,10 +8,36 @@ from elasticdelay.kit import KitError, get_kit
 from elasticdelay.liberty.header import HeaderError, header_text, read_header
 
 
-def test_header_values_match_what_the_specification_implies(header):
-    # the specification: read thresholds, derate and units from the sky130_fd_sc_hd
-    # tt Liberty header and match them: 50/50 delay thresholds, 20/80 slews,
-    # derate 1.0, 1 ns, 1 pF, 1 V
+def _kit_attr(text: str, name: str) -> str:
+    """One simple attribute's value as the kit file writes it (a regex on the file's
+    text, apart from liberty-parser and read_header)."""
+    m = re.search(rf"^\s*{name}\s*:\s*\"?([^\";]+)\"?\s*;", text, re.M)
+    assert m, f"the kit's header has no {name}"
+    return m.group(1).strip()
+
+
+def test_header_values_are_the_kit_files(header, kit):
+    """The specification asks that thresholds, derate and units be read from the
+    sky130_fd_sc_hd tt Liberty header and matched; it gives no values.  What
+    read_header returns is compared here with the kit file's own text, read by a
+    regex apart from the parser."""
+    text = header_text(_kit_text(kit))
+    for e in ("rise", "fall"):
+        for n in (f"input_threshold_pct_{e}", f"output_threshold_pct_{e}",
+                  f"slew_lower_threshold_pct_{e}", f"slew_upper_threshold_pct_{e}"):
+            assert getattr(header, n) == float(_kit_attr(text, n)), n
+    assert header.slew_derate_from_library == float(_kit_attr(text, "slew_derate_from_library"))
+    for n in ("time_unit", "voltage_unit"):
+        assert header.unit_text[n] == _kit_attr(text, n), n
+    m = re.search(r"capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*\"(\w+)\"\s*\)", text)
+    assert m and header.unit_text["capacitive_load_unit"] == (float(m.group(1)), m.group(2))
+
+
+def test_header_values_are_the_ones_the_tests_work_with(header):
+    # the values the kit's tt header holds today (see the test above), which the
+    # hand-worked figures of other tests assume (e.g. the 0.6 of a 20-80% slew
+    # below): 50/50 delay thresholds, 20/80 slew thresholds, derate 1.0, 1 ns, 1 pF,
+    # 1 V, nominal 1.8 V and 25 C.  They are the kit file's, not the specification's.
     for e in ("rise", "fall"):
         assert getattr(header, f"input_threshold_pct_{e}") == 50.0
         assert getattr(header, f"output_threshold_pct_{e}") == 50.0

@@ -159,14 +159,83 @@ def test_pin_capacitance_is_the_larger_of_rise_and_fall_in_both_orders(tmp_path,
     assert check_liberty(path) == []
 
 
+@pytest.mark.parametrize("rise,fall", [(0.00231, 0.00217), (0.00217, 0.00231)])
+@pytest.mark.parametrize("written", [0.00217, 0.00224, 0.00462],
+                         ids=["the_smaller", "between", "twice_the_larger"])
+def test_check_fails_a_written_capacitance_that_is_not_the_larger(tmp_path, rise, fall, written):
+    """The check compares the file's own `capacitance` with the file's rise and fall
+    values: the smaller of the two (in both orders), or any other value, fails."""
+    path = write_liberty(inv_library([inv_cell(cap=PinCap(rise=rise, fall=fall))]), tmp_path / "c.lib")
+    line = "      capacitance : 0.00231;"
+    assert path.read_text().count(line) == 1
+    g = _garble(path, tmp_path, lambda t: t.replace(line, f"      capacitance : {written!r};"))
+    probs = check_liberty(g)
+    assert any("pin A" in p and f"capacitance {written} is not the larger" in p for p in probs), probs
+    with pytest.raises(LibertyCheckError):
+        read_library(g)
+
+
 def test_max_capacitance_given_or_derived_from_the_largest_load_index(tmp_path):
-    p1 = write_liberty(inv_library([inv_cell(max_cap=0.1234)]), tmp_path / "m1.lib")
+    p1 = write_liberty(inv_library([inv_cell(max_cap=float(LOADS[-1]))]), tmp_path / "m1.lib")
     p2 = write_liberty(inv_library([inv_cell()]), tmp_path / "m2.lib")
     y1 = parse_liberty(p1.read_text()).get_group("cell").get_group("pin", "Y")
     y2 = parse_liberty(p2.read_text()).get_group("cell").get_group("pin", "Y")
-    assert float(y1["max_capacitance"]) == 0.1234
+    assert float(y1["max_capacitance"]) == LOADS[-1]
     assert float(y2["max_capacitance"]) == LOADS[-1]
     assert "derived" in p2.read_text() and "derived" not in p1.read_text().split("library (")[1]
+    assert check_liberty(p1) == [] and check_liberty(p2) == []
+
+
+@pytest.mark.parametrize("given", [float(LOADS[-2]), 0.1234, float(LOADS[-1]) * 1.5])
+def test_writer_refuses_a_given_max_capacitance_that_is_not_the_largest_load_index(tmp_path, given):
+    _refused(inv_library([inv_cell(max_cap=given)]), tmp_path, "cell INV_X1 pin Y",
+             "max_capacitance", repr(given), "not the largest", repr(float(LOADS[-1])))
+
+
+# ---------------------------------------- max_capacitance over arcs of unequal loads
+def two_arc_cell(long_first: bool, max_cap=None) -> CellTables:
+    """A NAND2-like cell whose two arcs into Y end at different loads: one at
+    LOADS[-1], the other at LOADS[-2] (its tables are the formula's, one column
+    fewer).  long_first: the arc with the larger last load comes first."""
+    long = ArcTables("A", "Y", "negative_unate", SLEWS.copy(), LOADS.copy(), formula_tables(1.1))
+    short = ArcTables("B", "Y", "negative_unate", SLEWS.copy(), LOADS[:-1].copy(),
+                      {t: v[:, :-1] for t, v in formula_tables(1.2).items()})
+    if not long_first:
+        long.related_pin, short.related_pin = "B", "A"
+    arcs = [long, short] if long_first else [short, long]
+    return CellTables("NAND2_UL", {"Y": "(!(A&B))"},
+                      {"A": PinCap(0.00241, 0.00229), "B": PinCap(0.00252, 0.00238)}, arcs,
+                      max_capacitance={} if max_cap is None else {"Y": max_cap})
+
+
+@pytest.mark.parametrize("long_first", [True, False], ids=["larger_first", "larger_last"])
+def test_max_capacitance_is_the_largest_load_over_arcs_in_both_orders(tmp_path, long_first):
+    path = write_liberty(inv_library([two_arc_cell(long_first)]), tmp_path / "ul.lib")
+    y = parse_liberty(path.read_text()).get_group("cell").get_group("pin", "Y")
+    assert float(y["max_capacitance"]) == LOADS[-1]
+    assert check_liberty(path) == []
+    # given: the larger is written, the smaller refused
+    assert write_liberty(inv_library([two_arc_cell(long_first, float(LOADS[-1]))]),
+                         tmp_path / "given.lib").exists()
+    refused = tmp_path / "refused"
+    refused.mkdir()
+    _refused(inv_library([two_arc_cell(long_first, float(LOADS[-2]))]), refused,
+             "max_capacitance", "not the largest")
+
+
+@pytest.mark.parametrize("long_first", [True, False], ids=["larger_first", "larger_last"])
+@pytest.mark.parametrize("value", [float(LOADS[-2]), float(LOADS[0]), 0.2],
+                         ids=["the_smaller_arcs_last_load", "smallest_load", "above_every_load"])
+def test_check_fails_a_max_capacitance_that_is_not_the_largest_load_index(tmp_path, long_first, value):
+    path = write_liberty(inv_library([two_arc_cell(long_first)]), tmp_path / "ul.lib")
+    line = f"      max_capacitance : {float(LOADS[-1])!r};"
+    assert path.read_text().count(line) == 1
+    g = _garble(path, tmp_path, lambda t: t.replace(line, f"      max_capacitance : {value!r};"))
+    probs = check_liberty(g)
+    assert any("pin Y" in p and f"max_capacitance {value}" in p and "not the largest" in p
+               and repr(float(LOADS[-1])) in p for p in probs), probs
+    with pytest.raises(LibertyCheckError):
+        read_library(g)
 
 
 def test_three_cell_library_checks_clean(tmp_path):

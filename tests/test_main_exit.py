@@ -35,7 +35,7 @@ def fake_actions(raise_in=(), fail_in=()):
             if name in raise_in:
                 raise Crash(f"{name} crashed")
             if name == "characterise":
-                state.models = ["model"]
+                state.models = {"INV_X1": ["model"]}
             elif name == "liberty":
                 state.libs = {c.name: state.out / f"{c.name}.lib" for c in plan.lib_corners}
             state.verdicts.append(Verdict(f"{name} gate", name not in fail_in, [], name))
@@ -135,11 +135,18 @@ def test_an_unknown_step_to_skip_is_refused(tmp_path):
 # ------------------------------------------------------------------ one gate alone
 def test_a_single_gate_runs_it_and_what_it_needs_and_exits_0(tmp_path):
     state, ran = run(tmp_path, gate="unseen")
-    assert ran == ["characterise", "liberty", "unseen"]
+    # unseen runs before liberty (a cell that misses is left out of the library)
+    assert ran == ["characterise", "unseen"]
     assert exit_status(state) == EXIT_PASS
     line = status_line(state)
     assert line.startswith("elasticdelay unseen: only the unseen gate was run")
     assert "Only the unseen gate was asked for" in not_run_section(tmp_path)
+
+
+def test_a_gate_on_the_written_library_runs_characterise_and_liberty_first(tmp_path):
+    state, ran = run(tmp_path, gate="chain")
+    assert ran == ["characterise", "liberty", "chain"]
+    assert exit_status(state) == EXIT_PASS
 
 
 def test_the_correlation_gate_alone_needs_no_model(tmp_path):

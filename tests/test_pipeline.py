@@ -1,5 +1,7 @@
-"""The main job on the default sample, end to end: every gate of the spine must pass.
-The job runs once (a session fixture); each test reads one gate's verdict."""
+"""The main job on CI's fixed sample (config.CI_CELLS: INV X1 and NAND2 X1, every arc
+and state, characterised afresh), end to end: every gate must pass.  The committed
+sample (every cell of the library) is checked against the independent reference by the
+same run.  The job runs once (a session fixture); each test reads one gate's verdict."""
 from __future__ import annotations
 
 import re
@@ -20,7 +22,7 @@ CORNER = Corner(*config.DEFAULT_CORNER)
 @pytest.fixture(scope="session")
 def state(tmp_path_factory):
     out = tmp_path_factory.mktemp("main_job")
-    return run_main(config.KIT_NAME, out, CORNER, None, None, set())
+    return run_main(config.KIT_NAME, out, CORNER, None, None, set(), cells=config.CI_CELLS)
 
 
 def _verdict(state, pattern):
@@ -52,6 +54,32 @@ def test_unseen_points(state):
     _assert_pass(state, r"^unseen points")
     un = state.figures["unseen"]
     assert un["points"] >= 20 and un["seed"] == config.SEED_UNSEEN
+    # every arc-state of every cell of the run was judged
+    from elasticdelay.cells import get_cell
+    want = [f"{c}/std {a.label}" for c in config.CI_CELLS for a in get_cell(c).arcs]
+    assert [r["arc"] for r in un["per_arc"]] == want
+    assert all(r["values"] == 4 * un["points"] for r in un["per_arc"])
+
+
+def test_written_library_holds_every_cell_and_state_or_unmet_names_it(state):
+    """Each cell of the run is in the written library with every arc-state (its `when`
+    groups and one unconditional group per related pin), or it was left out by a gate
+    and UNMET.md names it."""
+    from elasticdelay.cells import get_cell
+    from elasticdelay.liberty.reader import read_library
+    lib = read_library(state.libs[CORNER.name], state.header, CORNER)
+    unmet = (Path(__file__).resolve().parents[1] / "UNMET.md").read_text()
+    written = {c.name: c for c in lib.cells}
+    for name in config.CI_CELLS:
+        if name in state.left_out_cells:
+            assert name not in written
+            assert name in unmet, f"{name} was left out ({state.left_out_cells[name]}) but UNMET.md does not name it"
+            continue
+        cell = get_cell(name)
+        whens = sorted((a.related_pin, a.when or None) for a in written[name].arcs)
+        want = sorted([(a.related_pin, a.when or None) for a in cell.arcs]
+                      + [(p, None) for p in cell.inputs if any(a.when for a in cell.arcs if a.related_pin == p)])
+        assert whens == want, name
 
 
 def test_liberty_entries_vs_independent_simulation(state):
@@ -97,9 +125,22 @@ def test_committed_sample_matches_this_run(state):
     fresh = read_library(state.libs[CORNER.name], state.header, CORNER)
     sample = read_library(SAMPLE_DIR / f"elasticdelay_std_{CORNER.name}.lib", state.header, CORNER)
     import numpy as np
-    for a, b in zip(fresh.cells[0].arcs, sample.cells[0].arcs):
-        for n in a.tables:
-            assert np.allclose(a.tables[n], b.tables[n], rtol=1e-6, atol=1e-9), n
+    assert [c.name for c in fresh.cells] == list(config.CI_CELLS)
+    assert [c.name for c in sample.cells] == list(config.LIBRARY_CELLS)
+    by_name = {c.name: c for c in sample.cells}
+    for fc in fresh.cells:
+        sc = by_name[fc.name]
+        key = lambda a: (a.related_pin, a.pin, a.when)  # noqa: E731
+        assert sorted(map(key, fc.arcs), key=str) == sorted(map(key, sc.arcs), key=str)
+        sarcs = {key(a): a for a in sc.arcs}
+        for a in fc.arcs:
+            b = sarcs[key(a)]
+            for n in a.tables:
+                assert np.allclose(a.tables[n], b.tables[n], rtol=1e-6, atol=1e-9), (fc.name, a.name, n)
+        for pin, cap in fc.input_caps.items():
+            assert cap.rise == pytest.approx(sc.input_caps[pin].rise, rel=1e-6)
+            assert cap.fall == pytest.approx(sc.input_caps[pin].fall, rel=1e-6)
+        assert fc.max_capacitance == sc.max_capacitance
     # both declare the input waveform the tables were made with, the same one
     assert fresh.driver is not None and sample.driver is not None
     for edge in ("rise", "fall"):

@@ -83,7 +83,7 @@ def test_cache_hit_runs_nothing_and_a_changed_netlist_runs_again(tmp_path, kit, 
     assert n >= 2
     again = r.run(b, pts)
     assert r.points_run == n and again == first
-    # the lvt flavour is another netlist: it must run
+    # the hvt flavour (nfet_01v8 with pfet_01v8_hvt) is another netlist: it must run
     b2 = make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "hvt", kit, header, tmp_path)
     r.run(b2, pts[:1])
     assert r.points_run > n
@@ -181,3 +181,15 @@ def test_sessions_are_split_evenly_over_the_workers():
         assert len(s) % jobs == 0 or len(s) == n               # whole rounds of workers
     assert [len(x) for x in split_sessions(list(range(2646)), 160, 8)] == [111] * 6 + [110] * 18
     assert split_sessions([], 160, 8) == []
+
+
+def test_cache_key_ignores_comment_lines_but_not_circuit_lines():
+    from elasticdelay.runner import point_key
+    head = "* bench\n.lib models tt\nVDD vdd 0 1.2\n"
+    net = "* INV X1: sizes and why\n.subckt INV A Y\nXMN Y A 0 0 nfet w=0.65 l=0.15\n.ends\n"
+    k = point_key(head, ".alter\n", net, "m", "ngspice-45")
+    assert k == point_key("* bench, reworded\n\n" + head.split("\n", 1)[1], ".alter\n",
+                          "* other words\n" + net.split("\n", 1)[1], "m", "ngspice-45")
+    assert k != point_key(head.replace("1.2", "1.3"), ".alter\n", net, "m", "ngspice-45")
+    assert k != point_key(head, ".alter\n", net.replace("l=0.15", "l=0.30"), "m", "ngspice-45")
+    assert k != point_key(head, ".alter\n", net, "m2", "ngspice-45")

@@ -1,6 +1,10 @@
-"""The limits, ranges and corner lists the project uses, against the specification's
-own words.  The specification is read from the shared references beside the
-repository; if it is not there the test fails (a check that can't run fails)."""
+"""The limits and the fit range the project uses, against the specification's own
+words.  The specification is read from the shared references beside the repository;
+if it is not there the test fails (a check that can't run fails).  The corners and
+the chain and ring stage counts are the project's choices (the specification names
+none); the last two tests check them against what is asked of them: corners inside
+the range and held out of the fit sample (the specification's "held-out corners"),
+an odd ring."""
 import re
 from pathlib import Path
 

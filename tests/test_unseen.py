@@ -109,3 +109,57 @@ def test_reported_worst_is_a_missing_value(order):
     assert not v.passed
     w = reported_worst(v)
     assert w.name == f"x cell_rise at {PTS[1].label()}" and w.error == float("inf")
+
+
+# ------------------------------------------------------------------ every arc-state
+def _arc_verdicts(bad_cell=None, table="cell_fall", point=1, factor=1.0, add=0.0, order=1):
+    """Three cells' arc-states judged at PTS; one value of one arc-state of `bad_cell`
+    moved by `factor` / `add`."""
+    from elasticdelay.unseen import judge_unseen
+    arcs = [("INV_X1", "INV_X1/std A->Y"), ("NAND2_X1", "NAND2_X1/std A->Y [B=1]"),
+            ("NAND2_X1", "NAND2_X1/std B->Y [A=1]"), ("AOI21_X1", "AOI21_X1/std B1->Y [A1=0 A2=1]")]
+    out = {}
+    for cell, label in arcs[::order]:
+        model = [dict(s) for s in SIM]
+        if cell == bad_cell and label.endswith("[A=1]") or (cell == bad_cell and "NAND2" not in cell):
+            model[point][table] = model[point][table] * factor + add
+        out[label] = (cell, judge_unseen(label, PTS, model, SIM))
+    return out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("bad_cell", ["INV_X1", "NAND2_X1", "AOI21_X1"])
+@pytest.mark.parametrize("how", [
+    dict(point=1, factor=1.0501),          # relative term, model above
+    dict(point=1, factor=0.9499),          # relative term, model below
+    dict(point=2, add=0.00201),            # absolute term (2 ps floor), above
+    dict(point=2, add=-0.00201),           # absolute term, below
+])
+def test_one_cell_just_past_the_bound_fails_the_gate_and_is_left_out(bad_cell, how, order):
+    from elasticdelay.unseen import judge_unseen_cells
+    v, left = judge_unseen_cells(_arc_verdicts(bad_cell, order=order, **how))
+    assert not v.passed
+    assert set(left) == {bad_cell}
+    assert bad_cell in left[bad_cell] or "cell_fall" in left[bad_cell]
+    assert all(bad_cell in i.name for i in v.failures())
+
+
+@pytest.mark.parametrize("how", [
+    dict(point=1, factor=1.0499), dict(point=1, factor=0.9501),
+    dict(point=2, add=0.00199), dict(point=2, add=-0.00199),
+])
+def test_every_cell_just_inside_the_bound_passes(how):
+    from elasticdelay.unseen import judge_unseen_cells
+    v, left = judge_unseen_cells(_arc_verdicts("NAND2_X1", **how))
+    assert v.passed and left == {}
+    assert len(v.items) == 4 * 4 * len(PTS)
+
+
+def test_an_arc_state_with_nothing_judged_fails_and_leaves_its_cell_out():
+    from elasticdelay.unseen import judge_unseen, judge_unseen_cells
+    vs = _arc_verdicts()
+    vs["NOR2_X1/std A->Y [B=0]"] = ("NOR2_X1", judge_unseen("NOR2_X1/std A->Y [B=0]", PTS, SIM[:2], SIM))
+    v, left = judge_unseen_cells(vs)
+    assert not v.passed and set(left) == {"NOR2_X1"}
+    v, left = judge_unseen_cells({})
+    assert not v.passed

@@ -128,6 +128,19 @@ def library_name(flavour: str, corner: Corner) -> str:
 
 
 def cell_tables(cell: Cell, models: list, corner: Corner) -> CellTables:
+    """The library tables of `cell` at `corner` from its arcs' models (one model per
+    arc or arc-state, in the cell's arc order).
+
+    Pin capacitances: for an input pin with several arcs, the largest value of each
+    edge over them.  max_capacitance of each output pin: the largest load its tables
+    were characterised at, over every arc and arc-state of that pin: the largest
+    entry of the written load index (m.index_2).  The written index is what the
+    library's tables cover; it never reaches past the simulated load nodes (m.loads):
+    written_index takes config.LOAD_INDEX only where the nodes span it and the nodes
+    themselves otherwise, SplineModel.validate refuses an index past the nodes, and
+    an index past them is refused here (ValueError).  With the shipped sample both
+    end at 0.1725 pF.
+    """
     arcs = []
     caps: dict[str, list[PinCap]] = {}
     for m in models:
@@ -142,9 +155,14 @@ def cell_tables(cell: Cell, models: list, corner: Corner) -> CellTables:
     for pin, lst in caps.items():
         # one pin with several arcs: the largest measured value of each edge
         input_caps[pin] = PinCap(max(c.rise for c in lst), max(c.fall for c in lst))
-    max_cap = {}
-    for a in arcs:
-        max_cap[a.pin] = float(a.index_2[-1])
+    max_cap: dict[str, float] = {}
+    for m, a in zip(models, arcs):
+        top = float(np.max(a.index_2))
+        if top > float(np.max(m.loads)) * (1 + 1e-9):
+            raise ValueError(f"{cell.name} arc {a.name}: the written load index reaches "
+                             f"{top:g}, past the largest simulated load {float(np.max(m.loads)):g}")
+        # the largest over every arc of the pin, whatever their order
+        max_cap[a.pin] = max(max_cap.get(a.pin, top), top)
     return CellTables(name=cell.name, functions=dict(cell.functions), input_caps=input_caps,
                       arcs=arcs, pg_pins=cell.pg_pins, max_capacitance=max_cap)
 

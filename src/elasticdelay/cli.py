@@ -38,7 +38,7 @@ STEP_COMMANDS = ("unseen", "reference", "chain", "ring", "yosys", "correlate")
 #: the exit status of a mistake in the input (argparse's own, for its errors)
 EXIT_USAGE = 2
 #: the steps of the main job (main_job.STEPS; checked equal by tests/test_cli.py)
-JOB_STEPS = ("characterise", "liberty", "unseen", "reference", "chain", "ring", "yosys",
+JOB_STEPS = ("characterise", "unseen", "liberty", "reference", "chain", "ring", "yosys",
              "correlate")
 CORNER_FORM = "give supply and temperature as V,T in volts and degrees C, e.g. 1.2,55"
 JOBS_FORM = "give the count of ngspice workers as a whole number of at least 1"
@@ -171,6 +171,22 @@ def _skip_set(text: str) -> set:
     return skip
 
 
+def _cells_list(text: str) -> tuple:
+    """--cells: comma-separated cell names, each known, none twice, INV_X1 among them."""
+    from .cells import CELLS
+    cells = tuple(c.strip() for c in text.split(",") if c.strip())
+    unknown = [c for c in cells if c not in CELLS]
+    if unknown:
+        raise InputError(f"--cells {text}: unknown cell(s) {', '.join(unknown)}; the cells "
+                         f"are {', '.join(config.LIBRARY_CELLS)}")
+    if not cells or len(set(cells)) != len(cells):
+        raise InputError(f"--cells {text}: give each cell once, at least one")
+    if "INV_X1" not in cells:
+        raise InputError(f"--cells {text}: INV_X1 must be among them (the chain and the ring "
+                         "are made of it)")
+    return cells
+
+
 # ---------------------------------------------------------------- the parser
 def _common_args(p: argparse.ArgumentParser, top: bool) -> None:
     # on the top parser with defaults; on each step's parser with no default, so that
@@ -220,6 +236,9 @@ def parser() -> Parser:
                         f"{config.DEFAULT_CORNER[0]:g},{config.DEFAULT_CORNER[1]:g})")
     p.add_argument("--skip", default="", help="comma-separated steps not to run (each is "
                    f"reported as not run, and the run exits 3): {', '.join(JOB_STEPS)}")
+    p.add_argument("--cells", default=",".join(config.LIBRARY_CELLS),
+                   help="comma-separated cells to characterise and write (default: every "
+                        f"cell of the library; CI's fixed sample: {','.join(config.CI_CELLS)})")
 
     p = sub.add_parser("header", help="print the kit header values")
     _common_args(p, top=False)
@@ -265,6 +284,7 @@ def _dispatch(ns) -> int:
     if ns.cmd == "liberty":
         _check_file_out(ns.out, f"--out {ns.out}")
     skip = _skip_set(ns.skip) if ns.cmd == "run" else set()
+    cells = _cells_list(ns.cells) if ns.cmd == "run" else config.LIBRARY_CELLS
 
     from . import commands
     if ns.cmd == "header":
@@ -274,7 +294,7 @@ def _dispatch(ns) -> int:
     if ns.cmd == "liberty":
         return commands.cmd_liberty(ns.kit, ns.model, ns.corner, ns.out)
     if ns.cmd == "run":
-        return commands.cmd_run(ns.kit, ns.out, ns.corner, jobs, work, skip)
+        return commands.cmd_run(ns.kit, ns.out, ns.corner, jobs, work, skip, cells)
     if ns.cmd in STEP_COMMANDS:
         return commands.cmd_gate(ns.kit, ns.cmd, ns.out, ns.corner, jobs, work)
     raise AssertionError(f"no command {ns.cmd!r}")  # argparse's choices prevent it

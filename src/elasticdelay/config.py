@@ -77,6 +77,13 @@ SPLINE_V0 = 0.5
 PIN_CAP_SLEW = 0.05
 PIN_CAP_LOAD = 0.005
 
+#: the cells of the std library: the main job characterises each (every arc and every
+#: sensitising state of its side inputs) and writes them into one library
+LIBRARY_CELLS = ("INV_X1", "INV_X4", "NAND2_X1", "NOR2_X1", "AOI21_X1")
+#: the fixed sample CI characterises afresh (every arc of each); the rest of the
+#: committed library is checked against the independent reference
+CI_CELLS = ("INV_X1", "NAND2_X1")
+
 #: the default corner of the main job: inside the range, in neither sample list
 DEFAULT_CORNER = (1.20, 55.0)
 

@@ -127,27 +127,6 @@ def judge_worst(gate: str, items: list[Item]) -> Verdict:
                    f"{worst.error:.4g} (limit {worst.limit:.4g})")
 
 
-def judge_medians(gate: str, errors: dict, limits: dict) -> Verdict:
-    """Median |relative error| of each table within its limit.
-
-    errors: table name -> sequence of relative errors; limits: table name -> limit.
-    """
-    items = []
-    for name, errs in errors.items():
-        e = np.abs(np.asarray(errs, float))
-        if e.size == 0 or not np.all(np.isfinite(e)):
-            items.append(Item(name, float("nan"), float("nan"), float("inf"), limits[name], False,
-                              "(no finite errors)"))
-            continue
-        med = float(np.median(e))
-        items.append(Item(name, med, 0.0, med, limits[name], med <= limits[name]))
-    if not items:
-        return Verdict(gate, False, [], "no tables were judged")
-    passed = all(i.ok for i in items)
-    return Verdict(gate, passed, items,
-                   ", ".join(f"{i.name} median {i.error:.3%} (limit {i.limit:.0%})" for i in items))
-
-
 # ------------------------------------------------- ring periods and whole paths
 def _measured(x) -> float | None:
     """x as a float when it is a real, finite number (not a bool, not text); else None."""

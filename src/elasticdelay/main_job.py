@@ -1,6 +1,9 @@
-"""The main job on the default sample: INV X1 (std flavour) characterised over the
-(V, T) sample, its model fitted, Liberty written at the requested corner and at the
-ring corners, and every gate of the spine run.  Writes a short report.
+"""The main job on the default sample: every cell of the std library
+(config.LIBRARY_CELLS; CI's fixed sample: config.CI_CELLS) characterised over the
+(V, T) sample with every arc and side-input state, its models fitted and judged at
+unseen points (a cell that misses is left out of the library), one Liberty holding the
+cells written at the requested corner and at the ring corners, and every gate run.
+Writes a short report.
 
 The job's steps are STEPS, in order; STEP_ACTIONS maps each to the function that runs
 it (run_main takes another mapping, so that a test can put in steps that pass or
@@ -26,13 +29,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import config
-from .calc.paths import (arc_eval, chain_stages, find_arc, find_cell, propagate,
+from .calc.paths import (chain_stages, propagate,
                          ring_period, ring_stages)
-from .cells import INV_X1
+from .cells import INV_X1, get_cell
 from .characterise import DRIVER_CONVENTION
 from .config import Corner
 from .gates import (Item, Verdict, abs_error_item, judge_ring_periods, judge_whole_paths,
-                    judge_worst, reported_worst, worst_error_item)
+                    judge_worst, reported_worst)
 from .kit import get_kit
 from .liberty.header import read_header
 from .pipeline import RunState, characterise, write_library
@@ -80,22 +83,37 @@ def points_per_arc(m) -> dict:
     return {"arc": arc, "pin_cap": nvt, "driver": nvt, "total": arc + 2 * nvt}
 
 
-def step_characterise(state: RunState) -> None:
+def arc_labels(cell_name: str) -> list[str]:
+    """"CELL/std A->Y [B=1]" for each arc-state of a cell, in its models' order."""
+    return [f"{cell_name}/std {a.label}" for a in get_cell(cell_name).arcs]
+
+
+def step_characterise(state: RunState, cells) -> None:
     from .characterise import build_models
-    state.models = characterise(state, INV_X1.name, "std")
-    m = state.models[0]
-    # the specification's form (one quadratic in (Vdd, T) per node) on the same
-    # sample: the same points, read again from the run cache; reported, not shipped
-    state.spec_models = build_models(state.runner, INV_X1, "std", state.kit, state.header,
-                                     form="quadratic")
+    for name in cells:
+        state.models[name] = characterise(state, name, "std")
+        # the specification's form (one quadratic in (Vdd, T) per node) on the same
+        # sample: the same points, read again from the run cache; reported, not shipped
+        state.spec_models[name] = build_models(state.runner, get_cell(name), "std", state.kit,
+                                               state.header, form="quadratic")
+    m = state.models[cells[0]][0]
+    n_states = sum(len(ms) for ms in state.models.values())
     state.figures["characterise"] = {
         "sample": f"{len(m.v_levels)} supplies x {len(m.t_levels)} temperatures, "
                   f"{len(m.slews)} slews x {len(m.loads)} loads simulated; tables written "
                   f"{len(m.index_1)} x {len(m.index_2)}",
+        "cells": {name: [a.label for a in get_cell(name).arcs] for name in cells},
+        "arc_states": n_states,
         "v_levels": m.v_levels, "t_levels": m.t_levels, "slews": m.slews, "loads": m.loads,
         "points_per_arc": points_per_arc(m),
         "sessions_run": state.runner.sessions_run, "points_run": state.runner.points_run,
     }
+
+
+def library_cells(state: RunState) -> list:
+    """The cells the written library holds: every characterised cell but those the
+    unseen-point gate left out (state.left_out_cells)."""
+    return [c for c in state.models if c not in state.left_out_cells]
 
 
 def step_liberty(state: RunState, corners: list[Corner]) -> None:
@@ -103,24 +121,33 @@ def step_liberty(state: RunState, corners: list[Corner]) -> None:
     from .sta import sta_read
     from .tools import ToolError
     from .fit.vt_spline import FORM_TEXT
-    m = state.models[0]
-    notes = [f"INV_X1 std characterised by elasticdelay with ngspice on {state.kit.name} "
-             f"({config.PROCESS_CORNER}) at supplies {list(m.v_levels)} V, temperatures "
-             f"{list(m.t_levels)} C, input slews {list(m.slews)} ns and loads {list(m.loads)} pF; "
-             f"model: {FORM_TEXT} (V0 = {m.v0:g} V); evaluated at this corner",
+    cells = library_cells(state)
+    if not cells:
+        raise ValueError("no cell to write: every characterised cell was left out "
+                         f"({state.left_out_cells})")
+    m = state.models[cells[0]][0]
+    notes = [f"{', '.join(cells)} (std) characterised by elasticdelay with ngspice on "
+             f"{state.kit.name} ({config.PROCESS_CORNER}) at supplies {list(m.v_levels)} V, "
+             f"temperatures {list(m.t_levels)} C, input slews {list(m.slews)} ns and loads "
+             f"{list(m.loads)} pF; model: {FORM_TEXT} (V0 = {m.v0:g} V); evaluated at this corner",
              DRIVER_CONVENTION]
+    if state.left_out_cells:
+        notes.append("left out (missed a gate): " + "; ".join(
+            f"{c}: {why}" for c, why in state.left_out_cells.items()))
+    cells_models = [(get_cell(c), state.models[c]) for c in cells]
     items = []
     for c in corners:
         # the input waveform of the tables at this corner, declared in the library
-        path = write_library(state, [(INV_X1, state.models)], "std", c, notes,
-                             driver=driver_at(state, c))
+        path = write_library(state, cells_models, "std", c, notes, driver=driver_at(state, c))
         state.libs[c.name] = path
         problems = check_liberty(path, state.header, c)
         items.append(Item(f"{path.name} parse-back", len(problems), 0, len(problems), 0,
                           not problems, "; ".join(problems[:5])))
     state.verdicts.append(Verdict("Liberty parse-back (required groups and attributes)",
                                   all(i.ok for i in items), items,
-                                  f"{len(items)} libraries checked"))
+                                  f"{len(items)} libraries checked, each holding {', '.join(cells)}"))
+    state.figures["liberty"] = {"cells": cells, "left_out": dict(state.left_out_cells),
+                                "corners": [c.name for c in corners]}
     libs = list(state.libs.values())
     sample = SAMPLE_DIR / f"elasticdelay_std_{corners[0].name}.lib"
     try:
@@ -142,74 +169,51 @@ def _read(state: RunState, path: Path, corner: Corner):
 
 
 def step_unseen(state: RunState) -> None:
-    from .unseen import draw_unseen, judge_unseen, model_values
+    """Every arc-state of every characterised cell at the same unseen points (fixed
+    seed), against direct ngspice runs.  A cell with any value outside the bound is
+    left out of the written library (state.left_out_cells) and the gate fails."""
+    from .unseen import draw_unseen, judge_unseen, judge_unseen_cells, model_values
     pts = draw_unseen()
-    m = state.models[0]
     drivers = drivers_for(state, [(p.vdd, p.temp) for p in pts])
-    bench = make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", state.kit, state.header,
-                       state.runner.work, driver=drivers)
-    sim = state.runner.run(bench, pts)
-    mv = [model_values(m, p) for p in pts]
-    v = judge_unseen("INV_X1/std A->Y", pts, mv, sim)
+    verdicts, spec_verdicts, rows = {}, {}, []
+    for name, models in state.models.items():
+        cell = get_cell(name)
+        spec = state.spec_models.get(name) or [None] * len(models)
+        for arc, m, sm, label in zip(cell.arcs, models, spec, arc_labels(name)):
+            bench = make_bench("comb_arc", cell, arc, "std", state.kit, state.header,
+                               state.runner.work, driver=drivers)
+            sim = state.runner.run(bench, pts)
+            mv = [model_values(m, p) for p in pts]
+            verdicts[label] = (name, judge_unseen(label, pts, mv, sim))
+            if sm is not None:
+                # the specification's form at the same points: a figure, not a gate
+                spec_verdicts[label] = judge_unseen(f"{label} (the specification's form)", pts,
+                                                    [model_values(sm, p) for p in pts], sim)
+            rows += [{"arc": label, "point": p.label(), **{f"{k}_model": mv[j][k] for k in mv[j]},
+                      **{f"{k}_ngspice": sim[j][k] for k in sim[j]}} for j, p in enumerate(pts)]
+    v, left_out = judge_unseen_cells(verdicts)
     state.verdicts.append(v)
+    state.left_out_cells.update(left_out)
     w = reported_worst(v)
+    per_arc = []
+    for label, (_c, av) in verdicts.items():
+        aw = reported_worst(av)
+        per_arc.append({"arc": label, "worst": aw.error, "worst_item": aw.name,
+                        "worst_limit": aw.limit, "worst_ratio": aw.ratio,
+                        "outside": len(av.failures()), "values": len(av.items)})
     spec = {}
-    if getattr(state, "spec_models", None):
-        # the specification's form at the same points: a figure, not a gate (UNMET.md)
-        sv = judge_unseen("INV_X1/std A->Y (the specification's form)", pts,
-                          [model_values(state.spec_models[0], p) for p in pts], sim)
+    if spec_verdicts:
+        items = [i for sv in spec_verdicts.values() for i in sv.items]
+        sv = judge_worst("the specification's form at the unseen points", items)
         sw = reported_worst(sv)
         spec = {"spec_form_worst_item": sw.name, "spec_form_worst": sw.error,
                 "spec_form_worst_limit": sw.limit, "spec_form_worst_ratio": sw.ratio,
                 "spec_form_outside": len(sv.failures()), "spec_form_values": len(sv.items)}
     state.figures["unseen"] = {
-        "seed": config.SEED_UNSEEN, "points": len(pts),
+        "seed": config.SEED_UNSEEN, "points": len(pts), "arc_states": len(verdicts),
         "worst": w.error, "worst_item": w.name, "worst_limit": w.limit, "worst_ratio": w.ratio,
-        **spec,
-        "rows": [{"point": p.label(), **{f"{k}_model": mv[j][k] for k in mv[j]},
-                  **{f"{k}_ngspice": sim[j][k] for k in sim[j]}} for j, p in enumerate(pts)],
+        "per_arc": per_arc, "left_out": dict(left_out), **spec, "rows": rows,
     }
-
-
-def liberty_vs_reference(lib, corner: Corner, cell: str, refs: list, rel=config.UNSEEN_REL,
-                         abs_floor=config.UNSEEN_ABS_NS, label: str = "") -> Verdict:
-    """Each Liberty entry type against an independent simulation at the corner.
-
-    refs: reference.InvMeasurement list at (corner.vdd, corner.temp, slew, load).
-    For each input edge the Liberty's prediction (output edge by its timing_sense,
-    then the cell_ and _transition tables of that edge) is compared with the
-    reference's measured output edge, delay and transition; the input pin's rise and
-    fall capacitance and its capacitance (the larger) with the reference's.
-    """
-    items = []
-    ctab = find_cell(lib, cell)
-    arc = find_arc(ctab, "A", "Y")
-    # the reference inverter: an input rise makes an output fall (the waveform's own
-    # crossings say so: its measurement fails on any other edge)
-    ref_out = {"rise": "fall", "fall": "rise"}
-    for r in refs:
-        where = f"V={r.vdd:g} T={r.temp:g} slew={r.slew:g} load={r.load:g}"
-        for in_edge in ("rise", "fall"):
-            e, d, s = arc_eval(arc, in_edge, r.slew, r.load)
-            re_ = ref_out[in_edge]
-            rd = getattr(r, f"cell_{re_}")
-            rs = getattr(r, f"{re_}_transition")
-            tag = f"{label}{cell} A->Y input {in_edge}"
-            if e != re_:
-                items.append(Item(f"{tag} output edge at {where}", 0, 1, float("inf"), 0, False,
-                                  f"(Liberty gives output {e}, ngspice {re_})"))
-            items.append(worst_error_item(f"{tag} delay at {where}", d, rd, rel, abs_floor))
-            items.append(worst_error_item(f"{tag} output transition at {where}", s, rs, rel, abs_floor))
-    cap = ctab.input_caps["A"]
-    if refs:
-        r = refs[0]
-        items.append(worst_error_item(f"{label}{cell} pin A rise_capacitance", cap.rise,
-                                      r.rise_capacitance, rel, 0.0))
-        items.append(worst_error_item(f"{label}{cell} pin A fall_capacitance", cap.fall,
-                                      r.fall_capacitance, rel, 0.0))
-        items.append(worst_error_item(f"{label}{cell} pin A capacitance", cap.capacitance,
-                                      max(r.rise_capacitance, r.fall_capacitance), rel, 0.0))
-    return judge_worst(f"Liberty entries vs independent simulation {label}at {corner.name}", items)
 
 
 def declared_driver(lib):
@@ -223,25 +227,47 @@ def declared_driver(lib):
                        source=f"read back from {lib.name}")
 
 
-def step_reference(state: RunState, corner: Corner) -> None:
-    from .reference import Thresholds, measure_inv_x1
+def reference_measurements(state: RunState, libs: list, corner: Corner) -> list:
+    """The independent reference (elasticdelay.reference: its own description of each
+    cell's transistors, its own decks, its own measurement of the driver edge,
+    waveforms measured in Python) at every (slew, load) of config.REFERENCE_SLEW_LOAD,
+    for every cell any of `libs` holds, every input pin and every sensitising state
+    the reference finds for it."""
+    from .reference import Thresholds, measure_cell, sensitising_states
     th = Thresholds.from_header(state.header)
     pts = [(corner.vdd, corner.temp, s, l) for s, l in config.REFERENCE_SLEW_LOAD]
+    names, pins = [], {}
+    for lib in libs:
+        for c in lib.cells:
+            if c.name not in pins:
+                names.append(c.name)
+                pins[c.name] = sorted(c.input_caps)
+    refs = []
+    for name in names:
+        for pin in pins[name]:
+            for st in sensitising_states(name, pin):
+                refs += measure_cell(name, pts, th, related_pin=pin, state=st, kit=state.kit,
+                                     work=state.runner.work, jobs=state.runner.jobs, driver="own")
+    return refs
+
+
+def step_reference(state: RunState, corner: Corner) -> None:
+    """Every Liberty entry type of every cell and state of the written library, and of
+    the committed sample, against the independent reference at the corner."""
+    from .refcheck import liberty_vs_reference
     lib = _read(state, state.libs[corner.name], corner)
-    # the reference's input is the waveform the Liberty itself declares (read back from
-    # the written file), so the check re-simulates what a reader of the file can
-    refs = measure_inv_x1(pts, th, kit=state.kit, work=state.runner.work, jobs=state.runner.jobs,
-                          driver=declared_driver(lib))
-    state.verdicts.append(liberty_vs_reference(lib, corner, INV_X1.name, refs))
     sample = SAMPLE_DIR / f"elasticdelay_std_{corner.name}.lib"
-    if not sample.exists():
+    slib = _read(state, sample, corner) if sample.exists() else None
+    refs = reference_measurements(state, [lib] + ([slib] if slib else []), corner)
+    state.verdicts.append(liberty_vs_reference(lib, corner, refs,
+                                               cells=[c.name for c in lib.cells]))
+    if slib is None:
         state.verdicts.append(Verdict("committed Liberty sample vs independent simulation", False,
                                       [], f"missing {sample}"))
     else:
-        slib = _read(state, sample, corner)
-        state.verdicts.append(liberty_vs_reference(slib, corner, INV_X1.name, refs,
-                                                   label="committed sample "))
-    state.figures["reference"] = [r.__dict__ for r in refs]
+        state.verdicts.append(liberty_vs_reference(slib, corner, refs, label="committed sample ",
+                                                   cells=[c.name for c in slib.cells]))
+    state.figures["reference"] = [r.as_dict() for r in refs]
 
 
 def step_chain(state: RunState, corner: Corner) -> None:
@@ -354,9 +380,11 @@ def step_correlate(state: RunState) -> None:
 
 
 # ---------------------------------------------------------------- the job
-STEPS = ("characterise", "liberty", "unseen", "reference", "chain", "ring", "yosys", "correlate")
+#: unseen runs before liberty: a cell that misses it is left out of the written library
+STEPS = ("characterise", "unseen", "liberty", "reference", "chain", "ring", "yosys", "correlate")
 #: the steps each step needs made first (a single-gate command runs them with it)
-NEEDS = {"characterise": (), "liberty": ("characterise",), "correlate": ()}
+NEEDS = {"characterise": (), "unseen": ("characterise",), "liberty": ("characterise",),
+         "correlate": ()}
 NEEDS.update({s: ("characterise", "liberty") for s in STEPS if s not in NEEDS})
 
 
@@ -367,11 +395,12 @@ class Plan:
     corner: Corner                 # the written Liberty's corner (reference, chain, yosys)
     lib_corners: tuple             # every corner a Liberty is written at
     ring_corners: tuple            # the closed ring's corners
+    cells: tuple = config.LIBRARY_CELLS   # the cells characterised and written
 
 
 #: step name -> function(state, plan); run_main looks each up when it runs it
 STEP_ACTIONS = {
-    "characterise": lambda state, plan: step_characterise(state),
+    "characterise": lambda state, plan: step_characterise(state, list(plan.cells)),
     "liberty": lambda state, plan: step_liberty(state, list(plan.lib_corners)),
     "unseen": lambda state, plan: step_unseen(state),
     "reference": lambda state, plan: step_reference(state, plan.corner),
@@ -382,10 +411,20 @@ STEP_ACTIONS = {
 }
 
 
-def make_plan(corner: Corner) -> Plan:
+def make_plan(corner: Corner, cells=config.LIBRARY_CELLS) -> Plan:
+    """The run's corners, and its cells (each a name of elasticdelay.cells; none twice;
+    INV_X1 among them: the chain and the ring are made of it)."""
+    cells = tuple(cells)
+    for c in cells:
+        get_cell(c)  # KeyError naming the unknown cell
+    if len(set(cells)) != len(cells) or not cells:
+        raise ValueError(f"cells {list(cells)}: give each cell once, at least one")
+    if INV_X1.name not in cells:
+        raise ValueError(f"cells {list(cells)}: INV_X1 must be among them (the chain and the "
+                         "ring are made of it)")
     ring_corners = tuple(Corner(*c) for c in config.RING_CORNERS)
     lib_corners = (corner,) + tuple(c for c in ring_corners if c.name != corner.name)
-    return Plan(corner, lib_corners, ring_corners)
+    return Plan(corner, lib_corners, ring_corners, cells)
 
 
 def gate_skip(gate: str) -> set:
@@ -435,7 +474,7 @@ def status_line(state: RunState) -> str:
 
 def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
              gate: str | None = None, command: str | None = None, actions: dict | None = None,
-             runner=None) -> RunState:
+             runner=None, cells=config.LIBRARY_CELLS) -> RunState:
     """Run the job's steps in order and write the report; return the run's state.
 
     skip: steps to leave out (reported as not run; the run is then not a full pass).
@@ -443,6 +482,7 @@ def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
     it needs is left out (skip is then ignored).
     actions: step name -> function(state, plan), in place of STEP_ACTIONS.
     runner: the ngspice session runner, in place of a new SessionRunner(kit, work, jobs).
+    cells: the cells to characterise and write (config.LIBRARY_CELLS; CI: config.CI_CELLS).
     """
     from .report import write_report
     if gate is not None:
@@ -462,8 +502,9 @@ def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
                             "corner": corner.name,
                             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
                             "commit": git_commit(), "seed": config.SEED_UNSEEN,
+                            "cells": list(cells),
                             "jobs": state.runner.jobs}
-    plan = make_plan(corner)
+    plan = make_plan(corner, cells)
     needs_model = {"liberty", "unseen", "reference", "chain", "ring", "yosys"}
     for name in STEPS:
         if name in skip:
@@ -476,7 +517,7 @@ def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
             state.not_run.append((name, "no model: characterisation did not run or failed"))
             state.verdicts.append(Verdict(name, False, [], "could not run: no model"))
             continue
-        if name in needs_model - {"liberty"} and not state.libs:
+        if name in needs_model - {"liberty", "unseen"} and not state.libs:
             state.verdicts.append(Verdict(name, False, [], "could not run: no Liberty written"))
             continue
         try:

@@ -24,8 +24,9 @@ class RunState:
     kit: object
     header: object
     runner: SessionRunner | None = None
-    models: list = field(default_factory=list)
-    spec_models: list = field(default_factory=list)  # the specification's form, reported
+    models: dict = field(default_factory=dict)       # cell name -> its arc models (shipped form)
+    spec_models: dict = field(default_factory=dict)  # the specification's form, reported
+    left_out_cells: dict = field(default_factory=dict)  # cell -> why it is not in the library
     libs: dict = field(default_factory=dict)       # corner name -> Liberty path
     verdicts: list = field(default_factory=list)
     figures: dict = field(default_factory=dict)    # report figures by step

@@ -29,6 +29,15 @@ def write_report(state) -> Path:
               ""]
     ch = state.figures.get("characterise")
     if ch:
+        if ch.get("cells"):
+            lines += ["- cells: " + "; ".join(f"{c} ({', '.join(arcs)})"
+                                               for c, arcs in ch["cells"].items())
+                      + f"; {ch.get('arc_states', '?')} arc-states"]
+        lib = state.figures.get("liberty")
+        if lib:
+            lines += [f"- written library holds: {', '.join(lib['cells'])}"
+                      + ("; left out: " + "; ".join(f"{c} ({why})" for c, why in lib["left_out"].items())
+                         if lib.get("left_out") else "")]
         lines += [f"- sample: {ch['sample']}; ngspice sessions run this time: "
                   f"{ch['sessions_run']}, points run: {ch['points_run']} (the rest came from the cache)"]
         ppa = ch.get("points_per_arc")
@@ -53,11 +62,25 @@ def write_report(state) -> Path:
     un = state.figures.get("unseen")
     lines += ["## Unseen points", ""]
     if un:
-        lines += [f"{un['points']} points drawn with seed {un['seed']}; worst "
+        lines += [f"{un['points']} points drawn with seed {un['seed']}, each run on every "
+                  f"arc-state ({un.get('arc_states', 1)}); worst "
                   f"{un.get('worst_item', '?')}: relative error {_fmt(un['worst'])} against "
                   f"{_fmt(un.get('worst_limit', float('nan')))} allowed there, "
                   f"{_fmt(un.get('worst_ratio', float('nan')), 3)} of the bound (5% or 2 ps, "
                   f"whichever is larger).", ""]
+        if un.get("per_arc"):
+            lines += ["| arc-state | worst value | error | allowed there | of the bound | outside |",
+                      "|---|---|---|---|---|---|"]
+            for r in un["per_arc"]:
+                what = r["worst_item"]
+                what = what[len(r["arc"]):].strip() if what.startswith(r["arc"]) else what
+                lines.append(f"| {r['arc']} | {what} | {_fmt(r['worst'])} | "
+                             f"{_fmt(r['worst_limit'])} | {_fmt(r['worst_ratio'], 3)} | "
+                             f"{r['outside']} of {r['values']} |")
+            lines.append("")
+        if un.get("left_out"):
+            lines += ["Left out of the written library (each stands on UNMET.md with this "
+                      "error): " + "; ".join(f"{c}: {why}" for c, why in un["left_out"].items()), ""]
         if "spec_form_worst" in un:
             lines += [f"The specification's form (one quadratic in (Vdd, T) per node, fitted on the "
                       f"same sample; not shipped, not a gate: UNMET.md) at the same points: worst "

@@ -8,7 +8,7 @@ import numpy as np
 from . import config
 from .calc.interp import bilinear
 from .decks import Point
-from .gates import Item, Verdict, judge_worst, worst_error_item
+from .gates import Item, Verdict, judge_worst, worst_error_item, worst_item
 from .liberty.tables import TABLES
 
 
@@ -64,3 +64,34 @@ def judge_unseen(label: str, points: list[Point], model_vals: list[dict], sim_va
                 continue
             items.append(worst_error_item(f"{label} {n} at {p.label()}", m[n], s[n], rel, abs_floor))
     return judge_worst(f"unseen points {label} (worst <= {rel:.0%} or {abs_floor * 1000:g} ps)", items)
+
+
+def judge_unseen_cells(verdicts: dict, rel: float = config.UNSEEN_REL,
+                       abs_floor: float = config.UNSEEN_ABS_NS) -> tuple[Verdict, dict]:
+    """One gate over every arc-state of every cell, and the cells it leaves out.
+
+    verdicts: {arc label: (cell name, judge_unseen Verdict)}.  Returns (the gate's
+    Verdict over every item of every arc-state, {cell: why} for each cell with any
+    value outside the bound).  An arc-state whose verdict holds no item (nothing to
+    judge: a failed run, unequal lists) fails as an item of its own.  No arc-state at
+    all fails the gate.
+    """
+    items, left_out = [], {}
+    by_cell: dict = {}
+    for label, (cell, v) in verdicts.items():
+        its = list(v.items)
+        if not its:
+            its = [Item(f"{label}: nothing judged", float("nan"), float("nan"), float("inf"),
+                        rel, False, f"({v.summary})")]
+        items += its
+        by_cell.setdefault(cell, []).extend(its)
+    for cell, its in by_cell.items():
+        bad = [i for i in its if not i.ok]
+        if bad:
+            w = worst_item(bad)
+            left_out[cell] = (f"unseen points: {len(bad)} of {len(its)} values outside the bound; "
+                              f"worst {w.name}: error {w.error:.4g} against {w.limit:.4g} allowed")
+    n_cells = len(by_cell)
+    v = judge_worst(f"unseen points, every arc-state ({len(verdicts)} arc-states of {n_cells} "
+                    f"cells; worst <= {rel:.0%} or {abs_floor * 1000:g} ps)", items)
+    return v, left_out

@@ -1,11 +1,13 @@
-"""Deck templates: one ngspice deck template per arc (and one for pin capacitance).
+"""Deck templates: one ngspice deck template per arc, one for pin capacitance and one
+for the driver waveform (run through the session runner), and the chain and ring
+templates (rendered by elasticdelay.reference.benches).
 
-A template holds the circuit (rendered with a point's values) and, inside its
-``.control`` block, a point block between ``*>>> point`` and ``*<<< point`` that a
+A session template (comb_arc, pin_cap, driver) holds the circuit (rendered with a
+point's values) and, inside its ``.control`` block, a point block between ``*>>> point`` and ``*<<< point`` that a
 session repeats once per point.  Every value a point uses is altered inside its block.
 
-This module turns a point into the numbers its deck needs (ramp, window, time step,
-thresholds) and renders the text.  It runs nothing.
+This module turns a point into the numbers its deck needs (input waveform, window,
+time step, thresholds) and renders the text.  It runs nothing.
 """
 from __future__ import annotations
 
@@ -116,7 +118,7 @@ def vt_key(vdd: float, temp: float) -> tuple:
 class Bench:
     """What a session needs to render and read one kind of deck for one arc."""
 
-    kind: str                 # comb_arc | pin_cap
+    kind: str                 # comb_arc | pin_cap | driver
     cell: Cell
     arc: Arc
     flavour: str
@@ -202,12 +204,16 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
         full2 = drv.span(in2) * p.slew * h.slew_derate_from_library * tu
     est = estimate_edge_ns(bench.cell, p, tu, cu) * 1e-9
     # The step is tied to the output edge: the faster measured edge may be down to
-    # 0.09 x est, and the step est / STEPS_PER_EST keeps it under 1/20 of that (each
-    # point is checked against its measured edges afterwards).  The input ramp is
-    # resolved by breakpoints, not by the step: the ramp is written as RAMP_VERTICES
-    # segments, and ngspice lands on every vertex.  With the ramp resolved by neither,
-    # a fast input into a slow output moved cell_fall by 0.7% (INV X1, 1.09 V, 87 C,
-    # slew 0.04 ns, load 0.1 pF); docs/model.md has the step study.
+    # 0.09 x est, of which the step est / STEPS_PER_EST is 1/18; each point is checked
+    # against its measured edges afterwards (judge_point: at most config.STEP_PER_EDGE
+    # = 1/20 of the faster edge, else a retry with a finer step).  The input edge is
+    # resolved by breakpoints, not by the step: a linear ramp is written as
+    # RAMP_VERTICES segments, a driver shape as its sampled levels and the two rail
+    # ends (DriverShape.waveform), and ngspice lands on every vertex.  With a ramp
+    # resolved by neither, a fast input into a slow output moved cell_fall by 0.6%
+    # (INV X1, 1.09 V, 87 C, slew 0.04 ns, load 0.1 pF: 0.9552 ns at 20 steps per
+    # output edge, 0.9611 ns with a step five times finer); docs/model.md has the step
+    # study.
     tmax = est / STEPS_PER_EST / knobs.step_scale
     window = (max(full1, full2) + 12.0 * est + 20e-12) * knobs.window_scale
     t0 = 10e-12

@@ -1,9 +1,13 @@
 * elasticdelay deck template: a chain of ${stages} ${subckt} (${flavour}) stages
 * Transistor level: the project's cell netlist, the kit's combined model library.
-* Node n0 is the chain's input, driven by an ideal linear ramp whose
-* ${slew_lo_pct}-${slew_hi_pct}% time is the slew index (${slew_ns} ns); it rises, holds
-* while every stage settles, then falls.  Stage k drives node n<k>; each inner node is
-* loaded only by the next stage's input, the last one by CL.
+* Node n0 is the chain's input, an ideal source driven by the PWL the bench gives
+* (reference.input_pwl): with a driver waveform (the main job: the measured edge of an
+* INV_X1 driving an INV_X1 at this supply and temperature, the tables' own input), that
+* shape scaled in time so that its ${slew_lo_pct}-${slew_hi_pct}% time is the slew index
+* (${slew_ns} ns) x slew_derate_from_library; with none, a linear ramp with that same
+* ${slew_lo_pct}-${slew_hi_pct}% time.  It rises, holds while every stage settles, then
+* falls.  Stage k drives node n<k>; each inner node is loaded only by the next stage's
+* input, the last one by CL.
 * One deck, one transient, written to a binary raw file; every measurement is made in
 * Python on the waveforms (elasticdelay.reference.benches), none in this deck.
 .lib ${model_lib} ${process}

@@ -1,10 +1,18 @@
 * elasticdelay deck template: combinational arc ${related_pin} -> ${pin} of ${subckt} (${sense})
 * One ngspice session loads the model library once and loops over its points; every
-* point block below alters every value it uses (supply, input ramp, load,
-* temperature), so no point depends on the one before it.
-* Input: a linear ramp whose ${slew_lo_pct}-${slew_hi_pct}% time equals the slew index
-* (full ramp = slew / derate / (hi - lo)); first edge ${first_in_edge}, then back.
-* Delay: input ${in_pct}% to output ${out_pct}%; transitions ${slew_lo_pct}% <-> ${slew_hi_pct}%.
+* point block below alters every value it uses (supply, side inputs, input waveform,
+* load, temperature), so no point depends on the one before it.
+* Input: the PWL the bench gives (decks.point_values); first edge ${first_in_edge}, then
+* back.  With a driver waveform (characterisation and the unseen points: the measured
+* edge of an INV_X1 driving an INV_X1 at the point's own supply and temperature,
+* decks/driver.spice), that shape stretched in time so that its
+* ${slew_lo_pct}-${slew_hi_pct}% time is slew x derate.  With none (the kit correlation,
+* whose header names a ramp), a linear ramp with the same ${slew_lo_pct}-${slew_hi_pct}%
+* time, slew x derate, so slew x derate / (hi - lo) from rail to rail (derate:
+* slew_derate_from_library; hi, lo: the slew thresholds as fractions of the swing).
+* Delay: input ${in_pct}% to output ${out_pct}%.  Transitions: the time between the
+* ${slew_lo_pct}% and ${slew_hi_pct}% crossings, divided by the derate when read
+* (runner.reading).
 .lib ${model_lib} ${process}
 .include ${netlist}
 .options ${options}

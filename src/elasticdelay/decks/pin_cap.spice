@@ -4,8 +4,9 @@
 * the source delivers while the input moves between its slew thresholds, divided by
 * that voltage step: C = |Q| / ((hi - lo) * Vdd).  (The whole edge's charge includes
 * the overlap charge that arrives after the input has settled, as the cell's output
-* swings; it overstated the load an INV_X1 input presents to its driver by 15% at
-* 1.2 V, 55 C -- docs/model.md.)
+* swings: at 1.2 V, 55 C an INV_X1 input drew 1.98 fF over the whole edge, 1.72 fF
+* over the slew-threshold window, and acted on a driving INV_X1 like 1.66-1.77 fF --
+* docs/model.md.)
 .lib ${model_lib} ${process}
 .include ${netlist}
 .options ${options}

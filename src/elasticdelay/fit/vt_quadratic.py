@@ -27,7 +27,10 @@ The quadratics are fitted at the simulated (slew, load) nodes; the written table
 index, where it differs from the nodes, is reached with the same cubic spline in
 (ln slew, ln load) as the shipped form's (fit.axes).
 
-Pin capacitances are fitted the same way (one scalar per (V, T) patch).
+Pin capacitances are fitted the same way, with no grid axes: for each edge
+(rise_capacitance, fall_capacitance) one quadratic in (Vdd, T), six coefficients, per
+(V, T) patch (one over the whole sample with `patch_levels` None), weighted by
+1 / (5% of the value) (no absolute part).
 
 This module is pure: it fits arrays and evaluates them; it runs nothing.
 """

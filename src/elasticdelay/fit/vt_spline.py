@@ -10,8 +10,9 @@ made in two steps:
    1 / (Vdd - Vth)^alpha near the threshold, close to linear in u), evaluated at the
    corner;
 2. a cubic spline in (ln slew, ln load) through those node values, evaluated at the
-   written table's index (config.SLEW_INDEX x config.LOAD_INDEX), which OpenSTA and
-   the calculator then look up bilinearly.
+   written table's index (config.SLEW_INDEX x config.LOAD_INDEX where the simulated
+   nodes span it, else the nodes: characterise.written_index; an index reaching past
+   the nodes is refused), which OpenSTA and the calculator then look up bilinearly.
 
 The splines interpolate: the model reproduces every sampled value, and a value off the
 sample is a linear combination of the sampled ones (fit.axes gives the weights).  The

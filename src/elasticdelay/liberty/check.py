@@ -5,10 +5,16 @@ voltage_map, a table missing from an arc), so every library the project writes i
 parsed again here, independently of the writer, and each group and attribute the
 project needs is checked.  ``check_liberty`` returns the list of problems found
 (empty: no problem found); a file that does not parse is a problem, never a pass.
-``read_library`` reads a file that passes back into LibraryTables, for the calculator.
+elasticdelay.liberty.reader.read_library reads a file that passes back into
+LibraryTables, for the calculator.
 
 The check is strict about the project's own format: an attribute or group the
 writer does not write is reported as unknown.
+
+Pins: an input pin's written ``capacitance`` must equal the larger of its written
+``rise_capacitance`` and ``fall_capacitance`` (the three numbers as the file holds
+them), each above zero; an output pin's ``max_capacitance`` must equal the largest
+index_2 (total_output_net_capacitance) entry over every timing group of the pin.
 
 Arc-states: a timing group with ``when`` must have an ``sdf_cond`` that is the same
 condition; ``when`` names only side inputs and, under the cell's function, sensitises
@@ -645,6 +651,8 @@ def _check_cell(c: _Checker, cell: Group, cname: str, vmap: dict, templates: dic
             for n, v in caps.items():
                 if v is not None and not v > 0:
                     c.bad(where, f"{n} = {v} is not > 0")
+            # the written capacitance against the written rise and fall values (not a
+            # value recomputed from them): it must be the larger of the two, exactly
             if None not in caps.values() and caps["capacitance"] != max(caps["rise_capacitance"], caps["fall_capacitance"]):
                 c.bad(where, f"capacitance {caps['capacitance']} is not the larger of rise "
                       f"{caps['rise_capacitance']} and fall {caps['fall_capacitance']}")
@@ -681,6 +689,19 @@ def _check_cell(c: _Checker, cell: Group, cname: str, vmap: dict, templates: dic
             for k, t in enumerate(timings):
                 seen.append(_check_timing(c, t, f"{where} timing #{k}", inputs, expr, templates))
             _check_states(c, where, seen, inputs, func if expr is not None else None)
+            _check_max_capacitance(c, where, mc, seen)
+
+
+def _check_max_capacitance(c: _Checker, where: str, mc, seen: list) -> None:
+    """max_capacitance of one output pin must be the largest index_2
+    (total_output_net_capacitance) entry over every table of every timing group of
+    the pin, exactly (the writer writes round-trip numbers)."""
+    tops = [float(np.max(i2)) for g in seen for _i1, i2, _v in g["tables"].values()]
+    if mc is None or not tops:
+        return  # a missing max_capacitance or unreadable tables are reported elsewhere
+    if mc != max(tops):
+        c.bad(where, f"max_capacitance {mc} is not the largest total_output_net_capacitance "
+              f"index over the pin's timing groups, {max(tops)}")
 
 
 def _check_states(c: _Checker, where: str, seen: list, inputs, func) -> None:

@@ -121,7 +121,9 @@ class CellTables:
     input_caps: dict                # input pin -> PinCap
     arcs: list                      # ArcTables
     pg_pins: tuple = ("VPWR", "VGND", "VPB", "VNB")
-    max_capacitance: dict = field(default_factory=dict)  # output pin -> cap (last load index)
+    #: output pin -> max_capacitance: the largest load index entry over the pin's arcs
+    #: (characterise.cell_tables); a pin left out is derived by the writer
+    max_capacitance: dict = field(default_factory=dict)
 
 
 @dataclass

@@ -9,11 +9,15 @@ What is written and where each number comes from:
 * lu_table_template: the index vectors of the arcs' tables;
 * pin capacitances, max_capacitance and the four tables of each arc: LibraryTables.
 
-Two figures are not measured and are derived instead, each with a comment in the
-written file: ``process``/``nom_process`` (Liberty's process multiplier, written as
-1.0, the nominal; no k_process factor is written, so nothing is scaled by it) and,
-where CellTables.max_capacitance lacks an output, that output's ``max_capacitance``
-(the largest load index of its arcs' tables, i.e. the largest load characterised).
+Two figures are not measured: ``process``/``nom_process`` (Liberty's process
+multiplier, written as 1.0, the nominal, with a comment in the written file; no
+k_process factor is written, so nothing is scaled by it) and each output's
+``max_capacitance``: the largest total_output_net_capacitance index entry over every
+timing group of the pin, the largest load its tables hold.  Where
+CellTables.max_capacitance gives the pin (characterise.cell_tables gives every output
+pin), the given value is written with no comment and must be that largest entry (any
+other is refused: the parse-back check fails it); where it lacks the pin, the writer
+derives that entry and writes a comment beside it saying so.
 No area is written, since none is measured; the Yosys mapping step
 (elasticdelay.synthesis.yosys_map) gives ABC a script that maps such a library.
 
@@ -34,7 +38,8 @@ in Liberty's own terms: see _driver_lines.  Without one, nothing about it is wri
 
 The writer refuses (LibertyWriteError, nothing written) a table no circuit gives: an
 output transition at or below zero, a delay that falls as the load grows at a fixed
-input transition, and a pin capacitance or max_capacitance at or below zero.  A
+input transition, a pin capacitance or max_capacitance at or below zero, and a given
+max_capacitance that is not the largest load index of its pin's arcs.  A
 negative delay is written (a slow input into a small load).  The message names the
 cell, the arc, the table and the entry.
 
@@ -256,14 +261,26 @@ def _templates(lib: LibraryTables) -> dict:
 
 
 def _max_cap(cell: CellTables, pin: str) -> tuple[float, str | None]:
-    """(max_capacitance, comment or None) of output `pin`."""
-    if pin in cell.max_capacitance:
-        return float(cell.max_capacitance[pin]), None
+    """(max_capacitance, comment or None) of output `pin`: the largest
+    total_output_net_capacitance index entry over every arc of the pin.
+
+    Given (CellTables.max_capacitance holds the pin): written as given, with no
+    comment, when it is that largest entry; any other value is refused, since the
+    parse-back check fails it.  Not given: that largest entry, with a comment saying
+    it was derived here."""
     loads = [float(np.max(a.index_2)) for a in cell.arcs if a.pin == pin]
     if not loads:
-        raise LibertyWriteError(f"cell {cell.name}: output {pin} has no arc and no max_capacitance")
-    return max(loads), ("derived: the largest total_output_net_capacitance index of this "
-                        "pin's tables (the largest load characterised)")
+        raise LibertyWriteError(f"cell {cell.name}: output {pin} has no arc")
+    largest = max(loads)
+    if pin in cell.max_capacitance:
+        given = float(cell.max_capacitance[pin])
+        if given != largest:
+            raise LibertyWriteError(
+                f"cell {cell.name} pin {pin} max_capacitance = {num(given)} is not the largest "
+                f"total_output_net_capacitance index over the pin's arcs, {num(largest)}")
+        return given, None
+    return largest, ("derived: the largest total_output_net_capacitance index over this "
+                     "pin's timing groups (the largest load its tables hold)")
 
 
 def _comment_lines(lib: LibraryTables) -> list[str]:
@@ -402,6 +419,11 @@ def liberty_text(lib: LibraryTables) -> str:
         _check_caps(cell)
         for arc in cell.arcs:
             _check_arc(cell, arc)
+        for pin in cell.functions:
+            # refuse states that can't be joined, then a wrong given max_capacitance,
+            # before anything is written
+            _timing_groups(cell, pin)
+            _max_cap(cell, pin)
     templates = _templates(lib)
     if lib.driver is not None:
         _driver_rows(lib, "rise")  # refuse a bad waveform before writing anything

@@ -3,7 +3,10 @@ from everything that decides it.
 
 A key is the SHA-256 of the cache format, the point's rendered circuit head and point
 block, the netlist's text, the identity of the model files and the ngspice version, so
-an unchanged point never runs twice and a change to any of them runs it again.
+an unchanged point never runs twice and a change to any of them runs it again.  Whole
+comment lines (a first character of `*`) and blank lines of the head, the block and
+the netlist are left out of the key: ngspice ignores them, so rewording a comment in
+a deck template or a cell file does not run its points again.
 
 An entry is written to a temporary name and renamed into place, so a run stopped while
 it writes leaves either the whole entry or none.  An entry that can't be read back
@@ -19,13 +22,22 @@ import threading
 from pathlib import Path
 
 #: part of every cache key; changes when what a cache entry holds changes
-CACHE_FORMAT = "raw-block-2"
+CACHE_FORMAT = "raw-block-3"
+
+
+def circuit_lines(text: str) -> str:
+    """`text` without its whole comment lines (first non-blank character `*`) and blank
+    lines: what ngspice reads of it."""
+    return "\n".join(ln.rstrip() for ln in text.splitlines()
+                     if ln.strip() and not ln.lstrip().startswith("*"))
 
 
 def point_key(head: str, block0: str, netlist_text: str, model_id: str, ngspice: str) -> str:
-    """The cache key of one point (its block rendered at index 0)."""
+    """The cache key of one point (its block rendered at index 0); comment and blank
+    lines do not count (circuit_lines)."""
     h = hashlib.sha256()
-    for part in (CACHE_FORMAT, head, block0, netlist_text, model_id, ngspice):
+    for part in (CACHE_FORMAT, circuit_lines(head), circuit_lines(block0),
+                 circuit_lines(netlist_text), model_id, ngspice):
         h.update(part.encode())
         h.update(b"\0")
     return h.hexdigest()
