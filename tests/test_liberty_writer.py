@@ -126,6 +126,7 @@ def test_read_back_equals_written(written):
     (c0,), (c1,) = lib.cells, back.cells
     assert c1.name == c0.name and c1.functions == c0.functions
     assert c1.input_caps == c0.input_caps
+    assert {p: c.capacitance for p, c in c1.input_caps.items()} == {p: c.capacitance for p, c in c0.input_caps.items()}
     assert c1.pg_pins == c0.pg_pins
     (a0,), (a1,) = c0.arcs, c1.arcs
     assert (a1.related_pin, a1.pin, a1.sense, a1.timing_type) == (a0.related_pin, a0.pin, a0.sense, a0.timing_type)
@@ -468,3 +469,23 @@ def test_header_and_corner_mismatch_are_problems(written):
     assert any("slew_upper_threshold_pct_rise" in p for p in check_liberty(path, header=other))
     assert any("expected tt_055C_1v30" in p for p in check_liberty(path, corner=Corner(1.30, 55.0)))
     assert check_liberty(path, corner=CORNER) == []
+
+
+def test_the_reader_keeps_the_written_capacitance(tmp_path):
+    """A file whose `capacitance` is not the larger of rise and fall (the check refuses
+    it) is read with check=False as written, not recomputed, so the comparison with the
+    independent simulation sees the written value."""
+    lib = inv_library()
+    path = write_liberty(lib, tmp_path / "a.lib")
+    pin = read_library(path, lib.header, CORNER).cells[0].input_caps["A"]
+    assert pin.capacitance == max(pin.rise, pin.fall)
+    text = path.read_text()
+    import re as _re
+    m = _re.search(r"(\n\s*capacitance : )([0-9.eE+-]+)", text)
+    assert m
+    bad = tmp_path / "b.lib"
+    bad.write_text(text[:m.start(2)] + repr(float(m.group(2)) * 0.5) + text[m.end(2):])
+    assert check_liberty(bad, lib.header, CORNER)
+    read = read_library(bad, lib.header, CORNER, check=False).cells[0].input_caps["A"]
+    assert read.capacitance == pytest.approx(0.5 * float(m.group(2)))
+    assert (read.rise, read.fall) == (pin.rise, pin.fall)

@@ -90,8 +90,11 @@ def read_library(path, header: KitHeader | None = None, corner: Corner | None = 
         for pg in cg.get_groups("pin"):
             pin = _s(pg.args[0])
             if _s(pg.get("direction")) == "input":
+                # `capacitance` as written (check=False reads a file the check would
+                # refuse: its value is kept, not recomputed)
                 caps[pin] = PinCap(rise=float(pg.get("rise_capacitance")),
-                                   fall=float(pg.get("fall_capacitance")))
+                                   fall=float(pg.get("fall_capacitance")),
+                                   written=float(pg.get("capacitance")))
                 continue
             functions[pin] = _s(pg.get("function"))
             maxcap[pin] = float(pg.get("max_capacitance"))

@@ -107,11 +107,15 @@ def arcs_by_related_pin(arcs, pin: str) -> dict:
 class PinCap:
     rise: float
     fall: float
+    #: the `capacitance` a library read back states (as written); None: not read from
+    #: a file, and the pin's `capacitance` is the larger of rise and fall
+    written: float | None = field(default=None, compare=False)
 
     @property
     def capacitance(self) -> float:
-        """The pin's `capacitance`: the larger of its rise and fall capacitances."""
-        return max(self.rise, self.fall)
+        """The pin's `capacitance`: as written in the file it was read from, else the
+        larger of its rise and fall capacitances (what the writer writes)."""
+        return max(self.rise, self.fall) if self.written is None else self.written
 
 
 @dataclass
