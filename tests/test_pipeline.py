@@ -107,6 +107,13 @@ def test_ring_vs_ngspice(state):
 
 def test_yosys_maps_and_opensta_times(state):
     _assert_pass(state, r"^Yosys maps")
+    assert len(state.figures["yosys"]["cells"]) >= 3
+
+
+def test_calculator_vs_opensta_along_the_mapped_adder(state):
+    _assert_pass(state, r"^calculator vs OpenSTA along the mapped adder")
+    rows = state.figures["yosys"]["rows"]
+    assert {r["edge"] for r in rows} == {"rise", "fall"} and len(rows) >= 10
 
 
 def test_kit_correlation(state):

@@ -341,20 +341,37 @@ def step_ring(state: RunState, corners: list[Corner]) -> None:
 
 
 def step_yosys(state: RunState, corner: Corner) -> None:
-    from .sta import sta_arrivals, write_sdc, sdc_units
-    from .synthesis import design_path, yosys_map
-    lib_path = state.libs[corner.name]
-    work = state.out / "yosys"
-    work.mkdir(parents=True, exist_ok=True)
-    res = yosys_map(lib_path, design_path("inv_bank.v"), "inv_bank", work / "inv_bank_mapped.v")
-    tu, cu = sdc_units(state.header)
-    sdc = write_sdc(work / "inv_bank.sdc", config.CHAIN_SLEW, config.CHAIN_LOAD,
-                    time_unit=tu, cap_unit=cu)
-    arr = sta_arrivals(lib_path, res.netlist, "inv_bank", sdc)
-    ok = bool(arr) and sum(res.cells.values()) > 0
-    state.verdicts.append(Verdict("Yosys maps a small design on the written Liberty; OpenSTA times it",
-                                  ok, [], f"cells {dict(res.cells)} via {res.route}; "
-                                  f"{len(arr)} pins with arrivals"))
+    """A 4-bit ripple-carry adder (synthesis/rca4.v) mapped by Yosys and ABC onto the
+    std library, timed by OpenSTA, and the calculator's arrival and slew at every pin
+    of OpenSTA's worst rising-start and falling-start paths compared with OpenSTA's.
+    The library: this run's at the corner when it holds every cell of the library
+    (the main job), else the committed sample at the corner (CI's run characterises
+    INV_X1 and NAND2_X1 only: too few function classes for ABC)."""
+    from dataclasses import asdict
+    from .mapped_path import mapped_path_check
+    from .synthesis import design_path
+    held = set(library_cells(state))
+    if set(config.LIBRARY_CELLS) <= held:
+        lib_path, which = state.libs[corner.name], "this run's library"
+    else:
+        lib_path = SAMPLE_DIR / f"elasticdelay_std_{corner.name}.lib"
+        which = (f"the committed sample (this run's library holds {', '.join(sorted(held))} "
+                 "only)")
+        if not lib_path.exists():
+            raise FileNotFoundError(f"committed sample {lib_path} missing")
+    items, rows, res = mapped_path_check(lib_path, state.header, design_path("rca4.v"), "rca4",
+                                         state.out / "yosys", config.CHAIN_SLEW, config.CHAIN_LOAD)
+    kinds = len(res.cells)
+    state.verdicts.append(Verdict(
+        "Yosys maps a 4-bit ripple-carry adder onto the std library with at least three cell "
+        "kinds; OpenSTA times it with no warning", kinds >= 3, [],
+        f"{which}: cells {dict(sorted(res.cells.items()))} via {res.route}; {kinds} kinds"))
+    state.verdicts.append(judge_worst(
+        f"calculator vs OpenSTA along the mapped adder's worst paths, pin by pin "
+        f"(|difference| <= {config.CALC_STA_ABS_NS:g} ns)", items))
+    state.figures["yosys"] = {"library": str(lib_path), "which": which,
+                              "cells": dict(res.cells), "route": res.route,
+                              "rows": [asdict(r) for r in rows]}
 
 
 def step_correlate(state: RunState) -> None:

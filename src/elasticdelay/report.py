@@ -8,13 +8,21 @@ from pathlib import Path
 from .atomic import write_text_atomic
 
 #: sections every report has; a report lacking one is incomplete (tests check this)
-SECTIONS = ("## Run", "## Gates", "## Unseen points", "## Chain", "## Ring", "## Not run")
+SECTIONS = ("## Run", "## Gates", "## Unseen points", "## Chain", "## Ring", "## Mapped design",
+            "## Not run")
 
 
 def _fmt(x, nd=5) -> str:
     if isinstance(x, float):
         return f"{x:.{nd}g}"
     return str(x)
+
+
+def _md_table(heads: list, rows: list) -> list:
+    """A markdown table: the head, then one line per row (each a list of cells)."""
+    out = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+    out += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
+    return out + [""]
 
 
 def write_report(state) -> Path:
@@ -93,14 +101,14 @@ def write_report(state) -> Path:
     lines += ["## Chain", ""]
     if chn:
         lines += [f"5-stage INV_X1 chain at {chn['corner']}, input slew {chn['slew']} ns, "
-                  f"last load {chn['load']} pF; arrivals (ns) from the input's 50% crossing", "",
-                  "| input | stage | edge | calculator | OpenSTA | ngspice | calc slew | OpenSTA slew | ngspice slew |",
-                  "|---|---|---|---|---|---|---|---|---|"]
-        for r in chn["rows"]:
-            lines.append(f"| {r['input']} | {r['stage']} | {r['edge']} | {_fmt(r['calc_arrival'], 6)} | "
-                         f"{_fmt(r['sta_arrival'], 6)} | {_fmt(r['ngspice_arrival'], 6)} | "
-                         f"{_fmt(r['calc_slew'], 6)} | {_fmt(r['sta_slew'], 6)} | {_fmt(r['ngspice_slew'], 6)} |")
-        lines.append("")
+                  f"last load {chn['load']} pF; arrivals (ns) from the input's 50% crossing", ""]
+        lines += _md_table(
+            ["input", "stage", "edge", "calculator", "OpenSTA", "ngspice", "calc slew",
+             "OpenSTA slew", "ngspice slew"],
+            [[r["input"], r["stage"], r["edge"]]
+             + [_fmt(r[k], 6) for k in ("calc_arrival", "sta_arrival", "ngspice_arrival",
+                                        "calc_slew", "sta_slew", "ngspice_slew")]
+             for r in chn["rows"]])
     else:
         lines += ["not run", ""]
     ring = state.figures.get("ring")
@@ -111,6 +119,19 @@ def write_report(state) -> Path:
             err = r["predicted_ns"] / r["ngspice_ns"] - 1
             lines.append(f"| {r['corner']} | {_fmt(r['predicted_ns'], 6)} | {_fmt(r['ngspice_ns'], 6)} | {err:+.2%} |")
         lines.append("")
+    else:
+        lines += ["not run", ""]
+    ys = state.figures.get("yosys")
+    lines += ["## Mapped design", ""]
+    if ys:
+        lines += [f"4-bit ripple-carry adder mapped by Yosys ({ys['route']}) onto {ys['which']}: "
+                  + ", ".join(f"{k} x{v}" for k, v in sorted(ys["cells"].items())) + ".  "
+                  "Calculator against OpenSTA at every pin of OpenSTA's worst paths (ns):", ""]
+        lines += _md_table(
+            ["pin", "edge", "calculator", "OpenSTA", "calc slew", "OpenSTA slew"],
+            [[r["pin"], r["edge"]] + [_fmt(r[k], 6) for k in ("calc_arrival", "sta_arrival",
+                                                             "calc_slew", "sta_slew")]
+             for r in ys["rows"]])
     else:
         lines += ["not run", ""]
     corr = state.figures.get("correlation")

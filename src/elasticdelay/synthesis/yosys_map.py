@@ -35,6 +35,27 @@ YOSYS_EXPECTED_WARNINGS = (
 #: with status B" on a three-cell library; "cannot detect the buffer gate" is the
 #: warning ABC prints for such a library); this one maps it.  The library holds no
 #: area figure (none is measured), and this script maps it without one.
+#:
+#: Buffers, measured (2026-12-18) on the five-cell synthetic library of
+#: tests/test_synthesis.py (INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, no buffer)
+#: with src/elasticdelay/synthesis/rca4.v and tests/cases/synthesis_shared_outputs.v:
+#: * this script maps both (the adder onto 18 NAND2_X1, 16 INV_X1, 7 NOR2_X1,
+#:   4 AOI21_X1); ABC prints "cannot detect the buffer gate" twice (read_scl, map);
+#: * a buffer asked for in the script ("...;topo;buffer", "...;map,-a;buffer,-p;topo")
+#:   and the default script's mapper ("+strash;&get,-n;&nf;&put") fail: Yosys says
+#:   "ERROR: ABC failed with status B"; yosys-abc run by hand on the same input.blif
+#:   and library ends in a segmentation fault (exit 139);
+#: * a buffer cell offered to ABC (a second Liberty holding Y = A, `abc -liberty
+#:   lib -liberty buf.lib`): the warning goes and `buffer` runs, but no buffer is
+#:   placed in either design, and the outputs Yosys writes as `assign` (an output
+#:   that is an input, two outputs of one function) stay `assign`;
+#: * a buffer made of two inverters (`insbuf`, then a techmap of $_BUF_ onto two
+#:   INV_X1, after abc) maps, and turns each such `assign` into two inverters,
+#:   which adds two stages of delay to that output.
+#: So no buffer is given: the script stays, the warning stays expected, and an
+#: `assign` is left as Yosys writes it; OpenSTA joins its two nets into one (the
+#: driver's load holds both ports' set_load, measured) and the calculator
+#: (calc.graph) does the same.
 ABC_SCRIPT = "+strash;dch,-f;map,-a;topo"
 #: ABC's read_lib refuses a library with fewer function classes than this
 ABC_MIN_CLASSES = 3
