@@ -1,10 +1,37 @@
 """Planted faults.  Each is a patch (tests/cases/faults/*.patch) that this test applies
-to a copy of the code, never a switch in the product.  The copy characterises INV X1
-on a small sample and writes a Liberty at a corner outside it; the unpatched code then
-compares that Liberty's values with the independent simulation at the corner.  The
+to a copy of the code, never a switch in the product.  The copy characterises the
+fault's cell (INV X1; NAND2 X1 for the NAND2 fault) on a small sample and writes a
+Liberty at a corner outside it; the unpatched code then compares that Liberty's values
+with the independent reference (elasticdelay.reference: its own transistors, decks and
+driver edge) at the corner, with elasticdelay.refcheck.liberty_vs_reference.  The
 copy's own steps must succeed (a simulator error is not a catch); the comparison must
-fail on arc A->Y by a value outside its tolerance.  The same steps with no patch (the
-control) must pass, so the catch is the fault's and not the small sample's.
+fail on the fault's arc by a value outside its tolerance.  The same steps with no
+patch (the controls, INV X1 in both model forms and NAND2 X1) must pass, so the catch
+is the fault's and not the small sample's.
+
+The reference is measured at the small sample's nine slew/load nodes (one of them the
+pin-capacitance condition), with its own driver edge at the corner.
+
+nand2_series_length_doubled (XMNA, the series nfet gated by A, between Y and n_x, at
+l=0.30 instead of 0.15), measured with this test's steps (1.2 V, 55 C, the nine nodes;
+relative errors of the copy's Liberty against the reference, limit 5%; the control's
+worst is 1.7%):
+- A->Y [B=1], falling output: cell_fall 14.9-30.9% (9 of 9 nodes miss),
+  fall_transition 4.9-28.4% (8 of 9 miss): the catch this test asks for;
+- A->Y [B=1], rising output: cell_rise 1.0-9.0% (4 of 9 miss: the loads of 0.002 and
+  0.005 pF at slews 0.02 and 0.05 ns), rise_transition 0.0-3.7% (none misses);
+- B->Y [A=1], falling output (it discharges through the same nfet, in series and
+  held on by A=1): cell_fall 6.3-28.2%, fall_transition 5.0-29.3% (9 of 9 miss);
+- B->Y [A=1], rising output (n_x is charged through that nfet as Y rises): cell_rise
+  1.7-14.7% (6 of 9 miss, every node at 0.002 and 0.005 pF), rise_transition
+  0.7-12.9% (4 of 9 miss); at 0.05 pF every rising entry of both arcs passes;
+- pin A (the gate of the longer nfet): rise_capacitance 29.8%, fall_capacitance and
+  capacitance 39.3%, all miss; pin B: 0.85%, 0.07%, 0.85%, all pass;
+- each unconditional group repeats its one state's figures.
+So the pull-up entries do not all pass: the fault reaches the rising output of both
+arcs at the small loads.  The test asserts what the fault must do (the A->Y
+falling-output misses, in its state and in the unconditional group; pin A's
+capacitances) and that pin B's capacitances pass; the run prints every group's range.
 """
 from __future__ import annotations
 
@@ -12,6 +39,7 @@ import os
 import shutil
 import subprocess
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import pytest
@@ -20,7 +48,7 @@ from elasticdelay import config
 from elasticdelay.config import Corner
 from elasticdelay.liberty.check import check_liberty
 from elasticdelay.liberty.reader import read_library
-from elasticdelay.main_job import liberty_vs_reference
+from elasticdelay.refcheck import liberty_vs_reference
 
 from conftest import CASES, REPO
 
@@ -29,10 +57,17 @@ FAULTS = sorted(p.stem for p in (CASES / "faults").glob("*.patch"))
 #: specification's form (one quadratic in (Vdd, T) per node), which stays built beside
 #: the shipped spline form; every other fault sits upstream of the fit
 FAULT_FORM = {"vdd2_sign_flipped": "quadratic"}
+#: the cell each fault's copy characterises (INV_X1 unless named)
+FAULT_CELL = {"nand2_series_length_doubled": "NAND2_X1"}
 FORMS = ("spline", "quadratic")
-#: the small sample of the fault runs, and the corner written from it
+#: the small sample of the fault runs, and the corner written from it.  Its middle
+#: slew and load are the pin-capacitance condition (config.PIN_CAP_SLEW, PIN_CAP_LOAD),
+#: so that the reference's pin capacitances are measured at a node: the Liberty of a
+#: small sample is written on its nodes, and between them its bilinear look-up misses
+#: INV X1's cell_fall by up to 6.3% (measured with nodes 0.02, 0.1, 0.5 ns x 0.002,
+#: 0.01, 0.05 pF at 0.05 ns, 0.005 pF), which is the small grid's, not a fault's
 V_LEVELS, T_LEVELS = "1.1,1.25,1.4", "20,45,70"
-SLEWS, LOADS = (0.02, 0.1, 0.5), (0.002, 0.01, 0.05)
+SLEWS, LOADS = (0.02, config.PIN_CAP_SLEW, 0.5), (0.002, config.PIN_CAP_LOAD, 0.05)
 CORNER = Corner(1.2, 55.0)
 
 pytestmark = pytest.mark.ngspice
@@ -40,7 +75,8 @@ pytestmark = pytest.mark.ngspice
 
 def test_every_fault_of_the_issue_has_a_patch():
     assert FAULTS == sorted(["nfet_length_doubled", "rise_fall_swapped", "temperature_in_kelvin",
-                             "unit_off_by_1000", "vdd2_sign_flipped", "wrong_timing_sense"])
+                             "unit_off_by_1000", "vdd2_sign_flipped", "wrong_timing_sense",
+                             "nand2_series_length_doubled"])
     for name in FAULTS:
         first = (CASES / "faults" / f"{name}.patch").read_text().splitlines()[0]
         assert first.startswith("Deliberate test bug")
@@ -57,30 +93,35 @@ def _copy_with(patch: str | None, dest: Path) -> Path:
     return src
 
 
-def _run_copy(src: Path, out: Path, work: Path, form: str = "spline",
+def _run_copy(src: Path, out: Path, work: Path, form: str = "spline", cell: str = "INV_X1",
               refusal_ok: bool = False):
-    """The copy characterises and writes the Liberty.  Returns (Liberty path, model
-    path, the writer's refusal or None).  With refusal_ok, the copy's Liberty writer may
-    refuse the tables (a table no circuit gives, exit 2 naming the arc); anything else
-    that fails is not a catch."""
+    """The copy characterises `cell` and writes the Liberty.  Returns (Liberty path,
+    model paths, the writer's refusal or None).  With refusal_ok, the copy's Liberty
+    writer may refuse the tables (a table no circuit gives, exit 2 naming the arc);
+    anything else that fails is not a catch."""
     env = dict(os.environ, PYTHONPATH=str(src))
     base = [sys.executable, "-m", "elasticdelay", "--work", str(work)]
-    r = subprocess.run(base + ["characterise", "--out", str(out), "--vdd-levels", V_LEVELS,
-                               "--temps", T_LEVELS, "--slews", ",".join(map(str, SLEWS)),
+    r = subprocess.run(base + ["characterise", "--cell", cell, "--out", str(out),
+                               "--vdd-levels", V_LEVELS, "--temps", T_LEVELS,
+                               "--slews", ",".join(map(str, SLEWS)),
                                "--loads", ",".join(map(str, LOADS)), "--form", form],
                        env=env, capture_output=True, text=True)
     assert r.returncode == 0, f"characterise failed (not a catch):\n{r.stdout}\n{r.stderr}"
     lib = out / "fault.lib"
     tag = "" if form == "spline" else f".{form}"
-    model = out / "models" / f"INV_X1_std{tag}.model.json.gz"
-    r = subprocess.run(base + ["liberty", "--model", str(model),
-                               "--corner", f"{CORNER.vdd},{CORNER.temp}", "--out", str(lib)],
-                       env=env, capture_output=True, text=True)
+    single = out / "models" / f"{cell}_std{tag}.model.json.gz"
+    models = [single] if single.exists() else sorted(
+        (out / "models").glob(f"{cell}_std{tag}.arc*.model.json.gz"))
+    assert models, f"no model file of {cell} in {out / 'models'}"
+    args = ["liberty", "--corner", f"{CORNER.vdd},{CORNER.temp}", "--out", str(lib)]
+    for m in models:
+        args += ["--model", str(m)]
+    r = subprocess.run(base + args, env=env, capture_output=True, text=True)
     if refusal_ok and r.returncode == 2 and "refuses" in r.stderr:
         assert not lib.exists()
-        return None, model, r.stderr.strip()
+        return None, models, r.stderr.strip()
     assert r.returncode == 0, f"liberty failed (not a catch):\n{r.stdout}\n{r.stderr}"
-    return lib, model, None
+    return lib, models, None
 
 
 @pytest.fixture(scope="module")
@@ -91,58 +132,99 @@ def work(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def reference(kit, header, work):
-    """The independent simulation at the corner, on the small sample's grid nodes,
-    with the input waveform the unpatched code characterises with."""
-    from elasticdelay.characterise import driver_shape
-    from elasticdelay.reference import Thresholds, measure_inv_x1
-    from elasticdelay.runner import SessionRunner
-    driver = driver_shape(SessionRunner(kit, work=work), kit, header, CORNER.vdd, CORNER.temp)
-    pts = [(CORNER.vdd, CORNER.temp, s, l) for s in SLEWS for l in LOADS]
-    return measure_inv_x1(pts, Thresholds.from_header(header), kit=kit, work=work, driver=driver)
+    """reference(cell): the independent reference of every arc-state of `cell` at the
+    corner, on the small sample's grid nodes, with the reference's own driver edge
+    (measured once a cell, then kept)."""
+    from elasticdelay.reference import Thresholds, measure_every_state
+    done = {}
+
+    def get(cell):
+        if cell not in done:
+            pts = [(CORNER.vdd, CORNER.temp, s, l) for s in SLEWS for l in LOADS]
+            done[cell] = measure_every_state(cell, pts, Thresholds.from_header(header), kit=kit,
+                                             work=work, driver="own")
+        return done[cell]
+    return get
 
 
-def _verdict(lib_path, header, reference):
+def _verdict(lib_path, header, refs, cell):
     lib = read_library(lib_path, header, CORNER, check=False)
-    return liberty_vs_reference(lib, CORNER, "INV_X1", reference)
+    return liberty_vs_reference(lib, CORNER, refs, cells=[cell])
 
 
-def _model_verdict(model_path, header, reference):
-    """The copy's model file, read and evaluated at the corner by the unpatched code
-    (the tables the Liberty would have held), against the independent simulation."""
-    from elasticdelay.cells import INV_X1
+def _model_verdict(model_paths, header, refs, cell):
+    """The copy's model files, read and evaluated at the corner by the unpatched code
+    (the tables the Liberty would have held), against the independent reference."""
+    from elasticdelay.cells import get_cell
     from elasticdelay.characterise import library_at
     from elasticdelay.fit.model_file import load_model
-    lib = library_at([(INV_X1, [load_model(model_path)])], "std", CORNER, header)
-    return liberty_vs_reference(lib, CORNER, "INV_X1", reference)
+    lib = library_at([(get_cell(cell), [load_model(p) for p in model_paths])], "std", CORNER,
+                     header)
+    return liberty_vs_reference(lib, CORNER, refs, cells=[cell])
 
 
-@pytest.mark.parametrize("form", FORMS)
-def test_control_without_a_patch_passes(form, tmp_path, header, reference, work):
+def _by_group(v) -> dict:
+    """{(group, table): [(error, ok), ...]} over the verdict's items, for the printout."""
+    out = defaultdict(list)
+    for i in v.items:
+        name = i.name
+        group = name.split(" input ")[0] if " input " in name else name.split(" at V=")[0]
+        table = next((t for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                  "output edge") if t in name), "")
+        out[(group, table)].append((i.error, i.ok))
+    return dict(out)
+
+
+def _print(v, title):
+    print(f"\n{title}: {v.summary}")
+    for (g, t), errs in sorted(_by_group(v).items()):
+        e = [x for x, _ok in errs]
+        print(f"    {g} {t}: error {min(e):.4g}-{max(e):.4g}, "
+              f"{sum(not ok for _x, ok in errs)} of {len(errs)} outside")
+
+
+@pytest.mark.parametrize("cell,form", [("INV_X1", "spline"), ("INV_X1", "quadratic"),
+                                       ("NAND2_X1", "spline")])
+def test_control_without_a_patch_passes(cell, form, tmp_path, header, reference, work):
     src = _copy_with(None, tmp_path)
-    lib, _model, _refusal = _run_copy(src, tmp_path / "out", work, form)
-    v = _verdict(lib, header, reference)
-    print(f"\ncontrol ({form} form): {v.summary}")
+    lib, _models, _refusal = _run_copy(src, tmp_path / "out", work, form, cell)
+    v = _verdict(lib, header, reference(cell), cell)
+    _print(v, f"control {cell} ({form} form)")
     assert v.passed, v.text()
     assert check_liberty(lib, header, CORNER) == []
 
 
 @pytest.mark.parametrize("fault", FAULTS)
 def test_fault_is_caught_on_its_arc(fault, tmp_path, header, reference, work):
+    cell = FAULT_CELL.get(fault, "INV_X1")
+    form = FAULT_FORM.get(fault, "spline")
+    refs = reference(cell)
     src = _copy_with(fault, tmp_path)
-    lib, model, refusal = _run_copy(src, tmp_path / "out", work, FAULT_FORM.get(fault, "spline"),
-                                    refusal_ok=True)
+    lib, models, refusal = _run_copy(src, tmp_path / "out", work, form, cell, refusal_ok=True)
     if refusal is not None:
         # the copy's own writer refused a table no circuit gives: it must name the arc,
         # and the tables it refused must still miss the independent simulation by value
-        assert "INV_X1" in refusal and "A->Y" in refusal, refusal
+        assert cell in refusal and "A->Y" in refusal, refusal
         print(f"\n{fault}: the copy's Liberty writer refused: {refusal}")
-        v = _model_verdict(model, header, reference)
+        v = _model_verdict(models, header, refs, cell)
     else:
-        v = _verdict(lib, header, reference)
-    print(f"\n{fault} ({FAULT_FORM.get(fault, 'spline')} form): {v.summary}")
+        v = _verdict(lib, header, refs, cell)
+    _print(v, f"{fault} ({form} form)")
     assert not v.passed, f"{fault} was not caught:\n{v.text()}"
     bad = v.failures()
-    assert bad and all("INV_X1" in i.name for i in bad)
+    assert bad and all(cell in i.name for i in bad)
     # caught by values outside their tolerance on arc A->Y (or its input pin A)
-    value_misses = [i for i in bad if "A->Y" in i.name and i.error > i.limit]
+    value_misses = [i for i in bad if "A->Y" in i.name and i.error > i.limit
+                    and i.error != float("inf")]
     assert value_misses, v.text()
+    if fault == "nand2_series_length_doubled":
+        # on the falling output of A->Y, in its state (B=1) and in the unconditional group
+        for group in ("NAND2_X1 A->Y when B [B=1]", "NAND2_X1 A->Y unconditional"):
+            for table in ("cell_fall", "fall_transition"):
+                assert [i for i in value_misses if i.name.startswith(group) and table in i.name], \
+                    (group, table, v.text())
+        # pin A's capacitances move with its gate; pin B's do not
+        caps = {i.name.split(" (")[0]: i for i in v.items if " pin " in i.name}
+        assert len(caps) == 6
+        for what in ("rise_capacitance", "fall_capacitance", "capacitance"):
+            assert not caps[f"NAND2_X1 pin A {what}"].ok and caps[f"NAND2_X1 pin B {what}"].ok

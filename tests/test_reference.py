@@ -1,8 +1,9 @@
-"""The independent reference (INV X1, inline devices) and the chain and ring benches.
+"""The independent reference (every cell, inline devices) and the chain and ring benches.
 
 The first part checks the waveform measurements on synthetic waveforms built here,
 whose answers are known exactly.  The ngspice part runs the reference against the
-main flow's session runner at one point, and the transistor-level chain and ring.
+main flow's session runner at one point per arc (INV X1, both NAND2 X1 arcs, one
+AOI21 X1 state; both with a linear ramp), and the transistor-level chain and ring.
 A check that can't run (no kit, no ngspice, a failed run) fails; nothing is skipped.
 """
 from __future__ import annotations
@@ -10,10 +11,10 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from elasticdelay.reference import (DEVICES, NoCrossing, RefPoint, ReferenceFailure,
-                                    Thresholds, crossing, crossings, edge_measure,
-                                    input_capacitance, integrate, measure_inv_x1,
-                                    transition, transition_around, value_at)
+from elasticdelay.reference import (NoCrossing, RefPoint, ReferenceFailure, Thresholds,
+                                    crossing, crossings, edge_measure, input_capacitance,
+                                    integrate, measure_cell, transition,
+                                    transition_around, value_at)
 
 NS = 1e-9
 
@@ -174,11 +175,11 @@ def test_thresholds_from_header_and_ramp():
         Thresholds(50, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 
 
-def test_device_table_is_the_specified_inv_x1():
-    assert DEVICES["n"].model == "sky130_fd_pr__nfet_01v8"
-    assert (DEVICES["n"].w, DEVICES["n"].l) == (0.65, 0.15)
-    assert DEVICES["p"].model == "sky130_fd_pr__pfet_01v8"
-    assert (DEVICES["p"].w, DEVICES["p"].l) == (1.0, 0.15)
+def test_inv_x1_table_is_the_specified_inv_x1():
+    from elasticdelay.reference import get_cell
+    t = {d.name: d for d in get_cell("INV_X1").transistors}
+    assert (t["MN"].kind, t["MN"].w, t["MN"].l) == ("n", 0.65, 0.15)
+    assert (t["MP"].kind, t["MP"].w, t["MP"].l) == ("p", 1.0, 0.15)
 
 
 # ------------------------------------------------------------------ ngspice
@@ -197,20 +198,32 @@ REF_POINT = RefPoint(vdd=1.25, temp=55.0, slew=0.15, load=0.02)
 REF_AGREE = 0.01
 
 
+#: the arcs of the check: (cell, related pin, state)
+RUNNER_ARCS = (("INV_X1", "A", None), ("NAND2_X1", "A", {"B": 1}), ("NAND2_X1", "B", {"A": 1}),
+               ("AOI21_X1", "B1", {"A1": 1, "A2": 0}))
+
+
 @pytest.mark.ngspice
-def test_reference_agrees_with_the_session_runner(kit_and_header, capsys):
-    from elasticdelay.cells import INV_X1
+@pytest.mark.parametrize("cell,pin,state", RUNNER_ARCS, ids=[f"{c}-{p}" for c, p, _s in RUNNER_ARCS])
+def test_reference_agrees_with_the_session_runner(kit_and_header, capsys, cell, pin, state):
+    """The reference's own transistors and deck against the product's netlist, deck and
+    session runner, both with a linear ramp, at one point."""
+    from elasticdelay.cells import get_cell as product_cell
     from elasticdelay.decks import Point
     from elasticdelay.runner import SessionRunner, make_bench
 
     kit, h = kit_and_header
     th = Thresholds.from_header(h)
-    (ref,) = measure_inv_x1([REF_POINT], th, kit=kit)
+    (ref,) = measure_cell(cell, [REF_POINT], th, related_pin=pin, state=state, kit=kit,
+                          driver="ramp")
+    assert ref.driver == "linear ramp"
+    assert (ref.out_edge_for_input_rise, ref.out_edge_for_input_fall) == ("fall", "rise")
     runner = SessionRunner(kit)
-    arc = INV_X1.arcs[0]
+    pc = product_cell(cell)
+    (arc,) = [a for a in pc.arcs if a.related_pin == pin and a.state == (state or {})]
     p = Point(*REF_POINT)
-    (arc_vals,) = runner.run(make_bench("comb_arc", INV_X1, arc, "std", kit, h), [p])
-    (cap_vals,) = runner.run(make_bench("pin_cap", INV_X1, arc, "std", kit, h), [p])
+    (arc_vals,) = runner.run(make_bench("comb_arc", pc, arc, "std", kit, h), [p])
+    (cap_vals,) = runner.run(make_bench("pin_cap", pc, arc, "std", kit, h), [p])
     got = {**arc_vals, **cap_vals}
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
              "rise_capacitance", "fall_capacitance")
@@ -218,7 +231,7 @@ def test_reference_agrees_with_the_session_runner(kit_and_header, capsys):
     diffs = {n: (got[n] - getattr(ref, n)) / getattr(ref, n) for n in names}
     with capsys.disabled():
         for n in names:
-            print(f"\n  {n}: runner {got[n]:.6g} reference {getattr(ref, n):.6g} "
+            print(f"\n  {cell} {pin}: {n}: runner {got[n]:.6g} reference {getattr(ref, n):.6g} "
                   f"difference {diffs[n] * 100:+.4f}%", end="")
         print()
     bad = {n: d for n, d in diffs.items() if abs(d) > REF_AGREE}
@@ -233,7 +246,8 @@ def test_reference_refuses_a_step_too_coarse_for_the_edge(kit_and_header):
     kit, h = kit_and_header
     th = Thresholds.from_header(h)
     with pytest.raises(ReferenceFailure, match="fixed steps"):
-        measure_inv_x1([RefPoint(1.8, 25.0, 0.05, 0.002)], th, kit=kit, max_step_ps=5.0)
+        measure_cell("INV_X1", [RefPoint(1.8, 25.0, 0.05, 0.002)], th, related_pin="A", kit=kit,
+                     driver="ramp", max_step_ps=5.0)
 
 
 @pytest.mark.ngspice

@@ -227,28 +227,28 @@ def declared_driver(lib):
                        source=f"read back from {lib.name}")
 
 
+def reference_points(corner: Corner) -> list:
+    """The reference check's points at the corner: every (slew, load) of
+    config.REFERENCE_SLEW_LOAD (off the written grid in both axes, the last in the last
+    interval of each), and the pin-capacitance condition (config.PIN_CAP_SLEW,
+    PIN_CAP_LOAD: also off the grid), where the input capacitances are compared."""
+    sl = list(config.REFERENCE_SLEW_LOAD) + [(config.PIN_CAP_SLEW, config.PIN_CAP_LOAD)]
+    return [(corner.vdd, corner.temp, s, l) for s, l in sl]
+
+
 def reference_measurements(state: RunState, libs: list, corner: Corner) -> list:
     """The independent reference (elasticdelay.reference: its own description of each
     cell's transistors, its own decks, its own measurement of the driver edge,
-    waveforms measured in Python) at every (slew, load) of config.REFERENCE_SLEW_LOAD,
-    for every cell any of `libs` holds, every input pin and every sensitising state
-    the reference finds for it."""
-    from .reference import Thresholds, measure_cell, sensitising_states
-    th = Thresholds.from_header(state.header)
-    pts = [(corner.vdd, corner.temp, s, l) for s, l in config.REFERENCE_SLEW_LOAD]
-    names, pins = [], {}
+    waveforms measured in Python) at reference_points(corner), for every cell any of
+    `libs` holds, every input pin and every sensitising state the reference finds for
+    it."""
+    from .reference import Thresholds, measure_every_state
+    names = []
     for lib in libs:
-        for c in lib.cells:
-            if c.name not in pins:
-                names.append(c.name)
-                pins[c.name] = sorted(c.input_caps)
-    refs = []
-    for name in names:
-        for pin in pins[name]:
-            for st in sensitising_states(name, pin):
-                refs += measure_cell(name, pts, th, related_pin=pin, state=st, kit=state.kit,
-                                     work=state.runner.work, jobs=state.runner.jobs, driver="own")
-    return refs
+        names += [c.name for c in lib.cells if c.name not in names]
+    return measure_every_state(names, reference_points(corner), Thresholds.from_header(state.header),
+                               kit=state.kit, work=state.runner.work, jobs=state.runner.jobs,
+                               driver="own")
 
 
 def step_reference(state: RunState, corner: Corner) -> None:

@@ -1,0 +1,257 @@
+"""The reference's own description of each cell: its transistors, pins and function.
+
+Written here, not read from the product's netlists (src/elasticdelay/cells/*.spice)
+and not imported from elasticdelay.cells.  The widths and lengths are the project's
+choice of sizes, as the cell files state them in their comments, written again here
+independently of those files; the topology (which device sits where in a stack) and
+the logic function are the reference's own statement of each cell.  Sizes are in
+model units: the kit's library sets `.option scale=1.0u`, so `w=0.65 l=0.15` is
+0.65 um by 0.15 um.
+
+Each cell's function is checked against its transistors by a switch-level evaluation
+(`switch_level`): for every input assignment, the output must connect to exactly one
+rail through the devices that conduct (an nfet whose gate is 1, a pfet whose gate is
+0), and that rail must be the function's value.  The sensitising states of an input
+pin are found from the function alone: the states of the other inputs in which
+toggling the pin toggles the output (`sensitising_states`).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from .logic import Expr, assignments, parse
+
+#: threshold flavours of the reference: flavour -> (nfet, pfet) devices of
+#: sky130_fd_pr.  Only "std" is described: lvt (nfet_01v8_lvt / pfet_01v8_lvt) and hvt
+#: (nfet_01v8 / pfet_01v8_hvt) are added here once cells of those flavours are built
+#: (the lvt pfet needs its own lengths: its model bins start at L = 0.35 um).
+FLAVOURS = {
+    "std": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"),
+}
+
+#: the rails of a cell description: supply, ground, n-well and p-well bulk
+POWER, GROUND, NWELL, PWELL = "VPWR", "VGND", "VPB", "VNB"
+RAILS = {POWER: 1, NWELL: 1, GROUND: 0, PWELL: 0}
+
+
+class CellDescriptionError(ValueError):
+    """A cell description that is not consistent (topology, function, pins)."""
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """One device: terminals (node names), kind 'n' or 'p', width and length in
+    model units."""
+
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    kind: str
+    w: float
+    l: float
+
+    def __post_init__(self):
+        if self.kind not in ("n", "p"):
+            raise CellDescriptionError(f"{self.name}: kind must be 'n' or 'p', not {self.kind!r}")
+        if not (self.w > 0 and self.l > 0):
+            raise CellDescriptionError(f"{self.name}: w and l must be positive")
+
+
+@dataclass(frozen=True)
+class RefCell:
+    """A combinational cell with one output: inputs in their order, the function of
+    the output in Liberty syntax, and the transistor table."""
+
+    name: str
+    inputs: tuple
+    output: str
+    function: str
+    transistors: tuple
+
+    @property
+    def expr(self) -> Expr:
+        e = parse(self.function)
+        if not e.variables() <= set(self.inputs):
+            raise CellDescriptionError(f"{self.name}: function {self.function!r} uses "
+                                       f"{sorted(e.variables() - set(self.inputs))}")
+        return e
+
+    def value(self, assign: dict) -> int:
+        """The function's value on {input: 0|1} (every input given)."""
+        missing = set(self.inputs) - set(assign)
+        if missing:
+            raise CellDescriptionError(f"{self.name}: no value for {sorted(missing)}")
+        return self.expr(assign)
+
+    def internal_nodes(self) -> list[str]:
+        """Nodes that are neither a pin nor a rail, in first-seen order."""
+        seen = []
+        pins = set(self.inputs) | {self.output} | set(RAILS)
+        for t in self.transistors:
+            for n in (t.drain, t.gate, t.source, t.bulk):
+                if n not in pins and n not in seen:
+                    seen.append(n)
+        return seen
+
+
+def _t(name, d, g, s, kind, w, l=0.15):
+    return Transistor(name, d, g, s, PWELL if kind == "n" else NWELL, kind, w, l)
+
+
+#: The cells.  Sizes: the project's (as each cell file states them), written again here.
+CELLS = {c.name: c for c in (
+    RefCell("INV_X1", ("A",), "Y", "!A", (
+        _t("MN", "Y", "A", GROUND, "n", 0.65),
+        _t("MP", "Y", "A", POWER, "p", 1.0),
+    )),
+    RefCell("INV_X4", ("A",), "Y", "!A", (
+        _t("MN", "Y", "A", GROUND, "n", 2.6),
+        _t("MP", "Y", "A", POWER, "p", 4.0),
+    )),
+    # pull-down: A's nfet at Y, B's at the ground, in series through node x
+    RefCell("NAND2_X1", ("A", "B"), "Y", "!(A & B)", (
+        _t("MNA", "Y", "A", "x", "n", 1.05),
+        _t("MNB", "x", "B", GROUND, "n", 1.05),
+        _t("MPA", "Y", "A", POWER, "p", 1.2),
+        _t("MPB", "Y", "B", POWER, "p", 1.2),
+    )),
+    # pull-up: A's pfet at the supply, B's at Y, in series through node x
+    RefCell("NOR2_X1", ("A", "B"), "Y", "!(A | B)", (
+        _t("MPA", "x", "A", POWER, "p", 2.5),
+        _t("MPB", "Y", "B", "x", "p", 2.5),
+        _t("MNA", "Y", "A", GROUND, "n", 0.9),
+        _t("MNB", "Y", "B", GROUND, "n", 0.9),
+    )),
+    # pull-down: A1 at Y and A2 at the ground in series (node x), beside B1;
+    # pull-up: A1 and A2 in parallel from the supply to node p, then B1 from p to Y
+    RefCell("AOI21_X1", ("A1", "A2", "B1"), "Y", "!((A1 & A2) | B1)", (
+        _t("MNA1", "Y", "A1", "x", "n", 1.5),
+        _t("MNA2", "x", "A2", GROUND, "n", 1.5),
+        _t("MNB1", "Y", "B1", GROUND, "n", 0.75),
+        _t("MPA1", "p", "A1", POWER, "p", 3.4),
+        _t("MPA2", "p", "A2", POWER, "p", 3.4),
+        _t("MPB1", "Y", "B1", "p", "p", 2.8),
+    )),
+)}
+
+
+def reference_cells() -> list[str]:
+    """The names of the cells the reference describes."""
+    return list(CELLS)
+
+
+def get_cell(name: str) -> RefCell:
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise KeyError(f"the reference describes no cell {name!r}; it has {sorted(CELLS)}") from None
+
+
+def devices(flavour: str) -> tuple[str, str]:
+    """(nfet, pfet) device names of a flavour."""
+    try:
+        return FLAVOURS[flavour]
+    except KeyError:
+        raise KeyError(f"the reference has no flavour {flavour!r}; it has {sorted(FLAVOURS)}") from None
+
+
+# ------------------------------------------------------------- switch level
+def switch_level(cell: RefCell, assign: dict) -> int:
+    """The output's logic value from the transistors alone: the devices that conduct
+    (nfet gate 1, pfet gate 0) join nodes; the output must then reach exactly one
+    rail.  A gate on an internal node, an output joined to both rails or to none
+    raises CellDescriptionError."""
+    level = dict(RAILS)
+    for p in cell.inputs:
+        if p not in assign:
+            raise CellDescriptionError(f"{cell.name}: no value for input {p}")
+        level[p] = int(assign[p])
+    parent: dict = {}
+
+    def find(x):
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+
+    for t in cell.transistors:
+        if t.gate not in level:
+            raise CellDescriptionError(f"{cell.name}: {t.name}'s gate {t.gate} is not an input or rail")
+        on = level[t.gate] == (1 if t.kind == "n" else 0)
+        if on:
+            parent[find(t.drain)] = find(t.source)
+    root = find(cell.output)
+    hi = find(POWER) == root
+    lo = find(GROUND) == root
+    if hi and lo:
+        raise CellDescriptionError(f"{cell.name}: at {assign} the output reaches both rails")
+    if not (hi or lo):
+        raise CellDescriptionError(f"{cell.name}: at {assign} the output floats")
+    return 1 if hi else 0
+
+
+def check_cell(cell: RefCell) -> None:
+    """The transistors' switch-level truth table equals the function on every input
+    assignment; every pin, rail and device terminal is one the cell uses."""
+    for t in cell.transistors:
+        want_bulk = PWELL if t.kind == "n" else NWELL
+        if t.bulk != want_bulk:
+            raise CellDescriptionError(f"{cell.name}: {t.name}'s bulk is {t.bulk}, not {want_bulk}")
+    gates = {t.gate for t in cell.transistors}
+    for p in cell.inputs:
+        if p not in gates:
+            raise CellDescriptionError(f"{cell.name}: input {p} drives no gate")
+    for a in assignments(cell.inputs):
+        sw, fn = switch_level(cell, a), cell.value(a)
+        if sw != fn:
+            raise CellDescriptionError(f"{cell.name}: at {a} the transistors give {sw}, "
+                                       f"the function {cell.function!r} gives {fn}")
+
+
+# ------------------------------------------------------------- states
+def sensitising_states(cell: str | RefCell, related_pin: str) -> list[dict]:
+    """The states of the other inputs ({pin: 0|1}, in the cell's input order) in
+    which toggling `related_pin` toggles the output, found by evaluating the cell's
+    function; the first other input is the most significant in the order returned.
+    A one-input cell has one state, {}."""
+    c = get_cell(cell) if isinstance(cell, str) else cell
+    if related_pin not in c.inputs:
+        raise KeyError(f"{c.name} has no input {related_pin!r}; its inputs are {c.inputs}")
+    others = [p for p in c.inputs if p != related_pin]
+    out = []
+    for st in assignments(others):
+        if c.value({**st, related_pin: 0}) != c.value({**st, related_pin: 1}):
+            out.append(st)
+    return out
+
+
+def output_for(cell: str | RefCell, related_pin: str, state: dict, pin_value: int) -> int:
+    """The output's value with `related_pin` at pin_value and the others at `state`."""
+    c = get_cell(cell) if isinstance(cell, str) else cell
+    return c.value({**state, related_pin: pin_value})
+
+
+def sense_of(cell: str | RefCell, related_pin: str, state: dict) -> str:
+    """'negative_unate' when a rising pin makes the output fall in `state`,
+    'positive_unate' when it makes it rise; a state that does not sensitise raises."""
+    lo = output_for(cell, related_pin, state, 0)
+    hi = output_for(cell, related_pin, state, 1)
+    if lo == hi:
+        raise CellDescriptionError(f"{related_pin} does not toggle the output in state {state}")
+    return "negative_unate" if hi == 0 else "positive_unate"
+
+
+def when_of(state: dict) -> str | None:
+    """Liberty's condition of a state, e.g. "A2 & !B1" (each pin as itself at 1,
+    negated at 0, in the order given); None for the empty state of a one-input cell."""
+    if not state:
+        return None
+    return " & ".join(q if v else f"!{q}" for q, v in state.items())
+
+
+def state_text(state: dict) -> str:
+    """"A1=0 A2=1"; "" for the empty state."""
+    return " ".join(f"{q}={v}" for q, v in state.items())
