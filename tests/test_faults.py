@@ -32,6 +32,8 @@ So the pull-up entries do not all pass: the fault reaches the rising output of b
 arcs at the small loads.  The test asserts what the fault must do (the A->Y
 falling-output misses, in its state and in the unconditional group; pin A's
 capacitances) and that pin B's capacitances pass; the run prints every group's range.
+The other cell of CI's sample, INV X1, characterised by the same patched copy, must
+pass: the fault stays in the NAND2's arcs.
 """
 from __future__ import annotations
 
@@ -228,3 +230,9 @@ def test_fault_is_caught_on_its_arc(fault, tmp_path, header, reference, work):
         assert len(caps) == 6
         for what in ("rise_capacitance", "fall_capacitance", "capacitance"):
             assert not caps[f"NAND2_X1 pin A {what}"].ok and caps[f"NAND2_X1 pin B {what}"].ok
+        # the other cell of CI's sample, characterised by the same patched copy, passes:
+        # the fault stays in the NAND2's arcs
+        inv_lib, _m, _r = _run_copy(src, tmp_path / "out_inv", work, "spline", "INV_X1")
+        vi = _verdict(inv_lib, header, reference("INV_X1"), "INV_X1")
+        _print(vi, f"{fault}: INV_X1 from the same copy")
+        assert vi.passed, vi.text()
