@@ -291,8 +291,9 @@ def _comment_lines(lib: LibraryTables) -> list[str]:
         f"Corner {c.name}: process {c.process}, supply {num(c.vdd)} V, temperature {num(c.temp)} C.",
         "Units, delay and slew thresholds and slew_derate_from_library are those of the kit "
         f"header read from {lib.header.source}; no cell table of the kit is used.",
-        "Tables, pin capacitances and max_capacitance come from the elasticdelay model "
-        "(LibraryTables); the notes below say how they were made.",
+        "Tables and pin capacitances come from the elasticdelay model (LibraryTables); "
+        "each output pin's max_capacitance is the largest load index of its tables; the "
+        "notes below say how they were made.",
     ]
     for note in lib.notes:
         for part in str(note).splitlines() or [""]:

@@ -1,7 +1,7 @@
 # elasticdelay
 
 ```sh
-bash scripts/main.sh     # set-up, then the main job on the default sample: INV X1 -> Liberty + report in results/
+bash scripts/main.sh     # set-up, then the main job on the default sample: the std cells -> Liberty + report in results/
 bash scripts/test.sh     # set-up, then every test (CI runs this: .ci/run)
 ```
 
@@ -20,13 +20,12 @@ temperature in that range.  The requirements are the specification in
 "A Cross-Layer Power and Timing Evaluation Method for Wide Voltage Scaling",
 section IV.A.
 
-**What is built today** is the spine: INV X1 in the nfet_01v8/pfet_01v8 ("std")
-flavour, taken through every step, on a sparse sample of 2,730 ngspice points per arc.
-The netlists of INV X4, NAND2 X1, NOR2 X1 and AOI21 X1 with their arc-states, and the
-Liberty groups they need (one `timing()` per side-input state with `when` and
-`sdf_cond`, plus the largest-over-states group), are built and tested but not yet
-characterised by the main job.  Everything else the specification asks for is on
-[UNMET.md](UNMET.md), which CI prints on every run.
+**What is built today**: Release 1's unate cells in the nfet_01v8/pfet_01v8 ("std")
+flavour -- INV X1, INV X4, NAND2 X1, NOR2 X1 and AOI21 X1 -- taken through every step
+with every arc and every sensitising state of the side inputs, on a sparse sample of
+2,730 ngspice points per arc-state, into one std library per corner.  Everything else
+the specification asks for (the MUX2, the lvt/hvt flavours, the g5v0d10v5 inverter,
+later releases) is on [UNMET.md](UNMET.md), which CI prints on every run.
 
 ## What the main job does
 
@@ -35,8 +34,10 @@ characterised by the main job.  Everything else the specification asks for is on
 1. **Kit header.** Reads thresholds (50/50), slew thresholds (20/80),
    `slew_derate_from_library` (1.0) and units (1 ns, 1 pF, 1 V) from the header of the
    kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (liberty-parser, header only).
-2. **Characterise.** INV X1 (`src/elasticdelay/cells/inv_x1.spice`, one netlist whose
-   device names are parameters) over the sparse sample of `config.py`: 7 supplies
+2. **Characterise.** Each cell of `config.LIBRARY_CELLS` (`src/elasticdelay/cells/*.spice`,
+   one netlist per cell whose device names are parameters; `--cells` names fewer: CI
+   characterises `INV_X1,NAND2_X1`), each arc and each sensitising state of its side
+   inputs (NAND2, NOR2: one each; AOI21: A1, A2 and three states of B1) over the sparse sample of `config.py`: 7 supplies
    0.90-1.80 V x 6 temperatures -30..120 C, and at each of those 42 corners 9 input
    slews x 7 loads (points per arc: 2,730, counting the pin-capacitance and
    driver-waveform points; it was 22,815), with the deck template
@@ -64,20 +65,32 @@ characterised by the main job.  Everything else the specification asks for is on
    worst reported beside the shipped one's; it misses the bound by far (UNMET.md).
    `docs/model.md` gives the study that chose the form, the sample and the grid, with
    its runs.
-4. **Liberty** at the requested corner (default 1.20 V, 55 C, in neither sample list)
-   and at the ring corners; each declares the input waveform its tables were made with,
-   measured at its own corner, as a `normalized_driver_waveform` named by every input
-   pin's `driver_waveform_rise` / `driver_waveform_fall`; parsed back with
-   liberty-parser and checked group by group; OpenSTA must read each with no error or
-   warning.  The independent reference re-simulates the table entries with the
-   waveform read back from the written file.
-5. **Gates**: unseen points (24, fixed seed) against direct ngspice; each Liberty
-   entry type against an independent simulation (`reference/`: its own deck, spicelib,
-   waveforms measured in Python); the 5-stage chain (calculator vs OpenSTA stage by
-   stage, and vs an ngspice transient of the transistor-level chain); the closed ring
-   at five corners outside the fit sample (three of them were looked at while the
-   input waveform and pin capacitance were chosen, two were not: `config.RING_CORNERS`); Yosys maps a small design on the written Liberty and
-   OpenSTA times it; the kit correlation of sky130_fd_sc_hd__inv_2 (plain and
+4. **Unseen points** (24, fixed seed, off the sample and the grid) on every arc-state
+   of every cell, against direct ngspice runs.  A miss names cell, arc, state, table
+   and point; a cell with any miss is left out of the written library (the report
+   names it and UNMET.md must name it; tests/test_pipeline.py checks) and the gate
+   fails.
+5. **Liberty** at the requested corner (default 1.20 V, 55 C, in neither sample list)
+   and at the ring corners: one std library holding every cell that passed, each
+   multi-input cell with one `timing()` group per side-input state (`when`,
+   `sdf_cond`) and one group per related pin with no condition holding, entry by
+   entry, the largest value over the states.  Each library declares the input waveform
+   its tables were made with, measured at its own corner, as a
+   `normalized_driver_waveform` named by every input pin's `driver_waveform_rise` /
+   `driver_waveform_fall`; it is parsed back with liberty-parser and checked group by
+   group; OpenSTA must read each with no error or warning.
+6. **Gates**: each Liberty entry type of every cell and state, of this run's library
+   and of the committed sample, against the independent reference (`reference/`: its
+   own description of each cell's transistors, its own decks, its own measurement of
+   the driver edge, spicelib, waveforms measured in Python; `refcheck.py` compares) at
+   four off-grid points, one in the last interval of each axis; the 5-stage INV X1
+   chain (calculator vs OpenSTA stage by stage, and vs an ngspice transient of the
+   transistor-level chain); the closed ring at five corners outside the fit sample
+   (three of them were looked at while the input waveform and pin capacitance were
+   chosen, two were not: `config.RING_CORNERS`); Yosys maps a 4-bit ripple-carry
+   adder (`synthesis/rca4.v`) onto the std library with ABC, OpenSTA times it, and
+   the calculator (`calc/graph.py`) is compared with OpenSTA at every pin of its worst
+   paths; the kit correlation of sky130_fd_sc_hd__inv_2 (plain and
    extracted with Magic, with the kit's linear ramp) and of sky130_fd_sc_hd__nor2_1
    (both arcs; the plain netlist gated at 25%, the extracted one measured and reported,
    not gated: its rising-output medians, 19-25%, exceed even a wider bound; UNMET.md).  The correlation's rising-output
@@ -85,7 +98,7 @@ characterised by the main job.  Everything else the specification asks for is on
    wider bound set for that class of arcs alone, with the measured reason in
    `docs/correlation.md` (the kit's pfet_01v8_hvt models drive less than the shipped
    tables imply; a 0.09 V threshold shift brings them to 1-3%).
-6. **Report**: `results/report.md` (and `results/figures.json`, the Liberty files, the
+7. **Report**: `results/report.md` (and `results/figures.json`, the Liberty files, the
    model file, the correlation histograms).
 
 **Exit status.** `elasticdelay` exits 0 when every step asked for ran and every gate
@@ -132,9 +145,12 @@ test; `benchmarks/report.md` holds its last run).
 | ngspice session runner (`session.py`), its cache (`cache.py`), reading ngspice's output (`reading.py`), progress, netlist writing, bench making, driver measurement | `src/elasticdelay/runner/` |
 | fitting: the shipped spline form (`vt_spline.py`, `axes.py`), the specification's per-grid-point V/T quadratic (`vt_quadratic.py`), the model file (`model_file.py`) | `src/elasticdelay/fit/` |
 | Liberty (kit header in, library out, parse-back check) | `src/elasticdelay/liberty/` |
-| STA and synthesis (Tcl, Yosys script, Verilog) | `src/elasticdelay/sta/` |
-| calculator (look-up, chains, rings) | `src/elasticdelay/calc/` |
-| independent simulation (spicelib, RawRead) | `src/elasticdelay/reference/` |
+| STA: OpenSTA's read check, SDC, report parsing, arrivals (Tcl) | `src/elasticdelay/sta/` |
+| synthesis: Yosys mapping (script, small designs) | `src/elasticdelay/synthesis/` |
+| running an external tool (shared by STA and synthesis) | `src/elasticdelay/tools.py` |
+| calculator (look-up, chains, rings, a mapped netlist as a graph) | `src/elasticdelay/calc/` |
+| the calculator along a mapped design vs OpenSTA | `src/elasticdelay/mapped_path.py` |
+| independent simulation (its own cell tables, decks, driver edge; spicelib, RawRead) and the comparison of a library with it | `src/elasticdelay/reference/`, `src/elasticdelay/refcheck.py` |
 | kit correlation and Magic extraction | `src/elasticdelay/correlate/` |
 | the job and the commands | `src/elasticdelay/pipeline.py` (shared steps), `main_job.py`, `commands.py`, `cli.py` |
 | gates and report; atomic output writing | `src/elasticdelay/gates.py`, `unseen.py`, `report.py`; `atomic.py` |
