@@ -117,14 +117,16 @@ output (model, Liberty, report, figures, histograms, SDC, mapped netlist) is wri
 to a temporary name in its folder and renamed into place, so a stopped run leaves no
 half-written file.
 
-**Wall time.** The main job on a fresh cache (an empty `ELASTICDELAY_WORK`) took 267 s
-with 8 workers on this 8-core machine: `ELASTICDELAY_WORK=/tmp/edfresh3
-ELASTICDELAY_JOBS=8 elasticdelay run --out /tmp/edout3`, 2026-12-18 01:57 UTC, commit
-917e74d, unseen-point seed 20261217 (its report is `reports/main_job.md`); an
-earlier run without the nor2_1 correlation and the declared driver waveforms took
-126 s (commit 4b91453).  A run with everything in the cache takes a fraction of that;
-a single wall time on a shared machine is a rough figure, and `benchmarks/` gives the
-runner's rates as ratios measured in one run.
+**Wall time.** The main job over the five std cells with an empty cache
+(`ELASTICDELAY_WORK=/tmp/edfinal_work`, 6 ngspice workers on this 8-core machine while
+other ngspice tests ran beside it, `elasticdelay run --skip reference,correlate`,
+2026-12-18 03:51-04:09 UTC, from the working tree of commit 3b8bec6, seed 20261217)
+ran 29,720 points in 277 sessions and took 18.5 minutes.  The full job then ran again
+from that cache with every step (8 workers, commit e3eb217, 2026-12-18 04:21 UTC; its
+report is `reports/main_job.md`: all 12 gates passed) in about 5 minutes, most of it
+the independent reference and the Magic extraction of the kit correlation.  A single
+wall time on a shared machine is a rough figure; `benchmarks/` gives the runner's
+rates as ratios measured in one run.
 
 The run folders and the cache live outside the repository:
 `$ELASTICDELAY_WORK`, else `$XDG_CACHE_HOME/elasticdelay`, else

@@ -3,33 +3,50 @@
 ## Run
 
 - command: `elasticdelay run` (corner tt_055C_1v20)
-- date: 2026-12-18 01:57 UTC; commit: 917e74d; unseen-point seed: 20261217; ngspice workers: 8
-- result: elasticdelay run: every step ran and all 11 gates passed; exit 0
+- date: 2026-12-18 04:21 UTC; commit: e3eb217; unseen-point seed: 20261217; ngspice workers: 8
+- result: elasticdelay run: every step ran and all 12 gates passed; exit 0
 
-- sample: 7 supplies x 6 temperatures, 9 slews x 7 loads simulated; tables written 21 x 21; ngspice sessions run this time: 40, points run: 2730 (the rest came from the cache)
+- cells: INV_X1 (A->Y); INV_X4 (A->Y); NAND2_X1 (A->Y [B=1], B->Y [A=1]); NOR2_X1 (A->Y [B=0], B->Y [A=0]); AOI21_X1 (A1->Y [A2=1 B1=0], A2->Y [A1=1 B1=0], B1->Y [A1=0 A2=0], B1->Y [A1=0 A2=1], B1->Y [A1=1 A2=0]); 11 arc-states
+- written library holds: INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1
+- sample: 7 supplies x 6 temperatures, 9 slews x 7 loads simulated; tables written 21 x 21; ngspice sessions run this time: 0, points run: 0 (the rest came from the cache)
 - points per arc: 2730 (2646 arc points, 42 pin-capacitance points, 42 driver-waveform points shared by every arc at the same (V, T))
 
 ## Gates
 
 | gate | verdict | summary |
 |---|---|---|
-| Liberty parse-back (required groups and attributes) | pass | 5 libraries checked |
+| unseen points, every arc-state (11 arc-states of 5 cells; worst <= 5% or 2 ps) | pass | 1056 values, 0 outside; worst AOI21_X1/std B1->Y [A1=1 A2=0] fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147: error 0.02371 (limit 0.05) |
+| Liberty parse-back (required groups and attributes) | pass | 5 libraries checked, each holding INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1 |
 | OpenSTA reads every Liberty with no error or warning | pass | read ['elasticdelay_std_tt_055C_1v20', 'elasticdelay_std_tt_000C_0v96', 'elasticdelay_std_tt_105C_1v65', 'elasticdelay_std_tt_n20C_1v02', 'elasticdelay_std_tt_085C_1v45', 'elasticdelay_std_tt_055C_1v20'] |
-| unseen points INV_X1/std A->Y (worst <= 5% or 2 ps) | pass | 96 values, 0 outside; worst INV_X1/std A->Y rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105: error 0.01357 (limit 0.05) |
-| Liberty entries vs independent simulation at tt_055C_1v20 | pass | 15 values, 0 outside; worst INV_X1 pin A rise_capacitance: error 0.01021 (limit 0.05) |
-| Liberty entries vs independent simulation committed sample at tt_055C_1v20 | pass | 15 values, 0 outside; worst committed sample INV_X1 pin A rise_capacitance: error 0.01021 (limit 0.05) |
+| Liberty entries vs independent simulation at tt_055C_1v20 | pass | 315 values, 0 outside; worst INV_X4 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14: error 0.0132 (limit 0.05) |
+| Liberty entries vs independent simulation committed sample at tt_055C_1v20 | pass | 315 values, 0 outside; worst committed sample INV_X4 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14: error 0.0132 (limit 0.05) |
 | calculator vs OpenSTA stage by stage (|difference| <= 1e-05 ns) | pass | 20 values, 0 outside; worst chain X2/Y fall arrival (input fall): error 4.974e-07 (limit 1e-05) |
 | calculator vs ngspice over the whole chain (<= 10%) | pass | 2 values, 0 outside; worst chain5 whole path, input rise: error 0.02488 (limit 0.1) |
 | ring period vs ngspice (<= 10%) | pass | 5 values, 0 outside; worst ring of 5 INV_X1 at tt_105C_1v65 period: error 0.04269 (limit 0.1) |
-| Yosys maps a small design on the written Liberty; OpenSTA times it | pass | cells {'INV_X1': 4} via techmap; 4 pins with arrivals |
+| Yosys maps a 4-bit ripple-carry adder onto the std library with at least three cell kinds; OpenSTA times it with no warning | pass | this run's library: cells {'AOI21_X1': 4, 'INV_X1': 16, 'NAND2_X1': 18, 'NOR2_X1': 7} via abc; 4 kinds |
+| calculator vs OpenSTA along the mapped adder's worst paths, pin by pin (|difference| <= 1e-05 ns) | pass | 116 values, 0 outside; worst rca4 _73_/Y fall arrival: error 5.429e-07 (limit 1e-05) |
 | kit correlation of sky130_fd_sc_hd__inv_2 (plain and extracted medians against the shipped tt tables) | pass | PASS: every table's median /rel. error/ is within its limit |
 | kit correlation of sky130_fd_sc_hd__nor2_1 (plain medians; the extracted netlist reported, not gated against the shipped tt tables) | pass | PASS: every table's median /rel. error/ is within its limit |
 
 ## Unseen points
 
-24 points drawn with seed 20261217; worst INV_X1/std A->Y rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105: relative error 0.01357 against 0.05 allowed there, 0.271 of the bound (5% or 2 ps, whichever is larger).
+24 points drawn with seed 20261217, each run on every arc-state (11); worst AOI21_X1/std B1->Y [A1=1 A2=0] fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147: relative error 0.023714 against 0.05 allowed there, 0.474 of the bound (5% or 2 ps, whichever is larger).
 
-The specification's form (one quadratic in (Vdd, T) per node, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst INV_X1/std A->Y (the specification's form) fall_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248: relative error 0.27893, 5.58 of the bound; 73 of 96 values outside it.
+| arc-state | worst value | error | allowed there | of the bound | outside |
+|---|---|---|---|---|---|
+| INV_X1/std A->Y | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.01357 | 0.05 | 0.271 | 0 of 96 |
+| INV_X4/std A->Y | fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.016777 | 0.05 | 0.336 | 0 of 96 |
+| NAND2_X1/std A->Y [B=1] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.013661 | 0.05 | 0.273 | 0 of 96 |
+| NAND2_X1/std B->Y [A=1] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.013457 | 0.05 | 0.269 | 0 of 96 |
+| NOR2_X1/std A->Y [B=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.014777 | 0.05 | 0.296 | 0 of 96 |
+| NOR2_X1/std B->Y [A=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.014789 | 0.05 | 0.296 | 0 of 96 |
+| AOI21_X1/std A1->Y [A2=1 B1=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.014848 | 0.05 | 0.297 | 0 of 96 |
+| AOI21_X1/std A2->Y [A1=1 B1=0] | rise_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.014655 | 0.05 | 0.293 | 0 of 96 |
+| AOI21_X1/std B1->Y [A1=0 A2=0] | rise_transition at V=1.737 T=77.62 slew=0.3993 load=0.1043 | 0.01469 | 0.05 | 0.294 | 0 of 96 |
+| AOI21_X1/std B1->Y [A1=0 A2=1] | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.015041 | 0.05 | 0.301 | 0 of 96 |
+| AOI21_X1/std B1->Y [A1=1 A2=0] | fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.023714 | 0.05 | 0.474 | 0 of 96 |
+
+The specification's form (one quadratic in (Vdd, T) per node, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst AOI21_X1/std A1->Y [A2=1 B1=0] (the specification's form) rise_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248: relative error 0.41682, 8.34 of the bound; 795 of 1056 values outside it.
 
 ## Chain
 
@@ -57,6 +74,71 @@ The specification's form (one quadratic in (Vdd, T) per node, fitted on the same
 | tt_105C_1v65 | 0.272076 | 0.260935 | +4.27% |
 | tt_n20C_1v02 | 1.50739 | 1.53682 | -1.91% |
 | tt_085C_1v45 | 0.339974 | 0.329304 | +3.24% |
+
+## Mapped design
+
+4-bit ripple-carry adder mapped by Yosys (abc) onto this run's library: AOI21_X1 x4, INV_X1 x16, NAND2_X1 x18, NOR2_X1 x7.  Calculator against OpenSTA at every pin of OpenSTA's worst paths (ns):
+
+| pin | edge | calculator | OpenSTA | calc slew | OpenSTA slew |
+|---|---|---|---|---|---|
+| b[0] | rise | 0 | 0 | 0.1 | 0.1 |
+| _41_/A | rise | 0 | 0 | 0.1 | 0.1 |
+| _41_/Y | fall | 0.0913715 | 0.091371 | 0.0464526 | 0.046453 |
+| _42_/B | fall | 0.0913715 | 0.091371 | 0.0464526 | 0.046453 |
+| _42_/Y | rise | 0.229875 | 0.229875 | 0.128715 | 0.128715 |
+| _44_/A | rise | 0.229875 | 0.229875 | 0.128715 | 0.128715 |
+| _44_/Y | fall | 0.332466 | 0.332466 | 0.0506949 | 0.050695 |
+| _45_/A | fall | 0.332466 | 0.332466 | 0.0506949 | 0.050695 |
+| _45_/Y | rise | 0.406552 | 0.406552 | 0.0540405 | 0.05404 |
+| _46_/A | rise | 0.406552 | 0.406552 | 0.0540405 | 0.05404 |
+| _46_/Y | fall | 0.476083 | 0.476083 | 0.0387132 | 0.038713 |
+| _47_/A | fall | 0.476083 | 0.476083 | 0.0387132 | 0.038713 |
+| _47_/Y | rise | 0.603482 | 0.603482 | 0.133149 | 0.133149 |
+| _48_/B1 | rise | 0.603482 | 0.603482 | 0.133149 | 0.133149 |
+| _48_/Y | fall | 0.740383 | 0.740383 | 0.0917253 | 0.091725 |
+| _49_/A | fall | 0.740383 | 0.740383 | 0.0917253 | 0.091725 |
+| _49_/Y | rise | 0.89972 | 0.89972 | 0.140455 | 0.140455 |
+| _55_/A1 | rise | 0.89972 | 0.89972 | 0.140455 | 0.140455 |
+| _55_/Y | fall | 1.05094 | 1.05094 | 0.0936226 | 0.093623 |
+| _56_/A | fall | 1.05094 | 1.05094 | 0.0936226 | 0.093623 |
+| _56_/Y | rise | 1.21137 | 1.21137 | 0.140776 | 0.140776 |
+| _62_/A1 | rise | 1.21137 | 1.21137 | 0.140776 | 0.140776 |
+| _62_/Y | fall | 1.36275 | 1.36275 | 0.0936226 | 0.093623 |
+| _63_/A | fall | 1.36275 | 1.36275 | 0.0936226 | 0.093623 |
+| _63_/Y | rise | 1.49022 | 1.49022 | 0.0986567 | 0.098657 |
+| _73_/A | rise | 1.49022 | 1.49022 | 0.0986567 | 0.098657 |
+| _73_/Y | fall | 1.58884 | 1.58884 | 0.0532864 | 0.053286 |
+| _74_/A | fall | 1.58884 | 1.58884 | 0.0532864 | 0.053286 |
+| _74_/Y | rise | 1.69674 | 1.69674 | 0.10466 | 0.10466 |
+| cout | rise | 1.69674 | 1.69674 | 0.10466 | 0.10466 |
+| b[0] | fall | 0 | 0 | 0.1 | 0.1 |
+| _43_/B | fall | 0 | 0 | 0.1 | 0.1 |
+| _43_/Y | rise | 0.176956 | 0.176956 | 0.144215 | 0.144215 |
+| _44_/B | rise | 0.176956 | 0.176956 | 0.144215 | 0.144215 |
+| _44_/Y | fall | 0.298433 | 0.298433 | 0.0506949 | 0.050695 |
+| _45_/A | fall | 0.298433 | 0.298433 | 0.0506949 | 0.050695 |
+| _45_/Y | rise | 0.37252 | 0.37252 | 0.0540405 | 0.05404 |
+| _46_/A | rise | 0.37252 | 0.37252 | 0.0540405 | 0.05404 |
+| _46_/Y | fall | 0.442051 | 0.442051 | 0.0387132 | 0.038713 |
+| _47_/A | fall | 0.442051 | 0.442051 | 0.0387132 | 0.038713 |
+| _47_/Y | rise | 0.56945 | 0.56945 | 0.133149 | 0.133149 |
+| _48_/B1 | rise | 0.56945 | 0.56945 | 0.133149 | 0.133149 |
+| _48_/Y | fall | 0.706351 | 0.706351 | 0.0917253 | 0.091725 |
+| _49_/A | fall | 0.706351 | 0.706351 | 0.0917253 | 0.091725 |
+| _49_/Y | rise | 0.865687 | 0.865687 | 0.140455 | 0.140455 |
+| _55_/A1 | rise | 0.865687 | 0.865687 | 0.140455 | 0.140455 |
+| _55_/Y | fall | 1.01691 | 1.01691 | 0.0936226 | 0.093623 |
+| _56_/A | fall | 1.01691 | 1.01691 | 0.0936226 | 0.093623 |
+| _56_/Y | rise | 1.17734 | 1.17734 | 0.140776 | 0.140776 |
+| _62_/A1 | rise | 1.17734 | 1.17734 | 0.140776 | 0.140776 |
+| _62_/Y | fall | 1.32872 | 1.32872 | 0.0936226 | 0.093623 |
+| _63_/A | fall | 1.32872 | 1.32872 | 0.0936226 | 0.093623 |
+| _63_/Y | rise | 1.45618 | 1.45619 | 0.0986567 | 0.098657 |
+| _73_/A | rise | 1.45618 | 1.45619 | 0.0986567 | 0.098657 |
+| _73_/Y | fall | 1.5548 | 1.5548 | 0.0532864 | 0.053286 |
+| _74_/A | fall | 1.5548 | 1.5548 | 0.0532864 | 0.053286 |
+| _74_/Y | rise | 1.66271 | 1.66271 | 0.10466 | 0.10466 |
+| cout | rise | 1.66271 | 1.66271 | 0.10466 | 0.10466 |
 
 ## Kit correlation
 
