@@ -120,7 +120,7 @@ half-written file.
 **Wall time.** The main job over the five std cells with an empty cache
 (`ELASTICDELAY_WORK=/tmp/edfinal_work`, 6 ngspice workers on this 8-core machine while
 other ngspice tests ran beside it, `elasticdelay run --skip reference,correlate`,
-2026-12-18 03:51-04:09 UTC, from the working tree of commit 3b8bec6, seed 20261217)
+2026-12-18 03:51-04:09 UTC, from the working tree at commit c58d582, seed 20261217)
 ran 29,720 points in 277 sessions and took 18.5 minutes.  The full job then ran again
 from that cache with every step (8 workers, commit e3eb217, 2026-12-18 04:21 UTC; its
 report is `reports/main_job.md`: all 12 gates passed) in about 5 minutes, most of it
