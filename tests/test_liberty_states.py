@@ -265,7 +265,8 @@ def test_a_read_back_library_writes_the_same_text(written):
 
 
 def test_the_committed_sample_writes_again():
-    """The sample (INV X1, no states; it declares its driver waveform) read back and
+    """The sample (the five std cells, with their states; it declares its driver
+    waveform) read back and
     written by this writer is the committed file, line for line; only the kit header's
     place, which the reader replaces by the file's own path, is taken from the file's
     comment.  The driver waveform's times are rebuilt from the written times (the
@@ -273,7 +274,7 @@ def test_the_committed_sample_writes_again():
     1e-12 relative, not to the last digit; every other line is the same text."""
     text = SAMPLE.read_text()
     lib = read_library(SAMPLE)
-    assert lib.driver is not None and all(a.when is None for c in lib.cells for a in c.arcs)
+    assert lib.driver is not None and any(a.when for c in lib.cells for a in c.arcs)
     src = re.search(r"kit header read from (.*?); no cell table", text).group(1)
     lib.header = replace(lib.header, source=src)
     again = liberty_text(lib).splitlines()

@@ -76,9 +76,9 @@ def test_written_library_holds_every_cell_and_state_or_unmet_names_it(state):
             assert name in unmet, f"{name} was left out ({state.left_out_cells[name]}) but UNMET.md does not name it"
             continue
         cell = get_cell(name)
-        whens = sorted((a.related_pin, a.when or None) for a in written[name].arcs)
-        want = sorted([(a.related_pin, a.when or None) for a in cell.arcs]
-                      + [(p, None) for p in cell.inputs if any(a.when for a in cell.arcs if a.related_pin == p)])
+        whens = sorted((a.related_pin, a.when or "") for a in written[name].arcs)
+        want = sorted([(a.related_pin, a.when) for a in cell.arcs]
+                      + [(p, "") for p in cell.inputs if any(a.when for a in cell.arcs if a.related_pin == p)])
         assert whens == want, name
 
 
