@@ -315,17 +315,12 @@ def test_an_unexpected_error_reading_a_model_keeps_its_traceback(tmp_path, monke
                   "--out", str(tmp_path / "x.lib")])
 
 
-# ------------------------------------------------------------------ --cells
-@pytest.mark.parametrize("cells, what", [
-    ("INV_X1,NAND3_X1", "unknown cell"),
-    ("INV_X1,INV_X1", "each cell once"),
-    ("NAND2_X1", "INV_X1 must be among them"),
-    (",", "at least one"),
-])
-def test_a_bad_cells_list_is_one_line_and_exit_2(cells, what, capsys, tmp_path):
+# ------------------------------------------------------------------ --sample
+@pytest.mark.parametrize("sample", ["nosuch", "", "CI"])
+def test_a_bad_sample_name_is_one_line_and_exit_2(sample, capsys, tmp_path):
     from elasticdelay import cli
-    rc = cli.main(["run", "--cells", cells, "--out", str(tmp_path / "o"),
+    rc = cli.main(["run", "--sample", sample, "--out", str(tmp_path / "o"),
                    "--work", str(tmp_path / "w")])
     err = capsys.readouterr().err.strip()
     assert rc == 2 and len(err.splitlines()) == 1
-    assert "--cells" in err and what in err, err
+    assert "--sample" in err and "unknown sample" in err, err

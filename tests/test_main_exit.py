@@ -35,9 +35,9 @@ def fake_actions(raise_in=(), fail_in=()):
             if name in raise_in:
                 raise Crash(f"{name} crashed")
             if name == "characterise":
-                state.models = {"INV_X1": ["model"]}
+                state.models = {"std": {"INV_X1": ["model"]}}
             elif name == "liberty":
-                state.libs = {c.name: state.out / f"{c.name}.lib" for c in plan.lib_corners}
+                state.libs = {"std": {c.name: state.out / f"{c.name}.lib" for c in plan.lib_corners("std")}}
             state.verdicts.append(Verdict(f"{name} gate", name not in fail_in, [], name))
         return act
     return {s: make(s) for s in STEPS}, ran

@@ -1,7 +1,8 @@
-"""The main job on CI's fixed sample (config.CI_CELLS: INV X1 and NAND2 X1, every arc
-and state, characterised afresh), end to end: every gate must pass.  The committed
-sample (every cell of the library) is checked against the independent reference by the
-same run.  The job runs once (a session fixture); each test reads one gate's verdict."""
+"""The main job on CI's fixed sample (config.SAMPLES["ci"]: std INV X1 and NAND2 X1,
+one cell of each other flavour, every arc and state, characterised afresh), end to
+end: every gate must pass.  Each flavour's committed sample (every cell of its
+library) is checked against the independent reference by the same run.  The job runs
+once (a session fixture); each test reads one gate's verdict."""
 from __future__ import annotations
 
 import re
@@ -11,7 +12,7 @@ import pytest
 
 from elasticdelay import config
 from elasticdelay.config import Corner
-from elasticdelay.main_job import SAMPLE_DIR, run_main
+from elasticdelay.main_job import run_main
 from elasticdelay.report import SECTIONS
 
 pytestmark = pytest.mark.ngspice
@@ -22,7 +23,15 @@ CORNER = Corner(*config.DEFAULT_CORNER)
 @pytest.fixture(scope="session")
 def state(tmp_path_factory):
     out = tmp_path_factory.mktemp("main_job")
-    return run_main(config.KIT_NAME, out, CORNER, None, None, set(), cells=config.CI_CELLS)
+    return run_main(config.KIT_NAME, out, CORNER, None, None, set(), sample="ci")
+
+
+CI = config.SAMPLES["ci"]
+
+
+def corner_of(state, flavour):
+    from elasticdelay.main_job import make_plan
+    return make_plan(CORNER, "ci").corner_of(flavour)
 
 
 def _verdict(state, pattern):
@@ -52,28 +61,38 @@ def test_opensta_reads_every_liberty(state):
 
 def test_unseen_points(state):
     _assert_pass(state, r"^unseen points")
-    un = state.figures["unseen"]
-    assert un["points"] >= 20 and un["seed"] == config.SEED_UNSEEN
-    # every arc-state of every cell of the run was judged
     from elasticdelay.cells import get_cell
-    want = [f"{c}/std {a.label}" for c in config.CI_CELLS for a in get_cell(c).arcs]
-    assert [r["arc"] for r in un["per_arc"]] == want
-    assert all(r["values"] == 4 * un["points"] for r in un["per_arc"])
+    assert sorted(state.figures["unseen"]) == sorted(CI)
+    for flavour, cells in CI.items():
+        un = state.figures["unseen"][flavour]
+        assert un["points"] >= 20 and un["seed"] == config.SEED_UNSEEN
+        # every arc-state of every cell of the run was judged
+        want = [f"{c}/{flavour} {a.label}" for c in cells for a in get_cell(c).arcs]
+        assert [r["arc"] for r in un["per_arc"]] == want
+        assert all(r["values"] == 4 * un["points"] for r in un["per_arc"])
 
 
 def test_written_library_holds_every_cell_and_state_or_unmet_names_it(state):
     """Each cell of the run is in the written library with every arc-state (its `when`
     groups and one unconditional group per related pin), or it was left out by a gate
     and UNMET.md names it."""
-    from elasticdelay.cells import get_cell
     from elasticdelay.liberty.reader import read_library
-    lib = read_library(state.libs[CORNER.name], state.header, CORNER)
     unmet = (Path(__file__).resolve().parents[1] / "UNMET.md").read_text()
+    for flavour, cells in CI.items():
+        c0 = corner_of(state, flavour)
+        lib = read_library(state.libs[flavour][c0.name], state.header, c0)
+        _holds_every_state(lib, flavour, cells, state, unmet)
+
+
+def _holds_every_state(lib, flavour, cells, state, unmet):
+    from elasticdelay.cells import get_cell
     written = {c.name: c for c in lib.cells}
-    for name in config.CI_CELLS:
-        if name in state.left_out_cells:
+    for name in cells:
+        if (flavour, name) in state.left_out_cells:
             assert name not in written
-            assert name in unmet, f"{name} was left out ({state.left_out_cells[name]}) but UNMET.md does not name it"
+            why = state.left_out_cells[(flavour, name)]
+            assert name in unmet and flavour in unmet, \
+                f"{name} ({flavour}) was left out ({why}) but UNMET.md does not name it"
             continue
         cell = get_cell(name)
         whens = sorted((a.related_pin, a.when or "") for a in written[name].arcs)
@@ -83,11 +102,13 @@ def test_written_library_holds_every_cell_and_state_or_unmet_names_it(state):
 
 
 def test_liberty_entries_vs_independent_simulation(state):
-    _assert_pass(state, r"^Liberty entries vs independent simulation at")
+    for flavour in CI:
+        _assert_pass(state, rf"^Liberty entries vs independent simulation \({flavour}\) at")
 
 
 def test_committed_sample_vs_independent_simulation(state):
-    _assert_pass(state, r"committed sample")
+    for flavour in CI:
+        _assert_pass(state, rf"committed sample \({flavour}\)")
 
 
 def test_calculator_vs_opensta_stage_by_stage(state):
@@ -102,7 +123,9 @@ def test_chain_vs_ngspice(state):
 
 def test_ring_vs_ngspice(state):
     _assert_pass(state, r"^ring period vs ngspice")
-    assert len(state.figures["ring"]) == len(config.RING_CORNERS)
+    assert sorted(state.figures["ring"]) == sorted(CI)
+    for flavour in CI:
+        assert len(state.figures["ring"][flavour]) == len(config.ring_corners(flavour))
 
 
 def test_yosys_maps_and_opensta_times(state):
@@ -127,13 +150,21 @@ def test_report_has_every_section(state):
 
 
 def test_committed_sample_matches_this_run(state):
-    """The committed sample equals what this run writes, to the digits written."""
+    """Each flavour's committed sample equals what this run writes, to the digits
+    written, for every cell the run characterised."""
+    for flavour, cells in CI.items():
+        _sample_matches(state, flavour, cells)
+
+
+def _sample_matches(state, flavour, cells):
     from elasticdelay.liberty.reader import read_library
-    fresh = read_library(state.libs[CORNER.name], state.header, CORNER)
-    sample = read_library(SAMPLE_DIR / f"elasticdelay_std_{CORNER.name}.lib", state.header, CORNER)
+    from elasticdelay.main_job import sample_path
+    c0 = corner_of(state, flavour)
+    fresh = read_library(state.libs[flavour][c0.name], state.header, c0)
+    sample = read_library(sample_path(flavour, c0), state.header, c0)
     import numpy as np
-    assert [c.name for c in fresh.cells] == list(config.CI_CELLS)
-    assert [c.name for c in sample.cells] == list(config.LIBRARY_CELLS)
+    assert [c.name for c in fresh.cells] == list(cells)
+    assert [c.name for c in sample.cells] == list(config.family_of(flavour).cells)
     by_name = {c.name: c for c in sample.cells}
     for fc in fresh.cells:
         sc = by_name[fc.name]
@@ -160,14 +191,15 @@ def test_every_liberty_declares_its_driver_waveform(state):
     check ran with the waveform read back from the file."""
     from elasticdelay.liberty.reader import read_library
     from elasticdelay.main_job import declared_driver
-    shapes = {}
-    for name, path in state.libs.items():
-        lib = read_library(path, state.header)
-        shapes[name] = declared_driver(lib)
-        assert "read back" in shapes[name].source
-    # the shape differs between corners (it is measured at each one)
-    rises = [tuple(round(x, 6) for x in s.rise) for s in shapes.values()]
-    assert len(set(rises)) == len(rises)
+    for flavour, libs in state.libs.items():
+        shapes = {}
+        for name, path in libs.items():
+            lib = read_library(path, state.header)
+            shapes[name] = declared_driver(lib)
+            assert "read back" in shapes[name].source
+        # the shape differs between corners (it is measured at each one)
+        rises = [tuple(round(x, 6) for x in s.rise) for s in shapes.values()]
+        assert len(set(rises)) == len(rises), flavour
 
 
 def test_sdc_carries_the_bench_values(state, header):

@@ -26,38 +26,52 @@ def sample_points(v_levels, t_levels, slews, loads) -> list[Point]:
             for v, t, s, l in itertools.product(v_levels, t_levels, slews, loads)]
 
 
-def drivers_at(runner: SessionRunner, kit: Kit, header: KitHeader, vts) -> dict:
-    """The input waveform of the characterisation benches at each (vdd, temp): an
-    INV_X1 (std) output edge driving an INV_X1, measured at that supply and
-    temperature ({vt_key: DriverShape})."""
-    from .cells import INV_X1
-    return measure_drivers(runner, INV_X1, "std", kit, header, vts)
+def drivers_at(runner: SessionRunner, kit: Kit, header: KitHeader, vts,
+               flavour: str = "std") -> dict:
+    """The input waveform of the characterisation benches of a flavour at each (vdd,
+    temp): the output edge of its family's driver cell (INV_X1 for the 1.8 V flavours)
+    in that flavour, driving a copy of itself, measured at that supply and temperature
+    ({vt_key: DriverShape})."""
+    from .cells import get_cell
+    fam = config.family_of(flavour)
+    return measure_drivers(runner, get_cell(fam.driver_cell), flavour, kit, header, vts,
+                           slew=fam.driver_ramp_slew, load=fam.driver_est_load)
 
 
 def driver_shape(runner: SessionRunner, kit: Kit, header: KitHeader, vdd: float,
-                 temp: float) -> DriverShape:
+                 temp: float, flavour: str = "std") -> DriverShape:
     """The input waveform at one (vdd, temp)."""
-    return next(iter(drivers_at(runner, kit, header, [(vdd, temp)]).values()))
+    return next(iter(drivers_at(runner, kit, header, [(vdd, temp)], flavour).values()))
 
 
-DRIVER_CONVENTION = ("input waveform of every table: the edge of an INV_X1 (std) output driving "
-                     "an INV_X1, measured with ngspice at the table's own supply and temperature "
-                     "and scaled in time so that its slew-threshold time is the table's input "
-                     "transition (decks/driver.spice)")
+def driver_convention(flavour: str = "std") -> str:
+    """The input-waveform convention of a flavour's tables, as the library's notes and
+    the model files state it."""
+    d = config.family_of(flavour).driver_cell
+    return (f"input waveform of every table: the edge of an {d} ({flavour}) output driving "
+            f"an {d}, measured with ngspice at the table's own supply and temperature "
+            "and scaled in time so that its slew-threshold time is the table's input "
+            "transition (decks/driver.spice)")
+
+
+#: the std flavour's convention (the text its libraries and model files carry)
+DRIVER_CONVENTION = driver_convention("std")
 
 
 def characterise_arc(runner: SessionRunner, cell: Cell, arc, flavour: str, kit: Kit,
                      header: KitHeader, v_levels=config.FIT_VDD, t_levels=config.FIT_TEMP,
                      slews=config.SIM_SLEWS, loads=config.SIM_LOADS,
                      driver=None) -> tuple[dict, dict]:
-    """Measured samples: (table -> (nV, nT, n1, n2) array, cap -> (nV, nT) array)."""
+    """Measured samples: (table -> (nV, nT, n1, n2) array, cap -> (nV, nT) array).  The
+    pin capacitance is measured at the flavour's family's pin-cap condition."""
+    fam = config.family_of(flavour)
     bench = make_bench("comb_arc", cell, arc, flavour, kit, header, runner.work, driver=driver)
     pts = sample_points(v_levels, t_levels, slews, loads)
     res = runner.run(bench, pts)
     shape = (len(v_levels), len(t_levels), len(slews), len(loads))
     samples = {n: np.array([r[n] for r in res], float).reshape(shape) for n in TABLES}
     cbench = make_bench("pin_cap", cell, arc, flavour, kit, header, runner.work, driver=driver)
-    cpts = sample_points(v_levels, t_levels, [config.PIN_CAP_SLEW], [config.PIN_CAP_LOAD])
+    cpts = sample_points(v_levels, t_levels, [fam.pin_cap_slew], [fam.pin_cap_load])
     cres = runner.run(cbench, cpts)
     cshape = (len(v_levels), len(t_levels))
     caps = {n: np.array([r[n] for r in cres], float).reshape(cshape)
@@ -70,7 +84,7 @@ FORMS = ("spline", "quadratic")
 
 
 def written_index(nodes, index) -> list:
-    """The written table's index: `index` (config.SLEW_INDEX or LOAD_INDEX) where the
+    """The written table's index: `index` (a family's slew_index or load_index) where the
     simulated nodes span its range; else the nodes themselves (a reduced sample, such
     as the fault tests', writes the nodes it simulated)."""
     nodes = [float(x) for x in nodes]
@@ -81,12 +95,15 @@ def written_index(nodes, index) -> list:
 
 def fit_arc(form: str, cell: Cell, arc, flavour: str, v_levels, t_levels, slews, loads,
             samples: dict, caps: dict, meta: dict):
-    """One arc's model of the given form from its measured samples."""
-    i1 = written_index(slews, config.SLEW_INDEX)
-    i2 = written_index(loads, config.LOAD_INDEX)
+    """One arc's model of the given form from its measured samples (the written index
+    and the spline's V0 are the flavour's family's)."""
+    fam = config.family_of(flavour)
+    i1 = written_index(slews, fam.slew_index)
+    i2 = written_index(loads, fam.load_index)
     if form == "spline":
         return build_model(cell.name, flavour, arc.related_pin, arc.pin, arc.sense, v_levels,
-                           t_levels, slews, loads, samples, caps, index_1=i1, index_2=i2, meta=meta)
+                           t_levels, slews, loads, samples, caps, index_1=i1, index_2=i2, meta=meta,
+                           v0=fam.spline_v0)
     if form == "quadratic":
         return fit_model(cell.name, flavour, arc.related_pin, arc.pin, arc.sense, v_levels,
                          t_levels, slews, loads, samples, caps, meta=meta, patch_levels=None,
@@ -97,14 +114,17 @@ def fit_arc(form: str, cell: Cell, arc, flavour: str, v_levels, t_levels, slews,
 def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
                  header: KitHeader, form: str = "spline", **grid) -> list:
     """Characterise every arc of `cell` on the sample and fit the model `form`
-    (grid: v_levels, t_levels, slews, loads: the simulated sample)."""
+    (grid: v_levels, t_levels, slews, loads: the simulated sample; by default the
+    flavour's family's)."""
     if form not in FORMS:
         raise ValueError(f"unknown model form {form!r}; known: {FORMS}")
-    v_levels = [float(x) for x in grid.get("v_levels", config.FIT_VDD)]
-    t_levels = [float(x) for x in grid.get("t_levels", config.FIT_TEMP)]
-    slews = [float(x) for x in grid.get("slews", config.SIM_SLEWS)]
-    loads = [float(x) for x in grid.get("loads", config.SIM_LOADS)]
-    driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels])
+    fam = config.family_of(flavour)
+    v_levels = [float(x) for x in grid.get("v_levels", fam.fit_vdd)]
+    t_levels = [float(x) for x in grid.get("t_levels", fam.fit_temp)]
+    slews = [float(x) for x in grid.get("slews", fam.sim_slews)]
+    loads = [float(x) for x in grid.get("loads", fam.sim_loads)]
+    driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels],
+                        flavour)
     models = []
     for arc in cell.arcs:
         samples, caps = characterise_arc(runner, cell, arc, flavour, kit, header, v_levels,
@@ -112,8 +132,8 @@ def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
         meta = {"kit": kit.name, "process": config.PROCESS_CORNER,
                 "netlist_sha256": cell.digest(flavour), "model_identity": kit.model_identity(),
                 "header": header.source,
-                "pin_cap_bench": {"slew": config.PIN_CAP_SLEW, "load": config.PIN_CAP_LOAD},
-                "driver": DRIVER_CONVENTION}
+                "pin_cap_bench": {"slew": fam.pin_cap_slew, "load": fam.pin_cap_load},
+                "driver": driver_convention(flavour)}
         if arc.side_inputs:
             # the side-input state this arc was characterised in (Liberty's `when`)
             meta.update(side_inputs=[list(x) for x in arc.side_inputs], when=arc.when,

@@ -171,20 +171,12 @@ def _skip_set(text: str) -> set:
     return skip
 
 
-def _cells_list(text: str) -> tuple:
-    """--cells: comma-separated cell names, each known, none twice, INV_X1 among them."""
-    from .cells import CELLS
-    cells = tuple(c.strip() for c in text.split(",") if c.strip())
-    unknown = [c for c in cells if c not in CELLS]
-    if unknown:
-        raise InputError(f"--cells {text}: unknown cell(s) {', '.join(unknown)}; the cells "
-                         f"are {', '.join(config.LIBRARY_CELLS)}")
-    if not cells or len(set(cells)) != len(cells):
-        raise InputError(f"--cells {text}: give each cell once, at least one")
-    if "INV_X1" not in cells:
-        raise InputError(f"--cells {text}: INV_X1 must be among them (the chain and the ring "
-                         "are made of it)")
-    return cells
+def _sample_name(text: str) -> str:
+    """--sample: a name of config.SAMPLES."""
+    if text not in config.SAMPLES:
+        raise InputError(f"--sample {text}: unknown sample; the samples are "
+                         f"{', '.join(config.SAMPLES)}")
+    return text
 
 
 # ---------------------------------------------------------------- the parser
@@ -236,9 +228,11 @@ def parser() -> Parser:
                         f"{config.DEFAULT_CORNER[0]:g},{config.DEFAULT_CORNER[1]:g})")
     p.add_argument("--skip", default="", help="comma-separated steps not to run (each is "
                    f"reported as not run, and the run exits 3): {', '.join(JOB_STEPS)}")
-    p.add_argument("--cells", default=",".join(config.LIBRARY_CELLS),
-                   help="comma-separated cells to characterise and write (default: every "
-                        f"cell of the library; CI's fixed sample: {','.join(config.CI_CELLS)})")
+    p.add_argument("--sample", default="full",
+                   help="the flavours and cells characterised afresh: "
+                        + "; ".join(f"{k}: " + ", ".join(f"{f} {'+'.join(c)}" for f, c in v.items())
+                                    for k, v in config.SAMPLES.items())
+                        + " (default full)")
 
     p = sub.add_parser("header", help="print the kit header values")
     _common_args(p, top=False)
@@ -284,7 +278,7 @@ def _dispatch(ns) -> int:
     if ns.cmd == "liberty":
         _check_file_out(ns.out, f"--out {ns.out}")
     skip = _skip_set(ns.skip) if ns.cmd == "run" else set()
-    cells = _cells_list(ns.cells) if ns.cmd == "run" else config.LIBRARY_CELLS
+    sample = _sample_name(ns.sample) if ns.cmd == "run" else "full"
 
     from . import commands
     if ns.cmd == "header":
@@ -294,7 +288,7 @@ def _dispatch(ns) -> int:
     if ns.cmd == "liberty":
         return commands.cmd_liberty(ns.kit, ns.model, ns.corner, ns.out)
     if ns.cmd == "run":
-        return commands.cmd_run(ns.kit, ns.out, ns.corner, jobs, work, skip, cells)
+        return commands.cmd_run(ns.kit, ns.out, ns.corner, jobs, work, skip, sample)
     if ns.cmd in STEP_COMMANDS:
         return commands.cmd_gate(ns.kit, ns.cmd, ns.out, ns.corner, jobs, work)
     raise AssertionError(f"no command {ns.cmd!r}")  # argparse's choices prevent it

@@ -14,7 +14,6 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import config
 from .config import Corner
 
 
@@ -109,12 +108,12 @@ def cmd_liberty(kit_name: str, model_files: list[Path], corner: Corner, out: Pat
 
 
 def cmd_run(kit_name: str, out: Path, corner: Corner, jobs: int | None, work: Path | None,
-            skip: set, cells=config.LIBRARY_CELLS) -> int:
+            skip: set, sample: str = "full") -> int:
     """The main job; exit status by main_job.exit_status (0, 1, or 3 with --skip)."""
     from .main_job import exit_status, run_main, status_line
     command = ("elasticdelay run" + (f" --skip {','.join(sorted(skip))}" if skip else "")
-               + (f" --cells {','.join(cells)}" if tuple(cells) != config.LIBRARY_CELLS else ""))
-    state = run_main(kit_name, out, corner, jobs, work, skip, command=command, cells=cells)
+               + (f" --sample {sample}" if sample != "full" else ""))
+    state = run_main(kit_name, out, corner, jobs, work, skip, command=command, sample=sample)
     print(status_line(state))
     return exit_status(state)
 

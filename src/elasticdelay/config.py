@@ -77,11 +77,11 @@ SPLINE_V0 = 0.5
 PIN_CAP_SLEW = 0.05
 PIN_CAP_LOAD = 0.005
 
-#: the cells of the std library: the main job characterises each (every arc and every
-#: sensitising state of its side inputs) and writes them into one library
+#: the cells of each 1.8 V flavour's library: the main job characterises each (every
+#: arc and every sensitising state of its side inputs) and writes them into one library
 LIBRARY_CELLS = ("INV_X1", "INV_X4", "NAND2_X1", "NOR2_X1", "AOI21_X1")
-#: the fixed sample CI characterises afresh (every arc of each); the rest of the
-#: committed library is checked against the independent reference
+#: the std cells CI characterises afresh (every arc of each); the rest of the committed
+#: std library is checked against the independent reference
 CI_CELLS = ("INV_X1", "NAND2_X1")
 
 #: the default corner of the main job: inside the range, in neither sample list
@@ -177,3 +177,82 @@ REFERENCE_SLEW_LOAD = ((0.07, 0.004), (0.6, 0.026), (1.2, 0.14))
 #: its first step and window (pF).
 DRIVER_RAMP_SLEW = 0.03
 DRIVER_EST_LOAD = 0.004
+
+
+# ------------------------------------------------------------ supply families
+@dataclass(frozen=True)
+class Family:
+    """A supply family: the devices' own supply range, the (V, T) sample and slew/load
+    grid its cells are characterised on, and the conditions of its benches.  The 1.8 V
+    family (the std, lvt and hvt flavours) is the module's constants above."""
+
+    name: str
+    v_range: tuple
+    t_range: tuple
+    fit_vdd: tuple
+    fit_temp: tuple
+    sim_slews: tuple
+    sim_loads: tuple
+    slew_index: tuple
+    load_index: tuple
+    spline_v0: float
+    pin_cap_slew: float
+    pin_cap_load: float
+    driver_ramp_slew: float
+    driver_est_load: float
+    default_corner: tuple
+    #: (slew, load) of the Liberty-vs-reference check: off the grid, the last in the
+    #: last interval of each axis
+    reference_slew_load: tuple
+    #: the cell whose own output edge (driving itself, in the library's flavour) is the
+    #: input waveform of every table
+    driver_cell: str
+    #: the cells of a flavour's library in this family
+    cells: tuple
+
+
+FAMILY_1V8 = Family(
+    name="1v8", v_range=V_RANGE, t_range=T_RANGE, fit_vdd=FIT_VDD, fit_temp=FIT_TEMP,
+    sim_slews=SIM_SLEWS, sim_loads=SIM_LOADS, slew_index=SLEW_INDEX, load_index=LOAD_INDEX,
+    spline_v0=SPLINE_V0, pin_cap_slew=PIN_CAP_SLEW, pin_cap_load=PIN_CAP_LOAD,
+    driver_ramp_slew=DRIVER_RAMP_SLEW, driver_est_load=DRIVER_EST_LOAD,
+    default_corner=DEFAULT_CORNER, reference_slew_load=REFERENCE_SLEW_LOAD,
+    driver_cell="INV_X1", cells=LIBRARY_CELLS)
+
+FAMILIES = {FAMILY_1V8.name: FAMILY_1V8}
+
+#: the threshold flavours and the family each belongs to (elasticdelay.cells.FLAVOURS
+#: holds their devices)
+FLAVOUR_FAMILY = {"std": "1v8", "lvt": "1v8", "hvt": "1v8"}
+#: the flavours the main job builds, each into a library of its own
+LIBRARY_FLAVOURS = ("std", "lvt", "hvt")
+
+#: the closed ring's corners of each flavour other than std (std: RING_CORNERS).  The
+#: first, the default corner, was looked at while the std input waveform and
+#: pin-capacitance window were chosen (docs/model.md); the second had never been run
+#: for any flavour when it was set here (2026-12-18), and no choice was made by
+#: looking at it.
+FLAVOUR_RING_CORNERS = {"lvt": ((1.20, 55.0), (1.30, 95.0)),
+                        "hvt": ((1.20, 55.0), (1.30, 95.0))}
+
+#: named samples of the main job: flavour -> the cells characterised afresh.  "full":
+#: every cell of every flavour (the main job's default); "ci": CI's fixed sample, one
+#: cell per flavour besides std's two (the rest of each committed library is checked
+#: against the independent reference)
+SAMPLES = {
+    "full": {f: FAMILIES[FLAVOUR_FAMILY[f]].cells for f in LIBRARY_FLAVOURS},
+    "ci": {"std": CI_CELLS, "lvt": ("INV_X1",), "hvt": ("INV_X1",)},
+}
+
+
+def family_of(flavour: str) -> Family:
+    """The supply family of a flavour (KeyError naming the flavour)."""
+    try:
+        return FAMILIES[FLAVOUR_FAMILY[flavour]]
+    except KeyError:
+        raise KeyError(f"unknown flavour {flavour!r}; known: {sorted(FLAVOUR_FAMILY)}") from None
+
+
+def ring_corners(flavour: str) -> tuple:
+    """The closed ring's corners of a flavour, (V, C) pairs."""
+    return RING_CORNERS if flavour == "std" else FLAVOUR_RING_CORNERS[flavour]

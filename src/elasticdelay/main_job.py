@@ -32,7 +32,6 @@ from . import config
 from .calc.paths import (chain_stages, propagate,
                          ring_period, ring_stages)
 from .cells import INV_X1, get_cell
-from .characterise import DRIVER_CONVENTION
 from .config import Corner
 from .gates import (Item, Verdict, abs_error_item, judge_ring_periods, judge_whole_paths,
                     judge_worst, reported_worst)
@@ -63,15 +62,15 @@ def git_commit() -> str:
 
 
 # ---------------------------------------------------------------- the steps
-def drivers_for(state: RunState, vts) -> dict:
-    """The characterisation's input waveform at each (vdd, temp) of `vts`."""
+def drivers_for(state: RunState, vts, flavour: str = "std") -> dict:
+    """A flavour's characterisation input waveform at each (vdd, temp) of `vts`."""
     from .characterise import drivers_at
-    return drivers_at(state.runner, state.kit, state.header, vts)
+    return drivers_at(state.runner, state.kit, state.header, vts, flavour)
 
 
-def driver_at(state: RunState, corner: Corner):
+def driver_at(state: RunState, corner: Corner, flavour: str = "std"):
     from .decks import vt_key
-    return drivers_for(state, [(corner.vdd, corner.temp)])[vt_key(corner.vdd, corner.temp)]
+    return drivers_for(state, [(corner.vdd, corner.temp)], flavour)[vt_key(corner.vdd, corner.temp)]
 
 
 def points_per_arc(m) -> dict:
@@ -83,81 +82,105 @@ def points_per_arc(m) -> dict:
     return {"arc": arc, "pin_cap": nvt, "driver": nvt, "total": arc + 2 * nvt}
 
 
-def arc_labels(cell_name: str) -> list[str]:
-    """"CELL/std A->Y [B=1]" for each arc-state of a cell, in its models' order."""
-    return [f"{cell_name}/std {a.label}" for a in get_cell(cell_name).arcs]
+def arc_labels(cell_name: str, flavour: str = "std") -> list[str]:
+    """"CELL/flavour A->Y [B=1]" for each arc-state of a cell, in its models' order."""
+    return [f"{cell_name}/{flavour} {a.label}" for a in get_cell(cell_name).arcs]
 
 
-def step_characterise(state: RunState, cells) -> None:
+def sample_path(flavour: str, corner: Corner) -> Path:
+    """The committed Liberty sample of a flavour at its written corner."""
+    return SAMPLE_DIR / f"elasticdelay_{flavour}_{corner.name}.lib"
+
+
+def step_characterise(state: RunState, sample: dict) -> None:
+    """Every cell of `sample` (flavour -> cells) in its flavour, on its family's sample;
+    the specification's form fitted on the same points (reported, not shipped)."""
     from .characterise import build_models
-    for name in cells:
-        state.models[name] = characterise(state, name, "std")
-        # the specification's form (one quadratic in (Vdd, T) per node) on the same
-        # sample: the same points, read again from the run cache; reported, not shipped
-        state.spec_models[name] = build_models(state.runner, get_cell(name), "std", state.kit,
-                                               state.header, form="quadratic")
-    m = state.models[cells[0]][0]
-    n_states = sum(len(ms) for ms in state.models.values())
-    state.figures["characterise"] = {
-        "sample": f"{len(m.v_levels)} supplies x {len(m.t_levels)} temperatures, "
-                  f"{len(m.slews)} slews x {len(m.loads)} loads simulated; tables written "
-                  f"{len(m.index_1)} x {len(m.index_2)}",
-        "cells": {name: [a.label for a in get_cell(name).arcs] for name in cells},
-        "arc_states": n_states,
-        "v_levels": m.v_levels, "t_levels": m.t_levels, "slews": m.slews, "loads": m.loads,
-        "points_per_arc": points_per_arc(m),
-        "sessions_run": state.runner.sessions_run, "points_run": state.runner.points_run,
-    }
+    fig = {}
+    for flavour, cells in sample.items():
+        state.models[flavour] = {}
+        state.spec_models[flavour] = {}
+        for name in cells:
+            state.models[flavour][name] = characterise(state, name, flavour)
+            # the same points, read again from the run cache
+            state.spec_models[flavour][name] = build_models(state.runner, get_cell(name), flavour,
+                                                            state.kit, state.header, form="quadratic")
+        m = state.models[flavour][cells[0]][0]
+        fig[flavour] = {
+            "sample": f"{len(m.v_levels)} supplies x {len(m.t_levels)} temperatures, "
+                      f"{len(m.slews)} slews x {len(m.loads)} loads simulated; tables written "
+                      f"{len(m.index_1)} x {len(m.index_2)}",
+            "cells": {name: [a.label for a in get_cell(name).arcs] for name in cells},
+            "arc_states": sum(len(ms) for ms in state.models[flavour].values()),
+            "v_levels": m.v_levels, "t_levels": m.t_levels, "slews": m.slews, "loads": m.loads,
+            "points_per_arc": points_per_arc(m)}
+    state.figures["characterise"] = {"flavours": fig, "sessions_run": state.runner.sessions_run,
+                                     "points_run": state.runner.points_run}
 
 
-def library_cells(state: RunState) -> list:
-    """The cells the written library holds: every characterised cell but those the
-    unseen-point gate left out (state.left_out_cells)."""
-    return [c for c in state.models if c not in state.left_out_cells]
+def library_cells(state: RunState, flavour: str = "std") -> list:
+    """The cells a flavour's written library holds: every characterised cell of that
+    flavour but those the unseen-point gate left out (state.left_out_cells)."""
+    return [c for c in state.models.get(flavour, {})
+            if (flavour, c) not in state.left_out_cells]
 
 
-def step_liberty(state: RunState, corners: list[Corner]) -> None:
+def step_liberty(state: RunState, plan) -> None:
+    """One library per flavour at its corner and at its ring corners, holding every
+    cell of that flavour that passed; parse-back of each; OpenSTA reads each, and each
+    flavour's committed sample."""
+    from .fit.vt_spline import FORM_TEXT
     from .liberty.check import check_liberty
     from .sta import sta_read
     from .tools import ToolError
-    from .fit.vt_spline import FORM_TEXT
-    cells = library_cells(state)
-    if not cells:
-        raise ValueError("no cell to write: every characterised cell was left out "
-                         f"({state.left_out_cells})")
-    m = state.models[cells[0]][0]
-    notes = [f"{', '.join(cells)} (std) characterised by elasticdelay with ngspice on "
-             f"{state.kit.name} ({config.PROCESS_CORNER}) at supplies {list(m.v_levels)} V, "
-             f"temperatures {list(m.t_levels)} C, input slews {list(m.slews)} ns and loads "
-             f"{list(m.loads)} pF; model: {FORM_TEXT} (V0 = {m.v0:g} V); evaluated at this corner",
-             DRIVER_CONVENTION]
-    if state.left_out_cells:
-        notes.append("left out (missed a gate): " + "; ".join(
-            f"{c}: {why}" for c, why in state.left_out_cells.items()))
-    cells_models = [(get_cell(c), state.models[c]) for c in cells]
-    items = []
-    for c in corners:
-        # the input waveform of the tables at this corner, declared in the library
-        path = write_library(state, cells_models, "std", c, notes, driver=driver_at(state, c))
-        state.libs[c.name] = path
-        problems = check_liberty(path, state.header, c)
-        items.append(Item(f"{path.name} parse-back", len(problems), 0, len(problems), 0,
-                          not problems, "; ".join(problems[:5])))
+    from .characterise import driver_convention
+    items, held = [], {}
+    for flavour in state.models:
+        cells = library_cells(state, flavour)
+        if not cells:
+            items.append(Item(f"{flavour} library", 0, 0, float("inf"), 0, False,
+                              "(no cell to write: every characterised cell was left out)"))
+            continue
+        m = state.models[flavour][cells[0]][0]
+        notes = [f"{', '.join(cells)} ({flavour}) characterised by elasticdelay with ngspice on "
+                 f"{state.kit.name} ({config.PROCESS_CORNER}) at supplies {list(m.v_levels)} V, "
+                 f"temperatures {list(m.t_levels)} C, input slews {list(m.slews)} ns and loads "
+                 f"{list(m.loads)} pF; model: {FORM_TEXT} (V0 = {m.v0:g} V); evaluated at this "
+                 "corner", driver_convention(flavour)]
+        gone = {c: why for (f, c), why in state.left_out_cells.items() if f == flavour}
+        if gone:
+            notes.append("left out (missed a gate): " + "; ".join(f"{c}: {why}" for c, why in gone.items()))
+        cells_models = [(get_cell(c), state.models[flavour][c]) for c in cells]
+        state.libs[flavour] = {}
+        for c in plan.lib_corners(flavour):
+            # the input waveform of the tables at this corner, declared in the library
+            path = write_library(state, cells_models, flavour, c, notes,
+                                 driver=driver_at(state, c, flavour))
+            state.libs[flavour][c.name] = path
+            problems = check_liberty(path, state.header, c)
+            items.append(Item(f"{path.name} parse-back", len(problems), 0, len(problems), 0,
+                              not problems, "; ".join(problems[:5])))
+        held[flavour] = cells
     state.verdicts.append(Verdict("Liberty parse-back (required groups and attributes)",
-                                  all(i.ok for i in items), items,
-                                  f"{len(items)} libraries checked, each holding {', '.join(cells)}"))
-    state.figures["liberty"] = {"cells": cells, "left_out": dict(state.left_out_cells),
-                                "corners": [c.name for c in corners]}
-    libs = list(state.libs.values())
-    sample = SAMPLE_DIR / f"elasticdelay_std_{corners[0].name}.lib"
+                                  bool(items) and all(i.ok for i in items), items,
+                                  f"{len(items)} libraries checked; "
+                                  + "; ".join(f"{f}: {', '.join(c)}" for f, c in held.items())))
+    state.figures["liberty"] = {"cells": held,
+                                "left_out": {f"{c}/{f}": why for (f, c), why in state.left_out_cells.items()},
+                                "corners": {f: list(d) for f, d in state.libs.items()}}
+    libs = [p for d in state.libs.values() for p in d.values()]
+    samples = [sample_path(f, plan.corner_of(f)) for f in state.models]
+    missing = [str(p) for p in samples if not p.exists()]
     try:
-        # the committed sample has the fresh corner library's name: a session of its own
-        names = sta_read(libs)
-        if sample.exists():
-            names += sta_read([sample])
-        ok = sample.exists()
+        # a committed sample has its fresh library's name: a session of its own each
+        names = sta_read(libs) if libs else []
+        for p in samples:
+            if p.exists():
+                names += sta_read([p])
+        ok = bool(libs) and not missing
         state.verdicts.append(Verdict("OpenSTA reads every Liberty with no error or warning", ok, [],
-                                      f"read {names}" + ("" if ok else f"; committed sample {sample} missing")))
+                                      f"read {names}" + (f"; committed samples missing: {missing}"
+                                                         if missing else "")))
     except ToolError as e:
         state.verdicts.append(Verdict("OpenSTA reads every Liberty with no error or warning",
                                       False, [], str(e)[:2000]))
@@ -169,51 +192,59 @@ def _read(state: RunState, path: Path, corner: Corner):
 
 
 def step_unseen(state: RunState) -> None:
-    """Every arc-state of every characterised cell at the same unseen points (fixed
-    seed), against direct ngspice runs.  A cell with any value outside the bound is
-    left out of the written library (state.left_out_cells) and the gate fails."""
+    """Every arc-state of every characterised cell of each flavour at its family's
+    unseen points (fixed seed), against direct ngspice runs.  A cell with any value
+    outside the bound is left out of its flavour's library (state.left_out_cells) and
+    the flavour's gate fails."""
     from .unseen import draw_unseen, judge_unseen, judge_unseen_cells, model_values
-    pts = draw_unseen()
-    drivers = drivers_for(state, [(p.vdd, p.temp) for p in pts])
-    verdicts, spec_verdicts, rows = {}, {}, []
-    for name, models in state.models.items():
-        cell = get_cell(name)
-        spec = state.spec_models.get(name) or [None] * len(models)
-        for arc, m, sm, label in zip(cell.arcs, models, spec, arc_labels(name)):
-            bench = make_bench("comb_arc", cell, arc, "std", state.kit, state.header,
-                               state.runner.work, driver=drivers)
-            sim = state.runner.run(bench, pts)
-            mv = [model_values(m, p) for p in pts]
-            verdicts[label] = (name, judge_unseen(label, pts, mv, sim))
-            if sm is not None:
-                # the specification's form at the same points: a figure, not a gate
-                spec_verdicts[label] = judge_unseen(f"{label} (the specification's form)", pts,
-                                                    [model_values(sm, p) for p in pts], sim)
-            rows += [{"arc": label, "point": p.label(), **{f"{k}_model": mv[j][k] for k in mv[j]},
-                      **{f"{k}_ngspice": sim[j][k] for k in sim[j]}} for j, p in enumerate(pts)]
-    v, left_out = judge_unseen_cells(verdicts)
-    state.verdicts.append(v)
-    state.left_out_cells.update(left_out)
-    w = reported_worst(v)
-    per_arc = []
-    for label, (_c, av) in verdicts.items():
-        aw = reported_worst(av)
-        per_arc.append({"arc": label, "worst": aw.error, "worst_item": aw.name,
-                        "worst_limit": aw.limit, "worst_ratio": aw.ratio,
-                        "outside": len(av.failures()), "values": len(av.items)})
-    spec = {}
-    if spec_verdicts:
-        items = [i for sv in spec_verdicts.values() for i in sv.items]
-        sv = judge_worst("the specification's form at the unseen points", items)
-        sw = reported_worst(sv)
-        spec = {"spec_form_worst_item": sw.name, "spec_form_worst": sw.error,
-                "spec_form_worst_limit": sw.limit, "spec_form_worst_ratio": sw.ratio,
-                "spec_form_outside": len(sv.failures()), "spec_form_values": len(sv.items)}
-    state.figures["unseen"] = {
-        "seed": config.SEED_UNSEEN, "points": len(pts), "arc_states": len(verdicts),
-        "worst": w.error, "worst_item": w.name, "worst_limit": w.limit, "worst_ratio": w.ratio,
-        "per_arc": per_arc, "left_out": dict(left_out), **spec, "rows": rows,
-    }
+    figs = {}
+    for flavour, cells in state.models.items():
+        fam = config.family_of(flavour)
+        pts = draw_unseen(v_levels=fam.fit_vdd, t_levels=fam.fit_temp, slews=fam.slew_index,
+                          loads=fam.load_index, v_range=fam.v_range, t_range=fam.t_range,
+                          sim_slews=fam.sim_slews, sim_loads=fam.sim_loads)
+        drivers = drivers_for(state, [(p.vdd, p.temp) for p in pts], flavour)
+        verdicts, spec_verdicts, rows = {}, {}, []
+        for name, models in cells.items():
+            cell = get_cell(name)
+            spec = state.spec_models.get(flavour, {}).get(name) or [None] * len(models)
+            for arc, m, sm, label in zip(cell.arcs, models, spec, arc_labels(name, flavour)):
+                bench = make_bench("comb_arc", cell, arc, flavour, state.kit, state.header,
+                                   state.runner.work, driver=drivers)
+                sim = state.runner.run(bench, pts)
+                mv = [model_values(m, p) for p in pts]
+                verdicts[label] = (name, judge_unseen(label, pts, mv, sim))
+                if sm is not None:
+                    # the specification's form at the same points: a figure, not a gate
+                    spec_verdicts[label] = judge_unseen(f"{label} (the specification's form)", pts,
+                                                        [model_values(sm, p) for p in pts], sim)
+                rows += [{"arc": label, "point": p.label(),
+                          **{f"{k}_model": mv[j][k] for k in mv[j]},
+                          **{f"{k}_ngspice": sim[j][k] for k in sim[j]}} for j, p in enumerate(pts)]
+        v, left_out = judge_unseen_cells(verdicts)
+        v.gate = v.gate.replace("unseen points,", f"unseen points, {flavour}:", 1)
+        state.verdicts.append(v)
+        state.left_out_cells.update({(flavour, c): why for c, why in left_out.items()})
+        w = reported_worst(v)
+        per_arc = []
+        for label, (_c, av) in verdicts.items():
+            aw = reported_worst(av)
+            per_arc.append({"arc": label, "worst": aw.error, "worst_item": aw.name,
+                            "worst_limit": aw.limit, "worst_ratio": aw.ratio,
+                            "outside": len(av.failures()), "values": len(av.items)})
+        spec = {}
+        if spec_verdicts:
+            items = [i for sv in spec_verdicts.values() for i in sv.items]
+            sv = judge_worst("the specification's form at the unseen points", items)
+            sw = reported_worst(sv)
+            spec = {"spec_form_worst_item": sw.name, "spec_form_worst": sw.error,
+                    "spec_form_worst_limit": sw.limit, "spec_form_worst_ratio": sw.ratio,
+                    "spec_form_outside": len(sv.failures()), "spec_form_values": len(sv.items)}
+        figs[flavour] = {
+            "seed": config.SEED_UNSEEN, "points": len(pts), "arc_states": len(verdicts),
+            "worst": w.error, "worst_item": w.name, "worst_limit": w.limit, "worst_ratio": w.ratio,
+            "per_arc": per_arc, "left_out": dict(left_out), **spec, "rows": rows}
+    state.figures["unseen"] = figs
 
 
 def declared_driver(lib):
@@ -227,54 +258,70 @@ def declared_driver(lib):
                        source=f"read back from {lib.name}")
 
 
-def reference_points(corner: Corner) -> list:
-    """The reference check's points at the corner: every (slew, load) of
-    config.REFERENCE_SLEW_LOAD (off the written grid in both axes, the last in the last
-    interval of each), and the pin-capacitance condition (config.PIN_CAP_SLEW,
-    PIN_CAP_LOAD: also off the grid), where the input capacitances are compared."""
-    sl = list(config.REFERENCE_SLEW_LOAD) + [(config.PIN_CAP_SLEW, config.PIN_CAP_LOAD)]
+def reference_points(corner: Corner, flavour: str = "std") -> list:
+    """The reference check's points at the corner: every (slew, load) of the flavour's
+    family's reference_slew_load (off the written grid in both axes, the last in the
+    last interval of each), and its pin-capacitance condition (also off the grid),
+    where the input capacitances are compared."""
+    fam = config.family_of(flavour)
+    sl = list(fam.reference_slew_load) + [(fam.pin_cap_slew, fam.pin_cap_load)]
     return [(corner.vdd, corner.temp, s, l) for s, l in sl]
 
 
-def reference_measurements(state: RunState, libs: list, corner: Corner) -> list:
+def reference_measurements(state: RunState, libs: list, corner: Corner,
+                           flavour: str = "std") -> list:
     """The independent reference (elasticdelay.reference: its own description of each
-    cell's transistors, its own decks, its own measurement of the driver edge,
-    waveforms measured in Python) at reference_points(corner), for every cell any of
-    `libs` holds, every input pin and every sensitising state the reference finds for
-    it."""
+    cell's transistors in each flavour, its own decks, its own measurement of the
+    driver edge, waveforms measured in Python) at reference_points(corner, flavour),
+    for every cell any of `libs` holds, every input pin and every sensitising state
+    the reference finds for it."""
     from .reference import Thresholds, measure_every_state
     names = []
     for lib in libs:
         names += [c.name for c in lib.cells if c.name not in names]
-    return measure_every_state(names, reference_points(corner), Thresholds.from_header(state.header),
+    return measure_every_state(names, reference_points(corner, flavour),
+                               Thresholds.from_header(state.header), flavour=flavour,
                                kit=state.kit, work=state.runner.work, jobs=state.runner.jobs,
                                driver="own")
 
 
-def step_reference(state: RunState, corner: Corner) -> None:
-    """Every Liberty entry type of every cell and state of the written library, and of
-    the committed sample, against the independent reference at the corner."""
+def step_reference(state: RunState, plan) -> None:
+    """Every Liberty entry type of every cell and state of each flavour's written
+    library, and of its committed sample, against the independent reference at the
+    flavour's corner."""
     from .refcheck import liberty_vs_reference
-    lib = _read(state, state.libs[corner.name], corner)
-    sample = SAMPLE_DIR / f"elasticdelay_std_{corner.name}.lib"
-    slib = _read(state, sample, corner) if sample.exists() else None
-    refs = reference_measurements(state, [lib] + ([slib] if slib else []), corner)
-    state.verdicts.append(liberty_vs_reference(lib, corner, refs,
-                                               cells=[c.name for c in lib.cells]))
-    if slib is None:
-        state.verdicts.append(Verdict("committed Liberty sample vs independent simulation", False,
-                                      [], f"missing {sample}"))
-    else:
-        state.verdicts.append(liberty_vs_reference(slib, corner, refs, label="committed sample ",
-                                                   cells=[c.name for c in slib.cells]))
-    state.figures["reference"] = [r.as_dict() for r in refs]
+    figs = {}
+    for flavour in state.libs:
+        corner = plan.corner_of(flavour)
+        lib = _read(state, state.libs[flavour][corner.name], corner)
+        sample = sample_path(flavour, corner)
+        slib = _read(state, sample, corner) if sample.exists() else None
+        refs = reference_measurements(state, [lib] + ([slib] if slib else []), corner, flavour)
+        v = liberty_vs_reference(lib, corner, refs, cells=[c.name for c in lib.cells],
+                                 label=f"({flavour}) ",
+                                 cap_slew=config.family_of(flavour).pin_cap_slew,
+                                 cap_load=config.family_of(flavour).pin_cap_load)
+        state.verdicts.append(v)
+        if slib is None:
+            state.verdicts.append(Verdict(f"committed Liberty sample vs independent simulation "
+                                          f"({flavour})", False, [], f"missing {sample}"))
+        else:
+            state.verdicts.append(liberty_vs_reference(
+                slib, corner, refs, label=f"committed sample ({flavour}) ",
+                cells=[c.name for c in slib.cells],
+                cap_slew=config.family_of(flavour).pin_cap_slew,
+                cap_load=config.family_of(flavour).pin_cap_load))
+        figs[flavour] = [r.as_dict() for r in refs]
+    state.figures["reference"] = figs
 
 
 def step_chain(state: RunState, corner: Corner) -> None:
+    """The 5-stage INV X1 chain of the std library: calculator vs OpenSTA stage by
+    stage, and vs an ngspice transient of the transistor-level chain."""
     from .reference import Thresholds
     from .reference.benches import run_chain
     from .sta import sta_arrivals, script_path, write_sdc, sdc_units
-    lib_path = state.libs[corner.name]
+    lib_path = state.libs["std"][corner.name]
     lib = _read(state, lib_path, corner)
     n = config.CHAIN_STAGES
     stages = chain_stages(INV_X1.name, n, config.CHAIN_LOAD)
@@ -324,20 +371,28 @@ def step_chain(state: RunState, corner: Corner) -> None:
                               "load": config.CHAIN_LOAD, "rows": rows}
 
 
-def step_ring(state: RunState, corners: list[Corner]) -> None:
+def step_ring(state: RunState, plan) -> None:
+    """The closed 5-stage ring of each flavour's driver cell (INV X1 for the 1.8 V
+    flavours) at the flavour's ring corners: the calculator's period on the library
+    written at each corner against an ngspice transient of the transistor-level ring."""
     from .reference import Thresholds
     from .reference.benches import run_ring
     th = Thresholds.from_header(state.header)
-    rows = []
-    for c in corners:
-        lib = _read(state, state.libs[c.name], c)
-        pred = ring_period(lib, ring_stages(INV_X1.name, config.RING_STAGES), config.CHAIN_SLEW)
-        sim = run_ring(c.vdd, c.temp, th, stages=config.RING_STAGES, kit=state.kit,
-                       work=state.runner.work)
-        rows.append({"corner": c.name, "predicted_ns": pred.period, "ngspice_ns": sim.period,
-                     "laps": pred.iterations})
-    state.verdicts.append(judge_ring_periods(rows, cell=INV_X1.name))
-    state.figures["ring"] = rows
+    figs = {}
+    for flavour in state.libs:
+        cell = get_cell(config.family_of(flavour).driver_cell)
+        rows = []
+        for c in plan.ring_corners(flavour):
+            lib = _read(state, state.libs[flavour][c.name], c)
+            pred = ring_period(lib, ring_stages(cell.name, config.RING_STAGES), config.CHAIN_SLEW)
+            sim = run_ring(c.vdd, c.temp, th, cell=cell, flavour=flavour,
+                           stages=config.RING_STAGES, kit=state.kit, work=state.runner.work)
+            rows.append({"flavour": flavour, "corner": c.name, "predicted_ns": pred.period,
+                         "ngspice_ns": sim.period, "laps": pred.iterations})
+        v = judge_ring_periods(rows, cell=f"{cell.name} ({flavour})")
+        state.verdicts.append(v)
+        figs[flavour] = rows
+    state.figures["ring"] = figs
 
 
 def step_yosys(state: RunState, corner: Corner) -> None:
@@ -350,13 +405,13 @@ def step_yosys(state: RunState, corner: Corner) -> None:
     from dataclasses import asdict
     from .mapped_path import mapped_path_check
     from .synthesis import design_path
-    held = set(library_cells(state))
+    held = set(library_cells(state, "std"))
     if set(config.LIBRARY_CELLS) <= held:
-        lib_path, which = state.libs[corner.name], "this run's library"
+        lib_path, which = state.libs["std"][corner.name], "this run's std library"
     else:
-        lib_path = SAMPLE_DIR / f"elasticdelay_std_{corner.name}.lib"
-        which = (f"the committed sample (this run's library holds {', '.join(sorted(held))} "
-                 "only)")
+        lib_path = sample_path("std", corner)
+        which = (f"the committed std sample (this run's std library holds "
+                 f"{', '.join(sorted(held)) or 'no cell'} only)")
         if not lib_path.exists():
             raise FileNotFoundError(f"committed sample {lib_path} missing")
     items, rows, res = mapped_path_check(lib_path, state.header, design_path("rca4.v"), "rca4",
@@ -407,41 +462,69 @@ NEEDS.update({s: ("characterise", "liberty") for s in STEPS if s not in NEEDS})
 
 @dataclass(frozen=True)
 class Plan:
-    """What the steps need besides the state: the corners of this run."""
+    """What the steps need besides the state: the run's corner and its sample."""
 
-    corner: Corner                 # the written Liberty's corner (reference, chain, yosys)
-    lib_corners: tuple             # every corner a Liberty is written at
-    ring_corners: tuple            # the closed ring's corners
-    cells: tuple = config.LIBRARY_CELLS   # the cells characterised and written
+    corner: Corner                 # the 1.8 V flavours' written corner (reference, chain, yosys)
+    sample: tuple                  # ((flavour, (cells...)), ...) characterised this run
+
+    @property
+    def flavours(self) -> list:
+        return [f for f, _c in self.sample]
+
+    def corner_of(self, flavour: str) -> Corner:
+        """A flavour's written corner: the run's corner for the 1.8 V family, else its
+        family's default corner."""
+        fam = config.family_of(flavour)
+        return self.corner if fam.name == "1v8" else Corner(*fam.default_corner)
+
+    def ring_corners(self, flavour: str) -> tuple:
+        return tuple(Corner(*c) for c in config.ring_corners(flavour))
+
+    def lib_corners(self, flavour: str) -> tuple:
+        """Every corner a flavour's Liberty is written at: its corner, then its ring
+        corners."""
+        c0 = self.corner_of(flavour)
+        return (c0,) + tuple(c for c in self.ring_corners(flavour) if c.name != c0.name)
 
 
 #: step name -> function(state, plan); run_main looks each up when it runs it
 STEP_ACTIONS = {
-    "characterise": lambda state, plan: step_characterise(state, list(plan.cells)),
-    "liberty": lambda state, plan: step_liberty(state, list(plan.lib_corners)),
+    "characterise": lambda state, plan: step_characterise(state, dict(plan.sample)),
     "unseen": lambda state, plan: step_unseen(state),
-    "reference": lambda state, plan: step_reference(state, plan.corner),
+    "liberty": lambda state, plan: step_liberty(state, plan),
+    "reference": lambda state, plan: step_reference(state, plan),
     "chain": lambda state, plan: step_chain(state, plan.corner),
-    "ring": lambda state, plan: step_ring(state, list(plan.ring_corners)),
+    "ring": lambda state, plan: step_ring(state, plan),
     "yosys": lambda state, plan: step_yosys(state, plan.corner),
     "correlate": lambda state, plan: step_correlate(state),
 }
 
 
-def make_plan(corner: Corner, cells=config.LIBRARY_CELLS) -> Plan:
-    """The run's corners, and its cells (each a name of elasticdelay.cells; none twice;
-    INV_X1 among them: the chain and the ring are made of it)."""
-    cells = tuple(cells)
-    for c in cells:
-        get_cell(c)  # KeyError naming the unknown cell
-    if len(set(cells)) != len(cells) or not cells:
-        raise ValueError(f"cells {list(cells)}: give each cell once, at least one")
-    if INV_X1.name not in cells:
-        raise ValueError(f"cells {list(cells)}: INV_X1 must be among them (the chain and the "
-                         "ring are made of it)")
-    ring_corners = tuple(Corner(*c) for c in config.RING_CORNERS)
-    lib_corners = (corner,) + tuple(c for c in ring_corners if c.name != corner.name)
-    return Plan(corner, lib_corners, ring_corners, cells)
+def make_plan(corner: Corner, sample="full") -> Plan:
+    """The run's plan: its corner and its sample (a name of config.SAMPLES, or a
+    mapping flavour -> cells).  Each flavour known, each cell known, none twice; the
+    std flavour with INV_X1 among its cells (the chain and the std ring are made of it)
+    and each flavour's family driver cell among its cells (its ring)."""
+    if isinstance(sample, str):
+        if sample not in config.SAMPLES:
+            raise ValueError(f"unknown sample {sample!r}; samples: {', '.join(config.SAMPLES)}")
+        sample = config.SAMPLES[sample]
+    out = []
+    for flavour, cells in dict(sample).items():
+        fam = config.family_of(flavour)  # KeyError naming an unknown flavour
+        cells = tuple(cells)
+        for c in cells:
+            get_cell(c)  # KeyError naming the unknown cell
+        if not cells or len(set(cells)) != len(cells):
+            raise ValueError(f"{flavour} cells {list(cells)}: give each cell once, at least one")
+        if fam.driver_cell not in cells:
+            raise ValueError(f"{flavour} cells {list(cells)}: {fam.driver_cell} must be among "
+                             "them (the ring is made of it)")
+        out.append((flavour, cells))
+    if "std" not in dict(out):
+        raise ValueError("the std flavour must be in the sample (the chain and the Yosys "
+                         "mapping use its library)")
+    return Plan(corner, tuple(out))
 
 
 def gate_skip(gate: str) -> set:
@@ -491,7 +574,7 @@ def status_line(state: RunState) -> str:
 
 def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
              gate: str | None = None, command: str | None = None, actions: dict | None = None,
-             runner=None, cells=config.LIBRARY_CELLS) -> RunState:
+             runner=None, sample="full") -> RunState:
     """Run the job's steps in order and write the report; return the run's state.
 
     skip: steps to leave out (reported as not run; the run is then not a full pass).
@@ -499,7 +582,8 @@ def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
     it needs is left out (skip is then ignored).
     actions: step name -> function(state, plan), in place of STEP_ACTIONS.
     runner: the ngspice session runner, in place of a new SessionRunner(kit, work, jobs).
-    cells: the cells to characterise and write (config.LIBRARY_CELLS; CI: config.CI_CELLS).
+    sample: the flavours and cells to characterise and write: a name of config.SAMPLES
+    ("full", the default; CI: "ci") or a mapping flavour -> cells.
     """
     from .report import write_report
     if gate is not None:
@@ -519,9 +603,9 @@ def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
                             "corner": corner.name,
                             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
                             "commit": git_commit(), "seed": config.SEED_UNSEEN,
-                            "cells": list(cells),
+                            "sample": sample if isinstance(sample, str) else dict(sample),
                             "jobs": state.runner.jobs}
-    plan = make_plan(corner, cells)
+    plan = make_plan(corner, sample)
     needs_model = {"liberty", "unseen", "reference", "chain", "ring", "yosys"}
     for name in STEPS:
         if name in skip:

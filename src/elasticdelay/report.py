@@ -37,23 +37,23 @@ def write_report(state) -> Path:
               ""]
     ch = state.figures.get("characterise")
     if ch:
-        if ch.get("cells"):
-            lines += ["- cells: " + "; ".join(f"{c} ({', '.join(arcs)})"
-                                               for c, arcs in ch["cells"].items())
-                      + f"; {ch.get('arc_states', '?')} arc-states"]
-        lib = state.figures.get("liberty")
-        if lib:
-            lines += [f"- written library holds: {', '.join(lib['cells'])}"
-                      + ("; left out: " + "; ".join(f"{c} ({why})" for c, why in lib["left_out"].items())
-                         if lib.get("left_out") else "")]
-        lines += [f"- sample: {ch['sample']}; ngspice sessions run this time: "
-                  f"{ch['sessions_run']}, points run: {ch['points_run']} (the rest came from the cache)"]
-        ppa = ch.get("points_per_arc")
-        if ppa:
-            lines += [f"- points per arc: {ppa['total']} ({ppa['arc']} arc points, "
-                      f"{ppa['pin_cap']} pin-capacitance points, {ppa['driver']} driver-waveform "
-                      f"points shared by every arc at the same (V, T))"]
-        lines.append("")
+        lib = state.figures.get("liberty") or {}
+        for flavour, f in ch.get("flavours", {}).items():
+            lines += [f"- {flavour}: cells " + "; ".join(f"{c} ({', '.join(arcs)})"
+                                                         for c, arcs in f["cells"].items())
+                      + f"; {f.get('arc_states', '?')} arc-states; sample: {f['sample']}"]
+            if flavour in lib.get("cells", {}):
+                lines += [f"  - written {flavour} library holds: {', '.join(lib['cells'][flavour])}"]
+            ppa = f.get("points_per_arc")
+            if ppa:
+                lines += [f"  - points per arc: {ppa['total']} ({ppa['arc']} arc points, "
+                          f"{ppa['pin_cap']} pin-capacitance points, {ppa['driver']} "
+                          "driver-waveform points shared by every arc at the same (V, T))"]
+        if lib.get("left_out"):
+            lines += ["- left out of the written libraries: " + "; ".join(
+                f"{c} ({why})" for c, why in lib["left_out"].items())]
+        lines += [f"- ngspice sessions run this time: {ch['sessions_run']}, points run: "
+                  f"{ch['points_run']} (the rest came from the cache)", ""]
     lines += ["## Gates", "", "| gate | verdict | summary |", "|---|---|---|"]
     for v in state.verdicts:
         summary = v.summary.replace("|", "/").replace("\n", " ")
@@ -67,36 +67,35 @@ def write_report(state) -> Path:
             lines.append(v.text())
             lines.append("```")
         lines.append("")
-    un = state.figures.get("unseen")
     lines += ["## Unseen points", ""]
-    if un:
-        lines += [f"{un['points']} points drawn with seed {un['seed']}, each run on every "
-                  f"arc-state ({un.get('arc_states', 1)}); worst "
+    figs = state.figures.get("unseen")
+    if not figs:
+        lines += ["not run", ""]
+    for flavour, un in (figs or {}).items():
+        lines += [f"{flavour}: {un['points']} points drawn with seed {un['seed']}, each run on "
+                  f"every arc-state ({un.get('arc_states', 1)}); worst "
                   f"{un.get('worst_item', '?')}: relative error {_fmt(un['worst'])} against "
                   f"{_fmt(un.get('worst_limit', float('nan')))} allowed there, "
                   f"{_fmt(un.get('worst_ratio', float('nan')), 3)} of the bound (5% or 2 ps, "
                   f"whichever is larger).", ""]
-        if un.get("per_arc"):
-            lines += ["| arc-state | worst value | error | allowed there | of the bound | outside |",
-                      "|---|---|---|---|---|---|"]
-            for r in un["per_arc"]:
-                what = r["worst_item"]
-                what = what[len(r["arc"]):].strip() if what.startswith(r["arc"]) else what
-                lines.append(f"| {r['arc']} | {what} | {_fmt(r['worst'])} | "
-                             f"{_fmt(r['worst_limit'])} | {_fmt(r['worst_ratio'], 3)} | "
-                             f"{r['outside']} of {r['values']} |")
-            lines.append("")
+        rows = []
+        for r in un.get("per_arc", []):
+            what = r["worst_item"]
+            what = what[len(r["arc"]):].strip() if what.startswith(r["arc"]) else what
+            rows.append([r["arc"], what, _fmt(r["worst"]), _fmt(r["worst_limit"]),
+                         _fmt(r["worst_ratio"], 3), f"{r['outside']} of {r['values']}"])
+        if rows:
+            lines += _md_table(["arc-state", "worst value", "error", "allowed there",
+                                "of the bound", "outside"], rows)
         if un.get("left_out"):
-            lines += ["Left out of the written library (each stands on UNMET.md with this "
-                      "error): " + "; ".join(f"{c}: {why}" for c, why in un["left_out"].items()), ""]
+            lines += [f"Left out of the written {flavour} library (each stands on UNMET.md with "
+                      "this error): " + "; ".join(f"{c}: {why}" for c, why in un["left_out"].items()), ""]
         if "spec_form_worst" in un:
             lines += [f"The specification's form (one quadratic in (Vdd, T) per node, fitted on the "
                       f"same sample; not shipped, not a gate: UNMET.md) at the same points: worst "
                       f"{un['spec_form_worst_item']}: relative error {_fmt(un['spec_form_worst'])}, "
                       f"{_fmt(un['spec_form_worst_ratio'], 3)} of the bound; "
                       f"{un['spec_form_outside']} of {un['spec_form_values']} values outside it.", ""]
-    else:
-        lines += ["not run", ""]
     chn = state.figures.get("chain")
     lines += ["## Chain", ""]
     if chn:
@@ -114,11 +113,14 @@ def write_report(state) -> Path:
     ring = state.figures.get("ring")
     lines += ["## Ring", ""]
     if ring:
-        lines += ["| corner | predicted period (ns) | ngspice period (ns) | error |", "|---|---|---|---|"]
-        for r in ring:
-            err = r["predicted_ns"] / r["ngspice_ns"] - 1
-            lines.append(f"| {r['corner']} | {_fmt(r['predicted_ns'], 6)} | {_fmt(r['ngspice_ns'], 6)} | {err:+.2%} |")
-        lines.append("")
+        rows = []
+        for flavour, rs in ring.items():
+            for r in rs:
+                err = r["predicted_ns"] / r["ngspice_ns"] - 1
+                rows.append([flavour, r["corner"], _fmt(r["predicted_ns"], 6),
+                             _fmt(r["ngspice_ns"], 6), f"{err:+.2%}"])
+        lines += _md_table(["flavour", "corner", "predicted period (ns)", "ngspice period (ns)",
+                            "error"], rows)
     else:
         lines += ["not run", ""]
     ys = state.figures.get("yosys")
