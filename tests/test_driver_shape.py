@@ -187,3 +187,20 @@ def test_driver_reading_non_monotonic_edge_raises():
     ts[5], ts[6] = ts[6], ts[5]
     with pytest.raises(SimulationError, match="the fall edge is not monotonic"):
         judge_point(BENCH, _job("rise", "fall"), _block(RISE_TS, ts, VDD, 0.0))
+
+
+def test_a_failed_meas_with_the_edge_unfinished_widens_the_window_then_raises():
+    """A level .meas that failed because the edge had not ended in its window (the
+    output unsettled at the window's end: an hvt edge at 0.9 V, -30 C ran past the
+    first window) doubles the window, a count of times; the same error with the output
+    settled is the point's failure at once."""
+    block = _block(RISE_TS, FALL_TS, VDD, 0.3)          # second edge unfinished
+    block["errors"] = ["meas tran a_12 when v(out)=7.65e-01 rise=last ... failed!"]
+    verdict, knobs = judge_point(BENCH, _job("rise", "fall"), block)
+    assert verdict == "retry" and knobs == Knobs(step_scale=1.0, window_scale=2.0)
+    with pytest.raises(SimulationError, match="not settled after"):
+        judge_point(BENCH, _job("rise", "fall", tries=config.POINT_RETRIES), block)
+    settled = _block(RISE_TS, FALL_TS, VDD, 0.0)
+    settled["errors"] = ["meas tran a_3 ... failed!"]
+    with pytest.raises(SimulationError, match="ngspice reported"):
+        judge_point(BENCH, _job("rise", "fall"), settled)

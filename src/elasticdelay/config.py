@@ -98,6 +98,11 @@ POINTS_PER_SESSION = 160
 POINT_RETRIES = 2
 #: the largest time step is at most this fraction of the measured output edge
 STEP_PER_EDGE = 1.0 / 20.0
+#: threshold shift (V) of a flavour in the rough edge estimate that places a deck's
+#: first step and window (decks.estimate_edge_ns); only a start: every point's window
+#: and step are checked against its measured edges.  std 0 (its estimate was set on
+#: std runs); hvt's pfet and lvt's devices have a higher / lower threshold
+FLAVOUR_VT_SHIFT = {"std": 0.0, "lvt": -0.08, "hvt": 0.12}
 
 
 class SettingError(ValueError):

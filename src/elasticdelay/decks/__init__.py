@@ -11,10 +11,11 @@ time step, thresholds) and renders the text.  It runs nothing.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 from importlib import resources
 from string import Template
 
+from .. import config
 from ..cells import Arc, Cell
 from ..liberty.header import KitHeader
 
@@ -161,15 +162,18 @@ EDGES = {"negative_unate": (("rise", "fall"), ("fall", "rise")),
 TABLE_OF_EDGE = {"fall": ("cell_fall", "fall_transition"), "rise": ("cell_rise", "rise_transition")}
 
 
-def estimate_edge_ns(cell: Cell, p: Point, time_unit_s: float, cap_unit_f: float) -> float:
+def estimate_edge_ns(cell: Cell, p: Point, time_unit_s: float, cap_unit_f: float,
+                     flavour: str = "std") -> float:
     """A rough output-edge time (ns), only to place a point's first step and window.
 
     Alpha-power law with a temperature-dependent threshold; its constants were set
-    from INV X1 runs over 0.9-1.8 V and -30..120 C, where the measured faster edge
-    lay between 0.09 and 0.5 times this figure and the slower one below 3 times it.
-    Each point's step and window are checked against its measured edges afterwards.
+    from INV X1 (std) runs over 0.9-1.8 V and -30..120 C, where the measured faster
+    edge lay between 0.09 and 0.5 times this figure and the slower one below 3 times
+    it.  Another flavour shifts the threshold by config.FLAVOUR_VT_SHIFT (0 for std, so
+    the std decks are as before).  Each point's step and window are checked against its
+    measured edges afterwards, and a window too short is doubled (a count of times).
     """
-    vt = 0.55 + 0.0015 * (25.0 - p.temp)
+    vt = 0.55 + 0.0015 * (25.0 - p.temp) + config.FLAVOUR_VT_SHIFT.get(flavour, 0.0)
     r = cell.r_drive_kohm * ((1.8 - vt) / max(p.vdd - vt, 0.05)) ** 1.6
     r *= 1.0 + 0.002 * (p.temp - 25.0)
     c_pf = p.load * cap_unit_f / 1e-12 + cell.c_self_pf
@@ -202,7 +206,7 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
         # the whole span of the shaped edge, from rail to rail
         full1 = drv.span(in1) * p.slew * h.slew_derate_from_library * tu
         full2 = drv.span(in2) * p.slew * h.slew_derate_from_library * tu
-    est = estimate_edge_ns(bench.cell, p, tu, cu) * 1e-9
+    est = estimate_edge_ns(bench.cell, p, tu, cu, bench.flavour) * 1e-9
     # The step is tied to the output edge: the faster measured edge may be down to
     # 0.09 x est, of which the step est / STEPS_PER_EST is 1/18; each point is checked
     # against its measured edges afterwards (judge_point: at most config.STEP_PER_EDGE

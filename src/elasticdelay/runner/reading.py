@@ -90,12 +90,7 @@ def judge_point(bench, job, res: dict | None) -> tuple[str, object]:
     if res is None or not res.get("complete"):
         raise SimulationError(f"{where}: no complete result from ngspice")
     vals = res["values"]
-    if res["errors"]:
-        raise SimulationError(f"{where}: ngspice reported: {'; '.join(res['errors'][:4])}")
     meta = job.meta
-    tend = vals.get("tend")
-    if tend is None or tend < meta["tstop"] * (1 - 1e-6):
-        raise SimulationError(f"{where}: transient stopped at {tend} of {meta['tstop']} s")
     v = meta["vdd"]
     tol = 0.01 * v
 
@@ -104,6 +99,24 @@ def judge_point(bench, job, res: dict | None) -> tuple[str, object]:
         if x is None:
             raise SimulationError(f"{where}: no value for {name}")
         return abs(x - (v if edge == "rise" else 0.0)) <= tol
+
+    if res["errors"]:
+        # a .meas that failed because an edge had not ended in its window (the
+        # output not settled at the window's end) is a window too short: doubled, a
+        # count of times; any other error is the point's failure
+        ends = {"comb_arc": ("out1", "out2"), "pin_cap": ("out1", "out2"),
+                "driver": ("in1", "in2")}.get(bench.kind)
+        if (ends and all(n in vals for n in ("v_settle_first", "v_settle_second"))
+                and not (settled("v_settle_first", meta[ends[0]])
+                         and settled("v_settle_second", meta[ends[1]]))):
+            if job.tries >= config.POINT_RETRIES:
+                raise SimulationError(f"{where}: output not settled after {job.tries} retries "
+                                      f"(ngspice reported: {'; '.join(res['errors'][:2])})")
+            return "retry", Knobs(job.knobs.step_scale, job.knobs.window_scale * 2.0)
+        raise SimulationError(f"{where}: ngspice reported: {'; '.join(res['errors'][:4])}")
+    tend = vals.get("tend")
+    if tend is None or tend < meta["tstop"] * (1 - 1e-6):
+        raise SimulationError(f"{where}: transient stopped at {tend} of {meta['tstop']} s")
 
     if bench.kind == "comb_arc":
         need = ["d_first", "t_first", "d_second", "t_second"]
