@@ -94,8 +94,11 @@ N_UNSEEN = 24
 # ------------------------------------------------------------- run control
 #: points a ngspice session loops over (the model library is loaded once a session)
 POINTS_PER_SESSION = 160
-#: retries of a point whose time step or window proved too coarse (by count)
-POINT_RETRIES = 2
+#: retries of a point whose time step or window proved too coarse (by count, the two
+#: kinds together).  An hvt point at 0.9 V, -30 C (a pull-up edge of hundreds of ns
+#: beside a pull-down edge of tens of ps) ran out of 2: its window doubled twice, then
+#: its step had to be made finer
+POINT_RETRIES = 4
 #: the largest time step is at most this fraction of the measured output edge
 STEP_PER_EDGE = 1.0 / 20.0
 #: threshold shift (V) of a flavour in the rough edge estimate that places a deck's
