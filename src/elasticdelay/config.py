@@ -105,7 +105,7 @@ STEP_PER_EDGE = 1.0 / 20.0
 #: first step and window (decks.estimate_edge_ns); only a start: every point's window
 #: and step are checked against its measured edges.  std 0 (its estimate was set on
 #: std runs); hvt's pfet and lvt's devices have a higher / lower threshold
-FLAVOUR_VT_SHIFT = {"std": 0.0, "lvt": -0.08, "hvt": 0.12}
+FLAVOUR_VT_SHIFT = {"std": 0.0, "lvt": -0.08, "hvt": 0.12, "g5v0d10v5": 0.0}
 
 
 class SettingError(ValueError):
@@ -227,13 +227,27 @@ FAMILY_1V8 = Family(
     default_corner=DEFAULT_CORNER, reference_slew_load=REFERENCE_SLEW_LOAD,
     driver_cell="INV_X1", cells=LIBRARY_CELLS)
 
-FAMILIES = {FAMILY_1V8.name: FAMILY_1V8}
+from . import family_5v0 as _g5  # noqa: E402  (the 5 V family's numbers, each with its measurement)
+
+#: the g5v0d10v5 inverter's family: its own supply (the kit's 5 V nominal down to half),
+#: the 1.8 V family's temperatures, its own slews, loads and bench conditions, chosen
+#: from measurement (elasticdelay.family_5v0; docs/g5.md)
+FAMILY_5V0 = Family(
+    name="5v0", v_range=_g5.V_RANGE, t_range=T_RANGE, fit_vdd=_g5.FIT_VDD,
+    fit_temp=_g5.FIT_TEMP, sim_slews=_g5.SIM_SLEWS, sim_loads=_g5.SIM_LOADS,
+    slew_index=_g5.SLEW_INDEX, load_index=_g5.LOAD_INDEX, spline_v0=_g5.SPLINE_V0,
+    pin_cap_slew=_g5.PIN_CAP_SLEW, pin_cap_load=_g5.PIN_CAP_LOAD,
+    driver_ramp_slew=_g5.DRIVER_RAMP_SLEW, driver_est_load=_g5.DRIVER_EST_LOAD,
+    default_corner=_g5.DEFAULT_CORNER, reference_slew_load=_g5.REFERENCE_SLEW_LOAD,
+    driver_cell=_g5.CELL_NAME, cells=(_g5.CELL_NAME,))
+
+FAMILIES = {FAMILY_1V8.name: FAMILY_1V8, FAMILY_5V0.name: FAMILY_5V0}
 
 #: the threshold flavours and the family each belongs to (elasticdelay.cells.FLAVOURS
 #: holds their devices)
-FLAVOUR_FAMILY = {"std": "1v8", "lvt": "1v8", "hvt": "1v8"}
+FLAVOUR_FAMILY = {"std": "1v8", "lvt": "1v8", "hvt": "1v8", _g5.FLAVOUR: "5v0"}
 #: the flavours the main job builds, each into a library of its own
-LIBRARY_FLAVOURS = ("std", "lvt", "hvt")
+LIBRARY_FLAVOURS = ("std", "lvt", "hvt", _g5.FLAVOUR)
 
 #: the closed ring's corners of each flavour other than std (std: RING_CORNERS).  The
 #: first, the default corner, was looked at while the std input waveform and
@@ -241,7 +255,10 @@ LIBRARY_FLAVOURS = ("std", "lvt", "hvt")
 #: for any flavour when it was set here (2026-12-18), and no choice was made by
 #: looking at it.
 FLAVOUR_RING_CORNERS = {"lvt": ((1.20, 55.0), (1.30, 95.0)),
-                        "hvt": ((1.20, 55.0), (1.30, 95.0))}
+                        "hvt": ((1.20, 55.0), (1.30, 95.0)),
+                        # the 5 V ring: neither corner had been run when chosen
+                        # (elasticdelay.family_5v0)
+                        _g5.FLAVOUR: _g5.RING_CORNERS}
 
 #: named samples of the main job: flavour -> the cells characterised afresh.  "full":
 #: every cell of every flavour (the main job's default); "ci": CI's fixed sample, one
@@ -249,7 +266,8 @@ FLAVOUR_RING_CORNERS = {"lvt": ((1.20, 55.0), (1.30, 95.0)),
 #: against the independent reference)
 SAMPLES = {
     "full": {f: FAMILIES[FLAVOUR_FAMILY[f]].cells for f in LIBRARY_FLAVOURS},
-    "ci": {"std": CI_CELLS, "lvt": ("INV_X1",), "hvt": ("INV_X1",)},
+    "ci": {"std": CI_CELLS, "lvt": ("INV_X1",), "hvt": ("INV_X1",),
+           _g5.FLAVOUR: (_g5.CELL_NAME,)},
 }
 
 

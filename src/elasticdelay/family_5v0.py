@@ -1,0 +1,168 @@
+"""The g5v0d10v5 family: one inverter, INV_X1_5V0, on the kit's 5 V gate-oxide
+devices, at its own supply.  Every number it is characterised with, each chosen from
+a measurement (studies/g5_ranges.py; docs/g5.md gives the runs and their output).
+
+The measurements were run on 2026-12-18 between 05:05 and 05:31 UTC with
+ELASTICDELAY_WORK=/tmp/g5work ELASTICDELAY_JOBS=2, ngspice-45, the kit's tt models
+(combined/sky130.lib.spice), in the working tree with these files added (HEAD
+78947ac, then b22f8ca; `vsweep`, `levels`, `tail` and `verify` were run again on
+b22f8ca's tree and printed the same figures).  "edges" below is
+`python studies/g5_ranges.py edges`: the cell driven by a copy of itself (driven by a
+0.1 ns linear ramp), loaded by 1, 2, 4, 8 or 16 copies or by a capacitor, at 2.5, 3.0,
+3.5, 4.0, 4.5, 5.0 V x -30, 25, 120 C and at the default corner; its input capacitance is the charge its input draws while crossing its
+20-80% window, over that step (the pin-capacitance bench's convention).
+
+This module is pure: it holds numbers and renders the netlist's text; it runs nothing.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+from string import Template
+
+# ------------------------------------------------------------------ the cell
+#: the flavour's name and its devices (sky130_fd_pr)
+FLAVOUR = "g5v0d10v5"
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+#: Liberty and .subckt name; netlist file in elasticdelay/cells
+CELL_NAME = "INV_X1_5V0"
+NETLIST = "inv_x1_5v0.spice"
+
+#: device length (um): the shortest the kit's model bins allow.  Every bin of both
+#: devices in combined/continuous/models_fet.spice starts at lmin = 5e-07 m or longer
+#: (the kit's library sets .option scale=1.0u, so l=0.5 is 0.5 um).
+L = 0.5
+#: nfet width (um): inside the nfet's bin 0.75-1.0 um (at L 0.5-0.6 um), off its edges
+WN = 0.8
+#: pfet width (um): the width whose rising delay equals the falling one into four
+#: copies of the cell at the sizing condition (`python studies/g5_ranges.py size`:
+#: rise / fall 1.263 at 1.4, 1.112 at 1.6, 0.986 at 1.8, 0.878 at 2.0 um); inside the
+#: pfet's bin 1-3 um
+WP = 1.8
+#: the sizing condition: the nominal supply, 25 C (as the 1.8 V cells: 1.8 V, 25 C)
+SIZE_VDD = 5.0
+SIZE_TEMP = 25.0
+
+# ------------------------------------------------------------------ supply
+#: the kit's statement of these devices' supply: the xschem device table
+#: libs.tech/xschem/sky130_fd_pr/README.md, lines 43 and 49 ("| `nfet_g5v0d10v5.sym`
+#: |10.5V Vds, 5V Vgs N-type Fet|", the same for the pfet), and the model file's
+#: headings in libs.tech/combined/continuous/models_fet.spice: line KIT_NFET_LINE
+#: ("*  Nmos HV 5V Model", three lines above .subckt sky130_fd_pr__nfet_g5v0d10v5; its
+#: change note, line 15372, "New scalable ... 5V (HV) model") and line KIT_PFET_LINE
+#: ("*  Pmos 5V (HV) Model", above the pfet; line 36906 likewise).  Nothing else
+#: found in the kit's libs.tech/combined, libs.tech/ngspice or xschem device files
+#: states a supply for them.
+KIT_NFET_LINE = 15379
+KIT_PFET_LINE = 36914
+V_NOMINAL = 5.0
+#: the fitted range: the nominal down to half of it
+V_RANGE = (2.5, 5.0)
+
+#: the (V, T) sample.  Supplies: seven levels, closer together at low supply, where
+#: the delay bends most (`levels`: the second difference of the four tables over
+#: 0.05 V steps, relative, is largest in 2.50-2.75 V in all twelve series -- six
+#: (slew, load) nodes at -30 and 120 C -- and falls with the supply but for one band
+#: of one series).  9 level sets x 5 values of V0 were judged by the error of the
+#: cubic spline in u through the levels at the 44 dense supplies off them (every
+#: 0.05 V, 12 series, 4 tables), as a fraction of the unseen-point bound.  This set
+#: ("low-bunched p=1.25") has the lowest worst error of the sets bunched towards low
+#: supply (0.205), the lowest 95th percentile of all sets (0.008), and 0.039 off the
+#: one series that holds every set's worst (-30 C, the fastest slew into the smallest
+#: load, whose measured rise transition steps by 2% between 2.60 and 2.65 V: the
+#: driver shape's tail, docs/g5.md).  Uniform levels: 0.177 worst there, 0.097 off
+#: it, 0.010.  No level is the supply of DEFAULT_CORNER or a RING_CORNERS entry.
+#: (`python studies/g5_ranges.py vsweep`, then `levels`.)
+FIT_VDD = (2.5, 2.75, 3.15, 3.55, 4.0, 4.5, 5.0)
+#: temperatures: the 1.8 V family's (config.FIT_TEMP), over -30..120 C
+FIT_TEMP = (-30.0, -17.5, 7.5, 45.0, 82.5, 120.0)
+
+#: the supply axis runs in u = -1 / (Vdd - SPLINE_V0).  0.6 V: the lowest threshold
+#: of the cell's two devices over -30..120 C, rounded down to 0.05 V (`vth`: constant
+#: current 0.1 uA x W/L at |Vds| 0.1 V; nfet 0.852 / 0.775 / 0.639 V at -30 / 25 /
+#: 120 C, pfet 1.032 / 0.931 / 0.762 V), as the 1.8 V family's 0.5 V sits at the
+#: lowest threshold of nfet_01v8 / pfet_01v8 at INV_X1's sizes by the same
+#: measurement (pfet_01v8 at 120 C, 0.502 V).  1.9 V below the lowest supply.  On `levels` the
+#: chosen set's worst error with V0 = 0, 0.3, 0.6, 0.9, 1.2 V was 0.199, 0.202, 0.205,
+#: 0.211, 0.218 of the bound: the choice of V0 moves it little.
+SPLINE_V0 = 0.6
+#: the values of V0 `levels` compares
+V0_CANDIDATES = (0.0, 0.3, 0.6, 0.9, 1.2)
+
+#: the default corner: inside the range, in neither sample list (between the levels
+#: 3.15 and 3.55 V, and 45 and 82.5 C)
+DEFAULT_CORNER = (3.3, 55.0)
+#: supplies the candidate level sets of `levels` keep off
+AVOID_VDD = (3.3,)
+#: ring corners: each in the middle of a supply interval of the sample (2.75-3.15 and
+#: 4.0-4.5 V, where the spline is farthest from its levels), at temperatures inside
+#: intervals of FIT_TEMP, one low and cold, one high and hot.  Chosen after the
+#: sample; nothing has been run at them.
+RING_CORNERS = ((2.95, 0.0), (4.25, 100.0))
+
+# ------------------------------------------------------------------ slews and loads
+#: `python studies/g5_ranges.py summary` on the edge sweep (ns, pF).  Input
+#: capacitance, driven by a copy and loading one copy: 3.316 fF (2.5 V, -30 C) to
+#: 4.293 fF (5.0 V, 120 C).  Loads: from half the smallest input capacitance, rounded
+#: down to 2 digits (0.0016 pF), to 16 times the largest, rounded up (0.069 pF).
+#: Slews: from the fastest edge the cell makes, into 0.0016 pF (0.0195 ns, falling, at
+#: 5.0 V, -30 C), rounded down (0.019 ns), to three times its slowest edge into 16
+#: copies (1.056 ns rising, at 2.5 V, 120 C), rounded up (3.2 ns).  The simulated
+#: nodes: 9 slews and 7 loads log-spaced over those ranges (6 significant digits),
+#: as many as the 1.8 V family's.
+SIM_SLEWS = (0.019, 0.0360623, 0.0684467, 0.129913, 0.246577, 0.468006, 0.888282, 1.68597, 3.2)
+SIM_LOADS = (0.0016, 0.00299623, 0.00561086, 0.0105071, 0.0196761, 0.0368463, 0.069)
+#: the written index: 21 x 21, log-spaced over the same ranges, 4 significant digits
+SLEW_INDEX = (0.019, 0.02455, 0.03172, 0.04099, 0.05297, 0.06845, 0.08844, 0.1143, 0.1477,
+              0.1908, 0.2466, 0.3186, 0.4117, 0.532, 0.6874, 0.8883, 1.148, 1.483, 1.917,
+              2.476, 3.2)
+LOAD_INDEX = (0.0016, 0.001931, 0.002331, 0.002814, 0.003397, 0.0041, 0.004949, 0.005974,
+              0.007211, 0.008705, 0.01051, 0.01268, 0.01531, 0.01848, 0.02231, 0.02693,
+              0.0325, 0.03923, 0.04736, 0.05716, 0.069)
+
+#: (slew, load) points of the Liberty-vs-independent-reference check at the written
+#: corner, placed as the 1.8 V family's are: off the written index and the simulated
+#: nodes in both axes, one low, one in the middle, the last in the last interval of
+#: each axis (2.476-3.2 ns, 0.05716-0.069 pF)
+REFERENCE_SLEW_LOAD = ((0.14, 0.0045), (1.0, 0.024), (2.8, 0.063))
+
+# ------------------------------------------------------------------ bench figures
+#: the pin-capacitance bench's condition: a typical load, four copies' worth (4 x the
+#: input capacitance at the default corner, 3.886 fF, rounded: 0.016 pF), and a
+#: typical slew, the cell's own output transition into four copies there (rise 0.1994,
+#: fall 0.1818 ns; mean rounded to 0.19 ns).  The pin_cap bench there gave
+#: 3.434-4.377 fF over the sample (`verify`).
+PIN_CAP_SLEW = 0.19
+PIN_CAP_LOAD = 0.016
+#: the driver bench (decks/driver.spice: the cell driven by a ramp drives a copy,
+#: whose edge, loaded by a copy, is the characterisation's input shape): the ramp's
+#: slew is the cell's own edge into one copy at the default corner (rise 0.0666, fall
+#: 0.0559 ns; mean rounded to 0.061 ns), so the first stage sees an edge of its
+#: family; the estimate load is the capacitor that gives the same output transition
+#: as one copy there (0.00525 pF, by log-log interpolation over the capacitors of
+#: `edges`; rounded to 0.005 pF).
+DRIVER_RAMP_SLEW = 0.061
+DRIVER_EST_LOAD = 0.005
+#: rough drive figures for the Cell object (decks.estimate_edge_ns places each point's
+#: first time step, estimate / 200, and its window, 12 x estimate, with them).
+#: c_self: intercept / slope of the rising (slower) output transition over the three
+#: smallest capacitors at 5.0 V, 25 C (2.4 fF).  r_drive: the characterisation needs
+#: a point's faster edge >= estimate / 10 (the step at most 1/20 of it) and its slower
+#: edge <= 3 x estimate (the window); over every capacitor and one-copy point of
+#: `edges` that allows 8.0-73 kohm; 24 kohm is the geometric middle, rounded.  With
+#: them the project's benches ran every point of `vsweep` and `verify` without a
+#: retry (measured edge / estimate 0.255-1.29 on the arcs, 0.283-0.833 on the driver
+#: bench).  estimate_edge_ns's constants (threshold 0.55 V, 1.8 V reference) are the
+#: 1.8 V devices'; these figures are fitted through that formula as it stands.
+R_DRIVE_KOHM = 24.0
+C_SELF_PF = 0.0024
+
+
+def netlist_path() -> Path:
+    """The cell's netlist template (elasticdelay/cells/inv_x1_5v0.spice)."""
+    return Path(__file__).resolve().parent / "cells" / NETLIST
+
+
+def render_netlist() -> str:
+    """The netlist with this family's device names filled in for ${nfet} / ${pfet}."""
+    return Template(netlist_path().read_text()).substitute(nfet=NFET, pfet=PFET)
