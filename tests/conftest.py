@@ -22,3 +22,19 @@ def kit():
 @pytest.fixture(scope="session")
 def header(kit):
     return read_header(kit.hd_liberty())
+
+
+def assert_runner_agrees(tag: str, got: dict, ref, names, agree: float, capsys) -> None:
+    """The product's runner values `got` against the reference measurement `ref`, each
+    of `names` within `agree` (relative), printed; and the point tells the edges apart
+    (a swap would show)."""
+    diffs = {n: (got[n] - getattr(ref, n)) / getattr(ref, n) for n in names}
+    with capsys.disabled():
+        for n in names:
+            print(f"\n  {tag}: {n}: runner {got[n]:.6g} reference {getattr(ref, n):.6g} "
+                  f"difference {diffs[n] * 100:+.4f}%", end="")
+        print()
+    bad = {n: d for n, d in diffs.items() if abs(d) > agree}
+    assert not bad, f"runner and reference differ by more than {agree:.0%}: {bad}"
+    assert abs(ref.cell_rise - ref.cell_fall) / ref.cell_fall > 3 * agree
+    assert abs(ref.rise_transition - ref.fall_transition) / ref.fall_transition > 3 * agree

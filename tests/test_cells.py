@@ -1,7 +1,8 @@
-"""The cell room: every netlist renders per flavour and matches its port list; every
-arc's side inputs sensitise it (checked on the cell's Liberty function in Python);
-every sensitising state is listed; `when` names each state; and, with ngspice, each
-cell's DC truth table and its drive against INV X1."""
+"""The cell room: every netlist renders per flavour (the flavour's devices and pfet
+sizes; std exactly as it was) and matches its port list; every arc's side inputs
+sensitise it (checked on the cell's Liberty function in Python); every sensitising
+state is listed; `when` names each state; and, with ngspice, in every flavour, each
+cell's DC truth table and its drive against the same flavour's INV X1."""
 from __future__ import annotations
 
 import itertools
@@ -13,7 +14,7 @@ import pytest
 import sympy
 from liberty.boolean_functions import parse_boolean_function
 
-from elasticdelay.cells import CELLS, FLAVOURS, INV_X1, Arc
+from elasticdelay.cells import CELLS, FLAVOURS, INV_X1, Arc, Flavour, size_pfets
 from elasticdelay.kit import require_tool
 from elasticdelay.liberty.check import _truth, _unateness
 
@@ -50,7 +51,8 @@ def test_new_cells_are_registered():
 def test_netlist_renders_with_the_flavours_devices(name, flavour):
     cell = CELLS[name]
     text = cell.render(flavour)
-    nfet, pfet = FLAVOURS[flavour]
+    fl = FLAVOURS[flavour]
+    nfet, pfet = fl.devices
     assert "${" not in text and "$" not in text
     devices = [ln.split() for ln in text.splitlines() if ln.upper().startswith("XM")]
     assert devices, name
@@ -59,11 +61,125 @@ def test_netlist_renders_with_the_flavours_devices(name, flavour):
     assert nfet in models and pfet in models
     # the four terminals of each device: drain, gate, source, bulk; n in VNB, p in VPB
     for d in devices:
+        assert len(d) == 8, d
         assert d[4] == ("VNB" if d[5] == nfet else "VPB"), d
         assert d[2] in cell.inputs, d          # every gate is an input pin
         w = float(d[6].split("=")[1])
         assert d[6].startswith("w=") and w >= 0.42 and round(w * 100) == pytest.approx(w * 100)
-        assert d[7] == "l=0.15", d
+        assert d[7] == ("l=0.15" if d[5] == nfet else f"l={fl.pl}"), d
+
+
+#: today's std circuit lines of each netlist (the committed std library was made with
+#: them; the run cache keys on them): the std flavour must render exactly these
+STD_LINES = {
+    "INV_X1": [".subckt INV_X1 A Y VPWR VGND VPB VNB",
+               "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+               "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15",
+               ".ends INV_X1"],
+    "INV_X4": [".subckt INV_X4 A Y VPWR VGND VPB VNB",
+               "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.6 l=0.15",
+               "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=4.0 l=0.15",
+               ".ends INV_X4"],
+    "NAND2_X1": [".subckt NAND2_X1 A B Y VPWR VGND VPB VNB",
+                 "XMNA Y A n_x VNB sky130_fd_pr__nfet_01v8 w=1.05 l=0.15",
+                 "XMNB n_x B VGND VNB sky130_fd_pr__nfet_01v8 w=1.05 l=0.15",
+                 "XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15",
+                 "XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15",
+                 ".ends NAND2_X1"],
+    "NOR2_X1": [".subckt NOR2_X1 A B Y VPWR VGND VPB VNB",
+                "XMPA n_x A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.5 l=0.15",
+                "XMPB Y B n_x VPB sky130_fd_pr__pfet_01v8 w=2.5 l=0.15",
+                "XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.9 l=0.15",
+                "XMNB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.9 l=0.15",
+                ".ends NOR2_X1"],
+    "AOI21_X1": [".subckt AOI21_X1 A1 A2 B1 Y VPWR VGND VPB VNB",
+                 "XMNA1 Y A1 n_x VNB sky130_fd_pr__nfet_01v8 w=1.5 l=0.15",
+                 "XMNA2 n_x A2 VGND VNB sky130_fd_pr__nfet_01v8 w=1.5 l=0.15",
+                 "XMNB1 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15",
+                 "XMPA1 n_p A1 VPWR VPB sky130_fd_pr__pfet_01v8 w=3.4 l=0.15",
+                 "XMPA2 n_p A2 VPWR VPB sky130_fd_pr__pfet_01v8 w=3.4 l=0.15",
+                 "XMPB1 Y B1 n_p VPB sky130_fd_pr__pfet_01v8 w=2.8 l=0.15",
+                 ".ends AOI21_X1"],
+}
+
+
+def circuit_lines(text: str) -> list:
+    return [ln for ln in text.splitlines() if ln.strip() and not ln.lstrip().startswith("*")]
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_std_renders_its_circuit_lines_unchanged(name):
+    assert circuit_lines(CELLS[name].render("std")) == STD_LINES[name]
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_every_flavour_fills_every_parameter_and_sizes_every_pfet(name):
+    """No `${` is left in any flavour; hvt is std's circuit with the hvt pfet; lvt's
+    pfets are at least the shortest binned length of pfet_01v8_lvt (0.35 um) and each
+    is its std width times the flavour's factor, on a 0.01 um step; nfets keep their
+    sizes in every flavour."""
+    cell = CELLS[name]
+    std = circuit_lines(cell.render("std"))
+    for flavour in FLAVOURS:
+        assert "${" not in cell.render(flavour), (name, flavour)
+    hvt = circuit_lines(cell.render("hvt"))
+    assert hvt == [ln.replace("sky130_fd_pr__pfet_01v8 ", "sky130_fd_pr__pfet_01v8_hvt ")
+                   for ln in std]
+    lvt = circuit_lines(cell.render("lvt"))
+    k = FLAVOURS["lvt"].pk
+    assert len(lvt) == len(std)
+    pfets = 0
+    for a, b in zip(std, lvt):
+        if not a.startswith("X"):
+            assert a == b
+            continue
+        da, db = a.split(), b.split()
+        assert db[:5] == da[:5] and db[5] == da[5] + "_lvt", (a, b)
+        wa, wb = float(da[6][2:]), float(db[6][2:])
+        la, lb = float(da[7][2:]), float(db[7][2:])
+        if "pfet" in da[5]:
+            pfets += 1
+            assert lb >= 0.35 and lb == float(FLAVOURS["lvt"].pl), b
+            assert wb == pytest.approx(round(wa * k, 2), abs=1e-9), (a, b)
+            assert round(wb * 100) == pytest.approx(wb * 100)
+        else:
+            assert (wb, lb) == (wa, la), (a, b)
+    assert pfets >= 1
+
+
+def test_the_flavour_map():
+    assert sorted(FLAVOURS) == ["hvt", "lvt", "std"]
+    for name, fl in FLAVOURS.items():
+        assert isinstance(fl, Flavour) and fl.name == name and fl.why
+        assert set(fl.params) == {"nfet", "pfet", "pl", "pk"}
+    assert FLAVOURS["std"].devices == ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+    assert FLAVOURS["lvt"].devices == ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
+    assert FLAVOURS["hvt"].devices == ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
+    assert (FLAVOURS["std"].pl, FLAVOURS["std"].pk) == ("0.15", 1.0)
+    assert (FLAVOURS["hvt"].pl, FLAVOURS["hvt"].pk) == ("0.15", 1.0)
+    assert float(FLAVOURS["lvt"].pl) >= 0.35 and FLAVOURS["lvt"].pk > 1
+    # rendered widths: two decimals, one trailing zero dropped; pk = 1 keeps the text
+    fl = Flavour("x", "n", "p", pl="0.35", pk=1.5, why="test")
+    assert [fl.pfet_width(w) for w in ("1.0", "1.2", "2.5", "0.66")] == ["1.5", "1.8", "3.75", "0.99"]
+    assert FLAVOURS["std"].pfet_width("1.0") == "1.0"
+
+
+def test_a_pfet_line_the_flavour_cannot_size_is_refused():
+    fl = FLAVOURS["lvt"]
+    good = "XMP Y A VPWR VPB ${pfet} w=1.0 l=0.15\n"
+    assert size_pfets(good, fl) == f"XMP Y A VPWR VPB ${{pfet}} w={fl.pfet_width('1.0')} l={fl.pl}\n"
+    for bad in ("XMP Y A VPWR VPB ${pfet} w=1.0 l=0.18\n",      # not the std length
+                "XMP Y A VPWR VPB ${pfet} l=0.15 w=1.0\n",      # another order
+                "XMP Y A VPWR VPB ${pfet} w=1.0 l=0.15 m=2\n",  # a parameter more
+                "XMP Y A VPWR ${pfet} w=1.0 l=0.15\n"):         # a terminal less
+        with pytest.raises(ValueError, match="pfet line"):
+            size_pfets(bad, fl, "bad")
+    # comment lines are left alone; a flavour with the std pfet sizes changes nothing
+    assert size_pfets("* ${pfet} w=9 l=9\n", fl) == "* ${pfet} w=9 l=9\n"
+    for name in ("std", "hvt"):
+        assert size_pfets(bad, FLAVOURS[name]) == bad
+    with pytest.raises(KeyError, match="nokit"):
+        INV_X1.render("nokit")
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -226,9 +342,9 @@ def number(out: str, name: str) -> float:
     return float(m.group(1))
 
 
-def head(kit, title: str) -> list:
-    return [f"* {title}", f".lib {kit.combined_lib} tt",
-            *[c.render("std") for c in CELLS.values()],
+def head(kit, title: str, flavour: str) -> list:
+    return [f"* {title} ({flavour})", f".lib {kit.combined_lib} tt",
+            *[c.render(flavour) for c in CELLS.values()],
             ".temp 25", ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7",
             f"VDD vdd 0 {VDD}", "VSS vss 0 0", f"VHI hi 0 {VDD}", "VLO lo 0 0"]
 
@@ -239,10 +355,11 @@ def instance(cell, k: int, nodes: dict, out: str) -> str:
 
 
 @pytest.mark.ngspice
-def test_dc_truth_table(tmp_path, kit):
-    """Every input combination of every cell at 1.8 V, 25 C: Y within 10% of the rail
-    the function gives."""
-    lines = head(kit, "test_cells: DC truth tables")
+@pytest.mark.parametrize("flavour", sorted(FLAVOURS))
+def test_dc_truth_table(tmp_path, kit, flavour):
+    """Every input combination of every cell of the flavour at 1.8 V, 25 C: Y within
+    10% of the rail the function gives."""
+    lines = head(kit, "test_cells: DC truth tables", flavour)
     cases = []
     for cell in CELLS.values():
         for combo in itertools.product((0, 1), repeat=len(cell.inputs)):
@@ -258,12 +375,14 @@ def test_dc_truth_table(tmp_path, kit):
         assert abs(y - want * VDD) <= 0.1 * VDD, (name, v, y)
 
 
-@pytest.fixture(scope="module")
-def drive(tmp_path_factory, kit):
-    """50%-50% delays {(cell, arc label): (rising Y, falling Y)} at 1.8 V, 25 C, tt,
-    linear input ramp of 100 ps rail to rail, into 10 fF (INV X4: 40 fF)."""
-    tmp_path = tmp_path_factory.mktemp("drive")
-    lines = head(kit, "test_cells: drive of every arc")
+@pytest.fixture(scope="module", params=sorted(FLAVOURS))
+def drive(request, tmp_path_factory, kit):
+    """50%-50% delays {(cell, arc label): (rising Y, falling Y)} of one flavour's cells
+    at 1.8 V, 25 C, tt, linear input ramp of 100 ps rail to rail, into 10 fF (INV X4:
+    40 fF)."""
+    flavour = request.param
+    tmp_path = tmp_path_factory.mktemp(f"drive_{flavour}")
+    lines = head(kit, "test_cells: drive of every arc", flavour)
     benches = []
     meas = []
     for cell in CELLS.values():
@@ -300,7 +419,8 @@ def worst(drive, name):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("name", ["NAND2_X1", "NOR2_X1", "AOI21_X1"])
 def test_x1_drive_is_inv_x1s(drive, name):
-    """The worst pull-up and the worst pull-down of each X1 cell within 25% of INV X1's."""
+    """The worst pull-up and the worst pull-down of each X1 cell within 25% of INV X1's
+    (of the same flavour)."""
     inv_rise, inv_fall = drive[("INV_X1", "A->Y")]
     rise, fall = worst(drive, name)
     assert abs(rise / inv_rise - 1) <= 0.25, (name, "rise", rise / inv_rise)

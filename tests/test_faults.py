@@ -1,11 +1,14 @@
 """Planted faults.  Each is a patch (tests/cases/faults/*.patch) that this test applies
 to a copy of the code, never a switch in the product.  The copy characterises the
-fault's cell (INV X1; NAND2 X1 for the NAND2 fault) on a small sample and writes a
+fault's cell (INV X1; NAND2 X1 for the two NAND2 faults) on a small sample and writes a
 Liberty at a corner outside it; the unpatched code then compares that Liberty's values
 with the independent reference (elasticdelay.reference: its own transistors, decks and
 driver edge) at the corner, with elasticdelay.refcheck.liberty_vs_reference.  The
 copy's own steps must succeed (a simulator error is not a catch); the comparison must
-fail on the fault's arc by a value outside its tolerance.  The same steps with no
+fail on the fault's arc by a value outside its tolerance: a failed item of that arc
+whose error and limit are finite numbers, the error above the limit
+(value_misses_on_arc; an output-edge mismatch, error inf and limit 0, or a nan is
+not one; the pure tests here check that without ngspice).  The same steps with no
 patch (the controls, INV X1 in both model forms and NAND2 X1) must pass, so the catch
 is the fault's and not the small sample's.
 
@@ -34,20 +37,42 @@ falling-output misses, in its state and in the unconditional group; pin A's
 capacitances) and that pin B's capacitances pass; the run prints every group's range.
 The other cell of CI's sample, INV X1, characterised by the same patched copy, must
 pass: the fault stays in the NAND2's arcs.
+
+lvt_nfet_card_in_one_cell (both nfets of NAND2 X1, XMNA and XMNB, the series
+pull-down, on the card sky130_fd_pr__nfet_01v8_lvt in the std flavour; every other
+cell keeps the std cards), measured with this test's steps (1.2 V, 55 C, the nine
+nodes; limit 5%; the NAND2 control's worst is 1.7%): 74 of 150 values miss:
+- A->Y [B=1], falling output: cell_fall 28.5-36.5%, fall_transition 19.1-30.5%
+  (9 of 9 nodes miss in each): the catch this test asks for;
+- B->Y [A=1], falling output (the same two nfets discharge Y): cell_fall 30.0-36.3%,
+  fall_transition 17.8-30.5% (9 of 9 miss in each);
+- rising output: A->Y cell_rise 0.01-1.7%, rise_transition 0.07-2.0%; B->Y cell_rise
+  0.03-0.45%, rise_transition 0.16-4.1%; none misses;
+- pin A: rise_capacitance 0.87%, fall_capacitance and capacitance 0.55%, all pass;
+  pin B (the gate of the lower nfet, XMNB): rise_capacitance and capacitance 5.6%
+  (both miss), fall_capacitance 0.72% (passes);
+- each unconditional group repeats its one state's figures.
+The test asserts the falling-output misses of both arcs, in each state and in each
+unconditional group; the pin capacitances are printed, not asserted (pin B's miss is
+0.6 points past the limit).  INV X1 characterised by the same patched copy passes
+(39 values, worst 1.02%, cell_fall at 0.5 ns, 0.005 pF: its control's figures).
 """
 from __future__ import annotations
 
+import math
 import os
 import shutil
 import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from elasticdelay import config
 from elasticdelay.config import Corner
+from elasticdelay.gates import Item
 from elasticdelay.liberty.check import check_liberty
 from elasticdelay.liberty.reader import read_library
 from elasticdelay.refcheck import liberty_vs_reference
@@ -60,7 +85,8 @@ FAULTS = sorted(p.stem for p in (CASES / "faults").glob("*.patch"))
 #: the shipped spline form; every other fault sits upstream of the fit
 FAULT_FORM = {"vdd2_sign_flipped": "quadratic"}
 #: the cell each fault's copy characterises (INV_X1 unless named)
-FAULT_CELL = {"nand2_series_length_doubled": "NAND2_X1"}
+FAULT_CELL = {"nand2_series_length_doubled": "NAND2_X1",
+              "lvt_nfet_card_in_one_cell": "NAND2_X1"}
 FORMS = ("spline", "quadratic")
 #: the small sample of the fault runs, and the corner written from it.  Its middle
 #: slew and load are the pin-capacitance condition (config.PIN_CAP_SLEW, PIN_CAP_LOAD),
@@ -72,16 +98,75 @@ V_LEVELS, T_LEVELS = "1.1,1.25,1.4", "20,45,70"
 SLEWS, LOADS = (0.02, config.PIN_CAP_SLEW, 0.5), (0.002, config.PIN_CAP_LOAD, 0.05)
 CORNER = Corner(1.2, 55.0)
 
-pytestmark = pytest.mark.ngspice
-
 
 def test_every_fault_of_the_issue_has_a_patch():
     assert FAULTS == sorted(["nfet_length_doubled", "rise_fall_swapped", "temperature_in_kelvin",
                              "unit_off_by_1000", "vdd2_sign_flipped", "wrong_timing_sense",
-                             "nand2_series_length_doubled"])
+                             "nand2_series_length_doubled", "lvt_nfet_card_in_one_cell"])
     for name in FAULTS:
         first = (CASES / "faults" / f"{name}.patch").read_text().splitlines()[0]
         assert first.startswith("Deliberate test bug")
+
+
+def value_misses_on_arc(items, arc: str) -> list:
+    """The catches by value on arc `arc` (e.g. "A->Y") among a verdict's items: an item
+    that failed, whose name holds `arc` as one of its space-separated words, and
+    whose error and limit are both finite numbers with the error greater than the
+    limit.  So an item with an error of inf (an output-edge mismatch, which
+    refcheck records with error inf and limit 0; a group that can't be looked up; a
+    missing measurement) or nan is never a catch by value, nor is a pin-capacitance
+    item (named "<cell> pin A ...", which does not hold the word "A->Y")."""
+    return [i for i in items if not i.ok and arc in i.name.split()
+            and math.isfinite(i.error) and math.isfinite(i.limit) and i.error > i.limit]
+
+
+def _item(name, error, limit, ok=False):
+    return Item(name, 1.0, 1.0, error, limit, ok)
+
+
+def test_a_catch_by_value_is_a_finite_error_above_a_finite_limit_on_the_arc():
+    arc = "NAND2_X1 A->Y when B [B=1] input rise"
+    at = "at V=1.2 T=55 slew=0.02 load=0.002"
+    miss = _item(f"{arc} delay cell_fall {at}", 0.2, 0.05)
+    edge = _item(f"{arc} output edge {at}", float("inf"), 0.0)
+    nan = _item(f"{arc} output transition fall_transition {at}", float("nan"), 0.05)
+    nan_limit = _item(f"{arc} delay cell_fall {at}", 0.2, float("nan"))
+    inf_limit = _item(f"{arc} delay cell_fall {at}", 0.2, float("inf"))
+    within = _item(f"{arc} delay cell_fall {at}", 0.04, 0.05)
+    passed = _item(f"{arc} delay cell_fall {at}", 0.2, 0.05, ok=True)
+    other_arc = _item(f"NAND2_X1 B->Y when A [A=1] input rise delay cell_fall {at}", 0.2, 0.05)
+    pin = _item("NAND2_X1 pin A rise_capacitance at V=1.2 T=55 slew=0.05 load=0.005", 0.3, 0.05)
+    longer = _item(f"AOI21_X1 A1->Y when A2 & !B1 [A2=1 B1=0] input rise delay cell_fall {at}",
+                   0.2, 0.05)
+    assert value_misses_on_arc([miss], "A->Y") == [miss]
+    for item in (edge, nan, nan_limit, inf_limit, within, passed, other_arc, pin, longer):
+        assert value_misses_on_arc([item], "A->Y") == [], item.name
+    assert value_misses_on_arc([edge, nan, miss, pin], "A->Y") == [miss]
+    assert value_misses_on_arc([longer], "A1->Y") == [longer]
+
+
+def test_an_edge_mismatch_from_refcheck_is_not_a_catch_by_value(monkeypatch):
+    """The item refcheck itself writes for an output edge that isn't the reference's
+    (error inf, limit 0) is rejected: a group looked up (arc_eval replaced by a stub)
+    as giving a rising output on a rising input, 0.1 ns delay and transition, against
+    a reference that measured a falling one, cell_fall 0.2 ns.  The delay item beside
+    it (0.1 against 0.2, a finite miss) is accepted."""
+    import elasticdelay.refcheck as rc
+    monkeypatch.setattr(rc, "arc_eval", lambda arc, edge, slew, load: (edge, 0.1, 0.1))
+    refs = [rc._Combined(0.05, 0.005, {"rise": "fall", "fall": "rise"},
+                         {"cell_rise": 0.1, "cell_fall": 0.2, "rise_transition": 0.1,
+                          "fall_transition": 0.1})]
+    items = []
+    group = SimpleNamespace(sense="positive_unate")
+    rc._compare_group(items, group, refs, Corner(1.2, 55.0), 0.05, 0.001, "INV_X1 A->Y")
+    edges = [i for i in items if "output edge" in i.name]
+    assert len(edges) == 2
+    assert all(i.error == float("inf") and i.limit == 0 and not i.ok for i in edges)
+    got = value_misses_on_arc(items, "A->Y")
+    assert [i.name for i in got] == [
+        "INV_X1 A->Y input rise delay cell_rise (reference cell_fall) at V=1.2 T=55 "
+        "slew=0.05 load=0.005"]
+    assert got[0].error == pytest.approx(0.5)
 
 
 def _copy_with(patch: str | None, dest: Path) -> Path:
@@ -185,6 +270,7 @@ def _print(v, title):
               f"{sum(not ok for _x, ok in errs)} of {len(errs)} outside")
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("cell,form", [("INV_X1", "spline"), ("INV_X1", "quadratic"),
                                        ("NAND2_X1", "spline")])
 def test_control_without_a_patch_passes(cell, form, tmp_path, header, reference, work):
@@ -196,6 +282,7 @@ def test_control_without_a_patch_passes(cell, form, tmp_path, header, reference,
     assert check_liberty(lib, header, CORNER) == []
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("fault", FAULTS)
 def test_fault_is_caught_on_its_arc(fault, tmp_path, header, reference, work):
     cell = FAULT_CELL.get(fault, "INV_X1")
@@ -215,23 +302,32 @@ def test_fault_is_caught_on_its_arc(fault, tmp_path, header, reference, work):
     assert not v.passed, f"{fault} was not caught:\n{v.text()}"
     bad = v.failures()
     assert bad and all(cell in i.name for i in bad)
-    # caught by values outside their tolerance on arc A->Y (or its input pin A)
-    value_misses = [i for i in bad if "A->Y" in i.name and i.error > i.limit
-                    and i.error != float("inf")]
+    # caught by value on arc A->Y: failed items of that arc whose error and limit are
+    # finite and error > limit (value_misses_on_arc; pin capacitances are not counted)
+    value_misses = value_misses_on_arc(bad, "A->Y")
     assert value_misses, v.text()
-    if fault == "nand2_series_length_doubled":
+    if fault in ("nand2_series_length_doubled", "lvt_nfet_card_in_one_cell"):
         # on the falling output of A->Y, in its state (B=1) and in the unconditional group
         for group in ("NAND2_X1 A->Y when B [B=1]", "NAND2_X1 A->Y unconditional"):
             for table in ("cell_fall", "fall_transition"):
                 assert [i for i in value_misses if i.name.startswith(group) and table in i.name], \
                     (group, table, v.text())
+    if fault == "lvt_nfet_card_in_one_cell":
+        # both nfets are lvt: the falling output of B->Y misses too, in its state (A=1)
+        # and in its unconditional group
+        for group in ("NAND2_X1 B->Y when A [A=1]", "NAND2_X1 B->Y unconditional"):
+            for table in ("cell_fall", "fall_transition"):
+                assert [i for i in value_misses_on_arc(bad, "B->Y")
+                        if i.name.startswith(group) and table in i.name], (group, table, v.text())
+    if fault == "nand2_series_length_doubled":
         # pin A's capacitances move with its gate; pin B's do not
         caps = {i.name.split(" (")[0]: i for i in v.items if " pin " in i.name}
         assert len(caps) == 6
         for what in ("rise_capacitance", "fall_capacitance", "capacitance"):
             assert not caps[f"NAND2_X1 pin A {what}"].ok and caps[f"NAND2_X1 pin B {what}"].ok
+    if cell != "INV_X1":
         # the other cell of CI's sample, characterised by the same patched copy, passes:
-        # the fault stays in the NAND2's arcs
+        # the fault stays in the faulted cell
         inv_lib, _m, _r = _run_copy(src, tmp_path / "out_inv", work, "spline", "INV_X1")
         vi = _verdict(inv_lib, header, reference("INV_X1"), "INV_X1")
         _print(vi, f"{fault}: INV_X1 from the same copy")

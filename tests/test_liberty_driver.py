@@ -103,7 +103,7 @@ def test_two_named_groups_and_every_input_pin_names_them(written):
         assert p["driver_waveform_fall"].value == "ed_driver_fall"
 
 
-@pytest.mark.parametrize("derate", [1.0, 0.6], ids=["derate_1", "derate_0.6"])
+@pytest.mark.parametrize("derate", [1.0, 0.6, 2.0], ids=["derate_1", "derate_0.6", "derate_2"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_each_row_is_the_benchs_input_at_that_transition(tmp_path, edge, derate):
     """Row i of the group is the PWL input a bench applies (DriverShape.waveform) for an
@@ -139,8 +139,26 @@ def test_given_slews_are_the_index(tmp_path):
     assert _vec(groups["edx_rise"]["index_1"]).tolist() == [0.02, 0.5, 2.0]
 
 
+@pytest.mark.parametrize("derate", [0.5, 2.0], ids=["derate_0.5", "derate_2"])
+def test_rows_made_with_the_derate_the_other_way_round_are_reported(tmp_path, derate):
+    """A file declaring slew_derate_from_library d whose rows take index_1 / d (not
+    index_1 x d) between the slew thresholds: written with 1/d, then the declared
+    derate set to d.  The parse-back check reports each edge's group."""
+    lib = driver_library()
+    lib.header = replace(lib.header, slew_derate_from_library=1.0 / derate)
+    path = write_liberty(lib, tmp_path / "d.lib")
+    text = path.read_text()
+    attr = re.compile(r"slew_derate_from_library : [^;]*;")
+    assert len(attr.findall(text)) == 1
+    path.write_text(attr.sub(f"slew_derate_from_library : {derate:g};", text))
+    problems = check_liberty(path)
+    for edge in ("rise", "fall"):
+        assert [p for p in problems if f"(driver_waveform_{edge})" in p
+                and "(input_net_transition x slew_derate_from_library)" in p], problems
+
+
 # ------------------------------------------------------------------ read back
-@pytest.mark.parametrize("derate", [1.0, 0.6], ids=["derate_1", "derate_0.6"])
+@pytest.mark.parametrize("derate", [1.0, 0.6, 2.0], ids=["derate_1", "derate_0.6", "derate_2"])
 def test_the_shape_rebuilt_from_the_file_is_the_shape_written(tmp_path, derate):
     lib = driver_library()
     lib.header = replace(lib.header, slew_derate_from_library=derate)

@@ -11,6 +11,8 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
+from conftest import assert_runner_agrees
+
 from elasticdelay.reference import (NoCrossing, RefPoint, ReferenceFailure, Thresholds,
                                     crossing, crossings, edge_measure, input_capacitance,
                                     integrate, measure_cell, transition,
@@ -228,17 +230,7 @@ def test_reference_agrees_with_the_session_runner(kit_and_header, capsys, cell, 
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
              "rise_capacitance", "fall_capacitance")
     assert set(got) == set(names)
-    diffs = {n: (got[n] - getattr(ref, n)) / getattr(ref, n) for n in names}
-    with capsys.disabled():
-        for n in names:
-            print(f"\n  {cell} {pin}: {n}: runner {got[n]:.6g} reference {getattr(ref, n):.6g} "
-                  f"difference {diffs[n] * 100:+.4f}%", end="")
-        print()
-    bad = {n: d for n, d in diffs.items() if abs(d) > REF_AGREE}
-    assert not bad, f"runner and reference differ by more than {REF_AGREE:.0%}: {bad}"
-    # the comparison can tell the edges apart at this point: a swap would show
-    assert abs(ref.cell_rise - ref.cell_fall) / ref.cell_fall > 3 * REF_AGREE
-    assert abs(ref.rise_transition - ref.fall_transition) / ref.fall_transition > 3 * REF_AGREE
+    assert_runner_agrees(f"{cell} {pin}", got, ref, names, REF_AGREE, capsys)
 
 
 @pytest.mark.ngspice

@@ -1,8 +1,9 @@
 """The reference's own cell descriptions (no ngspice): each function against the
 truth table its transistors give at switch level, the sensitising states found from
-the function, the boolean-expression reader, and the deck lines.  One test compares
-the reference's tables with the product's netlist files (the two are written apart;
-this finds a drift between them, it does not feed either)."""
+the function, each flavour's devices and sizes, the boolean-expression reader, and the
+deck lines.  Two tests compare the reference's tables with the product's netlist
+files, as written and as rendered in every flavour (the two are written apart; this
+finds a drift between them, it does not feed either)."""
 from __future__ import annotations
 
 import re
@@ -12,7 +13,8 @@ import pytest
 from elasticdelay.reference import (FLAVOURS, CellDescriptionError, RefCell, Transistor,
                                     check_cell, get_cell, reference_cells, sense_of,
                                     sensitising_states, switch_level, when_of)
-from elasticdelay.reference.cells import GROUND, NWELL, POWER, PWELL
+from elasticdelay.reference.cells import (GROUND, LVT_PFET_FACTOR, NWELL, POWER, PWELL,
+                                          flavour_cell)
 from elasticdelay.reference.decks import transistor_lines
 from elasticdelay.reference.logic import LogicError, assignments, parse, truth_set
 
@@ -20,8 +22,14 @@ ALL = ("INV_X1", "INV_X4", "NAND2_X1", "NOR2_X1", "AOI21_X1")
 
 
 def test_the_reference_describes_every_cell_of_the_library():
-    assert reference_cells() == list(ALL)
-    assert FLAVOURS["std"] == ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+    # the 1.8 V cells, then the g5v0d10v5 inverter (reference.cells_5v0)
+    assert reference_cells() == list(ALL) + ["INV_X1_5V0"]
+    assert FLAVOURS == {
+        "std": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"),
+        "lvt": ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"),
+        "hvt": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"),
+        "g5v0d10v5": ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"),
+    }
 
 
 @pytest.mark.parametrize("name", ALL)
@@ -127,6 +135,67 @@ def test_sizes_are_the_projects(name):
 
 
 @pytest.mark.parametrize("name", ALL)
+def test_each_flavours_sizes(name):
+    """std and hvt: the table's sizes.  lvt: every pfet at L = 0.35 um (pfet_01v8_lvt's
+    shortest binned length) and LVT_PFET_FACTOR times its std width, rounded to 0.01 um;
+    nfets as in std.  Sizing twice changes nothing; the function is the same."""
+    std = get_cell(name)
+    assert flavour_cell(name, "std") == std and flavour_cell(name, "hvt") == std
+    lvt = flavour_cell(name, "lvt")
+    assert flavour_cell(lvt, "lvt") == lvt
+    assert (lvt.name, lvt.inputs, lvt.output, lvt.function) == (std.name, std.inputs,
+                                                                 std.output, std.function)
+    check_cell(lvt)
+    for a, b in zip(std.transistors, lvt.transistors):
+        assert (a.name, a.drain, a.gate, a.source, a.bulk, a.kind) == \
+            (b.name, b.drain, b.gate, b.source, b.bulk, b.kind)
+        if a.kind == "n":
+            assert (b.w, b.l) == (a.w, a.l)
+        else:
+            assert b.l == 0.35
+            assert b.w == pytest.approx(round(a.w * LVT_PFET_FACTOR, 2), abs=1e-9)
+    with pytest.raises(KeyError, match="nokit_flavour"):
+        flavour_cell(name, "nokit_flavour")
+
+
+def test_a_flavour_table_that_misses_a_pfet_is_refused(monkeypatch):
+    import elasticdelay.reference.cells as rc
+    sizes = {k: dict(v) for k, v in rc.PFET_SIZES["lvt"].items()}
+    del sizes["NAND2_X1"]["MPB"]
+    monkeypatch.setitem(rc.PFET_SIZES, "lvt", sizes)
+    with pytest.raises(CellDescriptionError, match="MPB"):
+        flavour_cell("NAND2_X1", "lvt")
+    del sizes["NOR2_X1"]
+    with pytest.raises(CellDescriptionError, match="no pfet sizes"):
+        flavour_cell("NOR2_X1", "lvt")
+
+
+_DEVICE = re.compile(r"X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)$")
+
+
+@pytest.mark.parametrize("flavour", ("std", "lvt", "hvt"))
+@pytest.mark.parametrize("name", ALL)
+def test_the_reference_and_the_products_rendered_netlist_agree_in_every_flavour(name, flavour):
+    """The product's netlist rendered in each flavour (elasticdelay.cells) against the
+    reference's own statement of the flavour (devices, pfet sizes): the same devices,
+    nodes, widths and lengths."""
+    from elasticdelay.cells import CELLS as PRODUCT
+    nfet, pfet = FLAVOURS[flavour]
+    theirs = set()
+    for line in PRODUCT[name].render(flavour).splitlines():
+        m = _DEVICE.match(line)
+        if m:
+            dev, d, g, s, b, model, w, l = m.groups()
+            assert model in (nfet, pfet), line
+            node = lambda x: re.sub(r"^n_", "", x)  # noqa: E731  product's internal node names
+            theirs.add((dev, node(d), node(g), node(s), node(b), "n" if model == nfet else "p",
+                        float(w), float(l)))
+    mine = {(t.name, t.drain, t.gate, t.source, t.bulk, t.kind, t.w, t.l)
+            for t in flavour_cell(name, flavour).transistors}
+    assert mine == theirs
+
+
+@pytest.mark.parametrize("name", ALL)
 def test_the_reference_and_the_products_netlist_describe_the_same_transistors(name):
     from elasticdelay.cells import CELLS as PRODUCT
     text = PRODUCT[name].netlist_path().read_text()
@@ -152,6 +221,22 @@ def test_deck_lines_put_every_node_where_it_belongs():
         "XMPA1 i_p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15",
         "XMPA2 i_p 0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15",
         "XMPB1 out in i_p vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15",
+    ]
+    k = LVT_PFET_FACTOR
+    w = lambda x: f"{round(x * k, 2):g}"  # noqa: E731
+    lines = transistor_lines(flavour_cell("AOI21_X1", "lvt"), "lvt",
+                             {"B1": "in", "Y": "out", "A1": "vdd", "A2": "0"})
+    assert lines == [
+        "XMNA1 out vdd i_x 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15",
+        "XMNA2 i_x 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15",
+        "XMNB1 out in 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15",
+        f"XMPA1 i_p vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w(3.4)} l=0.35",
+        f"XMPA2 i_p 0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w(3.4)} l=0.35",
+        f"XMPB1 out in i_p vdd sky130_fd_pr__pfet_01v8_lvt w={w(2.8)} l=0.35",
+    ]
+    assert transistor_lines(get_cell("INV_X1"), "hvt", {"A": "in", "Y": "out"}) == [
+        "XMN out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+        "XMP out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
     ]
     with pytest.raises(ValueError, match="A2"):
         transistor_lines(get_cell("AOI21_X1"), "std", {"B1": "in", "Y": "out", "A1": "vdd"})
@@ -210,3 +295,16 @@ def test_truth_sets_compare_conditions_as_functions():
         truth_set("A2 & Q", names)
     with pytest.raises(LogicError):
         parse("A")({"A": 2})
+
+
+def test_every_flavour_has_a_settle_guess():
+    """The first settle window is a guess (checked and doubled after each run); every
+    flavour has its rough pfet threshold for it, and hvt's slower pull-up gets the
+    longer window at a low supply, about the same at 1.8 V."""
+    from elasticdelay.reference.driver import SETTLE_VT_OFFSET
+    from elasticdelay.reference.measure import RefPoint, _settle_guess
+    assert set(SETTLE_VT_OFFSET) == set(FLAVOURS)
+    low, high = RefPoint(0.9, -30.0, 0.1, 0.01), RefPoint(1.8, 25.0, 0.1, 0.01)
+    inv = get_cell("INV_X1")
+    assert _settle_guess(inv, low, "hvt") > 4 * _settle_guess(inv, low, "std")
+    assert _settle_guess(inv, high, "hvt") == pytest.approx(_settle_guess(inv, high, "std"))

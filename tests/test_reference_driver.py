@@ -7,8 +7,9 @@ ring benches run as before), shapes with and without rail points, and refusals.
 ngspice part: the reference's own edge at 1.2 V, 55 C against the waveform the
 committed Liberty sample declares (normalized_driver_waveform, written by the
 product at that corner), and at 0.95 V, -10 C against the product's driver bench run
-now; tau at each of the product's levels within TAU_AGREE (units of the edge's
-slew-threshold time).
+now, in std and in the lvt and hvt flavours (each flavour's own INV_X1 driving an
+INV_X1 of the same flavour); tau at each of the product's levels within TAU_AGREE
+(units of the edge's slew-threshold time).
 """
 from __future__ import annotations
 
@@ -155,3 +156,33 @@ def test_own_driver_edge_agrees_with_the_products_driver_bench(kit, header, tmp_
                                               for e, (d, lv) in agree.items()))
     for e, (d, lv) in agree.items():
         assert d <= TAU_AGREE, f"{e} edge: tau differs by {d:.4g} at level {lv:g}"
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("flavour", ("lvt", "hvt"))
+def test_own_driver_edge_of_a_flavour_agrees_with_the_products_driver_bench(kit, header, flavour,
+                                                                            capsys):
+    """The driver edge of the lvt and hvt libraries: the flavour's own INV_X1 driving
+    an INV_X1 of the same flavour, by the reference's deck (its own devices and
+    sizes) and by the product's driver bench (the product's netlist rendered in the
+    flavour), at 0.95 V, -10 C.  The flavour's edge differs from std's beyond the
+    agreement asked, so a driver of the wrong flavour would show."""
+    from elasticdelay.cells import get_cell
+    from elasticdelay.runner import SessionRunner, measure_driver as product_driver
+    th = Thresholds.from_header(header)
+    theirs = product_driver(SessionRunner(kit), get_cell("INV_X1"), flavour, kit, header,
+                            0.95, -10.0)
+    mine = measure_driver(0.95, -10.0, th, kit=kit, flavour=flavour)
+    std = measure_driver(0.95, -10.0, th, kit=kit)
+    assert mine.source.startswith(f"INV_X1/{flavour} driven by INV_X1")
+    agree = _agreement(mine, theirs)
+    apart = _agreement(std, theirs)
+    with capsys.disabled():
+        print(f"\n  own {flavour} driver edge vs the product's driver bench at 0.95 V, -10 C: "
+              "largest |tau difference| " + ", ".join(f"{e} {d:.4g} at level {lv:g}"
+                                                      for e, (d, lv) in agree.items())
+              + "; std's edge against it: " + ", ".join(f"{e} {d:.4g}"
+                                                       for e, (d, _lv) in apart.items()))
+    for e, (d, lv) in agree.items():
+        assert d <= TAU_AGREE, f"{e} edge: tau differs by {d:.4g} at level {lv:g}"
+    assert max(d for d, _lv in apart.values()) > TAU_AGREE

@@ -213,7 +213,7 @@ def _grid(ns) -> dict:
 
 
 def parser() -> Parser:
-    from .cells import CELLS, FLAVOURS
+    from .cells import ALL_CELLS, ALL_FLAVOURS
     ap = Parser(prog="elasticdelay", description=__doc__,
                 formatter_class=argparse.RawDescriptionHelpFormatter)
     _common_args(ap, top=True)
@@ -239,8 +239,8 @@ def parser() -> Parser:
 
     p = sub.add_parser("characterise", help="sample and fit a cell")
     _common_args(p, top=False)
-    p.add_argument("--cell", default="INV_X1", choices=sorted(CELLS))
-    p.add_argument("--flavour", default="std", choices=sorted(FLAVOURS))
+    p.add_argument("--cell", default="INV_X1", choices=sorted(ALL_CELLS))
+    p.add_argument("--flavour", default="std", choices=sorted(ALL_FLAVOURS))
     p.add_argument("--out", type=Path, default=Path("results"))
     _grid_args(p)
 

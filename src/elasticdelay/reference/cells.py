@@ -6,7 +6,9 @@ choice of sizes, as the cell files state them in their comments, written again h
 independently of those files; the topology (which device sits where in a stack) and
 the logic function are the reference's own statement of each cell.  Sizes are in
 model units: the kit's library sets `.option scale=1.0u`, so `w=0.65 l=0.15` is
-0.65 um by 0.15 um.
+0.65 um by 0.15 um.  The table holds the std sizes; each threshold flavour's devices
+(FLAVOURS) and the pfet sizes of a flavour that differ from std's (PFET_SIZES: lvt)
+are written here too, and `flavour_cell` gives a cell in a flavour's sizes.
 
 Each cell's function is checked against its transistors by a switch-level evaluation
 (`switch_level`): for every input assignment, the output must connect to exactly one
@@ -21,12 +23,29 @@ from dataclasses import dataclass
 
 from .logic import Expr, assignments, parse
 
-#: threshold flavours of the reference: flavour -> (nfet, pfet) devices of
-#: sky130_fd_pr.  Only "std" is described: lvt (nfet_01v8_lvt / pfet_01v8_lvt) and hvt
-#: (nfet_01v8 / pfet_01v8_hvt) are added here once cells of those flavours are built
-#: (the lvt pfet needs its own lengths: its model bins start at L = 0.35 um).
+#: threshold flavours of the reference: flavour -> (nfet, pfet) devices of sky130_fd_pr
 FLAVOURS = {
     "std": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"),
+    "lvt": ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"),
+    "hvt": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"),
+}
+
+#: each flavour's pfet sizes where they differ from the cell table below (the std
+#: sizes): {flavour: {cell: {device: (w, l)}}}, every pfet of every cell listed.
+#: std and hvt: the table's own sizes (hvt is the higher-threshold pfet at the std
+#: sizes).  lvt: pfet_01v8_lvt's model bins start at L = 0.35 um, so every lvt pfet is
+#: L = 0.35 um, and each is LVT_PFET_FACTOR times its std width, rounded to 0.01 um
+#: (the project's choice, as the cell files state it; written out here number by
+#: number).  nfets keep the table's sizes in every flavour.
+LVT_PFET_FACTOR = 1.06
+PFET_SIZES = {
+    "lvt": {
+        "INV_X1": {"MP": (1.06, 0.35)},
+        "INV_X4": {"MP": (4.24, 0.35)},
+        "NAND2_X1": {"MPA": (1.27, 0.35), "MPB": (1.27, 0.35)},
+        "NOR2_X1": {"MPA": (2.65, 0.35), "MPB": (2.65, 0.35)},
+        "AOI21_X1": {"MPA1": (3.6, 0.35), "MPA2": (3.6, 0.35), "MPB1": (2.97, 0.35)},
+    },
 }
 
 #: the rails of a cell description: supply, ground, n-well and p-well bulk
@@ -157,6 +176,28 @@ def devices(flavour: str) -> tuple[str, str]:
         raise KeyError(f"the reference has no flavour {flavour!r}; it has {sorted(FLAVOURS)}") from None
 
 
+def flavour_cell(cell: str | RefCell, flavour: str) -> RefCell:
+    """The cell with the flavour's sizes: its pfets as PFET_SIZES gives them (every
+    pfet must be listed there, and nothing else), the table's sizes for a flavour
+    PFET_SIZES does not name.  The same cell at the same flavour whatever sizes it
+    came in with, so calling it twice changes nothing."""
+    c = get_cell(cell) if isinstance(cell, str) else cell
+    devices(flavour)
+    sizes = PFET_SIZES.get(flavour)
+    if sizes is None:
+        return c
+    if c.name not in sizes:
+        raise CellDescriptionError(f"{c.name}: flavour {flavour} gives no pfet sizes for it")
+    mine = sizes[c.name]
+    pfets = {t.name for t in c.transistors if t.kind == "p"}
+    if set(mine) != pfets:
+        raise CellDescriptionError(f"{c.name}: flavour {flavour} sizes {sorted(mine)}, its pfets "
+                                   f"are {sorted(pfets)}")
+    ts = tuple(Transistor(t.name, t.drain, t.gate, t.source, t.bulk, t.kind, *mine[t.name])
+               if t.kind == "p" else t for t in c.transistors)
+    return RefCell(c.name, c.inputs, c.output, c.function, ts)
+
+
 # ------------------------------------------------------------- switch level
 def switch_level(cell: RefCell, assign: dict) -> int:
     """The output's logic value from the transistors alone: the devices that conduct
@@ -255,3 +296,9 @@ def when_of(state: dict) -> str | None:
 def state_text(state: dict) -> str:
     """"A1=0 A2=1"; "" for the empty state."""
     return " ".join(f"{q}={v}" for q, v in state.items())
+
+
+# the g5v0d10v5 inverter and its flavour (reference.cells_5v0: its own description)
+from .cells_5v0 import register  # noqa: E402
+
+register(CELLS, FLAVOURS)

@@ -1,7 +1,8 @@
 """One cell arc in one state at one point: the reference's deck and its measurement.
 
 The deck (written below) holds the cell's transistors inline from the reference's own
-table (reference.cells), the related pin driven by a PWL source, every other input
+tables (reference.cells: the cell table, and the flavour's devices and pfet sizes),
+the related pin driven by a PWL source, every other input
 tied to the rail its state gives, and the load on the output.  The input rises and
 then falls in one transient; the output's level before the first edge, after it and
 at the end says which output edge each input edge made.  Delays, transitions and the
@@ -17,10 +18,10 @@ from typing import NamedTuple
 
 from .. import config
 from ..kit import Kit, get_kit
-from .cells import (GROUND, POWER, RefCell, devices, get_cell, output_for, sensitising_states,
-                    state_text, when_of)
+from .cells import (GROUND, POWER, RefCell, devices, flavour_cell, get_cell, output_for,
+                    sensitising_states, state_text, when_of)
 from .decks import n, pwl_text, transistor_lines
-from .driver import measure_driver
+from .driver import measure_driver, settle_vt
 from .inputs import input_pwl, rail_points
 from .spice import need, run_deck
 from .thresholds import Thresholds
@@ -159,13 +160,14 @@ def _stack_depth(cell: RefCell, kind: str, rail: str) -> int:
     return best
 
 
-def _settle_guess(cell: RefCell, p: RefPoint) -> float:
+def _settle_guess(cell: RefCell, p: RefPoint, flavour: str = "std") -> float:
     """A first settle window (s) after each input edge.  Only a start: each run checks
     that the output settled and doubles the window (a fixed count of times) if not.
-    Rough on-resistance of a 1 um pfet (growing as the overdrive falls), times the
-    deeper stack of either network over its narrowest device (an nfet counted at
-    half a pfet's resistance per width)."""
-    vt = 0.5 + 0.0015 * (25.0 - p.temp)
+    Rough on-resistance of a 1 um pfet (growing as the overdrive over the flavour's
+    rough threshold, driver.settle_vt, falls), times the deeper stack of either
+    network over its narrowest device (an nfet counted at half a pfet's resistance
+    per width)."""
+    vt = settle_vt(p.temp, flavour)
     r_ohm = 5e3 * ((1.8 - vt) / max(p.vdd - vt, 0.08)) ** 1.7
     wp = min(t.w for t in cell.transistors if t.kind == "p")
     wn = min(t.w for t in cell.transistors if t.kind == "n")
@@ -178,7 +180,9 @@ def _settle_guess(cell: RefCell, p: RefPoint) -> float:
 def cell_deck(cell: RefCell, flavour: str, related_pin: str, state: dict, p: RefPoint,
               th: Thresholds, model_lib, process: str, max_step: float, settle: float,
               driver=None) -> tuple[str, dict]:
-    """(deck text, timing) for one point: the related pin rises at t0, falls at t1."""
+    """(deck text, timing) for one point: the related pin rises at t0, falls at t1.
+    The cell's transistors are written in the flavour's sizes (cells.flavour_cell)."""
+    cell = flavour_cell(cell, flavour)
     v = p.vdd
     t0 = max(20e-12, 40 * max_step)
     pwl, t1, tstop, full_r, full_f = input_pwl(v, p.slew, th, t0, settle, driver)
@@ -218,7 +222,7 @@ def _measure_point(cell: RefCell, flavour: str, related_pin: str, state: dict, p
                    th: Thresholds, kit: Kit, folder: Path, process: str, max_step: float,
                    settle_tries: int, min_steps_per_edge: int, driver, driver_text: str
                    ) -> CellMeasurement:
-    settle = _settle_guess(cell, p)
+    settle = _settle_guess(cell, p, flavour)
     what = (f"{cell.name}/{flavour} reference {related_pin}->{cell.output}"
             + (f" [{state_text(state)}]" if state else "") + f" at {p.label()}")
     for attempt in range(settle_tries + 1):
@@ -306,10 +310,11 @@ def _check_state(cell: RefCell, related_pin: str, state) -> dict:
 
 
 def resolve_drivers(driver, vts, thresholds: Thresholds, *, kit: Kit, work, process: str,
-                    jobs: int, max_step_ps: float) -> dict:
+                    jobs: int, max_step_ps: float, flavour: str = "std") -> dict:
     """{vt_key: (input shape or None for a ramp, text naming it)} for each (vdd, temp).
 
-    driver: "own" (the reference's own driver edge, measured at each (vdd, temp)),
+    driver: "own" (the reference's own driver edge, measured at each (vdd, temp): the
+    flavour's own INV_X1 driving an INV_X1 of the same flavour),
     "ramp" (a linear ramp), an object with levels/rise/fall (used as is at every
     point), or a dict {vt_key: such an object} (one per supply and temperature)."""
     vts = sorted({vt_key(v, t) for v, t in vts})
@@ -317,8 +322,9 @@ def resolve_drivers(driver, vts, thresholds: Thresholds, *, kit: Kit, work, proc
         if driver == "ramp":
             return {k: (None, "linear ramp") for k in vts}
         if driver == "own":
-            edges = _map(lambda k: measure_driver(k[0], k[1], thresholds, kit=kit, work=work,
-                                                  process=process, max_step_ps=max_step_ps),
+            edges = _map(lambda k: measure_driver(k[0], k[1], thresholds, flavour=flavour,
+                                                  kit=kit, work=work, process=process,
+                                                  max_step_ps=max_step_ps),
                          vts, jobs)
             return {k: (e, f"own driver edge: {e.source}") for k, e in zip(vts, edges)}
         raise ValueError(f"driver={driver!r}: expected 'own', 'ramp' or a waveform")
@@ -328,7 +334,8 @@ def resolve_drivers(driver, vts, thresholds: Thresholds, *, kit: Kit, work, proc
             if k not in driver:
                 raise KeyError(f"no driver waveform given at {k[0]:g} V, {k[1]:g} C")
             out.update(resolve_drivers(driver[k], [k], thresholds, kit=kit, work=work,
-                                       process=process, jobs=jobs, max_step_ps=max_step_ps))
+                                       process=process, jobs=jobs, max_step_ps=max_step_ps,
+                                       flavour=flavour))
         return out
     if not all(hasattr(driver, a) for a in ("levels", "rise", "fall")):
         raise ValueError(f"driver={driver!r}: expected 'own', 'ramp' or an object with "
@@ -349,8 +356,10 @@ def measure_cell(cell: str, points, thresholds: Thresholds, *, related_pin: str,
 
     state: {other input: 0|1}, one of sensitising_states(cell, related_pin); None
     means the only one (a pin with several raises ValueError).
+    flavour: the threshold flavour of the cell's devices and sizes (reference.cells).
     driver: "own" (the reference's own measured driver edge at each point's supply and
-    temperature, reference.driver), "ramp" (a linear ramp), an object with levels,
+    temperature, reference.driver: the flavour's own INV_X1 driving an INV_X1 of the
+    same flavour), "ramp" (a linear ramp), an object with levels,
     rise and fall (e.g. a DriverWaveform read back from a Liberty; used as is), or a
     dict {(vdd, temp) rounded to 9 places: such an object}.
     Every point runs in its own ngspice process (`jobs` at a time).  A point that fails
@@ -375,8 +384,9 @@ def measure_every_state(cells, points, thresholds: Thresholds, *, pins=None,
     """measure_cell for every input pin (or those in `pins`) of each cell of `cells`
     (one name or several) and every sensitising state of each, at every point: cells
     in the order given, pins in the cell's order, states in sensitising_states'
-    order, then points.  The driver edge is measured once per (vdd, temp); `jobs`
-    ngspice processes run at a time over all of them."""
+    order, then points, every cell in `flavour`.  With driver="own" the driver edge is
+    the flavour's own INV_X1 driving an INV_X1 of the same flavour, measured once per
+    (vdd, temp); `jobs` ngspice processes run at a time over all of them."""
     names = [cells] if isinstance(cells, str) else list(cells)
     arcs = []
     for name in names:
@@ -400,7 +410,9 @@ def _measure(arcs, points, thresholds: Thresholds, *, flavour, kit, work, proces
     pts = [as_point(p) for p in points]
     k = _jobs(jobs)
     drivers = resolve_drivers(driver, [(p.vdd, p.temp) for p in pts], thresholds, kit=kit,
-                              work=work, process=process, jobs=k, max_step_ps=max_step_ps)
+                              work=work, process=process, jobs=k, max_step_ps=max_step_ps,
+                              flavour=flavour)
+    arcs = [(flavour_cell(c, flavour), pin, st) for c, pin, st in arcs]
     max_step = max_step_ps * 1e-12
 
     def one(job):
