@@ -217,6 +217,13 @@ class Family:
     driver_cell: str
     #: the cells of a flavour's library in this family
     cells: tuple
+    #: a time grid (s) the benches' input vertices are written on; 0: as computed.
+    #: The 5 V family's: ngspice-45 stalled (time steps near 1e-14 s for minutes, no
+    #: error) at the start of the second input edge of INV_X1_5V0 at 3.15 V, 7.5 C
+    #: (slew 0.47 ns, 5.6 fF) with the vertices as computed, and ran it in a second
+    #: with them on a 10 fs grid (1 fs: stalled as before; other solver options tried
+    #: -- trap, maxord=2, abstol, vntol, minbreak, rshunt -- stalled too), 2026-12-18
+    pwl_time_grid: float = 0.0
 
 
 FAMILY_1V8 = Family(
@@ -239,7 +246,7 @@ FAMILY_5V0 = Family(
     pin_cap_slew=_g5.PIN_CAP_SLEW, pin_cap_load=_g5.PIN_CAP_LOAD,
     driver_ramp_slew=_g5.DRIVER_RAMP_SLEW, driver_est_load=_g5.DRIVER_EST_LOAD,
     default_corner=_g5.DEFAULT_CORNER, reference_slew_load=_g5.REFERENCE_SLEW_LOAD,
-    driver_cell=_g5.CELL_NAME, cells=(_g5.CELL_NAME,))
+    driver_cell=_g5.CELL_NAME, cells=(_g5.CELL_NAME,), pwl_time_grid=1e-14)
 
 FAMILIES = {FAMILY_1V8.name: FAMILY_1V8, FAMILY_5V0.name: FAMILY_5V0}
 
@@ -262,12 +269,24 @@ FLAVOUR_RING_CORNERS = {"lvt": ((1.20, 55.0), (1.30, 95.0)),
 
 #: named samples of the main job: flavour -> the cells characterised afresh.  "full":
 #: every cell of every flavour (the main job's default); "ci": CI's fixed sample, one
-#: cell per flavour besides std's two (the rest of each committed library is checked
-#: against the independent reference)
+#: cell per 1.8 V flavour besides std's two (every committed library, the
+#: g5v0d10v5 one included, is checked against the independent reference by the same
+#: run).  The g5v0d10v5 inverter's full sample does not fit CI's time (its points run
+#: about ten times slower than a 1.8 V cell's: 2,730 points took about 11 minutes on 8
+#: workers, 2026-12-18), so CI characterises it afresh at a reduced fixed sample
+#: (G5_CI_SAMPLE, tests/test_g5_reduced_sample.py) and compares each value with the
+#: main job's run at the same points
 SAMPLES = {
     "full": {f: FAMILIES[FLAVOUR_FAMILY[f]].cells for f in LIBRARY_FLAVOURS},
-    "ci": {"std": CI_CELLS, "lvt": ("INV_X1",), "hvt": ("INV_X1",),
-           _g5.FLAVOUR: (_g5.CELL_NAME,)},
+    "ci": {"std": CI_CELLS, "lvt": ("INV_X1",), "hvt": ("INV_X1",)},
+}
+#: the g5v0d10v5 inverter's reduced fixed sample in CI: nodes of its full sample
+#: (3 supplies x 3 temperatures x 3 slews x 3 loads: the ends and a middle node)
+G5_CI_SAMPLE = {
+    "v_levels": (_g5.FIT_VDD[0], _g5.FIT_VDD[3], _g5.FIT_VDD[-1]),
+    "t_levels": (_g5.FIT_TEMP[0], _g5.FIT_TEMP[3], _g5.FIT_TEMP[-1]),
+    "slews": (_g5.SIM_SLEWS[0], _g5.SIM_SLEWS[4], _g5.SIM_SLEWS[-1]),
+    "loads": (_g5.SIM_LOADS[0], _g5.SIM_LOADS[3], _g5.SIM_LOADS[-1]),
 }
 
 

@@ -169,7 +169,8 @@ def step_liberty(state: RunState, plan) -> None:
                                 "left_out": {f"{c}/{f}": why for (f, c), why in state.left_out_cells.items()},
                                 "corners": {f: list(d) for f, d in state.libs.items()}}
     libs = [p for d in state.libs.values() for p in d.values()]
-    samples = [sample_path(f, plan.corner_of(f)) for f in state.models]
+    # the committed sample of every flavour of the library, run this time or not
+    samples = [sample_path(f, plan.corner_of(f)) for f in config.LIBRARY_FLAVOURS]
     missing = [str(p) for p in samples if not p.exists()]
     try:
         # a committed sample has its fresh library's name: a session of its own each
@@ -287,30 +288,31 @@ def reference_measurements(state: RunState, libs: list, corner: Corner,
 
 def step_reference(state: RunState, plan) -> None:
     """Every Liberty entry type of every cell and state of each flavour's written
-    library, and of its committed sample, against the independent reference at the
-    flavour's corner."""
+    library, and of every flavour's committed sample (config.LIBRARY_FLAVOURS, whether
+    characterised this run or not), against the independent reference at the flavour's
+    corner."""
     from .refcheck import liberty_vs_reference
     figs = {}
-    for flavour in state.libs:
+    for flavour in dict.fromkeys(list(state.libs) + list(config.LIBRARY_FLAVOURS)):
         corner = plan.corner_of(flavour)
-        lib = _read(state, state.libs[flavour][corner.name], corner)
+        fam = config.family_of(flavour)
+        caps = dict(cap_slew=fam.pin_cap_slew, cap_load=fam.pin_cap_load)
+        lib = (_read(state, state.libs[flavour][corner.name], corner)
+               if flavour in state.libs else None)
         sample = sample_path(flavour, corner)
         slib = _read(state, sample, corner) if sample.exists() else None
-        refs = reference_measurements(state, [lib] + ([slib] if slib else []), corner, flavour)
-        v = liberty_vs_reference(lib, corner, refs, cells=[c.name for c in lib.cells],
-                                 label=f"({flavour}) ",
-                                 cap_slew=config.family_of(flavour).pin_cap_slew,
-                                 cap_load=config.family_of(flavour).pin_cap_load)
-        state.verdicts.append(v)
+        libs = [x for x in (lib, slib) if x is not None]
+        refs = reference_measurements(state, libs, corner, flavour) if libs else []
+        if lib is not None:
+            state.verdicts.append(liberty_vs_reference(
+                lib, corner, refs, cells=[c.name for c in lib.cells], label=f"({flavour}) ", **caps))
         if slib is None:
             state.verdicts.append(Verdict(f"committed Liberty sample vs independent simulation "
                                           f"({flavour})", False, [], f"missing {sample}"))
         else:
             state.verdicts.append(liberty_vs_reference(
                 slib, corner, refs, label=f"committed sample ({flavour}) ",
-                cells=[c.name for c in slib.cells],
-                cap_slew=config.family_of(flavour).pin_cap_slew,
-                cap_load=config.family_of(flavour).pin_cap_load))
+                cells=[c.name for c in slib.cells], **caps))
         figs[flavour] = [r.as_dict() for r in refs]
     state.figures["reference"] = figs
 

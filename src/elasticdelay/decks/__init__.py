@@ -238,6 +238,12 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
                + d.waveform(in2, t1 + d.lead(in2) * st, st, hi_v, lo_v))
         win1 = (t0 + d.lead(in1) * st, t0 + d.lead(in1) * st + st)
         win2 = (t1 + d.lead(in2) * st, t1 + d.lead(in2) * st + st)
+    grid = config.family_of(bench.flavour).pwl_time_grid if bench.flavour in config.FLAVOUR_FAMILY else 0.0
+    if grid:
+        # the family's PWL vertices on a time grid (config.Family.pwl_time_grid)
+        pwl = [(round(t / grid) * grid, x) for t, x in pwl]
+        if any(b[0] <= a[0] for a, b in zip(pwl, pwl[1:])):
+            raise ValueError(f"{bench.label}: input vertices closer than the {grid:g} s grid")
 
     def slew_pts(edge):
         lo, hi = h.slew_fraction(edge)

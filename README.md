@@ -1,7 +1,7 @@
 # elasticdelay
 
 ```sh
-bash scripts/main.sh     # set-up, then the main job on the default sample: the std cells -> Liberty + report in results/
+bash scripts/main.sh     # set-up, then the main job on the default sample: every cell and flavour -> Liberty + report in results/
 bash scripts/test.sh     # set-up, then every test (CI runs this: .ci/run)
 ```
 
@@ -20,12 +20,15 @@ temperature in that range.  The requirements are the specification in
 "A Cross-Layer Power and Timing Evaluation Method for Wide Voltage Scaling",
 section IV.A.
 
-**What is built today**: Release 1's unate cells in the nfet_01v8/pfet_01v8 ("std")
-flavour -- INV X1, INV X4, NAND2 X1, NOR2 X1 and AOI21 X1 -- taken through every step
-with every arc and every sensitising state of the side inputs, on a sparse sample of
-2,730 ngspice points per arc-state, into one std library per corner.  Everything else
-the specification asks for (the MUX2, the lvt/hvt flavours, the g5v0d10v5 inverter,
-later releases) is on [UNMET.md](UNMET.md), which CI prints on every run.
+**What is built today**: Release 1's unate cells -- INV X1, INV X4, NAND2 X1, NOR2 X1
+and AOI21 X1 -- in three threshold flavours (std: nfet_01v8/pfet_01v8; lvt:
+nfet_01v8_lvt/pfet_01v8_lvt, the pfets at L = 0.35 um, the shortest the kit's lvt pfet
+models bin; hvt: nfet_01v8/pfet_01v8_hvt), and one inverter on the g5v0d10v5 devices
+(INV_X1_5V0) at its own supply (the kit's 5 V nominal down to 2.5 V), each taken
+through every step with every arc and every sensitising state of the side inputs, on
+a sparse sample of 2,730 ngspice points per arc-state, into one library per flavour
+and corner.  Everything else the specification asks for (the MUX2, later releases) is
+on [UNMET.md](UNMET.md), which CI prints on every run.
 
 ## What the main job does
 
@@ -34,10 +37,13 @@ later releases) is on [UNMET.md](UNMET.md), which CI prints on every run.
 1. **Kit header.** Reads thresholds (50/50), slew thresholds (20/80),
    `slew_derate_from_library` (1.0) and units (1 ns, 1 pF, 1 V) from the header of the
    kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (liberty-parser, header only).
-2. **Characterise.** Each cell of `config.LIBRARY_CELLS` (`src/elasticdelay/cells/*.spice`,
-   one netlist per cell whose device names are parameters; `--cells` names fewer: CI
-   characterises `INV_X1,NAND2_X1`), each arc and each sensitising state of its side
-   inputs (NAND2, NOR2: one each; AOI21: A1, A2 and three states of B1) over the sparse sample of `config.py`: 7 supplies
+2. **Characterise.** Each flavour of `config.LIBRARY_FLAVOURS` and each of its cells
+   (`src/elasticdelay/cells/*.spice`, one netlist per cell; the flavour is a parameter
+   map, `cells.FLAVOURS`: device names, pfet length and width factor; `--sample ci`
+   characterises CI's fixed sample, `config.SAMPLES`), each arc and each sensitising
+   state of its side inputs (NAND2, NOR2: one each; AOI21: A1, A2 and three states of
+   B1) over its family's sparse sample (`config.Family`; the 5 V family's numbers are
+   `family_5v0.py`, chosen from measurement: docs/g5.md).  The 1.8 V family: 7 supplies
    0.90-1.80 V x 6 temperatures -30..120 C, and at each of those 42 corners 9 input
    slews x 7 loads (points per arc: 2,730, counting the pin-capacitance and
    driver-waveform points; it was 22,815), with the deck template
@@ -50,8 +56,9 @@ later releases) is on [UNMET.md](UNMET.md), which CI prints on every run.
    and started again re-runs no finished point, and writes the same model and Liberty
    byte for byte.  On a terminal, long sweeps show points done of total and the rate
    on stderr.
-   Every bench's input is a real gate's edge, not a linear ramp: the edge of an INV X1
-   driving an INV X1, measured with ngspice at the point's own supply and temperature
+   Every bench's input is a real gate's edge, not a linear ramp: the edge of the
+   flavour's own INV X1 driving an INV X1 (INV_X1_5V0 for the 5 V inverter), measured
+   with ngspice at the point's own supply and temperature
    (`decks/driver.spice`) and stretched so that its 20-80% time is the table's input
    transition.  Pin capacitance is the charge the input draws while it crosses its
    slew thresholds, over that voltage step.  `docs/model.md` gives the runs behind
@@ -70,8 +77,9 @@ later releases) is on [UNMET.md](UNMET.md), which CI prints on every run.
    and point; a cell with any miss is left out of the written library (the report
    names it and UNMET.md must name it; tests/test_pipeline.py checks) and the gate
    fails.
-5. **Liberty** at the requested corner (default 1.20 V, 55 C, in neither sample list)
-   and at the ring corners: one std library holding every cell that passed, each
+5. **Liberty** at the requested corner (default 1.20 V, 55 C, in neither sample list;
+   the 5 V inverter at its family's 3.30 V, 55 C) and at the ring corners: one library
+   per flavour (`elasticdelay_<flavour>_<corner>.lib`) holding every cell that passed, each
    multi-input cell with one `timing()` group per side-input state (`when`,
    `sdf_cond`) and one group per related pin with no condition holding, entry by
    entry, the largest value over the states.  Each library declares the input waveform
@@ -85,9 +93,13 @@ later releases) is on [UNMET.md](UNMET.md), which CI prints on every run.
    the driver edge, spicelib, waveforms measured in Python; `refcheck.py` compares) at
    four off-grid points, one in the last interval of each axis; the 5-stage INV X1
    chain (calculator vs OpenSTA stage by stage, and vs an ngspice transient of the
-   transistor-level chain); the closed ring at five corners outside the fit sample
-   (three of them were looked at while the input waveform and pin capacitance were
-   chosen, two were not: `config.RING_CORNERS`); Yosys maps a 4-bit ripple-carry
+   transistor-level chain); the closed 5-stage ring of each flavour's inverter against
+   an ngspice transient of the transistor-level ring, at corners outside the fit
+   sample: std at five (three of them were looked at while the input waveform and pin
+   capacitance were chosen, two were not: `config.RING_CORNERS`), lvt and hvt at 1.20 V
+   55 C (looked at, for std) and 1.30 V 95 C (never run before it was set), the 5 V
+   inverter at 2.95 V 0 C and 4.25 V 100 C (neither run before it was set;
+   `config.FLAVOUR_RING_CORNERS`); Yosys maps a 4-bit ripple-carry
    adder (`synthesis/rca4.v`) onto the std library with ABC, OpenSTA times it, and
    the calculator (`calc/graph.py`) is compared with OpenSTA at every pin of its worst
    paths; the kit correlation of sky130_fd_sc_hd__inv_2 (plain and

@@ -12,9 +12,6 @@ CI when missed.
 | item | state | reason |
 |---|---|---|
 | transmission-gate MUX2 | not built | non-unate arcs (S->Y) are not handled by the deck or the calculator yet |
-| _lvt flavour (nfet_01v8_lvt/pfet_01v8_lvt) | not built | only the nfet_01v8/pfet_01v8 flavour was run; pfet_01v8_lvt's model bins start at L = 0.35 um, so an L = 0.15 lvt pfet has no bin: the lvt cells need their own lengths |
-| _hvt flavour (nfet_01v8/pfet_01v8_hvt) | not built | only the std flavour was run |
-| g5v0d10v5 inverter at its own supply | not built | not started |
 | sky130_fd_sc_hd__nor2_1 kit correlation, extracted netlist (the specification's 10% median for extracted netlists) | not met; reported, not gated | rising-output medians 18.92-24.51% (cell_rise 18.92% / 22.97%, rise_transition 24.51% / 24.38% on A / B), beyond even the 20% a measured wider bound may be; falling-output 0.35-1.62%.  The plain netlist, the Release 1 proof, is gated at 25% and passes (worst 12.92%).  docs/correlation.md gives the figures and the reason measured for inv_2 (the pfet_01v8_hvt pull-up) |
 
 ## Scaling model and Liberty (Release 2)
@@ -24,16 +21,14 @@ CI when missed.
 | the paper's eq. 2 form (D = P·θ + Q·θ², θ = [Vdd, T, Sin, CL], random points, nonlinear regression) and its error | not built | the per-grid-point forms were built first |
 | the shipped form is the specification's ("at each slew/load grid point, a quadratic in Vdd and T") | not met | the product ships, at each simulated slew/load node, a cubic spline in (u, T), u = -1/(Vdd - 0.5 V), through the sparse (V, T) sample, then a cubic spline in (ln slew, ln load) to a 21 x 21 written table (docs/model.md, "What ships").  The specification's form stays built (`elasticdelay characterise --form quadratic`; the main job fits it on the shipped sample and reports its unseen-point worst, not as a gate): on the study's held-out values HV it misses the bound by 14.6 times on the shipped sample and by 14.5-15.3 times on every sample tried, 135 corners included.  The planted fault "the Vdd² coefficient's sign flipped" is planted in that form, the only one with a Vdd² coefficient |
 | fit "over the paper's temperatures" | not met as written | the shipped sample has seven supplies (0.90-1.80 V) and six temperatures spanning the paper's range, -30, -17.5, 7.5, 45, 82.5, 120 C, not the paper's seven levels (-30, -5, 20, 45, 70, 95, 120 C).  With the same form, seven supplies and the paper's seven levels (4,067 points per arc) measured 0.534 / 0.208 / 0.355 of the bound on HV / HG / HC, also within it; the six-level sample is cheaper (2,730 points per arc) at 0.478 / 0.485 / 0.393 |
-| seven-supply fit for every cell and flavour | partly built | the std flavour's five unate cells only (seven supplies; the unseen-point gate over every arc-state) |
-| one Liberty per flavour and corner | partly built | the std flavour only (INV X1, INV X4, NAND2 X1, NOR2 X1, AOI21 X1 in one library), one corner per run |
+| seven-supply fit for every cell and flavour | partly built | every built cell of the std, lvt and hvt flavours and the g5v0d10v5 inverter (its own seven supplies, 2.5-5.0 V); the MUX2 is not built |
 | temperature-inversion supply per flavour, bracketed by direct runs | not built | not started |
 
 ## Rings and paths (Release 3)
 
 | item | state | reason |
 |---|---|---|
-| rings per flavour | partly built | the 5-stage INV X1 std ring only |
-| the calculator along a Yosys-mapped design on all cells | partly built | a 4-bit ripple-carry adder mapped onto the std library (INV, NAND2, NOR2, AOI21) is timed by the calculator and compared with OpenSTA pin by pin; the MUX2 and the other flavours' cells are not built |
+| the calculator along a Yosys-mapped design on all cells | partly built | a 4-bit ripple-carry adder mapped onto the std library (INV, NAND2, NOR2, AOI21) is timed by the calculator and compared with OpenSTA pin by pin; no mapped design is timed on the lvt or hvt library, and the MUX2 is not built |
 | measured-frequency CSV (measured-to-predicted ratios) | not built | not started |
 
 ## Peers, faults, later phases
@@ -41,7 +36,6 @@ CI when missed.
 | item | state | reason |
 |---|---|---|
 | CharLib comparison and its histogram | not built | not started |
-| planted fault: the LVT NFET card swapped in for the standard one in a single cell | not built | needs the lvt flavour (not built) |
 | planted fault: corner selection fed unequal fastest and slowest corners in both orders | not built | there is no corner-selection step yet (one corner a run) |
 | Phase 2: process-variation model (eqs. 3-4, 100-sample fixed-seed Monte Carlo per deck) | not built | later phase |
 | Phase 2: Clark's MAX for ring-period sigma | not built | later phase |
