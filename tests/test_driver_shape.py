@@ -204,3 +204,28 @@ def test_a_failed_meas_with_the_edge_unfinished_widens_the_window_then_raises():
     settled["errors"] = ["meas tran a_3 ... failed!"]
     with pytest.raises(SimulationError, match="ngspice reported"):
         judge_point(BENCH, _job("rise", "fall"), settled)
+
+
+def test_the_5v_family_writes_its_input_vertices_on_its_grid_and_std_as_computed():
+    """config.Family.pwl_time_grid: the g5v0d10v5 benches' PWL vertices lie on the
+    10 fs grid; a std bench's are written as computed (its decks, and so its cache
+    keys, unchanged)."""
+    from elasticdelay.cells import INV_X1_5V0
+    from elasticdelay.decks import point_values
+    # a linear edge: tau = (level - 0.2) / 0.6 at every sampled level
+    taus = tuple((x - 0.2) / 0.6 for x in DRIVER_LEVELS)
+    shape = DriverShape(DRIVER_LEVELS, taus, taus)
+
+    def vertices(cell, flavour):
+        b = Bench(kind="comb_arc", cell=cell, arc=cell.arcs[0], flavour=flavour, header=HEADER,
+                  model_lib="(none)", process="tt", netlist_file="(none)", driver=shape)
+        vals = point_values(b, Point(3.15, 7.5, 0.468006, 0.00561086), 0)
+        return [float(x) for x in vals["pwl"].split()[0::2]]
+
+    grid = config.family_of("g5v0d10v5").pwl_time_grid
+    assert grid == 1e-14 and config.family_of("std").pwl_time_grid == 0.0
+    g5 = vertices(INV_X1_5V0, "g5v0d10v5")
+    assert all(abs(t / grid - round(t / grid)) < 1e-3 for t in g5)
+    assert all(b > a for a, b in zip(g5, g5[1:]))
+    std = vertices(INV_X1, "std")
+    assert any(abs(t / grid - round(t / grid)) > 1e-2 for t in std)
