@@ -229,3 +229,14 @@ def test_the_5v_family_writes_its_input_vertices_on_its_grid_and_std_as_computed
     assert all(b > a for a, b in zip(g5, g5[1:]))
     std = vertices(INV_X1, "std")
     assert any(abs(t / grid - round(t / grid)) > 1e-2 for t in std)
+
+
+def test_a_failed_point_names_cell_flavour_arc_state_and_point():
+    from elasticdelay.cells import NAND2_X1
+    b = Bench(kind="comb_arc", cell=NAND2_X1, arc=NAND2_X1.arcs[1], flavour="hvt",
+              header=HEADER, model_lib="(none)", process="tt", netlist_file="(none)")
+    with pytest.raises(SimulationError) as e:
+        judge_point(b, _job("rise", "fall"), {"values": {}, "errors": [], "complete": False})
+    msg = str(e.value)
+    for part in ("NAND2_X1", "hvt", "B->Y", "[A=1]", "V=1.2", "T=25", "slew=0.03", "load=0.004"):
+        assert part in msg, (part, msg)
