@@ -107,8 +107,7 @@ def test_liberty_entries_vs_independent_simulation(state):
 
 
 def test_committed_sample_vs_independent_simulation(state):
-    # every flavour's committed library, the g5v0d10v5 one (not characterised in CI's
-    # run: tests/test_g5_reduced_sample.py characterises it at a reduced sample) too
+    # every flavour's committed library
     for flavour in config.LIBRARY_FLAVOURS:
         _assert_pass(state, rf"committed sample \({flavour}\)")
 
