@@ -23,12 +23,14 @@ section IV.A.
 **What is built today**: Release 1's unate cells -- INV X1, INV X4, NAND2 X1, NOR2 X1
 and AOI21 X1 -- in three threshold flavours (std: nfet_01v8/pfet_01v8; lvt:
 nfet_01v8_lvt/pfet_01v8_lvt, the pfets at L = 0.35 um, the shortest the kit's lvt pfet
-models bin; hvt: nfet_01v8/pfet_01v8_hvt), and one inverter on the g5v0d10v5 devices
-(INV_X1_5V0) at its own supply (the kit's 5 V nominal down to 2.5 V), each taken
-through every step with every arc and every sensitising state of the side inputs, on
-a sparse sample of 2,730 ngspice points per arc-state, into one library per flavour
-and corner.  Everything else the specification asks for (the MUX2, later releases) is
-on [UNMET.md](UNMET.md), which CI prints on every run.
+models bin; hvt: nfet_01v8/pfet_01v8_hvt), each taken through every step with every
+arc and every sensitising state of the side inputs, on a sparse sample of 2,730
+ngspice points per arc-state, into one library per flavour and corner.  The inverter
+on the g5v0d10v5 devices (INV_X1_5V0) has its netlist, its 5 V family's sample and
+ranges chosen from measurement (`family_5v0.py`, docs/g5.md) and the reference's
+description, but its characterisation stalls in ngspice-45, so no library of it is
+written.  That and everything else the specification asks for (the MUX2, later
+releases) is on [UNMET.md](UNMET.md), which CI prints on every run.
 
 ## What the main job does
 
@@ -57,7 +59,7 @@ on [UNMET.md](UNMET.md), which CI prints on every run.
    byte for byte.  On a terminal, long sweeps show points done of total and the rate
    on stderr.
    Every bench's input is a real gate's edge, not a linear ramp: the edge of the
-   flavour's own INV X1 driving an INV X1 (INV_X1_5V0 for the 5 V inverter), measured
+   flavour's own INV X1 driving an INV X1, measured
    with ngspice at the point's own supply and temperature
    (`decks/driver.spice`) and stretched so that its 20-80% time is the table's input
    transition.  Pin capacitance is the charge the input draws while it crosses its
@@ -77,8 +79,8 @@ on [UNMET.md](UNMET.md), which CI prints on every run.
    and point; a cell with any miss is left out of the written library (the report
    names it and UNMET.md must name it; tests/test_pipeline.py checks) and the gate
    fails.
-5. **Liberty** at the requested corner (default 1.20 V, 55 C, in neither sample list;
-   the 5 V inverter at its family's 3.30 V, 55 C) and at the ring corners: one library
+5. **Liberty** at the requested corner (default 1.20 V, 55 C, in neither sample list)
+   and at the ring corners: one library
    per flavour (`elasticdelay_<flavour>_<corner>.lib`) holding every cell that passed, each
    multi-input cell with one `timing()` group per side-input state (`when`,
    `sdf_cond`) and one group per related pin with no condition holding, entry by
@@ -97,8 +99,7 @@ on [UNMET.md](UNMET.md), which CI prints on every run.
    an ngspice transient of the transistor-level ring, at corners outside the fit
    sample: std at five (three of them were looked at while the input waveform and pin
    capacitance were chosen, two were not: `config.RING_CORNERS`), lvt and hvt at 1.20 V
-   55 C (looked at, for std) and 1.30 V 95 C (never run before it was set), the 5 V
-   inverter at 2.95 V 0 C and 4.25 V 100 C (neither run before it was set;
+   55 C (looked at, for std) and 1.30 V 95 C (never run before it was set;
    `config.FLAVOUR_RING_CORNERS`); Yosys maps a 4-bit ripple-carry
    adder (`synthesis/rca4.v`) onto the std library with ABC, OpenSTA times it, and
    the calculator (`calc/graph.py`) is compared with OpenSTA at every pin of its worst

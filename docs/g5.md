@@ -269,3 +269,22 @@ and voltage_map at its own supply), the unseen points, the independent-reference
 and the 5-stage g5v0d10v5 ring against ngspice need the product's own rooms
 (config, cells, characterise, the reference's driver) to know the family; nothing of
 that was run.
+
+## The characterisation stalls (2026-12-18)
+
+The main job's first run of INV_X1_5V0 over the sample above (`elasticdelay run` with
+the g5v0d10v5 flavour in its sample, `ELASTICDELAY_JOBS=8`, working tree at commit
+e428612) did not finish: two ngspice sessions of its comb_arc bench ran for over ten
+minutes.  Run by hand, one point of them (3.15 V, 7.5 C, input slew 0.47 ns, 5.6 fF)
+stalled at t = 2.6664 ns, the vertex where the input starts to fall from the supply:
+ngspice printed its time creeping by about 1e-14 s a step, with no error.  Solver
+options tried on that point, each given 40-45 s: method=trap, maxord=2, abstol 1e-12,
+vntol 1e-6, reltol 1e-3, trtol/chgtol, minbreak 1e-13 and 1e-15, rshunt 1e12, xmu 0.49,
+itl4 40, no tmax, the temperature moved by 0.5 C: all stalled.  The same deck with its
+input vertices rounded to 1 ps, 0.1 ps or 10 fs ran in about a second; rounded to 1 fs
+it stalled.  With the vertices on a 10 fs grid (config.Family.pwl_time_grid), the run
+went on until the driver bench stalled the same way at 2.5 V, 120 C (t = 3.0397 ns,
+again where the input starts to fall from the supply); gmin 1e-10, looser tolerances,
+trap and a 1e-18 F input capacitor did not help there either.  The project stops no
+run by a time-out, so the flavour is left out of the main job's flavours
+(config.LIBRARY_FLAVOURS) and stands on UNMET.md; its cell, numbers and tests stay.
