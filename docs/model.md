@@ -377,3 +377,25 @@ crosses its slew thresholds, over that voltage step, was 1.72 fF.  The rest of t
 whole-edge charge is the gate-drain overlap charge that flows after the input has
 settled, while the cell's output swings.  The pin capacitance is measured over the
 slew-threshold window (`decks/pin_cap.spice`).
+
+## Flavours (lvt, hvt)
+
+The form, the (V, T) sample and the slew/load grid were chosen on std INV X1 (above)
+and carried to the lvt and hvt flavours without a study of their own; each flavour's
+unseen-point gate (24 points, seed 20261217, every arc-state) is what shows whether
+they hold.  Run (`run_main` with std INV_X1, lvt and hvt every cell, reference, chain,
+Yosys and correlation left out; `ELASTICDELAY_JOBS=8`, clone of commit ab7e011,
+2026-12-18 06:54 UTC; report reports/flavours_run.md):
+
+| flavour | arc-states | values outside | worst of the bound | worst value |
+|---|---|---|---|---|
+| lvt | 11 | 0 of 1,056 | 0.717 | NAND2_X1 B->Y [A=1] fall_transition at 0.9916 V, 33.03 C, slew 0.961 ns, 1.15 fF: 3.59% |
+| hvt | 11 | 0 of 1,056 | 0.402 | INV_X4 A->Y rise_transition at 0.9956 V, 110.8 C, slew 0.584 ns, 18.5 fF: 2.01% |
+
+(std, for comparison, reports/main_job.md: 0.474.)  The lvt figure uses more of the
+bound than std's; its worst values sit at the same unseen point as std's worst (a slow
+input into a small load at 0.99 V), on the falling output.  hvt's pull-up at 0.9 V,
+-30 C is slow (INV X1 into 10 fF rises in 18.5 ns against std's 1.6 ns; a transition
+of the largest load reaches several hundred ns), and its points there needed two
+window doublings and a finer step (config.POINT_RETRIES).  Rings in the same run: lvt
+1.20 V 55 C and 1.30 V 95 C within 7.07% (the latter), hvt within 1.73%.
