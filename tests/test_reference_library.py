@@ -19,11 +19,15 @@ import pytest
 from elasticdelay import config
 from elasticdelay.config import Corner
 from elasticdelay.liberty.tables import TABLES, PinCap
-from elasticdelay.reference import Thresholds, measure_every_state, reference_cells
+from elasticdelay.reference import Thresholds, measure_every_state
 
 from test_reference_check import (WrittenCap, caught_on, cell_of, group, library_from)
 
 pytestmark = pytest.mark.ngspice
+
+#: the 1.8 V cells (the reference also describes the g5v0d10v5 inverter, of another
+#: family and supply)
+CELLS_1V8 = ("INV_X1", "INV_X4", "NAND2_X1", "NOR2_X1", "AOI21_X1")
 
 CORNER = Corner(1.2, 55.0)
 CAP_POINT = (config.PIN_CAP_SLEW, config.PIN_CAP_LOAD)
@@ -40,7 +44,7 @@ def judge(lib, refs, **kw):
 def refs(kit, header):
     th = Thresholds.from_header(header)
     pts = [(CORNER.vdd, CORNER.temp, s, l) for s, l in POINTS]
-    return measure_every_state(reference_cells(), pts, th, kit=kit, driver="own")
+    return measure_every_state(CELLS_1V8, pts, th, kit=kit, driver="own")
 
 
 @pytest.fixture
@@ -79,7 +83,7 @@ def test_every_arc_state_was_measured_with_the_own_driver_edge(refs, capsys):
 
 
 def test_the_honest_library_passes(refs, lib, capsys):
-    v = judge(lib, refs, cells=reference_cells())
+    v = judge(lib, refs, cells=list(CELLS_1V8))
     with capsys.disabled():
         print(f"\n  {v.summary}")
     assert v.passed, v.text()
