@@ -171,7 +171,8 @@ def step_liberty(state: RunState, plan) -> None:
     libs = [p for d in state.libs.values() for p in d.values()]
     # the committed sample of every flavour of the library, run this time or not
     samples = [sample_path(f, plan.corner_of(f)) for f in config.LIBRARY_FLAVOURS]
-    missing = [str(p) for p in samples if not p.exists()]
+    # named by their place in the repository, as the report shows them
+    missing = [str(p.relative_to(REPO)) for p in samples if not p.exists()]
     try:
         # a committed sample has its fresh library's name: a session of its own each
         names = sta_read(libs) if libs else []

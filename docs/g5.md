@@ -275,7 +275,7 @@ that was run.
 The main job's first run of INV_X1_5V0 over the sample above (`elasticdelay run` with
 the g5v0d10v5 flavour in its sample, `ELASTICDELAY_JOBS=8`, working tree at commit
 e428612) did not finish: two ngspice sessions of its comb_arc bench ran for over ten
-minutes.  Run by hand, one point of them (3.15 V, 7.5 C, input slew 0.47 ns, 5.6 fF)
+minutes.  Run alone (its deck taken out of the session), one point of them (3.15 V, 7.5 C, input slew 0.47 ns, 5.6 fF)
 stalled at t = 2.6664 ns, the vertex where the input starts to fall from the supply:
 ngspice printed its time creeping by about 1e-14 s a step, with no error.  Solver
 options tried on that point, each given 40-45 s: method=trap, maxord=2, abstol 1e-12,

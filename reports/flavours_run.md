@@ -1,5 +1,7 @@
 # elasticdelay run report
 
+(The committed-sample paths below are written by their place in the repository; the run wrote them under the clone it ran in.)
+
 ## Run
 
 - command: `run_main(sample={std: INV_X1, lvt: every cell, hvt: every cell}, skip reference, chain, yosys, correlate)` (corner tt_055C_1v20)
@@ -25,7 +27,7 @@
 | unseen points, lvt: every arc-state (11 arc-states of 5 cells; worst <= 5% or 2 ps) | pass | 1056 values, 0 outside; worst NAND2_X1/lvt B->Y [A=1] fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147: error 0.03586 (limit 0.05) |
 | unseen points, hvt: every arc-state (11 arc-states of 5 cells; worst <= 5% or 2 ps) | pass | 1056 values, 0 outside; worst INV_X4/hvt A->Y rise_transition at V=0.9956 T=110.8 slew=0.5844 load=0.01847: error 0.02008 (limit 0.05) |
 | Liberty parse-back (required groups and attributes) | pass | 9 libraries checked; std: INV_X1; lvt: INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1; hvt: INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1 |
-| OpenSTA reads every Liberty with no error or warning | **FAIL** | read ['elasticdelay_std_tt_055C_1v20', 'elasticdelay_std_tt_000C_0v96', 'elasticdelay_std_tt_105C_1v65', 'elasticdelay_std_tt_n20C_1v02', 'elasticdelay_std_tt_085C_1v45', 'elasticdelay_lvt_tt_055C_1v20', 'elasticdelay_lvt_tt_095C_1v30', 'elasticdelay_hvt_tt_055C_1v20', 'elasticdelay_hvt_tt_095C_1v30', 'elasticdelay_std_tt_055C_1v20']; committed samples missing: ['/tmp/edclone/samples/elasticdelay_ |
+| OpenSTA reads every Liberty with no error or warning | **FAIL** | read ['elasticdelay_std_tt_055C_1v20', 'elasticdelay_std_tt_000C_0v96', 'elasticdelay_std_tt_105C_1v65', 'elasticdelay_std_tt_n20C_1v02', 'elasticdelay_std_tt_085C_1v45', 'elasticdelay_lvt_tt_055C_1v20', 'elasticdelay_lvt_tt_095C_1v30', 'elasticdelay_hvt_tt_055C_1v20', 'elasticdelay_hvt_tt_095C_1v30', 'elasticdelay_std_tt_055C_1v20']; committed samples missing: ['samples/elasticdelay_ |
 | ring period vs ngspice (<= 10%) | pass | 5 values, 0 outside; worst ring of 5 INV_X1 (std) at tt_105C_1v65 period: error 0.04269 (limit 0.1) |
 | ring period vs ngspice (<= 10%) | pass | 2 values, 0 outside; worst ring of 5 INV_X1 (lvt) at tt_095C_1v30 period: error 0.07071 (limit 0.1) |
 | ring period vs ngspice (<= 10%) | pass | 2 values, 0 outside; worst ring of 5 INV_X1 (hvt) at tt_095C_1v30 period: error 0.01728 (limit 0.1) |
@@ -33,7 +35,7 @@
 Misses:
 
 ```
-[FAIL] OpenSTA reads every Liberty with no error or warning: read ['elasticdelay_std_tt_055C_1v20', 'elasticdelay_std_tt_000C_0v96', 'elasticdelay_std_tt_105C_1v65', 'elasticdelay_std_tt_n20C_1v02', 'elasticdelay_std_tt_085C_1v45', 'elasticdelay_lvt_tt_055C_1v20', 'elasticdelay_lvt_tt_095C_1v30', 'elasticdelay_hvt_tt_055C_1v20', 'elasticdelay_hvt_tt_095C_1v30', 'elasticdelay_std_tt_055C_1v20']; committed samples missing: ['/tmp/edclone/samples/elasticdelay_lvt_tt_055C_1v20.lib', '/tmp/edclone/samples/elasticdelay_hvt_tt_055C_1v20.lib']
+[FAIL] OpenSTA reads every Liberty with no error or warning: read ['elasticdelay_std_tt_055C_1v20', 'elasticdelay_std_tt_000C_0v96', 'elasticdelay_std_tt_105C_1v65', 'elasticdelay_std_tt_n20C_1v02', 'elasticdelay_std_tt_085C_1v45', 'elasticdelay_lvt_tt_055C_1v20', 'elasticdelay_lvt_tt_095C_1v30', 'elasticdelay_hvt_tt_055C_1v20', 'elasticdelay_hvt_tt_095C_1v30', 'elasticdelay_std_tt_055C_1v20']; committed samples missing: ['samples/elasticdelay_lvt_tt_055C_1v20.lib', 'samples/elasticdelay_hvt_tt_055C_1v20.lib']
 ```
 
 ## Unseen points
