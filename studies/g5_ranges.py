@@ -109,8 +109,8 @@ def run_many(folder: Path, decks: list[tuple[str, str]]) -> dict:
 
 def inv_subckt(name: str, wn: float, wp: float, l: float, nfet: str, pfet: str) -> str:
     return (f".subckt {name} A Y VPWR VGND VPB VNB\n"
-            f"XMN Y A VGND VNB {nfet} w={wn} l={l}\n"
-            f"XMP Y A VPWR VPB {pfet} w={wp} l={l}\n"
+            f"XMN Y A VGND VNB {nfet} w={wn} l={l} {fam.diffusion_text(wn)}\n"
+            f"XMP Y A VPWR VPB {pfet} w={wp} l={l} {fam.diffusion_text(wp)}\n"
             f".ends {name}\n")
 
 

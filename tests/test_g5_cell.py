@@ -27,16 +27,20 @@ from elasticdelay.reference import cells as refcells
 from elasticdelay.reference import cells_5v0
 
 PORTS = ("A", "Y", "VPWR", "VGND", "VPB", "VNB")
-_DEV = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)\s*$")
+_DEV = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)"
+                  r"\s+ad=(\S+)\s+as=(\S+)\s+pd=(\S+)\s+ps=(\S+)\s*$")
 
 
 def netlist_devices(text: str) -> set:
+    """(name, d, g, s, b, model, w, l, ad, as, pd, ps) of each device line; a device
+    line without ad/as/pd/ps fails."""
     out = set()
     for ln in text.splitlines():
-        m = _DEV.match(ln)
-        if m:
-            name, d, g, s, b, model, w, l = m.groups()
-            out.add((name, d, g, s, b, model, float(w), float(l)))
+        if ln.startswith("X"):
+            m = _DEV.match(ln)
+            assert m, ln
+            name, d, g, s, b, model, *nums = m.groups()
+            out.add((name, d, g, s, b, model, *(float(x) for x in nums)))
     return out
 
 
@@ -49,12 +53,39 @@ def test_netlist_renders_with_its_devices():
     assert subckt == [[".subckt", fam.CELL_NAME, *PORTS]]
     assert any(ln.strip() == f".ends {fam.CELL_NAME}" for ln in text.splitlines())
     assert netlist_devices(text) == {
-        ("MN", "Y", "A", "VGND", "VNB", fam.NFET, fam.WN, fam.L),
-        ("MP", "Y", "A", "VPWR", "VPB", fam.PFET, fam.WP, fam.L),
+        ("MN", "Y", "A", "VGND", "VNB", fam.NFET, fam.WN, fam.L, *_diff(fam.WN)),
+        ("MP", "Y", "A", "VPWR", "VPB", fam.PFET, fam.WP, fam.L, *_diff(fam.WP)),
+    }
+    assert netlist_devices(fam.render_netlist()) == {
+        ("MN", "Y", "A", "VGND", "VNB", fam.NFET, 0.8, 0.5, 0.212, 0.212, 2.13, 2.13),
+        ("MP", "Y", "A", "VPWR", "VPB", fam.PFET, 1.8, 0.5, 0.477, 0.477, 4.13, 4.13),
     }
     # the template itself names its devices only as parameters
     raw = fam.netlist_path().read_text()
     assert "${nfet}" in raw and "${pfet}" in raw and "g5v0d10v5 w=" not in raw
+
+
+def _diff(w: float) -> tuple:
+    """ad, as, pd, ps of a device of width w (um) by the family's diffusion_text."""
+    return tuple(float(kv.split("=")[1]) for kv in fam.diffusion_text(w).split())
+
+
+def test_diffusion_text_is_area_and_perimeter():
+    assert fam.diffusion_text(1.0) == "ad=0.265 as=0.265 pd=2.53 ps=2.53"
+    assert fam.diffusion_text(2.0) == "ad=0.53 as=0.53 pd=4.53 ps=4.53"
+
+
+def test_diffusion_length_is_the_kits_contact_rules(kit):
+    """SD_LENGTH = licon.11 (contact to gate) + licon.1 (contact width) + licon.5
+    (diffusion enclosure of the contact), each read from the kit's DRC deck."""
+    deck = (kit.root / "libs.tech" / "klayout" / "drc" / "sky130A.lydrc").read_text()
+    rules = {}
+    for rule in ("licon.1", "licon.5", "licon.11"):
+        m = re.search(rf'output\("{re.escape(rule)}", "{re.escape(rule)} : [^"]*: ([0-9.]+)um"\)', deck)
+        assert m, rule
+        rules[rule] = float(m.group(1))
+    assert rules == {"licon.1": 0.17, "licon.5": 0.04, "licon.11": 0.055}
+    assert fam.SD_LENGTH == pytest.approx(sum(rules.values()), abs=1e-12)
 
 
 def _bins(kit, subckt: str) -> list[dict]:
@@ -112,7 +143,9 @@ def test_reference_description_agrees_with_the_netlist():
             refcells.PWELL: "VNB"}
     mine = {(t.name, node.get(t.drain, t.drain), node.get(t.gate, t.gate),
              node.get(t.source, t.source), node.get(t.bulk, t.bulk),
-             nfet if t.kind == "n" else pfet, t.w, t.l) for t in c.transistors}
+             nfet if t.kind == "n" else pfet, t.w, t.l, round(t.w * t.sd, 6),
+             round(t.w * t.sd, 6), round(2 * (t.w + t.sd), 6), round(2 * (t.w + t.sd), 6))
+            for t in c.transistors}
     assert mine == netlist_devices(fam.render_netlist())
 
 

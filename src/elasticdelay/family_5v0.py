@@ -39,6 +39,28 @@ WN = 0.8
 #: rise / fall 1.263 at 1.4, 1.112 at 1.6, 0.986 at 1.8, 0.878 at 2.0 um); inside the
 #: pfet's bin 1-3 um
 WP = 1.8
+#: source and drain diffusion length (um) beside the gate: the kit's DRC deck
+#: (libs.tech/klayout/drc/sky130A.lydrc) line 383, licon.11 "min. licon spacing to
+#: gate : 0.055um", line 361, licon.1 "width of licon : 0.17um", and line 369,
+#: licon.5 "min. diff enclosure of licon : 0.04um": 0.055 + 0.17 + 0.04.  Each device
+#: is given the drain and source diffusion that length makes (ad = as = W x SD_LENGTH,
+#: pd = ps = 2 (W + SD_LENGTH); the models set permod = 1, the perimeter with the gate
+#: edge).  Why: the g5v0d10v5 models set rbodymod = 1 (50 ohm body resistors); with
+#: ad = as = pd = ps = 0 (the kit subcircuits' defaults) their internal body nodes
+#: carry only the gate-edge junction capacitance, and ngspice-45 crept at about
+#: 1e-14 s a step, with no error, where the input starts to fall from the supply
+#: (docs/g5.md, "The characterisation stalled").  The 1.8 V cells give none (the
+#: kit's hd cell netlists give none either, and their models set rbodymod = 0).
+SD_LENGTH = 0.265
+
+
+def diffusion_text(w: float) -> str:
+    """The ad/as/pd/ps parameters (model units) of a device of width `w` (um)."""
+    a = round(w * SD_LENGTH, 4)
+    p = round(2 * (w + SD_LENGTH), 4)
+    return f"ad={a:g} as={a:g} pd={p:g} ps={p:g}"
+
+
 #: the sizing condition: the nominal supply, 25 C (as the 1.8 V cells: 1.8 V, 25 C)
 SIZE_VDD = 5.0
 SIZE_TEMP = 25.0

@@ -26,6 +26,6 @@
 * The device names are parameters of this netlist: ${nfet} and ${pfet} are filled in
 * with the g5v0d10v5 devices (elasticdelay.family_5v0.render_netlist).
 .subckt INV_X1_5V0 A Y VPWR VGND VPB VNB
-XMN Y A VGND VNB ${nfet} w=0.8 l=0.5
-XMP Y A VPWR VPB ${pfet} w=1.8 l=0.5
+XMN Y A VGND VNB ${nfet} w=0.8 l=0.5 ad=0.212 as=0.212 pd=2.13 ps=2.13
+XMP Y A VPWR VPB ${pfet} w=1.8 l=0.5 ad=0.477 as=0.477 pd=4.13 ps=4.13
 .ends INV_X1_5V0

@@ -60,7 +60,9 @@ class CellDescriptionError(ValueError):
 @dataclass(frozen=True)
 class Transistor:
     """One device: terminals (node names), kind 'n' or 'p', width and length in
-    model units."""
+    model units; `sd`, when positive, the length (um) of its drain and source diffusion
+    beside the gate (the deck then gives it ad = as = w x sd and pd = ps = 2 (w + sd));
+    0 gives none (the kit subcircuits' defaults, ad = as = pd = ps = 0)."""
 
     name: str
     drain: str
@@ -70,12 +72,15 @@ class Transistor:
     kind: str
     w: float
     l: float
+    sd: float = 0.0
 
     def __post_init__(self):
         if self.kind not in ("n", "p"):
             raise CellDescriptionError(f"{self.name}: kind must be 'n' or 'p', not {self.kind!r}")
         if not (self.w > 0 and self.l > 0):
             raise CellDescriptionError(f"{self.name}: w and l must be positive")
+        if not self.sd >= 0:
+            raise CellDescriptionError(f"{self.name}: sd must be 0 or positive")
 
 
 @dataclass(frozen=True)

@@ -3,7 +3,8 @@
 Written here, not read from the product's netlist (src/elasticdelay/cells/
 inv_x1_5v0.spice) and not imported from elasticdelay.cells or elasticdelay.family_5v0:
 the widths and lengths are the project's choice of sizes, as the cell file states them
-in its comment, written again here; the topology and the function are the
+in its comment, written again here (the diffusion beside each gate from the kit's
+DRC rules, as the reference reads them); the topology and the function are the
 reference's own statement.  Sizes are in model units (the kit's library sets
 `.option scale=1.0u`, so `w=0.8 l=0.5` is 0.8 um by 0.5 um).
 
@@ -32,11 +33,18 @@ DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 #: the devices' length (um): the shortest their model bins allow
 LENGTH = 0.5
 
+#: the drain and source diffusion beside each gate (um): a contact's width (0.17)
+#: between its spacing to the gate (0.055) and the diffusion's enclosure of it (0.04),
+#: the kit's DRC rules licon.1, licon.11 and licon.5 (libs.tech/klayout/drc/
+#: sky130A.lydrc).  The project gives these devices diffusion because their models
+#: carry body resistors (rbodymod = 1) and, without it, ngspice-45 stalled on them.
+DIFFUSION = 0.055 + 0.17 + 0.04
+
 #: the inverter: one nfet from Y to the ground, one pfet from Y to the supply, both
 #: gated by A; bulks on the wells
 INV_X1_5V0 = RefCell("INV_X1_5V0", ("A",), "Y", "!A", (
-    Transistor("MN", "Y", "A", GROUND, PWELL, "n", 0.8, LENGTH),
-    Transistor("MP", "Y", "A", POWER, NWELL, "p", 1.8, LENGTH),
+    Transistor("MN", "Y", "A", GROUND, PWELL, "n", 0.8, LENGTH, DIFFUSION),
+    Transistor("MP", "Y", "A", POWER, NWELL, "p", 1.8, LENGTH, DIFFUSION),
 ))
 
 CELLS_5V0 = {INV_X1_5V0.name: INV_X1_5V0}

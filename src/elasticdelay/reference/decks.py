@@ -26,14 +26,19 @@ def node_map(cell: RefCell, pins: dict, prefix: str = "i_") -> dict:
 def transistor_lines(cell: RefCell, flavour: str, pins: dict, suffix: str = "",
                      prefix: str = "i_") -> list[str]:
     """One line per transistor of `cell` (an X line: the kit's devices are
-    subcircuits), nodes mapped by node_map, widths and lengths in model units."""
+    subcircuits), nodes mapped by node_map, widths and lengths in model units; a
+    device with a diffusion length (Transistor.sd) gets its ad/as/pd/ps."""
     nfet, pfet = devices(flavour)
     m = node_map(cell, pins, prefix)
     out = []
     for t in cell.transistors:
         model = nfet if t.kind == "n" else pfet
-        out.append(f"X{t.name}{suffix} {m[t.drain]} {m[t.gate]} {m[t.source]} {m[t.bulk]} "
-                   f"{model} w={t.w:g} l={t.l:g}")
+        line = (f"X{t.name}{suffix} {m[t.drain]} {m[t.gate]} {m[t.source]} {m[t.bulk]} "
+                f"{model} w={t.w:g} l={t.l:g}")
+        if t.sd > 0:
+            area, perim = t.w * t.sd, 2.0 * (t.w + t.sd)
+            line += f" ad={area:.6g} as={area:.6g} pd={perim:.6g} ps={perim:.6g}"
+        out.append(line)
     return out
 
 
