@@ -218,15 +218,12 @@ class Family:
     #: the cells of a flavour's library in this family
     cells: tuple
     #: a time grid (s) the benches' input vertices are written on; 0: as computed.
-    #: The 5 V family's: ngspice-45 stalled (time steps near 1e-14 s for minutes, no
-    #: error) at the start of the second input edge of INV_X1_5V0 at 3.15 V, 7.5 C
-    #: (slew 0.47 ns, 5.6 fF) with the vertices as computed, and ran that point in a
-    #: second with them on a 10 fs grid (1 fs: stalled as before; other solver options
-    #: tried -- trap, maxord=2, abstol, vntol, minbreak, rshunt -- stalled too),
-    #: 2026-12-18.  With the grid, the driver bench stalled the same way at 2.5 V,
-    #: 120 C, at the vertex where the input starts to fall from the supply (gmin, looser
-    #: tolerances, trap, an input capacitor: stalled too): the 5 V flavour is not built
-    #: (UNMET.md)
+    #: The 5 V family's 10 fs grid was set while ngspice-45 stalled on INV_X1_5V0 (time
+    #: steps near 1e-14 s, no error, where the input starts to fall from the supply):
+    #: it ran one stalled point, and the driver bench then stalled elsewhere.  Both
+    #: stalled decks ran once the devices had drain/source diffusion
+    #: (family_5v0.SD_LENGTH; docs/g5.md); the grid stays, moving no vertex by more
+    #: than 5 fs
     pwl_time_grid: float = 0.0
 
 
@@ -257,9 +254,8 @@ FAMILIES = {FAMILY_1V8.name: FAMILY_1V8, FAMILY_5V0.name: FAMILY_5V0}
 #: the threshold flavours and the family each belongs to (elasticdelay.cells.FLAVOURS
 #: holds their devices)
 FLAVOUR_FAMILY = {"std": "1v8", "lvt": "1v8", "hvt": "1v8", _g5.FLAVOUR: "5v0"}
-#: the flavours the main job builds, each into a library of its own.  The g5v0d10v5
-#: flavour is not among them: its characterisation stalls in ngspice-45 (UNMET.md)
-LIBRARY_FLAVOURS = ("std", "lvt", "hvt")
+#: the flavours the main job builds, each into a library of its own
+LIBRARY_FLAVOURS = ("std", "lvt", "hvt", _g5.FLAVOUR)
 
 #: the closed ring's corners of each flavour other than std (std: RING_CORNERS).  The
 #: first, the default corner, was looked at while the std input waveform and
@@ -274,12 +270,31 @@ FLAVOUR_RING_CORNERS = {"lvt": ((1.20, 55.0), (1.30, 95.0)),
 
 #: named samples of the main job: flavour -> the cells characterised afresh.  "full":
 #: every cell of every flavour of the library (the main job's default); "ci": CI's
-#: fixed sample, one cell per flavour besides std's two (every committed library is
-#: checked against the independent reference by the same run)
+#: fixed sample, one cell per 1.8 V flavour besides std's two (every committed
+#: library, the g5v0d10v5 one too, is checked against the independent reference by
+#: the same run).  The g5v0d10v5 inverter's full sample does not fit CI's 30 minutes
+#: beside the rest, so CI characterises it afresh at a reduced fixed sample
+#: (G5_CI_SAMPLE, tests/test_g5_reduced_sample.py) and compares each value with the
+#: main job's run at the same points
 SAMPLES = {
     "full": {f: FAMILIES[FLAVOUR_FAMILY[f]].cells for f in LIBRARY_FLAVOURS},
     "ci": {"std": CI_CELLS, "lvt": ("INV_X1",), "hvt": ("INV_X1",)},
 }
+#: the g5v0d10v5 inverter's reduced fixed sample in CI: nodes of its full sample, the
+#: two ends and one inner node of each axis (3 supplies x 3 temperatures x 3 slews x
+#: 3 loads)
+G5_CI_SAMPLE = {
+    "v_levels": (_g5.FIT_VDD[0], _g5.FIT_VDD[3], _g5.FIT_VDD[-1]),
+    "t_levels": (_g5.FIT_TEMP[0], _g5.FIT_TEMP[3], _g5.FIT_TEMP[-1]),
+    "slews": (_g5.SIM_SLEWS[0], _g5.SIM_SLEWS[4], _g5.SIM_SLEWS[-1]),
+    "loads": (_g5.SIM_LOADS[0], _g5.SIM_LOADS[3], _g5.SIM_LOADS[-1]),
+}
+#: the re-run's limit: the same decks on the same ngspice should give the main job's
+#: values to solver noise; each value within max(0.1%, 0.1 ps) of the main job's (pin
+#: capacitance: max(0.1%, 1 aF)).  The project's choice, set before the first re-run.
+G5_CI_REL = 1e-3
+G5_CI_ABS_NS = 1e-4
+G5_CI_ABS_PF = 1e-6
 
 
 def family_of(flavour: str) -> Family:

@@ -85,17 +85,14 @@ V_RANGE = (2.5, 5.0)
 #: the delay bends most (`levels`: the second difference of the four tables over
 #: 0.05 V steps, relative, is largest in 2.50-2.75 V in all twelve series -- six
 #: (slew, load) nodes at -30 and 120 C -- and falls with the supply but for one band
-#: of one series).  9 level sets x 5 values of V0 were judged by the error of the
-#: cubic spline in u through the levels at the 44 dense supplies off them (every
+#: in each of two series).  9 level sets x 5 values of V0 were judged by the error of
+#: the cubic spline in u through the levels at the 44 dense supplies off them (every
 #: 0.05 V, 12 series, 4 tables), as a fraction of the unseen-point bound.  This set
-#: ("low-bunched p=1.25") has the lowest worst error of the sets bunched towards low
-#: supply (0.205), the lowest 95th percentile of all sets (0.008), and 0.039 off the
-#: one series that holds every set's worst (-30 C, the fastest slew into the smallest
-#: load, whose measured rise transition steps by 2% between 2.60 and 2.65 V: the
-#: driver shape's tail, docs/g5.md).  Uniform levels: 0.177 worst there, 0.097 off
-#: it, 0.010.  No level is the supply of DEFAULT_CORNER or a RING_CORNERS entry.
-#: (`python studies/g5_ranges.py vsweep`, then `levels`.)
-FIT_VDD = (2.5, 2.75, 3.15, 3.55, 4.0, 4.5, 5.0)
+#: ("low-bunched p=1.5") has the lowest worst error of all sets at V0 = 0.6 V (0.030;
+#: 95th percentile 0.010); uniform levels: 0.138 worst, 0.010.  No level is the
+#: supply of DEFAULT_CORNER or a RING_CORNERS entry.  (`python studies/g5_ranges.py
+#: vsweep`, then `levels`, on the cell with its diffusion, docs/g5.md.)
+FIT_VDD = (2.5, 2.65, 3.0, 3.4, 3.85, 4.4, 5.0)
 #: temperatures: the 1.8 V family's (config.FIT_TEMP), over -30..120 C
 FIT_TEMP = (-30.0, -17.5, 7.5, 45.0, 82.5, 120.0)
 
@@ -105,39 +102,39 @@ FIT_TEMP = (-30.0, -17.5, 7.5, 45.0, 82.5, 120.0)
 #: 120 C, pfet 1.032 / 0.931 / 0.762 V), as the 1.8 V family's 0.5 V sits at the
 #: lowest threshold of nfet_01v8 / pfet_01v8 at INV_X1's sizes by the same
 #: measurement (pfet_01v8 at 120 C, 0.502 V).  1.9 V below the lowest supply.  On `levels` the
-#: chosen set's worst error with V0 = 0, 0.3, 0.6, 0.9, 1.2 V was 0.199, 0.202, 0.205,
-#: 0.211, 0.218 of the bound: the choice of V0 moves it little.
+#: chosen set's worst error with V0 = 0, 0.3, 0.6, 0.9, 1.2 V was 0.033, 0.032, 0.030,
+#: 0.028, 0.035 of the bound: the choice of V0 moves it little.
 SPLINE_V0 = 0.6
 #: the values of V0 `levels` compares
 V0_CANDIDATES = (0.0, 0.3, 0.6, 0.9, 1.2)
 
 #: the default corner: inside the range, in neither sample list (between the levels
-#: 3.15 and 3.55 V, and 45 and 82.5 C)
+#: 3.0 and 3.4 V, and 45 and 82.5 C)
 DEFAULT_CORNER = (3.3, 55.0)
 #: supplies the candidate level sets of `levels` keep off
 AVOID_VDD = (3.3,)
-#: ring corners: each in the middle of a supply interval of the sample (2.75-3.15 and
-#: 4.0-4.5 V, where the spline is farthest from its levels), at temperatures inside
-#: intervals of FIT_TEMP, one low and cold, one high and hot.  Chosen after the
-#: sample; nothing has been run at them.
-RING_CORNERS = ((2.95, 0.0), (4.25, 100.0))
+#: ring corners: each in the middle of a supply interval of the sample (3.0-3.4 and
+#: 4.4-5.0 V), at temperatures inside intervals of FIT_TEMP, one low and cold, one
+#: high and hot.  Chosen after the sample; nothing had been run at them when they were
+#: set (2026-12-18).
+RING_CORNERS = ((3.2, 0.0), (4.7, 100.0))
 
 # ------------------------------------------------------------------ slews and loads
 #: `python studies/g5_ranges.py summary` on the edge sweep (ns, pF).  Input
-#: capacitance, driven by a copy and loading one copy: 3.316 fF (2.5 V, -30 C) to
-#: 4.293 fF (5.0 V, 120 C).  Loads: from half the smallest input capacitance, rounded
+#: capacitance, driven by a copy and loading one copy: 3.329 fF to 4.270 fF over
+#: 2.5-5.0 V, -30..120 C.  Loads: from half the smallest input capacitance, rounded
 #: down to 2 digits (0.0016 pF), to 16 times the largest, rounded up (0.069 pF).
-#: Slews: from the fastest edge the cell makes, into 0.0016 pF (0.0195 ns, falling, at
-#: 5.0 V, -30 C), rounded down (0.019 ns), to three times its slowest edge into 16
-#: copies (1.056 ns rising, at 2.5 V, 120 C), rounded up (3.2 ns).  The simulated
+#: Slews: from the fastest edge the cell makes, into 0.0016 pF (0.0232 ns, falling, at
+#: 5.0 V, -30 C), rounded down (0.023 ns), to three times its slowest edge into 16
+#: copies (1.0685 ns rising, at 2.5 V, 120 C), rounded up (3.3 ns).  The simulated
 #: nodes: 9 slews and 7 loads log-spaced over those ranges (6 significant digits),
 #: as many as the 1.8 V family's.
-SIM_SLEWS = (0.019, 0.0360623, 0.0684467, 0.129913, 0.246577, 0.468006, 0.888282, 1.68597, 3.2)
+SIM_SLEWS = (0.023, 0.0427884, 0.0796021, 0.148089, 0.2755, 0.51253, 0.953493, 1.77385, 3.3)
 SIM_LOADS = (0.0016, 0.00299623, 0.00561086, 0.0105071, 0.0196761, 0.0368463, 0.069)
 #: the written index: 21 x 21, log-spaced over the same ranges, 4 significant digits
-SLEW_INDEX = (0.019, 0.02455, 0.03172, 0.04099, 0.05297, 0.06845, 0.08844, 0.1143, 0.1477,
-              0.1908, 0.2466, 0.3186, 0.4117, 0.532, 0.6874, 0.8883, 1.148, 1.483, 1.917,
-              2.476, 3.2)
+SLEW_INDEX = (0.023, 0.02948, 0.03779, 0.04844, 0.0621, 0.0796, 0.102, 0.1308, 0.1677,
+              0.2149, 0.2755, 0.3532, 0.4527, 0.5803, 0.7438, 0.9535, 1.222, 1.567, 2.008,
+              2.574, 3.3)
 LOAD_INDEX = (0.0016, 0.001931, 0.002331, 0.002814, 0.003397, 0.0041, 0.004949, 0.005974,
               0.007211, 0.008705, 0.01051, 0.01268, 0.01531, 0.01848, 0.02231, 0.02693,
               0.0325, 0.03923, 0.04736, 0.05716, 0.069)
@@ -145,30 +142,30 @@ LOAD_INDEX = (0.0016, 0.001931, 0.002331, 0.002814, 0.003397, 0.0041, 0.004949, 
 #: (slew, load) points of the Liberty-vs-independent-reference check at the written
 #: corner, placed as the 1.8 V family's are: off the written index and the simulated
 #: nodes in both axes, one low, one in the middle, the last in the last interval of
-#: each axis (2.476-3.2 ns, 0.05716-0.069 pF)
+#: each axis (2.574-3.3 ns, 0.05716-0.069 pF)
 REFERENCE_SLEW_LOAD = ((0.14, 0.0045), (1.0, 0.024), (2.8, 0.063))
 
 # ------------------------------------------------------------------ bench figures
 #: the pin-capacitance bench's condition: a typical load, four copies' worth (4 x the
-#: input capacitance at the default corner, 3.886 fF, rounded: 0.016 pF), and a
-#: typical slew, the cell's own output transition into four copies there (rise 0.1994,
-#: fall 0.1818 ns; mean rounded to 0.19 ns).  The pin_cap bench there gave
-#: 3.434-4.377 fF over the sample (`verify`).
-PIN_CAP_SLEW = 0.19
-PIN_CAP_LOAD = 0.016
+#: input capacitance at the default corner, 3.874 fF, rounded: 0.015 pF), and a
+#: typical slew, the cell's own output transition into four copies there (rise 0.2074,
+#: fall 0.1889 ns; mean rounded to 0.20 ns).  The pin_cap bench there gave
+#: PIN_CAP_RANGE_FF over the sample (`verify`).
+PIN_CAP_SLEW = 0.2
+PIN_CAP_LOAD = 0.015
 #: the driver bench (decks/driver.spice: the cell driven by a ramp drives a copy,
 #: whose edge, loaded by a copy, is the characterisation's input shape): the ramp's
-#: slew is the cell's own edge into one copy at the default corner (rise 0.0666, fall
-#: 0.0559 ns; mean rounded to 0.061 ns), so the first stage sees an edge of its
+#: slew is the cell's own edge into one copy at the default corner (rise 0.0689, fall
+#: 0.0581 ns; mean rounded to 0.064 ns), so the first stage sees an edge of its
 #: family; the estimate load is the capacitor that gives the same output transition
-#: as one copy there (0.00525 pF, by log-log interpolation over the capacitors of
+#: as one copy there (0.00472 pF, by log-log interpolation over the capacitors of
 #: `edges`; rounded to 0.005 pF).
-DRIVER_RAMP_SLEW = 0.061
+DRIVER_RAMP_SLEW = 0.064
 DRIVER_EST_LOAD = 0.005
 #: rough drive figures for the Cell object (decks.estimate_edge_ns places each point's
 #: first time step, estimate / 200, and its window, 12 x estimate, with them).
 #: c_self: intercept / slope of the rising (slower) output transition over the three
-#: smallest capacitors at 5.0 V, 25 C (2.4 fF).  r_drive: the characterisation needs
+#: smallest capacitors at 5.0 V, 25 C (3.2 fF).  r_drive: the characterisation needs
 #: a point's faster edge >= estimate / 10 (the step at most 1/20 of it) and its slower
 #: edge <= 3 x estimate (the window); over every capacitor and one-copy point of
 #: `edges` that allows 8.0-73 kohm; 24 kohm is the geometric middle, rounded.  With
@@ -177,7 +174,7 @@ DRIVER_EST_LOAD = 0.005
 #: bench).  estimate_edge_ns's constants (threshold 0.55 V, 1.8 V reference) are the
 #: 1.8 V devices'; these figures are fitted through that formula as it stands.
 R_DRIVE_KOHM = 24.0
-C_SELF_PF = 0.0024
+C_SELF_PF = 0.0032
 
 
 def netlist_path() -> Path:

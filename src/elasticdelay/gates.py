@@ -127,6 +127,68 @@ def judge_worst(gate: str, items: list[Item]) -> Verdict:
                    f"{worst.error:.4g} (limit {worst.limit:.4g})")
 
 
+# ------------------------------------------------- a re-run against a committed run
+def _key(row: dict, keys: tuple) -> tuple | None:
+    """The row's key fields, each a finite number rounded to 12 significant digits;
+    None when one is missing or not a finite number."""
+    out = []
+    for k in keys:
+        x = _measured(row.get(k)) if isinstance(row, dict) else None
+        if x is None:
+            return None
+        out.append(float(f"{x:.12g}"))
+    return tuple(out)
+
+
+def judge_rerun(gate: str, committed: list, fresh: list, keys: tuple, values: dict,
+                rel: float) -> Verdict:
+    """Points run afresh against the values a committed run measured at the same points.
+
+    committed, fresh: rows (dicts) holding the `keys` fields (the point) and the
+    `values` fields; values: field -> absolute floor (same unit as the field).  Each
+    committed row needs exactly one fresh row with the same point, and each of its
+    values within max(rel x |committed|, floor) of the committed one.  A committed row
+    with no fresh row, a fresh row that the committed run does not hold, a point given
+    twice, a row without its key fields and a value that is missing or not finite each
+    fail as an item of their own."""
+    items = []
+
+    def index(rows, what):
+        out = {}
+        for j, r in enumerate(rows):
+            k = _key(r, keys)
+            if k is None:
+                items.append(Item(f"{what} row {j}: point {keys} missing or not a number",
+                                  float("nan"), float("nan"), float("inf"), rel, False))
+            elif k in out:
+                items.append(Item(f"{what} point {k} given twice", float("nan"), float("nan"),
+                                  float("inf"), rel, False))
+            else:
+                out[k] = r
+        return out
+
+    old, new = index(committed, "committed"), index(fresh, "fresh")
+    for k, r in old.items():
+        point = ", ".join(f"{n}={x:g}" for n, x in zip(keys, k))
+        if k not in new:
+            items.append(Item(f"{point}: not run afresh", float("nan"), float("nan"),
+                              float("inf"), rel, False))
+            continue
+        for name, floor in values.items():
+            a, b = _measured(new[k].get(name)), _measured(r.get(name))
+            if a is None or b is None or b == 0:
+                items.append(Item(f"{point} {name}", float("nan") if a is None else a,
+                                  float("nan") if b is None else b, float("inf"), rel, False,
+                                  "(value missing or not a finite, non-zero number)"))
+                continue
+            items.append(worst_error_item(f"{point} {name}", a, b, rel=rel, abs_floor=floor))
+    for k in new.keys() - old.keys():
+        items.append(Item(f"{', '.join(f'{n}={x:g}' for n, x in zip(keys, k))}: run afresh, "
+                          "not in the committed run", float("nan"), float("nan"),
+                          float("inf"), rel, False))
+    return judge_worst(gate, items)
+
+
 # ------------------------------------------------- ring periods and whole paths
 def _measured(x) -> float | None:
     """x as a float when it is a real, finite number (not a bool, not text); else None."""
