@@ -45,12 +45,16 @@ WP = 1.8
 #: licon.5 "min. diff enclosure of licon : 0.04um": 0.055 + 0.17 + 0.04.  Each device
 #: is given the drain and source diffusion that length makes (ad = as = W x SD_LENGTH,
 #: pd = ps = 2 (W + SD_LENGTH); the models set permod = 1, the perimeter with the gate
-#: edge).  Why: the g5v0d10v5 models set rbodymod = 1 (50 ohm body resistors); with
-#: ad = as = pd = ps = 0 (the kit subcircuits' defaults) their internal body nodes
-#: carry only the gate-edge junction capacitance, and ngspice-45 crept at about
-#: 1e-14 s a step, with no error, where the input starts to fall from the supply
-#: (docs/g5.md, "The characterisation stalled").  The 1.8 V cells give none (the
-#: kit's hd cell netlists give none either, and their models set rbodymod = 0).
+#: edge).  Why: with ad = as = pd = ps = 0 (the kit subcircuits' defaults) ngspice-45
+#: crept at about 1e-14 s a step, with no error, where the input starts to fall from
+#: the supply, on two of this cell's benches; with this diffusion both ran.  The
+#: stall followed the nfet (with the 1.8 V pfet in its place it stalled, with the
+#: 1.8 V nfet it ran) and went away in a study copy of the nfet's models with
+#: rbodymod = 0 (the kit's models of every device used here set rbodymod = 1, body
+#: resistors of 50 ohm; without diffusion only the gate-edge junction capacitance,
+#: cjswgs, loads their body nodes, and the nfet_g5v0d10v5's is the smallest of them):
+#: docs/g5.md, "The characterisation stalled".  The 1.8 V cells give no diffusion,
+#: as the kit's hd cell netlists give none, and ran every point without it.
 SD_LENGTH = 0.265
 
 

@@ -36,8 +36,8 @@ LENGTH = 0.5
 #: the drain and source diffusion beside each gate (um): a contact's width (0.17)
 #: between its spacing to the gate (0.055) and the diffusion's enclosure of it (0.04),
 #: the kit's DRC rules licon.1, licon.11 and licon.5 (libs.tech/klayout/drc/
-#: sky130A.lydrc).  The project gives these devices diffusion because their models
-#: carry body resistors (rbodymod = 1) and, without it, ngspice-45 stalled on them.
+#: sky130A.lydrc).  The project gives these devices diffusion because, without it,
+#: ngspice-45 stalled on them.
 DIFFUSION = 0.055 + 0.17 + 0.04
 
 #: the inverter: one nfet from Y to the ground, one pfet from Y to the supply, both
