@@ -57,7 +57,12 @@ def nfet_copy(kit, work: Path, name: str, edit) -> str:
     text = (kit.root / "libs.tech" / "combined" / "continuous" / "models_fet.spice").read_text()
     i = text.index(f".subckt  {fam.NFET} ")
     j = text.index(f".ends {fam.NFET}", i) + len(f".ends {fam.NFET}")
-    sub = text[i:j].replace(fam.NFET, f"study_nfet_{name}").replace("nhv_model", f"study_nhv_{name}")
+    # only the subcircuit's own name, its device line and its models are renamed; the
+    # kit's parameters it reads (sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 ...) keep theirs
+    sub = text[i:j].replace("nhv_model", f"study_nhv_{name}")
+    sub = sub.replace(f".subckt  {fam.NFET} ", f".subckt  study_nfet_{name} ", 1)
+    sub = sub.replace(f"M{fam.NFET} ", f"Mstudy_nfet_{name} ", 1)
+    sub = sub.replace(f".ends {fam.NFET}", f".ends study_nfet_{name}", 1)
     new = edit(sub)
     if new == sub:
         raise SystemExit(f"{name}: the edit changed nothing")

@@ -244,6 +244,27 @@ def test_deck_lines_put_every_node_where_it_belongs():
         transistor_lines(get_cell("INV_X1"), "nokit_flavour", {"A": "in", "Y": "out"})
 
 
+def test_deck_lines_give_the_g5_inverter_its_diffusion():
+    """The g5v0d10v5 inverter's devices carry a diffusion length (Transistor.sd): the
+    deck gives each ad = as = w x sd and pd = ps = 2 (w + sd); a device without one
+    gets none."""
+    assert transistor_lines(get_cell("INV_X1_5V0"), "g5v0d10v5", {"A": "in", "Y": "out"}) == [
+        "XMN out in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=0.5 ad=0.212 as=0.212 pd=2.13 ps=2.13",
+        "XMP out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=0.5 ad=0.477 as=0.477 pd=4.13 ps=4.13",
+    ]
+    one = RefCell("ONE", ("A",), "Y", "!A", (
+        Transistor("MN", "Y", "A", GROUND, PWELL, "n", 1.0, 0.15, 0.5),
+        Transistor("MP", "Y", "A", POWER, NWELL, "p", 2.0, 0.15)))
+    assert transistor_lines(one, "std", {"A": "in", "Y": "out"}) == [
+        "XMN out in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.5 as=0.5 pd=3 ps=3",
+        "XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+    ]
+    with pytest.raises(CellDescriptionError, match="sd"):
+        Transistor("MN", "Y", "A", GROUND, PWELL, "n", 1.0, 0.15, -0.1)
+    with pytest.raises(CellDescriptionError, match="sd"):
+        Transistor("MN", "Y", "A", GROUND, PWELL, "n", 1.0, 0.15, float("nan"))
+
+
 def test_unknown_cell_pin_and_state_are_refused():
     from elasticdelay.reference import measure_cell
     with pytest.raises(KeyError):

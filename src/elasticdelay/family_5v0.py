@@ -2,11 +2,11 @@
 devices, at its own supply.  Every number it is characterised with, each chosen from
 a measurement (studies/g5_ranges.py; docs/g5.md gives the runs and their output).
 
-The measurements were run on 2026-12-18 between 05:05 and 05:31 UTC with
-ELASTICDELAY_WORK=/tmp/g5work ELASTICDELAY_JOBS=2, ngspice-45, the kit's tt models
-(combined/sky130.lib.spice), in the working tree with these files added (HEAD
-78947ac, then b22f8ca; `vsweep`, `levels`, `tail` and `verify` were run again on
-b22f8ca's tree and printed the same figures).  "edges" below is
+The figures below are those of the study's run on 2026-12-18 between 08:36 and 08:41
+UTC with ELASTICDELAY_WORK=/tmp/g5work4 ELASTICDELAY_JOBS=3, ngspice-45, the kit's tt
+models (combined/sky130.lib.spice), at commit 681df84, on the cell with its drain and
+source diffusion (SD_LENGTH; the numbers were first chosen on the cell without it,
+and re-chosen by the same rules: docs/g5.md).  "edges" below is
 `python studies/g5_ranges.py edges`: the cell driven by a copy of itself (driven by a
 0.1 ns linear ramp), loaded by 1, 2, 4, 8 or 16 copies or by a capacitor, at 2.5, 3.0,
 3.5, 4.0, 4.5, 5.0 V x -30, 25, 120 C and at the default corner; its input capacitance is the charge its input draws while crossing its
@@ -154,7 +154,7 @@ REFERENCE_SLEW_LOAD = ((0.14, 0.0045), (1.0, 0.024), (2.8, 0.063))
 #: input capacitance at the default corner, 3.874 fF, rounded: 0.015 pF), and a
 #: typical slew, the cell's own output transition into four copies there (rise 0.2074,
 #: fall 0.1889 ns; mean rounded to 0.20 ns).  The pin_cap bench there gave
-#: PIN_CAP_RANGE_FF over the sample (`verify`).
+#: 3.439-4.401 fF over the sample (`verify`).
 PIN_CAP_SLEW = 0.2
 PIN_CAP_LOAD = 0.015
 #: the driver bench (decks/driver.spice: the cell driven by a ramp drives a copy,
@@ -174,7 +174,7 @@ DRIVER_EST_LOAD = 0.005
 #: edge <= 3 x estimate (the window); over every capacitor and one-copy point of
 #: `edges` that allows 8.0-73 kohm; 24 kohm is the geometric middle, rounded.  With
 #: them the project's benches ran every point of `vsweep` and `verify` without a
-#: retry (measured edge / estimate 0.255-1.29 on the arcs, 0.283-0.833 on the driver
+#: retry (measured edge / estimate 0.268-1.272 on the arcs, 0.292-0.827 on the driver
 #: bench).  estimate_edge_ns's constants (threshold 0.55 V, 1.8 V reference) are the
 #: 1.8 V devices'; these figures are fitted through that formula as it stands.
 R_DRIVE_KOHM = 24.0

@@ -25,12 +25,12 @@ and AOI21 X1 -- in three threshold flavours (std: nfet_01v8/pfet_01v8; lvt:
 nfet_01v8_lvt/pfet_01v8_lvt, the pfets at L = 0.35 um, the shortest the kit's lvt pfet
 models bin; hvt: nfet_01v8/pfet_01v8_hvt), each taken through every step with every
 arc and every sensitising state of the side inputs, on a sparse sample of 2,730
-ngspice points per arc-state, into one library per flavour and corner.  The inverter
-on the g5v0d10v5 devices (INV_X1_5V0) has its netlist, its 5 V family's sample and
-ranges chosen from measurement (`family_5v0.py`, docs/g5.md) and the reference's
-description, but its characterisation stalls in ngspice-45, so no library of it is
-written.  That and everything else the specification asks for (the MUX2, later
-releases) is on [UNMET.md](UNMET.md), which CI prints on every run.
+ngspice points per arc-state, into one library per flavour and corner; and the
+inverter on the g5v0d10v5 devices (INV_X1_5V0, the g5v0d10v5 flavour) at its own
+supply, 2.5-5.0 V, with its own sample, ranges and corner chosen from measurement
+(`family_5v0.py`, docs/g5.md), into a library of its own.  Everything else the
+specification asks for (the MUX2, later releases) is on [UNMET.md](UNMET.md), which CI
+prints on every run.
 
 ## What the main job does
 
@@ -79,8 +79,10 @@ releases) is on [UNMET.md](UNMET.md), which CI prints on every run.
    and point; a cell with any miss is left out of the written library (the report
    names it and UNMET.md must name it; tests/test_pipeline.py checks) and the gate
    fails.
-5. **Liberty** at the requested corner (default 1.20 V, 55 C, in neither sample list)
-   and at the ring corners: one library
+5. **Liberty** at the requested corner (default 1.20 V, 55 C, in neither sample list;
+   the requested corner is the 1.8 V flavours'; the g5v0d10v5 library is written at
+   its family's corner, 3.3 V, 55 C, with its own operating_conditions and
+   voltage_map) and at the ring corners: one library
    per flavour (`elasticdelay_<flavour>_<corner>.lib`) holding every cell that passed, each
    multi-input cell with one `timing()` group per side-input state (`when`,
    `sdf_cond`) and one group per related pin with no condition holding, entry by
@@ -100,7 +102,8 @@ releases) is on [UNMET.md](UNMET.md), which CI prints on every run.
    sample: std at five (three of them were looked at while the input waveform and pin
    capacitance were chosen, two were not: `config.RING_CORNERS`), lvt and hvt at 1.20 V
    55 C (looked at, for std) and 1.30 V 95 C (never run before it was set;
-   `config.FLAVOUR_RING_CORNERS`); Yosys maps a 4-bit ripple-carry
+   `config.FLAVOUR_RING_CORNERS`), the g5v0d10v5 inverter at 3.2 V 0 C and 4.7 V
+   100 C (neither run before they were set); Yosys maps a 4-bit ripple-carry
    adder (`synthesis/rca4.v`) onto the std library with ABC, OpenSTA times it, and
    the calculator (`calc/graph.py`) is compared with OpenSTA at every pin of its worst
    paths; the kit correlation of sky130_fd_sc_hd__inv_2 (plain and

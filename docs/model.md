@@ -399,3 +399,6 @@ input into a small load at 0.99 V), on the falling output.  hvt's pull-up at 0.9
 of the largest load reaches several hundred ns), and its points there needed two
 window doublings and a finer step (config.POINT_RETRIES).  Rings in the same run: lvt
 1.20 V 55 C and 1.30 V 95 C within 7.07% (the latter), hvt within 1.73%.
+
+The g5v0d10v5 inverter has a family of its own (supply 2.5-5.0 V, its own slews, loads,
+supplies and V0), chosen by its own study with the same form: docs/g5.md.
