@@ -138,9 +138,14 @@ half-written file.
 other ngspice tests ran beside it, `elasticdelay run --skip reference,correlate`,
 2026-12-18 03:51-04:09 UTC, from the working tree at commit c58d582, seed 20261217)
 ran 29,720 points in 277 sessions and took 18.5 minutes.  The full job then ran again
-from that cache with every step (8 workers, commit e3eb217, 2026-12-18 04:21 UTC; its
-report is `reports/main_job.md`: all 12 gates passed) in about 5 minutes, most of it
-the independent reference and the Magic extraction of the kit correlation.  A single
+from that cache with every step (8 workers, commit e3eb217, 2026-12-18 04:21 UTC: all
+12 gates passed) in about 5 minutes, most of it the independent reference and the Magic
+extraction of the kit correlation.  With the lvt, hvt and g5v0d10v5 libraries (every
+flavour's points from the cache: `ELASTICDELAY_WORK=/tmp/edfinal_work
+ELASTICDELAY_JOBS=8 elasticdelay run --out /tmp/edg5full2`, commit 96bb6e3, 2026-12-18
+09:05-09:16 UTC; its report is `reports/main_job.md`: all 24 gates passed) it took
+about 11 minutes.  The g5v0d10v5 inverter's 2,730 points ran afresh in about 2 minutes
+beside the rest of a 5-worker run (2026-12-18 08:42 UTC, commit 3af98d8).  A single
 wall time on a shared machine is a rough figure; `benchmarks/` gives the runner's
 rates as ratios measured in one run.
 

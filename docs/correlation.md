@@ -90,9 +90,9 @@ histograms, `correlation_errors.csv` with our values and the errors only, and
 | extracted | rise_transition | 16.98 % | 20 % (wider bound, below) | 29.58 % | +13.56 % |
 | extracted | fall_transition | 1.03 % | 10 % | 7.53 % | +1.85 % |
 
-The main job (`elasticdelay run`, 2026-12-17 20:48 UTC, commit d8555aa, its report in
-`reports/main_job.md` and `reports/correlation.md`) gave the same medians to the digits
-shown.
+The main job (`elasticdelay run`, 2026-12-17 20:48 UTC, commit d8555aa; its
+`reports/correlation.md`) gave the same medians to the digits shown, and so did the
+run now in `reports/main_job.md` (2026-12-18 09:05 UTC, commit 96bb6e3).
 
 Under the specification's 10 % the extracted cell_rise and rise_transition fail.
 With the wider bound of this document they pass at 15.0 % and 17.0 % against 20 %:
