@@ -42,7 +42,9 @@ prints on every run.
 2. **Characterise.** Each flavour of `config.LIBRARY_FLAVOURS` and each of its cells
    (`src/elasticdelay/cells/*.spice`, one netlist per cell; the flavour is a parameter
    map, `cells.FLAVOURS`: device names, pfet length and width factor; `--sample ci`
-   characterises CI's fixed sample, `config.SAMPLES`), each arc and each sensitising
+   characterises CI's fixed sample, `config.SAMPLES`; CI characterises the g5v0d10v5
+   inverter afresh at a reduced fixed sample, `config.G5_CI_SAMPLE`, and compares it
+   with the main job's values, `tests/test_g5_reduced_sample.py`), each arc and each sensitising
    state of its side inputs (NAND2, NOR2: one each; AOI21: A1, A2 and three states of
    B1) over its family's sparse sample (`config.Family`; the 5 V family's numbers are
    `family_5v0.py`, chosen from measurement: docs/g5.md).  The 1.8 V family: 7 supplies
