@@ -9,13 +9,18 @@
 * Why: L = 0.5 um is the shortest length the two devices' model bins allow (every
 * bin's lmin is 5e-07 m or more).  The nfet is 0.8 um, inside its bin 0.75-1.0 um off
 * the edges; the pfet width makes the rising delay equal the falling one into four
-* copies of the cell at 5.0 V, 25 C (pfet 1.4 / 1.6 / 1.8 / 2.0 um: rise / fall 1.263 /
-* 1.112 / 0.986 / 0.878), inside its bin 1-3 um.
-* Measured at 5.0 V, 25 C: rising Y 99.02 ps, falling Y 100.42 ps (rise / fall 0.986);
+* copies of the cell at 5.0 V, 25 C (pfet 1.4 / 1.6 / 1.8 / 2.0 um: rise / fall 1.228 /
+* 1.092 / 0.974 / 0.872), inside its bin 1-3 um.
+* Measured at 5.0 V, 25 C: rising Y 101.63 ps, falling Y 104.39 ps (rise / fall 0.974);
 * input capacitance 4.08 fF (A rising) / 3.82 fF (A falling).  At 2.5 V, 25 C the same
-* deck gives 195.01 ps / 145.95 ps (1.336): the pfet's drive falls faster with the
+* deck gives 202.34 ps / 155.15 ps (1.304): the pfet's drive falls faster with the
 * supply than the nfet's.
-* Deck (studies/g5_ranges.py size, 2026-12-18; written under the study's work
+* Drain and source: ad = as = W x 0.265, pd = ps = 2 (W + 0.265) (um^2, um): the
+* diffusion beside a contacted gate by the kit's DRC rules licon.11 + licon.1 +
+* licon.5 (libs.tech/klayout/drc/sky130A.lydrc); without it ngspice-45 stalled on this
+* cell (elasticdelay.family_5v0.SD_LENGTH, docs/g5.md).
+* Deck (studies/g5_ranges.py size, 2026-12-18 08:36 UTC, commit 681df84, every
+* candidate with the diffusion above; written under the study's work
 * folder, ELASTICDELAY_WORK/g5study/size, not kept):
 * .lib combined/sky130.lib.spice tt, .temp 25, a linear ramp of 0.1 ns rail to rail
 * drives a copy of the cell, whose output drives this one through a 0 V probe; four
