@@ -121,8 +121,12 @@ def test_temporary_names_keep_the_suffix_and_differ(tmp_path):
 
 
 _STOPPED_WRITER = r"""
+import signal
 import sys
 from elasticdelay.atomic import atomic_path
+# Ctrl-C's default in Python (KeyboardInterrupt), also when this process was started
+# with SIGINT ignored (a job put in the background by a shell without job control)
+signal.signal(signal.SIGINT, signal.default_int_handler)
 with atomic_path(sys.argv[1]) as tmp:
     with open(tmp, "w") as f:
         f.write("half of a new file")
