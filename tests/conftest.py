@@ -2,6 +2,7 @@
 none of them is skipped when a tool is missing: a check that can't run fails."""
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 import pytest
@@ -22,6 +23,22 @@ def kit():
 @pytest.fixture(scope="session")
 def header(kit):
     return read_header(kit.hd_liberty())
+
+
+@pytest.fixture(scope="session")
+def ci_work(tmp_path_factory):
+    """One work folder (run folders and point cache) shared by the tests that
+    characterise points: a point two tests need is run once (the cache is keyed by the
+    rendered deck, the netlist, the models and the ngspice version, so sharing it
+    changes no value).  ELASTICDELAY_WORK, when set, is used instead."""
+    return Path(os.environ.get("ELASTICDELAY_WORK") or tmp_path_factory.mktemp("ci_work"))
+
+
+@pytest.fixture(scope="session")
+def ci_runner(kit, ci_work):
+    """The session runner over ci_work (its workers: ELASTICDELAY_JOBS, else the cores)."""
+    from elasticdelay.runner import SessionRunner
+    return SessionRunner(kit, work=ci_work)
 
 
 def assert_runner_agrees(tag: str, got: dict, ref, names, agree: float, capsys) -> None:

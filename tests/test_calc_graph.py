@@ -18,7 +18,7 @@ import numpy as np
 import pytest
 
 from elasticdelay.calc import graph as G
-from elasticdelay.calc.paths import arc_eval, find_arc, find_cell
+from elasticdelay.calc.paths import arc_eval, find_arc, find_cell, timing_groups
 from elasticdelay.liberty.tables import TABLES, ArcTables, CellTables, LibraryTables, PinCap
 
 from conftest import CASES
@@ -331,14 +331,21 @@ def test_one_stage_is_the_bilinear_look_up(tin, load):
     t, arr = G.propagate_graph(lib, G.parse_netlist(text, "one"), tin, load)
     aoi = find_cell(lib, "AOI21_X1")
     for oe, cl in (("rise", load[0]), ("fall", load[1])):
-        want_a, want_s = [], []
+        want_a, want_s, per_pin = [], [], []
         for pin in ("A1", "A2", "B1"):
-            arc = find_arc(aoi, pin, "Y")
-            want_a.append(_by_hand(arc.index_1, arc.index_2, arc.tables[f"cell_{oe}"], tin, cl))
-            want_s.append(_by_hand(arc.index_1, arc.index_2, arc.tables[f"{oe}_transition"], tin, cl))
+            # every group of the pin pair, as OpenSTA times them: here the states
+            # alone (this library, not written, holds no group with no condition)
+            groups = timing_groups(aoi, pin, "Y")
+            assert all(g.when is not None for g in groups)
+            d = [_by_hand(g.index_1, g.index_2, g.tables[f"cell_{oe}"], tin, cl) for g in groups]
+            want_a += d
+            want_s += [_by_hand(g.index_1, g.index_2, g.tables[f"{oe}_transition"], tin, cl)
+                       for g in groups]
+            per_pin.append(max(d))
         assert arr["y"][oe] == pytest.approx(max(want_a), rel=1e-12)
         assert t.slew["y"][oe] == pytest.approx(max(want_s), rel=1e-12)
-        assert len({round(x, 12) for x in want_a}) == 3  # the three arcs differ
+        assert len({round(x, 12) for x in per_pin}) == 3  # the three pins differ
+        assert len({round(x, 12) for x in want_a}) == 5  # and the five states
 
 
 def test_bad_values_raise():

@@ -2,8 +2,8 @@
 on a small sample (each arc with its side input held at 1), its models written, a
 Liberty at a corner inside the sample with one timing group per state and the
 unconditional largest-over-states group, checked on read-back and read by OpenSTA
-with no warning.  (The main job does not characterise NAND2 yet: UNMET.md.)"""
-import os
+with no warning.  Its sample is tests/test_faults.py's, in the work folder the tests
+share (conftest.ci_work): the NAND2 control there runs the same points, once."""
 import subprocess
 import sys
 
@@ -21,13 +21,12 @@ CORNER = Corner(1.3, 45.0)
 
 
 @pytest.fixture(scope="module")
-def nand2_lib(tmp_path_factory):
+def nand2_lib(tmp_path_factory, ci_work):
     out = tmp_path_factory.mktemp("nand2")
-    work = os.environ.get("ELASTICDELAY_WORK") or str(out / "work")
-    base = [sys.executable, "-m", "elasticdelay", "--work", work]
+    base = [sys.executable, "-m", "elasticdelay", "--work", str(ci_work)]
     r = subprocess.run(base + ["characterise", "--cell", "NAND2_X1", "--out", str(out),
-                               "--vdd-levels", "1.1,1.3,1.5", "--temps", "20,45,70",
-                               "--slews", "0.02,0.1,0.5", "--loads", "0.002,0.01,0.05"],
+                               "--vdd-levels", "1.1,1.25,1.4", "--temps", "20,45,70",
+                               "--slews", "0.02,0.05,0.5", "--loads", "0.002,0.005,0.05"],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     models = sorted((out / "models").glob("NAND2_X1_std.arc*.model.json.gz"))

@@ -18,7 +18,9 @@ from elasticdelay.cells import CELLS, FLAVOURS, INV_X1, Arc, Flavour, size_pfets
 from elasticdelay.kit import require_tool
 from elasticdelay.liberty.check import _truth, _unateness
 
-NEW = ("INV_X4", "NAND2_X1", "NOR2_X1", "AOI21_X1")
+NEW = ("INV_X4", "NAND2_X1", "NOR2_X1", "AOI21_X1", "MUX2_X1")
+#: the unateness of Y in each input, over all the other inputs' values
+UNATENESS = {"MUX2_X1": {"A0": "positive_unate", "A1": "positive_unate", "S": "non_unate"}}
 
 
 def evaluate(func: str, values: dict) -> int:
@@ -63,10 +65,38 @@ def test_netlist_renders_with_the_flavours_devices(name, flavour):
     for d in devices:
         assert len(d) == 8, d
         assert d[4] == ("VNB" if d[5] == nfet else "VPB"), d
-        assert d[2] in cell.inputs, d          # every gate is an input pin
+        # every gate is an input pin, or (the MUX2) a node its own inner stage drives
+        assert d[2] in cell.inputs or d[2] in INNER_GATES.get(name, ()), d
+        # an input pin is only ever a gate (never a drain or a source)
+        assert not {d[1], d[3]} & set(cell.inputs), d
         w = float(d[6].split("=")[1])
         assert d[6].startswith("w=") and w >= 0.42 and round(w * 100) == pytest.approx(w * 100)
         assert d[7] == ("l=0.15" if d[5] == nfet else f"l={fl.pl}"), d
+
+
+#: the inner nodes a cell's own stages drive that gate its devices (the MUX2: S's
+#: complement sb, and m, the transmission gates' output into the output inverter)
+INNER_GATES = {"MUX2_X1": ("sb", "m")}
+
+
+@pytest.mark.parametrize("flavour", sorted(FLAVOURS))
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_the_output_is_driven_by_a_gate(name, flavour):
+    """The output is a drain or source only of devices that join it to a rail (an
+    inverter's or a gate's pull-up and pull-down stacks end on Y), never a pass device
+    between two signal nodes with no rail (a transmission gate on Y): every device on
+    Y has a rail or an inner stack node on its other side, and for the MUX2 exactly
+    INV X1's two devices to the rails."""
+    cell = CELLS[name]
+    devices = [ln.split() for ln in cell.render(flavour).splitlines() if ln.upper().startswith("XM")]
+    on_y = [d for d in devices if "Y" in (d[1], d[3])]
+    assert on_y, name
+    for d in on_y:
+        other = d[3] if d[1] == "Y" else d[1]
+        assert other not in cell.inputs, d
+    if name == "MUX2_X1":
+        assert sorted((d[0], d[1], d[2], d[3]) for d in on_y) == [
+            ("XMNY", "Y", "m", "VGND"), ("XMPY", "Y", "m", "VPWR")]
 
 
 #: today's std circuit lines of each netlist (the committed std library was made with
@@ -100,6 +130,20 @@ STD_LINES = {
                  "XMPA2 n_p A2 VPWR VPB sky130_fd_pr__pfet_01v8 w=3.4 l=0.15",
                  "XMPB1 Y B1 n_p VPB sky130_fd_pr__pfet_01v8 w=2.8 l=0.15",
                  ".ends AOI21_X1"],
+    "MUX2_X1": [".subckt MUX2_X1 A0 A1 S Y VPWR VGND VPB VNB",
+                "XMNA0 a0b A0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                "XMPA0 a0b A0 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15",
+                "XMNA1 a1b A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                "XMPA1 a1b A1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15",
+                "XMNS sb S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                "XMPS sb S VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15",
+                "XMN0 a0b sb m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                "XMP0 m S a0b VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15",
+                "XMN1 a1b S m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                "XMP1 m sb a1b VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15",
+                "XMNY Y m VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                "XMPY Y m VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15",
+                ".ends MUX2_X1"],
 }
 
 
@@ -197,12 +241,14 @@ def test_port_list_matches_the_subckt_line(name):
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_function_is_accepted_by_the_liberty_checker(name):
     """check.py's own helpers parse the function, find the cell's inputs in it, and
-    call it negative unate in every input."""
+    call it negative unate in every input (the MUX2: positive unate in A0 and A1,
+    non-unate in S)."""
     cell = CELLS[name]
     expr, fvars = _truth(cell.functions["Y"])
     assert fvars == sorted(cell.inputs)
     for pin in cell.inputs:
-        assert _unateness(expr, list(cell.inputs), pin) == "negative_unate"
+        want = UNATENESS.get(name, {}).get(pin, "negative_unate")
+        assert _unateness(expr, list(cell.inputs), pin) == want, (name, pin)
 
 
 def test_functions_truth_tables():
@@ -212,6 +258,7 @@ def test_functions_truth_tables():
         "NAND2_X1": lambda v: 1 - (v["A"] & v["B"]),
         "NOR2_X1": lambda v: 1 - (v["A"] | v["B"]),
         "AOI21_X1": lambda v: 1 - ((v["A1"] & v["A2"]) | v["B1"]),
+        "MUX2_X1": lambda v: v["A1"] if v["S"] else v["A0"],
     }
     for name, f in want.items():
         cell = CELLS[name]
@@ -221,18 +268,37 @@ def test_functions_truth_tables():
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
-def test_every_arc_is_sensitised_and_negative_unate(name):
-    """With the arc's side inputs held, Y is 1 with the related pin at 0 and 0 with it
-    at 1: toggling the pin toggles Y, and Y falls when it rises."""
+def test_every_arc_is_sensitised_in_its_sense(name):
+    """With the arc's side inputs held, toggling the related pin toggles Y: a
+    negative-unate arc's Y is 1 with the pin at 0 and 0 with it at 1, a positive-unate
+    arc's the other way (the MUX2's A0, A1, and S with A0 = 0, A1 = 1)."""
     cell = CELLS[name]
     for arc in cell.arcs:
-        assert arc.pin == "Y" and arc.sense == "negative_unate"
+        assert arc.pin == "Y" and arc.sense in ("negative_unate", "positive_unate")
         held = arc.state
         assert set(held) == set(cell.inputs) - {arc.related_pin}, arc.label
         assert [q for q, _ in arc.side_inputs] == [q for q in cell.inputs if q != arc.related_pin]
         lo = evaluate(cell.functions["Y"], {**held, arc.related_pin: 0})
         hi = evaluate(cell.functions["Y"], {**held, arc.related_pin: 1})
-        assert (lo, hi) == (1, 0), (arc.label, lo, hi)
+        want = (1, 0) if arc.sense == "negative_unate" else (0, 1)
+        assert (lo, hi) == want, (arc.label, arc.sense, lo, hi)
+
+
+def test_the_mux2_arcs_and_senses_named_by_the_issue():
+    """A0 (S = 0; A1 = 0 and 1) and A1 (S = 1; A0 = 0 and 1) positive unate; S positive
+    unate with A0 = 0, A1 = 1 and negative unate with A0 = 1, A1 = 0."""
+    got = sorted((a.related_pin, tuple(sorted(a.state.items())), a.sense)
+                 for a in CELLS["MUX2_X1"].arcs)
+    assert got == sorted([
+        ("A0", (("A1", 0), ("S", 0)), "positive_unate"),
+        ("A0", (("A1", 1), ("S", 0)), "positive_unate"),
+        ("A1", (("A0", 0), ("S", 1)), "positive_unate"),
+        ("A1", (("A0", 1), ("S", 1)), "positive_unate"),
+        ("S", (("A0", 0), ("A1", 1)), "positive_unate"),
+        ("S", (("A0", 1), ("A1", 0)), "negative_unate")])
+    s = {a.sense: a for a in CELLS["MUX2_X1"].arcs if a.related_pin == "S"}
+    assert s["positive_unate"].when == "!A0 & A1" and s["negative_unate"].when == "A0 & !A1"
+    assert s["negative_unate"].sdf_cond == "A0 == 1'b1 && A1 == 1'b0"
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -272,6 +338,12 @@ def test_when_and_state_name_of_each_state():
         ("AOI21_X1", "B1", "A1=0 A2=0"): ("!A1 & !A2", "A1 == 1'b0 && A2 == 1'b0", "B1->Y [A1=0 A2=0]"),
         ("AOI21_X1", "B1", "A1=0 A2=1"): ("!A1 & A2", "A1 == 1'b0 && A2 == 1'b1", "B1->Y [A1=0 A2=1]"),
         ("AOI21_X1", "B1", "A1=1 A2=0"): ("A1 & !A2", "A1 == 1'b1 && A2 == 1'b0", "B1->Y [A1=1 A2=0]"),
+        ("MUX2_X1", "A0", "A1=0 S=0"): ("!A1 & !S", "A1 == 1'b0 && S == 1'b0", "A0->Y [A1=0 S=0]"),
+        ("MUX2_X1", "A0", "A1=1 S=0"): ("A1 & !S", "A1 == 1'b1 && S == 1'b0", "A0->Y [A1=1 S=0]"),
+        ("MUX2_X1", "A1", "A0=0 S=1"): ("!A0 & S", "A0 == 1'b0 && S == 1'b1", "A1->Y [A0=0 S=1]"),
+        ("MUX2_X1", "A1", "A0=1 S=1"): ("A0 & S", "A0 == 1'b1 && S == 1'b1", "A1->Y [A0=1 S=1]"),
+        ("MUX2_X1", "S", "A0=0 A1=1"): ("!A0 & A1", "A0 == 1'b0 && A1 == 1'b1", "S->Y [A0=0 A1=1]"),
+        ("MUX2_X1", "S", "A0=1 A1=0"): ("A0 & !A1", "A0 == 1'b1 && A1 == 1'b0", "S->Y [A0=1 A1=0]"),
     }
 
 
@@ -369,10 +441,27 @@ def test_dc_truth_table(tmp_path, kit, flavour):
             cases.append((cell.name, v, evaluate(cell.functions["Y"], v)))
     lines += [".control", "op", *[f"print v(y{k})" for k in range(len(cases))], ".endc", ".end"]
     out = ngspice(tmp_path, "dc", "\n".join(lines) + "\n")
-    assert len(cases) == 2 + 2 + 4 + 4 + 8
+    assert len(cases) == 2 + 2 + 4 + 4 + 8 + 8
     for k, (name, v, want) in enumerate(cases):
         y = number(out, f"v(y{k})")
         assert abs(y - want * VDD) <= 0.1 * VDD, (name, v, y)
+
+
+def arc_bench(lines: list, meas: list, cell, arc, k: int, load: float) -> None:
+    """Bench k of one arc-state: the ramp on its related pin (rising at T0, falling at
+    T1), its side inputs tied to their rails, `load` on Y; measures f<k> (Y falling) and
+    r<k> (Y rising), each from the input edge that makes it (the arc's sense)."""
+    inn, out = f"i{k}", f"o{k}"
+    lines.append(f"VI{k} {inn} 0 pwl(0 0 {T0} 0 {T0 + RAMP} {VDD} {T1} {VDD} {T1 + RAMP} 0)")
+    nodes = {q: "hi" if b else "lo" for q, b in arc.state.items()}
+    nodes[arc.related_pin] = inn
+    lines.append(instance(cell, k, nodes, out))
+    lines.append(f"C{k} {out} 0 {load}")
+    pos = arc.sense == "positive_unate"
+    meas.append(f".meas tran f{k} trig v({inn}) val={VDD / 2} {'fall' if pos else 'rise'}=1 "
+                f"targ v({out}) val={VDD / 2} fall=1")
+    meas.append(f".meas tran r{k} trig v({inn}) val={VDD / 2} {'rise' if pos else 'fall'}=1 "
+                f"targ v({out}) val={VDD / 2} rise=1")
 
 
 @pytest.fixture(scope="module", params=sorted(FLAVOURS))
@@ -388,24 +477,14 @@ def drive(request, tmp_path_factory, kit):
     for cell in CELLS.values():
         load = LOAD * (4 if cell.name == "INV_X4" else 1)
         for arc in cell.arcs:
-            k = len(benches)
-            inn, out = f"i{k}", f"o{k}"
-            lines.append(f"VI{k} {inn} 0 pwl(0 0 {T0} 0 {T0 + RAMP} {VDD} {T1} {VDD} {T1 + RAMP} 0)")
-            nodes = {q: "hi" if b else "lo" for q, b in arc.state.items()}
-            nodes[arc.related_pin] = inn
-            lines.append(instance(cell, k, nodes, out))
-            lines.append(f"C{k} {out} 0 {load}")
-            meas.append(f".meas tran f{k} trig v({inn}) val={VDD / 2} rise=1 "
-                        f"targ v({out}) val={VDD / 2} fall=1")
-            meas.append(f".meas tran r{k} trig v({inn}) val={VDD / 2} fall=1 "
-                        f"targ v({out}) val={VDD / 2} rise=1")
+            arc_bench(lines, meas, cell, arc, len(benches), load)
             benches.append((cell.name, arc.label))
     lines += [f".tran 0.5p {TSTOP} 0 0.5p", *meas, ".end"]
     out = ngspice(tmp_path, "drive", "\n".join(lines) + "\n")
     res = {}
     for k, key in enumerate(benches):
         rise, fall = number(out, f"r{k}"), number(out, f"f{k}")
-        assert 0 < rise < T1 - T0 and 0 < fall < TSTOP - T1, (key, rise, fall)
+        assert 0 < rise < T1 - T0 + RAMP and 0 < fall < TSTOP - T1, (key, rise, fall)
         res[key] = (rise, fall)
     return res
 
@@ -433,3 +512,46 @@ def test_x4_into_four_loads_is_inv_x1_into_one(drive):
     rise, fall = drive[("INV_X4", "A->Y")]
     assert abs(rise / inv_rise - 1) <= 0.25, ("rise", rise / inv_rise)
     assert abs(fall / inv_fall - 1) <= 0.25, ("fall", fall / inv_fall)
+
+
+@pytest.fixture(scope="module", params=sorted(FLAVOURS))
+def mux_slopes(request, tmp_path_factory, kit):
+    """(flavour, {(cell, arc label): (rising-Y slope, falling-Y slope)}): the 50%-50%
+    delay's slope over the load, (d(20 fF) - d(10 fF)) / 10 fF, of INV X1 and of every
+    MUX2 X1 arc-state, in one flavour at 1.8 V, 25 C, tt, linear input ramp of 100 ps
+    rail to rail (the deck mux2_x1.spice's comment describes)."""
+    flavour = request.param
+    tmp_path = tmp_path_factory.mktemp(f"mux_slope_{flavour}")
+    lines = head(kit, "test_cells: load slope of INV X1 and MUX2 X1", flavour)
+    benches, meas = [], []
+    for load in (LOAD, 2 * LOAD):
+        for cell in (CELLS["INV_X1"], CELLS["MUX2_X1"]):
+            for arc in cell.arcs:
+                arc_bench(lines, meas, cell, arc, len(benches), load)
+                benches.append((load, cell.name, arc.label))
+    lines += [f".tran 0.5p {TSTOP} 0 0.5p", *meas, ".end"]
+    out = ngspice(tmp_path, "slope", "\n".join(lines) + "\n")
+    d = {key: (number(out, f"r{k}"), number(out, f"f{k}")) for k, key in enumerate(benches)}
+    slopes = {}
+    for (load, name, label), (r1, f1) in d.items():
+        if load != LOAD:
+            continue
+        r2, f2 = d[(2 * LOAD, name, label)]
+        assert r2 > r1 > 0 and f2 > f1 > 0, (name, label, r1, r2, f1, f2)
+        slopes[(name, label)] = ((r2 - r1) / LOAD, (f2 - f1) / LOAD)
+    return flavour, slopes
+
+
+@pytest.mark.ngspice
+def test_mux2_drive_is_inv_x1s(mux_slopes):
+    """Every MUX2 X1 arc-state drives its load as INV X1 of the same flavour does: its
+    delay's slope over the load within 25% of INV X1's, rising and falling (the
+    netlist's comment gives the measured figures, 1.001-1.181)."""
+    flavour, slopes = mux_slopes
+    inv_r, inv_f = slopes[("INV_X1", "A->Y")]
+    arcs = [k for k in slopes if k[0] == "MUX2_X1"]
+    assert len(arcs) == 6
+    for key in arcs:
+        r, f = slopes[key]
+        assert abs(r / inv_r - 1) <= 0.25, (flavour, key, "rise", r / inv_r)
+        assert abs(f / inv_f - 1) <= 0.25, (flavour, key, "fall", f / inv_f)

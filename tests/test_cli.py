@@ -324,3 +324,42 @@ def test_a_bad_sample_name_is_one_line_and_exit_2(sample, capsys, tmp_path):
     err = capsys.readouterr().err.strip()
     assert rc == 2 and len(err.splitlines()) == 1
     assert "--sample" in err and "unknown sample" in err, err
+
+
+def test_an_arc_state_the_cell_does_not_have(tmp_path):
+    """characterise --arc names one of the cell's arc-states by its label; another label
+    (a state that is not the cell's, or a pin of another cell) is one line, exit 2,
+    naming it and the cell's arc-states, before anything runs."""
+    for label in ("S->Y [A0=1 A1=1]", "A->Y"):
+        r = run("characterise", "--cell", "MUX2_X1", "--arc", label, "--out", str(tmp_path))
+        assert r.returncode == 2, r.stderr
+        lines = r.stderr.strip().splitlines()
+        assert len(lines) == 1 and repr(label) in lines[0] and "S->Y [A0=0 A1=1]" in lines[0]
+        assert not (tmp_path / "models").exists()
+
+
+def test_run_help_names_every_flavour_of_the_main_job():
+    r = run("run", "--help")
+    assert r.returncode == 0
+    text = " ".join(r.stdout.split())
+    for word in ("std", "lvt", "hvt", "g5v0d10v5"):
+        assert word in text
+    assert "INV X1 std" not in text
+
+
+def test_characterise_defaults_to_the_flavours_own_family():
+    """characterise's sample defaults are the flavour's family's: the g5v0d10v5
+    inverter at its own 2.5-5.0 V supplies and slews, a 1.8 V flavour at the 1.8 V
+    family's; a level given on the command line stands."""
+    from elasticdelay import config
+    from elasticdelay.cli import _grid, parser
+    g5 = _grid(parser().parse_args(["characterise", "--cell", "INV_X1_5V0",
+                                    "--flavour", "g5v0d10v5"]))
+    fam = config.family_of("g5v0d10v5")
+    assert g5["v_levels"] == tuple(fam.fit_vdd) and g5["slews"] == tuple(fam.sim_slews)
+    assert g5["v_levels"][-1] == 5.0 and g5["v_levels"] != tuple(config.FIT_VDD)
+    std = _grid(parser().parse_args(["characterise", "--cell", "MUX2_X1", "--flavour", "hvt"]))
+    assert std["v_levels"] == tuple(config.FIT_VDD) and std["loads"] == tuple(config.SIM_LOADS)
+    given = _grid(parser().parse_args(["characterise", "--flavour", "g5v0d10v5",
+                                       "--vdd-levels", "3,4"]))
+    assert given["v_levels"] == (3.0, 4.0) and given["t_levels"] == tuple(fam.fit_temp)

@@ -128,15 +128,21 @@ BENCH = Bench(kind="driver", cell=INV_X1, arc=INV_X1.arcs[0], flavour="std", hea
 VDD, TSTOP = 1.2, 1e-8
 
 
+#: the count limit the fake points ran under, and the count of time points they took
+LIMIT, NPTS = 50000, 10400
+
+
 def _block(first_ts, second_ts, first_end, second_end):
-    vals = {"tend": TSTOP, "v_settle_first": first_end, "v_settle_second": second_end}
+    vals = {"tend": TSTOP, "npts": NPTS, "v_settle_first": first_end,
+            "v_settle_second": second_end}
     vals.update({f"a_{k}": t for k, t in enumerate(first_ts)})
     vals.update({f"b_{k}": t for k, t in enumerate(second_ts)})
     return {"values": vals, "errors": [], "complete": True}
 
 
 def _job(in1, in2, tmax=1e-13, knobs=Knobs(), tries=0):
-    meta = dict(tmax=tmax, tstop=TSTOP, vdd=VDD, in1=in1, in2=in2, out1=in2, out2=in1)
+    meta = dict(tmax=tmax, tstop=TSTOP, vdd=VDD, in1=in1, in2=in2, out1=in2, out2=in1,
+                count_limit=LIMIT)
     return SimpleNamespace(point=Point(VDD, 25.0, 0.03, 0.004), knobs=knobs, tries=tries, meta=meta)
 
 
@@ -240,3 +246,87 @@ def test_a_failed_point_names_cell_flavour_arc_state_and_point():
     msg = str(e.value)
     for part in ("NAND2_X1", "hvt", "B->Y", "[A=1]", "V=1.2", "T=25", "slew=0.03", "load=0.004"):
         assert part in msg, (part, msg)
+
+
+# ---------------------------------------------------- the count limit of a point
+def test_a_point_that_reached_the_count_limit_is_a_named_failed_point():
+    """A point whose transient took as many time points as its count limit (ngspice's
+    `stop after` halted it: the transient stops short, and the .meas after it fail)
+    fails, naming cell, flavour, arc, state and point and the limit; never a retry or
+    a value.  Just below the limit, the same block reads as before."""
+    from elasticdelay.cells import NAND2_X1
+    b = Bench(kind="driver", cell=NAND2_X1, arc=NAND2_X1.arcs[1], flavour="hvt",
+              header=HEADER, model_lib="(none)", process="tt", netlist_file="(none)")
+    block = _block(RISE_TS, FALL_TS, VDD, 0.0)
+    block["values"]["npts"] = LIMIT
+    block["values"]["tend"] = 0.3 * TSTOP
+    block["errors"] = ["Error: measure  b_3  trig(TARG) : out of interval"]
+    with pytest.raises(SimulationError, match="reached the count limit of 50000 time points") as e:
+        judge_point(b, _job("rise", "fall"), block)
+    for part in ("NAND2_X1", "hvt", "B->Y", "[A=1]", "V=1.2", "T=25", "slew=0.03", "load=0.004"):
+        assert part in str(e.value), (part, str(e.value))
+    # the same point one time point under the limit, every value there: read as usual
+    ok = _block(RISE_TS, FALL_TS, VDD, 0.0)
+    ok["values"]["npts"] = LIMIT - 1
+    assert judge_point(BENCH, _job("rise", "fall"), ok)[0] == "ok"
+
+
+@pytest.mark.parametrize("what", ["npts", "count_limit"])
+def test_a_point_without_its_count_or_limit_fails(what):
+    """A block with no count of time points, or a deck rendered with no count limit,
+    is never read as a pass."""
+    block = _block(RISE_TS, FALL_TS, VDD, 0.0)
+    job = _job("rise", "fall")
+    if what == "npts":
+        del block["values"]["npts"]
+    else:
+        del job.meta["count_limit"]
+    with pytest.raises(SimulationError, match="count"):
+        judge_point(BENCH, job, block)
+
+
+def test_every_session_deck_carries_its_count_limit():
+    """Each of the three session templates stops its transient after the point's count
+    limit (decks.count_limit: COUNT_FACTOR x tstop / tmax, at least COUNT_MIN), prints
+    the count it took, and deletes the stop before the next point."""
+    from elasticdelay import decks
+    from elasticdelay.decks import count_limit, split_template, template_text
+    for kind in ("comb_arc", "pin_cap", "driver"):
+        _h, block, _t = split_template(template_text(kind))
+        lines = [ln.strip() for ln in block.splitlines()]
+        i = lines.index("stop after ${count_limit}")
+        assert lines[i + 1].startswith("tran "), kind
+        assert "let npts = length(time)" in lines and "print npts" in lines, kind
+        assert lines.index("delete all") < lines.index("destroy all"), kind
+    assert count_limit(1e-8, 1e-12) == int(config.COUNT_FACTOR * 1e4)
+    assert count_limit(1e-9, 1e-9) == config.COUNT_MIN
+    for bad in ((0.0, 1e-12), (1e-9, 0.0), (-1e-9, 1e-12)):
+        with pytest.raises(ValueError):
+            count_limit(*bad)
+    # the rendered point: its limit is count_limit of its own tstop and tmax
+    b = Bench(kind="comb_arc", cell=INV_X1, arc=INV_X1.arcs[0], flavour="std", header=HEADER,
+              model_lib="(none)", process="tt", netlist_file="(none)")
+    head, blk, meta = decks.render_point(b, Point(1.2, 25.0, 0.1, 0.01), 0)
+    assert meta["count_limit"] == count_limit(meta["tstop"], meta["tmax"])
+    assert f"stop after {meta['count_limit']}" in blk
+
+
+def test_an_output_short_of_its_rail_fails_naming_the_level_it_ended_at():
+    """After the allowed retries, a point whose output did not reach its rail fails,
+    naming the level each unsettled edge ended at, its rail and the tolerance (1% of
+    the supply): a value, so that a cell whose output stops short (an nfet-only pass)
+    is named by it.  The driver bench's node follows the input's edges."""
+    from elasticdelay.runner.reading import settle_text
+    block = _block(RISE_TS, FALL_TS, VDD, 0.3)
+    with pytest.raises(SimulationError) as e:
+        judge_point(BENCH, _job("rise", "fall", tries=config.POINT_RETRIES), block)
+    msg = str(e.value)
+    assert "output not settled after" in msg
+    assert f"the second edge (fall) ended at v(out) = 0.3 V, its rail 0 V +- {0.01 * VDD:.6g} V" in msg
+    assert "first edge" not in msg
+    meta = dict(vdd=1.0, out1="rise", out2="fall")
+    assert settle_text({"v_settle_first": 0.5, "v_settle_second": 0.0}, meta, ("out1", "out2"),
+                       0.01) == "the first edge (rise) ended at v(out) = 0.5 V, its rail 1 V +- 0.01 V"
+    assert "no value" in settle_text({"v_settle_second": 0.0}, meta, ("out1", "out2"), 0.01)
+    assert settle_text({"v_settle_first": 0.995, "v_settle_second": 0.005}, meta,
+                       ("out1", "out2"), 0.01) == "every edge within its rail's tolerance"

@@ -61,6 +61,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -86,7 +87,12 @@ FAULTS = sorted(p.stem for p in (CASES / "faults").glob("*.patch"))
 FAULT_FORM = {"vdd2_sign_flipped": "quadratic"}
 #: the cell each fault's copy characterises (INV_X1 unless named)
 FAULT_CELL = {"nand2_series_length_doubled": "NAND2_X1",
-              "lvt_nfet_card_in_one_cell": "NAND2_X1"}
+              "lvt_nfet_card_in_one_cell": "NAND2_X1",
+              "mux2_a1_pass_pfet_removed": "MUX2_X1"}
+#: the faults whose cell's output, on the arc they degrade, never reaches its rail: the
+#: copy's characterisation stops at that arc's first point, naming it and the level its
+#: output ended at (test_a_fault_that_leaves_the_output_short_of_its_rail)
+SHORT_OF_RAIL = {"mux2_a1_pass_pfet_removed": "A1->Y"}
 FORMS = ("spline", "quadratic")
 #: the small sample of the fault runs, and the corner written from it.  Its middle
 #: slew and load are the pin-capacitance condition (config.PIN_CAP_SLEW, PIN_CAP_LOAD),
@@ -102,7 +108,8 @@ CORNER = Corner(1.2, 55.0)
 def test_every_fault_of_the_issue_has_a_patch():
     assert FAULTS == sorted(["nfet_length_doubled", "rise_fall_swapped", "temperature_in_kelvin",
                              "unit_off_by_1000", "vdd2_sign_flipped", "wrong_timing_sense",
-                             "nand2_series_length_doubled", "lvt_nfet_card_in_one_cell"])
+                             "nand2_series_length_doubled", "lvt_nfet_card_in_one_cell",
+                             "mux2_a1_pass_pfet_removed"])
     for name in FAULTS:
         first = (CASES / "faults" / f"{name}.patch").read_text().splitlines()[0]
         assert first.startswith("Deliberate test bug")
@@ -212,9 +219,10 @@ def _run_copy(src: Path, out: Path, work: Path, form: str = "spline", cell: str 
 
 
 @pytest.fixture(scope="module")
-def work(tmp_path_factory):
-    # the copies share one run cache: unchanged decks never run twice
-    return Path(os.environ.get("ELASTICDELAY_WORK") or tmp_path_factory.mktemp("work"))
+def work(ci_work):
+    # the copies share one run cache, the tests' (conftest.ci_work): unchanged decks
+    # never run twice, here or in another test that runs the same points
+    return ci_work
 
 
 @pytest.fixture(scope="module")
@@ -272,7 +280,7 @@ def _print(v, title):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("cell,form", [("INV_X1", "spline"), ("INV_X1", "quadratic"),
-                                       ("NAND2_X1", "spline")])
+                                       ("NAND2_X1", "spline"), ("MUX2_X1", "spline")])
 def test_control_without_a_patch_passes(cell, form, tmp_path, header, reference, work):
     src = _copy_with(None, tmp_path)
     lib, _models, _refusal = _run_copy(src, tmp_path / "out", work, form, cell)
@@ -283,7 +291,7 @@ def test_control_without_a_patch_passes(cell, form, tmp_path, header, reference,
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("fault", FAULTS)
+@pytest.mark.parametrize("fault", [f for f in FAULTS if f not in SHORT_OF_RAIL])
 def test_fault_is_caught_on_its_arc(fault, tmp_path, header, reference, work):
     cell = FAULT_CELL.get(fault, "INV_X1")
     form = FAULT_FORM.get(fault, "spline")
@@ -332,3 +340,80 @@ def test_fault_is_caught_on_its_arc(fault, tmp_path, header, reference, work):
         vi = _verdict(inv_lib, header, reference("INV_X1"), "INV_X1")
         _print(vi, f"{fault}: INV_X1 from the same copy")
         assert vi.passed, vi.text()
+
+
+#: a point the copy's characterisation stopped at because its output did not reach its
+#: rail: the arc-state, the edge, the level the output ended at, the rail and the
+#: tolerance (runner.reading.settle_text)
+SHORT = re.compile(r"(?P<cell>\w+)/(?P<flavour>\w+) comb_arc (?P<arc>\S+->\S+) (?P<state>\[[^\]]*\]) "
+                   r"at (?P<point>V=\S+ T=\S+ slew=\S+ load=\S+): output not settled after "
+                   r"\d+ retries: the (?P<which>first|second) edge \((?P<edge>rise|fall)\) ended at "
+                   r"v\(out\) = (?P<level>\S+) V, its rail (?P<rail>\S+) V \+- (?P<tol>\S+) V")
+
+
+def short_of_rail(stderr: str) -> list:
+    """The catches by value in a stopped characterisation's message: each edge whose
+    output ended a finite distance from its rail, beyond a finite tolerance."""
+    out = []
+    for m in SHORT.finditer(stderr):
+        level, rail, tol = (float(m.group(k)) for k in ("level", "rail", "tol"))
+        if all(map(math.isfinite, (level, rail, tol))) and abs(level - rail) > tol > 0:
+            out.append(dict(m.groupdict(), level=level, rail=rail, tol=tol))
+    return out
+
+
+def test_a_short_of_rail_catch_is_a_finite_level_beyond_a_finite_tolerance():
+    msg = ("MUX2_X1/std comb_arc A1->Y [A0=0 S=1] at V=1.1 T=20 slew=0.02 load=0.002: output "
+           "not settled after 4 retries: the second edge (fall) ended at v(out) = 0.516253 V, "
+           "its rail 0 V +- 0.011 V (ngspice reported: ...)")
+    (c,) = short_of_rail(msg)
+    assert (c["arc"], c["state"], c["edge"], c["level"]) == ("A1->Y", "[A0=0 S=1]", "fall", 0.516253)
+    within = msg.replace("0.516253 V", "0.0109 V")
+    assert short_of_rail(within) == []
+    for bad in ("nan", "inf"):
+        assert short_of_rail(msg.replace("0.516253", bad)) == []
+    assert short_of_rail(msg.replace("+- 0.011 V", "+- nan V")) == []
+    assert short_of_rail("MUX2_X1/std comb_arc A1->Y [A0=0 S=1]: ngspice exited 1") == []
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("fault", sorted(SHORT_OF_RAIL))
+def test_a_fault_that_leaves_the_output_short_of_its_rail(fault, tmp_path, header, reference,
+                                                          work):
+    """mux2_a1_pass_pfet_removed (XMP1, the pfet of the A1 transmission gate, removed:
+    a1b reaches m through the nfet XMN1 alone).  Measured with this test's small
+    sample (2026-12-18): an nfet passes a high level only to about a threshold below
+    the supply, so with A1 falling (S = 1) m stops short of the supply and the output
+    inverter is left half on: Y ended at 0.48-0.85 V of 1.25 V after windows doubled
+    four times (up to 98 ns), against the rail 0 V +- 1% of the supply.  The copy's
+    characterisation therefore stops at the first point of A1->Y [A0=0 S=1] (the
+    arc-states before it, A0's, do not use the A1 gate and run), naming the point and
+    the level Y ended at: the catch by value is that level, a finite distance from
+    the rail beyond a finite tolerance, on the falling output of A1->Y.  (The edges
+    the fault does not leave short move little: S->Y [A0=0 A1=1], characterised alone
+    by the same copy on the same sample, was 0.0-5.6% faster than the control, m
+    discharged through XMN1 with one device's capacitance less on it; not asserted.)
+    INV X1 characterised by the same patched copy passes against the reference."""
+    cell = FAULT_CELL[fault]
+    src = _copy_with(fault, tmp_path)
+    env = dict(os.environ, PYTHONPATH=str(src))
+    r = subprocess.run([sys.executable, "-m", "elasticdelay", "--work", str(work), "characterise",
+                        "--cell", cell, "--out", str(tmp_path / "out"), "--vdd-levels", V_LEVELS,
+                        "--temps", T_LEVELS, "--slews", ",".join(map(str, SLEWS)),
+                        "--loads", ",".join(map(str, LOADS))],
+                       env=env, capture_output=True, text=True)
+    print(f"\n{fault}: the copy's characterisation exited {r.returncode}: "
+          f"{r.stderr.strip().splitlines()[-1] if r.stderr.strip() else ''}")
+    assert r.returncode == 1, f"{fault} was not caught:\n{r.stdout}\n{r.stderr}"
+    assert "Traceback" not in r.stderr and "failed point" in r.stderr, r.stderr[-3000:]
+    catches = short_of_rail(r.stderr)
+    assert catches, f"the copy stopped, but not by a level short of a rail:\n{r.stderr[-3000:]}"
+    for c in catches:
+        assert (c["cell"], c["flavour"], c["arc"], c["edge"]) == (cell, "std", SHORT_OF_RAIL[fault],
+                                                                  "fall"), c
+        assert c["rail"] == 0.0 and c["level"] > 0.25 * float(c["point"].split()[0][2:]), c
+    # the other cell of CI's sample, characterised by the same patched copy, passes
+    inv_lib, _m, _r = _run_copy(src, tmp_path / "out_inv", work, "spline", "INV_X1")
+    vi = _verdict(inv_lib, header, reference("INV_X1"), "INV_X1")
+    _print(vi, f"{fault}: INV_X1 from the same copy")
+    assert vi.passed, vi.text()

@@ -140,13 +140,15 @@ def test_unconditional_arc_of_one_state_is_that_state():
 
 
 @pytest.mark.parametrize("mutate, expect", [
-    (lambda b: setattr(b, "sense", "positive_unate"), "sense"),
     (lambda b: setattr(b, "index_1", SLEWS * 1.01), "index_1"),
     (lambda b: setattr(b, "index_2", LOADS[:-1]), "index_2"),
     (lambda b: setattr(b, "related_pin", "A1"), "related_pin"),
+    (lambda b: setattr(b, "timing_type", "rising_edge"), "timing_type"),
     (lambda b: setattr(b, "when", None), "no condition"),
-], ids=["sense", "index_1", "index_2", "related_pin", "unconditional"])
+], ids=["index_1", "index_2", "related_pin", "timing_type", "unconditional"])
 def test_unconditional_arc_refuses_states_that_do_not_join(mutate, expect):
+    """States that differ in timing_sense do join (as non_unate where they differ:
+    test_liberty_non_unate); these do not."""
     states = [a for a in aoi21_cell().arcs if a.related_pin == "B1"]
     mutate(states[1])
     with pytest.raises(ArcStateError, match=expect):
@@ -429,9 +431,11 @@ def test_check_finds_bad_conditions(written, tmp_path, old, new, expect):
     assert any(expect in p for p in probs), probs
 
 
-def test_check_finds_states_of_one_pin_with_different_senses(written, tmp_path):
-    """NAND2's function is negative unate in A, so a positive_unate state is also
-    against the function; the check names the mix of senses too."""
+def test_check_finds_a_state_whose_condition_does_not_give_its_sense(written, tmp_path):
+    """NAND2's A when B written positive_unate: under B = 1 the output follows A
+    negatively, so the state is against its condition; and the group with no
+    condition, negative_unate, is not the sense of its only state.  Nothing else of
+    the file is reported."""
     _, path = written
     text = path.read_text()
     i = text.index('when : "B";')
@@ -439,7 +443,9 @@ def test_check_finds_states_of_one_pin_with_different_senses(written, tmp_path):
     g = tmp_path / "g.lib"
     g.write_text(text[:j] + "timing_sense : positive_unate" + text[j + len("timing_sense : negative_unate"):])
     probs = check_liberty(g)
-    assert any("different timing_sense" in p for p in probs), probs
+    assert any("does not follow A as positive_unate" in p for p in probs), probs
+    assert any("has timing_sense negative_unate, not positive_unate" in p for p in probs), probs
+    assert probs and all(p.startswith("cell NAND2_ST pin Y related_pin A:") for p in probs), probs
 
 
 # ------------------------------------------------------------------ the calculator

@@ -1,17 +1,26 @@
 """The independent reference (every cell, inline devices) and the chain and ring benches.
 
 The first part checks the waveform measurements on synthetic waveforms built here,
-whose answers are known exactly.  The ngspice part runs the reference against the
-main flow's session runner at one point per arc (INV X1, both NAND2 X1 arcs, one
-AOI21 X1 state; both with a linear ramp), and the transistor-level chain and ring.
+whose answers are known exactly, and how a deck is bounded by a count of time points
+(its .control block, the limit's rule, a deck that can't be bounded).  The ngspice
+part runs the reference against the main flow's session runner at one point per arc
+(INV X1, both NAND2 X1 arcs, one AOI21 X1 state, and MUX2 X1: a data input
+(positive unate) and S in its positive and its negative state; all with a linear
+ramp), the count limit on real decks (a limit just under a deck's count of time points
+fails naming the deck and what it measured, one just over passes; the product's rule
+is far above a normal deck's count; a tiny rule stops a cell deck, the driver deck, the
+chain and the ring, each failing by name), and the transistor-level chain and ring.
 A check that can't run (no kit, no ngspice, a failed run) fails; nothing is skipped.
 """
 from __future__ import annotations
+
+import math
 
 import numpy as np
 import pytest
 
 from conftest import assert_runner_agrees
+from elasticdelay.kit import get_kit
 
 from elasticdelay.reference import (NoCrossing, RefPoint, ReferenceFailure, Thresholds,
                                     crossing, crossings, edge_measure, input_capacitance,
@@ -165,6 +174,71 @@ class _Header:
     slew_derate_from_library = 0.5
 
 
+# ------------------------------------------------------------------ edge pairing
+HALF = Thresholds(input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
+                  slew_lower_rise=0.2, slew_upper_rise=0.8, slew_lower_fall=0.2,
+                  slew_upper_fall=0.8, slew_derate=1.0)
+
+
+def _stub_cell_run(sense, vdd, rise=(40e-12, 100e-12), fall=(25e-12, 60e-12)):
+    """run_deck replaced: the deck's input PWL, and an output that follows it
+    (positive_unate) or its complement (negative_unate); an output rise has its 50 %
+    crossing rise[0] after the input's, rail to rail over rise[1]; a fall likewise by
+    `fall`.  The input source draws the current of 2 fF."""
+    import re
+
+    def run(text, folder, prefix, tstop, what):
+        xs = [float(x) for x in re.search(r"pwl\(([^)]*)\)", text).group(1).split()]
+        pwl = list(zip(xs[0::2], xs[1::2]))
+        t = np.union1d(np.array([a for a, _b in pwl]), np.linspace(0.0, pwl[-1][0], 40001))
+        vin = np.interp(t, *zip(*pwl))
+        up = crossing(t, vin, 0.5 * vdd, "rise")
+        dn = crossing(t, vin, 0.5 * vdd, "fall")
+        first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+        pts = [(0.0, 0.0 if first == "rise" else vdd)]
+        for tc, e in ((up, first), (dn, second)):
+            d, full = rise if e == "rise" else fall
+            a, b = (0.0, vdd) if e == "rise" else (vdd, 0.0)
+            pts += [(tc + d - full / 2, a), (tc + d + full / 2, b)]
+        pts.append((t[-1], pts[-1][1]))
+        vout = np.interp(t, *zip(*pts))
+        return {"time": t, "v(in)": vin, "v(out)": vout, "i(vin)": -2e-15 * np.gradient(vin, t)}
+    return run
+
+
+@pytest.mark.parametrize("state,sense", [({"A0": 0, "A1": 1}, "positive_unate"),
+                                         ({"A0": 1, "A1": 0}, "negative_unate")])
+def test_each_table_is_named_by_the_output_edge_in_either_sense(state, sense, tmp_path,
+                                                               monkeypatch):
+    """MUX2's S in its positive and its negative state, on made-up waveforms whose
+    output rise is 40 ps after the input's crossing over 100 ps rail to rail, and its
+    fall 25 ps over 60 ps: cell_rise is 40 ps and rise_transition 60 ps in both states,
+    made by S rising in one and by S falling in the other; the output edges seen are
+    the sense's.  A waveform whose output does not follow the state's function (the
+    other sense) is refused."""
+    from types import SimpleNamespace
+
+    from elasticdelay.reference import measure
+    from elasticdelay.reference.cells import get_cell
+    vdd = 1.8
+    p = measure.RefPoint(vdd, 25.0, 0.05, 0.005)
+    args = (get_cell("MUX2_X1"), "std", "S", state, p, HALF,
+            SimpleNamespace(combined_lib=get_kit().combined_lib), tmp_path, "tt", 1e-12, 0, 20, None, "ramp")
+    monkeypatch.setattr(measure, "run_deck", _stub_cell_run(sense, vdd))
+    m = measure._measure_point(*args)
+    want_edges = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+    assert (m.out_edge_for_input_rise, m.out_edge_for_input_fall) == want_edges
+    assert m.cell_rise == pytest.approx(0.040, rel=1e-6)
+    assert m.cell_fall == pytest.approx(0.025, rel=1e-6)
+    assert m.rise_transition == pytest.approx(0.060, rel=1e-6)
+    assert m.fall_transition == pytest.approx(0.036, rel=1e-6)
+    assert m.when == ("!A0 & A1" if sense == "positive_unate" else "A0 & !A1")
+    other = "negative_unate" if sense == "positive_unate" else "positive_unate"
+    monkeypatch.setattr(measure, "run_deck", _stub_cell_run(other, vdd))
+    with pytest.raises(ReferenceFailure, match="function"):
+        measure._measure_point(*args)
+
+
 def test_thresholds_from_header_and_ramp():
     th = Thresholds.from_header(_Header)
     assert th == ODD
@@ -202,11 +276,17 @@ REF_AGREE = 0.01
 
 #: the arcs of the check: (cell, related pin, state)
 RUNNER_ARCS = (("INV_X1", "A", None), ("NAND2_X1", "A", {"B": 1}), ("NAND2_X1", "B", {"A": 1}),
-               ("AOI21_X1", "B1", {"A1": 1, "A2": 0}))
+               ("AOI21_X1", "B1", {"A1": 1, "A2": 0}),
+               ("MUX2_X1", "A0", {"A1": 1, "S": 0}), ("MUX2_X1", "S", {"A0": 0, "A1": 1}),
+               ("MUX2_X1", "S", {"A0": 1, "A1": 0}))
+#: the output edge of an input rise and of an input fall, by the state's sense
+EDGES_OF = {"negative_unate": ("fall", "rise"), "positive_unate": ("rise", "fall")}
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("cell,pin,state", RUNNER_ARCS, ids=[f"{c}-{p}" for c, p, _s in RUNNER_ARCS])
+@pytest.mark.parametrize("cell,pin,state", RUNNER_ARCS,
+                         ids=["-".join([c, p] + [f"{q}{v}" for q, v in (s or {}).items()])
+                              for c, p, s in RUNNER_ARCS])
 def test_reference_agrees_with_the_session_runner(kit_and_header, capsys, cell, pin, state):
     """The reference's own transistors and deck against the product's netlist, deck and
     session runner, both with a linear ramp, at one point."""
@@ -219,10 +299,15 @@ def test_reference_agrees_with_the_session_runner(kit_and_header, capsys, cell, 
     (ref,) = measure_cell(cell, [REF_POINT], th, related_pin=pin, state=state, kit=kit,
                           driver="ramp")
     assert ref.driver == "linear ramp"
-    assert (ref.out_edge_for_input_rise, ref.out_edge_for_input_fall) == ("fall", "rise")
+    # the output edges the waveform showed are the ones the reference's function gives,
+    # and each table is named by the output edge (cell_rise: the output rising)
+    from elasticdelay.reference import sense_of
+    sense = sense_of(cell, pin, ref.state)
+    assert (ref.out_edge_for_input_rise, ref.out_edge_for_input_fall) == EDGES_OF[sense]
     runner = SessionRunner(kit)
     pc = product_cell(cell)
     (arc,) = [a for a in pc.arcs if a.related_pin == pin and a.state == (state or {})]
+    assert arc.sense == sense
     p = Point(*REF_POINT)
     (arc_vals,) = runner.run(make_bench("comb_arc", pc, arc, "std", kit, h), [p])
     (cap_vals,) = runner.run(make_bench("pin_cap", pc, arc, "std", kit, h), [p])
@@ -246,8 +331,138 @@ def test_reference_refuses_a_step_too_coarse_for_the_edge(kit_and_header):
 def test_a_deck_ngspice_rejects_raises(tmp_path):
     from elasticdelay.reference.spice import run_deck
     deck = "* broken\nVDD vdd 0 1.8\nX1 a b nosuchcell\n.tran 1p 1n\n.end\n"
-    with pytest.raises(ReferenceFailure, match="broken deck"):
+    with pytest.raises(ReferenceFailure, match="broken deck: ngspice exited"):
         run_deck(deck, tmp_path, "broken", 1e-9, "broken deck")
+
+
+# ------------------------------------------------------------------ the count limit
+def test_spice_numbers_and_the_tran_line():
+    from elasticdelay.reference.spice import spice_number, tran_of
+    assert spice_number("2.500000000000e-13") == 2.5e-13
+    assert spice_number("1p") == pytest.approx(1e-12)
+    assert spice_number("4.2n") == pytest.approx(4.2e-9)
+    assert spice_number("10ps") == pytest.approx(1e-11)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("3m") == pytest.approx(3e-3)
+    for bad in ("", "p1", "1.2.3", "x"):
+        with pytest.raises(ValueError):
+            spice_number(bad)
+    # tstop and the largest step as the deck gives them; without tmax, ngspice's own:
+    # the smaller of tstep and (tstop - tstart) / 50
+    assert tran_of("* d\n.tran 2.5e-13 4e-9 0 2.5e-13\n.end\n") == (4e-9, 2.5e-13)
+    assert tran_of(".TRAN 1p 1n\n") == (pytest.approx(1e-9), pytest.approx(1e-12))
+    assert tran_of(".tran 1n 10n\n") == (pytest.approx(1e-8), pytest.approx(2e-10))
+    for bad in ("* none\n.end\n", ".tran 1p 1n\n.tran 1p 2n\n", ".tran 1p\n"):
+        with pytest.raises(ValueError):
+            tran_of(bad)
+
+
+def test_every_deck_gets_the_count_limit_before_its_end():
+    from elasticdelay.reference.spice import with_count_limit
+    deck = "* d\nVDD vdd 0 1.8\n.tran 1p 1n 0 1p\n.end\n"
+    assert with_count_limit(deck, 20000, "d_0123.raw") == (
+        "* d\nVDD vdd 0 1.8\n.tran 1p 1n 0 1p\n.control\nstop after 20000\nrun\n"
+        "write d_0123.raw\nquit\n.endc\n.end\n")
+    with pytest.raises(ValueError, match="control block of its own"):
+        with_count_limit(deck.replace(".end", ".control\nrun\n.endc\n.end"), 10, "x.raw")
+    with pytest.raises(ValueError, match="no .end"):
+        with_count_limit("* d\n.tran 1p 1n\n", 10, "x.raw")
+
+
+def test_a_deck_that_cant_be_bounded_fails_before_ngspice(tmp_path):
+    """No .tran line, a .tran that ends elsewhere than the caller's transient, its own
+    .control block: each raises naming what was measured, and no deck runs."""
+    from elasticdelay.reference.spice import run_deck
+    cases = (("* no tran\nVDD vdd 0 1.8\n.end\n", 1e-9, "0 .tran lines"),
+             ("* short\nVDD vdd 0 1.8\n.tran 1p 1n 0 1p\n.end\n", 2e-9, "stops at"),
+             ("* own\nVDD vdd 0 1.8\n.tran 1p 1n 0 1p\n.control\nrun\n.endc\n.end\n", 1e-9,
+              "control block"))
+    for k, (deck, tstop, why) in enumerate(cases):
+        with pytest.raises(ReferenceFailure, match=f"deck {k}: deck .* can't be bounded .*{why}"):
+            run_deck(deck, tmp_path, f"d{k}", tstop, f"deck {k}")
+    assert not list(tmp_path.glob("*.spice")) and not list(tmp_path.glob("*.log"))
+
+
+def _inv_deck(kit, h, point=RefPoint(1.8, 25.0, 0.05, 0.005), cell="INV_X1", pin="A", state=None):
+    """A reference cell deck (reference.measure.cell_deck) at a fast point."""
+    from elasticdelay.reference.cells import get_cell
+    from elasticdelay.reference.measure import _settle_guess, cell_deck
+    c = get_cell(cell)
+    th = Thresholds.from_header(h)
+    return cell_deck(c, "std", pin, state or {}, point, th, kit.combined_lib, "tt", 0.25e-12,
+                     _settle_guess(c, point))
+
+
+@pytest.mark.ngspice
+def test_a_count_limit_just_under_a_decks_count_fails_and_just_over_passes(
+        kit_and_header, tmp_path, monkeypatch):
+    """The count of time points M that a reference deck takes, found by running it;
+    the same deck with the limit M (the M-th point meets ngspice's `stop after M`)
+    fails naming the deck, what it measured and the limit; with M + 1 it runs to its
+    end with the same M points.  The product's rule gives this deck a limit far above
+    M, and the deck run carries it."""
+    from elasticdelay import config
+    from elasticdelay.decks import count_limit
+    from elasticdelay.reference import spice
+    kit, h = kit_and_header
+    text, tm = _inv_deck(kit, h)
+    what = "INV_X1/std reference A->Y at V=1.8 T=25 slew=0.05ns load=0.005pF"
+    w = spice.run_deck(text, tmp_path, "inv", tm["tstop"], what)
+    m = w["time"].size
+    rule = count_limit(tm["tstop"], 0.25e-12)
+    assert rule == max(config.COUNT_MIN, math.ceil(config.COUNT_FACTOR * tm["tstop"] / 0.25e-12))
+    assert rule > 2 * m, (rule, m)
+    (deck,) = tmp_path.glob("inv_*.spice")
+    assert f"\nstop after {rule}\nrun\nwrite {deck.with_suffix('.raw').name}\nquit\n" in deck.read_text()
+    assert "condition met" not in deck.with_suffix(".log").read_text()
+    for limit, fails in ((m, True), (m + 1, False)):
+        monkeypatch.setattr(spice, "count_limit", lambda tstop, tmax, n=limit: n)
+        if fails:
+            with pytest.raises(ReferenceFailure) as e:
+                spice.run_deck(text, tmp_path, "inv", tm["tstop"], what)
+            msg = str(e.value)
+            assert msg.startswith(what + ": deck ")
+            assert str(deck) in msg and f"reached the count limit of {m} time points" in msg
+        else:
+            again = spice.run_deck(text, tmp_path, "inv", tm["tstop"], what)
+            assert again["time"].size == m
+
+
+@pytest.mark.ngspice
+def test_a_tiny_count_rule_stops_every_kind_of_reference_deck_by_name(kit_and_header, tmp_path,
+                                                                      monkeypatch):
+    """config.COUNT_FACTOR 0.5 and COUNT_MIN 1: a limit of half the count a deck takes at
+    its largest step.  A MUX2 state's deck, the driver deck, the chain and the ring each
+    fail with "reached the count limit of N time points", naming cell, flavour, arc,
+    state and point (the caller's `what`); nothing is measured from what they wrote."""
+    from elasticdelay import config
+    from elasticdelay.reference import measure_driver
+    from elasticdelay.reference.benches import run_chain, run_ring
+    kit, h = kit_and_header
+    th = Thresholds.from_header(h)
+    monkeypatch.setattr(config, "COUNT_FACTOR", 0.5)
+    monkeypatch.setattr(config, "COUNT_MIN", 1)
+    limit = r"reached the count limit of \d+ time points"
+    with pytest.raises(ReferenceFailure,
+                       match=r"MUX2_X1/std reference S->Y \[A0=1 A1=0\] at V=1\.8 T=25 "
+                             r"slew=0\.05ns load=0\.005pF: deck .*mux2_x1_.*\.spice " + limit):
+        measure_cell("MUX2_X1", [RefPoint(1.8, 25.0, 0.05, 0.005)], th, related_pin="S",
+                     state={"A0": 1, "A1": 0}, kit=kit, driver="ramp", work=tmp_path, jobs=1)
+    with pytest.raises(ReferenceFailure, match=r"reference driver edge \(std\) at V=1\.8 T=25: "
+                                               r"deck .*driver_.*\.spice " + limit):
+        measure_driver(1.8, 25.0, th, kit=kit, work=tmp_path)
+    with pytest.raises(ReferenceFailure, match=r"INV_X1/std chain of 5 at V=1\.8 T=25 "
+                                               r"slew=0\.1ns load=0\.01pF: deck .*chain5_.*\.spice " + limit):
+        run_chain(1.8, 25.0, 0.1, 0.01, th, kit=kit, work=tmp_path)
+    with pytest.raises(ReferenceFailure, match=r"INV_X1/std ring of 5 at V=1\.8 T=25 load=0pF: "
+                                               r"deck .*ring5_.*\.spice " + limit):
+        run_ring(1.8, 25.0, th, kit=kit, work=tmp_path)
+    # each deck carried the block, with the limit of the patched rule
+    for deck in tmp_path.rglob("*.spice"):
+        if deck.name.startswith(("mux2_x1_", "driver_", "chain5_", "ring5_")):
+            text = deck.read_text()
+            assert "\n.control\nstop after " in text and f"write {deck.with_suffix('.raw').name}" in text
+            assert "condition met" in deck.with_suffix(".log").read_text()
 
 
 #: the corner of the chain and ring check: inside the fit range, not a sample point

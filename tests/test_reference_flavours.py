@@ -4,8 +4,9 @@ runner, both with a linear ramp, at the point tests/test_reference.py uses for s
 
 The reference writes each flavour's devices and pfet sizes itself (reference.cells);
 the product renders its netlists with elasticdelay.cells.FLAVOURS.  Per flavour: INV
-X1 and a cell with a stack of pfets (NOR2 X1, A: two series pfets) or of nfets (NAND2
-X1, B).  A check that can't run fails; nothing is skipped.
+X1, a cell with a stack of pfets (NOR2 X1, A: two series pfets) or of nfets (NAND2
+X1, B), and MUX2 X1 (three stages; lvt: S in its negative state, hvt: A1, positive
+unate).  A check that can't run fails; nothing is skipped.
 """
 from __future__ import annotations
 
@@ -21,7 +22,11 @@ REF_AGREE = 0.01
 
 #: (flavour, cell, related pin, state)
 FLAVOUR_ARCS = (("lvt", "INV_X1", "A", None), ("lvt", "NOR2_X1", "A", {"B": 0}),
-                ("hvt", "INV_X1", "A", None), ("hvt", "NAND2_X1", "B", {"A": 1}))
+                ("lvt", "MUX2_X1", "S", {"A0": 1, "A1": 0}),
+                ("hvt", "INV_X1", "A", None), ("hvt", "NAND2_X1", "B", {"A": 1}),
+                ("hvt", "MUX2_X1", "A1", {"A0": 0, "S": 1}))
+#: the output edge of an input rise and of an input fall, by the state's sense
+EDGES_OF = {"negative_unate": ("fall", "rise"), "positive_unate": ("rise", "fall")}
 NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
          "rise_capacitance", "fall_capacitance")
 
@@ -58,7 +63,9 @@ def test_reference_agrees_with_the_session_runner_in_the_flavour(kit_and_header,
     (ref,) = measure_cell(cell, [REF_POINT], th, related_pin=pin, state=state, kit=kit,
                           flavour=flavour, driver="ramp")
     assert ref.flavour == flavour and ref.driver == "linear ramp"
-    assert (ref.out_edge_for_input_rise, ref.out_edge_for_input_fall) == ("fall", "rise")
+    from elasticdelay.reference import sense_of
+    assert (ref.out_edge_for_input_rise, ref.out_edge_for_input_fall) == \
+        EDGES_OF[sense_of(cell, pin, ref.state)]
     got = _runner_values(kit, h, flavour, cell, pin, state, REF_POINT)
     assert set(got) == set(NAMES)
     assert_runner_agrees(f"{flavour} {cell} {pin}", got, ref, NAMES, REF_AGREE, capsys)

@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+from elasticdelay import config
 from elasticdelay.cells import INV_X1, Cell
 from elasticdelay.decks import Point
 from elasticdelay.kit import KitError
@@ -65,6 +66,27 @@ def test_broken_netlist_raises(tmp_path, kit, header):
     b = make_bench("comb_arc", cell, cell.arcs[0], "std", kit, header, tmp_path)
     with pytest.raises(SimulationError, match="INV_X1"):
         r.run(b, [POINT])
+
+
+@pytest.mark.ngspice
+def test_a_deck_made_to_creep_reaches_its_count_limit_and_fails_named(tmp_path, kit, header):
+    """An INV X1 with a 10 THz ripple on its output (tests/cases/inv_x1_creeping.spice)
+    makes ngspice take steps far below the deck's largest step: the transient reaches
+    the deck's count limit (ngspice's `stop after`), and the point fails naming cell,
+    flavour, arc, point and the limit; no value, no retry.  The same point on the
+    product's INV X1 ends under its limit."""
+    cell = dataclasses.replace(INV_X1, netlist=str(CASES / "inv_x1_creeping.spice"),
+                               templated=False)
+    r = SessionRunner(kit, work=tmp_path, jobs=1)
+    b = make_bench("comb_arc", cell, cell.arcs[0], "std", kit, header, tmp_path)
+    with pytest.raises(SimulationError, match="reached the count limit of") as e:
+        r.run(b, [POINT])
+    msg = str(e.value)
+    for part in ("INV_X1/std", "A->Y", "V=1.2", "T=55", "slew=0.05", "load=0.005"):
+        assert part in msg, (part, msg)
+    good = make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", kit, header, tmp_path)
+    (res,) = r.run(good, [POINT])
+    assert res["cell_fall"] > 0 and res["fall_transition"] > 0
 
 
 def test_no_ngspice_fails(tmp_path, kit, monkeypatch):
@@ -178,9 +200,31 @@ def test_sessions_are_split_evenly_over_the_workers():
         sizes = [len(x) for x in s]
         assert max(sizes) <= pps and min(sizes) >= 1
         assert max(sizes) - min(sizes) <= 1
-        assert len(s) % jobs == 0 or len(s) == n               # whole rounds of workers
+        # whole rounds of workers, unless that would cut a session below the fewest
+        # points (config.MIN_POINTS_PER_SESSION) or a point to a session
+        assert (len(s) % jobs == 0 or len(s) == n or min(sizes) >= config.MIN_POINTS_PER_SESSION
+                or len(s) == -(-n // pps))
     assert [len(x) for x in split_sessions(list(range(2646)), 160, 8)] == [111] * 6 + [110] * 18
     assert split_sessions([], 160, 8) == []
+
+
+def test_a_small_batch_is_not_cut_below_the_fewest_points_a_session():
+    """A batch too small for a whole round of workers at MIN_POINTS_PER_SESSION points a
+    session is cut into as many sessions of at least that many as it allows (one, if it
+    has fewer); a batch large enough is cut as before."""
+    from elasticdelay.runner.session import split_sessions
+    m = config.MIN_POINTS_PER_SESSION
+    assert m == 32
+    assert [len(x) for x in split_sessions(list(range(24), ), 160, 8)] == [24]
+    assert [len(x) for x in split_sessions(list(range(81)), 160, 8)] == [41, 40]
+    assert [len(x) for x in split_sessions(list(range(63)), 160, 8)] == [63]
+    assert [len(x) for x in split_sessions(list(range(64)), 160, 8)] == [32, 32]
+    assert [len(x) for x in split_sessions(list(range(256)), 160, 8)] == [32] * 8
+    assert [len(x) for x in split_sessions(list(range(255)), 160, 8)] == [37, 37, 37, 36, 36, 36, 36]
+    # more points than a round of full sessions holds: as before
+    assert len(split_sessions(list(range(2000)), 160, 8)) == 16
+    # the fewest points never push a session past pps
+    assert [len(x) for x in split_sessions(list(range(300)), 160, 1, min_pps=200)] == [150, 150]
 
 
 def test_cache_key_ignores_comment_lines_but_not_circuit_lines():

@@ -34,6 +34,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from elasticdelay.kit import get_kit
 from elasticdelay.cells import INV_X1
 from elasticdelay.decks import Bench, DriverShape, Knobs, Point, estimate_edge_ns, render_point
 from elasticdelay.liberty.header import KitHeader
@@ -212,11 +213,11 @@ def test_the_comb_arc_reading_divides_the_measured_transition_by_the_derate(d):
     rise), threshold-to-threshold times 30 ps and 45 ps.  Table values (ns): the
     delays as they are, the transitions over d."""
     bench = _bench("comb_arc", d)
-    vals = {"tend": 1e-8, "d_first": 40e-12, "t_first": 30e-12, "d_second": 55e-12,
+    vals = {"tend": 1e-8, "npts": 100005, "d_first": 40e-12, "t_first": 30e-12, "d_second": 55e-12,
             "t_second": 45e-12, "v_settle_first": 0.0, "v_settle_second": VDD}
     job = SimpleNamespace(point=Point(VDD, TEMP, SLEW, LOAD), knobs=Knobs(), tries=0,
                           meta=dict(tmax=1e-13, tstop=1e-8, vdd=VDD, in1="rise", in2="fall",
-                                    out1="fall", out2="rise"))
+                                    out1="fall", out2="rise", count_limit=500000))
     verdict, out = judge_point(bench, job, {"values": vals, "errors": [], "complete": True})
     assert verdict == "ok"
     want = {0.5: (0.06, 0.09), 2.0: (0.015, 0.0225)}[d]     # 0.030 / d, 0.045 / d
@@ -234,12 +235,12 @@ def test_the_driver_reading_divides_the_measured_slew_time_by_the_derate(d):
     their table transitions are those over d (ns)."""
     from test_driver_shape import FALL_ST, FALL_TS, RISE_ST, RISE_TS
     bench = _bench("driver", d)
-    vals = {"tend": 1e-8, "v_settle_first": VDD, "v_settle_second": 0.0}
+    vals = {"tend": 1e-8, "npts": 100005, "v_settle_first": VDD, "v_settle_second": 0.0}
     vals.update({f"a_{k}": t for k, t in enumerate(RISE_TS)})
     vals.update({f"b_{k}": t for k, t in enumerate(FALL_TS)})
     job = SimpleNamespace(point=Point(VDD, TEMP, 0.03, 0.004), knobs=Knobs(), tries=0,
                           meta=dict(tmax=1e-13, tstop=1e-8, vdd=VDD, in1="rise", in2="fall",
-                                    out1="fall", out2="rise"))
+                                    out1="fall", out2="rise", count_limit=500000))
     verdict, out = judge_point(bench, job, {"values": vals, "errors": [], "complete": True})
     assert verdict == "ok"
     assert (RISE_ST, FALL_ST) == (1.125e-10, 1.7945625e-9)
@@ -341,7 +342,7 @@ def test_reference_chain_slews_are_the_threshold_time_over_the_derate(d, tmp_pat
         return {"time": grid, "v(n0)": _wave(pwl, grid), "v(n1)": _wave(out, grid)}
     monkeypatch.setattr(benches, "run_deck", stub)
     r = benches.run_chain(VDD, TEMP, SLEW, LOAD, _th(d), stages=1, work=tmp_path,
-                          kit=SimpleNamespace(combined_lib="(none)"))
+                          kit=SimpleNamespace(combined_lib=get_kit().combined_lib))
     want = {0.5: (0.0575, 0.088), 2.0: (0.014375, 0.022)}[d]
     assert r.edges == {"rise": ["fall"], "fall": ["rise"]}
     assert r.slews["rise"][0] == pytest.approx(want[0], rel=1e-6)
@@ -376,7 +377,7 @@ def test_reference_ring_slews_are_the_threshold_time_over_the_derate(d, tmp_path
         return {"time": grid, **{f"v(n{k})": _wave(nodes[k - 1], grid) for k in (1, 2, 3)}}
     monkeypatch.setattr(benches, "run_deck", stub)
     r = benches.run_ring(VDD, TEMP, _th(d), stages=3, work=tmp_path,
-                         kit=SimpleNamespace(combined_lib="(none)"))
+                         kit=SimpleNamespace(combined_lib=get_kit().combined_lib))
     assert r.period == pytest.approx(0.3, rel=1e-9)     # ns
     want = {0.5: (0.033, 0.023), 2.0: (0.00825, 0.00575)}[d]
     assert r.rise_slews == pytest.approx([want[0]] * 3, rel=1e-6)
@@ -406,7 +407,7 @@ def test_reference_step_check_counts_the_measured_threshold_time(d, fall_full, r
         return {"time": grid, "v(in)": vin, "v(out)": _wave(out, grid), "i(vin)": i}
     monkeypatch.setattr(measure, "run_deck", stub)
     args = (get_cell("INV_X1"), "std", "A", {}, measure.RefPoint(VDD, TEMP, SLEW, LOAD), _th(d),
-            SimpleNamespace(combined_lib="(none)"), tmp_path, "tt", 1e-12, 0, 20, None, "ramp")
+            SimpleNamespace(combined_lib=get_kit().combined_lib), tmp_path, "tt", 1e-12, 0, 20, None, "ramp")
     if raises:
         with pytest.raises(measure.ReferenceFailure, match="spans fewer than 20"):
             measure._measure_point(*args)

@@ -111,7 +111,7 @@ def test_yosys_maps_with_abc_onto_a_three_class_library(tmp_path):
     path = write_liberty(three_class_library(), tmp_path / "three.lib")
     r = synthesis.yosys_map(path, CASES / "sta_small_logic.v", "small_logic", tmp_path / "small_mapped.v",
                             work_dir=tmp_path)
-    assert r.route == "abc"
+    assert r.route == "abc+sizing"  # ABC maps, then sizes (synthesis.ABC_SIZING_SCRIPT)
     assert set(r.cells) <= {"INV_X1", "NAND2_X1", "NOR2_X1"} and sum(r.cells.values()) >= 2
     # OpenSTA times the mapped design on the same library
     t, c = sta.sdc_units(three_class_library().header)

@@ -98,8 +98,11 @@ def _simulate(lib: LibraryTables, netlist: G.Netlist, values: dict) -> dict:
 def test_the_adder_maps_onto_at_least_three_cell_kinds_and_adds(adder, five):
     lib, _ = five
     res = adder["res"]
-    assert res.route == "abc"
+    assert res.route == "abc+sizing"
     assert len(res.cells) >= 3 and set(res.cells) <= {c.name for c in lib.cells}
+    # ABC's gate sizing puts INV_X4 in (synthesis.ABC_SIZING_SCRIPT): all five kinds
+    assert set(res.cells) == {c.name for c in lib.cells}
+    assert synthesis.ABC_BUFFER not in res.netlist.read_text()
     text = res.netlist.read_text()
     assert "$" not in text and not re.search(r"\d+'[bhdo]", text)
     assert not re.search(r"^\s*assign\b", text, re.M)
@@ -194,16 +197,17 @@ def _first_stage(report, netlist, cell: str):
     raise AssertionError(f"no {cell} on the path")
 
 
-def _check_entry(adder, lib, report_edge: str, entry_pin: str, entry_edge: str):
+def _check_entry(adder, lib, report_edge: str, entry_pin: str, entry_edge: str,
+                 margin: float = 100.0):
     """With the planted library, the rows of one report agree with OpenSTA before
-    entry_pin and miss it there by more than the tolerance."""
+    entry_pin and miss it there by more than `margin` times the tolerance."""
     t = G.time_graph(G.build_graph(lib, adder["netlist"]), TIN, LOAD)
     rows = G.report_rows(t, _pins(adder["reports"][report_edge]))
     k = [r.pin for r in rows].index(entry_pin)
     assert rows[k].edge == entry_edge
     for r in rows[:k]:
         assert r.arrival_error <= TOL and r.slew_error <= TOL, r
-    assert max(rows[k].arrival_error, rows[k].slew_error) > 100 * TOL, rows[k]
+    assert max(rows[k].arrival_error, rows[k].slew_error) > margin * TOL, rows[k]
     items = path_items("rca4", rows)
     v = judge_worst("planted", items)
     assert not v.passed
@@ -233,7 +237,12 @@ def test_a_nand2_table_doubled_is_caught_where_it_enters(adder, five, report_edg
 @pytest.mark.parametrize("report_edge", EDGES)
 def test_a_fanout_pins_capacitance_swapped_is_caught_where_it_enters(adder, five, report_edge):
     """rise_capacitance and fall_capacitance of the cell pin that the first gate
-    output on the path drives, swapped: the error enters at that output."""
+    output on the path drives, swapped: the error enters at that output.  With ABC's
+    gate sizing that output is an INV_X4's on both paths (drive factor 0.25 on the
+    load terms of this library), and the swap (NAND2_X1 A or B: 0.00017 or 0.00025
+    pF) moves it by 2.4e-4 to 9e-4 ns (measured 2026-12-18), 24 to 90 times the
+    tolerance: caught, and asked here to be more than 10 times it (100 times for the
+    NAND2 table doubled)."""
     lib, _ = five
     rows = _pins(adder["reports"][report_edge])
     cells = {i.name: i.cell for i in adder["netlist"].instances}
@@ -245,7 +254,7 @@ def test_a_fanout_pins_capacitance_swapped_is_caught_where_it_enters(adder, five
     caps[pin] = PinCap(rise=caps[pin].fall, fall=caps[pin].rise)
     planted = replace(lib, cells=[replace(x, input_caps=caps) if x.name == cell else x
                                   for x in lib.cells])
-    _check_entry(adder, planted, report_edge, drv.pin, drv.edge)
+    _check_entry(adder, planted, report_edge, drv.pin, drv.edge, margin=10.0)
 
 
 # ------------------------------------------------------------------ assigns

@@ -112,10 +112,10 @@ def fit_arc(form: str, cell: Cell, arc, flavour: str, v_levels, t_levels, slews,
 
 
 def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
-                 header: KitHeader, form: str = "spline", **grid) -> list:
-    """Characterise every arc of `cell` on the sample and fit the model `form`
-    (grid: v_levels, t_levels, slews, loads: the simulated sample; by default the
-    flavour's family's)."""
+                 header: KitHeader, form: str = "spline", arcs=None, **grid) -> list:
+    """Characterise every arc of `cell` (or the arc-states `arcs`, of the cell's own) on
+    the sample and fit the model `form` (grid: v_levels, t_levels, slews, loads: the
+    simulated sample; by default the flavour's family's)."""
     if form not in FORMS:
         raise ValueError(f"unknown model form {form!r}; known: {FORMS}")
     fam = config.family_of(flavour)
@@ -126,7 +126,9 @@ def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
     driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels],
                         flavour)
     models = []
-    for arc in cell.arcs:
+    for arc in (cell.arcs if arcs is None else arcs):
+        if arc not in cell.arcs:
+            raise ValueError(f"{cell.name}: arc {getattr(arc, 'label', arc)!r} is not its own")
         samples, caps = characterise_arc(runner, cell, arc, flavour, kit, header, v_levels,
                                          t_levels, slews, loads, driver=driver)
         meta = {"kit": kit.name, "process": config.PROCESS_CORNER,

@@ -1,8 +1,10 @@
 """Command line: `elasticdelay <step>`.
 
-    elasticdelay run            the main job on the default sample (INV X1 std at the
-                                default corner): characterise, fit, write the Liberty,
-                                and run every gate; writes a short report
+    elasticdelay run            the main job on the default sample (every cell of every
+                                flavour's library: std, lvt, hvt and the g5v0d10v5
+                                inverter): characterise, fit, write one Liberty per
+                                flavour at its corner, and run every gate; writes a
+                                short report
     elasticdelay header         the kit header values the decks and the writer use
     elasticdelay characterise   sample and fit a cell (the model file)
     elasticdelay liberty        write a Liberty at a corner from a model file
@@ -37,6 +39,8 @@ from . import config
 STEP_COMMANDS = ("unseen", "reference", "chain", "ring", "yosys", "correlate")
 #: the exit status of a mistake in the input (argparse's own, for its errors)
 EXIT_USAGE = 2
+#: the exit status of a command that could not run to its end (a failed point)
+EXIT_FAILED = 1
 #: the steps of the main job (main_job.STEPS; checked equal by tests/test_cli.py)
 JOB_STEPS = ("characterise", "unseen", "liberty", "reference", "chain", "ring", "yosys",
              "correlate")
@@ -171,6 +175,16 @@ def _skip_set(text: str) -> set:
     return skip
 
 
+def _check_arcs(cell: str, labels) -> None:
+    """--arc: each a label of one of the cell's arc-states."""
+    from .cells import get_cell
+    known = [a.label for a in get_cell(cell).arcs]
+    for lab in labels or ():
+        if lab not in known:
+            raise InputError(f"--arc {lab!r}: {cell} has no such arc-state; its arc-states are "
+                             f"{', '.join(repr(k) for k in known)}")
+
+
 def _sample_name(text: str) -> str:
     """--sample: a name of config.SAMPLES."""
     if text not in config.SAMPLES:
@@ -193,22 +207,31 @@ def _common_args(p: argparse.ArgumentParser, top: bool) -> None:
 
 
 def _grid_args(p: argparse.ArgumentParser) -> None:
-    p.add_argument("--vdd-levels", type=_positive_floats, default=config.FIT_VDD,
-                   help="supply levels of the (V, T) sample, comma-separated (V)")
-    p.add_argument("--temps", type=_floats, default=config.FIT_TEMP,
-                   help="temperature levels of the (V, T) sample (C)")
-    p.add_argument("--slews", type=_positive_floats, default=config.SIM_SLEWS,
-                   help="input-slew nodes simulated at each (V, T) (library time unit); the "
-                        "written index is config.SLEW_INDEX where they span it, else these")
-    p.add_argument("--loads", type=_positive_floats, default=config.SIM_LOADS,
-                   help="load nodes simulated at each (V, T) (library capacitance unit)")
+    # defaults: the flavour's own family's sample (config.Family), resolved in _grid
+    p.add_argument("--vdd-levels", type=_positive_floats, default=None,
+                   help="supply levels of the (V, T) sample, comma-separated (V; default: "
+                        "the flavour's family's)")
+    p.add_argument("--temps", type=_floats, default=None,
+                   help="temperature levels of the (V, T) sample (C; default: the family's)")
+    p.add_argument("--slews", type=_positive_floats, default=None,
+                   help="input-slew nodes simulated at each (V, T) (library time unit; default: "
+                        "the family's); the written index is the family's slew index where "
+                        "they span it, else these")
+    p.add_argument("--loads", type=_positive_floats, default=None,
+                   help="load nodes simulated at each (V, T) (library capacitance unit; "
+                        "default: the family's)")
     p.add_argument("--form", default="spline", choices=("spline", "quadratic"),
                    help="model form: spline (shipped) or quadratic (the specification's "
                         "one quadratic in (Vdd, T) per node; reported, not shipped)")
 
 
 def _grid(ns) -> dict:
-    return dict(v_levels=ns.vdd_levels, t_levels=ns.temps, slews=ns.slews, loads=ns.loads,
+    """The sample to characterise: each level given, else the flavour's own family's
+    (the 1.8 V family for std, lvt, hvt; the 5 V family for g5v0d10v5)."""
+    fam = config.family_of(ns.flavour)
+    pick = lambda given, default: tuple(default) if given is None else given  # noqa: E731
+    return dict(v_levels=pick(ns.vdd_levels, fam.fit_vdd), t_levels=pick(ns.temps, fam.fit_temp),
+                slews=pick(ns.slews, fam.sim_slews), loads=pick(ns.loads, fam.sim_loads),
                 form=ns.form)
 
 
@@ -220,7 +243,9 @@ def parser() -> Parser:
     sub = ap.add_subparsers(dest="cmd", required=True, metavar="step")
     corner_help = "V,T: supply (V) and temperature (C), e.g. 1.2,55"
 
-    p = sub.add_parser("run", help="the main job on the default sample")
+    p = sub.add_parser("run", help="the main job on the default sample: every cell of every "
+                       "flavour's library (std, lvt, hvt, g5v0d10v5), one Liberty per flavour, "
+                       "every gate")
     _common_args(p, top=False)
     p.add_argument("--out", type=Path, default=Path("results"))
     p.add_argument("--corner", type=_corner, default=config.Corner(*config.DEFAULT_CORNER),
@@ -242,6 +267,9 @@ def parser() -> Parser:
     p.add_argument("--cell", default="INV_X1", choices=sorted(ALL_CELLS))
     p.add_argument("--flavour", default="std", choices=sorted(ALL_FLAVOURS))
     p.add_argument("--out", type=Path, default=Path("results"))
+    p.add_argument("--arc", action="append", default=None, metavar="LABEL",
+                   help="characterise only this arc-state of the cell, by its label, e.g. "
+                        "'S->Y [A0=0 A1=1]' (repeatable; default: every arc-state)")
     _grid_args(p)
 
     p = sub.add_parser("liberty", help="write a Liberty at a corner from model files")
@@ -275,6 +303,7 @@ def _dispatch(ns) -> int:
         _check_folder(ns.out, f"--out {ns.out}")
     if ns.cmd == "characterise":
         _check_folder(ns.out, f"--out {ns.out}")
+        _check_arcs(ns.cell, ns.arc)
     if ns.cmd == "liberty":
         _check_file_out(ns.out, f"--out {ns.out}")
     skip = _skip_set(ns.skip) if ns.cmd == "run" else set()
@@ -284,7 +313,10 @@ def _dispatch(ns) -> int:
     if ns.cmd == "header":
         return commands.cmd_header(ns.kit)
     if ns.cmd == "characterise":
-        return commands.cmd_characterise(ns.kit, ns.cell, ns.flavour, ns.out, _grid(ns), jobs, work)
+        grid = _grid(ns)
+        if ns.arc:
+            grid["arcs"] = tuple(ns.arc)
+        return commands.cmd_characterise(ns.kit, ns.cell, ns.flavour, ns.out, grid, jobs, work)
     if ns.cmd == "liberty":
         return commands.cmd_liberty(ns.kit, ns.model, ns.corner, ns.out)
     if ns.cmd == "run":
@@ -300,6 +332,7 @@ def main(argv: list[str] | None = None) -> int:
     from .commands import UsageError
     from .kit import KitError
     prog = f"elasticdelay {ns.cmd}"
+    from .runner.errors import SimulationError
     try:
         return _dispatch(ns)
     except (InputError, UsageError, KitError) as e:
@@ -307,6 +340,11 @@ def main(argv: list[str] | None = None) -> int:
         # keeps its traceback
         print(f"{prog}: error: {' '.join(str(e).split())}", file=sys.stderr)
         return EXIT_USAGE
+    except SimulationError as e:
+        # a point that failed (named: cell, flavour, arc, state, point, and why): the
+        # command could not run to its end, a failure, not a bug; one line, exit 1
+        print(f"{prog}: failed point: {' '.join(str(e).split())}", file=sys.stderr)
+        return EXIT_FAILED
 
 
 if __name__ == "__main__":

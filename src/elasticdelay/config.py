@@ -79,7 +79,7 @@ PIN_CAP_LOAD = 0.005
 
 #: the cells of each 1.8 V flavour's library: the main job characterises each (every
 #: arc and every sensitising state of its side inputs) and writes them into one library
-LIBRARY_CELLS = ("INV_X1", "INV_X4", "NAND2_X1", "NOR2_X1", "AOI21_X1")
+LIBRARY_CELLS = ("INV_X1", "INV_X4", "NAND2_X1", "NOR2_X1", "AOI21_X1", "MUX2_X1")
 #: the std cells CI characterises afresh (every arc of each); the rest of the committed
 #: std library is checked against the independent reference
 CI_CELLS = ("INV_X1", "NAND2_X1")
@@ -94,11 +94,33 @@ N_UNSEEN = 24
 # ------------------------------------------------------------- run control
 #: points a ngspice session loops over (the model library is loaded once a session)
 POINTS_PER_SESSION = 160
+#: the fewest points a session is cut to where a batch has that many (runner.session.
+#: split_sessions): loading the kit's combined model library costs a session about
+#: 4.8 s of CPU, a point about 0.12 s (fitted over the 333 sessions of one CI run at
+#: 3 workers, 2026-12-18), so a 24-point batch cut into 8 sessions of 3 for 8 workers
+#: spent 38 s loading models for 3 s of points.  With sessions of at least 32 points
+#: a load is at most 56% of a session's CPU
+MIN_POINTS_PER_SESSION = 32
 #: retries of a point whose time step or window proved too coarse (by count, the two
 #: kinds together).  An hvt point at 0.9 V, -30 C (a pull-up edge of hundreds of ns
 #: beside a pull-down edge of tens of ps) ran out of 2: its window doubled twice, then
 #: its step had to be made finer
 POINT_RETRIES = 4
+#: every deck's transient stops after a count of time points (ngspice's `stop after`):
+#: COUNT_FACTOR times tstop / tmax, the count the transient takes at its largest step,
+#: and at least COUNT_MIN (decks.count_limit).  A point that reaches it has crept (its
+#: step collapsed, as the g5v0d10v5 inverter's did before its diffusion: docs/g5.md)
+#: and is a named failed point.  Measured (studies/count_limit.py, 2026-12-18): over
+#: 3,141 points at the slowest and fastest corners of every flavour (each 1.8 V
+#: flavour's INV X1 and every MUX2 X1 arc-state at 0.90 V, -30 C and 1.80 V, 120 C,
+#: every slew and load node; the g5v0d10v5 inverter at 2.5 V, -30 C and 5.0 V, 120 C;
+#: their driver and pin-capacitance points; 316 of them after retries) a transient
+#: took at most 1.042 times tstop / tmax time points (hvt INV X1 at 0.9 V, -30 C; the
+#: most points, 82,302, at hvt MUX2 X1 S, 1.8 V, 120 C, slew 1.5 ns, load 0.5 fF).
+#: COUNT_FACTOR = 5 is 4.8 times that largest ratio.  COUNT_MIN binds only a deck whose
+#: end is fewer than 2,000 of its largest steps
+COUNT_FACTOR = 5.0
+COUNT_MIN = 10000
 #: the largest time step is at most this fraction of the measured output edge
 STEP_PER_EDGE = 1.0 / 20.0
 #: threshold shift (V) of a flavour in the rough edge estimate that places a deck's
@@ -289,6 +311,17 @@ G5_CI_SAMPLE = {
     "slews": (_g5.SIM_SLEWS[0], _g5.SIM_SLEWS[4], _g5.SIM_SLEWS[-1]),
     "loads": (_g5.SIM_LOADS[0], _g5.SIM_LOADS[3], _g5.SIM_LOADS[-1]),
 }
+#: the MUX2's reduced fixed sample in CI, in each 1.8 V flavour: nodes of its full
+#: sample, the two ends and one inner node of each axis (3 supplies x 3 temperatures x
+#: 3 slews x 3 loads), every arc-state (tests/test_mux2_reduced_sample.py compares
+#: each value with the main job's at the same point, within the G5_CI_* limits)
+MUX2_CI_SAMPLE = {
+    "v_levels": (FIT_VDD[0], FIT_VDD[3], FIT_VDD[-1]),
+    "t_levels": (FIT_TEMP[0], FIT_TEMP[3], FIT_TEMP[-1]),
+    "slews": (SIM_SLEWS[0], SIM_SLEWS[4], SIM_SLEWS[-1]),
+    "loads": (SIM_LOADS[0], SIM_LOADS[3], SIM_LOADS[-1]),
+}
+MUX2_CI_FLAVOURS = ("std", "lvt", "hvt")
 #: the re-run's limit: the same decks on the same ngspice should give the main job's
 #: values to solver noise; each value within max(0.1%, 0.1 ps) of the main job's (pin
 #: capacitance: max(0.1%, 1 aF)).  The project's choice, set before the first re-run.

@@ -1,9 +1,10 @@
-"""The main job on the default sample: every cell of the std library
-(config.LIBRARY_CELLS; CI's fixed sample: config.CI_CELLS) characterised over the
-(V, T) sample with every arc and side-input state, its models fitted and judged at
-unseen points (a cell that misses is left out of the library), one Liberty holding the
-cells written at the requested corner and at the ring corners, and every gate run.
-Writes a short report.
+"""The main job on the default sample: every cell of every flavour's library
+(config.SAMPLES["full"]: the six 1.8 V cells, config.LIBRARY_CELLS, in the std, lvt
+and hvt flavours, and the g5v0d10v5 inverter; CI's fixed sample: config.SAMPLES["ci"])
+characterised over its family's (V, T) sample with every arc and side-input state, its
+models fitted and judged at unseen points (a cell that misses is left out of its
+library), one Liberty per flavour written at its corner and at its ring corners, and
+every gate run.  Writes a short report.
 
 The job's steps are STEPS, in order; STEP_ACTIONS maps each to the function that runs
 it (run_main takes another mapping, so that a test can put in steps that pass or
@@ -398,38 +399,130 @@ def step_ring(state: RunState, plan) -> None:
     state.figures["ring"] = figs
 
 
+#: the designs step_yosys maps onto each 1.8 V library: (file, top, what, the paths
+#: compared: None for the worst from any input to any output, else PathSpec fields)
+YOSYS_DESIGNS = (
+    ("rca4.v", "rca4", "4-bit ripple-carry adder", None),
+    ("mux4.v", "mux4", "4-bit 4:1 multiplexer",
+     tuple((f"sel[{k}]", e) for k in (0, 1) for e in ("rise", "fall"))),
+)
+
+
+def _yosys_library(state: RunState, flavour: str, corner: Corner) -> tuple:
+    """(path, which) of the library a flavour's designs are mapped onto: this run's at
+    the corner when the run characterised every cell of the 1.8 V library in that
+    flavour (the main job; a cell the unseen gate left out is then absent), else the
+    flavour's committed sample at the corner (CI's run characterises std INV_X1 and
+    NAND2_X1 and one inverter of each other flavour: too few function classes)."""
+    run = set(state.models.get(flavour, {}))
+    if set(config.LIBRARY_CELLS) <= run and corner.name in state.libs.get(flavour, {}):
+        return state.libs[flavour][corner.name], f"this run's {flavour} library"
+    path = sample_path(flavour, corner)
+    if not path.exists():
+        raise FileNotFoundError(f"committed sample {path} missing")
+    return path, (f"the committed {flavour} sample (this run characterised "
+                  f"{', '.join(sorted(run)) or 'no cell'} of {flavour})")
+
+
 def step_yosys(state: RunState, corner: Corner) -> None:
-    """A 4-bit ripple-carry adder (synthesis/rca4.v) mapped by Yosys and ABC onto the
-    std library, timed by OpenSTA, and the calculator's arrival and slew at every pin
-    of OpenSTA's worst rising-start and falling-start paths compared with OpenSTA's.
-    The library: this run's at the corner when it holds every cell of the library
-    (the main job), else the committed sample at the corner (CI's run characterises
-    INV_X1 and NAND2_X1 only: too few function classes for ABC)."""
-    from dataclasses import asdict
-    from .mapped_path import mapped_path_check
+    """The 4-bit ripple-carry adder (synthesis/rca4.v) and the 4-bit 4:1 multiplexer
+    (synthesis/mux4.v) mapped by Yosys and ABC (with its gate sizing) onto each 1.8 V
+    flavour's library (std, lvt, hvt; _yosys_library), timed by OpenSTA, and the
+    calculator's arrival and slew compared with OpenSTA's at every pin of its worst
+    rising-start and falling-start paths: the adder's from any input to any output,
+    the multiplexer's from each select input to an output ending rising and falling
+    (through MUX2 select pins, both edges).  Items are per flavour and design, so one
+    flavour that fails fails the gate.  A mux mapping onto a library holding MUX2_X1
+    must hold one; every cell of a library must be among its designs' mappings (a
+    library without MUX2_X1, such as a committed sample written before it, is said
+    so in the figures, not failed here)."""
+    from dataclasses import asdict, replace
+    from .liberty.reader import read_library
+    from .mapped_path import PathSpec, mapped_path_check
     from .synthesis import design_path
-    held = set(library_cells(state, "std"))
-    if set(config.LIBRARY_CELLS) <= held:
-        lib_path, which = state.libs["std"][corner.name], "this run's std library"
-    else:
-        lib_path = sample_path("std", corner)
-        which = (f"the committed std sample (this run's std library holds "
-                 f"{', '.join(sorted(held)) or 'no cell'} only)")
-        if not lib_path.exists():
-            raise FileNotFoundError(f"committed sample {lib_path} missing")
-    items, rows, res = mapped_path_check(lib_path, state.header, design_path("rca4.v"), "rca4",
-                                         state.out / "yosys", config.CHAIN_SLEW, config.CHAIN_LOAD)
-    kinds = len(res.cells)
+    flavours = [f for f in config.LIBRARY_FLAVOURS if config.family_of(f).name == "1v8"]
+    map_items, path_items_all, figs = [], [], {}
+    for flavour in flavours:
+        fig = figs[flavour] = {"designs": {}, "error": None}
+        try:
+            lib_path, which = _yosys_library(state, flavour, corner)
+            held = [c.name for c in read_library(lib_path).cells]
+        except Exception as e:  # noqa: BLE001 -- one flavour's failure is its items'
+            fig["error"] = f"{type(e).__name__}: {e}"
+            map_items.append(Item(f"{flavour}: library", 0, 0, float("inf"), 0, False,
+                                  f"(no library to map onto: {str(e)[:300]})"))
+            path_items_all.append(Item(f"{flavour}: no path timed", float("nan"), float("nan"),
+                                       float("inf"), config.CALC_STA_ABS_NS, False,
+                                       "(no library to map onto)"))
+            continue
+        fig.update(library=str(lib_path), which=which, library_cells=held)
+        mapped: set = set()
+        for vfile, top, what, paths in YOSYS_DESIGNS:
+            work = state.out / "yosys" / flavour / top
+            specs = None if paths is None else [PathSpec(from_port=p, to_edge=e) for p, e in paths]
+            try:
+                items, rows, res = mapped_path_check(lib_path, state.header, design_path(vfile),
+                                                     top, work, config.CHAIN_SLEW,
+                                                     config.CHAIN_LOAD, paths=specs)
+            except Exception as e:  # noqa: BLE001
+                fig["designs"][top] = {"what": what, "error": f"{type(e).__name__}: {e}"}
+                map_items.append(Item(f"{flavour} {top}: mapped and timed", 0, 0, float("inf"), 0,
+                                      False, f"(could not map or time: {str(e)[:300]})"))
+                path_items_all.append(Item(f"{flavour} {top}: no path timed", float("nan"),
+                                           float("nan"), float("inf"), config.CALC_STA_ABS_NS,
+                                           False, f"({type(e).__name__})"))
+                continue
+            mapped |= set(res.cells)
+            path_items_all += [replace(i, name=f"{flavour} {i.name}") for i in items]
+            worst = max(max(r.arrival_error, r.slew_error) for r in rows)
+            n_mux = res.cells.get("MUX2_X1", 0)
+            fig["designs"][top] = {
+                "what": what, "cells": dict(sorted(res.cells.items())), "route": res.route,
+                "holds_mux2": n_mux > 0, "worst_abs_ns": worst,
+                "paths": sorted({r.path for r in rows}),
+                "rows": [asdict(r) for r in rows]}
+            kinds = len(res.cells)
+            map_items.append(Item(f"{flavour} {top}: cell kinds mapped", kinds, 1, 0 if kinds else 1,
+                                  0, kinds >= 1, f"({', '.join(f'{k} x{v}' for k, v in sorted(res.cells.items()))} via {res.route})"))
+            if top == "mux4":
+                if "MUX2_X1" in held:
+                    map_items.append(Item(f"{flavour} mux4: MUX2_X1 instances", n_mux, 1,
+                                          0 if n_mux else 1, 0, n_mux >= 1))
+                else:
+                    fig["designs"][top]["note"] = "the library holds no MUX2_X1"
+        missing = sorted(set(held) - mapped)
+        fig["missing_cells"] = missing
+        fig["all_cells"] = not missing and set(config.LIBRARY_CELLS) <= set(held)
+        map_items.append(Item(f"{flavour}: cells of the library in no mapping", len(missing), 0,
+                              len(missing), 0, not missing,
+                              f"({', '.join(missing)})" if missing else ""))
+    not_held = {f: sorted(set(config.LIBRARY_CELLS) - set(fig.get("library_cells", [])))
+                for f, fig in figs.items() if "library_cells" in fig}
+    summary = "; ".join(
+        f"{f}: " + (fig["error"] if fig["error"] else ", ".join(
+            f"{t} {d['cells'] if 'cells' in d else d.get('error', '?')}"
+            for t, d in fig["designs"].items()))
+        for f, fig in figs.items())
+    if any(not_held.values()):
+        summary += "; libraries lacking cells of the 1.8 V library (not mapped, not failed here): " \
+                   + ", ".join(f"{f}: {', '.join(c)}" for f, c in not_held.items() if c)
     state.verdicts.append(Verdict(
-        "Yosys maps a 4-bit ripple-carry adder onto the std library with at least three cell "
-        "kinds; OpenSTA times it with no warning", kinds >= 3, [],
-        f"{which}: cells {dict(sorted(res.cells.items()))} via {res.route}; {kinds} kinds"))
+        "Yosys maps the 4-bit adder and the 4-bit 4:1 multiplexer onto every 1.8 V library "
+        "(std, lvt, hvt); a multiplexer mapping onto a library with MUX2_X1 holds one; every "
+        "cell of each library is among its mappings; OpenSTA times them with no warning",
+        bool(map_items) and all(i.ok for i in map_items), map_items, summary))
     state.verdicts.append(judge_worst(
-        f"calculator vs OpenSTA along the mapped adder's worst paths, pin by pin "
-        f"(|difference| <= {config.CALC_STA_ABS_NS:g} ns)", items))
-    state.figures["yosys"] = {"library": str(lib_path), "which": which,
-                              "cells": dict(res.cells), "route": res.route,
-                              "rows": [asdict(r) for r in rows]}
+        f"calculator vs OpenSTA along the mapped adder and 4:1 multiplexer on every 1.8 V "
+        f"library, pin by pin, the multiplexer's paths through MUX2 select pins "
+        f"(|difference| <= {config.CALC_STA_ABS_NS:g} ns)", path_items_all))
+    std = figs.get("std", {})
+    adder = std.get("designs", {}).get("rca4", {})
+    state.figures["yosys"] = {
+        "corner": corner.name, "input_transition": config.CHAIN_SLEW, "load": config.CHAIN_LOAD,
+        "flavours": figs, "not_held": not_held,
+        # the std adder's, as before the multiplexer and the other flavours
+        "library": std.get("library"), "which": std.get("which"),
+        "cells": adder.get("cells", {}), "route": adder.get("route"), "rows": adder.get("rows", [])}
 
 
 def step_correlate(state: RunState) -> None:

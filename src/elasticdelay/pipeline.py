@@ -56,15 +56,24 @@ def fitted_range(m) -> tuple[tuple[float, float], tuple[float, float]]:
 def characterise(state: RunState, cell_name: str, flavour: str, grid: dict | None = None,
                  form: str = "spline") -> list:
     """Sample and fit a cell (the shipped form, or form="quadratic": the
-    specification's) and write its model files."""
+    specification's) and write its model files.  grid["arcs"], when given, names the
+    arc-states (by label) to characterise, in place of every one; each model file of a
+    cell with several arc-states carries the arc-state's index in the cell's arcs."""
     cell = get_cell(cell_name)
-    grid = grid or {}
-    models = build_models(state.runner, cell, flavour, state.kit, state.header, form=form, **grid)
+    grid = dict(grid or {})
+    labels = grid.pop("arcs", None)
+    arcs = list(cell.arcs) if not labels else [a for a in cell.arcs if a.label in labels]
+    if labels and len(arcs) != len(set(labels)):
+        raise ValueError(f"{cell_name}: arc-states {sorted(set(labels) - {a.label for a in arcs})} "
+                         f"are not its own")
+    models = build_models(state.runner, cell, flavour, state.kit, state.header, form=form,
+                          arcs=arcs, **grid)
     mp = model_path(state.out, cell_name, flavour, form)
     mp.parent.mkdir(parents=True, exist_ok=True)
     # one arc per model file for a single-arc cell; several arcs: one file each
-    for i, m in enumerate(models):
-        p = mp if len(models) == 1 else mp.with_name(mp.name.replace(".model", f".arc{i}.model"))
+    for a, m in zip(arcs, models):
+        i = cell.arcs.index(a)
+        p = mp if len(cell.arcs) == 1 else mp.with_name(mp.name.replace(".model", f".arc{i}.model"))
         m.save(p)
     return models
 

@@ -8,14 +8,32 @@ measured, and every input pin's capacitances:
   input assignments on which it holds must be exactly the state's: the related pin
   free, every other input at its value), not as text.  A group whose state the
   reference has no measurement of is a failed item, never skipped;
-* the group with no condition is compared, entry by entry, with the largest value
-  over the reference's states of that related pin (every state of the reference's
-  own function must have been measured at the point, or the item fails);
-* for each input edge: the output edge the group's timing_sense gives against the
-  output edge the reference saw (a mismatch is a failed item naming both), then the
-  delay and the output transition of the group's tables for that edge, looked up
-  bilinearly at the point's (slew, load) (calc.paths.arc_eval), against the values
-  the reference measured for that input edge;
+* the group with no condition is compared with the largest value over the
+  reference's states of that related pin, table by table and entry by entry: each of
+  cell_rise, cell_fall, rise_transition and fall_transition is named by its OUTPUT
+  edge, so its largest is taken over every state whichever input edge made that
+  output edge (for MUX2's S, cell_rise is the larger of the positive state's, made by
+  S rising, and the negative state's, made by S falling).  Every state of the
+  reference's own function must have been measured at the point, or the item fails;
+* a group whose timing_sense is positive_unate or negative_unate (every state group,
+  and the unconditional group of a pin whose states share their sense): for each
+  input edge, the output edge the sense gives against the output edge(s) the
+  reference saw that input edge make (a mismatch is a failed item naming both), then
+  the delay and the output transition of the group's tables for the sense's edge,
+  looked up bilinearly at the point's (slew, load) (calc.paths.arc_eval), against the
+  values the reference measured for that input edge, for each output edge it made
+  (named "cell_rise (reference cell_fall)" where the two differ: so a sense written
+  the wrong way is caught by a value wherever rise and fall differ);
+* a group whose timing_sense is non_unate (right exactly when the states' senses
+  differ, so that each input edge makes either output edge in some state): each of
+  its four tables, looked up bilinearly, against the reference's largest over the
+  states of that table (items "output rise delay cell_rise ...").  An input edge for
+  which the reference saw one output edge only makes non_unate a wrong sense: a
+  failed output-edge item, and the group's values for the output edge it claims
+  against the reference's for the edge that input edge made (again caught by a
+  value wherever rise and fall differ).  Likewise a unate sense on a pin whose states'
+  senses differ meets, for each input edge, an output edge the reference saw in
+  another state;
 * each input pin's capacitance, rise_capacitance and fall_capacitance against the
   reference measured at the pin-capacitance condition (cap_slew, cap_load; by
   default config.PIN_CAP_SLEW / PIN_CAP_LOAD, the input slew and load at which the
@@ -36,6 +54,7 @@ import math
 from collections import defaultdict
 
 from . import config
+from .calc.interp import bilinear
 from .calc.paths import PathError, arc_eval
 from .config import Corner
 from .gates import Item, Verdict, judge_worst, worst_error_item
@@ -62,51 +81,127 @@ def _state_key(state: dict) -> tuple:
     return tuple(sorted((q, int(v)) for q, v in state.items()))
 
 
+TABLES_OF = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+FLIP = {"rise": "fall", "fall": "rise"}
+ALL_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
 class _Combined:
     """The values one group is compared with at one point: for a state group one
-    measurement; for the unconditional group the largest over the states."""
+    measurement; for the unconditional group the largest over the states.
 
-    def __init__(self, slew, load, out_edges: dict, values: dict):
+    out_edges: input edge -> the output edge the reference saw it make (a str), or the
+    output edges (a tuple of both) when the states' senses differ; values: table ->
+    value, the largest over the states whichever input edge made it (what a group's
+    table per output edge holds); by_pair: (input edge, output edge) -> {table: value},
+    the largest over the states in which that input edge made that output edge (by
+    default, from out_edges and values)."""
+
+    def __init__(self, slew, load, out_edges: dict, values: dict, by_pair: dict | None = None):
         self.slew, self.load = slew, load
-        self.out_edges = out_edges          # input edge -> output edge
+        self.out_edges = out_edges          # input edge -> output edge(s)
         self.values = values                # table name -> value
+        self.seen = {e: ((o,) if isinstance(o, str) else tuple(sorted(set(o))))
+                     for e, o in out_edges.items()}
+        if by_pair is None:
+            by_pair = {(e, o): dict(values) for e, os_ in self.seen.items() for o in os_}
+        self.by_pair = by_pair
 
 
 def _from_measurement(m) -> _Combined:
     return _Combined(m.slew, m.load,
                      {e: getattr(m, f"out_edge_for_input_{e}") for e in EDGES},
-                     {t: getattr(m, t) for t in ("cell_rise", "cell_fall", "rise_transition",
-                                                 "fall_transition")})
+                     {t: getattr(m, t) for t in ALL_TABLES})
+
+
+def _lookup(arc, table: str, slew: float, load: float) -> float:
+    return bilinear(arc.index_1, arc.index_2, arc.tables[table], slew, load)
+
+
+def _value_items(items, base, where, e, d, s, r, ref_vals, rel, abs_floor):
+    """The delay and output transition a group gives for output edge `e` (d, s) against
+    the reference's values for output edge `r` (ref_vals: table -> value)."""
+    dt, tt = f"cell_{e}", f"{e}_transition"
+    rd, rt = f"cell_{r}", f"{r}_transition"
+    dname = dt if dt == rd else f"{dt} (reference {rd})"
+    tname = tt if tt == rt else f"{tt} (reference {rt})"
+    items.append(worst_error_item(f"{base} delay {dname} at {where}", d, ref_vals[rd],
+                                  rel, abs_floor))
+    items.append(worst_error_item(f"{base} output transition {tname} at {where}", s,
+                                  ref_vals[rt], rel, abs_floor))
+
+
+def _compare_unate(items, arc, c, where, rel, abs_floor, tag):
+    """A group whose timing_sense pairs each input edge with one output edge."""
+    for in_edge in EDGES:
+        seen = c.seen.get(in_edge, ())
+        base = f"{tag} input {in_edge}"
+        try:
+            e, d, s = arc_eval(arc, in_edge, c.slew, c.load)
+        except (PathError, KeyError, ValueError) as err:
+            items.append(_failed(f"{base} at {where}", f"the group can't be looked up: {err}"))
+            continue
+        if seen != (e,):
+            items.append(Item(f"{base} output edge at {where}", 0, 1, INF, 0, False,
+                              f"(Liberty gives output {e} by its timing_sense {arc.sense}, "
+                              f"the reference measured output {' and '.join(seen) or 'none'})"))
+        # against what the reference measured for this input edge, each output edge
+        # it made (both, in different states, when the states' senses differ)
+        for r in seen:
+            _value_items(items, base, where, e, d, s, r, c.by_pair[(in_edge, r)], rel, abs_floor)
+
+
+def _compare_non_unate(items, arc, c, where, rel, abs_floor, tag):
+    """A non_unate group: each input edge may make either output edge, and each output
+    edge's tables hold the largest over the states (whichever input edge made it).
+    Each table is judged against that largest value; and an input edge for which the
+    reference saw one output edge only (the states' senses do not differ there) is a
+    wrong timing_sense: an output-edge item, and the group's values for the output
+    edge it claims against the reference's for the edge it made."""
+    for e in EDGES:
+        dt, tt = TABLES_OF[e]
+        base = f"{tag} output {e}"
+        try:
+            d, s = _lookup(arc, dt, c.slew, c.load), _lookup(arc, tt, c.slew, c.load)
+        except (PathError, KeyError, ValueError, TypeError) as err:
+            items.append(_failed(f"{base} at {where}", f"the group can't be looked up: {err}"))
+            continue
+        items.append(worst_error_item(f"{base} delay {dt} at {where}", d, c.values[dt],
+                                      rel, abs_floor))
+        items.append(worst_error_item(f"{base} output transition {tt} at {where}", s,
+                                      c.values[tt], rel, abs_floor))
+    for in_edge in EDGES:
+        seen = c.seen.get(in_edge, ())
+        if len(seen) == 2:
+            continue
+        base = f"{tag} input {in_edge}"
+        items.append(Item(f"{base} output edge at {where}", 0, 1, INF, 0, False,
+                          f"(Liberty gives output rise and fall by its timing_sense {arc.sense}, "
+                          f"the reference measured output {' and '.join(seen) or 'none'} only)"))
+        for r in seen:
+            e = FLIP[r]
+            dt, tt = TABLES_OF[e]
+            try:
+                d, s = _lookup(arc, dt, c.slew, c.load), _lookup(arc, tt, c.slew, c.load)
+            except (PathError, KeyError, ValueError, TypeError) as err:
+                items.append(_failed(f"{base} at {where}", f"the group can't be looked up: {err}"))
+                continue
+            _value_items(items, base, where, e, d, s, r, c.by_pair[(in_edge, r)], rel, abs_floor)
 
 
 def _compare_group(items, arc, refs_at_points, corner, rel, abs_floor, tag):
     for c in refs_at_points:
         where = _where(corner, c.slew, c.load)
-        for in_edge in EDGES:
-            re_ = c.out_edges.get(in_edge)
-            base = f"{tag} input {in_edge}"
-            try:
-                e, d, s = arc_eval(arc, in_edge, c.slew, c.load)
-            except (PathError, KeyError, ValueError) as err:
-                items.append(_failed(f"{base} at {where}", f"the group can't be looked up: {err}"))
-                continue
-            if e != re_:
-                items.append(Item(f"{base} output edge at {where}", 0, 1, INF, 0, False,
-                                  f"(Liberty gives output {e} by its timing_sense {arc.sense}, "
-                                  f"the reference measured output {re_})"))
-            dt, tt = f"cell_{e}", f"{e}_transition"
-            rd, rt = f"cell_{re_}", f"{re_}_transition"
-            dname = dt if dt == rd else f"{dt} (reference {rd})"
-            tname = tt if tt == rt else f"{tt} (reference {rt})"
-            items.append(worst_error_item(f"{base} delay {dname} at {where}", d, c.values[rd],
-                                          rel, abs_floor))
-            items.append(worst_error_item(f"{base} output transition {tname} at {where}", s,
-                                          c.values[rt], rel, abs_floor))
+        if arc.sense == "non_unate":
+            _compare_non_unate(items, arc, c, where, rel, abs_floor, tag)
+        else:
+            _compare_unate(items, arc, c, where, rel, abs_floor, tag)
 
 
 def _unconditional(pin_refs, states, where_fn, tag, items) -> list:
-    """The largest over the states at each point; failed items where a state is
-    missing or the states' output edges differ."""
+    """The largest over the states at each point, per table (whichever input edge made
+    it) and per (input edge, output edge) pair; a failed item where a state is
+    missing."""
     by_point = defaultdict(lambda: defaultdict(list))
     for m in pin_refs:
         by_point[(_key(m.slew), _key(m.load))][_state_key(m.state)].append(m)
@@ -121,21 +216,15 @@ def _unconditional(pin_refs, states, where_fn, tag, items) -> list:
                                  + ", ".join(f"[{state_text(st)}]" for st in missing)
                                  + " at this point, so the largest over the states is unknown"))
             continue
-        edges = {}
-        ok = True
+        edges, by_pair = {}, {}
         for e in EDGES:
-            seen = {getattr(m, f"out_edge_for_input_{e}") for m in ms}
-            if len(seen) != 1:
-                items.append(_failed(f"{tag} input {e} output edge at {where}",
-                                     f"the states' output edges differ: {sorted(seen)}"))
-                ok = False
-            else:
-                edges[e] = seen.pop()
-        if not ok:
-            continue
-        vals = {t: max(getattr(m, t) for m in ms)
-                for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        out.append(_Combined(slew, load, edges, vals))
+            seen = sorted({getattr(m, f"out_edge_for_input_{e}") for m in ms})
+            edges[e] = seen[0] if len(seen) == 1 else tuple(seen)
+            for o in seen:
+                sub = [m for m in ms if getattr(m, f"out_edge_for_input_{e}") == o]
+                by_pair[(e, o)] = {t: max(getattr(m, t) for m in sub) for t in ALL_TABLES}
+        vals = {t: max(getattr(m, t) for m in ms) for t in ALL_TABLES}
+        out.append(_Combined(slew, load, edges, vals, by_pair))
     return out
 
 

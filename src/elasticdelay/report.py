@@ -125,7 +125,52 @@ def write_report(state) -> Path:
         lines += ["not run", ""]
     ys = state.figures.get("yosys")
     lines += ["## Mapped design", ""]
-    if ys:
+    if ys and "flavours" in ys:
+        lines += [f"Designs mapped by Yosys and ABC onto each 1.8 V library at {ys.get('corner', '?')} "
+                  f"(input transition {ys.get('input_transition', '?')} ns, output load "
+                  f"{ys.get('load', '?')} pF) and timed by OpenSTA and the calculator; compared at "
+                  "every pin of OpenSTA's worst paths with a rising and a falling start (the "
+                  "adder: any input to any output; the multiplexer: from each select input to "
+                  "an output ending rising and falling, through MUX2 select pins).", ""]
+        summary = []
+        for flavour, f in ys["flavours"].items():
+            if f.get("error"):
+                summary.append([flavour, "-", "**not mapped**: " + str(f["error"])[:200], "-", "-", "-"])
+                continue
+            for top, d in f.get("designs", {}).items():
+                if "error" in d:
+                    summary.append([flavour, top, "**not mapped or timed**: " + str(d["error"])[:200],
+                                    "-", "-", "-"])
+                    continue
+                mux = "yes" if d["holds_mux2"] else ("no (" + d["note"] + ")" if d.get("note") else "no")
+                summary.append([flavour, top, ", ".join(f"{k} x{v}" for k, v in d["cells"].items())
+                                + f" ({d['route']})", mux, len(d["rows"]), _fmt(d["worst_abs_ns"], 3)])
+        lines += _md_table(["flavour", "design", "cells (route)", "holds MUX2", "rows compared",
+                            "worst abs(calc - OpenSTA) ns"], summary)
+        for flavour, f in ys["flavours"].items():
+            if f.get("error"):
+                continue
+            missing = f.get("missing_cells", [])
+            lines += [f"- {flavour}: {f.get('which', '?')} ({f.get('library', '?')}); it holds "
+                      f"{', '.join(f.get('library_cells', []))}; "
+                      + (f"in no mapping: {', '.join(missing)}" if missing
+                         else "every one of them is in a mapping")
+                      + ("" if not ys.get("not_held", {}).get(flavour) else
+                         f"; the library lacks {', '.join(ys['not_held'][flavour])} of the 1.8 V "
+                         "library, so its mappings can't hold every cell (not failed here)")]
+        lines.append("")
+        for flavour, f in ys["flavours"].items():
+            for top, d in f.get("designs", {}).items():
+                if "rows" not in d:
+                    continue
+                lines += [f"{flavour} {top} ({d['what']}), calculator against OpenSTA (ns):", ""]
+                lines += _md_table(
+                    ["path", "start", "pin", "edge", "calculator", "OpenSTA", "calc slew",
+                     "OpenSTA slew"],
+                    [[r.get("path", ""), r.get("start", ""), r["pin"], r["edge"]]
+                     + [_fmt(r[k], 6) for k in ("calc_arrival", "sta_arrival", "calc_slew",
+                                                "sta_slew")] for r in d["rows"]])
+    elif ys:
         lines += [f"4-bit ripple-carry adder mapped by Yosys ({ys['route']}) onto {ys['which']}: "
                   + ", ".join(f"{k} x{v}" for k, v in sorted(ys["cells"].items())) + ".  "
                   "Calculator against OpenSTA at every pin of OpenSTA's worst paths (ns):", ""]

@@ -14,7 +14,12 @@ unconstrained max-delay analysis with no parasitics.
 * The graph (build_graph): every net has exactly one driver (an input port or a
   cell output) and its loads (cell inputs and output ports); every cell is the
   library's, with every pin connected; loops are refused.  Each cell input ->
-  output arc is timed by its group with no condition (calc.paths.find_arc).
+  output arc is timed by EVERY timing group of that pin pair (calc.paths.
+  timing_groups): each state (`when`) with its own timing_sense and the group with
+  no condition with its own (non_unate for MUX2's S), keeping, per input edge and
+  output edge, the largest delay and, per output edge, the largest slew over them.
+  A unate group turns an input edge into one output edge; a non_unate group turns
+  each input edge into both (calc.paths.out_edges_of).
 * Slews (GraphTiming): every input port at the caller's input transition; the slew
   at a cell output, per edge, is the LARGEST over every arc into it (OpenSTA keeps
   the worst slew at a pin); a net passes its driver's slew unchanged to its loads.
@@ -32,11 +37,53 @@ unconstrained max-delay analysis with no parasitics.
   Measured on the 4-bit adder (tests/test_synthesis.py) with unequal rise and fall
   input transitions: the latest arrival over every start and both edges missed
   OpenSTA's reported arrivals by up to 0.57 ns, the start edge's alone matched them
-  to 6e-7 ns.
+  to 6e-7 ns.  After a non_unate arc both edges carry arrivals of that start edge,
+  and a report's edge there is the one its path took (check_edges: any pair some
+  group gives), compared with that start edge's arrivals.
 
-Only a flat netlist of cells with unate arcs is timed; there
-are no parasitics (a net adds no delay and passes its slew unchanged), as in
-OpenSTA with none read.
+Which groups, and which arrival and slew at a pin, as OpenSTA does (measured
+2026-12-18, OpenSTA 3.1.0 run by elasticdelay.sta.sta_reports: `sta -no_init
+-no_splash -exit`, report_checks -rise_from/-fall_from s -rise_to/-fall_to y -format
+full -fields {slew cap input_pins} -digits 6; tests/test_calc_non_unate.py builds the
+libraries and runs it).  The library: the tests' synthetic cells plus MUX2_X1 whose
+S has a positive_unate state ("!A0 & A1"), a negative_unate state ("A0 & !A1", every
+table 1.35 times a separate draw, every entry different) and the group with no
+condition, non_unate, written by write_liberty as their largest value entry by
+entry; the netlist tests/cases/non_unate_select.v (s -> INV_X1 -> u1/S, u1/Y ->
+u2/S, u2/Y -> y); input transition 0.07 ns rising, 0.5 ns falling; loads 0.011 /
+0.013 pF.
+* Groups: OpenSTA's default, sta::cond_default_arcs_enabled = 1 (printed by sta;
+  no script of this project sets it), times every group: on a hand-written Liberty
+  of the same form (INV_X1 and MUX2_X1, 7 x 7 tables), report_dcalc -from u1/S
+  -to u1/Y listed three arc sets, non_unate (S^->Y^, S^->Yv, Sv->Y^, Sv->Yv),
+  negative_unate (S^->Yv, Sv->Y^) and positive_unate (S^->Y^, Sv->Yv), and the
+  path takes the largest.  The written library's group with no condition edited
+  (the check refuses such files; OpenSTA reads them without a word): y's rising
+  arrival from a rising s was 0.475068 ns as written, 0.393708 ns with that group at
+  half its values (below both states: the states' value, as with the group removed,
+  0.393708), 2.213566 ns at three times them (that group's value), 0.475068 ns with
+  the states removed.  Timing the group with no condition alone would have given
+  0.475068 on the halved library, the states alone 0.393708 on the tripled one.
+  In a written library that group is the states' largest value entry by entry, so
+  inside a table it is the largest look-up too; outside (linear extrapolation) a
+  state's look-up can exceed it, and the calculator keeps the largest there too, by
+  the same rule (not measured against OpenSTA outside a table).
+* Non_unate arcs: each input edge gives both output edges (the four arcs above).
+  From one start edge, u2's S sees both edges of u1's output, and each edge of y
+  takes the LATEST over both S edges: OpenSTA's path went through u2/S rising or
+  falling, whichever arrived later at y's edge (both happened, by 0.008 to 0.65 ns).
+* Slews: the LARGEST over every arc and both input edges into the pin, not the
+  slew of the latest path's own arc.  With a skewed inverter before u1's S (its
+  falling output 6 times INV's delay and 0.3 times its slew: S falls late and
+  sharp), the rising-start paths went through u1/S falling (arrival 0.335271 ns);
+  OpenSTA gave u1/Y rising a slew of 0.207510 ns, the S-rising arcs' value, where
+  that path's own arcs give 0.142450 ns; the mirrored inverter likewise (0.179599
+  against 0.149757).
+The calculator follows these rules; on every variant and order above it matched
+OpenSTA at every pin of the four reports to 6e-7 ns (tests/test_calc_non_unate.py).
+
+Only a flat netlist is timed; there are no parasitics (a net adds no delay and
+passes its slew unchanged), as in OpenSTA with none read.
 """
 from __future__ import annotations
 
@@ -46,7 +93,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..liberty.tables import LibraryTables
-from .paths import PathError, arc_eval, find_arc, find_cell, out_edge_of
+from .paths import PathError, arc_eval, find_cell, out_edges_of, timing_groups
 
 EDGES = ("rise", "fall")
 
@@ -311,7 +358,20 @@ class Arc:
     cell: str
     from_pin: str         # the instance's input pin ("inst/A")
     to_pin: str           # the instance's output pin ("inst/Y")
-    tables: object        # ArcTables: the arc with no condition (find_arc)
+    groups: tuple         # ArcTables: every timing group of the pin pair (paths.timing_groups)
+
+    @property
+    def edge_pairs(self) -> frozenset:
+        """(input edge, output edge) pairs some group gives: one output edge per input
+        edge for a unate pin pair, both for one with a non_unate group or with states
+        of opposite senses (MUX2's S)."""
+        return frozenset((ie, oe) for g in self.groups for ie in EDGES
+                         for oe in out_edges_of(g.sense, ie))
+
+    @property
+    def unate(self) -> bool:
+        """One output edge for each input edge (two pairs in all)."""
+        return len(self.edge_pairs) == 2
 
 
 @dataclass
@@ -374,8 +434,13 @@ def build_graph(lib: LibraryTables, netlist: Netlist) -> TimingGraph:
         for y in outs:
             for a in ins:
                 if any(x.related_pin == a and x.pin == y for x in cell.arcs):
+                    try:
+                        groups = timing_groups(cell, a, y)
+                    except PathError as e:
+                        raise NetlistError(f"netlist line {inst.line}: instance {inst.name}: "
+                                           f"{e}") from None
                     arcs[inst.name].append(Arc(inst.name, inst.cell, f"{inst.name}/{a}",
-                                               f"{inst.name}/{y}", find_arc(cell, a, y)))
+                                               f"{inst.name}/{y}", groups))
     undriven = sorted(n for n, ls in loads.items() if ls and n not in driver)
     if undriven:
         raise NetlistError(f"nets with loads but no driver: {undriven}")
@@ -487,12 +552,20 @@ def time_graph(graph: TimingGraph, input_transition, load) -> GraphTiming:
         for a in graph.arcs[inst]:
             cl = load_of.get(graph.net_of_pin[a.to_pin], {"rise": 0.0, "fall": 0.0})
             for ie in EDGES:
-                oe = out_edge_of(a.tables.sense, ie)
-                _, d, s = arc_eval(a.tables, ie, slew[a.from_pin][ie], cl[oe])
-                delays[inst].append((a.from_pin, ie, a.to_pin, oe, d))
-                cur = slew.setdefault(a.to_pin, {})
-                if oe not in cur or s > cur[oe]:
-                    cur[oe] = s
+                # every group, each output edge its sense gives: the largest delay per
+                # (input edge, output edge), the largest slew per output edge
+                worst: dict = {}
+                for g in a.groups:
+                    for oe in out_edges_of(g.sense, ie):
+                        _, d, s = arc_eval(g, ie, slew[a.from_pin][ie], cl[oe], out_edge=oe)
+                        if oe not in worst or d > worst[oe]:
+                            worst[oe] = d
+                        cur = slew.setdefault(a.to_pin, {})
+                        if oe not in cur or s > cur[oe]:
+                            cur[oe] = s
+                for oe in EDGES:
+                    if oe in worst:
+                        delays[inst].append((a.from_pin, ie, a.to_pin, oe, worst[oe]))
         for y in graph.outputs[inst]:
             if y not in slew:
                 raise GraphError(f"{y} has no arc into it: no slew")
@@ -530,26 +603,70 @@ class PathRow:
         return abs(self.calc_slew - self.sta_slew)
 
 
+def _arc_between(graph: TimingGraph, prev: str, cur: str):
+    """The Arc prev -> cur, None when the two pins are a net's driver and a load of
+    it; GraphError when they are neither."""
+    for p in (prev, cur):
+        if p not in graph.net_of_pin:
+            raise GraphError(f"path pin {p!r} is not a pin of {graph.netlist.top}")
+    inst = cur.split("/")[0] if "/" in cur else None
+    for a in graph.arcs.get(inst, ()):
+        if a.from_pin == prev and a.to_pin == cur:
+            return a
+    if (graph.net_of_pin[prev] == graph.net_of_pin[cur]
+            and graph.driver.get(graph.net_of_pin[cur]) == prev):
+        return None
+    raise GraphError(f"path pins {prev} -> {cur} are neither a net nor an arc")
+
+
 def path_edges(graph: TimingGraph, pins: list, start_edge: str) -> list:
     """The edge at each pin of a path (pin names, in order) that starts with
     `start_edge` at its first pin: kept along a net, turned by each arc's sense.
     Two consecutive pins that are neither a net's driver and load nor an arc's
-    input and output raise GraphError."""
-    arcs = {(a.from_pin, a.to_pin): a for al in graph.arcs.values() for a in al}
+    input and output raise GraphError, as does an arc that gives both output edges
+    (a non_unate group, or states of opposite senses: MUX2's S), after which the
+    edge is not the start's to give: check_edges takes a report's edges instead."""
     for p in pins:
         if p not in graph.net_of_pin:
             raise GraphError(f"path pin {p!r} is not a pin of {graph.netlist.top}")
     edge = start_edge
     out = [edge]
     for prev, cur in zip(pins, pins[1:]):
-        a = arcs.get((prev, cur))
+        a = _arc_between(graph, prev, cur)
         if a is not None:
-            edge = out_edge_of(a.tables.sense, edge)
-        elif not (graph.net_of_pin[prev] == graph.net_of_pin[cur]
-                  and graph.driver.get(graph.net_of_pin[cur]) == prev):
-            raise GraphError(f"path pins {prev} -> {cur} are neither a net nor an arc")
+            nxt = sorted({oe for ie, oe in a.edge_pairs if ie == edge})
+            if len(nxt) != 1:
+                raise GraphError(f"path pins {prev} -> {cur}: the arc gives both output edges "
+                                 f"for input {edge} (senses "
+                                 f"{', '.join(g.sense for g in a.groups)}): the edge after it "
+                                 "is not the start's to give")
+            edge = nxt[0]
         out.append(edge)
     return out
+
+
+def check_edges(graph: TimingGraph, pins: list, edges: list) -> None:
+    """Raise GraphError unless the path's edges (one per pin, e.g. a report's) are ones
+    the graph gives, step by step: the same edge along a net; across an arc, an
+    (input edge, output edge) pair that one of its groups gives (either output edge
+    after a non_unate one)."""
+    if len(pins) != len(edges):
+        raise GraphError(f"{len(pins)} pins but {len(edges)} edges")
+    for p, e in zip(pins, edges):
+        if p not in graph.net_of_pin:
+            raise GraphError(f"path pin {p!r} is not a pin of {graph.netlist.top}")
+        if e not in EDGES:
+            raise GraphError(f"pin {p}: edge {e!r} is not rise or fall")
+    bad = []
+    for (prev, e0), (cur, e1) in zip(zip(pins, edges), zip(pins[1:], edges[1:])):
+        a = _arc_between(graph, prev, cur)
+        ok = (e0 == e1) if a is None else (e0, e1) in a.edge_pairs
+        if not ok:
+            what = "a net" if a is None else \
+                f"the arc (senses {', '.join(g.sense for g in a.groups)})"
+            bad.append(f"{prev} {e0} -> {cur} {e1} through {what}")
+    if bad:
+        raise GraphError(f"the report's edges differ from the arcs' senses at {bad[:3]}")
 
 
 def _start_arrivals(timing: GraphTiming, start_edge: str, first: str, from_ports) -> dict:
@@ -567,17 +684,16 @@ def report_rows(timing: GraphTiming, rows, from_ports=None) -> list[PathRow]:
     out); the path starts at its first pin with that pin's edge, from one of
     from_ports (default every input port), as `report_checks -<edge>_from` reports
     it.  The calculator's arrivals are those from that edge at every one of
-    from_ports; the edges it gives along the path (path_edges) must be the report's.
+    from_ports; the report's edges must be ones the arcs give, step by step
+    (check_edges: after a non_unate arc either edge may follow, and the report says
+    which).
     """
     rows = [r for r in rows if getattr(r, "ref", "") is not None]
     if not rows:
         raise GraphError("empty path")
     names = [r.pin for r in rows]
     start = rows[0].edge
-    edges = path_edges(timing.graph, names, start)
-    if edges != [r.edge for r in rows]:
-        bad = [(r.pin, r.edge, e) for r, e in zip(rows, edges) if r.edge != e]
-        raise GraphError(f"the report's edges differ from the arcs' senses at {bad[:3]}")
+    check_edges(timing.graph, names, [r.edge for r in rows])
     arr = _start_arrivals(timing, start, names[0], from_ports)
     out = []
     for r in rows:
@@ -597,7 +713,9 @@ def path_rows(timing: GraphTiming, path, from_ports=None) -> list[PathRow]:
     (sta.PinArrival: a rise-from and a fall-from report of one path, merged);
     from_ports as report_rows.  At each pin, the edge that the rising start gives
     (path_edges) is compared with the arrivals from rising starts, the other edge
-    with those from falling starts.
+    with those from falling starts.  A path through an arc that gives both output
+    edges (MUX2's S) raises GraphError (path_edges): there the two starts may give
+    one edge, and each report is compared by itself (report_rows).
     """
     path = list(path)
     if not path:

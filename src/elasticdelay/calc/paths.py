@@ -4,6 +4,13 @@ and ring periods, from library tables (a written Liberty read back).
 A stage's load is the sum of the capacitances of the pins its output drives (the
 capacitance of the edge the net makes: rise_capacitance on a rising net,
 fall_capacitance on a falling one) plus any extra load on that net.
+
+Senses: a unate arc turns one input edge into one output edge (out_edge_of); a
+non_unate arc (MUX2's S: the group with no condition of a pin whose states differ in
+sense) turns each input edge into both output edges (out_edges_of).  The chain
+functions here (propagate, ring_period) follow one edge, so a non_unate stage raises
+PathError naming it rather than following one of its edges; the mapped-netlist
+calculator (calc.graph) times both.
 """
 from __future__ import annotations
 
@@ -53,13 +60,15 @@ def find_cell(lib: LibraryTables, name: str) -> CellTables:
 
 
 def find_arc(cell: CellTables, related_pin: str, pin: str) -> ArcTables:
-    """The arc related_pin -> pin that the calculator times: the one with no condition.
+    """The arc related_pin -> pin with no condition (the chain functions time it).
 
     A cell with arc-states (arcs with a `when`) holds, as a library read back does,
     one arc with no condition per related pin besides its states: the largest value
     over the states, entry by entry (the worst case), and that one is returned.  If
     only the states are there (tables not written yet), their unconditional arc is
-    made here the same way (tables.unconditional_arc).
+    made here the same way (tables.unconditional_arc).  Its sense may be non_unate
+    (MUX2's S); a chain function refuses such an arc (out_edge_of).  The mapped-netlist
+    calculator (calc.graph) times every group of the pin instead (timing_groups).
     """
     matches = [a for a in cell.arcs if a.related_pin == related_pin and a.pin == pin]
     if not matches:
@@ -75,17 +84,64 @@ def find_arc(cell: CellTables, related_pin: str, pin: str) -> ArcTables:
         raise PathError(f"cell {cell.name} arc {related_pin}->{pin}: {e}") from None
 
 
-def out_edge_of(sense: str, in_edge: str) -> str:
+def timing_groups(cell: CellTables, related_pin: str, pin: str) -> tuple:
+    """Every timing group related_pin -> pin, as OpenSTA times them: each state (with
+    its `when` and its own timing_sense) and the group with no condition (non_unate
+    for MUX2's S), in the library's order.  OpenSTA 3.1.0, with its default
+    (sta::cond_default_arcs_enabled 1), times every one of them and keeps the worst
+    (calc.graph's docstring gives the measurement).  A pin pair with more than one
+    group with no condition, or with none at all, raises PathError."""
+    matches = tuple(a for a in cell.arcs if a.related_pin == related_pin and a.pin == pin)
+    if not matches:
+        raise PathError(f"cell {cell.name} has no arc {related_pin}->{pin}")
+    plain = [a for a in matches if a.when is None]
+    if len(plain) > 1:
+        raise PathError(f"cell {cell.name} has {len(plain)} arcs {related_pin}->{pin} with no condition")
+    for a in matches:
+        out_edges_of(a.sense, "rise")  # an unknown sense raises here, not later
+    return matches
+
+
+def out_edges_of(sense: str, in_edge: str) -> tuple:
+    """The output edges one input edge gives through an arc of `sense`: one for a
+    unate arc, both (rise, fall) for a non_unate one."""
+    if in_edge not in FLIP:
+        raise PathError(f"edge {in_edge!r} is not rise or fall")
     if sense == "negative_unate":
-        return FLIP[in_edge]
+        return (FLIP[in_edge],)
     if sense == "positive_unate":
-        return in_edge
+        return (in_edge,)
+    if sense == "non_unate":
+        return ("rise", "fall")
     raise PathError(f"timing_sense {sense!r} is not handled")
 
 
-def arc_eval(arc: ArcTables, in_edge: str, in_slew: float, load: float) -> tuple[str, float, float]:
-    """(output edge, delay, output slew) of one arc for one input edge."""
-    e = out_edge_of(arc.sense, in_edge)
+def out_edge_of(sense: str, in_edge: str) -> str:
+    """The one output edge of a unate arc.  A non_unate arc gives both output edges
+    (out_edges_of): it is refused here, so that no chain follows one of them
+    silently."""
+    edges = out_edges_of(sense, in_edge)
+    if len(edges) != 1:
+        raise PathError(f"timing_sense {sense}: input {in_edge} gives both output edges; "
+                        "a function that follows one edge can't time it (out_edges_of, "
+                        "calc.graph)")
+    return edges[0]
+
+
+def arc_eval(arc: ArcTables, in_edge: str, in_slew: float, load: float,
+             out_edge: str | None = None) -> tuple[str, float, float]:
+    """(output edge, delay, output slew) of one arc for one input edge.
+
+    out_edge: the output edge to look up; None takes the arc's one output edge
+    (out_edge_of: a non_unate arc raises PathError).  Given, it must be one that the
+    arc's sense gives for in_edge (out_edges_of)."""
+    if out_edge is None:
+        e = out_edge_of(arc.sense, in_edge)
+    else:
+        if out_edge not in out_edges_of(arc.sense, in_edge):
+            raise PathError(f"arc {arc.name} ({arc.sense}): input {in_edge} gives no "
+                            f"{out_edge} output")
+        e = out_edge
     d = bilinear(arc.index_1, arc.index_2, arc.tables[f"cell_{e}"], in_slew, load)
     s = bilinear(arc.index_1, arc.index_2, arc.tables[f"{e}_transition"], in_slew, load)
     return e, d, s
@@ -101,11 +157,17 @@ def net_load(lib: LibraryTables, stage: Stage, edge: str) -> float:
 
 def propagate(lib: LibraryTables, stages: list[Stage], in_edge: str, in_slew: float,
               t0: float = 0.0) -> list[StageResult]:
+    """One edge through a chain of stages, each timed by its arc with no condition
+    (find_arc).  A stage whose arc is non_unate (MUX2's S) raises PathError naming
+    it: an input edge gives both output edges there, and a chain follows one."""
     out = []
     edge, slew, t = in_edge, in_slew, t0
     for st in stages:
         arc = find_arc(find_cell(lib, st.cell), st.related_pin, st.pin)
-        oe = out_edge_of(arc.sense, edge)
+        try:
+            oe = out_edge_of(arc.sense, edge)
+        except PathError as e:
+            raise PathError(f"stage {st.inst} ({st.cell} {st.related_pin}->{st.pin}): {e}") from None
         load = net_load(lib, st, oe)
         oe, d, s = arc_eval(arc, edge, slew, load)
         t += d

@@ -1,5 +1,6 @@
 * elasticdelay deck template: a chain of ${stages} ${subckt} (${flavour}) stages
-* Transistor level: the project's cell netlist, the kit's combined model library.
+* Transistor level: the project's cell netlist, the kit's FET models (the FET part of the
+* combined library's process section: elasticdelay.reference.models).
 * Node n0 is the chain's input, an ideal source driven by the PWL the bench gives
 * (reference.input_pwl): with a driver waveform (the main job: the measured edge of an
 * INV_X1 driving an INV_X1 at this supply and temperature, the tables' own input), that
@@ -10,7 +11,12 @@
 * input, the last one by CL.
 * One deck, one transient, written to a binary raw file; every measurement is made in
 * Python on the waveforms (elasticdelay.reference.benches), none in this deck.
-.lib ${model_lib} ${process}
+* Every transient stops after a count of time points: the reference runs this deck
+* through elasticdelay.reference.spice.run_deck, which adds a .control block before
+* .end (stop after N, run, write the raw file, quit), N the product's count limit
+* (decks.count_limit) of this .tran line's tstop and largest step; a deck that
+* reaches it is a failed run, named.
+${models}
 .include ${netlist}
 .options ${options}
 .temp ${temp}

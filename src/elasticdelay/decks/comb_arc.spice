@@ -13,6 +13,8 @@
 * Delay: input ${in_pct}% to output ${out_pct}%.  Transitions: the time between the
 * ${slew_lo_pct}% and ${slew_hi_pct}% crossings, divided by the derate when read
 * (runner.reading).
+* Every transient stops after a count of time points (ngspice's `stop after`, set per
+* point by decks.count_limit): a point that reaches it is a failed point, named.
 .lib ${model_lib} ${process}
 .include ${netlist}
 .options ${options}
@@ -32,9 +34,12 @@ ${alter_sides}
 alter vin pwl = [ ${pwl_vec} ]
 alter cl ${load}
 option temp=${temp}
+stop after ${count_limit}
 tran ${tmax} ${tstop} 0 ${tmax}
 let tend = time[length(time)-1]
+let npts = length(time)
 print tend
+print npts
 meas tran d_first trig v(in) val=${v_in_first} ${first_in_edge}=1 targ v(out) val=${v_out_first} ${first_out_edge}=1
 meas tran t_first trig v(out) val=${v_first_a} ${first_out_edge}=1 targ v(out) val=${v_first_b} ${first_out_edge}=1
 meas tran d_second trig v(in) val=${v_in_second} ${second_in_edge}=1 targ v(out) val=${v_out_second} ${second_out_edge}=1
@@ -48,6 +53,7 @@ print t_second
 print v_settle_first
 print v_settle_second
 echo @@end ${idx}
+delete all
 destroy all
 *<<< point
 quit

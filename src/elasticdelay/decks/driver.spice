@@ -3,6 +3,8 @@
 * X2 drives X3 and X3 drives X4.  The edges of X2's output (node out: a gate driven
 * by a gate, loaded by a gate) are sampled at fixed fractions of the swing; their
 * normalized shape is the input waveform of the characterisation benches.
+* Every transient stops after a count of time points (ngspice's `stop after`, set per
+* point by decks.count_limit): a point that reaches it is a failed point, named.
 .lib ${model_lib} ${process}
 .include ${netlist}
 .options ${options}
@@ -21,9 +23,12 @@ echo @@point ${idx}
 alter vdd dc=${vdd}
 alter vin pwl = [ ${pwl_vec} ]
 option temp=${temp}
+stop after ${count_limit}
 tran ${tmax} ${tstop} 0 ${tmax}
 let tend = time[length(time)-1]
+let npts = length(time)
 print tend
+print npts
 ${level_meas}
 meas tran v_settle_first find v(out) at=${t_settle_first}
 meas tran v_settle_second find v(out) at=${t_settle_second}
@@ -31,6 +36,7 @@ ${level_print}
 print v_settle_first
 print v_settle_second
 echo @@end ${idx}
+delete all
 destroy all
 *<<< point
 quit

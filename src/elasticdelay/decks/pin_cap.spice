@@ -7,6 +7,8 @@
 * swings: at 1.2 V, 55 C an INV_X1 input drew 1.98 fF over the whole edge, 1.72 fF
 * over the slew-threshold window, and acted on a driving INV_X1 like 1.66-1.77 fF --
 * docs/model.md.)
+* Every transient stops after a count of time points (ngspice's `stop after`, set per
+* point by decks.count_limit): a point that reaches it is a failed point, named.
 .lib ${model_lib} ${process}
 .include ${netlist}
 .options ${options}
@@ -26,9 +28,12 @@ ${alter_sides}
 alter vin pwl = [ ${pwl_vec} ]
 alter cl ${load}
 option temp=${temp}
+stop after ${count_limit}
 tran ${tmax} ${tstop} 0 ${tmax}
 let tend = time[length(time)-1]
+let npts = length(time)
 print tend
+print npts
 meas tran q_first integ i(vin) from=${t_win1_from} to=${t_win1_to}
 meas tran q_second integ i(vin) from=${t_win2_from} to=${t_win2_to}
 meas tran v_settle_first find v(out) at=${t_settle_first}
@@ -38,6 +43,7 @@ print q_second
 print v_settle_first
 print v_settle_second
 echo @@end ${idx}
+delete all
 destroy all
 *<<< point
 quit

@@ -16,11 +16,20 @@ Pins: an input pin's written ``capacitance`` must equal the larger of its writte
 them), each above zero; an output pin's ``max_capacitance`` must equal the largest
 index_2 (total_output_net_capacitance) entry over every timing group of the pin.
 
+timing_sense: a timing group with no condition must have the function's unateness
+in its related pin (non_unate for MUX2's S, which the output follows positively in
+some states and negatively in others).  A group with ``when`` (an arc-state) is
+held instead to its sense under its condition: the output must follow the related
+pin in that sense for every value of the side inputs the condition allows.
+
 Arc-states: a timing group with ``when`` must have an ``sdf_cond`` that is the same
 condition; ``when`` names only side inputs and, under the cell's function, sensitises
-the arc in its timing_sense.  A related pin with such groups has exactly one group
-with no condition, with the states' timing_sense, indices and, entry by entry, the
-largest of their values (exactly: the writer writes round-trip numbers).
+the arc in its own timing_sense.  The states of one related pin may differ in sense.
+A related pin with such groups has exactly one group with no condition, with the
+states' indices and, table by table (each table is one output edge), entry by entry
+the largest of their values (exactly: the writer writes round-trip numbers); its
+timing_sense is non_unate exactly when the states' senses differ, and otherwise
+their common sense.
 
 The driver waveform: each normalized_driver_waveform group uses a template of
 (input_net_transition, normalized_voltage), has a name, levels strictly increasing
@@ -706,8 +715,11 @@ def _check_max_capacitance(c: _Checker, where: str, mc, seen: list) -> None:
 
 def _check_states(c: _Checker, where: str, seen: list, inputs, func) -> None:
     """The timing groups of one output pin, by related pin: one group with no
-    condition; with states, each a sensitising condition, all distinct, and the group
-    with no condition their largest value entry by entry."""
+    condition; with states, each a condition that sensitises the arc in the state's
+    own timing_sense, all distinct, and the group with no condition their largest
+    value entry by entry, table by table, with timing_sense non_unate when the
+    states' senses differ and their common sense when they agree.  (That group's
+    sense against the function is checked with the group, _check_timing.)"""
     by_pin: dict = {}
     for g in seen:
         if g["related_pin"] is not None:
@@ -732,12 +744,17 @@ def _check_states(c: _Checker, where: str, seen: list, inputs, func) -> None:
                         c.bad(w, f"states when {h['when']!r} and when {g['when']!r} are the same condition")
                 except Exception:
                     pass  # a when that does not parse is reported above
-        senses = {g["sense"] for g in groups}
-        if len(senses) > 1:
-            c.bad(w, f"its timing groups have different timing_sense: {sorted(map(str, senses))}")
         if len(plain) != 1:
             continue
         u = plain[0]
+        senses = [g["sense"] for g in states]
+        if u["sense"] is not None and None not in senses:  # a missing sense is reported
+            want = senses[0] if len(set(senses)) == 1 else "non_unate"
+            if u["sense"] != want:
+                why = ("the states' timing_sense differ" if len(set(senses)) > 1
+                       else f"every state is {senses[0]}")
+                c.bad(w, f"the group with no condition has timing_sense {u['sense']}, not "
+                      f"{want}: {why} ({', '.join(senses)})")
         for t in TABLES:
             tabs = [g["tables"].get(t) for g in states]
             if u["tables"].get(t) is None or any(x is None for x in tabs):
@@ -777,7 +794,9 @@ def _check_timing(c: _Checker, t: Group, where: str, inputs, expr, templates) ->
     sense = c.name(t, "timing_sense", where)
     if sense is not None and sense not in SENSES:
         c.bad(where, f"timing_sense {sense!r} not in {SENSES}")
-    elif sense is not None and expr is not None and rp in inputs:
+    elif sense is not None and expr is not None and rp in inputs and "when" not in t:
+        # a group with no condition: the function's unateness in the related pin.  A
+        # group with `when` is checked in its state (condition_problems, _check_states).
         want = _unateness(expr, inputs, rp)
         if want != sense:
             c.bad(where, f"timing_sense {sense} contradicts the function, which is {want} in {rp}")

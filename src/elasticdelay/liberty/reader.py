@@ -1,6 +1,12 @@
 """Reading a written library back into LibraryTables (for the calculator, the
 reference check and the gates).  The file is checked first by the parse-back check
-(elasticdelay.liberty.check); a file with any problem raises LibertyCheckError."""
+(elasticdelay.liberty.check); a file with any problem raises LibertyCheckError.
+
+Every timing group becomes one ArcTables, in the file's order, with its
+timing_sense as written: an arc-state's own sense (with its ``when`` and
+``sdf_cond``), and the group with no condition's, non_unate included (MUX2's S,
+whose states differ in sense).  Nothing is derived here: the check has held each
+sense to its rule before the file is read (unless check=False)."""
 from __future__ import annotations
 
 import re

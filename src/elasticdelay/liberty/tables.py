@@ -4,10 +4,13 @@ produces these; the Liberty writer and the calculator read them.  Units are the
 library's (the kit header's): time in time_unit, capacitance in capacitive_load_unit.
 
 Arc-states: an ArcTables with a ``when`` is the arc of its related pin in one state of
-the side inputs (Liberty ``when``, SDF ``sdf_cond``).  For a related pin with states,
-the library also holds one arc with no condition: entry by entry the largest value
-over that pin's states (``unconditional_arc``), the arc a timer without the side
-inputs' values uses.
+the side inputs (Liberty ``when``, SDF ``sdf_cond``), with its own timing_sense: the
+sense in which the output follows the related pin in that state (MUX2's S is
+positive unate with A0 = 0, A1 = 1 and negative unate with A0 = 1, A1 = 0).  For a
+related pin with states, the library also holds one arc with no condition: entry by
+entry the largest value over that pin's states (``unconditional_arc``), the arc a
+timer without the side inputs' values uses.  Its timing_sense is the states' common
+sense, or non_unate when they differ.
 """
 from __future__ import annotations
 
@@ -25,7 +28,7 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 class ArcTables:
     related_pin: str
     pin: str
-    sense: str                      # negative_unate | positive_unate
+    sense: str                      # negative_unate | positive_unate | non_unate
     index_1: np.ndarray             # input_net_transition (time unit)
     index_2: np.ndarray             # total_output_net_capacitance (cap unit)
     tables: dict                    # name in TABLES -> array (len(index_1), len(index_2))
@@ -56,10 +59,16 @@ def unconditional_arc(states) -> ArcTables:
     """The arc with no condition of one related pin: each of the four tables, entry by
     entry, the largest value over `states` (the pin's arcs with a `when`).
 
+    Its timing_sense is the states' common sense when they all agree, else
+    non_unate: states that differ in sense (MUX2's S, positive unate in one state and
+    negative in the other) make an output edge follow either edge of the related pin,
+    and each of the four tables is one output edge, so the largest value of e.g.
+    cell_rise is taken over the states whatever input edge gave it in each.
+
     All states must be of the same related pin and output pin, with the same
-    timing_sense and timing_type and the same index_1 and index_2; anything else
-    raises ArcStateError naming the first difference.  Pure: the states are not
-    changed, and the result owns new arrays.
+    timing_type and the same index_1 and index_2; anything else raises ArcStateError
+    naming the first difference.  Pure: the states are not changed, and the result
+    owns new arrays.
     """
     states = list(states)
     if not states:
@@ -68,7 +77,7 @@ def unconditional_arc(states) -> ArcTables:
     for a in states:
         if a.when is None:
             raise ArcStateError(f"arc {a.name} has no condition: only states are joined")
-        for what in ("related_pin", "pin", "sense", "timing_type"):
+        for what in ("related_pin", "pin", "timing_type"):
             if getattr(a, what) != getattr(a0, what):
                 raise ArcStateError(f"states {a0.name} and {a.name} differ in {what}: "
                                     f"{getattr(a0, what)!r} != {getattr(a, what)!r}")
@@ -87,7 +96,9 @@ def unconditional_arc(states) -> ArcTables:
         if len(shapes) != 1:
             raise ArcStateError(f"{t} of the states of {a0.related_pin}->{a0.pin} has shapes {sorted(shapes)}")
         tables[t] = np.maximum.reduce(vals) if len(vals) > 1 else vals[0].copy()
-    return ArcTables(a0.related_pin, a0.pin, a0.sense,
+    senses = {a.sense for a in states}
+    sense = a0.sense if len(senses) == 1 else "non_unate"
+    return ArcTables(a0.related_pin, a0.pin, sense,
                      np.array(a0.index_1, float), np.array(a0.index_2, float), tables,
                      timing_type=a0.timing_type)
 

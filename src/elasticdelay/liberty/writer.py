@@ -22,15 +22,21 @@ No area is written, since none is measured; the Yosys mapping step
 (elasticdelay.synthesis.yosys_map) gives ABC a script that maps such a library.
 
 Arc-states (ArcTables with a ``when``): each is written as its own ``timing()`` group
-with ``when`` and ``sdf_cond``, followed, for its related pin, by one group with no
-condition holding entry by entry the largest value over that pin's states
-(tables.unconditional_arc).  The states of one pin must share index_1, index_2,
-timing_sense and timing_type; each ``when`` must name only side inputs, hold for some
-of their values, sensitise the arc in its timing_sense under the cell's function, and
-equal its ``sdf_cond`` (check.condition_problems).  An arc with no condition given
-beside states of the same pin is written only if it is that largest value exactly (a
-library read back holds it); otherwise it is refused.  A library without states
-writes what it wrote before states existed.
+with ``when``, ``sdf_cond`` and its own ``timing_sense``, followed, for its related
+pin, by one group with no condition holding entry by entry the largest value over
+that pin's states, table by table (each table is one output edge), whose
+timing_sense is the states' common sense, or ``non_unate`` when they differ (MUX2's
+S: positive unate with A0 = 0, A1 = 1, negative with A0 = 1, A1 = 0)
+(tables.unconditional_arc).  The states of one pin must share index_1, index_2 and
+timing_type; each ``when`` must name only side inputs, hold for some of their
+values, sensitise the arc in that state's timing_sense under the cell's function,
+and equal its ``sdf_cond`` (check.condition_problems).  An arc with no condition
+given beside states of the same pin is written only if it is that arc exactly, its
+timing_sense (non_unate included) and every value (a library read back holds it);
+otherwise it is refused.  The writer does not compare that group's timing_sense with
+the function's unateness in the pin (states left out would make it differ); the
+parse-back check does.  A library without states writes what it wrote before states
+existed.
 
 The driver waveform (LibraryTables.driver, a DriverWaveform), when given, is written
 in Liberty's own terms: see _driver_lines.  Without one, nothing about it is written
@@ -203,7 +209,9 @@ def _timing_groups(cell: CellTables, pin: str) -> list:
     """The arcs written as timing groups of output `pin`, in order: an arc with no
     condition where it stands; for a related pin with states, at its first arc, every
     state in the given order, then the unconditional arc (the largest value over the
-    states, entry by entry).  Raises LibertyWriteError on states that can't be joined."""
+    states, entry by entry; the states' common timing_sense, or non_unate when they
+    differ).  Raises LibertyWriteError on states that can't be joined, and on an arc
+    with no condition given beside them that is not that arc."""
     groups = arcs_by_related_pin(cell.arcs, pin)
     out, done = [], set()
     for arc in cell.arcs:
@@ -230,7 +238,12 @@ def _timing_groups(cell: CellTables, pin: str) -> list:
             raise LibertyWriteError(f"{where}: {len(plain)} arcs with no condition beside its states")
         if plain:
             given = plain[0]
-            same = (given.sense == worst.sense and given.timing_type == worst.timing_type
+            if given.sense != worst.sense:
+                raise LibertyWriteError(
+                    f"{where}: the arc with no condition given beside its states has "
+                    f"timing_sense {given.sense}, not {worst.sense} (the states' "
+                    f"{', '.join(a.sense for a in states)})")
+            same = (given.timing_type == worst.timing_type
                     and np.array_equal(np.asarray(given.index_1, float), worst.index_1)
                     and np.array_equal(np.asarray(given.index_2, float), worst.index_2)
                     and all(np.array_equal(np.asarray(given.tables[t], float), worst.tables[t])
@@ -502,10 +515,11 @@ def liberty_text(lib: LibraryTables) -> str:
                 a(f"      /* max_capacitance {why} */")
             a(f"      max_capacitance : {num(mc)};")
             written = _timing_groups(cell, pin)
-            state_pins = {}
+            state_pins, state_senses = {}, {}
             for arc in written:
                 if arc.when is not None:
                     state_pins[arc.related_pin] = state_pins.get(arc.related_pin, 0) + 1
+                    state_senses.setdefault(arc.related_pin, set()).add(arc.sense)
             for arc in written:
                 tname = templates[_template_key(arc)]
                 a("      timing () {")
@@ -516,8 +530,10 @@ def liberty_text(lib: LibraryTables) -> str:
                     a(f"        when : {_q(arc.when)};")
                     a(f"        sdf_cond : {_q(arc.sdf_cond)};")
                 elif state_pins.get(arc.related_pin):
+                    mixed = ("; non_unate, since the states' timing_sense differ"
+                             if len(state_senses[arc.related_pin]) > 1 else "")
                     a(f"        /* no condition: entry by entry the largest value over the "
-                      f"{state_pins[arc.related_pin]} states of {arc.related_pin} above */")
+                      f"{state_pins[arc.related_pin]} states of {arc.related_pin} above{mixed} */")
                 for t in TABLES:
                     v = np.asarray(arc.tables[t], float)
                     a(f"        {t} ({_q(tname)}) {{")

@@ -5,8 +5,10 @@ kit's combined model library, with one deck template each (decks/chain.spice,
 decks/ring.spice).  Each call is one ngspice process run through spicelib, writing a
 binary raw file that RawRead reads; every figure is measured in Python
 (reference.waves), none by .meas.  Every limit is a count (stages, periods skipped and
-measured, retries); nothing is timed out.  A run or measurement that fails raises
-ReferenceFailure naming the bench and its point; no figure is defaulted.
+measured, retries, and each deck's time points: run_deck gives every deck ngspice's
+`stop after N`, N the product's count limit of its tstop and largest step, and a deck
+that reaches it fails naming itself); nothing is timed out.  A run or measurement that
+fails raises ReferenceFailure naming the bench and its point; no figure is defaulted.
 
 Units: vdd V, temp C, slew and results ns, loads pF.
 """
@@ -24,6 +26,7 @@ from ..cells import INV_X1, Cell
 from ..kit import Kit, get_kit
 from ..runner import write_netlist
 from . import Thresholds, input_pwl
+from .models import model_lines
 from .spice import need, run_deck
 from .waves import ReferenceFailure, crossing, crossings, transition_around, value_at
 
@@ -113,7 +116,7 @@ def chain_deck(cell: Cell, flavour: str, netlist: Path, kit: Kit, process: str, 
     text = _template("chain").substitute(
         stages=stages, subckt=cell.name, flavour=flavour,
         slew_lo_pct=f"{th.slew_lower_rise * 100:g}", slew_hi_pct=f"{th.slew_upper_rise * 100:g}",
-        slew_ns=f"{slew:g}", model_lib=kit.combined_lib, process=process, netlist=netlist,
+        slew_ns=f"{slew:g}", models=model_lines(kit.combined_lib, process), netlist=netlist,
         options=OPTIONS, temp=_n(temp), vdd=_n(vdd),
         pwl=" ".join(f"{_n(a)} {_n(b)}" for a, b in pwl),
         stage_lines=stage_lines(cell, list(zip(nodes[:-1], nodes[1:]))),
@@ -258,7 +261,7 @@ def ring_deck(cell: Cell, flavour: str, netlist: Path, kit: Kit, process: str, s
         load_lines, load_note = "", ""
     return _template("ring").substitute(
         stages=stages, subckt=cell.name, flavour=flavour, load_note=load_note,
-        model_lib=kit.combined_lib, process=process, netlist=netlist, options=OPTIONS,
+        models=model_lines(kit.combined_lib, process), netlist=netlist, options=OPTIONS,
         temp=_n(temp), vdd=_n(vdd), stage_lines=stage_lines(cell, pairs),
         load_lines=load_lines, ic_n1=_n(0.0), saves=" ".join(f"v({n})" for n in nodes),
         tmax=_n(max_step), tstop=_n(tstop),

@@ -11,17 +11,24 @@ model units: the kit's library sets `.option scale=1.0u`, so `w=0.65 l=0.15` is
 are written here too, and `flavour_cell` gives a cell in a flavour's sizes.
 
 Each cell's function is checked against its transistors by a switch-level evaluation
-(`switch_level`): for every input assignment, the output must connect to exactly one
-rail through the devices that conduct (an nfet whose gate is 1, a pfet whose gate is
-0), and that rail must be the function's value.  The sensitising states of an input
-pin are found from the function alone: the states of the other inputs in which
-toggling the pin toggles the output (`sensitising_states`).
+(`switch_level`, reference.cell_model): for every input assignment, every stage is
+evaluated to a fixed point through the devices that conduct (an nfet whose gate is 1,
+a pfet whose gate is 0); the output and every gate node must reach exactly one value,
+and the output's must be the function's.  The sensitising states of an input pin are
+found from the function alone: the states of the other inputs in which toggling the
+pin toggles the output (`sensitising_states`), each with its sense (`sense_of`).
+
+The shared types (Transistor, RefCell, the rails, CellDescriptionError) and the
+switch-level evaluation live in reference.cell_model and are importable from here as
+before.  The g5v0d10v5 inverter is described in reference.cells_5v0 (which imports
+this module); the package (reference/__init__.py) adds it and its flavour to CELLS and
+FLAVOURS when the package is imported, so that imports go one way.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
-
-from .logic import Expr, assignments, parse
+from .cell_model import (GROUND, NWELL, POWER, PWELL, RAILS, CellDescriptionError,  # noqa: F401
+                         RefCell, Transistor, check_cell, node_values, switch_level)
+from .logic import assignments
 
 #: threshold flavours of the reference: flavour -> (nfet, pfet) devices of sky130_fd_pr
 FLAVOURS = {
@@ -45,79 +52,11 @@ PFET_SIZES = {
         "NAND2_X1": {"MPA": (1.27, 0.35), "MPB": (1.27, 0.35)},
         "NOR2_X1": {"MPA": (2.65, 0.35), "MPB": (2.65, 0.35)},
         "AOI21_X1": {"MPA1": (3.6, 0.35), "MPA2": (3.6, 0.35), "MPB1": (2.97, 0.35)},
+        # 1.5 x 1.06 = 1.59 (the input inverters), 1.0 x 1.06 = 1.06 (the gates, Y)
+        "MUX2_X1": {"MPA0": (1.59, 0.35), "MPA1": (1.59, 0.35), "MPS": (1.59, 0.35),
+                    "MP0": (1.06, 0.35), "MP1": (1.06, 0.35), "MPY": (1.06, 0.35)},
     },
 }
-
-#: the rails of a cell description: supply, ground, n-well and p-well bulk
-POWER, GROUND, NWELL, PWELL = "VPWR", "VGND", "VPB", "VNB"
-RAILS = {POWER: 1, NWELL: 1, GROUND: 0, PWELL: 0}
-
-
-class CellDescriptionError(ValueError):
-    """A cell description that is not consistent (topology, function, pins)."""
-
-
-@dataclass(frozen=True)
-class Transistor:
-    """One device: terminals (node names), kind 'n' or 'p', width and length in
-    model units; `sd`, when positive, the length (um) of its drain and source diffusion
-    beside the gate (the deck then gives it ad = as = w x sd and pd = ps = 2 (w + sd));
-    0 gives none (the kit subcircuits' defaults, ad = as = pd = ps = 0)."""
-
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    kind: str
-    w: float
-    l: float
-    sd: float = 0.0
-
-    def __post_init__(self):
-        if self.kind not in ("n", "p"):
-            raise CellDescriptionError(f"{self.name}: kind must be 'n' or 'p', not {self.kind!r}")
-        if not (self.w > 0 and self.l > 0):
-            raise CellDescriptionError(f"{self.name}: w and l must be positive")
-        if not self.sd >= 0:
-            raise CellDescriptionError(f"{self.name}: sd must be 0 or positive")
-
-
-@dataclass(frozen=True)
-class RefCell:
-    """A combinational cell with one output: inputs in their order, the function of
-    the output in Liberty syntax, and the transistor table."""
-
-    name: str
-    inputs: tuple
-    output: str
-    function: str
-    transistors: tuple
-
-    @property
-    def expr(self) -> Expr:
-        e = parse(self.function)
-        if not e.variables() <= set(self.inputs):
-            raise CellDescriptionError(f"{self.name}: function {self.function!r} uses "
-                                       f"{sorted(e.variables() - set(self.inputs))}")
-        return e
-
-    def value(self, assign: dict) -> int:
-        """The function's value on {input: 0|1} (every input given)."""
-        missing = set(self.inputs) - set(assign)
-        if missing:
-            raise CellDescriptionError(f"{self.name}: no value for {sorted(missing)}")
-        return self.expr(assign)
-
-    def internal_nodes(self) -> list[str]:
-        """Nodes that are neither a pin nor a rail, in first-seen order."""
-        seen = []
-        pins = set(self.inputs) | {self.output} | set(RAILS)
-        for t in self.transistors:
-            for n in (t.drain, t.gate, t.source, t.bulk):
-                if n not in pins and n not in seen:
-                    seen.append(n)
-        return seen
 
 
 def _t(name, d, g, s, kind, w, l=0.15):
@@ -157,6 +96,26 @@ CELLS = {c.name: c for c in (
         _t("MPA1", "p", "A1", POWER, "p", 3.4),
         _t("MPA2", "p", "A2", POWER, "p", 3.4),
         _t("MPB1", "Y", "B1", "p", "p", 2.8),
+    )),
+    # Y = S ? A1 : A0, in three stages: an inverter on each input (A0 -> a0b,
+    # A1 -> a1b, S -> sb: nfet 0.42, pfet 1.5); two transmission gates onto node m,
+    # gate 0 from a0b (on while S = 0: its nfet gated by sb, its pfet by S) and gate 1
+    # from a1b (on while S = 1: its nfet gated by S, its pfet by sb), each nfet 0.42,
+    # each pfet 1.0; and the output inverter m -> Y (nfet 0.65, pfet 1.0).  Each gate's
+    # devices are written from the inverted input's side (drain) to m (source).
+    RefCell("MUX2_X1", ("A0", "A1", "S"), "Y", "(A0 & !S) | (A1 & S)", (
+        _t("MNA0", "a0b", "A0", GROUND, "n", 0.42),
+        _t("MPA0", "a0b", "A0", POWER, "p", 1.5),
+        _t("MNA1", "a1b", "A1", GROUND, "n", 0.42),
+        _t("MPA1", "a1b", "A1", POWER, "p", 1.5),
+        _t("MNS", "sb", "S", GROUND, "n", 0.42),
+        _t("MPS", "sb", "S", POWER, "p", 1.5),
+        _t("MN0", "a0b", "sb", "m", "n", 0.42),
+        _t("MP0", "a0b", "S", "m", "p", 1.0),
+        _t("MN1", "a1b", "S", "m", "n", 0.42),
+        _t("MP1", "a1b", "sb", "m", "p", 1.0),
+        _t("MNY", "Y", "m", GROUND, "n", 0.65),
+        _t("MPY", "Y", "m", POWER, "p", 1.0),
     )),
 )}
 
@@ -201,60 +160,6 @@ def flavour_cell(cell: str | RefCell, flavour: str) -> RefCell:
     ts = tuple(Transistor(t.name, t.drain, t.gate, t.source, t.bulk, t.kind, *mine[t.name])
                if t.kind == "p" else t for t in c.transistors)
     return RefCell(c.name, c.inputs, c.output, c.function, ts)
-
-
-# ------------------------------------------------------------- switch level
-def switch_level(cell: RefCell, assign: dict) -> int:
-    """The output's logic value from the transistors alone: the devices that conduct
-    (nfet gate 1, pfet gate 0) join nodes; the output must then reach exactly one
-    rail.  A gate on an internal node, an output joined to both rails or to none
-    raises CellDescriptionError."""
-    level = dict(RAILS)
-    for p in cell.inputs:
-        if p not in assign:
-            raise CellDescriptionError(f"{cell.name}: no value for input {p}")
-        level[p] = int(assign[p])
-    parent: dict = {}
-
-    def find(x):
-        parent.setdefault(x, x)
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
-
-    for t in cell.transistors:
-        if t.gate not in level:
-            raise CellDescriptionError(f"{cell.name}: {t.name}'s gate {t.gate} is not an input or rail")
-        on = level[t.gate] == (1 if t.kind == "n" else 0)
-        if on:
-            parent[find(t.drain)] = find(t.source)
-    root = find(cell.output)
-    hi = find(POWER) == root
-    lo = find(GROUND) == root
-    if hi and lo:
-        raise CellDescriptionError(f"{cell.name}: at {assign} the output reaches both rails")
-    if not (hi or lo):
-        raise CellDescriptionError(f"{cell.name}: at {assign} the output floats")
-    return 1 if hi else 0
-
-
-def check_cell(cell: RefCell) -> None:
-    """The transistors' switch-level truth table equals the function on every input
-    assignment; every pin, rail and device terminal is one the cell uses."""
-    for t in cell.transistors:
-        want_bulk = PWELL if t.kind == "n" else NWELL
-        if t.bulk != want_bulk:
-            raise CellDescriptionError(f"{cell.name}: {t.name}'s bulk is {t.bulk}, not {want_bulk}")
-    gates = {t.gate for t in cell.transistors}
-    for p in cell.inputs:
-        if p not in gates:
-            raise CellDescriptionError(f"{cell.name}: input {p} drives no gate")
-    for a in assignments(cell.inputs):
-        sw, fn = switch_level(cell, a), cell.value(a)
-        if sw != fn:
-            raise CellDescriptionError(f"{cell.name}: at {a} the transistors give {sw}, "
-                                       f"the function {cell.function!r} gives {fn}")
 
 
 # ------------------------------------------------------------- states
@@ -302,8 +207,3 @@ def state_text(state: dict) -> str:
     """"A1=0 A2=1"; "" for the empty state."""
     return " ".join(f"{q}={v}" for q, v in state.items())
 
-
-# the g5v0d10v5 inverter and its flavour (reference.cells_5v0: its own description)
-from .cells_5v0 import register  # noqa: E402
-
-register(CELLS, FLAVOURS)

@@ -13,14 +13,17 @@ sky130_fd_pr__pfet_g5v0d10v5, at L = 0.5 um, the shortest length their model bin
 cover (the smallest lmin of the bins in the kit's models_fet.spice is 5e-07 m), and the
 cell runs at its own supply (5.0 V nominal, down to 2.5 V), not at the 1.8 V cells'.
 
-Registering it with the reference is one line at the end of reference/cells.py, after
-its CELLS and FLAVOURS exist (this module imports from that one, so the line must
-come after them):
+This module imports reference.cells (the shared types, which that module re-exports
+from reference.cell_model), and reference.cells does not import this one: the imports
+go one way.  The package (reference/__init__.py) registers the cell with the
+reference, once reference.cells' CELLS and FLAVOURS exist:
 
-    from .cells_5v0 import register; register(CELLS, FLAVOURS)  # noqa: E402,E702
+    from . import cells as _cells, cells_5v0 as _cells_5v0
+    _cells_5v0.register(_cells.CELLS, _cells.FLAVOURS)
 
-register adds the cell and the flavour, and refuses to replace a different entry of
-either name.
+Every import of a module of the reference runs the package first, so the cell is in
+reference.cells.CELLS whatever module a caller imports.  register adds the cell and
+the flavour, and refuses to replace a different entry of either name.
 """
 from __future__ import annotations
 

@@ -31,6 +31,7 @@ from ..kit import Kit, get_kit
 from .cells import devices, flavour_cell
 from .decks import n, pwl_text, transistor_lines
 from .inputs import DriverEdge, input_pwl
+from .models import model_lines
 from .spice import need, run_deck
 from .thresholds import Thresholds
 from .waves import ReferenceFailure, crossings, value_at
@@ -78,7 +79,7 @@ def driver_deck(vdd: float, temp: float, th: Thresholds, model_lib, process: str
         f"{pfet}) stages",
         "* with their transistors inline (the reference's own tables), in -> n1 -> out -> n3",
         f"* -> n4; node out is the edge.  V={vdd:g} T={temp:g}",
-        f".lib {model_lib} {process}",
+        model_lines(model_lib, process),
         ".options reltol=1e-5 abstol=1e-15 vntol=1e-8",
         f".temp {n(temp)}",
         f"VDD vdd 0 {n(vdd)}",

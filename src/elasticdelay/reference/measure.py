@@ -5,7 +5,10 @@ tables (reference.cells: the cell table, and the flavour's devices and pfet size
 the related pin driven by a PWL source, every other input
 tied to the rail its state gives, and the load on the output.  The input rises and
 then falls in one transient; the output's level before the first edge, after it and
-at the end says which output edge each input edge made.  Delays, transitions and the
+at the end says which output edge each input edge made (and must be the one the
+reference's function gives), and each delay and transition is stored under that
+OUTPUT edge: in a positive-unate state (MUX2's data inputs, its S with A0 = 0, A1 = 1)
+cell_rise is measured from the input's rise, in a negative-unate one from its fall.  Delays, transitions and the
 input charge are measured in Python on the waveforms (RawRead; crossings
 interpolated linearly).  The largest time step is a fixed figure given to the call.
 """
@@ -23,6 +26,7 @@ from .cells import (GROUND, POWER, RefCell, devices, flavour_cell, get_cell, out
 from .decks import n, pwl_text, transistor_lines
 from .driver import measure_driver, settle_vt
 from .inputs import input_pwl, rail_points
+from .models import model_lines
 from .spice import need, run_deck
 from .thresholds import Thresholds
 from .waves import ReferenceFailure, crossing, integrate, transition_around, value_at
@@ -160,13 +164,40 @@ def _stack_depth(cell: RefCell, kind: str, rail: str) -> int:
     return best
 
 
+def stage_depth(cell: RefCell) -> int:
+    """The most stages from an input to the output: a node driven through a device's
+    channel is one stage past that device's gate, and a node reached through a pass
+    device's channel is no earlier than the node on its other side (so MUX2's m, on
+    gates driven by the inverted select, is stage 2 and Y stage 3; a one-stage cell
+    is 1).  A loop no stage resolves is cut after as many rounds as there are
+    nodes."""
+    rails_inputs = set(cell.inputs) | {POWER, GROUND}
+    depth = {x: 0 for x in rails_inputs}
+    nodes = {x for t in cell.transistors for x in (t.drain, t.source)} - rails_inputs
+    for _ in range(len(nodes) + 1):
+        changed = False
+        for t in cell.transistors:
+            for x, y in ((t.drain, t.source), (t.source, t.drain)):
+                if x in rails_inputs:
+                    continue
+                d = max(depth.get(t.gate, 0) + 1, depth.get(y, 0) if y in nodes else 0)
+                if d > depth.get(x, 0):
+                    depth[x] = d
+                    changed = True
+        if not changed:
+            break
+    return max(1, depth.get(cell.output, 1))
+
+
 def _settle_guess(cell: RefCell, p: RefPoint, flavour: str = "std") -> float:
     """A first settle window (s) after each input edge.  Only a start: each run checks
     that the output settled and doubles the window (a fixed count of times) if not.
     Rough on-resistance of a 1 um pfet (growing as the overdrive over the flavour's
     rough threshold, driver.settle_vt, falls), times the deeper stack of either
     network over its narrowest device (an nfet counted at half a pfet's resistance
-    per width)."""
+    per width), into the load; and for a cell of several stages (stage_depth), each
+    stage before the output's as that resistance over its narrowest device into a
+    few gates (5 fF)."""
     vt = settle_vt(p.temp, flavour)
     r_ohm = 5e3 * ((1.8 - vt) / max(p.vdd - vt, 0.08)) ** 1.7
     wp = min(t.w for t in cell.transistors if t.kind == "p")
@@ -174,7 +205,8 @@ def _settle_guess(cell: RefCell, p: RefPoint, flavour: str = "std") -> float:
     up = _stack_depth(cell, "p", POWER) / wp
     down = 0.5 * _stack_depth(cell, "n", GROUND) / wn
     c = p.load * 1e-12 + 3e-15 * len(cell.transistors) / 2
-    return 6.0 * r_ohm * max(up, down) * c + 20e-12
+    inner = (stage_depth(cell) - 1) * 6.0 * r_ohm * max(1.0 / wp, 0.5 / wn) * 5e-15
+    return 6.0 * r_ohm * max(up, down) * c + inner + 20e-12
 
 
 def cell_deck(cell: RefCell, flavour: str, related_pin: str, state: dict, p: RefPoint,
@@ -195,7 +227,7 @@ def cell_deck(cell: RefCell, flavour: str, related_pin: str, state: dict, p: Ref
         "* inline from the reference's own table; independent of the project's netlists",
         f"* and deck templates.  Arc {related_pin}->{cell.output}"
         + (f", state {state_text(state)}" if state else "") + f"; point {p.label()}",
-        f".lib {model_lib} {process}",
+        model_lines(model_lib, process),
         ".options reltol=1e-5 abstol=1e-15 vntol=1e-8",
         f".temp {n(p.temp)}",
         f"VDD vdd 0 {n(v)}",

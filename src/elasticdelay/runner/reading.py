@@ -79,6 +79,26 @@ def driver_edge(ts, edge: str, slew_fraction: tuple[float, float], levels=DRIVER
     return [(t - t_lo) / st for t in ts], t_lo, st
 
 
+def settle_text(vals: dict, meta: dict, ends: tuple, tol: float) -> str:
+    """Where each edge of a point ended, against the rail it should have reached: e.g.
+    "the second edge (fall) ended at v(out) = 0.516253 V, its rail 0 V +- 0.0125 V"
+    for each edge that did not settle (both, when neither did).  The figures are the
+    measured levels (v_settle_first / v_settle_second) at the ends of the edges'
+    windows: a cell whose output stops short of its rail is named by that value."""
+    v = meta["vdd"]
+    out = []
+    for name, which, key in (("v_settle_first", "first", ends[0]),
+                             ("v_settle_second", "second", ends[1])):
+        x = vals.get(name)
+        edge = meta[key]
+        rail = v if edge == "rise" else 0.0
+        if x is None or abs(x - rail) > tol:
+            level = "no value" if x is None else f"v(out) = {x:.6g} V"
+            out.append(f"the {which} edge ({edge}) ended at {level}, its rail {rail:.6g} V "
+                       f"+- {tol:.6g} V")
+    return "; ".join(out) or "every edge within its rail's tolerance"
+
+
 def judge_point(bench, job, res: dict | None) -> tuple[str, object]:
     """('ok', values) | ('retry', new Knobs) for one point's raw block; raises
     SimulationError.
@@ -100,6 +120,14 @@ def judge_point(bench, job, res: dict | None) -> tuple[str, object]:
             raise SimulationError(f"{where}: no value for {name}")
         return abs(x - (v if edge == "rise" else 0.0)) <= tol
 
+    limit = meta.get("count_limit")
+    npts = vals.get("npts")
+    if limit is None or npts is None:
+        raise SimulationError(f"{where}: no count of time points (npts) or count limit")
+    if npts >= limit:
+        # ngspice's `stop after` halted the transient: the point crept
+        raise SimulationError(f"{where}: reached the count limit of {limit} time points "
+                              f"(stopped at {vals.get('tend')} s of {meta['tstop']} s)")
     if res["errors"]:
         # a .meas that failed because an edge had not ended in its window (the
         # output not settled at the window's end) is a window too short: doubled, a
@@ -110,8 +138,9 @@ def judge_point(bench, job, res: dict | None) -> tuple[str, object]:
                 and not (settled("v_settle_first", meta[ends[0]])
                          and settled("v_settle_second", meta[ends[1]]))):
             if job.tries >= config.POINT_RETRIES:
-                raise SimulationError(f"{where}: output not settled after {job.tries} retries "
-                                      f"(ngspice reported: {'; '.join(res['errors'][:2])})")
+                raise SimulationError(f"{where}: output not settled after {job.tries} retries: "
+                                      f"{settle_text(vals, meta, ends, tol)} (ngspice reported: "
+                                      f"{'; '.join(res['errors'][:2])})")
             return "retry", Knobs(job.knobs.step_scale, job.knobs.window_scale * 2.0)
         raise SimulationError(f"{where}: ngspice reported: {'; '.join(res['errors'][:4])}")
     tend = vals.get("tend")
@@ -125,7 +154,8 @@ def judge_point(bench, job, res: dict | None) -> tuple[str, object]:
             raise SimulationError(f"{where}: .meas gave no value for {missing}")
         if not (settled("v_settle_first", meta["out1"]) and settled("v_settle_second", meta["out2"])):
             if job.tries >= config.POINT_RETRIES:
-                raise SimulationError(f"{where}: output not settled after {job.tries} retries")
+                raise SimulationError(f"{where}: output not settled after {job.tries} retries: "
+                                      f"{settle_text(vals, meta, ('out1', 'out2'), tol)}")
             return "retry", Knobs(job.knobs.step_scale, job.knobs.window_scale * 2.0)
         edge_min = min(vals["t_first"], vals["t_second"])
         if edge_min <= 0:
@@ -148,7 +178,8 @@ def judge_point(bench, job, res: dict | None) -> tuple[str, object]:
                 raise SimulationError(f"{where}: .meas gave no value for {n}")
         if not (settled("v_settle_first", meta["out1"]) and settled("v_settle_second", meta["out2"])):
             if job.tries >= config.POINT_RETRIES:
-                raise SimulationError(f"{where}: output not settled after {job.tries} retries")
+                raise SimulationError(f"{where}: output not settled after {job.tries} retries: "
+                                      f"{settle_text(vals, meta, ('out1', 'out2'), tol)}")
             return "retry", Knobs(job.knobs.step_scale, job.knobs.window_scale * 2.0)
         cu = bench.header.cap_unit_f
         # i(vin) is the current into the source's + node: a charging input draws
@@ -165,7 +196,8 @@ def judge_point(bench, job, res: dict | None) -> tuple[str, object]:
         # the input's first level and the second at its second
         if not (settled("v_settle_first", meta["in1"]) and settled("v_settle_second", meta["in2"])):
             if job.tries >= config.POINT_RETRIES:
-                raise SimulationError(f"{where}: output not settled after {job.tries} retries")
+                raise SimulationError(f"{where}: output not settled after {job.tries} retries: "
+                                      f"{settle_text(vals, meta, ('in1', 'in2'), tol)}")
             return "retry", Knobs(job.knobs.step_scale, job.knobs.window_scale * 2.0)
         out = {}
         for e, name in ((meta["in1"], "a"), (meta["in2"], "b")):

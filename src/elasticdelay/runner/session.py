@@ -51,15 +51,20 @@ def ngspice_version() -> str:
         return _ngspice_version
 
 
-def split_sessions(todo: list, pps: int, jobs: int) -> list[list]:
+def split_sessions(todo: list, pps: int, jobs: int,
+                   min_pps: int = config.MIN_POINTS_PER_SESSION) -> list[list]:
     """The points cut into sessions of at most `pps` points, as many sessions as a
-    whole multiple of the workers (the last round keeps every worker busy), of sizes
-    that differ by one at most.  Each session loads the model library once."""
+    whole multiple of the workers (the last round keeps every worker busy), but none
+    of fewer than `min_pps` points where the points allow it (a session pays the
+    model library's load once: config.MIN_POINTS_PER_SESSION), of sizes that differ by
+    one at most."""
     n = len(todo)
     if n == 0:
         return []
-    count = -(-n // pps)                       # fewest sessions of at most pps points
-    count = -(-count // jobs) * jobs           # ... rounded up to a multiple of the workers
+    fewest = -(-n // pps)                      # fewest sessions of at most pps points
+    count = -(-fewest // jobs) * jobs          # ... rounded up to a multiple of the workers
+    # ... but not so many that a session holds fewer than min_pps points
+    count = max(fewest, min(count, n // max(1, min_pps)))
     count = min(count, n)
     base, extra = divmod(n, count)
     out, i = [], 0

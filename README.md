@@ -20,17 +20,19 @@ temperature in that range.  The requirements are the specification in
 "A Cross-Layer Power and Timing Evaluation Method for Wide Voltage Scaling",
 section IV.A.
 
-**What is built today**: Release 1's unate cells -- INV X1, INV X4, NAND2 X1, NOR2 X1
-and AOI21 X1 -- in three threshold flavours (std: nfet_01v8/pfet_01v8; lvt:
-nfet_01v8_lvt/pfet_01v8_lvt, the pfets at L = 0.35 um, the shortest the kit's lvt pfet
-models bin; hvt: nfet_01v8/pfet_01v8_hvt), each taken through every step with every
-arc and every sensitising state of the side inputs, on a sparse sample of 2,730
-ngspice points per arc-state, into one library per flavour and corner; and the
-inverter on the g5v0d10v5 devices (INV_X1_5V0, the g5v0d10v5 flavour) at its own
-supply, 2.5-5.0 V, with its own sample, ranges and corner chosen from measurement
-(`family_5v0.py`, docs/g5.md), into a library of its own.  Everything else the
-specification asks for (the MUX2, later releases) is on [UNMET.md](UNMET.md), which CI
-prints on every run.
+**What is built today**: Release 1's six cells -- INV X1, INV X4, NAND2 X1, NOR2 X1,
+AOI21 X1 and the transmission-gate MUX2 X1 (Y = S ? A1 : A0; its S -> Y arc is
+positive unate with A0 = 0, A1 = 1 and negative unate with A0 = 1, A1 = 0, so its group
+with no condition is `non_unate`) -- in three threshold flavours (std:
+nfet_01v8/pfet_01v8; lvt: nfet_01v8_lvt/pfet_01v8_lvt, the pfets at L = 0.35 um, the
+shortest the kit's lvt pfet models bin; hvt: nfet_01v8/pfet_01v8_hvt), each taken
+through every step with every arc and every sensitising state of the side inputs, on a
+sparse sample of 2,730 ngspice points per arc-state, into one library per flavour and
+corner; and the inverter on the g5v0d10v5 devices (INV_X1_5V0, the g5v0d10v5 flavour)
+at its own supply, 2.5-5.0 V, with its own sample, ranges and corner chosen from
+measurement (`family_5v0.py`, docs/g5.md), into a library of its own.  Everything else
+the specification asks for (later releases) is on [UNMET.md](UNMET.md), which CI prints
+on every run.
 
 ## What the main job does
 
@@ -44,16 +46,22 @@ prints on every run.
    map, `cells.FLAVOURS`: device names, pfet length and width factor; `--sample ci`
    characterises CI's fixed sample, `config.SAMPLES`; CI characterises the g5v0d10v5
    inverter afresh at a reduced fixed sample, `config.G5_CI_SAMPLE`, and compares it
-   with the main job's values, `tests/test_g5_reduced_sample.py`), each arc and each sensitising
-   state of its side inputs (NAND2, NOR2: one each; AOI21: A1, A2 and three states of
-   B1) over its family's sparse sample (`config.Family`; the 5 V family's numbers are
+   with the main job's values, `tests/test_g5_reduced_sample.py`, and the MUX2 in each
+   1.8 V flavour likewise, `config.MUX2_CI_SAMPLE`, `tests/test_mux2_reduced_sample.py`),
+   each arc and each sensitising state of its side inputs (NAND2, NOR2: one each; AOI21:
+   A1, A2 and three states of B1; MUX2: A0 and A1 two states each, S two states of
+   opposite sense) over its family's sparse sample (`config.Family`; the 5 V family's numbers are
    `family_5v0.py`, chosen from measurement: docs/g5.md).  The 1.8 V family: 7 supplies
    0.90-1.80 V x 6 temperatures -30..120 C, and at each of those 42 corners 9 input
    slews x 7 loads (points per arc: 2,730, counting the pin-capacitance and
    driver-waveform points; it was 22,815), with the deck template
    `decks/comb_arc.spice` (both edges in one transient) and `decks/pin_cap.spice`.
    ngspice sessions load `combined/sky130.lib.spice` once and loop 160 points each
-   (alter, tran, meas, destroy all); one thread per ngspice, one run folder per worker;
+   (alter, tran, meas, destroy all); every transient stops after a count of time points
+   (ngspice's `stop after`: 5 times its end over its largest step, measured in
+   docs/model.md, "Count limit of every deck"), and a point that reaches it is a failed
+   point naming cell, flavour, arc, state and point; one thread per ngspice, one run
+   folder per worker;
    a cache keyed by the rendered deck, the netlist, the model files' identity and the
    ngspice version means an unchanged point never runs twice.  Each session's points
    enter the cache as soon as it ends, so a run stopped part-way (Ctrl-C, a crash)
@@ -87,8 +95,11 @@ prints on every run.
    voltage_map) and at the ring corners: one library
    per flavour (`elasticdelay_<flavour>_<corner>.lib`) holding every cell that passed, each
    multi-input cell with one `timing()` group per side-input state (`when`,
-   `sdf_cond`) and one group per related pin with no condition holding, entry by
-   entry, the largest value over the states.  Each library declares the input waveform
+   `sdf_cond`, and its own `timing_sense`) and one group per related pin with no
+   condition holding, entry by entry, the largest value over the states (for the MUX2's
+   S, whose states differ in sense, that group is `non_unate`: for each output edge the
+   largest over S rising in one state and S falling in the other).  Each library
+   declares the input waveform
    its tables were made with, measured at its own corner, as a
    `normalized_driver_waveform` named by every input pin's `driver_waveform_rise` /
    `driver_waveform_fall`; it is parsed back with liberty-parser and checked group by
@@ -106,9 +117,14 @@ prints on every run.
    55 C (looked at, for std) and 1.30 V 95 C (never run before it was set;
    `config.FLAVOUR_RING_CORNERS`), the g5v0d10v5 inverter at 3.2 V 0 C and 4.7 V
    100 C (neither run before they were set); Yosys maps a 4-bit ripple-carry
-   adder (`synthesis/rca4.v`) onto the std library with ABC, OpenSTA times it, and
-   the calculator (`calc/graph.py`) is compared with OpenSTA at every pin of its worst
-   paths; the kit correlation of sky130_fd_sc_hd__inv_2 (plain and
+   adder (`synthesis/rca4.v`) and a 4-bit 4:1 multiplexer (`synthesis/mux4.v`) onto
+   each 1.8 V flavour's library (std, lvt, hvt) with ABC, OpenSTA times each mapping,
+   and the calculator (`calc/graph.py`) is compared with OpenSTA at every pin of its
+   worst paths (the multiplexer's from each select input, on both edges, so through
+   the MUX2s' S pins).  A non-unate arc sends both input edges to each output edge;
+   the calculator keeps, as OpenSTA 3.1 does (measured: `calc/graph.py`), the latest
+   arrival and the largest slew over every timing group of the pin pair and both
+   input edges; the kit correlation of sky130_fd_sc_hd__inv_2 (plain and
    extracted with Magic, with the kit's linear ramp) and of sky130_fd_sc_hd__nor2_1
    (both arcs; the plain netlist gated at 25%, the extracted one measured and reported,
    not gated: its rising-output medians, 19-25%, exceed even a wider bound; UNMET.md).  The correlation's rising-output
@@ -157,7 +173,7 @@ The run folders and the cache live outside the repository:
 (default: the machine's cores).
 
 Other subcommands: `elasticdelay header`, `elasticdelay characterise [--form
-spline|quadratic]`, `elasticdelay liberty --model M --corner V,T --out F`,
+spline|quadratic] [--arc LABEL ...]` (`--arc 'S->Y [A0=0 A1=1]'`: only that arc-state), `elasticdelay liberty --model M --corner V,T --out F`,
 `elasticdelay unmet`.  `benchmarks/runner_bench.py` measures the session runner (not a
 test; `benchmarks/report.md` holds its last run).
 
@@ -165,17 +181,17 @@ test; `benchmarks/report.md` holds its last run).
 
 | room | where |
 |---|---|
-| cell netlists (one per cell) | `src/elasticdelay/cells/` |
-| deck templates (one per arc; pin capacitance; chain; ring) | `src/elasticdelay/decks/` |
+| cell netlists (one per cell) and what the decks know of each: flavours (`flavours.py`), arcs and states (`arcs.py`), the cell (`cell.py`), the project's cells (`catalog.py`) | `src/elasticdelay/cells/` |
+| deck templates (one per arc; pin capacitance; chain; ring) and a point's deck values: template text (`template.py`), the driver shape (`shapes.py`), point and bench (`bench.py`), window, step and count limit (`values.py`) | `src/elasticdelay/decks/` |
 | ngspice session runner (`session.py`), its cache (`cache.py`), reading ngspice's output (`reading.py`), progress, netlist writing, bench making, driver measurement | `src/elasticdelay/runner/` |
 | fitting: the shipped spline form (`vt_spline.py`, `axes.py`), the specification's per-grid-point V/T quadratic (`vt_quadratic.py`), the model file (`model_file.py`) | `src/elasticdelay/fit/` |
 | Liberty (kit header in, library out, parse-back check) | `src/elasticdelay/liberty/` |
 | STA: OpenSTA's read check, SDC, report parsing, arrivals (Tcl) | `src/elasticdelay/sta/` |
-| synthesis: Yosys mapping (script, small designs) | `src/elasticdelay/synthesis/` |
+| synthesis: Yosys mapping (script, ABC's sizing with a buffer made of the library's own INV_X1 look-ups for ABC alone, small designs: `rca4.v`, `mux4.v`) | `src/elasticdelay/synthesis/` |
 | running an external tool (shared by STA and synthesis) | `src/elasticdelay/tools.py` |
 | calculator (look-up, chains, rings, a mapped netlist as a graph) | `src/elasticdelay/calc/` |
 | the calculator along a mapped design vs OpenSTA | `src/elasticdelay/mapped_path.py` |
-| independent simulation (its own cell tables, decks, driver edge; spicelib, RawRead) and the comparison of a library with it | `src/elasticdelay/reference/`, `src/elasticdelay/refcheck.py` |
+| independent simulation (its own cell tables, `cells.py` on `cell_model.py`, decks, driver edge; spicelib, RawRead) and the comparison of a library with it | `src/elasticdelay/reference/`, `src/elasticdelay/refcheck.py` |
 | kit correlation and Magic extraction | `src/elasticdelay/correlate/` |
 | the job and the commands | `src/elasticdelay/pipeline.py` (shared steps), `main_job.py`, `commands.py`, `cli.py` |
 | gates and report; atomic output writing | `src/elasticdelay/gates.py`, `unseen.py`, `report.py`; `atomic.py` |

@@ -11,7 +11,6 @@ CI when missed.
 
 | item | state | reason |
 |---|---|---|
-| transmission-gate MUX2 | not built | non-unate arcs (S->Y) are not handled by the deck or the calculator yet |
 | sky130_fd_sc_hd__nor2_1 kit correlation, extracted netlist (the specification's 10% median for extracted netlists) | not met; reported, not gated | rising-output medians 18.92-24.51% (cell_rise 18.92% / 22.97%, rise_transition 24.51% / 24.38% on A / B), beyond even the 20% a measured wider bound may be; falling-output 0.35-1.62%.  The plain netlist, the Release 1 proof, is gated at 25% and passes (worst 12.92%).  docs/correlation.md gives the figures and the reason measured for inv_2 (the pfet_01v8_hvt pull-up) |
 
 ## Scaling model and Liberty (Release 2)
@@ -21,7 +20,6 @@ CI when missed.
 | the paper's eq. 2 form (D = P·θ + Q·θ², θ = [Vdd, T, Sin, CL], random points, nonlinear regression) and its error | not built | the per-grid-point forms were built first |
 | the shipped form is the specification's ("at each slew/load grid point, a quadratic in Vdd and T") | not met | the product ships, at each simulated slew/load node, a cubic spline in (u, T), u = -1/(Vdd - 0.5 V), through the sparse (V, T) sample, then a cubic spline in (ln slew, ln load) to a 21 x 21 written table (docs/model.md, "What ships").  The specification's form stays built (`elasticdelay characterise --form quadratic`; the main job fits it on the shipped sample and reports its unseen-point worst, not as a gate): on the study's held-out values HV it misses the bound by 14.6 times on the shipped sample and by 14.5-15.3 times on every sample tried, 135 corners included.  The planted fault "the Vdd² coefficient's sign flipped" is planted in that form, the only one with a Vdd² coefficient |
 | fit "over the paper's temperatures" | not met as written | the shipped sample has seven supplies (0.90-1.80 V; the g5v0d10v5 inverter's 2.5-5.0 V) and six temperatures spanning the paper's range, -30, -17.5, 7.5, 45, 82.5, 120 C, not the paper's seven levels (-30, -5, 20, 45, 70, 95, 120 C).  With the same form, seven supplies and the paper's seven levels (4,067 points per arc) measured 0.534 / 0.208 / 0.355 of the bound on HV / HG / HC, also within it; the six-level sample is cheaper (2,730 points per arc) at 0.478 / 0.485 / 0.393 |
-| seven-supply fit for every cell and flavour | partly built | every built cell of the std, lvt and hvt flavours and the g5v0d10v5 inverter (seven supplies 2.5-5.0 V); the MUX2 is not built |
 | temperature-inversion supply per flavour, bracketed by direct runs | not built | not started |
 
 ## Rings and paths (Release 3)

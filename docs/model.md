@@ -334,6 +334,41 @@ fast input into a slow output (1.09 V, 87 C, slew 0.04 ns, load 0.1 pF) gave cel
 0.9552 ns at 20 steps per output edge against 0.9611 ns with a step five times finer
 (0.6%): the step was coarser than the input ramp.
 
+## Count limit of every deck
+
+Every transient the project runs stops after a count of time points (ngspice's
+`stop after N`): N = 5 x tstop / tmax, the count at the deck's largest step, and at
+least 10,000 (`decks.count_limit`, `config.COUNT_FACTOR`, `config.COUNT_MIN`).  A point
+that reaches it has crept (its step collapsed, as the g5v0d10v5 inverter's did before
+its devices had diffusion: docs/g5.md) and is a failed point naming cell, flavour,
+arc, state and point (`runner.reading.judge_point`); the reference's decks carry the
+same limit.  Each point's block prints the count it took (`npts`).
+
+Run: `ELASTICDELAY_WORK=/tmp/countlimit ELASTICDELAY_JOBS=7 python studies/count_limit.py`,
+2026-12-18 12:20-12:41 UTC, from the working tree at commit 7b2f8c2 with the MUX2 and
+the count limit added (then at 10 x tstop / tmax: no point came near it).  The product's
+runner, decks and retries, at the slowest and fastest corners of each flavour: each 1.8 V
+flavour's INV X1 and every MUX2 X1 arc-state at 0.90 V, -30 C and 1.80 V, 120 C, every
+slew and load node; the g5v0d10v5 inverter at 2.5 V, -30 C and 5.0 V, 120 C; with their
+driver and pin-capacitance points (3,141 points, 316 of them re-run by a retry).
+
+| deck | flavour | points | retried | most time points | largest npts / (tstop / tmax) |
+|---|---|---|---|---|---|
+| comb_arc | std | 897 | 15 | 76,483 | 1.041 |
+| comb_arc | lvt | 897 | 15 | 73,545 | 1.040 |
+| comb_arc | hvt | 1,168 | 286 | 82,302 | 1.042 |
+| comb_arc | g5v0d10v5 | 126 | 0 | 12,633 | 1.034 |
+| pin_cap | std / lvt / hvt / g5v0d10v5 | 14 / 14 / 15 / 2 | 0 / 0 / 1 / 0 | 8,876 / 9,226 / 9,817 / 7,125 | 1.029 / 1.027 / 1.034 / 1.021 |
+| driver | std / lvt / hvt / g5v0d10v5 | 2 each | 0 | 5,239 / 5,239 / 5,239 / 5,776 | 1.035 / 1.032 / 1.038 / 1.038 |
+
+The largest ratio, 1.042, was hvt INV X1 at 0.9 V, -30 C (slew 0.01 ns, load 0.1725 pF);
+the most points, 82,302, hvt MUX2 X1 S->Y [A0=1 A1=0] at 1.8 V, 120 C (slew 1.5 ns,
+load 0.5 fF: a long input ramp at a step set by a fast output).  So a transient takes
+about as many points as its end over its largest step, and the limit, 5 times that,
+leaves 4.8 times the largest measured ratio.  A deck made to creep (an INV X1 with a
+1 mV pulse train of 4 fs period on its output, tests/cases/inv_x1_creeping.spice)
+reaches it and fails, named (tests/test_runner.py).
+
 ## Input waveform
 
 A linear ramp (the kit header's `driver_waveform` "ramp") into INV X1 made the tables
