@@ -153,10 +153,14 @@ def step_liberty(state: RunState, plan) -> None:
             notes.append("left out (missed a gate): " + "; ".join(f"{c}: {why}" for c, why in gone.items()))
         cells_models = [(get_cell(c), state.models[flavour][c]) for c in cells]
         state.libs[flavour] = {}
-        for c in plan.lib_corners(flavour):
-            # the input waveform of the tables at this corner, declared in the library
+        corners = list(plan.lib_corners(flavour))
+        # the input waveform of the tables at each corner, declared in its library: every
+        # corner of the flavour measured in one run of the driver bench (one session)
+        from .decks import vt_key
+        drivers = drivers_for(state, [(c.vdd, c.temp) for c in corners], flavour)
+        for c in corners:
             path = write_library(state, cells_models, flavour, c, notes,
-                                 driver=driver_at(state, c, flavour))
+                                 driver=drivers[vt_key(c.vdd, c.temp)])
             state.libs[flavour][c.name] = path
             problems = check_liberty(path, state.header, c)
             items.append(Item(f"{path.name} parse-back", len(problems), 0, len(problems), 0,
