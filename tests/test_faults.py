@@ -93,6 +93,8 @@ FAULT_CELL = {"nand2_series_length_doubled": "NAND2_X1",
 #: copy's characterisation stops at that arc's first point, naming it and the level its
 #: output ended at (test_a_fault_that_leaves_the_output_short_of_its_rail)
 SHORT_OF_RAIL = {"mux2_a1_pass_pfet_removed": "A1->Y"}
+#: the arc-state the copy characterises for each of them
+SHORT_OF_RAIL_STATE = {"mux2_a1_pass_pfet_removed": "A1->Y [A0=0 S=1]"}
 FORMS = ("spline", "quadratic")
 #: the small sample of the fault runs, and the corner written from it.  Its middle
 #: slew and load are the pin-capacitance condition (config.PIN_CAP_SLEW, PIN_CAP_LOAD),
@@ -386,8 +388,9 @@ def test_a_fault_that_leaves_the_output_short_of_its_rail(fault, tmp_path, heade
     the supply, so with A1 falling (S = 1) m stops short of the supply and the output
     inverter is left half on: Y ended at 0.48-0.85 V of 1.25 V after windows doubled
     four times (up to 98 ns), against the rail 0 V +- 1% of the supply.  The copy's
-    characterisation therefore stops at the first point of A1->Y [A0=0 S=1] (the
-    arc-states before it, A0's, do not use the A1 gate and run), naming the point and
+    characterisation of A1->Y [A0=0 S=1] (characterised alone: `--arc`; the full
+    characterisation of the cell ran A0's arc-states, which do not use the A1 gate, and
+    stopped at the same point) therefore stops at its first point, naming the point and
     the level Y ended at: the catch by value is that level, a finite distance from
     the rail beyond a finite tolerance, on the falling output of A1->Y.  (The edges
     the fault does not leave short move little: S->Y [A0=0 A1=1], characterised alone
@@ -397,8 +400,11 @@ def test_a_fault_that_leaves_the_output_short_of_its_rail(fault, tmp_path, heade
     cell = FAULT_CELL[fault]
     src = _copy_with(fault, tmp_path)
     env = dict(os.environ, PYTHONPATH=str(src))
+    # the copy characterises the arc-state the fault leaves short, alone (the
+    # arc-states before it in the cell's order, A0's, do not use the A1 gate)
     r = subprocess.run([sys.executable, "-m", "elasticdelay", "--work", str(work), "characterise",
-                        "--cell", cell, "--out", str(tmp_path / "out"), "--vdd-levels", V_LEVELS,
+                        "--cell", cell, "--arc", SHORT_OF_RAIL_STATE[fault],
+                        "--out", str(tmp_path / "out"), "--vdd-levels", V_LEVELS,
                         "--temps", T_LEVELS, "--slews", ",".join(map(str, SLEWS)),
                         "--loads", ",".join(map(str, LOADS))],
                        env=env, capture_output=True, text=True)

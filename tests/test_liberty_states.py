@@ -267,7 +267,7 @@ def test_a_read_back_library_writes_the_same_text(written):
 
 
 def test_the_committed_sample_writes_again():
-    """The sample (the five std cells, with their states; it declares its driver
+    """The std sample (every cell of its library, with their states; it declares its driver
     waveform) read back and
     written by this writer is the committed file, line for line; only the kit header's
     place, which the reader replaces by the file's own path, is taken from the file's

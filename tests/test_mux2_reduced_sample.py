@@ -1,5 +1,5 @@
-"""The MUX2 in CI: MUX2_X1 characterised afresh in each 1.8 V flavour
-(config.MUX2_CI_FLAVOURS) at a reduced fixed sample (config.MUX2_CI_SAMPLE: 3
+"""The MUX2 in CI: MUX2_X1 characterised afresh in the flavours of
+config.MUX2_CI_FLAVOURS (std: config gives why) at a reduced fixed sample (config.MUX2_CI_SAMPLE: 3
 supplies x 3 temperatures x 3 slews x 3 loads, each a node of the main job's sample),
 every arc-state, and compared value by value with what the main job measured at the
 same points (tests/cases/mux2_reduced_sample.json, written by
@@ -52,14 +52,14 @@ def test_case_file_holds_the_reduced_sample():
     doc = committed()
     s = config.MUX2_CI_SAMPLE
     assert doc["sample"] == {k: list(v) for k, v in s.items()}
-    assert doc["flavours"] == list(config.MUX2_CI_FLAVOURS) == ["std", "lvt", "hvt"]
+    assert doc["flavours"] == list(config.MUX2_CI_FLAVOURS) == ["std"]
     assert doc["run"].strip() and "elasticdelay" in doc["run"]
     labels = [a.label for a in get_cell(CELL).arcs]
     assert len(labels) == 6
     want = set(itertools.product(config.MUX2_CI_FLAVOURS, labels, s["v_levels"], s["t_levels"],
                                  s["slews"], s["loads"]))
     got = [tuple(p[k] for k in KEYS) for p in doc["points"]]
-    assert len(got) == len(want) == 3 * 6 * 81 and set(got) == want
+    assert len(got) == len(want) == 6 * 81 and set(got) == want
     assert {tuple(c[k] for k in CAP_KEYS) for c in doc["pin_cap"]} == set(
         itertools.product(config.MUX2_CI_FLAVOURS, labels, s["v_levels"], s["t_levels"]))
     for p in doc["points"]:
@@ -85,7 +85,7 @@ def test_one_value_of_one_arc_state_just_past_the_limit_fails_in_both_orders(sid
     old = doc["points"]
     new = copy.deepcopy(old)
     k = next(i for i, p in enumerate(new) if p["arc"] == "S->Y [A0=1 A1=0]"
-             and p["flavour"] == "hvt" and abs(p["cell_fall"]) > 1.0)
+             and p["flavour"] == "std" and abs(p["cell_fall"]) > 1.0)
     x = new[k]["cell_fall"]
     lim = max(config.G5_CI_REL * abs(x), config.G5_CI_ABS_NS)
     for order in (1, -1):

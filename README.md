@@ -46,8 +46,8 @@ on every run.
    map, `cells.FLAVOURS`: device names, pfet length and width factor; `--sample ci`
    characterises CI's fixed sample, `config.SAMPLES`; CI characterises the g5v0d10v5
    inverter afresh at a reduced fixed sample, `config.G5_CI_SAMPLE`, and compares it
-   with the main job's values, `tests/test_g5_reduced_sample.py`, and the MUX2 in each
-   1.8 V flavour likewise, `config.MUX2_CI_SAMPLE`, `tests/test_mux2_reduced_sample.py`),
+   with the main job's values, `tests/test_g5_reduced_sample.py`, and the std MUX2 likewise,
+   `config.MUX2_CI_SAMPLE`, `tests/test_mux2_reduced_sample.py`),
    each arc and each sensitising state of its side inputs (NAND2, NOR2: one each; AOI21:
    A1, A2 and three states of B1; MUX2: A0 and A1 two states each, S two states of
    opposite sense) over its family's sparse sample (`config.Family`; the 5 V family's numbers are
