@@ -180,13 +180,13 @@ def variant_library(tmp_path, variant: str, **kw):
     return read_library(vpath, check=False), vpath
 
 
-# ------------------------------------------------------------------ by hand
+# ------------------------------------------------------------------ worked out in the test
 def _look(g: ArcTables, table: str, slew: float, load: float) -> float:
     return bilinear(g.index_1, g.index_2, g.tables[table], slew, load)
 
 
 def by_hand_output(cell: CellTables, in_slew: dict, in_arr: dict, load: dict, pins=None):
-    """At a cell's output Y, by hand: per output edge, every candidate (input pin,
+    """At a cell's output Y, worked out in the test: per output edge, every candidate (input pin,
     input edge, group) with its arrival (in_arr[pin][edge] + delay; a pin or edge not in
     in_arr gives no arrival) and its slew.  in_slew: pin -> {edge: slew}."""
     cands = {e: [] for e in EDGES}
@@ -296,7 +296,7 @@ def test_out_edges_and_the_refusals_of_one_edge_functions(tmp_path):
     assert [r.out_edge for r in res] == ["fall", "fall"]
 
 
-# ------------------------------------------------------------------ the graph by hand
+# ------------------------------------------------------------------ the graph worked out in the test
 def _graph(lib, cell0: str = "INV_X1"):
     return G.build_graph(lib, G.parse_netlist(NETLIST.read_text().replace("INV_X1", cell0), TOP))
 

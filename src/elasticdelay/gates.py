@@ -129,15 +129,27 @@ def judge_worst(gate: str, items: list[Item]) -> Verdict:
 
 # ------------------------------------------------- a re-run against a committed run
 def _key(row: dict, keys: tuple) -> tuple | None:
-    """The row's key fields, each a finite number rounded to 12 significant digits;
-    None when one is missing or not a finite number."""
+    """The row's key fields: a name (a non-empty string, e.g. a flavour or an arc-state)
+    as it is, a number finite and rounded to 12 significant digits; None when one is
+    missing, empty or not a finite number."""
     out = []
     for k in keys:
-        x = _measured(row.get(k)) if isinstance(row, dict) else None
+        v = row.get(k) if isinstance(row, dict) else None
+        if isinstance(v, str):
+            if not v.strip():
+                return None
+            out.append(v)
+            continue
+        x = _measured(v)
         if x is None:
             return None
         out.append(float(f"{x:.12g}"))
     return tuple(out)
+
+
+def _point_text(keys: tuple, k: tuple) -> str:
+    """"vdd=1.2, temp=55" of a key (a name as it is, a number in its short form)."""
+    return ", ".join(f"{n}={x}" if isinstance(x, str) else f"{n}={x:g}" for n, x in zip(keys, k))
 
 
 def judge_rerun(gate: str, committed: list, fresh: list, keys: tuple, values: dict,
@@ -169,7 +181,7 @@ def judge_rerun(gate: str, committed: list, fresh: list, keys: tuple, values: di
 
     old, new = index(committed, "committed"), index(fresh, "fresh")
     for k, r in old.items():
-        point = ", ".join(f"{n}={x:g}" for n, x in zip(keys, k))
+        point = _point_text(keys, k)
         if k not in new:
             items.append(Item(f"{point}: not run afresh", float("nan"), float("nan"),
                               float("inf"), rel, False))
@@ -183,7 +195,7 @@ def judge_rerun(gate: str, committed: list, fresh: list, keys: tuple, values: di
                 continue
             items.append(worst_error_item(f"{point} {name}", a, b, rel=rel, abs_floor=floor))
     for k in new.keys() - old.keys():
-        items.append(Item(f"{', '.join(f'{n}={x:g}' for n, x in zip(keys, k))}: run afresh, "
+        items.append(Item(f"{_point_text(keys, k)}: run afresh, "
                           "not in the committed run", float("nan"), float("nan"),
                           float("inf"), rel, False))
     return judge_worst(gate, items)

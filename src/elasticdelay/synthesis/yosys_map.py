@@ -46,7 +46,7 @@ YOSYS_EXPECTED_WARNINGS = (
 #:   4 AOI21_X1); ABC prints "cannot detect the buffer gate" twice (read_scl, map);
 #: * a buffer asked for in the script ("...;topo;buffer", "...;map,-a;buffer,-p;topo")
 #:   and the default script's mapper ("+strash;&get,-n;&nf;&put") fail: Yosys says
-#:   "ERROR: ABC failed with status B"; yosys-abc run by hand on the same input.blif
+#:   "ERROR: ABC failed with status B"; yosys-abc run directly on the same input.blif
 #:   and library ends in a segmentation fault (exit 139);
 #: * a buffer cell offered to ABC (a second Liberty holding Y = A, `abc -liberty
 #:   lib -liberty buf.lib`): the warning goes and `buffer` runs, but no buffer is
@@ -60,7 +60,7 @@ YOSYS_EXPECTED_WARNINGS = (
 #: set_load, measured) and the calculator (calc.graph) does the same.
 #:
 #: Which cells `map` can give, measured 2026-12-18 (the six-cell library of
-#: tests/test_synthesis_mux.py: the five above and MUX2_X1; yosys-abc run by hand
+#: tests/test_synthesis_mux.py: the five above and MUX2_X1; yosys-abc run directly
 #: with read_lib on it, print_gates after map): ABC gives every cell of a library
 #: with no area the area 1.00, so `map -a` counts cells, and a MUX2_X1 (one cell for
 #: Y = S ? A1 : A0) is its choice wherever a multiplexer is: the 4-bit 4:1
