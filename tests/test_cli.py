@@ -159,6 +159,28 @@ def test_sample_levels_that_are_not_numbers_or_do_not_increase():
                           "--loads", "above zero")
 
 
+def test_a_sample_the_model_form_cannot_be_fitted_on():
+    """Too few levels on an axis for the form (the spline: two; the quadratic: three
+    supplies and three temperatures), or a supply at or below the spline's V0: one
+    line naming the input, exit 2, before anything runs (`nokit` stands behind it: it
+    once ran every point and then stopped with a traceback in the fit).  One level more
+    is accepted by the check (the command then stops on the made-up kit)."""
+    for args, names in [
+            (("--slews", "0.05"), ("--slews 0.05", "spline", "2 slew")),
+            (("--loads", "0.005"), ("--loads 0.005", "2 load")),
+            (("--temps", "45"), ("--temps 45", "2 temperature")),
+            (("--vdd-levels", "1.2"), ("--vdd-levels 1.2", "2 supply")),
+            (("--form", "quadratic", "--vdd-levels", "1.1,1.4"),
+             ("--vdd-levels 1.1,1.4", "quadratic", "3 supply")),
+            (("--form", "quadratic", "--temps", "20,70"), ("--temps 20,70", "3 temperature")),
+            (("--vdd-levels", "0.5,1.2"), ("--vdd-levels 0.5,1.2", "above 0.5 V"))]:
+        assert_one_line_error(run("--kit", "nokit", "characterise", *args), *names)
+    for args in (("--slews", "0.02,0.05"), ("--form", "quadratic", "--vdd-levels", "1.1,1.2,1.4",
+                                            "--temps", "20,45,70"), ("--vdd-levels", "0.51,1.2")):
+        r = run("--kit", "nokit", "characterise", *args)
+        assert r.returncode == 2 and "nokit" in r.stderr, (args, r.stderr)
+
+
 def test_job_steps_of_the_command_line_are_the_jobs():
     from elasticdelay import cli, main_job
     assert cli.JOB_STEPS == main_job.STEPS

@@ -95,6 +95,13 @@ FAULT_CELL = {"nand2_series_length_doubled": "NAND2_X1",
 SHORT_OF_RAIL = {"mux2_a1_pass_pfet_removed": "A1->Y"}
 #: the arc-state the copy characterises for each of them
 SHORT_OF_RAIL_STATE = {"mux2_a1_pass_pfet_removed": "A1->Y [A0=0 S=1]"}
+#: ... and the sample it characterises it on: the fewest levels the shipped form takes
+#: (two of each axis, cli's check), the outer levels of the small sample below, 16
+#: points; the control (test_the_short_of_rail_control_settles) runs the same command
+#: with no patch.  Every point of the fault's arc-state stops short, each after its
+#: retries with windows doubled, so the sample's size sets the test's cost (81 points
+#: took 450 s of wall time in a clean-clone CI run, 2026-12-18)
+SHORT_SAMPLE = ("1.1,1.4", "20,70", "0.02,0.5", "0.002,0.05")
 FORMS = ("spline", "quadratic")
 #: the small sample of the fault runs, and the corner written from it.  Its middle
 #: slew and load are the pin-capacitance condition (config.PIN_CAP_SLEW, PIN_CAP_LOAD),
@@ -282,7 +289,7 @@ def _print(v, title):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("cell,form", [("INV_X1", "spline"), ("INV_X1", "quadratic"),
-                                       ("NAND2_X1", "spline"), ("MUX2_X1", "spline")])
+                                       ("NAND2_X1", "spline")])
 def test_control_without_a_patch_passes(cell, form, tmp_path, header, reference, work):
     src = _copy_with(None, tmp_path)
     lib, _models, _refusal = _run_copy(src, tmp_path / "out", work, form, cell)
@@ -344,6 +351,16 @@ def test_fault_is_caught_on_its_arc(fault, tmp_path, header, reference, work):
         assert vi.passed, vi.text()
 
 
+def _characterise_state(src: Path, out: Path, work: Path, cell: str, state: str):
+    """The copy at `src` characterises one arc-state of `cell` on SHORT_SAMPLE."""
+    v, t, slews, loads = SHORT_SAMPLE
+    return subprocess.run([sys.executable, "-m", "elasticdelay", "--work", str(work),
+                           "characterise", "--cell", cell, "--arc", state, "--out", str(out),
+                           "--vdd-levels", v, "--temps", t, "--slews", slews, "--loads", loads],
+                          env=dict(os.environ, PYTHONPATH=str(src)), capture_output=True,
+                          text=True)
+
+
 #: a point the copy's characterisation stopped at because its output did not reach its
 #: rail: the arc-state, the edge, the level the output ended at, the rail and the
 #: tolerance (runner.reading.settle_text)
@@ -383,31 +400,26 @@ def test_a_short_of_rail_catch_is_a_finite_level_beyond_a_finite_tolerance():
 def test_a_fault_that_leaves_the_output_short_of_its_rail(fault, tmp_path, header, reference,
                                                           work):
     """mux2_a1_pass_pfet_removed (XMP1, the pfet of the A1 transmission gate, removed:
-    a1b reaches m through the nfet XMN1 alone).  Measured with this test's small
-    sample (2026-12-18): an nfet passes a high level only to about a threshold below
-    the supply, so with A1 falling (S = 1) m stops short of the supply and the output
-    inverter is left half on: Y ended at 0.48-0.85 V of 1.25 V after windows doubled
-    four times (up to 98 ns), against the rail 0 V +- 1% of the supply.  The copy's
-    characterisation of A1->Y [A0=0 S=1] (characterised alone: `--arc`; the full
-    characterisation of the cell ran A0's arc-states, which do not use the A1 gate, and
-    stopped at the same point) therefore stops at its first point, naming the point and
-    the level Y ended at: the catch by value is that level, a finite distance from
-    the rail beyond a finite tolerance, on the falling output of A1->Y.  (The edges
-    the fault does not leave short move little: S->Y [A0=0 A1=1], characterised alone
-    by the same copy on the same sample, was 0.0-5.6% faster than the control, m
-    discharged through XMN1 with one device's capacitance less on it; not asserted.)
-    INV X1 characterised by the same patched copy passes against the reference."""
+    a1b reaches m through the nfet XMN1 alone).  An nfet passes a high level only to
+    about a threshold below the supply, so with A1 falling (S = 1) m stops short of the
+    supply and the output inverter is left half on.  The copy characterises A1->Y
+    [A0=0 S=1] alone (`--arc`; the arc-states before it in the cell's order, A0's, do
+    not use the A1 gate) on SHORT_SAMPLE, and stops at its first point, naming the point
+    and the level Y ended at: the catch by value is that level, a finite distance from
+    the rail beyond a finite tolerance, on the falling output of A1->Y.  Measured with
+    this test's steps (2026-12-18, ELASTICDELAY_JOBS=3, a fresh work folder): at V=1.1
+    T=20 slew=0.02 load=0.002 Y ended at 0.806 V of 1.1 V after its four retries, against
+    the rail 0 V +- 11 mV; 177 s of CPU for the whole test, INV X1's run and reference
+    included.  (On the 81-point sample this test used before, Y ended at 0.48-0.85 V of
+    1.25 V; the edges the fault does not leave short moved little: S->Y [A0=0 A1=1],
+    characterised alone by the same copy, was 0.0-5.6% faster than the control; not
+    asserted.)  INV X1 characterised by the same patched copy passes against the
+    reference; the control with no patch is test_the_short_of_rail_control_settles."""
     cell = FAULT_CELL[fault]
     src = _copy_with(fault, tmp_path)
-    env = dict(os.environ, PYTHONPATH=str(src))
     # the copy characterises the arc-state the fault leaves short, alone (the
     # arc-states before it in the cell's order, A0's, do not use the A1 gate)
-    r = subprocess.run([sys.executable, "-m", "elasticdelay", "--work", str(work), "characterise",
-                        "--cell", cell, "--arc", SHORT_OF_RAIL_STATE[fault],
-                        "--out", str(tmp_path / "out"), "--vdd-levels", V_LEVELS,
-                        "--temps", T_LEVELS, "--slews", ",".join(map(str, SLEWS)),
-                        "--loads", ",".join(map(str, LOADS))],
-                       env=env, capture_output=True, text=True)
+    r = _characterise_state(src, tmp_path / "out", work, cell, SHORT_OF_RAIL_STATE[fault])
     print(f"\n{fault}: the copy's characterisation exited {r.returncode}: "
           f"{r.stderr.strip().splitlines()[-1] if r.stderr.strip() else ''}")
     assert r.returncode == 1, f"{fault} was not caught:\n{r.stdout}\n{r.stderr}"
@@ -423,3 +435,17 @@ def test_a_fault_that_leaves_the_output_short_of_its_rail(fault, tmp_path, heade
     vi = _verdict(inv_lib, header, reference("INV_X1"), "INV_X1")
     _print(vi, f"{fault}: INV_X1 from the same copy")
     assert vi.passed, vi.text()
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("fault", sorted(SHORT_OF_RAIL))
+def test_the_short_of_rail_control_settles(fault, tmp_path, work):
+    """The control of each short-of-rail fault: the same command on the same sample from
+    a copy with no patch characterises the arc-state to its end (exit 0, a model file
+    for it, no failed point), so the catch is the fault's and not the sample's."""
+    cell = FAULT_CELL[fault]
+    src = _copy_with(None, tmp_path)
+    r = _characterise_state(src, tmp_path / "out", work, cell, SHORT_OF_RAIL_STATE[fault])
+    assert r.returncode == 0, f"the control failed:\n{r.stdout}\n{r.stderr[-3000:]}"
+    assert "failed point" not in r.stderr and not short_of_rail(r.stderr)
+    assert list((tmp_path / "out" / "models").glob(f"{cell}_std*.model.json.gz")), r.stdout

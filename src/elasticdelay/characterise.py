@@ -93,6 +93,34 @@ def written_index(nodes, index) -> list:
     return nodes
 
 
+#: the fewest levels of each axis a model form needs: the spline interpolates between
+#: at least two levels of every axis; the quadratic's V^2 and T^2 terms need three
+#: supply and three temperature levels (with two, a least-squares fit would leave them
+#: undetermined and pick one silently)
+MIN_LEVELS = {"spline": {"supply": 2, "temperature": 2, "slew": 2, "load": 2},
+              "quadratic": {"supply": 3, "temperature": 3, "slew": 2, "load": 2}}
+
+
+def sample_problem(form: str, flavour: str, v_levels, t_levels, slews, loads) -> str | None:
+    """What keeps `form` from being fitted on this sample, in one line (None: nothing),
+    checked before any point runs: the fewest levels of each axis (MIN_LEVELS) and,
+    for the spline, every supply above the family's V0."""
+    if form not in FORMS:
+        return f"unknown model form {form!r}; the forms are {', '.join(FORMS)}"
+    for axis, levels, flag in (("supply", v_levels, "--vdd-levels"),
+                               ("temperature", t_levels, "--temps"),
+                               ("slew", slews, "--slews"), ("load", loads, "--loads")):
+        need = MIN_LEVELS[form][axis]
+        if len(levels) < need:
+            return (f"{flag} {','.join(f'{x:g}' for x in levels)}: the {form} form needs at "
+                    f"least {need} {axis} levels")
+    v0 = config.family_of(flavour).spline_v0
+    if form == "spline" and min(v_levels) <= v0:
+        return (f"--vdd-levels {','.join(f'{x:g}' for x in v_levels)}: the spline form's "
+                f"supply axis -1/(Vdd - {v0:g} V) needs every supply above {v0:g} V")
+    return None
+
+
 def fit_arc(form: str, cell: Cell, arc, flavour: str, v_levels, t_levels, slews, loads,
             samples: dict, caps: dict, meta: dict):
     """One arc's model of the given form from its measured samples (the written index
@@ -123,6 +151,9 @@ def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
     t_levels = [float(x) for x in grid.get("t_levels", fam.fit_temp)]
     slews = [float(x) for x in grid.get("slews", fam.sim_slews)]
     loads = [float(x) for x in grid.get("loads", fam.sim_loads)]
+    problem = sample_problem(form, flavour, v_levels, t_levels, slews, loads)
+    if problem:
+        raise ValueError(problem)
     driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels],
                         flavour)
     models = []

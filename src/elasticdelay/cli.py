@@ -314,6 +314,11 @@ def _dispatch(ns) -> int:
         return commands.cmd_header(ns.kit)
     if ns.cmd == "characterise":
         grid = _grid(ns)
+        from .characterise import sample_problem
+        problem = sample_problem(grid["form"], ns.flavour, grid["v_levels"], grid["t_levels"],
+                                 grid["slews"], grid["loads"])
+        if problem:
+            raise InputError(problem)
         if ns.arc:
             grid["arcs"] = tuple(ns.arc)
         return commands.cmd_characterise(ns.kit, ns.cell, ns.flavour, ns.out, grid, jobs, work)

@@ -298,7 +298,7 @@ def step_reference(state: RunState, plan) -> None:
     characterised this run or not), against the independent reference at the flavour's
     corner."""
     from .refcheck import liberty_vs_reference
-    figs = {}
+    figs, worst = {}, {}
     for flavour in dict.fromkeys(list(state.libs) + list(config.LIBRARY_FLAVOURS)):
         corner = plan.corner_of(flavour)
         fam = config.family_of(flavour)
@@ -310,8 +310,11 @@ def step_reference(state: RunState, plan) -> None:
         libs = [x for x in (lib, slib) if x is not None]
         refs = reference_measurements(state, libs, corner, flavour) if libs else []
         if lib is not None:
-            state.verdicts.append(liberty_vs_reference(
-                lib, corner, refs, cells=[c.name for c in lib.cells], label=f"({flavour}) ", **caps))
+            v = liberty_vs_reference(lib, corner, refs, cells=[c.name for c in lib.cells],
+                                     label=f"({flavour}) ", **caps)
+            state.verdicts.append(v)
+            worst.setdefault("written", {})[flavour] = worst_by_cell(
+                v, f"({flavour}) ", [c.name for c in lib.cells], corner.name)
         if slib is None:
             state.verdicts.append(Verdict(f"committed Liberty sample vs independent simulation "
                                           f"({flavour})", False, [], f"missing {sample}"))
@@ -321,6 +324,33 @@ def step_reference(state: RunState, plan) -> None:
                 cells=[c.name for c in slib.cells], **caps))
         figs[flavour] = [r.as_dict() for r in refs]
     state.figures["reference"] = figs
+    state.figures["reference_worst"] = worst.get("written", {})
+
+
+def worst_by_cell(verdict: Verdict, label: str, cells: list, corner: str) -> dict:
+    """{cell: figures} of one library's reference verdict: the values compared, how
+    many fall outside, and the worst by its share of the limit (error / limit), with
+    its item's name.  An item is the cell's when its name, after `label`, starts with
+    the cell's name and a space.  A value whose share is not a finite number (an edge
+    mismatch, error inf) is worst of all."""
+    out = {}
+    for cell in cells:
+        items = [i for i in verdict.items if i.name.startswith(f"{label}{cell} ")]
+        if not items:
+            out[cell] = {"corner": corner, "values": 0, "outside": 0, "worst_item": "",
+                         "worst_error": float("nan"), "worst_limit": float("nan"),
+                         "worst_share": float("nan")}
+            continue
+
+        def share(i):
+            r = i.error / i.limit if i.limit else float("inf")
+            return r if r == r else float("inf")
+        w = max(items, key=share)
+        out[cell] = {"corner": corner, "values": len(items),
+                     "outside": sum(not i.ok for i in items),
+                     "worst_item": w.name[len(label):], "worst_error": w.error,
+                     "worst_limit": w.limit, "worst_share": share(w)}
+    return out
 
 
 def step_chain(state: RunState, corner: Corner) -> None:

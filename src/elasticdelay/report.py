@@ -8,8 +8,8 @@ from pathlib import Path
 from .atomic import write_text_atomic
 
 #: sections every report has; a report lacking one is incomplete (tests check this)
-SECTIONS = ("## Run", "## Gates", "## Unseen points", "## Chain", "## Ring", "## Mapped design",
-            "## Not run")
+SECTIONS = ("## Run", "## Gates", "## Unseen points", "## Independent reference", "## Chain",
+            "## Ring", "## Mapped design", "## Not run")
 
 
 def _fmt(x, nd=5) -> str:
@@ -96,6 +96,20 @@ def write_report(state) -> Path:
                       f"{un['spec_form_worst_item']}: relative error {_fmt(un['spec_form_worst'])}, "
                       f"{_fmt(un['spec_form_worst_ratio'], 3)} of the bound; "
                       f"{un['spec_form_outside']} of {un['spec_form_values']} values outside it.", ""]
+    rw = state.figures.get("reference_worst")
+    lines += ["## Independent reference", ""]
+    if rw:
+        lines += ["Each written library's entries against the independent reference (its own "
+                  "transistors, decks and driver edge) at the flavour's corner, cell by cell: "
+                  "the worst value by its share of the limit.", ""]
+        lines += _md_table(
+            ["flavour", "corner", "cell", "values", "outside", "worst value", "error", "limit",
+             "of the limit"],
+            [[flavour, w["corner"], cell, w["values"], w["outside"], w["worst_item"],
+              _fmt(w["worst_error"], 4), _fmt(w["worst_limit"], 4), _fmt(w["worst_share"], 3)]
+             for flavour, cells in rw.items() for cell, w in cells.items()])
+    else:
+        lines += ["not run", ""]
     chn = state.figures.get("chain")
     lines += ["## Chain", ""]
     if chn:

@@ -26,7 +26,6 @@ CI when missed.
 
 | item | state | reason |
 |---|---|---|
-| the calculator along a Yosys-mapped design on all cells | partly built | a 4-bit ripple-carry adder mapped onto the std library (INV, NAND2, NOR2, AOI21) is timed by the calculator and compared with OpenSTA pin by pin; no mapped design is timed on the lvt or hvt library (the g5v0d10v5 library holds one inverter: nothing to map), and the MUX2 is not built |
 | measured-frequency CSV (measured-to-predicted ratios) | not built | not started |
 
 ## Peers, faults, later phases
