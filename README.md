@@ -151,21 +151,19 @@ output (model, Liberty, report, figures, histograms, SDC, mapped netlist) is wri
 to a temporary name in its folder and renamed into place, so a stopped run leaves no
 half-written file.
 
-**Wall time.** The main job over the five std cells with an empty cache
-(`ELASTICDELAY_WORK=/tmp/edfinal_work`, 6 ngspice workers on this 8-core machine while
-other ngspice tests ran beside it, `elasticdelay run --skip reference,correlate`,
-2026-12-18 03:51-04:09 UTC, from the working tree at commit c58d582, seed 20261217)
-ran 29,720 points in 277 sessions and took 18.5 minutes.  The full job then ran again
-from that cache with every step (8 workers, commit e3eb217, 2026-12-18 04:21 UTC: all
-12 gates passed) in about 5 minutes, most of it the independent reference and the Magic
-extraction of the kit correlation.  With the lvt, hvt and g5v0d10v5 libraries (every
-flavour's points from the cache: `ELASTICDELAY_WORK=/tmp/edfinal_work
-ELASTICDELAY_JOBS=8 elasticdelay run --out /tmp/edg5full2`, commit 96bb6e3, 2026-12-18
-09:05-09:16 UTC; its report is `reports/main_job.md`: all 24 gates passed) it took
-about 11 minutes.  The g5v0d10v5 inverter's 2,730 points ran afresh in about 2 minutes
-beside the rest of a 5-worker run (2026-12-18 08:42 UTC, commit 3af98d8).  A single
-wall time on a shared machine is a rough figure; `benchmarks/` gives the runner's
-rates as ratios measured in one run.
+**Wall time.** With the MUX2 and the count limit every cached point changed, so the
+main job's points ran afresh: `ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=6
+elasticdelay run --out /tmp/edfull/run1 --skip reference,chain,ring,yosys,correlate`
+(2026-12-18 12:42-15:20 UTC, from the working tree later committed as d14e0a7, seed
+20261217, 6 ngspice workers on this 8-core machine while CI runs shared it) ran 144,581
+points in 1,579 sessions in 2 h 38 min: every flavour's six (g5v0d10v5: one) cells,
+the unseen points and the Liberty.  The whole job then ran from that cache with every
+step (`ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=6 elasticdelay run --out
+/tmp/edfull/run3`, commit 0ba461e, 2026-12-18 20:55-21:00 UTC; its report is
+`reports/main_job.md`: all 24 gates passed) in about 5 minutes, most of it the
+independent reference and the Magic extraction of the kit correlation.  A single wall
+time on a shared machine is a rough figure; `benchmarks/` gives the runner's rates as
+ratios measured in one run.
 
 The run folders and the cache live outside the repository:
 `$ELASTICDELAY_WORK`, else `$XDG_CACHE_HOME/elasticdelay`, else

@@ -435,5 +435,24 @@ of the largest load reaches several hundred ns), and its points there needed two
 window doublings and a finer step (config.POINT_RETRIES).  Rings in the same run: lvt
 1.20 V 55 C and 1.30 V 95 C within 7.07% (the latter), hvt within 1.73%.
 
+The MUX2 X1 (six arc-states, the first pass-transistor cell) was carried to the same
+form, sample and grid with no study of its own either.  Its unseen-point figures in the
+main job that ran its points (`ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=6
+elasticdelay run --out /tmp/edfull/run1 --skip reference,chain,ring,yosys,correlate`,
+2026-12-18 12:42-15:20 UTC, the working tree later committed as d14e0a7, seed
+20261217; the same figures in reports/main_job.md, run from its cache at commit
+0ba461e), 96 values an arc-state, none outside:
+
+| flavour | worst of the bound | worst value |
+|---|---|---|
+| std | 0.419 | S->Y [A0=0 A1=1] rise_transition at 0.9916 V, 33.03 C, slew 0.961 ns, 1.15 fF: 2.10% |
+| lvt | 0.300 | A1->Y [A0=0 S=1] rise_transition at 0.9916 V, 33.03 C, slew 0.961 ns, 1.15 fF: 1.50% |
+| hvt | 0.333 | A0->Y and A1->Y (all four states) rise_transition at 1.319 V, -22.21 C, slew 0.0147 ns, 41.1 fF: 1.67% |
+
+Against the independent reference at 1.20 V, 55 C (153 values a flavour, none outside;
+reports/main_job.md, "Independent reference"): std worst 0.91% (S->Y [A0=1 A1=0]
+cell_fall, slew 1.2 ns, 0.14 pF), lvt 1.49% (the same entry), hvt 0.84% (its
+fall_transition).
+
 The g5v0d10v5 inverter has a family of its own (supply 2.5-5.0 V, its own slews, loads,
 supplies and V0), chosen by its own study with the same form: docs/g5.md.
