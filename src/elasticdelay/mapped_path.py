@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import config
-from .calc.graph import build_graph, read_netlist, report_rows, time_graph
+from .calc.graph import PathRow, build_graph, read_netlist, report_rows, time_graph
 from .gates import abs_error_item
 from .liberty.reader import read_library
 from .sta import parse_report, sdc_units, sta_reports, write_sdc
@@ -45,31 +45,17 @@ class PathSpec:
 
 
 @dataclass(frozen=True)
-class CheckedRow:
+class CheckedRow(PathRow):
     """A calc.graph.PathRow with the report it came from: the path's PathSpec label
-    and its start edge."""
+    (`path`) and its start edge (`start`)."""
 
-    path: str
-    start: str
-    pin: str
-    edge: str
-    calc_arrival: float
-    sta_arrival: float
-    calc_slew: float
-    sta_slew: float
+    path: str = ""
+    start: str = ""
 
     @classmethod
-    def of(cls, path: str, start: str, r) -> "CheckedRow":
-        return cls(path, start, r.pin, r.edge, r.calc_arrival, r.sta_arrival, r.calc_slew,
-                   r.sta_slew)
-
-    @property
-    def arrival_error(self) -> float:
-        return abs(self.calc_arrival - self.sta_arrival)
-
-    @property
-    def slew_error(self) -> float:
-        return abs(self.calc_slew - self.sta_slew)
+    def of(cls, path: str, start: str, r: PathRow) -> "CheckedRow":
+        return cls(r.pin, r.edge, r.calc_arrival, r.sta_arrival, r.calc_slew, r.sta_slew,
+                   path=path, start=start)
 
 
 def path_items(top: str, rows, limit: float = config.CALC_STA_ABS_NS) -> list:

@@ -175,6 +175,17 @@ spline|quadratic] [--arc LABEL ...]` (`--arc 'S->Y [A0=0 A1=1]'`: only that arc-
 `elasticdelay unmet`.  `benchmarks/runner_bench.py` measures the session runner (not a
 test; `benchmarks/report.md` holds its last run).
 
+## CI
+
+`.ci/run` runs `scripts/test.sh` (set-up, then every test, those that run ngspice, sta,
+yosys and magic included: CI characterises its fixed sample, the g5v0d10v5 inverter's
+and the std MUX2's reduced samples afresh) and prints UNMET.md.  A clean clone of
+commit 08f0f06 with `shared/` beside it, `HOME=$(mktemp -d) CI=true /usr/bin/time -v
+bash .ci/run` on this 8-core machine with nothing else running (2026-12-18 21:01-21:29
+UTC): 1,374 passed, 28 min 12 s of wall time, 65.5 minutes of CPU (user 3,659 s +
+system 270 s).  The specification allows CI 60 minutes on a 2-core machine; a machine
+with 2 cores has at most that CPU time to share between them.
+
 ## Layout
 
 | room | where |
