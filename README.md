@@ -183,8 +183,8 @@ and the std MUX2's reduced samples afresh) and prints UNMET.md.  A clean clone o
 commit 08f0f06 with `shared/` beside it, `HOME=$(mktemp -d) CI=true /usr/bin/time -v
 bash .ci/run` on this 8-core machine with nothing else running (2026-12-18 21:01-21:29
 UTC): 1,374 passed, 28 min 12 s of wall time, 65.5 minutes of CPU (user 3,659 s +
-system 270 s).  The specification allows CI 60 minutes on a 2-core machine; a machine
-with 2 cores has at most that CPU time to share between them.
+system 270 s).  The specification allows CI 60 minutes on a 2-core machine; there, the
+65.5 CPU minutes take at least 33 minutes of wall time (not measured on 2 cores).
 
 ## Layout
 
