@@ -49,6 +49,7 @@ def test_liberty_from_a_missing_model_fails(tmp_path):
 # a run.
 import json
 import os
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -199,6 +200,7 @@ def make_model_file(path, flavour="std", sign=1.0, v_levels=V_LEVELS, t_levels=T
     """A model file of INV_X1 from made-up samples (no simulation): every table value a
     formula in (V, T, slew, load), times `sign`; pin capacitances above zero.  The only
     place these tests make a model: the shipped form, or the specification's."""
+    from elasticdelay.fit.model_file import save_model
     from elasticdelay.fit.vt_quadratic import fit_model
     from elasticdelay.fit.vt_spline import build_model
     from elasticdelay.liberty.tables import TABLES
@@ -217,7 +219,7 @@ def make_model_file(path, flavour="std", sign=1.0, v_levels=V_LEVELS, t_levels=T
     else:
         m = fit_model("INV_X1", flavour, "A", "Y", "negative_unate", v_levels, t_levels,
                       SLEWS, LOADS, samples, caps)
-    m.save(path)
+    save_model(m, path)
     return path
 
 
@@ -385,3 +387,61 @@ def test_characterise_defaults_to_the_flavours_own_family():
     given = _grid(parser().parse_args(["characterise", "--flavour", "g5v0d10v5",
                                        "--vdd-levels", "3,4"]))
     assert given["v_levels"] == (3.0, 4.0) and given["t_levels"] == tuple(fam.fit_temp)
+
+
+def test_a_cell_not_built_in_the_flavour_is_one_line():
+    """A cell given with a flavour that does not build it (a 1.8 V cell in the
+    g5v0d10v5 flavour, the 5 V inverter in a 1.8 V one) is one line naming the cell's
+    flavours, exit 2, before anything runs (`nokit` behind it; it once ended in a
+    KeyError traceback).  The cell in its own flavour passes the check."""
+    assert_one_line_error(run("--kit", "nokit", "characterise", "--cell", "NAND2_X1",
+                              "--flavour", "g5v0d10v5"),
+                          "NAND2_X1", "g5v0d10v5", "its flavours are std, lvt, hvt")
+    assert_one_line_error(run("--kit", "nokit", "characterise", "--cell", "INV_X1_5V0",
+                              "--flavour", "std"), "INV_X1_5V0", "its flavours are g5v0d10v5")
+    r = run("--kit", "nokit", "characterise", "--cell", "INV_X1_5V0", "--flavour", "g5v0d10v5")
+    assert r.returncode == 2 and "nokit" in r.stderr, r.stderr
+
+
+class _Stop(Exception):
+    """Raised by a stub to end a command once the call it stands for is seen."""
+
+
+def test_characterise_resolves_the_family_once(monkeypatch, tmp_path):
+    """Along `characterise` (command line, command, build_models and the steps below it)
+    the flavour's family is looked up once, where the command starts, and that object is
+    passed on: the look-ups counted, with the ngspice steps replaced by stubs that record
+    what they were given (no simulation)."""
+    from elasticdelay import characterise as ch, commands, config
+    from elasticdelay.cells import get_cell
+    from elasticdelay.cli import main
+    calls, seen = [], {}
+    real = config.family_of
+    monkeypatch.setattr(config, "family_of", lambda f: calls.append(f) or real(f))
+
+    def drivers(*a, **k):
+        seen["drivers"] = k
+        return {}
+
+    def arc(*a, **k):
+        seen["arc"] = k
+        raise _Stop
+
+    monkeypatch.setattr(ch, "drivers_at", drivers)
+    monkeypatch.setattr(ch, "characterise_arc", arc)
+
+    def cmd(kit, cell, flavour, out, grid, jobs, work, family=None):
+        seen["family"] = family
+        grid = dict(grid)
+        form = grid.pop("form")
+        with pytest.raises(_Stop):
+            ch.build_models(None, get_cell(cell), flavour, SimpleNamespace(name="sky130A"),
+                            None, form=form, family=family, **grid)
+        return 0
+
+    monkeypatch.setattr(commands, "cmd_characterise", cmd)
+    assert main(["characterise", "--cell", "INV_X1_5V0", "--flavour", "g5v0d10v5",
+                 "--out", str(tmp_path)]) == 0
+    assert calls == ["g5v0d10v5"], calls
+    assert seen["family"].name == "5v0"
+    assert seen["drivers"]["family"] is seen["family"] and seen["arc"]["family"] is seen["family"]

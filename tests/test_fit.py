@@ -5,6 +5,7 @@ import gzip
 import numpy as np
 import pytest
 
+from elasticdelay.fit.model_file import load_model, save_model
 from elasticdelay.fit.vt_quadratic import (I_V2, ModelError, VTModel, basis, fit_model,
                                            fit_patch, patch_of, patches)
 from elasticdelay.liberty.tables import TABLES
@@ -85,27 +86,27 @@ def test_model_file_round_trip(tmp_path):
     m, _ = _model()
     for name in ("m.json", "m.json.gz"):
         p = tmp_path / name
-        m.save(p)
-        back = VTModel.load(p)
+        save_model(m, p)
+        back = load_model(p, VTModel)
         for n in TABLES:
             assert back.table(n, 1.234, 56.7) == pytest.approx(m.table(n, 1.234, 56.7), rel=1e-12)
 
 
 def test_garbled_or_missing_model_file_fails(tmp_path):
     with pytest.raises(ModelError):
-        VTModel.load(tmp_path / "none.json")
+        load_model(tmp_path / "none.json", VTModel)
     m, _ = _model()
     p = tmp_path / "m.json.gz"
-    m.save(p)
+    save_model(m, p)
     data = gzip.decompress(p.read_bytes())
     p2 = tmp_path / "cut.json"
     p2.write_bytes(data[: len(data) // 2])
     with pytest.raises(ModelError):
-        VTModel.load(p2)
+        load_model(p2, VTModel)
     p3 = tmp_path / "cut.json.gz"
     p3.write_bytes(p.read_bytes()[:100])
     with pytest.raises(ModelError):
-        VTModel.load(p3)
+        load_model(p3, VTModel)
     # a table missing (the digest made afresh, so the shape check is what refuses it)
     from elasticdelay.fit.model_file import model_bytes
     d = m.body()
@@ -113,7 +114,7 @@ def test_garbled_or_missing_model_file_fails(tmp_path):
     p4 = tmp_path / "lack.json"
     p4.write_bytes(model_bytes(d))
     with pytest.raises(ModelError, match="cell_fall"):
-        VTModel.load(p4)
+        load_model(p4, VTModel)
 
 
 def test_non_finite_samples_fail():

@@ -14,7 +14,7 @@ import pytest
 from scipy.interpolate import CubicSpline
 
 from elasticdelay.fit.axes import AxisError, transform, weights
-from elasticdelay.fit.model_file import ModelError, load_model
+from elasticdelay.fit.model_file import ModelError, load_model, save_model
 from elasticdelay.fit.vt_spline import SplineModel, build_model
 from elasticdelay.liberty.tables import TABLES
 
@@ -178,8 +178,8 @@ def test_non_finite_or_misshapen_samples_are_refused():
 def test_file_round_trip_is_exact_and_byte_identical(tmp_path):
     m = model()
     p1, p2 = tmp_path / "a.model.json.gz", tmp_path / "b.model.json.gz"
-    m.save(p1)
-    SplineModel.load(p1).save(p2)
+    save_model(m, p1)
+    save_model(load_model(p1, SplineModel), p2)
     assert p1.read_bytes() == p2.read_bytes()
     back = load_model(p1)
     assert isinstance(back, SplineModel)
@@ -199,7 +199,7 @@ def _write(p, doc):
 @pytest.mark.parametrize("change", ["times 1000", "negated", "one value"])
 def test_a_changed_file_fails_its_digest(tmp_path, change):
     p = tmp_path / "m.model.json.gz"
-    model().save(p)
+    save_model(model(), p)
     doc = _doc(p)
     vals = np.asarray(doc["model"]["values"]["cell_rise"])
     if change == "times 1000":
@@ -218,7 +218,7 @@ def test_missing_garbled_or_cut_files_fail(tmp_path):
     with pytest.raises(ModelError, match="missing"):
         load_model(tmp_path / "none.model.json.gz")
     p = tmp_path / "m.model.json.gz"
-    model().save(p)
+    save_model(model(), p)
     cut = tmp_path / "cut.model.json.gz"
     cut.write_bytes(p.read_bytes()[:200])
     with pytest.raises(ModelError):
@@ -240,3 +240,39 @@ def test_missing_garbled_or_cut_files_fail(tmp_path):
     lack.write_bytes(model_bytes(body))
     with pytest.raises(ModelError, match="cell_fall"):
         load_model(lack)
+
+
+def test_the_forms_do_not_import_the_model_file_back():
+    """fit.model_file dispatches to each form's module by the name in the file
+    (model_file.FORMS); no form module imports model_file (its imports read from its
+    source), so there is no circle; each form is importable first, alone, in a fresh
+    interpreter."""
+    import ast
+    import subprocess
+    import sys
+
+    from elasticdelay.fit import model_file, vt_quadratic, vt_spline
+    for mod in (vt_spline, vt_quadratic):
+        tree = ast.parse(open(mod.__file__).read())
+        names = [("." * n.level) + (n.module or "") for n in ast.walk(tree)
+                 if isinstance(n, ast.ImportFrom)]
+        names += [a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names]
+        assert not [x for x in names if "model_file" in x], (mod.__name__, names)
+    assert model_file.FORMS == {vt_spline.FORM: vt_spline.SplineModel,
+                                vt_quadratic.FORM: vt_quadratic.VTModel}
+    for mod in ("elasticdelay.fit.vt_spline", "elasticdelay.fit.vt_quadratic",
+                "elasticdelay.fit.model_file"):
+        r = subprocess.run([sys.executable, "-c", f"import {mod}; print('ok')"],
+                           capture_output=True, text=True)
+        assert r.returncode == 0 and r.stdout.strip() == "ok", (mod, r.stderr)
+
+
+def test_a_model_file_of_another_form_than_asked_is_refused(tmp_path):
+    p = tmp_path / "m.model.json.gz"
+    save_model(model(), p)
+    from elasticdelay.fit.vt_quadratic import VTModel
+    with pytest.raises(ModelError, match="holds a SplineModel, not a VTModel"):
+        load_model(p, VTModel)
+    with pytest.raises(ModelError, match="not a model form"):
+        save_model(object(), tmp_path / "x.model.json")
+    assert not (tmp_path / "x.model.json").exists()

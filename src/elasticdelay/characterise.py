@@ -27,13 +27,14 @@ def sample_points(v_levels, t_levels, slews, loads) -> list[Point]:
 
 
 def drivers_at(runner: SessionRunner, kit: Kit, header: KitHeader, vts,
-               flavour: str = "std") -> dict:
+               flavour: str = "std", family: config.Family | None = None) -> dict:
     """The input waveform of the characterisation benches of a flavour at each (vdd,
     temp): the output edge of its family's driver cell (INV_X1 for the 1.8 V flavours)
     in that flavour, driving a copy of itself, measured at that supply and temperature
-    ({vt_key: DriverShape})."""
+    ({vt_key: DriverShape}).  family: the flavour's, resolved by the caller (else
+    looked up here)."""
     from .cells import get_cell
-    fam = config.family_of(flavour)
+    fam = family or config.family_of(flavour)
     return measure_drivers(runner, get_cell(fam.driver_cell), flavour, kit, header, vts,
                            slew=fam.driver_ramp_slew, load=fam.driver_est_load)
 
@@ -44,10 +45,10 @@ def driver_shape(runner: SessionRunner, kit: Kit, header: KitHeader, vdd: float,
     return next(iter(drivers_at(runner, kit, header, [(vdd, temp)], flavour).values()))
 
 
-def driver_convention(flavour: str = "std") -> str:
+def driver_convention(flavour: str = "std", family: config.Family | None = None) -> str:
     """The input-waveform convention of a flavour's tables, as the library's notes and
     the model files state it."""
-    d = config.family_of(flavour).driver_cell
+    d = (family or config.family_of(flavour)).driver_cell
     return (f"input waveform of every table: the edge of an {d} ({flavour}) output driving "
             f"an {d}, measured with ngspice at the table's own supply and temperature "
             "and scaled in time so that its slew-threshold time is the table's input "
@@ -61,10 +62,11 @@ DRIVER_CONVENTION = driver_convention("std")
 def characterise_arc(runner: SessionRunner, cell: Cell, arc, flavour: str, kit: Kit,
                      header: KitHeader, v_levels=config.FIT_VDD, t_levels=config.FIT_TEMP,
                      slews=config.SIM_SLEWS, loads=config.SIM_LOADS,
-                     driver=None) -> tuple[dict, dict]:
+                     driver=None, family: config.Family | None = None) -> tuple[dict, dict]:
     """Measured samples: (table -> (nV, nT, n1, n2) array, cap -> (nV, nT) array).  The
-    pin capacitance is measured at the flavour's family's pin-cap condition."""
-    fam = config.family_of(flavour)
+    pin capacitance is measured at the flavour's family's pin-cap condition (family:
+    resolved by the caller, else looked up here)."""
+    fam = family or config.family_of(flavour)
     bench = make_bench("comb_arc", cell, arc, flavour, kit, header, runner.work, driver=driver)
     pts = sample_points(v_levels, t_levels, slews, loads)
     res = runner.run(bench, pts)
@@ -101,7 +103,8 @@ MIN_LEVELS = {"spline": {"supply": 2, "temperature": 2, "slew": 2, "load": 2},
               "quadratic": {"supply": 3, "temperature": 3, "slew": 2, "load": 2}}
 
 
-def sample_problem(form: str, flavour: str, v_levels, t_levels, slews, loads) -> str | None:
+def sample_problem(form: str, family: config.Family, v_levels, t_levels, slews,
+                   loads) -> str | None:
     """What keeps `form` from being fitted on this sample, in one line (None: nothing),
     checked before any point runs: the fewest levels of each axis (MIN_LEVELS) and,
     for the spline, every supply above the family's V0."""
@@ -114,7 +117,7 @@ def sample_problem(form: str, flavour: str, v_levels, t_levels, slews, loads) ->
         if len(levels) < need:
             return (f"{flag} {','.join(f'{x:g}' for x in levels)}: the {form} form needs at "
                     f"least {need} {axis} levels")
-    v0 = config.family_of(flavour).spline_v0
+    v0 = family.spline_v0
     if form == "spline" and min(v_levels) <= v0:
         return (f"--vdd-levels {','.join(f'{x:g}' for x in v_levels)}: the spline form's "
                 f"supply axis -1/(Vdd - {v0:g} V) needs every supply above {v0:g} V")
@@ -122,10 +125,10 @@ def sample_problem(form: str, flavour: str, v_levels, t_levels, slews, loads) ->
 
 
 def fit_arc(form: str, cell: Cell, arc, flavour: str, v_levels, t_levels, slews, loads,
-            samples: dict, caps: dict, meta: dict):
+            samples: dict, caps: dict, meta: dict, family: config.Family):
     """One arc's model of the given form from its measured samples (the written index
-    and the spline's V0 are the flavour's family's)."""
-    fam = config.family_of(flavour)
+    and the spline's V0 are the flavour's `family`'s)."""
+    fam = family
     i1 = written_index(slews, fam.slew_index)
     i2 = written_index(loads, fam.load_index)
     if form == "spline":
@@ -140,39 +143,42 @@ def fit_arc(form: str, cell: Cell, arc, flavour: str, v_levels, t_levels, slews,
 
 
 def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
-                 header: KitHeader, form: str = "spline", arcs=None, **grid) -> list:
+                 header: KitHeader, form: str = "spline", arcs=None,
+                 family: config.Family | None = None, **grid) -> list:
     """Characterise every arc of `cell` (or the arc-states `arcs`, of the cell's own) on
     the sample and fit the model `form` (grid: v_levels, t_levels, slews, loads: the
-    simulated sample; by default the flavour's family's)."""
+    simulated sample; by default the flavour's family's).  family: the flavour's,
+    resolved where the command starts (else looked up here, once) and passed on to
+    every step below."""
     if form not in FORMS:
         raise ValueError(f"unknown model form {form!r}; known: {FORMS}")
-    fam = config.family_of(flavour)
+    fam = family or config.family_of(flavour)
     v_levels = [float(x) for x in grid.get("v_levels", fam.fit_vdd)]
     t_levels = [float(x) for x in grid.get("t_levels", fam.fit_temp)]
     slews = [float(x) for x in grid.get("slews", fam.sim_slews)]
     loads = [float(x) for x in grid.get("loads", fam.sim_loads)]
-    problem = sample_problem(form, flavour, v_levels, t_levels, slews, loads)
+    problem = sample_problem(form, fam, v_levels, t_levels, slews, loads)
     if problem:
         raise ValueError(problem)
     driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels],
-                        flavour)
+                        flavour, family=fam)
     models = []
     for arc in (cell.arcs if arcs is None else arcs):
         if arc not in cell.arcs:
             raise ValueError(f"{cell.name}: arc {getattr(arc, 'label', arc)!r} is not its own")
         samples, caps = characterise_arc(runner, cell, arc, flavour, kit, header, v_levels,
-                                         t_levels, slews, loads, driver=driver)
+                                         t_levels, slews, loads, driver=driver, family=fam)
         meta = {"kit": kit.name, "process": config.PROCESS_CORNER,
                 "netlist_sha256": cell.digest(flavour), "model_identity": kit.model_identity(),
                 "header": header.source,
                 "pin_cap_bench": {"slew": fam.pin_cap_slew, "load": fam.pin_cap_load},
-                "driver": driver_convention(flavour)}
+                "driver": driver_convention(flavour, fam)}
         if arc.side_inputs:
             # the side-input state this arc was characterised in (Liberty's `when`)
             meta.update(side_inputs=[list(x) for x in arc.side_inputs], when=arc.when,
                         sdf_cond=arc.sdf_cond)
         models.append(fit_arc(form, cell, arc, flavour, v_levels, t_levels, slews, loads,
-                              samples, caps, meta))
+                              samples, caps, meta, fam))
     return models
 
 

@@ -185,6 +185,17 @@ def _check_arcs(cell: str, labels) -> None:
                              f"{', '.join(repr(k) for k in known)}")
 
 
+def _cell_family(cell: str, flavour: str) -> config.Family:
+    """The family of `flavour`, which must build `cell` (its family's cells); else one
+    line naming the flavours the cell is built in."""
+    fam = config.family_of(flavour)
+    if cell not in fam.cells:
+        own = [f for f in config.FLAVOUR_FAMILY if cell in config.family_of(f).cells]
+        raise InputError(f"--cell {cell} --flavour {flavour}: {cell} is not built in the "
+                         f"{flavour} flavour; its flavours are {', '.join(own)}")
+    return fam
+
+
 def _sample_name(text: str) -> str:
     """--sample: a name of config.SAMPLES."""
     if text not in config.SAMPLES:
@@ -225,10 +236,10 @@ def _grid_args(p: argparse.ArgumentParser) -> None:
                         "one quadratic in (Vdd, T) per node; reported, not shipped)")
 
 
-def _grid(ns) -> dict:
+def _grid(ns, fam: config.Family | None = None) -> dict:
     """The sample to characterise: each level given, else the flavour's own family's
-    (the 1.8 V family for std, lvt, hvt; the 5 V family for g5v0d10v5)."""
-    fam = config.family_of(ns.flavour)
+    `fam` (the 1.8 V family for std, lvt, hvt; the 5 V family for g5v0d10v5)."""
+    fam = fam or config.family_of(ns.flavour)
     pick = lambda given, default: tuple(default) if given is None else given  # noqa: E731
     return dict(v_levels=pick(ns.vdd_levels, fam.fit_vdd), t_levels=pick(ns.temps, fam.fit_temp),
                 slews=pick(ns.slews, fam.sim_slews), loads=pick(ns.loads, fam.sim_loads),
@@ -313,15 +324,18 @@ def _dispatch(ns) -> int:
     if ns.cmd == "header":
         return commands.cmd_header(ns.kit)
     if ns.cmd == "characterise":
-        grid = _grid(ns)
+        # the flavour's family, resolved once here and passed on
+        fam = _cell_family(ns.cell, ns.flavour)
+        grid = _grid(ns, fam)
         from .characterise import sample_problem
-        problem = sample_problem(grid["form"], ns.flavour, grid["v_levels"], grid["t_levels"],
+        problem = sample_problem(grid["form"], fam, grid["v_levels"], grid["t_levels"],
                                  grid["slews"], grid["loads"])
         if problem:
             raise InputError(problem)
         if ns.arc:
             grid["arcs"] = tuple(ns.arc)
-        return commands.cmd_characterise(ns.kit, ns.cell, ns.flavour, ns.out, grid, jobs, work)
+        return commands.cmd_characterise(ns.kit, ns.cell, ns.flavour, ns.out, grid, jobs, work,
+                                         family=fam)
     if ns.cmd == "liberty":
         return commands.cmd_liberty(ns.kit, ns.model, ns.corner, ns.out)
     if ns.cmd == "run":

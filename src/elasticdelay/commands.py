@@ -44,7 +44,7 @@ def cmd_header(kit_name: str) -> int:
 
 
 def cmd_characterise(kit_name: str, cell: str, flavour: str, out: Path, grid: dict,
-                     jobs: int | None, work: Path | None) -> int:
+                     jobs: int | None, work: Path | None, family=None) -> int:
     from .kit import get_kit
     from .liberty.header import read_header
     from .pipeline import RunState, characterise, model_path
@@ -55,7 +55,7 @@ def cmd_characterise(kit_name: str, cell: str, flavour: str, out: Path, grid: di
                      runner=SessionRunner(kit, work=work, jobs=jobs))
     grid = dict(grid)
     form = grid.pop("form", "spline")
-    models = characterise(state, cell, flavour, grid, form=form)
+    models = characterise(state, cell, flavour, grid, form=form, family=family)
     for m in models:
         print(f"model {m.cell}/{m.flavour} {m.related_pin}->{m.pin}: "
               f"{model_path(out, cell, flavour, form)}")

@@ -101,11 +101,13 @@ def step_characterise(state: RunState, sample: dict) -> None:
     for flavour, cells in sample.items():
         state.models[flavour] = {}
         state.spec_models[flavour] = {}
+        fam = config.family_of(flavour)       # once a flavour, passed on
         for name in cells:
-            state.models[flavour][name] = characterise(state, name, flavour)
+            state.models[flavour][name] = characterise(state, name, flavour, family=fam)
             # the same points, read again from the run cache
-            state.spec_models[flavour][name] = build_models(state.runner, get_cell(name), flavour,
-                                                            state.kit, state.header, form="quadratic")
+            state.spec_models[flavour][name] = build_models(
+                state.runner, get_cell(name), flavour, state.kit, state.header,
+                form="quadratic", family=fam)
         m = state.models[flavour][cells[0]][0]
         fig[flavour] = {
             "sample": f"{len(m.v_levels)} supplies x {len(m.t_levels)} temperatures, "

@@ -14,7 +14,7 @@ from pathlib import Path
 from .cells import get_cell
 from .characterise import build_models, library_at
 from .config import Corner
-from .fit.model_file import load_model as _load_model
+from .fit.model_file import load_model as _load_model, save_model
 from .runner import SessionRunner
 
 
@@ -54,7 +54,7 @@ def fitted_range(m) -> tuple[tuple[float, float], tuple[float, float]]:
 
 
 def characterise(state: RunState, cell_name: str, flavour: str, grid: dict | None = None,
-                 form: str = "spline") -> list:
+                 form: str = "spline", family=None) -> list:
     """Sample and fit a cell (the shipped form, or form="quadratic": the
     specification's) and write its model files.  grid["arcs"], when given, names the
     arc-states (by label) to characterise, in place of every one; each model file of a
@@ -67,14 +67,14 @@ def characterise(state: RunState, cell_name: str, flavour: str, grid: dict | Non
         raise ValueError(f"{cell_name}: arc-states {sorted(set(labels) - {a.label for a in arcs})} "
                          f"are not its own")
     models = build_models(state.runner, cell, flavour, state.kit, state.header, form=form,
-                          arcs=arcs, **grid)
+                          arcs=arcs, family=family, **grid)
     mp = model_path(state.out, cell_name, flavour, form)
     mp.parent.mkdir(parents=True, exist_ok=True)
     # one arc per model file for a single-arc cell; several arcs: one file each
     for a, m in zip(arcs, models):
         i = cell.arcs.index(a)
         p = mp if len(cell.arcs) == 1 else mp.with_name(mp.name.replace(".model", f".arc{i}.model"))
-        m.save(p)
+        save_model(m, p)
     return models
 
 

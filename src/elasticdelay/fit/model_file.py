@@ -15,9 +15,12 @@ import hashlib
 import json
 from pathlib import Path
 
+from . import vt_quadratic, vt_spline
+from .errors import ModelError
 
-class ModelError(ValueError):
-    """A query outside the model's range, or a model file that can't be read."""
+#: the model forms a file may hold, by the name written in it: the model-file room
+#: dispatches to each form's module; no form imports this module back
+FORMS = {vt_spline.FORM: vt_spline.SplineModel, vt_quadratic.FORM: vt_quadratic.VTModel}
 
 
 def digest(body: dict) -> str:
@@ -58,15 +61,23 @@ def read_model_file(path: Path | str) -> dict:
     return body
 
 
-def load_model(path: Path | str):
-    """The model in a file, of whichever form it holds."""
-    from .vt_quadratic import FORM as QFORM, VTModel
-    from .vt_spline import FORM as SFORM, SplineModel
+def save_model(model, path: Path | str) -> Path:
+    """Write `model` (of any form in FORMS) to its file: digest, atomic rename."""
+    if type(model) not in FORMS.values():
+        raise ModelError(f"{path}: a {type(model).__name__} is not a model form "
+                         f"({', '.join(sorted(FORMS))})")
+    return write_model_file(path, model.body())
+
+
+def load_model(path: Path | str, form=None):
+    """The model in a file, of whichever form it holds (`form`, a class of FORMS: the
+    file must hold that form)."""
     body = read_model_file(path)
-    forms = {SFORM: SplineModel, QFORM: VTModel}
-    cls = forms.get(body.get("form"))
+    cls = FORMS.get(body.get("form"))
     if cls is None:
-        raise ModelError(f"{path}: unknown model form {body.get('form')!r}; known: {sorted(forms)}")
+        raise ModelError(f"{path}: unknown model form {body.get('form')!r}; known: {sorted(FORMS)}")
+    if form is not None and cls is not form:
+        raise ModelError(f"{path}: holds a {cls.__name__}, not a {form.__name__}")
     try:
         return cls.from_body(body)
     except ModelError as e:

@@ -37,14 +37,13 @@ This module is pure: it fits arrays and evaluates them; it runs nothing.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
 from .. import config
 from ..liberty.tables import TABLES
 from .axes import weight_matrix
-from .model_file import ModelError, load_model, write_model_file
+from .errors import ModelError
 
 FORM = "quadratic-VT-per-node-1"
 
@@ -193,9 +192,6 @@ class VTModel:
             "meta": self.meta,
         }
 
-    def save(self, path: Path | str) -> Path:
-        """Write the model file (fit.model_file: digest, atomic rename)."""
-        return write_model_file(path, self.body())
 
     @classmethod
     def from_body(cls, d: dict) -> "VTModel":
@@ -207,12 +203,6 @@ class VTModel:
                    coefs=d["coefs"], cap_coefs=d["cap_coefs"], meta=d.get("meta", {}),
                    patch_levels=d.get("patch_levels"), index_1=d["index_1"], index_2=d["index_2"])
 
-    @classmethod
-    def load(cls, path: Path | str) -> "VTModel":
-        m = load_model(path)
-        if not isinstance(m, cls):
-            raise ModelError(f"{path}: holds a {type(m).__name__}, not a {cls.__name__}")
-        return m
 
     def validate(self) -> None:
         nv = len(patches(self.v_levels, self.patch_levels))

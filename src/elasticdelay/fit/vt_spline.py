@@ -30,14 +30,13 @@ This module is pure: it interpolates arrays and reads and writes the model file.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
 from .. import config
 from ..liberty.tables import TABLES
 from .axes import AxisError, weight_matrix, weights
-from .model_file import ModelError, load_model, write_model_file
+from .errors import ModelError
 
 FORM = "spline-uT-lnSlnL-1"
 FORM_TEXT = ("at each simulated (slew, load) node a cubic spline in (u, T), u = -1/(Vdd - V0), "
@@ -149,9 +148,6 @@ class SplineModel:
             "meta": self.meta,
         }
 
-    def save(self, path: Path | str) -> Path:
-        """Write the model file (fit.model_file: digest, atomic rename)."""
-        return write_model_file(path, self.body())
 
     @classmethod
     def from_body(cls, d: dict) -> "SplineModel":
@@ -162,12 +158,6 @@ class SplineModel:
                    slews=d["slews"], loads=d["loads"], index_1=d["index_1"], index_2=d["index_2"],
                    values=d["values"], caps=d["caps"], v0=d["v0"], meta=d.get("meta", {}))
 
-    @classmethod
-    def load(cls, path: Path | str) -> "SplineModel":
-        m = load_model(path)
-        if not isinstance(m, cls):
-            raise ModelError(f"{path}: holds a {type(m).__name__}, not a {cls.__name__}")
-        return m
 
 
 def _deg(levels) -> int:
