@@ -45,6 +45,38 @@ def draw_unseen(n: int = config.N_UNSEEN, seed: int = config.SEED_UNSEEN,
     raise ValueError(f"only {len(out)} of {n} unseen points found in {max_draws} draws")
 
 
+def edge_cells(v_levels, t_levels) -> list[tuple[str, tuple, tuple]]:
+    """The four edge cells of a (V, T) sample: its lowest and its highest supply
+    interval, each crossed with its lowest and its highest temperature interval:
+    [(name, (v_lo, v_hi), (t_lo, t_hi))], in that order."""
+    v, t = [float(x) for x in v_levels], [float(x) for x in t_levels]
+    if len(v) < 2 or len(t) < 2:
+        raise ValueError(f"edge cells need two levels of each axis: {v}, {t}")
+    out = []
+    for vn, vi in (("lowest supply", (v[0], v[1])), ("highest supply", (v[-2], v[-1]))):
+        for tn, ti in (("lowest temperature", (t[0], t[1])), ("highest temperature", (t[-2], t[-1]))):
+            out.append((f"{vn} x {tn} interval", vi, ti))
+    return out
+
+
+def edge_points(v_levels, t_levels, sim_slews, sim_loads) -> list[tuple[str, Point]]:
+    """The unseen points of the box's edge intervals: in each edge cell (edge_cells),
+    its centre in supply and temperature (the middle of each interval, where an
+    interpolant between two levels strays furthest), crossed with the centre of every
+    interval of the simulated slew and load nodes (the geometric mean of its two ends,
+    the middle in the log axis the look-up and the spline run in): (cell name, point)
+    pairs, 4 x (n_slews - 1) x (n_loads - 1) of them, none on a level or a node.  No
+    random draw: the same sample gives the same points."""
+    s, l = [float(x) for x in sim_slews], [float(x) for x in sim_loads]
+    sc = [float(np.sqrt(a * b)) for a, b in zip(s, s[1:])]
+    lc = [float(np.sqrt(a * b)) for a, b in zip(l, l[1:])]
+    out = []
+    for name, (v0, v1), (t0, t1) in edge_cells(v_levels, t_levels):
+        vm, tm = round((v0 + v1) / 2, 4), round((t0 + t1) / 2, 2)
+        out += [(name, Point(vm, tm, round(x, 6), round(y, 7))) for x in sc for y in lc]
+    return out
+
+
 def model_values(model, p: Point) -> dict:
     """The model's four values at a point: the corner's tables, then the look-up."""
     tabs = model.tables(p.vdd, p.temp)

@@ -456,3 +456,60 @@ fall_transition).
 
 The g5v0d10v5 inverter has a family of its own (supply 2.5-5.0 V, its own slews, loads,
 supplies and V0), chosen by its own study with the same form: docs/g5.md.
+
+## The box's edge intervals
+
+The unseen gate's 24 fixed-seed points are drawn over the whole box; none landed in the
+lowest supply interval at a slow input into a small load, where a review of commit
+7b2f8c2 found hvt INV X1's fall_transition 6-9% off.  `unseen.edge_points` adds
+points there without a random draw: in each of the four edge cells of the (V, T) sample
+(the lowest and the highest supply interval, each crossed with the lowest and the
+highest temperature interval), the cell's centre, crossed with the centre of every
+slew and load interval of the simulated nodes (the geometric mean of its ends): 192
+points an arc-state for the 1.8 V family.
+
+**All arc-states at the edge points.** Run: `ELASTICDELAY_WORK=/tmp/edfull_work
+ELASTICDELAY_JOBS=3 python studies/edge_intervals.py /tmp/edfull/run3`, 2026-12-18
+21:40-22:08 UTC, from the working tree of commit 87121b3 with the study added (committed
+with this text), against the model files of the main job at commit 0ba461e
+(reports/main_job.md); 10,496 points in 200 sessions.  Bound: 5% or 2 ps.
+
+| flavour | arc-states that miss | worst |
+|---|---|---|
+| std | 0 of 17 | 0.635 of the bound (INV_X4 A->Y rise_transition at 0.925 V, 101.25 C) |
+| lvt | 0 of 17 | 0.867 (AOI21_X1 B1->Y [A1=0 A2=0] cell_rise at 0.925 V, 101.25 C) |
+| hvt | 11 of 17 (all but the MUX2's six) | 1.545: NAND2_X1 B->Y [A=1] fall_transition at 0.925 V, -23.75 C, slew 1.10 ns, 2.16 fF: 7.73% |
+| g5v0d10v5 | 0 of 1 | 0.184 |
+
+Every hvt miss is in the lowest supply interval (0.90-0.95 V): falling outputs at the
+cold end (-23.75 C, up to 7.73%), rising outputs at the hot end (101.25 C, up to
+5.50%).  UNMET.md lists each arc-state with its figure.
+
+**Where the error comes from** (hvt INV X1 fall_transition, the review's point: slew
+0.486 ns, load 0.90 fF).  Run: `ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=2
+python studies/hvt_edge_region.py /tmp/edfull/run3/models/INV_X1_hvt.model.json.gz`,
+2026-12-18 21:40 UTC, same tree and models; 160 points.  On a 6 x 5 grid over
+0.90-0.95 V and -30..-17.5 C:
+
+- the Liberty value (the corner's tables and the bilinear look-up) against direct
+  ngspice: up to +9.21% (0.92 V, -28 C: 155.3 ps against 142.2 ps), and 0.38% or less
+  at 0.95 V, 1.74% at 0.90 V, -30 C;
+- the model's own (ln slew, ln load) spline at the point gives the same errors to 0.3%:
+  the look-up is not the cause;
+- at the four simulated slew/load nodes around the point, where no slew/load
+  interpolation happens at all, the V/T interpolant is off by up to 8.53% (0.92 V,
+  -28 C, slew 0.4286 ns, 0.5 fF: 125.4 ps against 115.5 ps), and exact on the sample
+  levels.
+
+So the V/T interpolant between the sample's levels is the cause.  The circuit itself is
+steep and not monotonic there: at slew 0.4286 ns, 0.5 fF and -30 C the fall_transition
+is 107.2 ps at 0.90 V, 122.9 ps at 0.95 V and 91.1 ps at 1.05 V (the hvt pull-up, near
+its threshold, still fights the nfet while a slow input rises), and along temperature
+it grows by 21% from -30 C to -17.5 C at 0.90 V.  A cubic through such levels strays
+between them.  Other interpolants through the same node values, tried on the study's
+120 node values (no new simulation): monotone piecewise-cubic (PCHIP) in u worst 5.96%,
+modified Akima 6.54%, Akima 8.37%, linear in u 4.76% (cubic or PCHIP in T beside each).
+None is clearly within the bound with margin, so the fix is not in the interpolant
+alone; the sample's lowest supply interval (0.90-0.95 V) is the next thing to study
+(a level inside it), together with the paper's seven temperatures, whose lowest
+interval (-30..-5 C) is twice today's.  Not built yet: UNMET.md.
