@@ -510,6 +510,19 @@ between them.  Other interpolants through the same node values, tried on the stu
 120 node values (no new simulation): monotone piecewise-cubic (PCHIP) in u worst 5.96%,
 modified Akima 6.54%, Akima 8.37%, linear in u 4.76% (cubic or PCHIP in T beside each).
 None is clearly within the bound with margin, so the fix is not in the interpolant
-alone; the sample's lowest supply interval (0.90-0.95 V) is the next thing to study
-(a level inside it), together with the paper's seven temperatures, whose lowest
-interval (-30..-5 C) is twice today's.  Not built yet: UNMET.md.
+alone.
+
+**One more supply level, 0.925 V** (hvt INV X1 only).  Run: `ELASTICDELAY_WORK=/tmp/edfull_work
+ELASTICDELAY_JOBS=3 python studies/supply_level.py /tmp/edfull/run3 INV_X1 hvt 0.925`,
+2026-12-18 22:20 UTC, from the working tree of commit 650dec2 with the study added
+(committed with this text); 582 points.  It measures every node at 0.925 V and every
+temperature level, fits the shipped form through the sample with that level added, and
+runs the new sample's lowest-supply edge points (0.9125 V, at -23.75 C and 101.25 C,
+96 points) directly.  Without the level: 7 of 384 values outside, worst 6.41%
+(fall_transition, -23.75 C); with it: 4 of 384 outside, worst 6.88% (rise_transition,
+101.25 C, slew 0.313 ns, 0.81 fF).  The cold falling-output misses shrink, the hot
+rising-output one grows: a level inside the lowest supply interval does not fix the
+region by itself, and the temperature axis at the low supplies (a wide interval at
+each end, 82.5-120 C and -30..-17.5 C, where the hvt devices run near threshold) is
+the next thing to measure, together with the paper's seven temperatures, whose
+intervals are 25 C at both ends.  Not built yet: UNMET.md.
