@@ -522,7 +522,7 @@ runs the new sample's lowest-supply edge points (0.9125 V, at -23.75 C and 101.2
 (fall_transition, -23.75 C); with it: 4 of 384 outside, worst 6.88% (rise_transition,
 101.25 C, slew 0.313 ns, 0.81 fF).  The cold falling-output misses shrink, the hot
 rising-output one grows: a level inside the lowest supply interval does not fix the
-region by itself, and the temperature axis at the low supplies (a wide interval at
-each end, 82.5-120 C and -30..-17.5 C, where the hvt devices run near threshold) is
-the next thing to measure, together with the paper's seven temperatures, whose
+region by itself, and the temperature axis at the low supplies (the hot end's
+37.5 C interval, 82.5-120 C, with the hvt devices near threshold) is the next thing to
+measure, together with the paper's seven temperatures, whose
 intervals are 25 C at both ends.  Not built yet: UNMET.md.
