@@ -251,16 +251,18 @@ def test_the_forms_do_not_import_the_model_file_back():
     import subprocess
     import sys
 
-    from elasticdelay.fit import model_file, vt_quadratic, vt_spline
-    for mod in (vt_spline, vt_quadratic):
+    from elasticdelay.fit import eq2, model_file, vt_local_quadratic, vt_quadratic, vt_spline
+    for mod in (vt_spline, vt_quadratic, eq2, vt_local_quadratic):
         tree = ast.parse(open(mod.__file__).read())
         names = [("." * n.level) + (n.module or "") for n in ast.walk(tree)
                  if isinstance(n, ast.ImportFrom)]
         names += [a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names]
         assert not [x for x in names if "model_file" in x], (mod.__name__, names)
     assert model_file.FORMS == {vt_spline.FORM: vt_spline.SplineModel,
-                                vt_quadratic.FORM: vt_quadratic.VTModel}
-    for mod in ("elasticdelay.fit.vt_spline", "elasticdelay.fit.vt_quadratic",
+                                vt_quadratic.FORM: vt_quadratic.VTModel, eq2.FORM: eq2.Eq2Model,
+                                vt_local_quadratic.FORM: vt_local_quadratic.LocalQuadModel}
+    for mod in ("elasticdelay.fit.vt_spline", "elasticdelay.fit.vt_quadratic", "elasticdelay.fit.eq2",
+                "elasticdelay.fit.vt_local_quadratic",
                 "elasticdelay.fit.model_file"):
         r = subprocess.run([sys.executable, "-c", f"import {mod}; print('ok')"],
                            capture_output=True, text=True)

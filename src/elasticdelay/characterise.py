@@ -81,8 +81,10 @@ def characterise_arc(runner: SessionRunner, cell: Cell, arc, flavour: str, kit: 
     return samples, caps
 
 
-#: the model forms build_models can fit: the shipped one and the specification's
-FORMS = ("spline", "quadratic")
+#: the model forms build_models can fit: the shipped one, the specification's
+#: per-grid-point quadratic, and the paper's eq. 2 (fitted to random operating points,
+#: not to the grid)
+FORMS = ("spline", "quadratic", "eq2", "local")
 
 
 def written_index(nodes, index) -> list:
@@ -100,7 +102,11 @@ def written_index(nodes, index) -> list:
 #: supply and three temperature levels (with two, a least-squares fit would leave them
 #: undetermined and pick one silently)
 MIN_LEVELS = {"spline": {"supply": 2, "temperature": 2, "slew": 2, "load": 2},
-              "quadratic": {"supply": 3, "temperature": 3, "slew": 2, "load": 2}}
+              "quadratic": {"supply": 3, "temperature": 3, "slew": 2, "load": 2},
+              # eq. 2 is fitted over the family's box; the grid's levels only bound it
+              "eq2": {"supply": 2, "temperature": 2, "slew": 2, "load": 2},
+              # the local quadratic: three levels of each around the corner
+              "local": {"supply": 3, "temperature": 3, "slew": 2, "load": 2}}
 
 
 def sample_problem(form: str, family: config.Family, v_levels, t_levels, slews,
@@ -135,6 +141,11 @@ def fit_arc(form: str, cell: Cell, arc, flavour: str, v_levels, t_levels, slews,
         return build_model(cell.name, flavour, arc.related_pin, arc.pin, arc.sense, v_levels,
                            t_levels, slews, loads, samples, caps, index_1=i1, index_2=i2, meta=meta,
                            v0=fam.spline_v0)
+    if form == "local":
+        from .fit.vt_local_quadratic import build_local_model
+        return build_local_model(cell.name, flavour, arc.related_pin, arc.pin, arc.sense,
+                                 v_levels, t_levels, slews, loads, samples, caps, index_1=i1,
+                                 index_2=i2, meta=meta)
     if form == "quadratic":
         return fit_model(cell.name, flavour, arc.related_pin, arc.pin, arc.sense, v_levels,
                          t_levels, slews, loads, samples, caps, meta=meta, patch_levels=None,
@@ -153,6 +164,9 @@ def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
     if form not in FORMS:
         raise ValueError(f"unknown model form {form!r}; known: {FORMS}")
     fam = family or config.family_of(flavour)
+    if form == "eq2":
+        return build_eq2_models(runner, cell, flavour, kit, header, fam,
+                                cell.arcs if arcs is None else arcs)
     v_levels = [float(x) for x in grid.get("v_levels", fam.fit_vdd)]
     t_levels = [float(x) for x in grid.get("t_levels", fam.fit_temp)]
     slews = [float(x) for x in grid.get("slews", fam.sim_slews)]
@@ -179,6 +193,53 @@ def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
                         sdf_cond=arc.sdf_cond)
         models.append(fit_arc(form, cell, arc, flavour, v_levels, t_levels, slews, loads,
                               samples, caps, meta, fam))
+    return models
+
+
+def eq2_box(family: config.Family) -> dict:
+    """The box eq. 2's operating points are drawn over: the family's supply and
+    temperature range, and its written slew and load index's range."""
+    return {"v": tuple(family.v_range), "t": tuple(family.t_range),
+            "slew": (float(family.slew_index[0]), float(family.slew_index[-1])),
+            "load": (float(family.load_index[0]), float(family.load_index[-1]))}
+
+
+def build_eq2_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
+                     header: KitHeader, family: config.Family, arcs) -> list:
+    """The paper's eq. 2 for each arc-state of `arcs`: fit.eq2.EQ2_POINTS operating
+    points drawn over the family's box (eq2_box) with fit.eq2.EQ2_SEED, each run
+    directly (its driver waveform measured at its own supply and temperature), and
+    the pin capacitance at each point's (V, T) at the family's pin-capacitance
+    condition; then lmfit's fit.  Its written index is the family's."""
+    from .fit.eq2 import EQ2_POINTS, EQ2_SEED, build_eq2, operating_points
+    box = eq2_box(family)
+    theta = operating_points(EQ2_POINTS, EQ2_SEED, box["v"], box["t"], box["slew"], box["load"])
+    pts = [Point(float(v), float(t), float(s), float(l)) for v, t, s, l in theta]
+    driver = drivers_at(runner, kit, header, sorted({(p.vdd, p.temp) for p in pts}), flavour,
+                        family=family)
+    models = []
+    for arc in arcs:
+        if arc not in cell.arcs:
+            raise ValueError(f"{cell.name}: arc {getattr(arc, 'label', arc)!r} is not its own")
+        bench = make_bench("comb_arc", cell, arc, flavour, kit, header, runner.work, driver=driver)
+        res = runner.run(bench, pts)
+        samples = {n: np.array([r[n] for r in res], float) for n in TABLES}
+        cbench = make_bench("pin_cap", cell, arc, flavour, kit, header, runner.work, driver=driver)
+        cpts = [Point(p.vdd, p.temp, family.pin_cap_slew, family.pin_cap_load) for p in pts]
+        cres = runner.run(cbench, cpts)
+        caps = {n: np.array([r[n] for r in cres], float)
+                for n in ("rise_capacitance", "fall_capacitance")}
+        meta = {"kit": kit.name, "process": config.PROCESS_CORNER,
+                "netlist_sha256": cell.digest(flavour), "model_identity": kit.model_identity(),
+                "header": header.source, "points": EQ2_POINTS, "seed": EQ2_SEED, "box": box,
+                "pin_cap_bench": {"slew": family.pin_cap_slew, "load": family.pin_cap_load},
+                "driver": driver_convention(flavour, family)}
+        if arc.side_inputs:
+            meta.update(side_inputs=[list(x) for x in arc.side_inputs], when=arc.when,
+                        sdf_cond=arc.sdf_cond)
+        models.append(build_eq2(cell.name, flavour, arc.related_pin, arc.pin, arc.sense, box,
+                                theta, samples, theta[:, :2], caps, family.slew_index,
+                                family.load_index, meta=meta))
     return models
 
 

@@ -231,9 +231,13 @@ def _grid_args(p: argparse.ArgumentParser) -> None:
     p.add_argument("--loads", type=_positive_floats, default=None,
                    help="load nodes simulated at each (V, T) (library capacitance unit; "
                         "default: the family's)")
-    p.add_argument("--form", default="spline", choices=("spline", "quadratic"),
-                   help="model form: spline (shipped) or quadratic (the specification's "
-                        "one quadratic in (Vdd, T) per node; reported, not shipped)")
+    p.add_argument("--form", default="spline", choices=("spline", "quadratic", "eq2", "local"),
+                   help="model form: spline (shipped), quadratic (the specification's "
+                        "one quadratic in (Vdd, T) per node; reported, not shipped) or eq2 "
+                        "(the paper's eq. 2, fitted to 1,000 random operating points over "
+                        "the family's box, whatever the levels given; reported, not shipped) "
+                        "or local (a quadratic in (Vdd, T) per node, fitted to the 3 x 3 "
+                        "sample levels around the corner; studied, not shipped)")
 
 
 def _grid(ns, fam: config.Family | None = None) -> dict:

@@ -526,3 +526,29 @@ region by itself, and the temperature axis at the low supplies (the hot end's
 37.5 C interval, 82.5-120 C, with the hvt devices near threshold) is the next thing to
 measure, together with the paper's seven temperatures, whose
 intervals are 25 C at both ends.  Not built yet: UNMET.md.
+
+## Eq. 2 and the local quadratic (first measures)
+
+Both forms are built beside the shipped one (`elasticdelay characterise --form eq2`,
+`--form local`; fit/eq2.py, fit/vt_local_quadratic.py).  First measures, std INV X1
+only, against direct ngspice at the main job's 24 unseen points (seed 20261217, the
+points its gate judges), from the working tree of commit 114f74f with the two forms
+added (committed with this text), 2026-12-18 22:17-22:22 UTC:
+
+    ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=2 elasticdelay characterise --cell INV_X1 --flavour std --form eq2 --out /tmp/eq2out
+    ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=2 elasticdelay characterise --cell INV_X1 --flavour std --form local --out /tmp/localout
+    ELASTICDELAY_WORK=/tmp/edfull_work python studies/form_unseen.py /tmp/edfull/run3 /tmp/eq2out eq2 INV_X1 std
+    ELASTICDELAY_WORK=/tmp/edfull_work python studies/form_unseen.py /tmp/edfull/run3 /tmp/localout local INV_X1 std
+
+| form | ngspice points per arc | worst | median | values outside the bound |
+|---|---|---|---|---|
+| shipped spline (main job, commit 0ba461e) | 2,730 | 1.36% | 0.46% | 0 of 96 |
+| eq. 2, exactly (1,000 random points, seed 20261218, uniform over 0.9-1.8 V, -30..120 C, 0.01-1.5 ns, 0.5-172.5 fF) | 3,000 (1,000 arc, 1,000 pin capacitance, 1,000 driver) | 250% (cell_rise, 1.638 V, 100.5 C, 0.063 ns, 1.7 fF) | 37.3% | 88 of 96 |
+| local quadratic (3 x 3 levels around the corner, unweighted), on the shipped sample | 2,730 (the same points) | 7.58% (rise_transition, 0.909 V, 34.3 C, 0.051 ns, 125 fF) | 1.03% | 4 of 96 |
+
+Eq. 2 has eight coefficients a table for a surface that spans three orders of magnitude
+over the box (a delay of a few ps at a fast edge into a small load, of tens of ns at
+0.9 V into the largest); no variant is reported yet.  The local quadratic misses at the
+lowest supply interval, where the delay bends most in V; the study on the held-out sets
+HV, HG and HC (studies/sparse_model.py) and the steepest arc-state is not run yet.  Both
+stay on UNMET.md with these figures.
