@@ -81,6 +81,10 @@ from elasticdelay.refcheck import liberty_vs_reference
 from conftest import CASES, REPO
 
 FAULTS = sorted(p.stem for p in (CASES / "faults").glob("*.patch"))
+#: faults judged by a test of their own (not by this module's copy-characterise-Liberty
+#: steps): the Vdd^2 sign in the paper's eq. 2, caught by eq. 2's error at the unseen
+#: points (eq. 2 misses the bound by itself)
+OWN_TEST = {"eq2_vdd2_sign_flipped": "tests/test_eq2_fault.py"}
 #: the model form each fault is planted in: the Vdd^2 coefficient exists in the
 #: specification's form (one quadratic in (Vdd, T) per node), which stays built beside
 #: the shipped spline form; every other fault sits upstream of the fit
@@ -118,7 +122,9 @@ def test_every_fault_of_the_issue_has_a_patch():
     assert FAULTS == sorted(["nfet_length_doubled", "rise_fall_swapped", "temperature_in_kelvin",
                              "unit_off_by_1000", "vdd2_sign_flipped", "wrong_timing_sense",
                              "nand2_series_length_doubled", "lvt_nfet_card_in_one_cell",
-                             "mux2_a1_pass_pfet_removed"])
+                             "mux2_a1_pass_pfet_removed", "eq2_vdd2_sign_flipped"])
+    for name, test in OWN_TEST.items():
+        assert (REPO / test).exists(), (name, test)
     for name in FAULTS:
         first = (CASES / "faults" / f"{name}.patch").read_text().splitlines()[0]
         assert first.startswith("Deliberate test bug")
@@ -300,7 +306,7 @@ def test_control_without_a_patch_passes(cell, form, tmp_path, header, reference,
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("fault", [f for f in FAULTS if f not in SHORT_OF_RAIL])
+@pytest.mark.parametrize("fault", [f for f in FAULTS if f not in SHORT_OF_RAIL and f not in OWN_TEST])
 def test_fault_is_caught_on_its_arc(fault, tmp_path, header, reference, work):
     cell = FAULT_CELL.get(fault, "INV_X1")
     form = FAULT_FORM.get(fault, "spline")
