@@ -171,7 +171,11 @@ The run folders and the cache live outside the repository:
 (default: the machine's cores).
 
 Other subcommands: `elasticdelay header`, `elasticdelay characterise [--form
-spline|quadratic] [--arc LABEL ...]` (`--arc 'S->Y [A0=0 A1=1]'`: only that arc-state), `elasticdelay liberty --model M --corner V,T --out F`,
+spline|quadratic|eq2|local] [--arc LABEL ...]` (`--arc 'S->Y [A0=0 A1=1]'`: only that
+arc-state; `--form eq2`: the paper's eq. 2 fitted to 1,000 random operating points over
+the family's box; `--form local`: a quadratic in (Vdd, T) per node over the 3 x 3 sample
+levels around the corner; neither is shipped, docs/model.md gives their first figures),
+`elasticdelay liberty --model M --corner V,T --out F` (from a model file of any form),
 `elasticdelay unmet`.  `benchmarks/runner_bench.py` measures the session runner (not a
 test; `benchmarks/report.md` holds its last run).
 
