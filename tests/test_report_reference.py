@@ -68,3 +68,26 @@ def test_the_report_shows_each_cells_worst(tmp_path):
     assert len(rows) == 2
     mux = next(r for r in rows if "| MUX2_X1 |" in r)
     assert "| 0.021 | 0.05 | 0.42 |" in mux and "tt_055C_1v20" in mux
+
+
+def test_the_report_shows_each_form_beside_the_shipped_one(tmp_path):
+    """The unseen section's table of forms: per arc-state, the shipped spline's share of
+    the bound and the two reported quadratics', with their values outside, each in its
+    own column (the local quadratic's worse figure is not put in the other's)."""
+    un = {"seed": 1, "points": 24, "arc_states": 2, "worst": 0.01, "worst_item": "w",
+          "worst_limit": 0.05, "worst_ratio": 0.2, "rows": [],
+          "per_arc": [{"arc": "INV_X1/std A->Y", "worst": 0.0136, "worst_item": "INV_X1/std A->Y x",
+                       "worst_limit": 0.05, "worst_ratio": 0.271, "outside": 0, "values": 96}],
+          "forms": {"INV_X1/std A->Y": {"quadratic": {"worst_ratio": 14.6, "worst": 0.73,
+                                                      "outside": 80, "values": 96},
+                                        "local": {"worst_ratio": 1.52, "worst": 0.0758,
+                                                  "outside": 4, "values": 96}}},
+          "local_form_worst_item": "INV_X1/std A->Y rise_transition at V=0.9093",
+          "local_form_worst": 0.0758, "local_form_worst_ratio": 1.52, "local_form_outside": 4,
+          "local_form_values": 96}
+    state = SimpleNamespace(out=tmp_path, figures={"unseen": {"std": un}}, verdicts=[],
+                            not_run={}, errors={}, exit_code=0)
+    text = write_report(state).read_text()
+    row = next(ln for ln in text.splitlines() if ln.startswith("| INV_X1/std A->Y | 0.271 |"))
+    assert row == "| INV_X1/std A->Y | 0.271 | 14.6 (80 of 96) | 1.52 (4 of 96) |"
+    assert "The local quadratic" in text and "1.52 of the bound; 4 of 96 values outside" in text

@@ -101,13 +101,16 @@ def step_characterise(state: RunState, sample: dict) -> None:
     for flavour, cells in sample.items():
         state.models[flavour] = {}
         state.spec_models[flavour] = {}
+        state.local_models[flavour] = {}
         fam = config.family_of(flavour)       # once a flavour, passed on
         for name in cells:
             state.models[flavour][name] = characterise(state, name, flavour, family=fam)
-            # the same points, read again from the run cache
-            state.spec_models[flavour][name] = build_models(
-                state.runner, get_cell(name), flavour, state.kit, state.header,
-                form="quadratic", family=fam)
+            # the same points, read again from the run cache: the specification's form
+            # (one quadratic per node over the whole sample) and the local quadratic
+            for form, into in (("quadratic", state.spec_models), ("local", state.local_models)):
+                into[flavour][name] = build_models(state.runner, get_cell(name), flavour,
+                                                   state.kit, state.header, form=form,
+                                                   family=fam)
         m = state.models[flavour][cells[0]][0]
         fig[flavour] = {
             "sample": f"{len(m.v_levels)} supplies x {len(m.t_levels)} temperatures, "
@@ -213,11 +216,13 @@ def step_unseen(state: RunState) -> None:
                           loads=fam.load_index, v_range=fam.v_range, t_range=fam.t_range,
                           sim_slews=fam.sim_slews, sim_loads=fam.sim_loads)
         drivers = drivers_for(state, [(p.vdd, p.temp) for p in pts], flavour)
-        verdicts, spec_verdicts, rows = {}, {}, []
+        verdicts, spec_verdicts, local_verdicts, rows = {}, {}, {}, []
         for name, models in cells.items():
             cell = get_cell(name)
             spec = state.spec_models.get(flavour, {}).get(name) or [None] * len(models)
-            for arc, m, sm, label in zip(cell.arcs, models, spec, arc_labels(name, flavour)):
+            local = state.local_models.get(flavour, {}).get(name) or [None] * len(models)
+            for arc, m, sm, lm, label in zip(cell.arcs, models, spec, local,
+                                             arc_labels(name, flavour)):
                 bench = make_bench("comb_arc", cell, arc, flavour, state.kit, state.header,
                                    state.runner.work, driver=drivers)
                 sim = state.runner.run(bench, pts)
@@ -227,6 +232,10 @@ def step_unseen(state: RunState) -> None:
                     # the specification's form at the same points: a figure, not a gate
                     spec_verdicts[label] = judge_unseen(f"{label} (the specification's form)", pts,
                                                         [model_values(sm, p) for p in pts], sim)
+                if lm is not None:
+                    # the local quadratic at the same points: a figure, not a gate
+                    local_verdicts[label] = judge_unseen(f"{label} (the local quadratic)", pts,
+                                                         [model_values(lm, p) for p in pts], sim)
                 rows += [{"arc": label, "point": p.label(),
                           **{f"{k}_model": mv[j][k] for k in mv[j]},
                           **{f"{k}_ngspice": sim[j][k] for k in sim[j]}} for j, p in enumerate(pts)]
@@ -249,7 +258,25 @@ def step_unseen(state: RunState) -> None:
             spec = {"spec_form_worst_item": sw.name, "spec_form_worst": sw.error,
                     "spec_form_worst_limit": sw.limit, "spec_form_worst_ratio": sw.ratio,
                     "spec_form_outside": len(sv.failures()), "spec_form_values": len(sv.items)}
+        # the forms reported beside the shipped one, arc-state by arc-state: the worst
+        # share of the bound and the values outside it
+        forms = {}
+        for key, fv in (("quadratic", spec_verdicts), ("local", local_verdicts)):
+            for label, fvd in fv.items():
+                fw = reported_worst(fvd)
+                forms.setdefault(label, {})[key] = {"worst_ratio": fw.ratio, "worst": fw.error,
+                                                    "outside": len(fvd.failures()),
+                                                    "values": len(fvd.items)}
+        lv = {}
+        if local_verdicts:
+            litems = [i for x in local_verdicts.values() for i in x.items]
+            lw = reported_worst(judge_worst("the local quadratic at the unseen points", litems))
+            lv = {"local_form_worst_item": lw.name, "local_form_worst": lw.error,
+                  "local_form_worst_ratio": lw.ratio,
+                  "local_form_outside": sum(not i.ok for i in litems),
+                  "local_form_values": len(litems)}
         figs[flavour] = {
+            "forms": forms, **lv,
             "seed": config.SEED_UNSEEN, "points": len(pts), "arc_states": len(verdicts),
             "worst": w.error, "worst_item": w.name, "worst_limit": w.limit, "worst_ratio": w.ratio,
             "per_arc": per_arc, "left_out": dict(left_out), **spec, "rows": rows}

@@ -26,6 +26,7 @@ class RunState:
     runner: SessionRunner | None = None
     models: dict = field(default_factory=dict)       # cell name -> its arc models (shipped form)
     spec_models: dict = field(default_factory=dict)  # the specification's form, reported
+    local_models: dict = field(default_factory=dict)  # the local quadratic, reported
     left_out_cells: dict = field(default_factory=dict)  # cell -> why it is not in the library
     libs: dict = field(default_factory=dict)       # corner name -> Liberty path
     verdicts: list = field(default_factory=list)

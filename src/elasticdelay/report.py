@@ -96,6 +96,28 @@ def write_report(state) -> Path:
                       f"{un['spec_form_worst_item']}: relative error {_fmt(un['spec_form_worst'])}, "
                       f"{_fmt(un['spec_form_worst_ratio'], 3)} of the bound; "
                       f"{un['spec_form_outside']} of {un['spec_form_values']} values outside it.", ""]
+        if "local_form_worst" in un:
+            lines += [f"The local quadratic (a quadratic in (Vdd, T) per node over the 3 x 3 sample "
+                      f"levels around the corner, fitted on the same sample; not shipped, not a "
+                      f"gate: UNMET.md) at the same points: worst {un['local_form_worst_item']}: "
+                      f"relative error {_fmt(un['local_form_worst'])}, "
+                      f"{_fmt(un['local_form_worst_ratio'], 3)} of the bound; "
+                      f"{un['local_form_outside']} of {un['local_form_values']} values outside it.",
+                      ""]
+        if un.get("forms"):
+            shipped = {r["arc"]: r for r in un.get("per_arc", [])}
+            rows = []
+            for label, f in un["forms"].items():
+                cells = [label, _fmt(shipped[label]["worst_ratio"], 3) if label in shipped else "-"]
+                for key in ("quadratic", "local"):
+                    x = f.get(key)
+                    cells.append(f"{_fmt(x['worst_ratio'], 3)} ({x['outside']} of {x['values']})"
+                                 if x else "-")
+                rows.append(cells)
+            lines += ["Each form at the same points, arc-state by arc-state: the worst value's "
+                      "share of the bound (values outside it).", ""]
+            lines += _md_table(["arc-state", "shipped spline", "the specification's quadratic",
+                                "local quadratic"], rows)
     rw = state.figures.get("reference_worst")
     lines += ["## Independent reference", ""]
     if rw:
