@@ -159,9 +159,11 @@ elasticdelay run --out /tmp/edfull/run1 --skip reference,chain,ring,yosys,correl
 points in 1,579 sessions in 2 h 38 min: every flavour's six (g5v0d10v5: one) cells,
 the unseen points and the Liberty.  The whole job then ran from that cache with every
 step (`ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=6 elasticdelay run --out
-/tmp/edfull/run3`, commit 0ba461e, 2026-12-18 20:55-21:00 UTC; its report is
-`reports/main_job.md`: all 24 gates passed) in about 5 minutes, most of it the
-independent reference and the Magic extraction of the kit correlation.  A single wall
+/tmp/edfull/run3`, commit 0ba461e, 2026-12-18 20:55-21:00 UTC: all 24 gates passed)
+in about 5 minutes, most of it the independent reference and the Magic extraction of
+the kit correlation; `reports/main_job.md` is the same job's later run from the same
+cache with the local quadratic reported beside the shipped form (3 workers, commit
+4e02df8, 2026-12-18 22:26 UTC: all 24 gates passed).  A single wall
 time on a shared machine is a rough figure; `benchmarks/` gives the runner's rates as
 ratios measured in one run.
 

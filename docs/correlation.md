@@ -93,7 +93,7 @@ histograms, `correlation_errors.csv` with our values and the errors only, and
 The main job (`elasticdelay run`, 2026-12-17 20:48 UTC, commit d8555aa; its
 `reports/correlation.md`) gave the same medians to the digits shown, and so did the
 main job of 2026-12-18 09:05 UTC (commit 96bb6e3) and the one now in
-`reports/main_job.md` (2026-12-18 20:55 UTC, commit 0ba461e).
+`reports/main_job.md` (2026-12-18 22:26 UTC, commit 4e02df8).
 
 Under the specification's 10 % the extracted cell_rise and rise_transition fail.
 With the wider bound of this document they pass at 15.0 % and 17.0 % against 20 %:

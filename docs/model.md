@@ -441,7 +441,7 @@ main job that ran its points (`ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_J
 elasticdelay run --out /tmp/edfull/run1 --skip reference,chain,ring,yosys,correlate`,
 2026-12-18 12:42-15:20 UTC, the working tree later committed as d14e0a7, seed
 20261217; the same figures in reports/main_job.md, run from its cache at commit
-0ba461e), 96 values an arc-state, none outside:
+4e02df8), 96 values an arc-state, none outside:
 
 | flavour | worst of the bound | worst value |
 |---|---|---|
@@ -548,7 +548,21 @@ added (committed with this text), 2026-12-18 22:17-22:22 UTC:
 
 Eq. 2 has eight coefficients a table for a surface that spans three orders of magnitude
 over the box (a delay of a few ps at a fast edge into a small load, of tens of ns at
-0.9 V into the largest); no variant is reported yet.  The local quadratic misses at the
-lowest supply interval, where the delay bends most in V; the study on the held-out sets
-HV, HG and HC (studies/sparse_model.py) and the steepest arc-state is not run yet.  Both
+0.9 V into the largest); no variant is reported yet.  The main job then reported the local quadratic on every arc-state, fitted from the same
+cached points (`ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=3 elasticdelay run
+--out /tmp/edfull/run4`, commit 4e02df8, 2026-12-18 22:26 UTC; reports/main_job.md,
+"Unseen points", one table a flavour):
+
+| flavour | local quadratic: worst | of the bound | values outside | shipped spline, of the bound |
+|---|---|---|---|---|
+| std | 12.5% (AOI21_X1 B1->Y [A1=0 A2=1] rise_transition, 0.909 V, 34.3 C) | 2.51 | 174 of 1,632 (every arc-state) | 0.474 |
+| lvt | 2.31% (INV_X1 fall_transition, 1.216 V, 32.8 C) | 0.433 | 0 of 1,632 | 0.717 |
+| hvt | 49.5% (AOI21_X1 A1->Y [A2=1 B1=0] rise_transition, 1.083 V, 52.3 C) | 9.90 | 506 of 1,632 (every arc-state) | 0.402 |
+| g5v0d10v5 | 0.71% | 0.141 | 0 of 96 | 0.098 |
+
+A quadratic in Vdd itself over three levels can't follow the std and hvt delay's growth
+towards the threshold (the shipped form runs in u = -1/(Vdd - V0) for that reason);
+lvt, whose threshold is lowest, and the 5 V inverter, far above its threshold, it
+follows.  The study on the held-out sets HV, HG and HC (studies/sparse_model.py), its
+weighting and window choices, and the steepest arc-state is not run yet.  Both forms
 stay on UNMET.md with these figures.

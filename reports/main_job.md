@@ -3,7 +3,7 @@
 ## Run
 
 - command: `elasticdelay run` (corner tt_055C_1v20)
-- date: 2026-12-18 20:55 UTC; commit: 0ba461e; unseen-point seed: 20261217; ngspice workers: 6
+- date: 2026-12-18 22:26 UTC; commit: 4e02df8; unseen-point seed: 20261217; ngspice workers: 3
 - result: elasticdelay run: every step ran and all 24 gates passed; exit 0
 
 - std: cells INV_X1 (A->Y); INV_X4 (A->Y); NAND2_X1 (A->Y [B=1], B->Y [A=1]); NOR2_X1 (A->Y [B=0], B->Y [A=0]); AOI21_X1 (A1->Y [A2=1 B1=0], A2->Y [A1=1 B1=0], B1->Y [A1=0 A2=0], B1->Y [A1=0 A2=1], B1->Y [A1=1 A2=0]); MUX2_X1 (A0->Y [A1=0 S=0], A0->Y [A1=1 S=0], A1->Y [A0=0 S=1], A1->Y [A0=1 S=1], S->Y [A0=0 A1=1], S->Y [A0=1 A1=0]); 17 arc-states; sample: 7 supplies x 6 temperatures, 9 slews x 7 loads simulated; tables written 21 x 21
@@ -75,6 +75,30 @@ std: 24 points drawn with seed 20261217, each run on every arc-state (17); worst
 
 The specification's form (one quadratic in (Vdd, T) per node, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst AOI21_X1/std A1->Y [A2=1 B1=0] (the specification's form) rise_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248: relative error 0.41682, 8.34 of the bound; 1247 of 1632 values outside it.
 
+The local quadratic (a quadratic in (Vdd, T) per node over the 3 x 3 sample levels around the corner, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst AOI21_X1/std B1->Y [A1=0 A2=1] (the local quadratic) rise_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248: relative error 0.12538, 2.51 of the bound; 174 of 1632 values outside it.
+
+Each form at the same points, arc-state by arc-state: the worst value's share of the bound (values outside it).
+
+| arc-state | shipped spline | the specification's quadratic | local quadratic |
+|---|---|---|---|
+| INV_X1/std A->Y | 0.271 | 5.58 (73 of 96) | 1.52 (4 of 96) |
+| INV_X4/std A->Y | 0.336 | 7.58 (59 of 96) | 2.28 (7 of 96) |
+| NAND2_X1/std A->Y [B=1] | 0.273 | 6.76 (75 of 96) | 1.63 (5 of 96) |
+| NAND2_X1/std B->Y [A=1] | 0.269 | 6.76 (80 of 96) | 1.63 (4 of 96) |
+| NOR2_X1/std A->Y [B=0] | 0.296 | 8.13 (72 of 96) | 2.42 (14 of 96) |
+| NOR2_X1/std B->Y [A=0] | 0.296 | 8.13 (71 of 96) | 2.42 (14 of 96) |
+| AOI21_X1/std A1->Y [A2=1 B1=0] | 0.297 | 8.34 (74 of 96) | 2.51 (14 of 96) |
+| AOI21_X1/std A2->Y [A1=1 B1=0] | 0.293 | 8.31 (75 of 96) | 2.5 (14 of 96) |
+| AOI21_X1/std B1->Y [A1=0 A2=0] | 0.294 | 7.99 (73 of 96) | 2.38 (13 of 96) |
+| AOI21_X1/std B1->Y [A1=0 A2=1] | 0.301 | 8.33 (72 of 96) | 2.51 (13 of 96) |
+| AOI21_X1/std B1->Y [A1=1 A2=0] | 0.474 | 8.31 (71 of 96) | 2.5 (14 of 96) |
+| MUX2_X1/std A0->Y [A1=0 S=0] | 0.27 | 5.6 (76 of 96) | 1.51 (10 of 96) |
+| MUX2_X1/std A0->Y [A1=1 S=0] | 0.27 | 5.6 (76 of 96) | 1.51 (10 of 96) |
+| MUX2_X1/std A1->Y [A0=0 S=1] | 0.27 | 5.6 (76 of 96) | 1.51 (10 of 96) |
+| MUX2_X1/std A1->Y [A0=1 S=1] | 0.27 | 5.6 (76 of 96) | 1.51 (10 of 96) |
+| MUX2_X1/std S->Y [A0=0 A1=1] | 0.419 | 5.6 (74 of 96) | 1.51 (9 of 96) |
+| MUX2_X1/std S->Y [A0=1 A1=0] | 0.27 | 5.6 (74 of 96) | 1.51 (9 of 96) |
+
 lvt: 24 points drawn with seed 20261217, each run on every arc-state (17); worst NAND2_X1/lvt B->Y [A=1] fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147: relative error 0.035855 against 0.05 allowed there, 0.717 of the bound (5% or 2 ps, whichever is larger).
 
 | arc-state | worst value | error | allowed there | of the bound | outside |
@@ -98,6 +122,30 @@ lvt: 24 points drawn with seed 20261217, each run on every arc-state (17); worst
 | MUX2_X1/lvt S->Y [A0=1 A1=0] | rise_transition at V=1.737 T=77.62 slew=0.3993 load=0.1043 | 0.012864 | 0.05 | 0.257 | 0 of 96 |
 
 The specification's form (one quadratic in (Vdd, T) per node, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst NAND2_X1/lvt B->Y [A=1] (the specification's form) fall_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248: relative error 0.16364, 3.27 of the bound; 585 of 1632 values outside it.
+
+The local quadratic (a quadratic in (Vdd, T) per node over the 3 x 3 sample levels around the corner, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst INV_X1/lvt A->Y (the local quadratic) fall_transition at V=1.216 T=32.78 slew=0.1919 load=0.001148: relative error 0.023122, 0.433 of the bound; 0 of 1632 values outside it.
+
+Each form at the same points, arc-state by arc-state: the worst value's share of the bound (values outside it).
+
+| arc-state | shipped spline | the specification's quadratic | local quadratic |
+|---|---|---|---|
+| INV_X1/lvt A->Y | 0.277 | 2.22 (27 of 96) | 0.433 (0 of 96) |
+| INV_X4/lvt A->Y | 0.446 | 3.01 (21 of 96) | 0.332 (0 of 96) |
+| NAND2_X1/lvt A->Y [B=1] | 0.31 | 3.27 (32 of 96) | 0.419 (0 of 96) |
+| NAND2_X1/lvt B->Y [A=1] | 0.717 | 3.27 (31 of 96) | 0.392 (0 of 96) |
+| NOR2_X1/lvt A->Y [B=0] | 0.246 | 2.26 (31 of 96) | 0.344 (0 of 96) |
+| NOR2_X1/lvt B->Y [A=0] | 0.356 | 2.24 (30 of 96) | 0.357 (0 of 96) |
+| AOI21_X1/lvt A1->Y [A2=1 B1=0] | 0.308 | 3 (35 of 96) | 0.33 (0 of 96) |
+| AOI21_X1/lvt A2->Y [A1=1 B1=0] | 0.274 | 3 (35 of 96) | 0.358 (0 of 96) |
+| AOI21_X1/lvt B1->Y [A1=0 A2=0] | 0.582 | 2.23 (32 of 96) | 0.336 (0 of 96) |
+| AOI21_X1/lvt B1->Y [A1=0 A2=1] | 0.584 | 2.23 (33 of 96) | 0.335 (0 of 96) |
+| AOI21_X1/lvt B1->Y [A1=1 A2=0] | 0.429 | 2.24 (26 of 96) | 0.335 (0 of 96) |
+| MUX2_X1/lvt A0->Y [A1=0 S=0] | 0.288 | 2.24 (42 of 96) | 0.341 (0 of 96) |
+| MUX2_X1/lvt A0->Y [A1=1 S=0] | 0.288 | 2.22 (41 of 96) | 0.338 (0 of 96) |
+| MUX2_X1/lvt A1->Y [A0=0 S=1] | 0.3 | 2.24 (42 of 96) | 0.347 (0 of 96) |
+| MUX2_X1/lvt A1->Y [A0=1 S=1] | 0.3 | 2.22 (42 of 96) | 0.343 (0 of 96) |
+| MUX2_X1/lvt S->Y [A0=0 A1=1] | 0.259 | 2.22 (40 of 96) | 0.371 (0 of 96) |
+| MUX2_X1/lvt S->Y [A0=1 A1=0] | 0.257 | 2.22 (45 of 96) | 0.348 (0 of 96) |
 
 hvt: 24 points drawn with seed 20261217, each run on every arc-state (17); worst INV_X4/hvt A->Y rise_transition at V=0.9956 T=110.8 slew=0.5844 load=0.01847: relative error 0.020078 against 0.05 allowed there, 0.402 of the bound (5% or 2 ps, whichever is larger).
 
@@ -123,6 +171,30 @@ hvt: 24 points drawn with seed 20261217, each run on every arc-state (17); worst
 
 The specification's form (one quadratic in (Vdd, T) per node, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst AOI21_X1/hvt A1->Y [A2=1 B1=0] (the specification's form) rise_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248: relative error 0.72312, 14.5 of the bound; 1330 of 1632 values outside it.
 
+The local quadratic (a quadratic in (Vdd, T) per node over the 3 x 3 sample levels around the corner, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst AOI21_X1/hvt A1->Y [A2=1 B1=0] (the local quadratic) rise_transition at V=1.083 T=52.25 slew=0.4002 load=0.002758: relative error 0.49498, 9.9 of the bound; 506 of 1632 values outside it.
+
+Each form at the same points, arc-state by arc-state: the worst value's share of the bound (values outside it).
+
+| arc-state | shipped spline | the specification's quadratic | local quadratic |
+|---|---|---|---|
+| INV_X1/hvt A->Y | 0.334 | 12.8 (76 of 96) | 6.39 (21 of 96) |
+| INV_X4/hvt A->Y | 0.402 | 14.4 (68 of 96) | 5.9 (20 of 96) |
+| NAND2_X1/hvt A->Y [B=1] | 0.328 | 13.2 (79 of 96) | 6.82 (22 of 96) |
+| NAND2_X1/hvt B->Y [A=1] | 0.322 | 13.1 (85 of 96) | 7.05 (21 of 96) |
+| NOR2_X1/hvt A->Y [B=0] | 0.349 | 14.3 (78 of 96) | 9.64 (26 of 96) |
+| NOR2_X1/hvt B->Y [A=0] | 0.349 | 14.3 (74 of 96) | 9.16 (26 of 96) |
+| AOI21_X1/hvt A1->Y [A2=1 B1=0] | 0.349 | 14.5 (80 of 96) | 9.9 (26 of 96) |
+| AOI21_X1/hvt A2->Y [A1=1 B1=0] | 0.341 | 14.4 (81 of 96) | 9.63 (26 of 96) |
+| AOI21_X1/hvt B1->Y [A1=0 A2=0] | 0.356 | 14.4 (75 of 96) | 8.26 (24 of 96) |
+| AOI21_X1/hvt B1->Y [A1=0 A2=1] | 0.349 | 14.5 (77 of 96) | 9.19 (26 of 96) |
+| AOI21_X1/hvt B1->Y [A1=1 A2=0] | 0.341 | 14.4 (74 of 96) | 9.27 (26 of 96) |
+| MUX2_X1/hvt A0->Y [A1=0 S=0] | 0.333 | 12.8 (80 of 96) | 7.36 (40 of 96) |
+| MUX2_X1/hvt A0->Y [A1=1 S=0] | 0.333 | 12.8 (80 of 96) | 7.36 (40 of 96) |
+| MUX2_X1/hvt A1->Y [A0=0 S=1] | 0.333 | 12.8 (80 of 96) | 7.37 (40 of 96) |
+| MUX2_X1/hvt A1->Y [A0=1 S=1] | 0.333 | 12.8 (80 of 96) | 7.37 (40 of 96) |
+| MUX2_X1/hvt S->Y [A0=0 A1=1] | 0.333 | 12.8 (80 of 96) | 7.31 (40 of 96) |
+| MUX2_X1/hvt S->Y [A0=1 A1=0] | 0.333 | 12.8 (83 of 96) | 7.43 (42 of 96) |
+
 g5v0d10v5: 24 points drawn with seed 20261217, each run on every arc-state (1); worst INV_X1_5V0/g5v0d10v5 A->Y cell_fall at V=2.755 T=33.03 slew=2.124 load=0.002732: relative error 0.0048983 against 0.05 allowed there, 0.098 of the bound (5% or 2 ps, whichever is larger).
 
 | arc-state | worst value | error | allowed there | of the bound | outside |
@@ -130,6 +202,14 @@ g5v0d10v5: 24 points drawn with seed 20261217, each run on every arc-state (1); 
 | INV_X1_5V0/g5v0d10v5 A->Y | cell_fall at V=2.755 T=33.03 slew=2.124 load=0.002732 | 0.0048983 | 0.05 | 0.098 | 0 of 96 |
 
 The specification's form (one quadratic in (Vdd, T) per node, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst INV_X1_5V0/g5v0d10v5 A->Y (the specification's form) cell_fall at V=4.657 T=-1.57 slew=2.065 load=0.006218: relative error 0.030869, 0.617 of the bound; 0 of 96 values outside it.
+
+The local quadratic (a quadratic in (Vdd, T) per node over the 3 x 3 sample levels around the corner, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst INV_X1_5V0/g5v0d10v5 A->Y (the local quadratic) cell_fall at V=2.755 T=33.03 slew=2.124 load=0.002732: relative error 0.0070523, 0.141 of the bound; 0 of 96 values outside it.
+
+Each form at the same points, arc-state by arc-state: the worst value's share of the bound (values outside it).
+
+| arc-state | shipped spline | the specification's quadratic | local quadratic |
+|---|---|---|---|
+| INV_X1_5V0/g5v0d10v5 A->Y | 0.098 | 0.617 (0 of 96) | 0.141 (0 of 96) |
 
 ## Independent reference
 
@@ -203,9 +283,9 @@ Designs mapped by Yosys and ABC onto each 1.8 V library at tt_055C_1v20 (input t
 | hvt | rca4 | AOI21_X1 x3, INV_X1 x12, INV_X4 x4, NAND2_X1 x17, NOR2_X1 x9 (abc+sizing) | no | 46 | 5.73e-07 |
 | hvt | mux4 | MUX2_X1 x12 (abc+sizing) | yes | 40 | 4.76e-07 |
 
-- std: this run's std library (/tmp/edfull/run3/liberty/elasticdelay_std_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
-- lvt: this run's lvt library (/tmp/edfull/run3/liberty/elasticdelay_lvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
-- hvt: this run's hvt library (/tmp/edfull/run3/liberty/elasticdelay_hvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
+- std: this run's std library (/tmp/edfull/run4/liberty/elasticdelay_std_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
+- lvt: this run's lvt library (/tmp/edfull/run4/liberty/elasticdelay_lvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
+- hvt: this run's hvt library (/tmp/edfull/run4/liberty/elasticdelay_hvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
 
 std rca4 (4-bit ripple-carry adder), calculator against OpenSTA (ns):
 
