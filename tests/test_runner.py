@@ -237,3 +237,33 @@ def test_cache_key_ignores_comment_lines_but_not_circuit_lines():
     assert k != point_key(head.replace("1.2", "1.3"), ".alter\n", net, "m", "ngspice-45")
     assert k != point_key(head, ".alter\n", net.replace("l=0.15", "l=0.30"), "m", "ngspice-45")
     assert k != point_key(head, ".alter\n", net, "m2", "ngspice-45")
+
+
+def test_a_retry_round_is_cut_over_more_workers(monkeypatch):
+    """The first round of a run is cut with MIN_POINTS_PER_SESSION, a retry round (its
+    points the slow ones: a doubled window or a finer step) with
+    MIN_RETRY_POINTS_PER_SESSION: 16 retried points over 8 workers run as 4 sessions of
+    4, not one of 16.  The runner's sessions and reading are stubs (no ngspice)."""
+    from types import SimpleNamespace
+
+    from elasticdelay.runner import session as sm
+    assert config.MIN_RETRY_POINTS_PER_SESSION == 4
+    assert [len(x) for x in sm.split_sessions(list(range(16)), 160, 8, 4)] == [4] * 4
+    seen = []
+    real = sm.split_sessions
+    monkeypatch.setattr(sm, "split_sessions",
+                        lambda todo, pps, jobs, min_pps: seen.append((len(todo), min_pps))
+                        or real(todo, pps, jobs, min_pps))
+    r = sm.SessionRunner.__new__(sm.SessionRunner)
+    r.pps, r.jobs, r.progress_stream = 160, 8, None
+    r.cache = SimpleNamespace(get=lambda key: None)
+    r._job = lambda bench, pos, p, knobs, tries: sm._Job(pos, p, knobs, tries, f"{pos}/{tries}", "",
+                                                          {"tmax": 1e-12})
+    sessions = []
+    r._run_sessions = lambda bench, ss, progress: sessions.append([len(s) for s in ss]) or [
+        (s, {i: {} for i in range(len(s))}) for s in ss]
+    r._judge = lambda bench, job, raw: ("retry", job.knobs) if job.tries == 0 else ("ok", {"v": 1})
+    out = r.run(SimpleNamespace(label="b"), list(range(16)))
+    assert out == [{"v": 1}] * 16
+    assert seen == [(16, config.MIN_POINTS_PER_SESSION), (16, config.MIN_RETRY_POINTS_PER_SESSION)]
+    assert sessions == [[16], [4, 4, 4, 4]]

@@ -101,6 +101,11 @@ POINTS_PER_SESSION = 160
 #: spent 38 s loading models for 3 s of points.  With sessions of at least 32 points
 #: a load is at most 56% of a session's CPU
 MIN_POINTS_PER_SESSION = 32
+#: ... except in a retry round: a retried point runs a doubled window or a finer step
+#: (the slowest points there are), so its round is cut into sessions of at least this
+#: many, over more workers.  The MUX2 fault test's 16 points, every one retried four
+#: times, ran in one session a round: 159-189 s of CI's wall time (2026-12-18)
+MIN_RETRY_POINTS_PER_SESSION = 4
 #: retries of a point whose time step or window proved too coarse (by count, the two
 #: kinds together).  An hvt point at 0.9 V, -30 C (a pull-up edge of hundreds of ns
 #: beside a pull-down edge of tens of ps) ran out of 2: its window doubled twice, then

@@ -220,6 +220,12 @@ class SessionRunner:
             raise first_error
         return done
 
+    @staticmethod
+    def _min_points(retry: bool) -> int:
+        """The fewest points a session of a round holds where the points allow it: a
+        retry round's points are the slow ones, spread over more workers."""
+        return config.MIN_RETRY_POINTS_PER_SESSION if retry else config.MIN_POINTS_PER_SESSION
+
     # -- reading one point
     def _judge(self, bench: Bench, job: _Job, res: dict | None) -> tuple[str, object]:
         """('ok', values) | ('retry', new knobs) ; raises SimulationError."""
@@ -241,7 +247,7 @@ class SessionRunner:
         while pending:
             if not first_round:
                 progress.grow(len(pending))
-            first_round = False
+            retry, first_round = not first_round, False
             todo, judged = [], []
             for job in pending:
                 entry = self.cache.get(job.key)
@@ -250,7 +256,7 @@ class SessionRunner:
                 else:
                     todo.append(job)
             progress.cached(len(judged))
-            sessions = split_sessions(todo, self.pps, self.jobs)
+            sessions = split_sessions(todo, self.pps, self.jobs, self._min_points(retry))
             if sessions:
                 for sess, blocks in self._run_sessions(bench, sessions, progress):
                     for i, job in enumerate(sess):
