@@ -151,15 +151,15 @@ output (model, Liberty, report, figures, histograms, SDC, mapped netlist) is wri
 to a temporary name in its folder and renamed into place, so a stopped run leaves no
 half-written file.
 
-**Wall time.** With the MUX2 and the count limit every cached point changed, so the
-main job's points ran afresh: `ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=6
-elasticdelay run --out /tmp/edfull/run1 --skip reference,chain,ring,yosys,correlate`
+**Wall time.** (`<work>` stands for the one work folder the runs below shared, `<out1>`, `<out3>`, `<out4>` for their output folders, all outside the repository.)  With the MUX2 and the count limit every cached point changed, so the
+main job's points ran afresh: `ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=6
+elasticdelay run --out <out1> --skip reference,chain,ring,yosys,correlate`
 (2026-12-18 12:42-15:20 UTC, from the working tree later committed as d14e0a7, seed
 20261217, 6 ngspice workers on this 8-core machine while CI runs shared it) ran 144,581
 points in 1,579 sessions in 2 h 38 min: every flavour's six (g5v0d10v5: one) cells,
 the unseen points and the Liberty.  The whole job then ran from that cache with every
-step (`ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=6 elasticdelay run --out
-/tmp/edfull/run3`, commit 0ba461e, 2026-12-18 20:55-21:00 UTC: all 24 gates passed)
+step (`ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=6 elasticdelay run --out
+<out3>`, commit 0ba461e, 2026-12-18 20:55-21:00 UTC: all 24 gates passed)
 in about 5 minutes, most of it the independent reference and the Magic extraction of
 the kit correlation; `reports/main_job.md` is the same job's later run from the same
 cache with the local quadratic reported beside the shipped form (3 workers, commit

@@ -435,10 +435,12 @@ of the largest load reaches several hundred ns), and its points there needed two
 window doublings and a finer step (config.POINT_RETRIES).  Rings in the same run: lvt
 1.20 V 55 C and 1.30 V 95 C within 7.07% (the latter), hvt within 1.73%.
 
+(In the runs below, `<work>` stands for the one work folder they shared and `<out1>`, `<out3>`, `<out4>`, `<eq2-out>`, `<local-out>` for output folders, all outside the repository.)
+
 The MUX2 X1 (six arc-states, the first pass-transistor cell) was carried to the same
 form, sample and grid with no study of its own either.  Its unseen-point figures in the
-main job that ran its points (`ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=6
-elasticdelay run --out /tmp/edfull/run1 --skip reference,chain,ring,yosys,correlate`,
+main job that ran its points (`ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=6
+elasticdelay run --out <out1> --skip reference,chain,ring,yosys,correlate`,
 2026-12-18 12:42-15:20 UTC, the working tree later committed as d14e0a7, seed
 20261217; the same figures in reports/main_job.md, run from its cache at commit
 4e02df8), 96 values an arc-state, none outside:
@@ -468,8 +470,8 @@ highest temperature interval), the cell's centre, crossed with the centre of eve
 slew and load interval of the simulated nodes (the geometric mean of its ends): 192
 points an arc-state for the 1.8 V family.
 
-**All arc-states at the edge points.** Run: `ELASTICDELAY_WORK=/tmp/edfull_work
-ELASTICDELAY_JOBS=3 python studies/edge_intervals.py /tmp/edfull/run3`, 2026-12-18
+**All arc-states at the edge points.** Run: `ELASTICDELAY_WORK=<work>
+ELASTICDELAY_JOBS=3 python studies/edge_intervals.py <out3>`, 2026-12-18
 21:40-22:08 UTC, from the working tree of commit 87121b3 with the study added (committed
 with this text), against the model files of the main job at commit 0ba461e
 (reports/main_job.md); 10,496 points in 200 sessions.  Bound: 5% or 2 ps.
@@ -486,8 +488,8 @@ cold end (-23.75 C, up to 7.73%), rising outputs at the hot end (101.25 C, up to
 5.50%).  UNMET.md lists each arc-state with its figure.
 
 **Where the error comes from** (hvt INV X1 fall_transition, the review's point: slew
-0.486 ns, load 0.90 fF).  Run: `ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=2
-python studies/hvt_edge_region.py /tmp/edfull/run3/models/INV_X1_hvt.model.json.gz`,
+0.486 ns, load 0.90 fF).  Run: `ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=2
+python studies/hvt_edge_region.py <out3>/models/INV_X1_hvt.model.json.gz`,
 2026-12-18 21:40 UTC, same tree and models; 160 points.  On a 6 x 5 grid over
 0.90-0.95 V and -30..-17.5 C:
 
@@ -512,8 +514,8 @@ modified Akima 6.54%, Akima 8.37%, linear in u 4.76% (cubic or PCHIP in T beside
 None is clearly within the bound with margin, so the fix is not in the interpolant
 alone.
 
-**One more supply level, 0.925 V** (hvt INV X1 only).  Run: `ELASTICDELAY_WORK=/tmp/edfull_work
-ELASTICDELAY_JOBS=3 python studies/supply_level.py /tmp/edfull/run3 INV_X1 hvt 0.925`,
+**One more supply level, 0.925 V** (hvt INV X1 only).  Run: `ELASTICDELAY_WORK=<work>
+ELASTICDELAY_JOBS=3 python studies/supply_level.py <out3> INV_X1 hvt 0.925`,
 2026-12-18 22:20 UTC, from the working tree of commit 650dec2 with the study added
 (committed with this text); 582 points.  It measures every node at 0.925 V and every
 temperature level, fits the shipped form through the sample with that level added, and
@@ -535,10 +537,10 @@ only, against direct ngspice at the main job's 24 unseen points (seed 20261217, 
 points its gate judges), from the working tree of commit 114f74f with the two forms
 added (committed with this text), 2026-12-18 22:17-22:22 UTC:
 
-    ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=2 elasticdelay characterise --cell INV_X1 --flavour std --form eq2 --out /tmp/eq2out
-    ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=2 elasticdelay characterise --cell INV_X1 --flavour std --form local --out /tmp/localout
-    ELASTICDELAY_WORK=/tmp/edfull_work python studies/form_unseen.py /tmp/edfull/run3 /tmp/eq2out eq2 INV_X1 std
-    ELASTICDELAY_WORK=/tmp/edfull_work python studies/form_unseen.py /tmp/edfull/run3 /tmp/localout local INV_X1 std
+    ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=2 elasticdelay characterise --cell INV_X1 --flavour std --form eq2 --out <eq2-out>
+    ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=2 elasticdelay characterise --cell INV_X1 --flavour std --form local --out <local-out>
+    ELASTICDELAY_WORK=<work> python studies/form_unseen.py <out3> <eq2-out> eq2 INV_X1 std
+    ELASTICDELAY_WORK=<work> python studies/form_unseen.py <out3> <local-out> local INV_X1 std
 
 | form | ngspice points per arc | worst | median | values outside the bound |
 |---|---|---|---|---|
@@ -549,8 +551,8 @@ added (committed with this text), 2026-12-18 22:17-22:22 UTC:
 Eq. 2 has eight coefficients a table for a surface that spans three orders of magnitude
 over the box (a delay of a few ps at a fast edge into a small load, of tens of ns at
 0.9 V into the largest); no variant is reported yet.  The main job then reported the local quadratic on every arc-state, fitted from the same
-cached points (`ELASTICDELAY_WORK=/tmp/edfull_work ELASTICDELAY_JOBS=3 elasticdelay run
---out /tmp/edfull/run4`, commit 4e02df8, 2026-12-18 22:26 UTC; reports/main_job.md,
+cached points (`ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=3 elasticdelay run
+--out <out4>`, commit 4e02df8, 2026-12-18 22:26 UTC; reports/main_job.md,
 "Unseen points", one table a flavour):
 
 | flavour | local quadratic: worst | of the bound | values outside | shipped spline, of the bound |

@@ -283,9 +283,9 @@ Designs mapped by Yosys and ABC onto each 1.8 V library at tt_055C_1v20 (input t
 | hvt | rca4 | AOI21_X1 x3, INV_X1 x12, INV_X4 x4, NAND2_X1 x17, NOR2_X1 x9 (abc+sizing) | no | 46 | 5.73e-07 |
 | hvt | mux4 | MUX2_X1 x12 (abc+sizing) | yes | 40 | 4.76e-07 |
 
-- std: this run's std library (/tmp/edfull/run4/liberty/elasticdelay_std_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
-- lvt: this run's lvt library (/tmp/edfull/run4/liberty/elasticdelay_lvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
-- hvt: this run's hvt library (/tmp/edfull/run4/liberty/elasticdelay_hvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
+- std: this run's std library (<out4>/liberty/elasticdelay_std_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
+- lvt: this run's lvt library (<out4>/liberty/elasticdelay_lvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
+- hvt: this run's hvt library (<out4>/liberty/elasticdelay_hvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
 
 std rca4 (4-bit ripple-carry adder), calculator against OpenSTA (ns):
 
