@@ -143,7 +143,7 @@ def test_out_pointing_at_a_file(tmp_path):
 
 def test_an_unknown_step_to_skip():
     assert_one_line_error(run("--kit", "nokit", "run", "--skip", "ring,rign"), "--skip ring,rign",
-                          "rign", "characterise, unseen, liberty")
+                          "rign", "characterise, unseen, eq2, liberty")
 
 
 def test_an_unknown_cell():
@@ -382,8 +382,12 @@ def test_characterise_defaults_to_the_flavours_own_family():
     fam = config.family_of("g5v0d10v5")
     assert g5["v_levels"] == tuple(fam.fit_vdd) and g5["slews"] == tuple(fam.sim_slews)
     assert g5["v_levels"][-1] == 5.0 and g5["v_levels"] != tuple(config.FIT_VDD)
-    std = _grid(parser().parse_args(["characterise", "--cell", "MUX2_X1", "--flavour", "hvt"]))
+    std = _grid(parser().parse_args(["characterise", "--cell", "MUX2_X1", "--flavour", "std"]))
     assert std["v_levels"] == tuple(config.FIT_VDD) and std["loads"] == tuple(config.SIM_LOADS)
+    # hvt: the family's supplies and its own (config.FLAVOUR_EXTRA_VDD)
+    hvt = _grid(parser().parse_args(["characterise", "--cell", "MUX2_X1", "--flavour", "hvt"]))
+    assert hvt["v_levels"] == tuple(config.family_of("hvt").fit_vdd) != tuple(config.FIT_VDD)
+    assert hvt["loads"] == tuple(config.SIM_LOADS)
     given = _grid(parser().parse_args(["characterise", "--flavour", "g5v0d10v5",
                                        "--vdd-levels", "3,4"]))
     assert given["v_levels"] == (3.0, 4.0) and given["t_levels"] == tuple(fam.fit_temp)

@@ -87,7 +87,7 @@ def test_characterise_crashing_fails_every_step_that_needs_a_model(tmp_path):
     state, ran = run(tmp_path, raise_in={"characterise"})
     assert ran == ["characterise", "correlate"]
     failed = {v.gate for v in state.verdicts if not v.passed}
-    assert failed == {"characterise (could not run)", "liberty", "unseen", "reference",
+    assert failed == {"characterise (could not run)", "liberty", "unseen", "eq2", "reference",
                       "chain", "ring", "yosys"}
     assert exit_status(state) == EXIT_FAILED
 
@@ -95,7 +95,7 @@ def test_characterise_crashing_fails_every_step_that_needs_a_model(tmp_path):
 def test_a_failed_gate_exits_1(tmp_path):
     state, _ = run(tmp_path, fail_in={"chain"})
     assert exit_status(state) == EXIT_FAILED
-    assert "1 of 8 gates failed" in status_line(state) and "chain gate" in status_line(state)
+    assert "1 of 9 gates failed" in status_line(state) and "chain gate" in status_line(state)
 
 
 def test_no_gate_at_all_is_not_a_pass(tmp_path):
@@ -237,3 +237,22 @@ def test_imports_flow_one_way_pipeline_then_job_then_commands():
     assert not {m for m in job if m.split(".")[-1] in ("commands", "cli")}, job
     assert "pipeline" in job
 
+
+
+def test_the_ci_sample_leaves_eq2_to_the_main_job_and_says_so(tmp_path):
+    """CI's sample runs every step but eq. 2, whose reason the report gives; the run
+    is still a full pass of that sample (exit 0), and the full sample runs eq. 2."""
+    actions, ran = fake_actions()
+    state = run_main(config.KIT_NAME, tmp_path, CORNER, None, None, set(), actions=actions,
+                     runner=RUNNER, sample="ci")
+    assert ran == [s for s in STEPS if s != "eq2"]
+    assert [n for n, _why in state.sample_left_out] == ["eq2"]
+    assert state.not_run == [] and exit_status(state) == EXIT_PASS
+    text = not_run_section(tmp_path)
+    assert "- eq2: not run on this sample: left to the main job" in text
+    assert "every other step ran" in text
+    full_dir = tmp_path / "full"
+    actions, ran = fake_actions()
+    state = run_main(config.KIT_NAME, full_dir, CORNER, None, None, set(), actions=actions,
+                     runner=RUNNER)
+    assert ran == list(STEPS) and state.sample_left_out == []

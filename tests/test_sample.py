@@ -42,3 +42,36 @@ def test_reference_points_are_off_the_grid_and_reach_the_last_interval():
         assert np.min(np.abs(l / l_idx - 1)) > 0.01, l
     s, l = config.REFERENCE_SLEW_LOAD[-1]
     assert s_idx[-2] < s < s_idx[-1] and l_idx[-2] < l < l_idx[-1]
+
+
+def test_each_flavours_sample_is_its_familys_with_its_own_supplies_added():
+    """std and lvt take the 1.8 V family's seven supplies; hvt adds 0.925, 0.975 and 1.0 V (its
+    pull-up near threshold: config.FLAVOUR_EXTRA_VDD); every flavour the paper's seven
+    temperatures; the g5v0d10v5 inverter its own supplies.  Each flavour's supplies
+    span its family's range, increase strictly and number seven at least."""
+    for f in ("std", "lvt"):
+        assert config.family_of(f).fit_vdd == config.FIT_VDD
+    assert config.family_of("hvt").fit_vdd == (0.90, 0.925, 0.95, 0.975, 1.0, 1.05, 1.175, 1.40,
+                                               1.60, 1.80)
+    assert set(config.FIT_VDD) < set(config.family_of("hvt").fit_vdd)
+    for f in config.LIBRARY_FLAVOURS:
+        fam = config.family_of(f)
+        assert fam.fit_temp == config.PAPER_TEMPS
+        v = list(fam.fit_vdd)
+        assert len(v) >= 7 and v == sorted(set(v))
+        assert (v[0], v[-1]) == tuple(fam.v_range)
+        # the family of every flavour is resolved once: the same object each time
+        assert config.family_of(f) is fam
+    assert config.family_of("hvt").name == config.family_of("std").name == "1v8"
+
+
+def test_the_unseen_draw_of_each_flavour_keeps_off_its_own_levels():
+    from elasticdelay.unseen import draw_unseen
+    for f in config.LIBRARY_FLAVOURS:
+        fam = config.family_of(f)
+        pts = draw_unseen(v_levels=fam.fit_vdd, t_levels=fam.fit_temp, slews=fam.slew_index,
+                          loads=fam.load_index, v_range=fam.v_range, t_range=fam.t_range,
+                          sim_slews=fam.sim_slews, sim_loads=fam.sim_loads)
+        for p in pts:
+            assert all(abs(p.vdd / v - 1) > 0.01 for v in fam.fit_vdd), (f, p)
+            assert all(abs(p.temp - t) > 1.0 for t in fam.fit_temp), (f, p)

@@ -74,11 +74,29 @@ def test_supply_and_temperature_ranges(spec, header):
 
 
 def test_corners_are_held_out_and_inside_the_range():
-    for v, t in (config.DEFAULT_CORNER, *config.RING_CORNERS):
-        assert config.V_RANGE[0] < v < config.V_RANGE[1]
-        assert config.T_RANGE[0] < t < config.T_RANGE[1]
-        assert all(abs(v - x) > 1e-6 for x in config.FIT_VDD), (v, t)
-        assert all(abs(t - x) > 1e-6 for x in config.FIT_TEMP), (v, t)
+    for flavour in config.LIBRARY_FLAVOURS:
+        fam = config.family_of(flavour)
+        for v, t in (fam.default_corner, *config.ring_corners(flavour)):
+            assert fam.v_range[0] < v < fam.v_range[1], (flavour, v, t)
+            assert fam.t_range[0] < t < fam.t_range[1], (flavour, v, t)
+            assert all(abs(v - x) > 1e-6 for x in fam.fit_vdd), (flavour, v, t)
+            assert all(abs(t - x) > 1e-6 for x in fam.fit_temp), (flavour, v, t)
+
+
+PAPER = SPEC.parent / "cross-layer-power-timing-evaluation-wide-voltage-scaling.md"
+
+
+def test_every_family_samples_the_papers_seven_temperatures():
+    """The specification: "over the paper's temperatures, -30 to 120 C"; the paper's
+    Table I row "Temp (°C)" gives them."""
+    assert PAPER.exists(), f"the paper is not at {PAPER}"
+    row = next((ln for ln in PAPER.read_text().splitlines() if ln.startswith("| Temp")), None)
+    assert row, "the paper's Table I no longer has its temperature row"
+    paper = tuple(float(x) for x in row.split("|")[2:] if x.strip())
+    assert paper == (-30.0, -5.0, 20.0, 45.0, 70.0, 95.0, 120.0)
+    assert config.PAPER_TEMPS == paper
+    for flavour in config.LIBRARY_FLAVOURS:
+        assert set(paper) <= set(config.family_of(flavour).fit_temp), flavour
 
 
 def test_chain_and_ring_counts():

@@ -81,10 +81,10 @@ def test_the_edge_points_find_where_todays_hvt_model_misses():
     0.81 fF; the rise_transition at 0.925 V, 101.25 C misses too, 5.17%).  The model's
     values the case file recorded are the ones the code gives now."""
     doc, pts, sim = _case()
-    fam = config.family_of("hvt")
-    named = edge_points(fam.fit_vdd, fam.fit_temp, fam.sim_slews, fam.sim_loads)
-    assert [(n, p) for n, p in named] == [(r["cell"], p) for r, p in zip(doc["points"], pts)]
     m = load_model(CASES / "INV_X1_hvt_0ba461e.model.json.gz")
+    # that model's own sample (six temperatures, the shipped sample at 0ba461e)
+    named = edge_points(m.v_levels, m.t_levels, m.slews, m.loads)
+    assert [(n, p) for n, p in named] == [(r["cell"], p) for r, p in zip(doc["points"], pts)]
     mv = [model_values(m, p) for p in pts]
     for r, v in zip(doc["points"], mv):
         for k in TABLES:

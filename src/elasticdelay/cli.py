@@ -42,7 +42,7 @@ EXIT_USAGE = 2
 #: the exit status of a command that could not run to its end (a failed point)
 EXIT_FAILED = 1
 #: the steps of the main job (main_job.STEPS; checked equal by tests/test_cli.py)
-JOB_STEPS = ("characterise", "unseen", "liberty", "reference", "chain", "ring", "yosys",
+JOB_STEPS = ("characterise", "unseen", "eq2", "liberty", "reference", "chain", "ring", "yosys",
              "correlate")
 CORNER_FORM = "give supply and temperature as V,T in volts and degrees C, e.g. 1.2,55"
 JOBS_FORM = "give the count of ngspice workers as a whole number of at least 1"

@@ -7,7 +7,7 @@ specification's text.
 from __future__ import annotations
 
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 # ---------------------------------------------------------------- limits
@@ -44,14 +44,15 @@ T_RANGE = (-30.0, 120.0)
 
 #: the (V, T) sample the shipped model is fitted on: seven supplies from the kit's
 #: nominal 1.8 V down to half of it, closer together where the delay bends most (low
-#: supply; and 1.6-1.8 V, where slow inputs into small loads bend the fall delay), and
-#: six temperatures over the paper's range -30..120 C, closer together where it is
-#: cold.  Chosen as the cheapest candidate of the study in docs/model.md ("Cost per
-#: arc") whose worst error on every held-out value is within 0.6 of the
-#: specification's unseen-point bound.  No level is the supply or temperature of
-#: DEFAULT_CORNER or of a RING_CORNERS entry.
+#: supply; and 1.6-1.8 V, where slow inputs into small loads bend the fall delay),
+#: chosen by the study in docs/model.md ("Cost per arc"), and the paper's seven
+#: temperatures (its Table I: -30, -5, 20, 45, 70, 95, 120 C), as the specification
+#: asks ("over the paper's temperatures").  No level is the supply or temperature of
+#: DEFAULT_CORNER or of a ring corner of any flavour.
 FIT_VDD = (0.90, 0.95, 1.05, 1.175, 1.40, 1.60, 1.80)
-FIT_TEMP = (-30.0, -17.5, 7.5, 45.0, 82.5, 120.0)
+#: the paper's temperatures (its Table I)
+PAPER_TEMPS = (-30.0, -5.0, 20.0, 45.0, 70.0, 95.0, 120.0)
+FIT_TEMP = PAPER_TEMPS
 
 #: the slew/load index of the written tables: 21 x 21, log-spaced over 0.01-1.5 ns and
 #: 0.0005-0.1725 pF (4 significant digits).  Its entries between the simulated nodes
@@ -286,11 +287,12 @@ LIBRARY_FLAVOURS = ("std", "lvt", "hvt", _g5.FLAVOUR)
 
 #: the closed ring's corners of each flavour other than std (std: RING_CORNERS).  The
 #: first, the default corner, was looked at while the std input waveform and
-#: pin-capacitance window were chosen (docs/model.md); the second had never been run
-#: for any flavour when it was set here (2026-12-18), and no choice was made by
-#: looking at it.
-FLAVOUR_RING_CORNERS = {"lvt": ((1.20, 55.0), (1.30, 95.0)),
-                        "hvt": ((1.20, 55.0), (1.30, 95.0)),
+#: pin-capacitance window were chosen (docs/model.md).  The second was (1.30 V, 95 C)
+#: until the sample took the paper's temperatures, 95 C among them (2026-12-19); it
+#: moved to 100 C so that no ring corner is a level of the sample.  Nothing had been
+#: run at (1.30 V, 100 C) when it was set, and no choice was made by looking at it.
+FLAVOUR_RING_CORNERS = {"lvt": ((1.20, 55.0), (1.30, 100.0)),
+                        "hvt": ((1.20, 55.0), (1.30, 100.0)),
                         # the 5 V ring: neither corner had been run when chosen
                         # (elasticdelay.family_5v0)
                         _g5.FLAVOUR: _g5.RING_CORNERS}
@@ -339,10 +341,34 @@ G5_CI_ABS_NS = 1e-4
 G5_CI_ABS_PF = 1e-6
 
 
+#: supply levels a flavour's sample adds to its family's FIT_VDD, where its own devices
+#: bend between the family's levels.  hvt: 0.925, 0.975 and 1.0 V.  Its pull-up
+#: (pfet_01v8_hvt) is near its threshold at the lowest supplies: with a slow input it
+#: still fights the pull-down there, and the falling transition rises and falls again
+#: between 0.90 and 1.05 V and grows fast with temperature in the cold (docs/model.md,
+#: "The box's edge intervals").  Measured with the paper's temperatures at nodes between
+#: the levels (studies/low_supply_sample.py, docs/model.md), worst of the bound on hvt
+#: INV X1, NAND2 B, NOR2 B, AOI21 A2: the family's seven supplies alone 1.81, 2.57,
+#: 1.97, 2.33 (at 0.9875 V, -26.875 C); with 0.925 and 1.0 V 0.879, 1.056, 0.846,
+#: 1.052 (NAND2 and AOI21 at 0.9625 V, -23.75 C); with 0.975 V as well 0.881, 0.990,
+#: 0.848, 0.879, none in the low region any more.  Seven supplies placed closer at the
+#: low end instead (1.60 or 1.05 V dropped) missed by 2.0-3.4 times at 1.1-1.7 V.
+FLAVOUR_EXTRA_VDD = {"hvt": (0.925, 0.975, 1.0)}
+
+
+def _flavour_family(flavour: str) -> Family:
+    fam = FAMILIES[FLAVOUR_FAMILY[flavour]]
+    extra = FLAVOUR_EXTRA_VDD.get(flavour)
+    if extra:
+        fam = replace(fam, fit_vdd=tuple(sorted(set(fam.fit_vdd) | set(extra))))
+    return fam
+
+
 def family_of(flavour: str) -> Family:
-    """The supply family of a flavour (KeyError naming the flavour)."""
+    """The supply family of a flavour, with the flavour's own sample (its family's
+    levels, and FLAVOUR_EXTRA_VDD's where it has any); KeyError naming the flavour."""
     try:
-        return FAMILIES[FLAVOUR_FAMILY[flavour]]
+        return _FLAVOUR_FAMILIES[flavour]
     except KeyError:
         raise KeyError(f"unknown flavour {flavour!r}; known: {sorted(FLAVOUR_FAMILY)}") from None
 
@@ -350,3 +376,7 @@ def family_of(flavour: str) -> Family:
 def ring_corners(flavour: str) -> tuple:
     """The closed ring's corners of a flavour, (V, C) pairs."""
     return RING_CORNERS if flavour == "std" else FLAVOUR_RING_CORNERS[flavour]
+
+
+#: each flavour's family, resolved once (family_of)
+_FLAVOUR_FAMILIES = {f: _flavour_family(f) for f in FLAVOUR_FAMILY}

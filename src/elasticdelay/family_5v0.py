@@ -97,8 +97,8 @@ V_RANGE = (2.5, 5.0)
 #: supply of DEFAULT_CORNER or a RING_CORNERS entry.  (`python studies/g5_ranges.py
 #: vsweep`, then `levels`, on the cell with its diffusion, docs/g5.md.)
 FIT_VDD = (2.5, 2.65, 3.0, 3.4, 3.85, 4.4, 5.0)
-#: temperatures: the 1.8 V family's (config.FIT_TEMP), over -30..120 C
-FIT_TEMP = (-30.0, -17.5, 7.5, 45.0, 82.5, 120.0)
+#: temperatures: the 1.8 V family's (config.FIT_TEMP), the paper's seven over -30..120 C
+FIT_TEMP = (-30.0, -5.0, 20.0, 45.0, 70.0, 95.0, 120.0)
 
 #: the supply axis runs in u = -1 / (Vdd - SPLINE_V0).  0.6 V: the lowest threshold
 #: of the cell's two devices over -30..120 C, rounded down to 0.05 V (`vth`: constant
@@ -113,7 +113,7 @@ SPLINE_V0 = 0.6
 V0_CANDIDATES = (0.0, 0.3, 0.6, 0.9, 1.2)
 
 #: the default corner: inside the range, in neither sample list (between the levels
-#: 3.0 and 3.4 V, and 45 and 82.5 C)
+#: 3.0 and 3.4 V, and 45 and 70 C)
 DEFAULT_CORNER = (3.3, 55.0)
 #: supplies the candidate level sets of `levels` keep off
 AVOID_VDD = (3.3,)

@@ -203,20 +203,34 @@ def _read(state: RunState, path: Path, corner: Corner):
     return read_library(path, state.header, corner)
 
 
+def per_arc_rows(verdicts: dict) -> list:
+    """The report's row of each arc-state of {label: (cell, Verdict)}: its worst value
+    (by its share of the bound) and how many values fall outside."""
+    rows = []
+    for label, (_c, av) in verdicts.items():
+        aw = reported_worst(av)
+        rows.append({"arc": label, "worst": aw.error, "worst_item": aw.name,
+                     "worst_limit": aw.limit, "worst_ratio": aw.ratio,
+                     "outside": len(av.failures()), "values": len(av.items)})
+    return rows
+
+
 def step_unseen(state: RunState) -> None:
     """Every arc-state of every characterised cell of each flavour at its family's
-    unseen points (fixed seed), against direct ngspice runs.  A cell with any value
-    outside the bound is left out of its flavour's library (state.left_out_cells) and
-    the flavour's gate fails."""
-    from .unseen import draw_unseen, judge_unseen, judge_unseen_cells, model_values
+    unseen points (fixed seed) and at the points of its sample's edge intervals
+    (unseen.edge_points: the lowest and highest supply interval crossed with both
+    temperature ends), against direct ngspice runs: two gates a flavour.  A cell with
+    any value outside the bound at either is left out of its flavour's library
+    (state.left_out_cells) and that flavour's gate fails."""
+    from .unseen import edge_points, family_unseen, judge_unseen, judge_unseen_cells, model_values
     figs = {}
     for flavour, cells in state.models.items():
         fam = config.family_of(flavour)
-        pts = draw_unseen(v_levels=fam.fit_vdd, t_levels=fam.fit_temp, slews=fam.slew_index,
-                          loads=fam.load_index, v_range=fam.v_range, t_range=fam.t_range,
-                          sim_slews=fam.sim_slews, sim_loads=fam.sim_loads)
-        drivers = drivers_for(state, [(p.vdd, p.temp) for p in pts], flavour)
+        pts = family_unseen(fam)
+        edge = [p for _n, p in edge_points(fam.fit_vdd, fam.fit_temp, fam.sim_slews, fam.sim_loads)]
+        drivers = drivers_for(state, [(p.vdd, p.temp) for p in pts + edge], flavour)
         verdicts, spec_verdicts, local_verdicts, rows = {}, {}, {}, []
+        edge_verdicts = {}
         for name, models in cells.items():
             cell = get_cell(name)
             spec = state.spec_models.get(flavour, {}).get(name) or [None] * len(models)
@@ -225,9 +239,12 @@ def step_unseen(state: RunState) -> None:
                                              arc_labels(name, flavour)):
                 bench = make_bench("comb_arc", cell, arc, flavour, state.kit, state.header,
                                    state.runner.work, driver=drivers)
-                sim = state.runner.run(bench, pts)
+                both = state.runner.run(bench, pts + edge)
+                sim, esim = both[:len(pts)], both[len(pts):]
                 mv = [model_values(m, p) for p in pts]
                 verdicts[label] = (name, judge_unseen(label, pts, mv, sim))
+                edge_verdicts[label] = (name, judge_unseen(
+                    f"{label} (edge intervals)", edge, [model_values(m, p) for p in edge], esim))
                 if sm is not None:
                     # the specification's form at the same points: a figure, not a gate
                     spec_verdicts[label] = judge_unseen(f"{label} (the specification's form)", pts,
@@ -242,14 +259,17 @@ def step_unseen(state: RunState) -> None:
         v, left_out = judge_unseen_cells(verdicts)
         v.gate = v.gate.replace("unseen points,", f"unseen points, {flavour}:", 1)
         state.verdicts.append(v)
+        ev, edge_left_out = judge_unseen_cells(edge_verdicts)
+        ev.gate = ev.gate.replace("unseen points,", f"edge intervals of the sample, {flavour}:", 1)
+        state.verdicts.append(ev)
+        for c, why in edge_left_out.items():
+            left_out[c] = f"{left_out[c]}; edge intervals: {why}" if c in left_out else \
+                f"edge intervals: {why}"
         state.left_out_cells.update({(flavour, c): why for c, why in left_out.items()})
+        ew = reported_worst(ev)
+        edge_per_arc = per_arc_rows(edge_verdicts)
         w = reported_worst(v)
-        per_arc = []
-        for label, (_c, av) in verdicts.items():
-            aw = reported_worst(av)
-            per_arc.append({"arc": label, "worst": aw.error, "worst_item": aw.name,
-                            "worst_limit": aw.limit, "worst_ratio": aw.ratio,
-                            "outside": len(av.failures()), "values": len(av.items)})
+        per_arc = per_arc_rows(verdicts)
         spec = {}
         if spec_verdicts:
             items = [i for sv in spec_verdicts.values() for i in sv.items]
@@ -279,8 +299,56 @@ def step_unseen(state: RunState) -> None:
             "forms": forms, **lv,
             "seed": config.SEED_UNSEEN, "points": len(pts), "arc_states": len(verdicts),
             "worst": w.error, "worst_item": w.name, "worst_limit": w.limit, "worst_ratio": w.ratio,
-            "per_arc": per_arc, "left_out": dict(left_out), **spec, "rows": rows}
+            "per_arc": per_arc, "left_out": dict(left_out), **spec, "rows": rows,
+            "edge": {"points": len(edge), "worst": ew.error, "worst_item": ew.name,
+                     "worst_limit": ew.limit, "worst_ratio": ew.ratio, "per_arc": edge_per_arc,
+                     "outside": len(ev.failures()), "values": len(ev.items)}}
     state.figures["unseen"] = figs
+
+
+def step_eq2(state: RunState) -> None:
+    """The paper's eq. 2, exactly (fit.eq2), on every arc-state of every characterised
+    cell: fitted to its own fit.eq2.EQ2_POINTS random operating points over the family's
+    box (characterise.build_eq2_models; each point run directly, with its own driver
+    waveform and pin capacitance), its model files written beside the shipped form's,
+    and judged at the same fixed-seed unseen points the shipped form is judged on, arc-
+    state by arc-state: its worst and median error beside the shipped form's, and its
+    cost in ngspice points an arc.  A figure, not a gate (UNMET.md holds it)."""
+    import numpy as np
+
+    from .characterise import eq2_box
+    from .fit.eq2 import EQ2_POINTS, EQ2_SEED
+    from .unseen import family_unseen, judge_unseen, model_values
+    figs = {}
+    for flavour, cells in state.models.items():
+        fam = config.family_of(flavour)
+        pts = family_unseen(fam)
+        drivers = drivers_for(state, [(p.vdd, p.temp) for p in pts], flavour)
+        rows = []
+        for name, models in cells.items():
+            cell = get_cell(name)
+            eq2 = characterise(state, name, flavour, form="eq2", family=fam)
+            for arc, m, e, label in zip(cell.arcs, models, eq2, arc_labels(name, flavour)):
+                bench = make_bench("comb_arc", cell, arc, flavour, state.kit, state.header,
+                                   state.runner.work, driver=drivers)
+                sim = state.runner.run(bench, pts)   # the unseen step's points (cached)
+                row = {"arc": label}
+                for key, model in (("shipped", m), ("eq2", e)):
+                    v = judge_unseen(f"{label} ({key})", pts, [model_values(model, p) for p in pts], sim)
+                    errs = np.array([i.error for i in v.items], float)
+                    w = reported_worst(v)
+                    row[key] = {"worst": w.error, "worst_item": w.name, "worst_ratio": w.ratio,
+                                "median": float(np.median(errs)) if errs.size else float("nan"),
+                                "outside": len(v.failures()), "values": len(v.items)}
+                rows.append(row)
+        figs[flavour] = {"per_arc": rows, "points": len(pts), "seed_unseen": config.SEED_UNSEEN,
+                         "eq2_points": EQ2_POINTS, "eq2_seed": EQ2_SEED, "box": eq2_box(fam),
+                         # ngspice points an arc-state: its own arc and pin-capacitance points;
+                         # the driver points are shared by every arc-state of the flavour
+                         "points_per_arc": {"arc": EQ2_POINTS, "pin_cap": EQ2_POINTS,
+                                            "driver": EQ2_POINTS,
+                                            "total": 3 * EQ2_POINTS}}
+    state.figures["eq2"] = figs
 
 
 def declared_driver(lib):
@@ -612,10 +680,20 @@ def step_correlate(state: RunState) -> None:
 
 # ---------------------------------------------------------------- the job
 #: unseen runs before liberty: a cell that misses it is left out of the written library
-STEPS = ("characterise", "unseen", "liberty", "reference", "chain", "ring", "yosys", "correlate")
+STEPS = ("characterise", "unseen", "eq2", "liberty", "reference", "chain", "ring", "yosys",
+         "correlate")
 #: the steps each step needs made first (a single-gate command runs them with it)
-NEEDS = {"characterise": (), "unseen": ("characterise",), "liberty": ("characterise",),
-         "correlate": ()}
+NEEDS = {"characterise": (), "unseen": ("characterise",), "eq2": ("characterise",),
+         "liberty": ("characterise",), "correlate": ()}
+#: steps a named sample leaves to the main job, each with its reason (the report says so
+#: under "Not run"; the run is still a full pass of that sample)
+SAMPLE_LEAVES_OUT = {
+    "ci": {"eq2": "left to the main job: eq. 2 costs 1,000 operating points an arc-state, "
+                  "1,000 pin-capacitance points and 1,000 driver points a flavour (about "
+                  "13,000 ngspice points on CI's sample, more than CI's time allows); CI tests "
+                  "the step without ngspice (tests/test_eq2_step.py) and the form's fault "
+                  "(tests/test_eq2_fault.py)"},
+}
 NEEDS.update({s: ("characterise", "liberty") for s in STEPS if s not in NEEDS})
 
 
@@ -650,6 +728,7 @@ class Plan:
 STEP_ACTIONS = {
     "characterise": lambda state, plan: step_characterise(state, dict(plan.sample)),
     "unseen": lambda state, plan: step_unseen(state),
+    "eq2": lambda state, plan: step_eq2(state),
     "liberty": lambda state, plan: step_liberty(state, plan),
     "reference": lambda state, plan: step_reference(state, plan),
     "chain": lambda state, plan: step_chain(state, plan.corner),
@@ -765,8 +844,12 @@ def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
                             "sample": sample if isinstance(sample, str) else dict(sample),
                             "jobs": state.runner.jobs}
     plan = make_plan(corner, sample)
-    needs_model = {"liberty", "unseen", "reference", "chain", "ring", "yosys"}
+    needs_model = {"liberty", "unseen", "eq2", "reference", "chain", "ring", "yosys"}
+    by_sample = SAMPLE_LEAVES_OUT.get(sample, {}) if isinstance(sample, str) else {}
     for name in STEPS:
+        if name in by_sample and name not in skip:
+            state.sample_left_out.append((name, by_sample[name]))
+            continue
         if name in skip:
             why = (f"left out: only the {gate} gate was asked for" if gate is not None
                    else "left out: not asked for in this run (--skip)")
@@ -777,7 +860,7 @@ def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
             state.not_run.append((name, "no model: characterisation did not run or failed"))
             state.verdicts.append(Verdict(name, False, [], "could not run: no model"))
             continue
-        if name in needs_model - {"liberty", "unseen"} and not state.libs:
+        if name in needs_model - {"liberty", "unseen", "eq2"} and not state.libs:
             state.verdicts.append(Verdict(name, False, [], "could not run: no Liberty written"))
             continue
         try:

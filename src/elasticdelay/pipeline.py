@@ -33,6 +33,7 @@ class RunState:
     figures: dict = field(default_factory=dict)    # report figures by step
     not_run: list = field(default_factory=list)    # (step, reason)
     left_out: list = field(default_factory=list)   # steps not asked for (--skip, one gate)
+    sample_left_out: list = field(default_factory=list)  # (step, why): the sample leaves it out
     gate: str | None = None                        # the one gate asked for, if only one
 
 

@@ -8,14 +8,27 @@ from pathlib import Path
 from .atomic import write_text_atomic
 
 #: sections every report has; a report lacking one is incomplete (tests check this)
-SECTIONS = ("## Run", "## Gates", "## Unseen points", "## Independent reference", "## Chain",
-            "## Ring", "## Mapped design", "## Not run")
+SECTIONS = ("## Run", "## Gates", "## Unseen points", "## Eq. 2", "## Independent reference",
+            "## Chain", "## Ring", "## Mapped design", "## Not run")
 
 
 def _fmt(x, nd=5) -> str:
     if isinstance(x, float):
         return f"{x:.{nd}g}"
     return str(x)
+
+
+def _arc_rows(per_arc: list, tag: str) -> list:
+    """Table rows of per-arc figures: the arc-state, its worst value (its name without
+    the arc-state's label and `tag`), error, limit, share of the bound, values outside."""
+    rows = []
+    for r in per_arc:
+        what = r["worst_item"] or "-"
+        head = f"{r['arc']}{tag}"
+        what = what[len(head):].strip() if what.startswith(head) else what
+        rows.append([r["arc"], what, _fmt(r["worst"]), _fmt(r["worst_limit"]),
+                     _fmt(r["worst_ratio"], 3), f"{r['outside']} of {r['values']}"])
+    return rows
 
 
 def _md_table(heads: list, rows: list) -> list:
@@ -78,15 +91,24 @@ def write_report(state) -> Path:
                   f"{_fmt(un.get('worst_limit', float('nan')))} allowed there, "
                   f"{_fmt(un.get('worst_ratio', float('nan')), 3)} of the bound (5% or 2 ps, "
                   f"whichever is larger).", ""]
-        rows = []
-        for r in un.get("per_arc", []):
-            what = r["worst_item"]
-            what = what[len(r["arc"]):].strip() if what.startswith(r["arc"]) else what
-            rows.append([r["arc"], what, _fmt(r["worst"]), _fmt(r["worst_limit"]),
-                         _fmt(r["worst_ratio"], 3), f"{r['outside']} of {r['values']}"])
+        rows = _arc_rows(un.get("per_arc", []), "")
         if rows:
             lines += _md_table(["arc-state", "worst value", "error", "allowed there",
                                 "of the bound", "outside"], rows)
+        ed = un.get("edge")
+        if ed:
+            lines += [f"{flavour}, the sample's edge intervals (the lowest and the highest supply "
+                      f"interval crossed with the lowest and the highest temperature interval, "
+                      f"each at its centre, crossed with the centre of every slew and load "
+                      f"interval of the simulated nodes; {ed['points']} points an arc-state): "
+                      f"worst {ed.get('worst_item', '?')}: relative error {_fmt(ed['worst'])} "
+                      f"against {_fmt(ed.get('worst_limit', float('nan')))} allowed there, "
+                      f"{_fmt(ed.get('worst_ratio', float('nan')), 3)} of the bound; "
+                      f"{ed['outside']} of {ed['values']} values outside it.", ""]
+            erows = _arc_rows(ed.get("per_arc", []), " (edge intervals)")
+            if erows:
+                lines += _md_table(["arc-state", "worst value at the edge intervals", "error",
+                                    "allowed there", "of the bound", "outside"], erows)
         if un.get("left_out"):
             lines += [f"Left out of the written {flavour} library (each stands on UNMET.md with "
                       "this error): " + "; ".join(f"{c}: {why}" for c, why in un["left_out"].items()), ""]
@@ -118,6 +140,29 @@ def write_report(state) -> Path:
                       "share of the bound (values outside it).", ""]
             lines += _md_table(["arc-state", "shipped spline", "the specification's quadratic",
                                 "local quadratic"], rows)
+    lines += ["## Eq. 2", ""]
+    e2 = state.figures.get("eq2")
+    why = dict(getattr(state, "sample_left_out", [])).get("eq2")
+    if not e2:
+        lines += [f"not run on this sample: {why}" if why else "not run", ""]
+    for flavour, f in (e2 or {}).items():
+        ppa = f["points_per_arc"]
+        lines += [f"{flavour}: the paper's eq. 2 exactly (D = P.theta + Q.theta^2, theta = [Vdd (V), "
+                  f"T (C), Sin (ns), CL (pF)], lmfit), fitted to {f['eq2_points']} operating points "
+                  f"an arc-state drawn with seed {f['eq2_seed']} uniformly over {f['box']}; "
+                  f"ngspice points an arc-state: {ppa['arc']} arc, {ppa['pin_cap']} pin-"
+                  f"capacitance, and {ppa['driver']} driver points shared by the flavour's arc-"
+                  f"states.  Judged at the same {f['points']} unseen points as the shipped form "
+                  f"(seed {f['seed_unseen']}); relative error over the four tables; a figure, "
+                  f"not a gate.", ""]
+        rows = []
+        for r in f["per_arc"]:
+            e, sh = r["eq2"], r["shipped"]
+            rows.append([r["arc"], _fmt(e["worst"], 4), _fmt(e["median"], 4),
+                         f"{e['outside']} of {e['values']}", _fmt(sh["worst"], 4),
+                         _fmt(sh["median"], 4), f"{sh['outside']} of {sh['values']}"])
+        lines += _md_table(["arc-state", "eq. 2 worst", "eq. 2 median", "eq. 2 outside the bound",
+                            "shipped worst", "shipped median", "shipped outside"], rows)
     rw = state.figures.get("reference_worst")
     lines += ["## Independent reference", ""]
     if rw:
@@ -228,9 +273,13 @@ def write_report(state) -> Path:
     elif left_out:
         lines += [f"Only the {state.gate} gate was asked for (with the steps it needs); "
                   f"left out: {', '.join(left_out)}.", ""]
+    for name, why in getattr(state, "sample_left_out", []):
+        lines.append(f"- {name}: not run on this sample: {why}")
     if state.not_run:
         for name, why in state.not_run:
             lines.append(f"- {name}: {why}")
+    elif getattr(state, "sample_left_out", []):
+        lines.append("- every other step ran")
     else:
         lines.append("- every step ran")
     errs = state.figures.get("errors")

@@ -45,6 +45,15 @@ def draw_unseen(n: int = config.N_UNSEEN, seed: int = config.SEED_UNSEEN,
     raise ValueError(f"only {len(out)} of {n} unseen points found in {max_draws} draws")
 
 
+def family_unseen(family) -> list[Point]:
+    """A flavour's family's unseen points (fixed seed): draw_unseen over its own box, off
+    its own sample levels, written index and simulated nodes."""
+    return draw_unseen(v_levels=family.fit_vdd, t_levels=family.fit_temp,
+                       slews=family.slew_index, loads=family.load_index,
+                       v_range=family.v_range, t_range=family.t_range,
+                       sim_slews=family.sim_slews, sim_loads=family.sim_loads)
+
+
 def edge_cells(v_levels, t_levels) -> list[tuple[str, tuple, tuple]]:
     """The four edge cells of a (V, T) sample: its lowest and its highest supply
     interval, each crossed with its lowest and its highest temperature interval:

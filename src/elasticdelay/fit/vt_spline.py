@@ -81,9 +81,15 @@ class SplineModel:
         return wv, wt
 
     def _resample(self) -> tuple[np.ndarray, np.ndarray]:
-        ws = weight_matrix(self.slews, self.index_1, "log", 0.0, _deg(self.slews))
-        wl = weight_matrix(self.loads, self.index_2, "log", 0.0, _deg(self.loads))
-        return ws, wl
+        # the weights depend on the nodes and the written index only: made once a model
+        key = (tuple(self.slews), tuple(self.index_1), tuple(self.loads), tuple(self.index_2))
+        got = self.__dict__.get("_resample_memo")
+        if got is None or got[0] != key:
+            ws = weight_matrix(self.slews, self.index_1, "log", 0.0, _deg(self.slews))
+            wl = weight_matrix(self.loads, self.index_2, "log", 0.0, _deg(self.loads))
+            got = (key, ws, wl)
+            self.__dict__["_resample_memo"] = got
+        return got[1], got[2]
 
     def node_table(self, name: str, vdd: float, temp: float) -> np.ndarray:
         """The values at the simulated nodes at (vdd, temp): (n_slews, n_loads)."""
