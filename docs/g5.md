@@ -39,7 +39,7 @@ Errors are given as a fraction of what the unseen-point bound allows at the valu
 | nominal supply | 5.0 V | the kit's device table and model headings (below) |
 | range | 2.5-5.0 V, -30..120 C | nominal to half of it; the 1.8 V family's temperatures |
 | FIT_VDD | 2.5, 2.65, 3.0, 3.4, 3.85, 4.4, 5.0 V | `vsweep`, `levels` |
-| FIT_TEMP | -30, -17.5, 7.5, 45, 82.5, 120 C | config.FIT_TEMP |
+| FIT_TEMP | -30, -5, 20, 45, 70, 95, 120 C (the paper's seven; -30, -17.5, 7.5, 45, 82.5, 120 C until 2026-12-19) | config.FIT_TEMP |
 | SPLINE_V0 | 0.6 V | `vth` (lowest device threshold), `levels` |
 | SIM_SLEWS | 9 log-spaced, 0.023-3.3 ns | `edges` |
 | SIM_LOADS | 7 log-spaced, 0.0016-0.069 pF | `edges` |
@@ -265,7 +265,7 @@ supply's own shape and 0.03726 / 0.03635 / 0.03551 ns with the 2.60 V shape at 2
 
 ## The default and ring corners
 
-Default corner 3.3 V, 55 C: between the levels 3.0 and 3.4 V and 45 and 82.5 C.
+Default corner 3.3 V, 55 C: between the levels 3.0 and 3.4 V and 45 and 70 C.
 Ring corners (3.2 V, 0 C) and (4.7 V, 100 C): in the middle of the supply intervals
 3.0-3.4 and 4.4-5.0 V, at temperatures inside the intervals of FIT_TEMP; one low and
 cold, one high and hot.  They were set after the sample, and nothing had been run at

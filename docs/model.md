@@ -13,21 +13,24 @@ at the value (max(5% of it, 2 ps)): a figure above 1 is a miss.
 
 | part | shipped | before |
 |---|---|---|
-| (V, T) sample | 7 supplies (0.90, 0.95, 1.05, 1.175, 1.40, 1.60, 1.80 V) x 6 temperatures (-30, -17.5, 7.5, 45, 82.5, 120 C): 42 corners | 15 x 9: 135 corners |
+| (V, T) sample | std, lvt: 7 supplies (0.90, 0.95, 1.05, 1.175, 1.40, 1.60, 1.80 V) x the paper's 7 temperatures (-30, -5, 20, 45, 70, 95, 120 C): 49 corners; hvt: the same supplies and 0.925, 0.975 and 1.0 V (its pull-up near threshold: "Seven temperatures, and the hvt supplies" below): 70 corners | 15 x 9: 135 corners |
 | simulated slew/load nodes per corner | 9 input slews (0.01-1.5 ns) x 7 loads (0.0005-0.1725 pF), log-spaced: 63 | 13 x 13: 169 |
 | form at a corner | at each node a cubic spline in (u, T), u = -1 / (Vdd - 0.5 V), through the sample; then a cubic spline in (ln slew, ln load) through the nodes to the written index (`fit/vt_spline.py`, `fit/axes.py`) | at each node a quadratic in (Vdd, T) on 3 x 3-level patches |
 | written table | 21 x 21, log-spaced over the same ranges, looked up bilinearly | 13 x 13 (the nodes) |
-| ngspice points per arc | **2,730** (42 x 63 arc points, 42 pin-capacitance points, 42 driver-waveform points shared by every arc at the same corner) | 22,815 arc points (plus 135 + 135) |
-| worst error / allowed on the held-out values | HV 0.478, HG 0.485, HC 0.393 | HV 0.448, HG 0.539 (13 x 13 look-up; no HC then) |
+| ngspice points per arc | **3,185** for std and lvt (49 x 63 arc points, 49 pin-capacitance points, 49 driver-waveform points shared by every arc at the same corner); **4,550** for hvt (70 corners) | 22,815 arc points (plus 135 + 135) |
+| worst error / allowed on the held-out values | measured for the six-temperature sample that shipped until 2026-12-19 (7 supplies x -30, -17.5, 7.5, 45, 82.5, 120 C, 2,730 points per arc): HV 0.478, HG 0.485, HC 0.393; for 7 supplies (0.90, 0.95, 1.05, 1.20, 1.40, 1.60, 1.80 V) x the paper's 7 temperatures with 9 x 9 nodes (4,067 points per arc; "Whole candidates", "The confirmation set"): 0.534 / 0.208 / 0.355; the shipped sample (1.175 V, 9 x 7 nodes) with the paper's temperatures is not run on these sets (the unseen gates judge them: reports/main_job.md) | HV 0.448, HG 0.539 (13 x 13 look-up; no HC then) |
 
-Points per arc: 2,730, 8.4 times fewer than before and under the issue's target of
-one fifth (4,563).  The specification's own form, one quadratic in (Vdd, T) per grid
-point fitted on a sparse (V, T) sample, stays built (`elasticdelay characterise --form
-quadratic`; the main job fits it on the shipped sample and reports its unseen-point
-worst beside the shipped form's, not as a gate).  On the held-out values HV it
-misses the bound by 14.6 to 15.3 times on every sample of the study, seven-supply
-samples included; the best seven-supply form is the shipped one (0.478 / 0.485 /
-0.393 on HV / HG / HC).  UNMET.md names the difference.
+Points per arc: 3,185 (hvt 4,550), 7.2 (5.0) times fewer than before and under the
+issue's target of one fifth (4,563).  Until 2026-12-19 the sample had six temperatures
+(-30, -17.5, 7.5, 45, 82.5, 120 C, closer together where it is cold), the cheapest
+candidate of the study below; it now has the paper's seven, as the specification asks
+("over the paper's temperatures"), at 17% more points.  The specification's own form,
+one quadratic in (Vdd, T) per grid point fitted on a sparse (V, T) sample, stays built
+(`elasticdelay characterise --form quadratic`; the main job fits it on the shipped
+sample and reports its unseen-point worst beside the shipped form's, not as a gate).
+On the held-out values HV it misses the bound by 14.6 to 15.3 times on every sample of
+the study, seven-supply samples included; the best seven-supply form is the spline
+that ships.  UNMET.md names the difference.
 
 ## Cost per arc: the sparse sample
 
