@@ -69,36 +69,40 @@ LV = DRIVER_LEVELS
 RISE_TS = [(l + l * l) * 1e-10 for l in LV]
 FALL_TS = [(2 * l + l ** 3) * 1e-9 for l in LV]
 
-# rise thresholds 25 / 80 % of the supply: 0.25 lies between the levels 0.2 and 0.3
-#   t(0.2) = 0.24, t(0.3) = 0.39 -> t_lo = 0.24 + 0.5 * 0.15 = 0.315 (x 1e-10 s)
-#   t(0.8) = 0.8 + 0.64 = 1.44 -> slew time 1.44 - 0.315 = 1.125 (x 1e-10 s)
-RISE_T_LO, RISE_ST = 0.315e-10, 1.125e-10
-# fall thresholds 12.5 / 70 % of the supply: as fractions of the swing 0.3 and 0.875
-#   t(0.3) = 0.6 + 0.027 = 0.627 ; 0.875 lies between 0.85 and 0.9:
-#   t(0.85) = 1.7 + 0.614125 = 2.314125, t(0.9) = 1.8 + 0.729 = 2.529
-#   -> t_hi = 2.4215625, slew time 2.4215625 - 0.627 = 1.7945625 (x 1e-9 s)
-FALL_T_LO, FALL_ST = 0.627e-9, 1.7945625e-9
+# rise thresholds 26 / 80 % of the supply: 0.26 lies between the levels 0.25 and 0.275
+#   t(0.25) = 0.3125, t(0.275) = 0.350625 -> t_lo = 0.3125 + 0.4 * 0.038125 = 0.32775
+#   t(0.8) = 0.8 + 0.64 = 1.44 -> slew time 1.44 - 0.32775 = 1.11225 (x 1e-10 s)
+RISE_T_LO, RISE_ST = 0.32775e-10, 1.11225e-10
+# fall thresholds 11 / 71 % of the supply: as fractions of the swing 0.29 and 0.89
+#   0.29 lies between 0.275 and 0.3: t(0.275) = 0.55 + 0.020796875 = 0.570796875,
+#   t(0.3) = 0.6 + 0.027 = 0.627 -> t_lo = 0.570796875 + 0.6 * 0.056203125 = 0.60451875
+#   0.89 lies between 0.875 and 0.9: t(0.875) = 1.75 + 0.669921875 = 2.419921875,
+#   t(0.9) = 1.8 + 0.729 = 2.529 -> t_hi = 2.419921875 + 0.6 * 0.109078125 = 2.48536875
+#   -> slew time 2.48536875 - 0.60451875 = 1.88085 (x 1e-9 s)
+FALL_T_LO, FALL_ST = 0.60451875e-9, 1.88085e-9
+#: the thresholds above, as KitHeader percentages (rise lower, upper; fall lower, upper)
+RISE_PCT, FALL_PCT = (26.0, 80.0), (11.0, 71.0)
 
 
 def test_rising_edge_crossings_between_sampled_levels():
-    tau, t_lo, st = driver_edge(RISE_TS, "rise", (0.25, 0.80))
+    tau, t_lo, st = driver_edge(RISE_TS, "rise", (0.26, 0.80))
     assert t_lo == pytest.approx(RISE_T_LO, rel=1e-12)
     assert st == pytest.approx(RISE_ST, rel=1e-12)
     k = {l: i for i, l in enumerate(LV)}
     assert tau[k[0.8]] == pytest.approx(1.0, rel=1e-12)
-    assert tau[k[0.5]] == pytest.approx((0.75 - 0.315) / 1.125, rel=1e-12)
-    assert tau[k[0.2]] == pytest.approx((0.24 - 0.315) / 1.125, rel=1e-12)
+    assert tau[k[0.5]] == pytest.approx((0.75 - 0.32775) / 1.11225, rel=1e-12)
+    assert tau[k[0.2]] == pytest.approx((0.24 - 0.32775) / 1.11225, rel=1e-12)
 
 
 def test_falling_edge_thresholds_are_turned_into_fractions_of_the_swing():
-    tau, t_lo, st = driver_edge(FALL_TS, "fall", (0.125, 0.70))
+    tau, t_lo, st = driver_edge(FALL_TS, "fall", (0.11, 0.71))
     assert t_lo == pytest.approx(FALL_T_LO, rel=1e-12)
     assert st == pytest.approx(FALL_ST, rel=1e-12)
     k = {l: i for i, l in enumerate(LV)}
-    assert tau[k[0.3]] == pytest.approx(0.0, abs=1e-12)
-    assert tau[k[0.5]] == pytest.approx((1.125 - 0.627) / 1.7945625, rel=1e-12)
+    assert tau[k[0.3]] == pytest.approx((0.627 - 0.60451875) / 1.88085, rel=1e-12)
+    assert tau[k[0.5]] == pytest.approx((1.125 - 0.60451875) / 1.88085, rel=1e-12)
     # read as a rising edge (no turning) the same times give other figures
-    _tau, t_lo_r, st_r = driver_edge(FALL_TS, "rise", (0.125, 0.70))
+    _tau, t_lo_r, st_r = driver_edge(FALL_TS, "rise", (0.11, 0.71))
     assert t_lo_r != pytest.approx(FALL_T_LO, rel=1e-3)
     assert st_r != pytest.approx(FALL_ST, rel=1e-3)
 
@@ -119,8 +123,8 @@ HEADER = KitHeader(
     source="tests/test_driver_shape.py (made up)",
     input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0,
     output_threshold_pct_rise=50.0, output_threshold_pct_fall=50.0,
-    slew_lower_threshold_pct_rise=25.0, slew_upper_threshold_pct_rise=80.0,
-    slew_lower_threshold_pct_fall=12.5, slew_upper_threshold_pct_fall=70.0,
+    slew_lower_threshold_pct_rise=26.0, slew_upper_threshold_pct_rise=80.0,
+    slew_lower_threshold_pct_fall=11.0, slew_upper_threshold_pct_fall=71.0,
     slew_derate_from_library=0.5, time_unit_s=1e-9, cap_unit_f=1e-12, voltage_unit_v=1.0,
     nom_voltage=1.8, nom_temperature=25.0)
 BENCH = Bench(kind="driver", cell=INV_X1, arc=INV_X1.arcs[0], flavour="std", header=HEADER,
@@ -152,8 +156,8 @@ def test_driver_reading_rise_first():
     assert out["rise"] == pytest.approx([(t - RISE_T_LO) / RISE_ST for t in RISE_TS], rel=1e-12)
     assert out["fall"] == pytest.approx([(t - FALL_T_LO) / FALL_ST for t in FALL_TS], rel=1e-12)
     # table transition: slew time / derate, in the library's time unit (ns)
-    assert out["rise_slew"] == pytest.approx(0.1125 / 0.5, rel=1e-12)
-    assert out["fall_slew"] == pytest.approx(1.7945625 / 0.5, rel=1e-12)
+    assert out["rise_slew"] == pytest.approx(0.111225 / 0.5, rel=1e-12)
+    assert out["fall_slew"] == pytest.approx(1.88085 / 0.5, rel=1e-12)
 
 
 def test_driver_reading_fall_first_reads_the_first_edge_as_the_fall():
@@ -162,11 +166,11 @@ def test_driver_reading_fall_first_reads_the_first_edge_as_the_fall():
     assert verdict == "ok"
     assert out["fall"] == pytest.approx([(t - FALL_T_LO) / FALL_ST for t in FALL_TS], rel=1e-12)
     assert out["rise"] == pytest.approx([(t - RISE_T_LO) / RISE_ST for t in RISE_TS], rel=1e-12)
-    assert out["fall_slew"] == pytest.approx(1.7945625 / 0.5, rel=1e-12)
+    assert out["fall_slew"] == pytest.approx(1.88085 / 0.5, rel=1e-12)
 
 
 def test_driver_reading_asks_for_a_finer_step_then_raises():
-    # the rising slew time 1.125e-10 s allows a step up to 1.125e-10 * STEP_PER_EDGE
+    # the rising slew time 1.11225e-10 s allows a step up to 1.11225e-10 * STEP_PER_EDGE
     tmax = 2 * RISE_ST * config.STEP_PER_EDGE
     verdict, knobs = judge_point(BENCH, _job("rise", "fall", tmax=tmax), _block(RISE_TS, FALL_TS, VDD, 0.0))
     assert verdict == "retry"

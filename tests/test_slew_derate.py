@@ -230,11 +230,15 @@ def test_the_comb_arc_reading_divides_the_measured_transition_by_the_derate(d):
 @pytest.mark.parametrize("d", DERATES)
 def test_the_driver_reading_divides_the_measured_slew_time_by_the_derate(d):
     """The driver bench's edges, crossing each level l at (l + l^2) x 1e-10 s (rise)
-    and (2 l + l^3) x 1e-9 s (fall): slew times 1.125e-10 s and 1.7945625e-9 s between
-    the 25/80 % and 12.5/70 % thresholds (worked out in tests/test_driver_shape.py);
-    their table transitions are those over d (ns)."""
-    from test_driver_shape import FALL_ST, FALL_TS, RISE_ST, RISE_TS
+    and (2 l + l^3) x 1e-9 s (fall): slew times 1.11225e-10 s and 1.88085e-9 s between
+    the 26/80 % and 11/71 % thresholds, each between two sampled levels (worked out in
+    tests/test_driver_shape.py); their table transitions are those over d (ns)."""
+    from test_driver_shape import FALL_PCT, FALL_ST, FALL_TS, RISE_PCT, RISE_ST, RISE_TS
     bench = _bench("driver", d)
+    bench = replace(bench, header=replace(
+        bench.header, slew_lower_threshold_pct_rise=RISE_PCT[0],
+        slew_upper_threshold_pct_rise=RISE_PCT[1], slew_lower_threshold_pct_fall=FALL_PCT[0],
+        slew_upper_threshold_pct_fall=FALL_PCT[1]))
     vals = {"tend": 1e-8, "npts": 100005, "v_settle_first": VDD, "v_settle_second": 0.0}
     vals.update({f"a_{k}": t for k, t in enumerate(RISE_TS)})
     vals.update({f"b_{k}": t for k, t in enumerate(FALL_TS)})
@@ -243,8 +247,8 @@ def test_the_driver_reading_divides_the_measured_slew_time_by_the_derate(d):
                                     out1="fall", out2="rise", count_limit=500000))
     verdict, out = judge_point(bench, job, {"values": vals, "errors": [], "complete": True})
     assert verdict == "ok"
-    assert (RISE_ST, FALL_ST) == (1.125e-10, 1.7945625e-9)
-    want = {0.5: (0.225, 3.589125), 2.0: (0.05625, 0.89728125)}[d]
+    assert (RISE_ST, FALL_ST) == (1.11225e-10, 1.88085e-9)
+    want = {0.5: (0.22245, 3.7617), 2.0: (0.0556125, 0.940425)}[d]
     assert out["rise_slew"] == pytest.approx(want[0], rel=1e-12)
     assert out["fall_slew"] == pytest.approx(want[1], rel=1e-12)
 

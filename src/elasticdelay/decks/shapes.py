@@ -6,9 +6,16 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 
-#: the levels (fractions of the swing) at which the driver waveform is sampled
-DRIVER_LEVELS = (0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9,
-                 0.95, 0.98, 0.99)
+#: the levels (fractions of the swing) at which the driver waveform is sampled: every
+#: 0.025 from 0.1 to 0.9, and 0.01, 0.02, 0.05, 0.075, 0.925, 0.95, 0.98, 0.99 in the
+#: tails (41).  A bench applies the edge as straight segments between them, so a gate
+#: whose switching point moves along the edge with the supply sees the slope change
+#: at each level: with 17 levels (0.1 apart between 0.2 and 0.8; until 2026-12-19) the
+#: lvt NAND2 X1 B->Y fall_transition at slew 1.5 ns into 0.5 fF rose and fell by up to
+#: 6% between 1.0 and 1.8 V, where a linear ramp's and this 41-level edge's change
+#: monotonically (docs/model.md, "Input waveform": the levels)
+DRIVER_LEVELS = (0.01, 0.02, 0.05, 0.075) + tuple(round(0.1 + 0.025 * k, 3) for k in range(33)) + (
+    0.925, 0.95, 0.98, 0.99)
 
 
 @dataclass(frozen=True)

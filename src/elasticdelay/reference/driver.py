@@ -36,9 +36,12 @@ from .spice import need, run_deck
 from .thresholds import Thresholds
 from .waves import ReferenceFailure, crossings, value_at
 
-#: the levels (fractions of the swing) at which the reference samples its driver edge
-LEVELS = (0.01, 0.02, 0.03, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55,
-          0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.97, 0.98, 0.99)
+#: the levels (fractions of the swing) at which the reference samples its driver edge:
+#: every 0.025 between 0.075 and 0.925 and seven more in the tails (43); its input is
+#: straight segments between them, so they must be close enough that the slope of the
+#: edge changes little from one to the next
+LEVELS = (0.01, 0.02, 0.03, 0.05) + tuple(round(0.075 + 0.025 * k, 3) for k in range(35)) + (
+    0.95, 0.97, 0.98, 0.99)
 #: the linear ramp's input transition (ns) at the chain's first stage
 RAMP_SLEW_NS = 0.03
 #: the chain's cell (in the flavour of the library whose edge is measured), and the

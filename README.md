@@ -27,8 +27,8 @@ with no condition is `non_unate`) -- in three threshold flavours (std:
 nfet_01v8/pfet_01v8; lvt: nfet_01v8_lvt/pfet_01v8_lvt, the pfets at L = 0.35 um, the
 shortest the kit's lvt pfet models bin; hvt: nfet_01v8/pfet_01v8_hvt), each taken
 through every step with every arc and every sensitising state of the side inputs, on a
-sparse sample of 2,730 ngspice points per arc-state, into one library per flavour and
-corner; and the inverter on the g5v0d10v5 devices (INV_X1_5V0, the g5v0d10v5 flavour)
+sparse sample of 3,185 ngspice points per arc-state (hvt, with three more low supplies:
+4,550), into one library per flavour and corner; and the inverter on the g5v0d10v5 devices (INV_X1_5V0, the g5v0d10v5 flavour)
 at its own supply, 2.5-5.0 V, with its own sample, ranges and corner chosen from
 measurement (`family_5v0.py`, docs/g5.md), into a library of its own.  Everything else
 the specification asks for (later releases) is on [UNMET.md](UNMET.md), which CI prints
@@ -52,9 +52,12 @@ on every run.
    A1, A2 and three states of B1; MUX2: A0 and A1 two states each, S two states of
    opposite sense) over its family's sparse sample (`config.Family`; the 5 V family's numbers are
    `family_5v0.py`, chosen from measurement: docs/g5.md).  The 1.8 V family: 7 supplies
-   0.90-1.80 V x 6 temperatures -30..120 C, and at each of those 42 corners 9 input
-   slews x 7 loads (points per arc: 2,730, counting the pin-capacitance and
-   driver-waveform points; it was 22,815), with the deck template
+   0.90-1.80 V x the paper's 7 temperatures (its Table I: -30, -5, 20, 45, 70, 95,
+   120 C), and at each of those 49 corners 9 input slews x 7 loads (points per arc:
+   3,185, counting the pin-capacitance and driver-waveform points; it was 22,815); the
+   hvt flavour adds 0.925, 0.975 and 1.0 V, where its pull-up is near threshold
+   (`config.FLAVOUR_EXTRA_VDD`; 70 corners, 4,550 points per arc; docs/model.md,
+   "Seven temperatures, and the hvt supplies"), with the deck template
    `decks/comb_arc.spice` (both edges in one transient) and `decks/pin_cap.spice`.
    ngspice sessions load `combined/sky130.lib.spice` once and loop 160 points each
    (alter, tran, meas, destroy all); every transient stops after a count of time points
@@ -85,7 +88,13 @@ on every run.
    `docs/model.md` gives the study that chose the form, the sample and the grid, with
    its runs.
 4. **Unseen points** (24, fixed seed, off the sample and the grid) on every arc-state
-   of every cell, against direct ngspice runs.  A miss names cell, arc, state, table
+   of every cell, against direct ngspice runs; and a second gate a flavour on the box's
+   edge intervals (`unseen.edge_points`: the lowest and highest supply interval crossed
+   with both temperature ends, at the centre of every slew and load interval, 192
+   points an arc-state), where a random draw seldom lands.  The paper's eq. 2 is then
+   fitted on every arc-state (its own 1,000 random operating points) and its worst and
+   median error at the same 24 points reported beside the shipped form's: a figure,
+   not a gate (step `eq2`; CI's sample leaves it to the main job and says so).  A miss names cell, arc, state, table
    and point; a cell with any miss is left out of the written library (the report
    names it and UNMET.md must name it; tests/test_pipeline.py checks) and the gate
    fails.
@@ -114,8 +123,8 @@ on every run.
    an ngspice transient of the transistor-level ring, at corners outside the fit
    sample: std at five (three of them were looked at while the input waveform and pin
    capacitance were chosen, two were not: `config.RING_CORNERS`), lvt and hvt at 1.20 V
-   55 C (looked at, for std) and 1.30 V 95 C (never run before it was set;
-   `config.FLAVOUR_RING_CORNERS`), the g5v0d10v5 inverter at 3.2 V 0 C and 4.7 V
+   55 C (looked at, for std) and 1.30 V 100 C (95 C until the sample took it as a level;
+   nothing had been run at 100 C when it was set; `config.FLAVOUR_RING_CORNERS`), the g5v0d10v5 inverter at 3.2 V 0 C and 4.7 V
    100 C (neither run before they were set); Yosys maps a 4-bit ripple-carry
    adder (`synthesis/rca4.v`) and a 4-bit 4:1 multiplexer (`synthesis/mux4.v`) onto
    each 1.8 V flavour's library (std, lvt, hvt) with ABC, OpenSTA times each mapping,
@@ -199,7 +208,7 @@ system 270 s).  The specification allows CI 60 minutes on a 2-core machine; ther
 | cell netlists (one per cell) and what the decks know of each: flavours (`flavours.py`), arcs and states (`arcs.py`), the cell (`cell.py`), the project's cells (`catalog.py`) | `src/elasticdelay/cells/` |
 | deck templates (one per arc; pin capacitance; chain; ring) and a point's deck values: template text (`template.py`), the driver shape (`shapes.py`), point and bench (`bench.py`), window, step and count limit (`values.py`) | `src/elasticdelay/decks/` |
 | ngspice session runner (`session.py`), its cache (`cache.py`), reading ngspice's output (`reading.py`), progress, netlist writing, bench making, driver measurement | `src/elasticdelay/runner/` |
-| fitting: the shipped spline form (`vt_spline.py`, `axes.py`), the specification's per-grid-point V/T quadratic (`vt_quadratic.py`), the model file (`model_file.py`) | `src/elasticdelay/fit/` |
+| fitting: the shipped spline form (`vt_spline.py`, `axes.py`), the specification's per-grid-point V/T quadratic (`vt_quadratic.py`), the same quadratic read locally (`vt_local_quadratic.py`), the paper's eq. 2 (`eq2.py`), the model file (`model_file.py`, which dispatches to each form by name) | `src/elasticdelay/fit/` |
 | Liberty (kit header in, library out, parse-back check) | `src/elasticdelay/liberty/` |
 | STA: OpenSTA's read check, SDC, report parsing, arrivals (Tcl) | `src/elasticdelay/sta/` |
 | synthesis: Yosys mapping (script, ABC's sizing with a buffer made of the library's own INV_X1 look-ups for ABC alone, small designs: `rca4.v`, `mux4.v`) | `src/elasticdelay/synthesis/` |
@@ -218,4 +227,4 @@ system 270 s).  The specification allows CI 60 minutes on a 2-core machine; ther
 
 All the packages the specification names are served by PyPI and used under their own
 names: numpy, scipy, pandas, lmfit, liberty-parser, spicelib, matplotlib, pytest.
-lmfit is a dependency for the paper's eq. 2 fit, which is not built yet (UNMET.md).
+lmfit fits the paper's eq. 2 (`fit/eq2.py`; it misses the bound: UNMET.md).

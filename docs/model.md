@@ -385,7 +385,7 @@ by -8.7% (1.20 V, 55 C) and -13.9% (0.96 V, 0 C).
 
 So every characterisation bench takes its input waveform from the `driver` deck
 (`decks/driver.spice`): an INV X1 driven by an INV X1 and loaded by an INV X1; its
-edges are sampled at 17 levels and normalized to their own 20-80% time
+edges are sampled at 41 levels (below) and normalized to their own 20-80% time
 (`decks.DriverShape`), and the shape is measured at the bench point's own supply and
 temperature.  A table entry at (V, T, slew, load) is thus the response to a real INV X1
 edge at (V, T), stretched in time to that slew.
@@ -400,6 +400,39 @@ directly at the corner, no (V, T) model, pin capacitance from the pin_cap deck, 
 `calc.paths.ring_period`; ngspice ring from `reference.benches.run_ring`.)
 
 The kit correlation keeps the kit's linear ramp, since the kit's header names it.
+
+**The levels.**  A bench applies the measured edge as straight segments between the
+levels it was sampled at.  Until 2026-12-19 there were 17 (0.01, 0.02, 0.05, 0.1, 0.15,
+0.2, 0.3, 0.4, ..., 0.8, 0.85, 0.9, 0.95, 0.98, 0.99: 0.1 apart in the middle).  A gate
+driven by a slow edge switches while the edge crosses a narrow band around its
+switching point, so its output follows the slope of the segment that band falls in; as
+the supply moves the switching point along the edge, the slope it sees jumps at each
+level, and the table rises and falls along the supply with the levels, not with the
+circuit.  The held-out set HV found it (studies/local_quadratic.py, the shipped form on
+lvt NAND2 X1 B->Y [A=1]: 1.96 of the bound, 132 of 13,920 values outside, every one a
+fall_transition at a slow input into the smallest loads, between 1.10 and 1.325 V; the
+24 unseen points and the edge points never landed there).  Now the edge is sampled
+every 0.025 from 0.1 to 0.9 and at 0.01, 0.02, 0.05, 0.075, 0.925, 0.95, 0.98 and 0.99
+(41 levels, `decks.DRIVER_LEVELS`); the independent reference samples its own edge at
+43 (`reference.driver.LEVELS`, every 0.025 from 0.075 to 0.925).
+
+Run: `ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=3 python studies/driver_levels.py
+<json>`, 2026-12-19 05:50 UTC, from the working tree of commit 7660a37 with the 41
+levels (committed with this text); 132 points.  lvt NAND2 X1 B->Y [A=1], slew 1.5 ns,
+0.5 fF, 32.5 C, every 0.025 V from 1.0 to 1.8 V; the 17-level input is the same
+measured edge with the other levels left out:
+
+| input | fall_transition at 1.125 / 1.275 / 1.475 / 1.70 V (ps) | turns along the supply | largest distance from a cubic in the supply |
+|---|---|---|---|
+| 41 levels (shipped) | 123.7 / 118.7 / 118.9 / 122.6 | 1 | 1.28% |
+| 17 levels (until 2026-12-19) | 134.8 / 117.5 / 128.4 / 120.9 | 5 | 5.71% |
+| linear ramp | 124.3 / 128.8 / 133.9 / 141.4 | 0 | 0.49% |
+
+The 41-level table has one turn (its minimum near 1.36 V, a smooth bottom); the
+17-level one swings by up to 6% between levels.  cell_fall at the same points differs by
+up to 13.1 ps between the two (405.5 against 392.4 ps at 1.075 V): the levels also set
+when the edge reaches the gate's switching point.  Every point of the product changed with the
+levels, so the main job's figures below are from runs with the 41 levels.
 
 These choices were made looking at the ring at 1.20 V 55 C and 0.96 V 0 C (and the
 main job's ring at 1.65 V 105 C and the chain at 1.20 V 55 C were seen in the same
