@@ -1,5 +1,8 @@
 """The shipped model form: interpolating cubic splines in (u, T) through the (V, T)
-sample and in (ln slew, ln load) through the simulated nodes, and its model file.
+sample (through the logarithm of a table whose sampled values are all positive, else
+through the values) and in (ln slew, ln load) through the simulated nodes, and its
+model file; and the earlier form (FORM_PLAIN: through the values in every table), which
+is still read.
 
 The reference values come from scipy's CubicSpline (not-a-knot, piecewise
 polynomials), another code path than the model's weights (make_interp_spline), on
@@ -15,7 +18,7 @@ from scipy.interpolate import CubicSpline
 
 from elasticdelay.fit.axes import AxisError, transform, weights
 from elasticdelay.fit.model_file import ModelError, load_model, save_model
-from elasticdelay.fit.vt_spline import SplineModel, build_model
+from elasticdelay.fit.vt_spline import FORM, FORM_PLAIN, SplineModel, build_model
 from elasticdelay.liberty.tables import TABLES
 
 V0 = 0.5
@@ -63,6 +66,41 @@ def model(**kw):
     y, c = samples()
     return build_model("INV_X1", "std", "A", "Y", "negative_unate", V, T, S, L, y, c,
                        index_1=I1, index_2=I2, v0=V0, **kw)
+
+
+def plain_model():
+    """The earlier form on the same sample: the (u, T) spline through the values."""
+    from dataclasses import replace
+    return replace(model(), log_positive=False)
+
+
+#: the table of log_samples() that holds a value below zero (a delay can be negative)
+SIGNED = "cell_fall"
+#: what is taken off SIGNED's surface: one node value falls below zero
+SHIFT = 0.8
+
+
+def log_truth(v, t, s, l, k):
+    """Node value of table k on log_samples(): the exponential of a surface in the (u, T)
+    tensor space; SIGNED's is a surface in that space itself, shifted below zero."""
+    if TABLES[k] == SIGNED:
+        return truth(v, t, s, l, k) - SHIFT
+    return float(np.exp(truth(v, t, s, l, k)))
+
+
+def log_model():
+    y = {n: np.array([[[[log_truth(v, t, s, l, k) for l in L] for s in S] for t in T] for v in V])
+         for k, n in enumerate(TABLES)}
+    _y, c = samples()
+    return build_model("INV_X1", "std", "A", "Y", "negative_unate", V, T, S, L, y, c,
+                       index_1=I1, index_2=I2, v0=V0)
+
+
+def written(node_values):
+    """The written index's table from node values at (S, L): not-a-knot cubic splines in
+    ln slew, then in ln load (scipy's CubicSpline, not the model's weights)."""
+    along_s = CubicSpline(np.log(S), node_values, axis=0)(np.log(I1))
+    return CubicSpline(np.log(L), along_s, axis=1)(np.log(I2))
 
 
 def mid(levels, i, f=0.37):
@@ -113,8 +151,8 @@ def test_model_reproduces_every_sample_value():
 
 
 @pytest.mark.parametrize("iv", range(len(V) - 1))
-def test_off_sample_in_every_supply_interval(iv):
-    m = model()
+def test_plain_form_off_sample_in_every_supply_interval(iv):
+    m = plain_model()
     t = mid(T, 2)
     v = mid(V, iv, 0.61)
     for k, n in enumerate(TABLES):
@@ -124,8 +162,8 @@ def test_off_sample_in_every_supply_interval(iv):
 
 
 @pytest.mark.parametrize("it", range(len(T) - 1))
-def test_off_sample_in_every_temperature_interval(it):
-    m = model()
+def test_plain_form_off_sample_in_every_temperature_interval(it):
+    m = plain_model()
     v = mid(V, len(V) - 2)                           # the last supply interval
     t = mid(T, it, 0.29)
     for k, n in enumerate(TABLES):
@@ -134,6 +172,58 @@ def test_off_sample_in_every_temperature_interval(it):
         assert tab == pytest.approx(want, rel=1e-9)
     cap = m.pin_cap("fall_capacitance", v, t)
     assert cap == pytest.approx(0.0015 * GV[1](u(v)) * GT[0](t), rel=1e-9)
+
+
+@pytest.mark.parametrize("iv", range(len(V) - 1))
+def test_off_sample_in_every_supply_interval_through_the_logarithm(iv):
+    """The shipped form: every all-positive table is the exponential of the (u, T) spline
+    through the logarithm of its values, SIGNED (one value below zero) the spline
+    through the values; each then the (ln slew, ln load) spline through the nodes."""
+    m = log_model()
+    t = mid(T, 2)
+    v = mid(V, iv, 0.61)
+    for k, n in enumerate(TABLES):
+        assert m.through_log(n) == (n != SIGNED)
+        nodes = np.array([[log_truth(v, t, s, l, k) for l in L] for s in S])
+        assert m.node_table(n, v, t) == pytest.approx(nodes, rel=1e-9)
+        assert m.table(n, v, t) == pytest.approx(written(nodes), rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("it", range(len(T) - 1))
+def test_off_sample_in_every_temperature_interval_through_the_logarithm(it):
+    m = log_model()
+    v = mid(V, len(V) - 2)                           # the last supply interval
+    t = mid(T, it, 0.29)
+    for k, n in enumerate(TABLES):
+        nodes = np.array([[log_truth(v, t, s, l, k) for l in L] for s in S])
+        assert m.table(n, v, t) == pytest.approx(written(nodes), rel=1e-9, abs=1e-12)
+
+
+def test_the_logarithm_and_the_values_differ_between_levels():
+    """The test surfaces tell the two forms apart: between levels the spline through
+    the logarithm and the spline through the values differ by far more than the
+    tolerance, on every table, and agree on the sample."""
+    m = model()
+    p = plain_model()
+    assert all(m.through_log(n) and not p.through_log(n) for n in TABLES)
+    v, t = mid(V, 0, 0.61), mid(T, 0, 0.29)
+    for n in TABLES:
+        a, b = m.node_table(n, v, t), p.node_table(n, v, t)
+        assert np.max(np.abs(a / b - 1)) > 1e-4, n
+        assert m.node_table(n, V[2], T[3]) == pytest.approx(p.node_table(n, V[2], T[3]), rel=1e-11)
+
+
+def test_a_table_with_a_value_at_zero_takes_the_values():
+    """A value at exactly zero (no logarithm) sends the table through its values."""
+    y, c = samples()
+    y["cell_rise"][0, 0, 0, 0] = 0.0
+    m = build_model("INV_X1", "std", "A", "Y", "negative_unate", V, T, S, L, y, c,
+                    index_1=I1, index_2=I2, v0=V0)
+    assert not m.through_log("cell_rise") and m.through_log("cell_fall")
+    v, t = mid(V, 0, 0.61), mid(T, 0, 0.29)
+    w = np.einsum("v,t,vtsl->sl", weights(V, v, "inv_overdrive", V0), weights(T, t, "linear"),
+                  y["cell_rise"])
+    assert m.node_table("cell_rise", v, t) == pytest.approx(w, rel=1e-12, abs=1e-15)
 
 
 def test_the_written_index_is_the_spline_through_the_nodes_in_both_axes():
@@ -175,6 +265,25 @@ def test_non_finite_or_misshapen_samples_are_refused():
 
 
 # ------------------------------------------------------------------ the file
+def test_a_file_of_the_earlier_form_is_read_as_that_form(tmp_path):
+    """A model file written before the logarithm (FORM_PLAIN) reads back with the spline
+    through the values, and writes back byte for byte; the shipped form writes FORM."""
+    p = tmp_path / "plain.model.json.gz"
+    save_model(plain_model(), p)
+    assert _doc(p)["model"]["form"] == FORM_PLAIN
+    back = load_model(p, SplineModel)
+    assert back.log_positive is False
+    q = tmp_path / "again.model.json.gz"
+    save_model(back, q)
+    assert p.read_bytes() == q.read_bytes()
+    for n in TABLES:
+        assert np.array_equal(back.table(n, 1.234, 56.7), plain_model().table(n, 1.234, 56.7))
+    r = tmp_path / "log.model.json.gz"
+    save_model(model(), r)
+    assert _doc(r)["model"]["form"] == FORM
+    assert load_model(r).log_positive is True
+
+
 def test_file_round_trip_is_exact_and_byte_identical(tmp_path):
     m = model()
     p1, p2 = tmp_path / "a.model.json.gz", tmp_path / "b.model.json.gz"
@@ -259,6 +368,7 @@ def test_the_forms_do_not_import_the_model_file_back():
         names += [a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names]
         assert not [x for x in names if "model_file" in x], (mod.__name__, names)
     assert model_file.FORMS == {vt_spline.FORM: vt_spline.SplineModel,
+                                vt_spline.FORM_PLAIN: vt_spline.SplineModel,
                                 vt_quadratic.FORM: vt_quadratic.VTModel, eq2.FORM: eq2.Eq2Model,
                                 vt_local_quadratic.FORM: vt_local_quadratic.LocalQuadModel}
     for mod in ("elasticdelay.fit.vt_spline", "elasticdelay.fit.vt_quadratic", "elasticdelay.fit.eq2",

@@ -355,18 +355,32 @@ G5_CI_ABS_PF = 1e-6
 #: low end instead (1.60 or 1.05 V dropped) missed by 2.0-3.4 times at 1.1-1.7 V.
 FLAVOUR_EXTRA_VDD = {"hvt": (0.925, 0.975, 1.0)}
 
+#: temperature levels a flavour's sample adds to its family's FIT_TEMP.  hvt: -17.5 C,
+#: between the paper's -30 and -5 C.  With the ten supplies above and the paper's seven
+#: temperatures, the (u, T) spline still missed the bound between -30 and -5 C at the
+#: lowest supplies (hvt NAND2 B [A=1] 1.79 of it at 0.9125 V, -23.75 C; 1.40 through the
+#: values' logarithm); with -17.5 C added and the spline through the logarithm (the
+#: shipped form) the worst of INV X1, NAND2 B and NOR2 B were 0.570, 0.697 and 0.559
+#: (studies/low_supply_sample.py; docs/model.md, "Seven temperatures, and the hvt
+#: supplies").
+FLAVOUR_EXTRA_TEMP = {"hvt": (-17.5,)}
+
 
 def _flavour_family(flavour: str) -> Family:
     fam = FAMILIES[FLAVOUR_FAMILY[flavour]]
     extra = FLAVOUR_EXTRA_VDD.get(flavour)
     if extra:
         fam = replace(fam, fit_vdd=tuple(sorted(set(fam.fit_vdd) | set(extra))))
+    extra_t = FLAVOUR_EXTRA_TEMP.get(flavour)
+    if extra_t:
+        fam = replace(fam, fit_temp=tuple(sorted(set(fam.fit_temp) | set(extra_t))))
     return fam
 
 
 def family_of(flavour: str) -> Family:
     """The supply family of a flavour, with the flavour's own sample (its family's
-    levels, and FLAVOUR_EXTRA_VDD's where it has any); KeyError naming the flavour."""
+    levels, and FLAVOUR_EXTRA_VDD's and FLAVOUR_EXTRA_TEMP's where it has any); KeyError
+    naming the flavour."""
     try:
         return _FLAVOUR_FAMILIES[flavour]
     except KeyError:

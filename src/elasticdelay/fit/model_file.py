@@ -20,7 +20,8 @@ from .errors import ModelError
 
 #: the model forms a file may hold, by the name written in it: the model-file room
 #: dispatches to each form's module; no form imports this module back
-FORMS = {vt_spline.FORM: vt_spline.SplineModel, vt_quadratic.FORM: vt_quadratic.VTModel,
+FORMS = {vt_spline.FORM: vt_spline.SplineModel, vt_spline.FORM_PLAIN: vt_spline.SplineModel,
+         vt_quadratic.FORM: vt_quadratic.VTModel,
          eq2.FORM: eq2.Eq2Model, vt_local_quadratic.FORM: vt_local_quadratic.LocalQuadModel}
 
 

@@ -8,16 +8,22 @@ made in two steps:
 1. at each simulated (slew, load) node, a cubic spline in (u, T) through the (V, T)
    sample, u = -1 / (Vdd - V0) (elasticdelay.fit.axes: delay grows like
    1 / (Vdd - Vth)^alpha near the threshold, close to linear in u), evaluated at the
-   corner;
+   corner.  The spline runs through the logarithm of the sampled values where every
+   sampled value of the table is positive (each transition; a delay table with no
+   value at or below zero), and through the values themselves otherwise: near the
+   threshold a value changes by a factor along the supply and the temperature, and a
+   cubic through the values strays between the levels where the logarithm's does not
+   (docs/model.md, "Seven temperatures, and the hvt supplies");
 2. a cubic spline in (ln slew, ln load) through those node values, evaluated at the
    written table's index (config.SLEW_INDEX x config.LOAD_INDEX where the simulated
    nodes span it, else the nodes: characterise.written_index; an index reaching past
    the nodes is refused), which OpenSTA and the calculator then look up bilinearly.
 
 The splines interpolate: the model reproduces every sampled value, and a value off the
-sample is a linear combination of the sampled ones (fit.axes gives the weights).  The
-model file therefore holds the measured values themselves, and a digest of its content
-that is checked on reading.  A corner outside the sampled (V, T) range is refused.
+sample is a linear combination of the sampled ones or of their logarithms (fit.axes
+gives the weights).  The model file therefore holds the measured values themselves, and
+a digest of its content that is checked on reading.  A file of the earlier form
+(FORM_PLAIN: the values themselves in every table) is still read as such.  A corner outside the sampled (V, T) range is refused.
 
 docs/model.md gives the study that chose the form, the sample and the nodes, and the
 specification's form (one quadratic in (Vdd, T) per grid point, fit/vt_quadratic.py),
@@ -38,10 +44,16 @@ from ..liberty.tables import TABLES
 from .axes import AxisError, weight_matrix, weights
 from .errors import ModelError
 
-FORM = "spline-uT-lnSlnL-1"
+FORM = "spline-uT-lnSlnL-2"
 FORM_TEXT = ("at each simulated (slew, load) node a cubic spline in (u, T), u = -1/(Vdd - V0), "
-             "through the (V, T) sample; then a cubic spline in (ln slew, ln load) through the "
-             "nodes, evaluated at the written index")
+             "through the (V, T) sample of the values' logarithm where every sampled value of "
+             "the table is positive, else of the values; then a cubic spline in (ln slew, "
+             "ln load) through the nodes, evaluated at the written index")
+#: the form until 2026-12-19: the (u, T) spline through the values in every table
+FORM_PLAIN = "spline-uT-lnSlnL-1"
+FORM_PLAIN_TEXT = ("at each simulated (slew, load) node a cubic spline in (u, T), u = -1/(Vdd - V0), "
+                   "through the (V, T) sample; then a cubic spline in (ln slew, ln load) through the "
+                   "nodes, evaluated at the written index")
 CAPS = ("rise_capacitance", "fall_capacitance")
 
 
@@ -64,11 +76,19 @@ class SplineModel:
     caps: dict                     # rise/fall_capacitance -> array (nV, nT)
     v0: float = config.SPLINE_V0
     meta: dict = field(default_factory=dict)
+    #: the (u, T) spline through the logarithm of a table whose sampled values are all
+    #: positive (FORM); False: through the values in every table (FORM_PLAIN)
+    log_positive: bool = True
 
     def __post_init__(self):
         self.values = {k: np.asarray(v, float) for k, v in self.values.items()}
         self.caps = {k: np.asarray(v, float) for k, v in self.caps.items()}
         self.validate()
+
+    def through_log(self, name: str) -> bool:
+        """Whether the (u, T) spline of table `name` runs through the logarithm of its
+        sampled values (every one of them positive, in this form)."""
+        return self.log_positive and bool(np.all(self.values[name] > 0))
 
     # ------------------------------------------------------------ evaluation
     def _vt_weights(self, vdd: float, temp: float):
@@ -94,6 +114,8 @@ class SplineModel:
     def node_table(self, name: str, vdd: float, temp: float) -> np.ndarray:
         """The values at the simulated nodes at (vdd, temp): (n_slews, n_loads)."""
         wv, wt = self._vt_weights(vdd, temp)
+        if self.through_log(name):
+            return np.exp(np.einsum("v,t,vtsl->sl", wv, wt, np.log(self.values[name])))
         return np.einsum("v,t,vtsl->sl", wv, wt, self.values[name])
 
     def table(self, name: str, vdd: float, temp: float) -> np.ndarray:
@@ -142,7 +164,8 @@ class SplineModel:
     # ------------------------------------------------------------ file
     def body(self) -> dict:
         return {
-            "form": FORM, "form_text": FORM_TEXT,
+            "form": FORM if self.log_positive else FORM_PLAIN,
+            "form_text": FORM_TEXT if self.log_positive else FORM_PLAIN_TEXT,
             "cell": self.cell, "flavour": self.flavour, "related_pin": self.related_pin,
             "pin": self.pin, "sense": self.sense, "v0": float(self.v0),
             "v_levels": [float(x) for x in self.v_levels],
@@ -157,12 +180,13 @@ class SplineModel:
 
     @classmethod
     def from_body(cls, d: dict) -> "SplineModel":
-        if d.get("form") != FORM:
-            raise ModelError(f"model form {d.get('form')!r}, expected {FORM!r}")
+        if d.get("form") not in (FORM, FORM_PLAIN):
+            raise ModelError(f"model form {d.get('form')!r}, expected {FORM!r} or {FORM_PLAIN!r}")
         return cls(cell=d["cell"], flavour=d["flavour"], related_pin=d["related_pin"],
                    pin=d["pin"], sense=d["sense"], v_levels=d["v_levels"], t_levels=d["t_levels"],
                    slews=d["slews"], loads=d["loads"], index_1=d["index_1"], index_2=d["index_2"],
-                   values=d["values"], caps=d["caps"], v0=d["v0"], meta=d.get("meta", {}))
+                   values=d["values"], caps=d["caps"], v0=d["v0"], meta=d.get("meta", {}),
+                   log_positive=d["form"] == FORM)
 
 
 
