@@ -21,7 +21,9 @@ to the written 21 x 21 index, then the bilinear look-up), at:
   HG  sparse_model's 25 x 25 (slew, load) grid at its three corners;
   HC  sparse_model's six confirmation (slew, load) points at every HV corner.
 
-Forms (FORMS): the shipped cubic spline in (u, T); the local quadratic (1, V, T, V^2,
+Forms (FORMS): the shipped cubic spline in (u, T) (through the logarithm of each
+transition table, through the values of each delay table), the same spline through the
+values of every table, and through the logarithm of every all-positive table; the local quadratic (1, V, T, V^2,
 VT, T^2, least squares) over windows of 3 x 3, 4 x 4 and 3 x 4 (supply x temperature)
 levels around the corner, each unweighted and weighted by 1 / (d^2 + 0.25), d the
 distance from the corner in units of the local level spacing.  Prints each form's worst
@@ -53,7 +55,14 @@ import sparse_model as sm  # noqa: E402  (the held-out sets' definitions)
 
 STUDIED = (("std", "INV_X1", "A->Y"), ("lvt", "NAND2_X1", "B->Y [A=1]"))
 #: (supply levels, temperature levels) of the window, weighted or not
-FORMS = {"shipped cubic spline in (u, T)": None}
+SHIPPED = "shipped cubic spline in (u, T)"
+PLAIN = "cubic spline in (u, T) through the values"
+LOG_ALL = "cubic spline in (u, T) through ln of every all-positive table"
+#: SHIPPED: through the logarithm of each transition table (the product's rule,
+#: fit/vt_spline.py), through the values of each delay table; PLAIN: through the values
+#: in every table (the shipped form until 2026-12-19); LOG_ALL: through the logarithm of
+#: every table whose sampled values are all positive, delays too
+FORMS = {SHIPPED: None, PLAIN: None, LOG_ALL: None}
 for _kv, _kt in ((3, 3), (4, 4), (3, 4)):
     for _w in (False, True):
         FORMS[f"local quadratic {_kv} x {_kt}" + (", weighted" if _w else "")] = (_kv, _kt, _w)
@@ -91,19 +100,23 @@ def local_weights(v_levels, t_levels, vdd, temp, kv, kt, weighted):
     return iv, it, w.reshape(kv, kt)
 
 
-def node_values(form, fam, Y, vdd, temp):
-    """Y: (nV, nT, nS, nL) on the sample; the values at (vdd, temp) at every node."""
+def node_values(form, fam, Y, vdd, temp, tab):
+    """Y: (nV, nT, nS, nL) on the sample of table `tab`; the values at (vdd, temp) at
+    every node."""
     if FORMS[form] is None:
         wv = weights(fam.fit_vdd, vdd, "inv_overdrive", fam.spline_v0, 3)
         wt = weights(fam.fit_temp, temp, "linear", 0.0, 3)
+        log = ((form == SHIPPED and "transition" in tab) or form == LOG_ALL) and np.all(Y > 0)
+        if log:
+            return np.exp(np.einsum("v,t,vtsl->sl", wv, wt, np.log(Y)))
         return np.einsum("v,t,vtsl->sl", wv, wt, Y)
     kv, kt, weighted = FORMS[form]
     iv, it, w = local_weights(fam.fit_vdd, fam.fit_temp, vdd, temp, kv, kt, weighted)
     return np.einsum("vt,vtsl->sl", w, Y[iv:iv + kv, it:it + kt])
 
 
-def value_at(form, fam, Y, p: Point, ws, wl) -> float:
-    tab = ws @ node_values(form, fam, Y, p.vdd, p.temp) @ wl.T
+def value_at(form, fam, Y, p: Point, ws, wl, name) -> float:
+    tab = ws @ node_values(form, fam, Y, p.vdd, p.temp, name) @ wl.T
     return float(bilinear(fam.slew_index, fam.load_index, tab, p.slew, p.load))
 
 
@@ -156,7 +169,7 @@ def main(json_out: str | None = None) -> int:
                 shares, worst = [], (0.0, None)
                 for p, s in zip(ps, sims[k]):
                     for tab in TABLES:
-                        got = value_at(form, fam, Y[tab], p, ws, wl)
+                        got = value_at(form, fam, Y[tab], p, ws, wl, tab)
                         share = abs(got - s[tab]) / max(config.UNSEEN_REL * abs(s[tab]),
                                                         config.UNSEEN_ABS_NS)
                         shares.append(share)

@@ -2,7 +2,9 @@
 within the bound once the sample has the paper's seven temperatures?  (docs/model.md,
 "The box's edge intervals".)
 
-    ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=8 python studies/low_supply_sample.py [<json>]
+    ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=8 python studies/low_supply_sample.py [<json> [FLAVOUR ...]]
+
+(FLAVOUR: only the arc-states of STUDIED in those flavours.)
 
 For each arc-state of STUDIED (hvt: the worst misses of the six-temperature sample, and
 the std and lvt arc-states with the least margin there), it measures with the product's
@@ -63,13 +65,19 @@ for _vl in ((0.90, 0.925, 0.95, 1.0, 1.175, 1.40, 1.80), (0.90, 0.925, 0.95, 1.0
         CANDIDATES[f"V({','.join(f'{v:g}' for v in _vl)}) x {_tn}"] = (_vl, tuple(sorted(_tl)))
 
 #: "-lnD": through the logarithm of the values, where every value of the table is positive
-#: (a delay can be negative; that table then takes the plain interpolant)
-INTERPOLANTS = ("cubic", "cubic-lnD", "pchip", "pchip-lnD")
+#: (a delay can be negative; that table then takes the plain interpolant); "-lnT": through
+#: the logarithm of the transition tables only (every value positive), the delays through
+#: their values (a delay can come near zero while staying positive, and its logarithm
+#: then swings: std INV X1 cell_rise at slew 1.5 ns into 0.5 fF, studies/local_quadratic.py)
+INTERPOLANTS = ("cubic", "cubic-lnD", "cubic-lnT", "pchip", "pchip-lnD")
 
 
 def interpolate(kind: str, v_levels, t_levels, vals: np.ndarray, vdd: float, temp: float,
                 v0: float) -> np.ndarray:
     """vals: (nV, nT, ...) at the levels; the value at (vdd, temp), node by node."""
+    if kind.endswith("lnT"):
+        # the caller passes a delay table as kind[:-4]
+        kind = kind[:-1] + "D"
     if kind.endswith("lnD") and np.any(vals <= 0):
         # a delay can be negative (a slow input into a small load); no log there
         return interpolate(kind[:-4], v_levels, t_levels, vals, vdd, temp, v0)
@@ -85,7 +93,7 @@ def interpolate(kind: str, v_levels, t_levels, vals: np.ndarray, vdd: float, tem
     return np.exp(out) if kind.endswith("lnD") else out
 
 
-def main(json_out: str | None = None) -> int:
+def main(json_out: str | None = None, *flavours: str) -> int:
     kit = get_kit()
     header = read_header(kit.hd_liberty())
     from elasticdelay.runner import SessionRunner
@@ -93,6 +101,8 @@ def main(json_out: str | None = None) -> int:
     report = []
     raw = {} if json_out else None
     for flavour, cell_name, label in STUDIED:
+        if flavours and flavour not in flavours:
+            continue
         fam = config.family_of(flavour)
         cell = get_cell(cell_name)
         arc = next(a for a in cell.arcs if a.label == label)
@@ -120,7 +130,8 @@ def main(json_out: str | None = None) -> int:
                 for (a, vdd), (b, temp) in itertools.product(enumerate(V_TEST), enumerate(T_TEST)):
                     for tab in TABLES:
                         sub = grid[tab][np.ix_(iv, it)]
-                        got = interpolate(kind, vl, tl, sub, vdd, temp, fam.spline_v0)
+                        k = kind[:-4] if kind.endswith("lnT") and "transition" not in tab else kind
+                        got = interpolate(k, vl, tl, sub, vdd, temp, fam.spline_v0)
                         ref = test[tab][a, b]
                         err = np.abs(got - ref)
                         lim = np.maximum(config.UNSEEN_REL * np.abs(ref), config.UNSEEN_ABS_NS)
@@ -153,6 +164,4 @@ def main(json_out: str | None = None) -> int:
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 2:
-        sys.exit(__doc__)
     sys.exit(main(*sys.argv[1:]))

@@ -46,7 +46,7 @@ def test_reference_points_are_off_the_grid_and_reach_the_last_interval():
 
 def test_each_flavours_sample_is_its_familys_with_its_own_supplies_added():
     """std and lvt take the 1.8 V family's seven supplies and the paper's seven
-    temperatures; hvt adds 0.925, 0.975 and 1.0 V and -17.5 C (its pull-up near
+    temperatures; hvt adds 0.925 and 1.0 V and -17.5 C (its pull-up near
     threshold: config.FLAVOUR_EXTRA_VDD, FLAVOUR_EXTRA_TEMP); the g5v0d10v5 inverter its
     own supplies.  Each flavour's supplies span its family's range, increase strictly and
     number seven at least; each flavour's temperatures hold the paper's seven and span
@@ -55,7 +55,7 @@ def test_each_flavours_sample_is_its_familys_with_its_own_supplies_added():
     for f in ("std", "lvt"):
         assert config.family_of(f).fit_vdd == config.FIT_VDD
         assert config.family_of(f).fit_temp == config.PAPER_TEMPS
-    assert config.family_of("hvt").fit_vdd == (0.90, 0.925, 0.95, 0.975, 1.0, 1.05, 1.175, 1.40,
+    assert config.family_of("hvt").fit_vdd == (0.90, 0.925, 0.95, 1.0, 1.05, 1.175, 1.40,
                                                1.60, 1.80)
     assert config.family_of("hvt").fit_temp == (-30.0, -17.5, -5.0, 20.0, 45.0, 70.0, 95.0, 120.0)
     assert set(config.FIT_VDD) < set(config.family_of("hvt").fit_vdd)

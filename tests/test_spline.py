@@ -1,8 +1,8 @@
 """The shipped model form: interpolating cubic splines in (u, T) through the (V, T)
-sample (through the logarithm of a table whose sampled values are all positive, else
-through the values) and in (ln slew, ln load) through the simulated nodes, and its
-model file; and the earlier form (FORM_PLAIN: through the values in every table), which
-is still read.
+sample (through the logarithm of each transition table whose sampled values are all
+positive, through the values of each delay table) and in (ln slew, ln load) through the
+simulated nodes, and its model file; and the earlier form (FORM_PLAIN: through the
+values in every table), which is still read.
 
 The reference values come from scipy's CubicSpline (not-a-knot, piecewise
 polynomials), another code path than the model's weights (make_interp_spline), on
@@ -18,7 +18,7 @@ from scipy.interpolate import CubicSpline
 
 from elasticdelay.fit.axes import AxisError, transform, weights
 from elasticdelay.fit.model_file import ModelError, load_model, save_model
-from elasticdelay.fit.vt_spline import FORM, FORM_PLAIN, SplineModel, build_model
+from elasticdelay.fit.vt_spline import FORM, FORM_PLAIN, LOG_TABLES, SplineModel, build_model
 from elasticdelay.liberty.tables import TABLES
 
 V0 = 0.5
@@ -74,18 +74,22 @@ def plain_model():
     return replace(model(), log_positive=False)
 
 
-#: the table of log_samples() that holds a value below zero (a delay can be negative)
-SIGNED = "cell_fall"
-#: what is taken off SIGNED's surface: one node value falls below zero
+#: the transition table of log_model() that holds values below zero (no transition
+#: does; the form's guard takes such a table through its values)
+SIGNED = "fall_transition"
+#: what is taken off SIGNED's surface: node values fall below zero
 SHIFT = 0.8
 
 
 def log_truth(v, t, s, l, k):
-    """Node value of table k on log_samples(): the exponential of a surface in the (u, T)
-    tensor space; SIGNED's is a surface in that space itself, shifted below zero."""
+    """Node value of table k on log_model(): a transition's is the exponential of a
+    surface in the (u, T) tensor space; a delay's, and SIGNED's (shifted below zero),
+    a surface in that space itself."""
     if TABLES[k] == SIGNED:
         return truth(v, t, s, l, k) - SHIFT
-    return float(np.exp(truth(v, t, s, l, k)))
+    if TABLES[k] in LOG_TABLES:
+        return float(np.exp(truth(v, t, s, l, k)))
+    return truth(v, t, s, l, k)
 
 
 def log_model():
@@ -176,14 +180,16 @@ def test_plain_form_off_sample_in_every_temperature_interval(it):
 
 @pytest.mark.parametrize("iv", range(len(V) - 1))
 def test_off_sample_in_every_supply_interval_through_the_logarithm(iv):
-    """The shipped form: every all-positive table is the exponential of the (u, T) spline
-    through the logarithm of its values, SIGNED (one value below zero) the spline
-    through the values; each then the (ln slew, ln load) spline through the nodes."""
+    """The shipped form: the all-positive transition table is the exponential of the
+    (u, T) spline through the logarithm of its values; the delay tables (all positive
+    here too) and SIGNED (values below zero) the spline through the values; each then
+    the (ln slew, ln load) spline through the nodes."""
     m = log_model()
     t = mid(T, 2)
     v = mid(V, iv, 0.61)
+    assert np.min(m.values[SIGNED]) < 0
     for k, n in enumerate(TABLES):
-        assert m.through_log(n) == (n != SIGNED)
+        assert m.through_log(n) == (n in LOG_TABLES and n != SIGNED)
         nodes = np.array([[log_truth(v, t, s, l, k) for l in L] for s in S])
         assert m.node_table(n, v, t) == pytest.approx(nodes, rel=1e-9)
         assert m.table(n, v, t) == pytest.approx(written(nodes), rel=1e-9, abs=1e-12)
@@ -202,28 +208,35 @@ def test_off_sample_in_every_temperature_interval_through_the_logarithm(it):
 def test_the_logarithm_and_the_values_differ_between_levels():
     """The test surfaces tell the two forms apart: between levels the spline through
     the logarithm and the spline through the values differ by far more than the
-    tolerance, on every table, and agree on the sample."""
+    tolerance on each transition table, and agree on the sample; the delay tables (all
+    positive on this surface) go through their values in both forms."""
+    assert set(LOG_TABLES) == {"rise_transition", "fall_transition"}
     m = model()
     p = plain_model()
-    assert all(m.through_log(n) and not p.through_log(n) for n in TABLES)
+    assert all(np.all(m.values[n] > 0) for n in TABLES)
     v, t = mid(V, 0, 0.61), mid(T, 0, 0.29)
     for n in TABLES:
+        assert m.through_log(n) == (n in LOG_TABLES) and not p.through_log(n)
         a, b = m.node_table(n, v, t), p.node_table(n, v, t)
-        assert np.max(np.abs(a / b - 1)) > 1e-4, n
+        if n in LOG_TABLES:
+            assert np.max(np.abs(a / b - 1)) > 1e-4, n
+        else:
+            assert np.array_equal(a, b), n
         assert m.node_table(n, V[2], T[3]) == pytest.approx(p.node_table(n, V[2], T[3]), rel=1e-11)
 
 
 def test_a_table_with_a_value_at_zero_takes_the_values():
-    """A value at exactly zero (no logarithm) sends the table through its values."""
+    """A transition value at exactly zero (no logarithm) sends that table through its
+    values; the other transition table keeps the logarithm."""
     y, c = samples()
-    y["cell_rise"][0, 0, 0, 0] = 0.0
+    y["rise_transition"][0, 0, 0, 0] = 0.0
     m = build_model("INV_X1", "std", "A", "Y", "negative_unate", V, T, S, L, y, c,
                     index_1=I1, index_2=I2, v0=V0)
-    assert not m.through_log("cell_rise") and m.through_log("cell_fall")
+    assert not m.through_log("rise_transition") and m.through_log("fall_transition")
     v, t = mid(V, 0, 0.61), mid(T, 0, 0.29)
     w = np.einsum("v,t,vtsl->sl", weights(V, v, "inv_overdrive", V0), weights(T, t, "linear"),
-                  y["cell_rise"])
-    assert m.node_table("cell_rise", v, t) == pytest.approx(w, rel=1e-12, abs=1e-15)
+                  y["rise_transition"])
+    assert m.node_table("rise_transition", v, t) == pytest.approx(w, rel=1e-12, abs=1e-15)
 
 
 def test_the_written_index_is_the_spline_through_the_nodes_in_both_axes():

@@ -342,27 +342,21 @@ G5_CI_ABS_PF = 1e-6
 
 
 #: supply levels a flavour's sample adds to its family's FIT_VDD, where its own devices
-#: bend between the family's levels.  hvt: 0.925, 0.975 and 1.0 V.  Its pull-up
+#: bend between the family's levels.  hvt: 0.925 and 1.0 V.  Its pull-up
 #: (pfet_01v8_hvt) is near its threshold at the lowest supplies: with a slow input it
 #: still fights the pull-down there, and the falling transition rises and falls again
 #: between 0.90 and 1.05 V and grows fast with temperature in the cold (docs/model.md,
-#: "The box's edge intervals").  Measured with the paper's temperatures at nodes between
-#: the levels (studies/low_supply_sample.py, docs/model.md), worst of the bound on hvt
-#: INV X1, NAND2 B, NOR2 B, AOI21 A2: the family's seven supplies alone 1.81, 2.57,
-#: 1.97, 2.33 (at 0.9875 V, -26.875 C); with 0.925 and 1.0 V 0.879, 1.056, 0.846,
-#: 1.052 (NAND2 and AOI21 at 0.9625 V, -23.75 C); with 0.975 V as well 0.881, 0.990,
-#: 0.848, 0.879, none in the low region any more.  Seven supplies placed closer at the
-#: low end instead (1.60 or 1.05 V dropped) missed by 2.0-3.4 times at 1.1-1.7 V.
-FLAVOUR_EXTRA_VDD = {"hvt": (0.925, 0.975, 1.0)}
+#: "The box's edge intervals").
+FLAVOUR_EXTRA_VDD = {"hvt": (0.925, 1.0)}
 
 #: temperature levels a flavour's sample adds to its family's FIT_TEMP.  hvt: -17.5 C,
-#: between the paper's -30 and -5 C.  With the ten supplies above and the paper's seven
-#: temperatures, the (u, T) spline still missed the bound between -30 and -5 C at the
-#: lowest supplies (hvt NAND2 B [A=1] 1.79 of it at 0.9125 V, -23.75 C; 1.40 through the
-#: values' logarithm); with -17.5 C added and the spline through the logarithm (the
-#: shipped form) the worst of INV X1, NAND2 B and NOR2 B were 0.570, 0.697 and 0.559
-#: (studies/low_supply_sample.py; docs/model.md, "Seven temperatures, and the hvt
-#: supplies").
+#: between the paper's -30 and -5 C, where its transitions grow fastest in the cold.
+#: Both chosen by studies/low_supply_sample.py (docs/model.md, "Seven temperatures, and
+#: the hvt supplies"): at (V, T) corners between the levels, nodes of slow inputs into
+#: small loads, the shipped form's worst of the bound on hvt INV X1, NAND2 B, NOR2 B
+#: and AOI21 A2 was 1.86, 2.65, 2.03 and 2.36 on the family's 7 x 7 sample; 0.570,
+#: 0.756, 0.579 and 0.618 with these levels (9 x 8: 72 corners, 4,680 points an arc);
+#: 0.570, 0.697, 0.559 and 0.602 with 0.975 V as well (80 corners), not needed.
 FLAVOUR_EXTRA_TEMP = {"hvt": (-17.5,)}
 
 

@@ -8,12 +8,13 @@ made in two steps:
 1. at each simulated (slew, load) node, a cubic spline in (u, T) through the (V, T)
    sample, u = -1 / (Vdd - V0) (elasticdelay.fit.axes: delay grows like
    1 / (Vdd - Vth)^alpha near the threshold, close to linear in u), evaluated at the
-   corner.  The spline runs through the logarithm of the sampled values where every
-   sampled value of the table is positive (each transition; a delay table with no
-   value at or below zero), and through the values themselves otherwise: near the
-   threshold a value changes by a factor along the supply and the temperature, and a
-   cubic through the values strays between the levels where the logarithm's does not
-   (docs/model.md, "Seven temperatures, and the hvt supplies");
+   corner.  The spline runs through the logarithm of each transition table's sampled
+   values (LOG_TABLES; every one of them positive, else through the values), and
+   through the values of each delay table.  Near the threshold a transition changes by
+   a factor along the supply and the temperature, and a cubic through its values
+   strays between the levels where one through its logarithm does not; a delay can
+   come near zero (a slow input into a small load) or below it, and its logarithm
+   then swings (docs/model.md, "Seven temperatures, and the hvt supplies");
 2. a cubic spline in (ln slew, ln load) through those node values, evaluated at the
    written table's index (config.SLEW_INDEX x config.LOAD_INDEX where the simulated
    nodes span it, else the nodes: characterise.written_index; an index reaching past
@@ -46,9 +47,13 @@ from .errors import ModelError
 
 FORM = "spline-uT-lnSlnL-2"
 FORM_TEXT = ("at each simulated (slew, load) node a cubic spline in (u, T), u = -1/(Vdd - V0), "
-             "through the (V, T) sample of the values' logarithm where every sampled value of "
-             "the table is positive, else of the values; then a cubic spline in (ln slew, "
-             "ln load) through the nodes, evaluated at the written index")
+             "through the (V, T) sample: of the values' logarithm in each transition table "
+             "whose sampled values are all positive, of the values in each delay table; then "
+             "a cubic spline in (ln slew, ln load) through the nodes, evaluated at the written "
+             "index")
+#: the tables whose (u, T) spline runs through the logarithm (where every sampled value
+#: is positive)
+LOG_TABLES = ("rise_transition", "fall_transition")
 #: the form until 2026-12-19: the (u, T) spline through the values in every table
 FORM_PLAIN = "spline-uT-lnSlnL-1"
 FORM_PLAIN_TEXT = ("at each simulated (slew, load) node a cubic spline in (u, T), u = -1/(Vdd - V0), "
@@ -76,8 +81,9 @@ class SplineModel:
     caps: dict                     # rise/fall_capacitance -> array (nV, nT)
     v0: float = config.SPLINE_V0
     meta: dict = field(default_factory=dict)
-    #: the (u, T) spline through the logarithm of a table whose sampled values are all
-    #: positive (FORM); False: through the values in every table (FORM_PLAIN)
+    #: the (u, T) spline through the logarithm of each LOG_TABLES table whose sampled
+    #: values are all positive (FORM); False: through the values in every table
+    #: (FORM_PLAIN)
     log_positive: bool = True
 
     def __post_init__(self):
@@ -87,8 +93,10 @@ class SplineModel:
 
     def through_log(self, name: str) -> bool:
         """Whether the (u, T) spline of table `name` runs through the logarithm of its
-        sampled values (every one of them positive, in this form)."""
-        return self.log_positive and bool(np.all(self.values[name] > 0))
+        sampled values: a transition table (LOG_TABLES), every sampled value positive,
+        in this form."""
+        return (self.log_positive and name in LOG_TABLES
+                and bool(np.all(self.values[name] > 0)))
 
     # ------------------------------------------------------------ evaluation
     def _vt_weights(self, vdd: float, temp: float):
