@@ -3,12 +3,13 @@ spline through the values (the form until 2026-12-19), on the same model files a
 main job's own unseen points and edge-interval points (docs/model.md, "Seven
 temperatures, and the hvt supplies").
 
-    ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=2 python studies/log_transition.py <out> [FLAVOUR ...]
+    ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=2 python studies/log_transition.py <out> [FLAVOUR [CELL ...]]
 
-<out>: a main job's output folder (its models/).  Each model file is read once and
-judged twice: as written (the shipped form) and with the (u, T) spline through the
-values in every table (SplineModel.log_positive False; the same measured values, so
-the two differ by the interpolant alone).  The points are the main job's (unseen.
+<out>: a main job's output folder (its models/), or `elasticdelay characterise --out`'s;
+FLAVOUR: one flavour (default: every library flavour); CELL: only those cells.  Each
+model file is read once and judged twice: as written (the shipped form) and with the
+(u, T) spline through the values in every table (SplineModel.log_positive False; the
+same measured values, so the two differ by the interpolant alone).  The points are the main job's (unseen.
 family_unseen, unseen.edge_points), run through the product's runner; with the main
 job's work folder they come from its cache.  Prints, per flavour and per set, each
 arc-state's worst share of the bound (5% or 2 ps) under both, and the flavour's worst.
@@ -44,11 +45,11 @@ def worst_share(label, pts, model, sim) -> tuple[float, str]:
     return _badness(w), w.name
 
 
-def main(out: str, *flavours: str) -> int:
+def main(out: str, flavour: str | None = None, *only: str) -> int:
     kit = get_kit()
     header = read_header(kit.hd_liberty())
     runner = SessionRunner(kit)
-    for flavour in flavours or config.LIBRARY_FLAVOURS:
+    for flavour in [flavour] if flavour else config.LIBRARY_FLAVOURS:
         fam = config.family_of(flavour)
         pts = family_unseen(fam)
         edge = [p for _n, p in edge_points(fam.fit_vdd, fam.fit_temp, fam.sim_slews, fam.sim_loads)]
@@ -56,7 +57,7 @@ def main(out: str, *flavours: str) -> int:
                              flavour, family=fam)
         worst = {("unseen", "log"): 0.0, ("unseen", "plain"): 0.0,
                  ("edge", "log"): 0.0, ("edge", "plain"): 0.0}
-        for name in fam.cells:
+        for name in only or fam.cells:
             cell = get_cell(name)
             for arc, path in zip(cell.arcs, model_files(Path(out), name, flavour)):
                 m = load_model(path)

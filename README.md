@@ -27,8 +27,8 @@ with no condition is `non_unate`) -- in three threshold flavours (std:
 nfet_01v8/pfet_01v8; lvt: nfet_01v8_lvt/pfet_01v8_lvt, the pfets at L = 0.35 um, the
 shortest the kit's lvt pfet models bin; hvt: nfet_01v8/pfet_01v8_hvt), each taken
 through every step with every arc and every sensitising state of the side inputs, on a
-sparse sample of 3,185 ngspice points per arc-state (hvt, with three more low supplies:
-4,550), into one library per flavour and corner; and the inverter on the g5v0d10v5 devices (INV_X1_5V0, the g5v0d10v5 flavour)
+sparse sample of 3,185 ngspice points per arc-state (hvt, with two more low supplies
+and one more cold temperature: 4,680), into one library per flavour and corner; and the inverter on the g5v0d10v5 devices (INV_X1_5V0, the g5v0d10v5 flavour)
 at its own supply, 2.5-5.0 V, with its own sample, ranges and corner chosen from
 measurement (`family_5v0.py`, docs/g5.md), into a library of its own.  Everything else
 the specification asks for (later releases) is on [UNMET.md](UNMET.md), which CI prints
@@ -55,9 +55,9 @@ on every run.
    0.90-1.80 V x the paper's 7 temperatures (its Table I: -30, -5, 20, 45, 70, 95,
    120 C), and at each of those 49 corners 9 input slews x 7 loads (points per arc:
    3,185, counting the pin-capacitance and driver-waveform points; it was 22,815); the
-   hvt flavour adds 0.925, 0.975 and 1.0 V, where its pull-up is near threshold
-   (`config.FLAVOUR_EXTRA_VDD`; 70 corners, 4,550 points per arc; docs/model.md,
-   "Seven temperatures, and the hvt supplies"), with the deck template
+   hvt flavour adds 0.925 and 1.0 V and -17.5 C, where its pull-up is near threshold
+   (`config.FLAVOUR_EXTRA_VDD`, `config.FLAVOUR_EXTRA_TEMP`; 72 corners, 4,680 points
+   per arc; docs/model.md, "Seven temperatures, and the hvt supplies"), with the deck template
    `decks/comb_arc.spice` (both edges in one transient) and `decks/pin_cap.spice`.
    ngspice sessions load `combined/sky130.lib.spice` once and loop 160 points each
    (alter, tran, meas, destroy all); every transient stops after a count of time points
@@ -79,7 +79,8 @@ on every run.
    slew thresholds, over that voltage step.  `docs/model.md` gives the runs behind
    both choices (a ramp-characterised table missed the ring by up to 14%).
 3. **Fit** the shipped model form (`fit/vt_spline.py`): at each simulated slew/load
-   node a cubic spline in (u, T), u = -1 / (Vdd - 0.5 V), through the (V, T) sample;
+   node a cubic spline in (u, T), u = -1 / (Vdd - 0.5 V), through the (V, T) sample
+   (through the logarithm of each transition table, the values of each delay table);
    then a cubic spline in (ln slew, ln load) through the nodes gives the written 21 x 21
    table.  The model file holds the measured values and a digest of its content,
    checked on reading.  The specification's form, one quadratic in (Vdd, T) per grid
@@ -175,6 +176,17 @@ cache with the local quadratic reported beside the shipped form (3 workers, comm
 4e02df8, 2026-12-18 22:26 UTC: all 24 gates passed).  A single wall
 time on a shared machine is a rough figure; `benchmarks/` gives the runner's rates as
 ratios measured in one run.
+
+Since 2026-12-19 (the paper's seven temperatures, hvt's 72 corners, the 41-level driver
+edge) every point changed again, and the whole library's points are about 199,000
+without eq. 2 (std and lvt 52,479 arc points each, hvt 77,112, g5v0d10v5 3,087, the
+pin-capacitance and driver points, 216 unseen and edge points an arc-state) and about
+100,000 more for eq. 2.  On a fresh cache this machine ran them at 700-1,300 points a
+minute (counted from the cache, 2026-12-19 20:29-20:48 UTC, 8 to 16 ngspice workers:
+the MUX2's and hvt's low-supply points are the slowest), so the main job needs 3 to
+5 hours without eq. 2.  The run of commit c4a4649 (`elasticdelay run --out <out3>
+--skip eq2`, started 2026-12-19 20:27 UTC) did not finish in its session; the
+figures of that commit in docs/model.md come from runs of single cells.
 
 The run folders and the cache live outside the repository:
 `$ELASTICDELAY_WORK`, else `$XDG_CACHE_HOME/elasticdelay`, else

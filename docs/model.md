@@ -13,15 +13,17 @@ at the value (max(5% of it, 2 ps)): a figure above 1 is a miss.
 
 | part | shipped | before |
 |---|---|---|
-| (V, T) sample | std, lvt: 7 supplies (0.90, 0.95, 1.05, 1.175, 1.40, 1.60, 1.80 V) x the paper's 7 temperatures (-30, -5, 20, 45, 70, 95, 120 C): 49 corners; hvt: the same supplies and 0.925, 0.975 and 1.0 V (its pull-up near threshold: "Seven temperatures, and the hvt supplies" below): 70 corners | 15 x 9: 135 corners |
+| (V, T) sample | std, lvt: 7 supplies (0.90, 0.95, 1.05, 1.175, 1.40, 1.60, 1.80 V) x the paper's 7 temperatures (-30, -5, 20, 45, 70, 95, 120 C): 49 corners; hvt: the same supplies and 0.925 and 1.0 V x the paper's temperatures and -17.5 C (its pull-up near threshold: "Seven temperatures, and the hvt supplies" below): 72 corners | 15 x 9: 135 corners |
 | simulated slew/load nodes per corner | 9 input slews (0.01-1.5 ns) x 7 loads (0.0005-0.1725 pF), log-spaced: 63 | 13 x 13: 169 |
-| form at a corner | at each node a cubic spline in (u, T), u = -1 / (Vdd - 0.5 V), through the sample; then a cubic spline in (ln slew, ln load) through the nodes to the written index (`fit/vt_spline.py`, `fit/axes.py`) | at each node a quadratic in (Vdd, T) on 3 x 3-level patches |
+| form at a corner | at each node a cubic spline in (u, T), u = -1 / (Vdd - 0.5 V), through the sample (through the logarithm of each transition table, through the values of each delay table: "Seven temperatures, and the hvt supplies"); then a cubic spline in (ln slew, ln load) through the nodes to the written index (`fit/vt_spline.py`, `fit/axes.py`) | at each node a quadratic in (Vdd, T) on 3 x 3-level patches |
 | written table | 21 x 21, log-spaced over the same ranges, looked up bilinearly | 13 x 13 (the nodes) |
-| ngspice points per arc | **3,185** for std and lvt (49 x 63 arc points, 49 pin-capacitance points, 49 driver-waveform points shared by every arc at the same corner); **4,550** for hvt (70 corners) | 22,815 arc points (plus 135 + 135) |
-| worst error / allowed on the held-out values | measured for the six-temperature sample that shipped until 2026-12-19 (7 supplies x -30, -17.5, 7.5, 45, 82.5, 120 C, 2,730 points per arc): HV 0.478, HG 0.485, HC 0.393; for 7 supplies (0.90, 0.95, 1.05, 1.20, 1.40, 1.60, 1.80 V) x the paper's 7 temperatures with 9 x 9 nodes (4,067 points per arc; "Whole candidates", "The confirmation set"): 0.534 / 0.208 / 0.355; the shipped sample (1.175 V, 9 x 7 nodes) with the paper's temperatures is not run on these sets (the unseen gates judge them: reports/main_job.md) | HV 0.448, HG 0.539 (13 x 13 look-up; no HC then) |
+| ngspice points per arc | **3,185** for std and lvt (49 x 63 arc points, 49 pin-capacitance points, 49 driver-waveform points shared by every arc at the same corner); **4,680** for hvt (72 corners) | 22,815 arc points (plus 135 + 135) |
+| worst error / allowed on the held-out values | measured for the six-temperature sample that shipped until 2026-12-19 (7 supplies x -30, -17.5, 7.5, 45, 82.5, 120 C, 2,730 points per arc): HV 0.478, HG 0.485, HC 0.393; for 7 supplies (0.90, 0.95, 1.05, 1.20, 1.40, 1.60, 1.80 V) x the paper's 7 temperatures with 9 x 9 nodes (4,067 points per arc; "Whole candidates", "The confirmation set"): 0.534 / 0.208 / 0.355; the shipped sample and form (1.175 V, 9 x 7 nodes, the paper's temperatures, the 41-level driver edge, the logarithm of the transitions): 0.550 / 0.489 / 0.385 ("The local quadratic on the held-out sets") | HV 0.448, HG 0.539 (13 x 13 look-up; no HC then) |
 
-Points per arc: 3,185 (hvt 4,550), 7.2 (5.0) times fewer than before and under the
-issue's target of one fifth (4,563).  Until 2026-12-19 the sample had six temperatures
+Points per arc: 3,185 (hvt 4,680), 7.2 (4.9) times fewer than before.  std and lvt are
+under the earlier issue's target of one fifth (4,563); hvt is 117 points (2.6%) over it:
+its lowest supplies need two more supplies and one more temperature, and no sample of
+seven supplies held that region (next to last section).  Until 2026-12-19 the sample had six temperatures
 (-30, -17.5, 7.5, 45, 82.5, 120 C, closer together where it is cold), the cheapest
 candidate of the study below; it now has the paper's seven, as the specification asks
 ("over the paper's temperatures"), at 17% more points.  The specification's own form,
@@ -563,7 +565,139 @@ rising-output one grows: a level inside the lowest supply interval does not fix 
 region by itself, and the temperature axis at the low supplies (the hot end's
 37.5 C interval, 82.5-120 C, with the hvt devices near threshold) is the next thing to
 measure, together with the paper's seven temperatures, whose
-intervals are 25 C at both ends.  Not built yet: UNMET.md.
+intervals are 25 C at both ends.  The next section measures that and gives the fix
+that ships.
+
+## Seven temperatures, and the hvt supplies
+
+Since 2026-12-19 every family's sample has the paper's seven temperatures (its Table I:
+-30, -5, 20, 45, 70, 95, 120 C), as the specification asks ("over the paper's
+temperatures"), in place of the six of the study above (-30, -17.5, 7.5, 45, 82.5,
+120 C).  The hvt flavour's lowest supplies then need more: its pull-up is near its
+threshold there, and with a slow input its transitions rise and fall along the supply
+and grow fast with temperature in the cold (previous section).  Three changes ship
+together: the hvt sample adds 0.925 and 1.0 V (`config.FLAVOUR_EXTRA_VDD`) and -17.5 C
+(`config.FLAVOUR_EXTRA_TEMP`), and the (u, T) spline of every flavour runs through the
+logarithm of each transition table (`fit/vt_spline.py`, `LOG_TABLES`; model form
+`spline-uT-lnSlnL-2`; a file of the earlier form, `-1`, is still read as that form).
+
+**The study.**  `studies/low_supply_sample.py` measures, through the product's runner
+and driver edge (41 levels), hvt's worst arc-states of the edge points (INV X1 A->Y,
+NAND2 X1 B->Y [A=1], NOR2 X1 B->Y [A=0], AOI21 X1 A2->Y [A1=1 B1=0]) at 30 simulated
+slew/load nodes (slews 0.01, 0.0655, 0.2291, 0.4286, 0.8018, 1.5 ns x loads 0.5, 1.32,
+3.51, 24.7, 172.5 fF) on a superset of levels (0.90, 0.925, 0.95, 0.975, 1.0, 1.05,
+1.175, 1.40, 1.60, 1.80 V x -30, -17.5, -5, 20, 45, 70, 95, 107.5, 120 C) and at 49
+test corners between them (0.9125, 0.9375, 0.9625, 0.9875, 1.025, 1.1125, 1.70 V x
+-26.875, -23.75, -11.25, 7.5, 57.5, 101.25, 113.75 C), none a level of any candidate.
+Each candidate sample, a subset of the levels, is interpolated at the test corners at
+the nodes themselves (no slew/load look-up), and judged as the unseen gate judges:
+5,880 values an arc-state and candidate.  Interpolants: the cubic spline in (u, T)
+through the values ("values"), through the logarithm of every table whose sampled values
+are all positive ("ln, all"), through the logarithm of the transition tables only ("ln,
+transitions": what ships), and PCHIP through the logarithm ("PCHIP ln, all").  Runs:
+`ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=8 python studies/low_supply_sample.py
+<json>`, 2026-12-19 18:22-19:11 UTC, the study of commit e48984a (stopped after the
+four hvt arc-states, before it printed its count of points), then `... studies/low_supply_sample.py
+<json2> hvt` from the same cache with the study of commit c4a4649 (the "ln,
+transitions" interpolant added; no point run), 19:12-19:15 UTC, which printed the same
+figures for the interpolants both runs had.
+
+Worst of the bound (values outside, of 5,880):
+
+| sample | corners | interpolant | INV X1 | NAND2 B [A=1] | NOR2 B [A=0] | AOI21 A2 [A1=1 B1=0] |
+|---|---|---|---|---|---|---|
+| 7 supplies x 7 temperatures (std's, lvt's) | 49 | values | 2.018 (36) | 2.644 (54) | 2.074 (31) | 2.413 (42) |
+| same | 49 | ln, transitions | 1.859 (29) | 2.653 (51) | 2.026 (26) | 2.362 (42) |
+| + 0.925, 1.0 V | 63 | values | 1.087 (2) | 1.707 (10) | 1.019 (1) | 1.380 (3) |
+| same | 63 | ln, transitions | 0.956 (0) | 1.327 (2) | 0.863 (0) | 1.100 (2) |
+| + 0.925, 0.975, 1.0 V (hvt's sample until this change) | 70 | values | 1.129 (2) | 1.790 (7) | 1.018 (1) | 1.454 (4) |
+| + -17.5 C | 56 | ln, transitions | 1.663 (21) | 2.500 (50) | 2.008 (17) | 2.351 (41) |
+| **+ 0.925, 1.0 V, -17.5 C (ships)** | 72 | values | 1.004 (1) | 1.098 (2) | 0.924 (0) | 0.929 (0) |
+| **same** | 72 | ln, all | 0.570 (0) | 0.756 (0) | 0.579 (0) | 1.286 (4) |
+| **same** | 72 | **ln, transitions** | **0.570** (0) | **0.756** (0) | **0.579** (0) | **0.618** (0) |
+| same | 72 | PCHIP ln, all | 0.928 (0) | 1.003 (1) | 0.914 (0) | 1.503 (8) |
+| + 0.925, 0.975, 1.0 V, -17.5 C | 80 | ln, transitions | 0.570 (0) | 0.697 (0) | 0.559 (0) | 0.602 (0) |
+| + 0.925, 1.0 V, -17.5, 107.5 C | 81 | ln, transitions | 0.570 (0) | 0.756 (0) | 0.579 (0) | 0.618 (0) |
+
+Seven supplies placed closer at the low end instead (0.90, 0.925, 0.95, 1.0 or 1.05,
+1.175, 1.40 or 1.60, 1.80 V; with the paper's temperatures, with or without -17.5 C),
+through the logarithm of the transitions: 1.22-2.67 of the bound on every one of the
+four.  Neither the two supplies nor the temperature alone is enough; together, through
+the values, the worst are 0.93-1.10; through the logarithm of the transitions
+0.57-0.76, where a transition that changes by a factor along the supply and the
+temperature is close to a cubic in its logarithm.  A third supply (0.975 V) or a
+temperature at the hot end (107.5 C) changes little, and is not taken.
+
+**Why the transitions only.**  A delay can come close to zero while staying positive
+over the whole sample (a slow input into a small load: the output starts to move
+before the input reaches its midpoint), and its logarithm then swings between the
+levels.  Through the logarithm of every all-positive table, AOI21 A2's cell_fall at
+1.70 V, -11.25 C, slew 1.5 ns, 0.5 fF came out 100.0 ps against 106.9 ps (1.286 of the
+bound, the table above), and std INV X1's cell_rise on the held-out set HV 26.3 ps
+against 36.0 ps at 1.275 V, 107.5 C, slew 1.5 ns, 0.5 fF (4.84 of the bound; run below).
+A transition is never near zero.  So the delays keep the spline through their values.
+
+**On the held-out sets** (`studies/local_quadratic.py`, its spline rows; the run is in
+the next section), worst of the bound on HV / HG / HC:
+
+| arc-state | through the logarithm of the transitions (ships) | through the values | through the logarithm of every all-positive table |
+|---|---|---|---|
+| std INV X1 A->Y | 0.550 / 0.489 / 0.385 | 0.550 / 0.489 / 0.429 | 4.843 / 2.181 / 0.385 |
+| lvt NAND2 X1 B->Y [A=1] | 0.404 / 0.350 / 0.358 | 0.404 / 0.350 / 0.376 | 0.404 / 0.350 / 0.358 |
+
+**Like for like, every arc-state at the main job's points.**  `studies/log_transition.py`
+reads each model file of the main job and judges it twice at the main job's own points,
+as written and with the spline through the values in every table (the same measured
+values; the two differ by the interpolant alone).  The main job of commit c4a4649 did not
+finish in its session (README, "Wall time"), so the models are those of its std cells
+(`elasticdelay run --out <out3> --skip eq2`, stopped after them), of single-cell runs
+of the same commit for hvt (`elasticdelay characterise --cell C --flavour hvt --out
+<pre>`) and the g5v0d10v5 inverter; lvt, hvt INV X4 and MUX2 were not run.  Runs:
+`ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=2 python studies/log_transition.py <out>
+FLAVOUR CELL ...`, 2026-12-19 20:40-22:25 UTC.  Worst of the bound over each cell's
+arc-states, through the logarithm of the transitions (ships) / through the values:
+
+| flavour | cell | 24 unseen points | edge points (192) |
+|---|---|---|---|
+| std | INV X1 | 0.274 / 0.296 | 0.604 / 0.739 |
+| std | INV X4 | 0.301 / 0.357 | 0.589 / 0.884 |
+| std | NAND2 X1 | 0.277 / 0.304 | 0.519 / 0.754 |
+| std | NOR2 X1 | 0.374 / 0.375 | 0.770 / 0.875 |
+| std | AOI21 X1 | 0.384 / 0.384 | 0.799 / **1.020** (A2->Y [A1=1 B1=0]) |
+| std | MUX2 X1 | 0.259 / 0.296 | 0.401 / 0.676 |
+| hvt | INV X1 | 0.292 / 0.297 | 0.406 / 0.505 |
+| hvt | NAND2 X1 | 0.290 / 0.298 | 0.458 / 0.498 |
+| hvt | NOR2 X1 | 0.317 / 0.344 | 0.435 / 0.453 |
+| hvt | AOI21 X1 | 0.338 / 0.356 | 0.400 / 0.403 |
+| g5v0d10v5 | INV X1_5V0 | 0.093 / 0.093 | 0.176 / 0.176 |
+
+The logarithm of the transitions is never worse on these points, and it keeps std
+AOI21's edge points within the bound, which the spline through the values misses with
+the paper's temperatures and the 41-level edge.  Before this change (six temperatures,
+17 levels, through the values) 11 of the 17 hvt arc-states missed the edge points, up
+to 1.545 of the bound (previous section).
+
+**The review's region** (hvt INV X1 fall_transition, slew 0.486 ns, 0.90 fF; previous
+section), on the shipped sample and form.  Run: `ELASTICDELAY_WORK=<work>
+ELASTICDELAY_JOBS=2 python studies/hvt_edge_region.py <pre>/models/INV_X1_hvt.model.json.gz`,
+2026-12-19 20:35-20:40 UTC, commit c4a4649, on the model file of `elasticdelay
+characterise --cell INV_X1 --flavour hvt --out <pre>` (the same commit and points as
+the main job's); 180 points.  The Liberty value (the corner's tables, then the bilinear
+look-up) against direct ngspice, at the review's corners:
+
+| corner | Liberty | direct ngspice | error | at review (commit 7b2f8c2) |
+|---|---|---|---|---|
+| 0.90 V -30 C (a sample corner) | 138.05 ps | 136.13 ps | +1.41% | 1.78% |
+| 0.905 V -28 C | 141.44 ps | 139.42 ps | +1.45% | 6.15% |
+| 0.91 V -28 C | 142.41 ps | 140.35 ps | +1.47% | 8.24% |
+| 0.92 V -28 C | 146.35 ps | 144.09 ps | +1.57% | 9.24% |
+| 0.935 V -28 C | 154.47 ps | 152.45 ps | +1.32% | 5.65% |
+| 0.91 V -22 C | 156.72 ps | 154.71 ps | +1.30% | 6.77% |
+
+Over the whole 6 x 5 grid (0.90-0.95 V x -30..-17.5 C) the worst is +2.06% (0.90 V,
+-25 C: 0.41 of the bound), and the V/T interpolant at the four nodes around the point
+is within 1.96% of direct ngspice (it was off by up to 8.53%).  (The direct values
+differ from the review's by up to 2%: the driver edge has 41 levels now.)
 
 ## Eq. 2 and the local quadratic (first measures)
 
@@ -601,6 +735,40 @@ cached points (`ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=3 elasticdelay run
 A quadratic in Vdd itself over three levels can't follow the std and hvt delay's growth
 towards the threshold (the shipped form runs in u = -1/(Vdd - V0) for that reason);
 lvt, whose threshold is lowest, and the 5 V inverter, far above its threshold, it
-follows.  The study on the held-out sets HV, HG and HC (studies/sparse_model.py), its
-weighting and window choices, and the steepest arc-state is not run yet.  Both forms
-stay on UNMET.md with these figures.
+follows.  The held-out sets, with the window and weighting choices and the steepest
+arc-state, are in "The local quadratic on the held-out sets" below; eq. 2 on every
+arc-state in "Eq. 2 on every arc-state".  Both forms stay on UNMET.md.
+
+### The local quadratic on the held-out sets
+
+`studies/local_quadratic.py` (its docstring defines the windows and the weighting):
+each arc-state fitted on its flavour's shipped sample (the paper's seven temperatures,
+the 41-level driver edge) and judged, as the product computes a value, on HV, HG and
+HC (section "Cost per arc").  Runs: `ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=4
+STUDY_RUNS=lq python studies/local_quadratic.py <json>`, 2026-12-19 18:31-19:44 UTC
+with the study of commit e48984a (21,981 points in 156 sessions), then again from its
+cache with the study of commit c4a4649 (the shipped spline through the logarithm of the
+transitions, and the two other spline rows; no point run), 19:45-19:53 UTC, which
+printed the same local-quadratic figures.  Worst of the bound (values outside: HV and
+HC of 13,920 each, HG of 7,200):
+
+| form | std INV X1 A->Y: HV / HG / HC | lvt NAND2 X1 B->Y [A=1]: HV / HG / HC |
+|---|---|---|
+| shipped spline in (u, T) | 0.550 (0) / 0.489 (0) / 0.385 (0) | 0.404 (0) / 0.350 (0) / 0.358 (0) |
+| local quadratic 3 x 3 | 6.696 (616) / 3.129 (638) / 6.719 (950) | 2.317 (61) / 2.192 (19) / 0.697 (0) |
+| local quadratic 3 x 3, weighted | 4.253 (346) / 1.082 (2) / 4.303 (596) | 1.617 (27) / 0.699 (0) / 0.703 (0) |
+| local quadratic 4 x 4 | 10.018 (1,898) / 5.552 (3,105) / 10.210 (2,627) | 5.477 (560) / 5.653 (188) / 1.480 (90) |
+| local quadratic 4 x 4, weighted | 3.436 (682) / 1.686 (6) / 3.547 (635) | 1.674 (98) / 1.184 (6) / 0.824 (0) |
+| local quadratic 3 x 4 | 7.902 (870) / 3.731 (1,170) / 7.945 (1,211) | 3.401 (105) / 3.398 (29) / 0.667 (0) |
+| local quadratic 3 x 4, weighted | 3.836 (367) / 1.147 (2) / 3.905 (604) | 1.664 (34) / 0.775 (0) / 0.691 (0) |
+
+No window or weighting is within 0.6 of the bound on every set, nor within the bound
+on HV for either arc-state; the best (3 x 3, weighted) misses HV by 4.25 times on std
+INV X1 (rise_transition at 1.0 V, 7.5 C, slew 0.01 ns, 0.5 fF: 39.3 ps against
+49.9 ps) and by 1.62 times on lvt NAND2 B (cell_rise at 1.275 V, 57.5 C, slew 1.5 ns,
+0.5 fF).  A quadratic in Vdd over three or four levels can't follow the delay's growth
+towards the threshold, which the spline in u = -1/(Vdd - 0.5 V) follows; so the spline
+ships, the local quadratic stays built (`--form local`) and reported by the main job,
+and UNMET.md keeps the row with these figures.  (An earlier run of the same study with
+the 17-level driver edge found the shipped form itself at 1.962 of the bound on lvt
+NAND2 B's HV: "Input waveform", "The levels".)
