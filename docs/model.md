@@ -18,7 +18,7 @@ at the value (max(5% of it, 2 ps)): a figure above 1 is a miss.
 | form at a corner | at each node a cubic spline in (u, T), u = -1 / (Vdd - 0.5 V), through the sample (through the logarithm of each transition table, through the values of each delay table: "Seven temperatures, and the hvt supplies"); then a cubic spline in (ln slew, ln load) through the nodes to the written index (`fit/vt_spline.py`, `fit/axes.py`) | at each node a quadratic in (Vdd, T) on 3 x 3-level patches |
 | written table | 21 x 21, log-spaced over the same ranges, looked up bilinearly | 13 x 13 (the nodes) |
 | ngspice points per arc | **3,185** for std and lvt (49 x 63 arc points, 49 pin-capacitance points, 49 driver-waveform points shared by every arc at the same corner); **4,680** for hvt (72 corners) | 22,815 arc points (plus 135 + 135) |
-| worst error / allowed on the held-out values | measured for the six-temperature sample that shipped until 2026-12-19 (7 supplies x -30, -17.5, 7.5, 45, 82.5, 120 C, 2,730 points per arc): HV 0.478, HG 0.485, HC 0.393; for 7 supplies (0.90, 0.95, 1.05, 1.20, 1.40, 1.60, 1.80 V) x the paper's 7 temperatures with 9 x 9 nodes (4,067 points per arc; "Whole candidates", "The confirmation set"): 0.534 / 0.208 / 0.355; the shipped sample and form (1.175 V, 9 x 7 nodes, the paper's temperatures, the 41-level driver edge, the logarithm of the transitions): 0.550 / 0.489 / 0.385 ("The local quadratic on the held-out sets") | HV 0.448, HG 0.539 (13 x 13 look-up; no HC then) |
+| worst error / allowed on the held-out values | measured for the six-temperature sample that shipped until 2026-12-19 (7 supplies x -30, -17.5, 7.5, 45, 82.5, 120 C, 2,730 points per arc): HV 0.478, HG 0.485, HC 0.393; for 7 supplies (0.90, 0.95, 1.05, 1.20, 1.40, 1.60, 1.80 V) x the paper's 7 temperatures with 9 x 9 nodes (4,067 points per arc; "Whole candidates", "The confirmation set"): 0.534 / 0.208 / 0.355; std INV X1 on the shipped sample and form (1.175 V, 9 x 7 nodes, the paper's temperatures, the 41-level driver edge, the logarithm of the transitions): 0.550 / 0.489 / 0.385 ("The local quadratic on the held-out sets") | HV 0.448, HG 0.539 (13 x 13 look-up; no HC then) |
 
 Points per arc: 3,185 (hvt 4,680), 7.2 (4.9) times fewer than before.  std and lvt are
 under the earlier issue's target of one fifth (4,563); hvt is 117 points (2.6%) over it:
@@ -736,8 +736,9 @@ A quadratic in Vdd itself over three levels can't follow the std and hvt delay's
 towards the threshold (the shipped form runs in u = -1/(Vdd - V0) for that reason);
 lvt, whose threshold is lowest, and the 5 V inverter, far above its threshold, it
 follows.  The held-out sets, with the window and weighting choices and the steepest
-arc-state, are in "The local quadratic on the held-out sets" below; eq. 2 on every
-arc-state in "Eq. 2 on every arc-state".  Both forms stay on UNMET.md.
+arc-state, are in "The local quadratic on the held-out sets" below; eq. 2 is not yet run
+on every arc-state (the main job's eq2 step is built; UNMET.md).  Both forms stay on
+UNMET.md.
 
 ### The local quadratic on the held-out sets
 
@@ -763,10 +764,10 @@ HC of 13,920 each, HG of 7,200):
 | local quadratic 3 x 4, weighted | 3.836 (367) / 1.147 (2) / 3.905 (604) | 1.664 (34) / 0.775 (0) / 0.691 (0) |
 
 No window or weighting is within 0.6 of the bound on every set, nor within the bound
-on HV for either arc-state; the best (3 x 3, weighted) misses HV by 4.25 times on std
-INV X1 (rise_transition at 1.0 V, 7.5 C, slew 0.01 ns, 0.5 fF: 39.3 ps against
-49.9 ps) and by 1.62 times on lvt NAND2 B (cell_rise at 1.275 V, 57.5 C, slew 1.5 ns,
-0.5 fF).  A quadratic in Vdd over three or four levels can't follow the delay's growth
+on HV for either arc-state: on HV the least miss is 3.44 times on std INV X1 (4 x 4,
+weighted: rise_transition at 1.2 V, 7.5 C, slew 1.5 ns, 172.5 fF, 3.157 ns against
+3.811 ns) and 1.62 times on lvt NAND2 B (3 x 3, weighted: cell_rise at 1.275 V, 57.5 C,
+slew 1.5 ns, 0.5 fF).  A quadratic in Vdd over three or four levels can't follow the delay's growth
 towards the threshold, which the spline in u = -1/(Vdd - 0.5 V) follows; so the spline
 ships, the local quadratic stays built (`--form local`) and reported by the main job,
 and UNMET.md keeps the row with these figures.  (An earlier run of the same study with
