@@ -25,12 +25,41 @@ def header(kit):
     return read_header(kit.hd_liberty())
 
 
+def worker_work(root: Path) -> Path:
+    """The work folder of one pytest-xdist worker (scripts/test.sh runs several) under
+    `root`: root/<worker>, whose run folders, netlists and reference folders are its
+    own and whose `cache` is a link to root/cache, shared by every worker (a cache
+    entry is written to a temporary name and renamed into place, so a worker reads
+    either the whole entry or none)."""
+    worker = os.environ["PYTEST_XDIST_WORKER"]
+    shared = root / "cache"
+    shared.mkdir(parents=True, exist_ok=True)
+    mine = root / f"xdist-{worker}"
+    mine.mkdir(parents=True, exist_ok=True)
+    link = mine / "cache"
+    if not link.is_symlink():
+        link.symlink_to(shared, target_is_directory=True)
+    return mine
+
+
+def pytest_configure(config):
+    """In an xdist worker, ELASTICDELAY_WORK (else the default work folder,
+    config.work_root) becomes the worker's own folder under it with the cache shared
+    (worker_work): two processes never run in one run folder, and a point one test
+    ran is not run again by another worker's test."""
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        from elasticdelay.config import work_root
+        os.environ["ELASTICDELAY_WORK"] = str(worker_work(work_root()))
+
+
 @pytest.fixture(scope="session")
 def ci_work(tmp_path_factory):
     """One work folder (run folders and point cache) shared by the tests that
-    characterise points: a point two tests need is run once (the cache is keyed by the
-    rendered deck, the netlist, the models and the ngspice version, so sharing it
-    changes no value).  ELASTICDELAY_WORK, when set, is used instead."""
+    characterise points, the main job's run on CI's sample among them: a point two
+    tests need is run once (the cache is keyed by the rendered deck, the netlist, the
+    models and the ngspice version, so sharing it changes no value).
+    ELASTICDELAY_WORK, when set, is used instead (with xdist's workers it is always
+    set: pytest_configure)."""
     return Path(os.environ.get("ELASTICDELAY_WORK") or tmp_path_factory.mktemp("ci_work"))
 
 
@@ -55,3 +84,17 @@ def assert_runner_agrees(tag: str, got: dict, ref, names, agree: float, capsys) 
     assert not bad, f"runner and reference differ by more than {agree:.0%}: {bad}"
     assert abs(ref.cell_rise - ref.cell_fall) / ref.cell_fall > 3 * agree
     assert abs(ref.rise_transition - ref.fall_transition) / ref.fall_transition > 3 * agree
+
+
+#: the test files that take longest (wall time, measured with --durations on
+#: 2026-12-20), started first, so that xdist's workers (scripts/test.sh) do not end on
+#: one of them; the rest keep their order
+FIRST = ("test_pipeline.py", "test_faults.py", "test_mux2_reduced_sample.py", "test_resume.py",
+         "test_reference_library.py", "test_cells.py", "test_reference.py",
+         "test_correlation.py", "test_cell_states_flow.py", "test_reference_flavours.py",
+         "test_cli.py")
+
+
+def pytest_collection_modifyitems(config, items):
+    rank = {name: k for k, name in enumerate(FIRST)}
+    items.sort(key=lambda it: rank.get(Path(str(it.fspath)).name, len(FIRST)))

@@ -35,8 +35,8 @@ So the pull-up entries do not all pass: the fault reaches the rising output of b
 arcs at the small loads.  The test asserts what the fault must do (the A->Y
 falling-output misses, in its state and in the unconditional group; pin A's
 capacitances) and that pin B's capacitances pass; the run prints every group's range.
-The other cell of CI's sample, INV X1, characterised by the same patched copy, must
-pass: the fault stays in the NAND2's arcs.
+INV X1, characterised by the same patched copy, must pass: the fault stays in the
+NAND2's arcs.
 
 lvt_nfet_card_in_one_cell (both nfets of NAND2 X1, XMNA and XMNB, the series
 pull-down, on the card sky130_fd_pr__nfet_01v8_lvt in the std flavour; every other
@@ -349,8 +349,8 @@ def test_fault_is_caught_on_its_arc(fault, tmp_path, header, reference, work):
         for what in ("rise_capacitance", "fall_capacitance", "capacitance"):
             assert not caps[f"NAND2_X1 pin A {what}"].ok and caps[f"NAND2_X1 pin B {what}"].ok
     if cell != "INV_X1":
-        # the other cell of CI's sample, characterised by the same patched copy, passes:
-        # the fault stays in the faulted cell
+        # INV X1, characterised by the same patched copy, passes: the fault stays in
+        # the faulted cell
         inv_lib, _m, _r = _run_copy(src, tmp_path / "out_inv", work, "spline", "INV_X1")
         vi = _verdict(inv_lib, header, reference("INV_X1"), "INV_X1")
         _print(vi, f"{fault}: INV_X1 from the same copy")
@@ -436,7 +436,7 @@ def test_a_fault_that_leaves_the_output_short_of_its_rail(fault, tmp_path, heade
         assert (c["cell"], c["flavour"], c["arc"], c["edge"]) == (cell, "std", SHORT_OF_RAIL[fault],
                                                                   "fall"), c
         assert c["rail"] == 0.0 and c["level"] > 0.25 * float(c["point"].split()[0][2:]), c
-    # the other cell of CI's sample, characterised by the same patched copy, passes
+    # INV X1, characterised by the same patched copy, passes
     inv_lib, _m, _r = _run_copy(src, tmp_path / "out_inv", work, "spline", "INV_X1")
     vi = _verdict(inv_lib, header, reference("INV_X1"), "INV_X1")
     _print(vi, f"{fault}: INV_X1 from the same copy")

@@ -1,6 +1,6 @@
 """The ring-period and whole-path gates (the specification's 10%) on the main job's
-measured figures (tests/cases/gates_path_ring_measured.json, taken from
-reports/main_job.md): the measured values pass; a value just past the limit on
+measured figures (tests/cases/gates_path_ring_measured.json, taken from the main
+job's report of an earlier run; its "source" names the run): the measured values pass; a value just past the limit on
 either side fails and just inside passes; one ring corner of five failing is the one
 named; a missing or garbled bench result fails; an edge mismatch fails."""
 import copy

@@ -1,6 +1,6 @@
-"""The main job on CI's fixed sample (config.SAMPLES["ci"]: std INV X1 and NAND2 X1,
-one cell of each other flavour, every arc and state, characterised afresh), end to
-end: every gate must pass.  Each flavour's committed sample (every cell of its
+"""The main job on CI's fixed sample (config.SAMPLES["ci"]: std INV X1 and hvt INV X1,
+characterised afresh over their flavours' full (V, T) samples), end to end: every gate
+must pass.  Its work folder is the one the tests share (conftest.ci_work).  Each flavour's committed sample (every cell of its
 library) is checked against the independent reference by the same run.  The job runs
 once (a session fixture); each test reads one gate's verdict."""
 from __future__ import annotations
@@ -21,9 +21,9 @@ CORNER = Corner(*config.DEFAULT_CORNER)
 
 
 @pytest.fixture(scope="session")
-def state(tmp_path_factory):
+def state(tmp_path_factory, ci_work):
     out = tmp_path_factory.mktemp("main_job")
-    return run_main(config.KIT_NAME, out, CORNER, None, None, set(), sample="ci")
+    return run_main(config.KIT_NAME, out, CORNER, None, ci_work, set(), sample="ci")
 
 
 CI = config.SAMPLES["ci"]

@@ -543,8 +543,8 @@ def _yosys_library(state: RunState, flavour: str, corner: Corner) -> tuple:
     """(path, which) of the library a flavour's designs are mapped onto: this run's at
     the corner when the run characterised every cell of the 1.8 V library in that
     flavour (the main job; a cell the unseen gate left out is then absent), else the
-    flavour's committed sample at the corner (CI's run characterises std INV_X1 and
-    NAND2_X1 and one inverter of each other flavour: too few function classes)."""
+    flavour's committed sample at the corner (CI's run characterises an inverter or
+    two: too few function classes)."""
     run = set(state.models.get(flavour, {}))
     if set(config.LIBRARY_CELLS) <= run and corner.name in state.libs.get(flavour, {}):
         return state.libs[flavour][corner.name], f"this run's {flavour} library"
@@ -810,6 +810,16 @@ def status_line(state: RunState) -> str:
     return f"{command}: every step ran and all {n} gates passed; exit {code}"
 
 
+def _clock() -> tuple:
+    """(wall seconds, CPU seconds: user plus system of this process and of every
+    finished child, ngspice, sta and yosys among them)."""
+    import resource
+    import time
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    ch = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (time.monotonic(), me.ru_utime + me.ru_stime + ch.ru_utime + ch.ru_stime)
+
+
 def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
              gate: str | None = None, command: str | None = None, actions: dict | None = None,
              runner=None, sample="full") -> RunState:
@@ -863,12 +873,17 @@ def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
         if name in needs_model - {"liberty", "unseen", "eq2"} and not state.libs:
             state.verdicts.append(Verdict(name, False, [], "could not run: no Liberty written"))
             continue
+        t0 = _clock()
         try:
             actions[name](state, plan)
         except Exception as e:  # a step that can't run is a failed gate
             state.verdicts.append(Verdict(f"{name} (could not run)", False, [],
                                           f"{type(e).__name__}: {e}"))
             state.figures.setdefault("errors", {})[name] = traceback.format_exc()
+        finally:
+            t1 = _clock()
+            state.figures["run"].setdefault("steps", {})[name] = {
+                "wall_s": round(t1[0] - t0[0], 1), "cpu_s": round(t1[1] - t0[1], 1)}
     state.figures["run"]["result"] = status_line(state)
     state.figures["run"]["exit_status"] = exit_status(state)
     write_report(state)

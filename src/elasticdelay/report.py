@@ -46,8 +46,12 @@ def write_report(state) -> Path:
               f"- command: `{run.get('command', '?')}` (corner {run.get('corner', '?')})",
               f"- date: {run.get('date', '?')}; commit: {run.get('commit', '?')}; "
               f"unseen-point seed: {run.get('seed', '?')}; ngspice workers: {run.get('jobs', '?')}",
-              f"- result: {run.get('result', '?')}",
-              ""]
+              f"- result: {run.get('result', '?')}"]
+    if run.get("steps"):
+        lines += ["- time by step (wall / CPU, user plus system with every finished child "
+                  "process; this machine, this run): " + "; ".join(
+                      f"{k} {v['wall_s']:.0f} s / {v['cpu_s']:.0f} s" for k, v in run["steps"].items())]
+    lines += [""]
     ch = state.figures.get("characterise")
     if ch:
         lib = state.figures.get("liberty") or {}

@@ -43,8 +43,11 @@ on every run.
    kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (liberty-parser, header only).
 2. **Characterise.** Each flavour of `config.LIBRARY_FLAVOURS` and each of its cells
    (`src/elasticdelay/cells/*.spice`, one netlist per cell; the flavour is a parameter
-   map, `cells.FLAVOURS`: device names, pfet length and width factor; `--sample ci`
-   characterises CI's fixed sample, `config.SAMPLES`; CI characterises the g5v0d10v5
+   map, `cells.FLAVOURS`: device names, pfet length and width factor; `--sample std`,
+   `lvt`, `hvt` or `g5v0d10v5` runs one flavour's whole library, bringing std INV X1
+   along for the chain and the std ring: the whole sample does not fit one working
+   session of this machine, "Wall time" below; `--sample ci` characterises CI's fixed
+   sample, std INV X1, `config.SAMPLES`; CI characterises the g5v0d10v5
    inverter afresh at a reduced fixed sample, `config.G5_CI_SAMPLE`, and compares it
    with the main job's values, `tests/test_g5_reduced_sample.py`, and the std MUX2 likewise,
    `config.MUX2_CI_SAMPLE`, `tests/test_mux2_reduced_sample.py`),
@@ -188,6 +191,25 @@ the MUX2's and hvt's low-supply points are the slowest), so the main job needs 3
 --skip eq2`, started 2026-12-19 20:27 UTC) did not finish in its session; the
 figures of that commit in docs/model.md come from runs of single cells.
 
+On 2026-12-20 the main job on the default sample started on an empty cache again
+(`ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=8 elasticdelay run --out <outA> --skip
+eq2`, 00:20 UTC, commit bc41dbf with the step timings not yet committed; test runs
+shared the machine for its first 40 minutes).  The std flavour's first five cells
+(35,035 arc points) took 42 minutes; MUX2 X1 then ran at 240-470 points a minute: its
+points take 9,145 time steps on average (median 8,096, largest 34,626; 3,171 points,
+counted from its sessions' output).  At those rates the whole sample needs about 6
+hours here, more than one working session, so that run was stopped at 01:14 and each
+flavour runs on its own (`--sample std`, `lvt`, `hvt`, `g5v0d10v5`).  The std flavour,
+from that cache: `ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=8 elasticdelay run
+--sample std --out <out>` (01:14-03:17 UTC, 2 h 3 min, 8 workers; every step, eq. 2
+included; all 16 gates passed; reports/main_job.md).  Its steps, wall / CPU (user plus
+system, children included): characterise 2,387 s / 15,178 s (the rest of MUX2 X1),
+unseen 636 / 2,804, eq2 3,833 / 19,767, reference 200 / 1,098, the rest 5 minutes; an
+`elasticdelay characterise --cell MUX2_X1 --form eq2` with 3-4 workers shared its cache
+from 01:58 to 03:07 (its CPU is not in those figures).  So the std flavour took about
+1 h 35 min to characterise on an empty cache (54 + 40 minutes) and about 3 hours with
+the unseen points and eq. 2.
+
 The run folders and the cache live outside the repository:
 `$ELASTICDELAY_WORK`, else `$XDG_CACHE_HOME/elasticdelay`, else
 `~/.cache/elasticdelay`.  `ELASTICDELAY_JOBS` sets the count of ngspice workers
@@ -205,13 +227,23 @@ test; `benchmarks/report.md` holds its last run).
 ## CI
 
 `.ci/run` runs `scripts/test.sh` (set-up, then every test, those that run ngspice, sta,
-yosys and magic included: CI characterises its fixed sample, the g5v0d10v5 inverter's
-and the std MUX2's reduced samples afresh) and prints UNMET.md.  A clean clone of
-commit 08f0f06 with `shared/` beside it, `HOME=$(mktemp -d) CI=true /usr/bin/time -v
-bash .ci/run` on this 8-core machine with nothing else running (2026-12-18 21:01-21:29
-UTC): 1,374 passed, 28 min 12 s of wall time, 65.5 minutes of CPU (user 3,659 s +
-system 270 s).  The specification allows CI 60 minutes on a 2-core machine; there, the
-65.5 CPU minutes take at least 33 minutes of wall time (not measured on 2 cores).
+yosys and magic included: CI characterises its fixed sample, std INV X1 over the full
+(V, T) sample, and the g5v0d10v5 inverter's and the std MUX2's reduced samples afresh)
+and prints UNMET.md.  The tests run in pytest-xdist's worker processes (one a core, at
+most four; a test file stays in one worker), each with its own work folder and one
+point cache shared by all (`tests/conftest.py`).  pytest-xdist is the one package the
+tests use besides pytest.
+
+CI's fixed sample was std INV X1 and NAND2 X1, lvt INV X1 and hvt INV X1 until
+2026-12-20.  With the paper's seven temperatures and hvt's 72 corners, CI's run of
+commit bc41dbf took 4,398 s (73 minutes; 1 failed, 1,454 passed; the main job's run
+on that sample, a fixture, 1,669 s of it), past the 35 minutes the issue allows, with
+the tests run one at a time.  NAND2 X1, lvt INV X1 and hvt INV X1 left the fixed
+sample (their arcs and states go through the product's steps on small samples in
+tests/test_cell_states_flow.py and tests/test_faults.py; each flavour's committed
+library is checked against the independent reference by the same run; each flavour's
+own run, `elasticdelay run --sample FLAVOUR`, judges the unseen and edge points of
+every cell), and the tests run in worker processes.
 
 ## Layout
 

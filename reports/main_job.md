@@ -2,48 +2,32 @@
 
 ## Run
 
-- command: `elasticdelay run` (corner tt_055C_1v20)
-- date: 2026-12-18 22:26 UTC; commit: 4e02df8; unseen-point seed: 20261217; ngspice workers: 3
-- result: elasticdelay run: every step ran and all 24 gates passed; exit 0
+- command: `elasticdelay run --sample std` (corner tt_055C_1v20)
+- date: 2026-12-20 01:14 UTC; commit: bc41dbf+changes; unseen-point seed: 20261217; ngspice workers: 8
+- result: elasticdelay run --sample std: every step ran and all 16 gates passed; exit 0
+- time by step (wall / CPU, user plus system with every finished child process; this machine, this run): characterise 2387 s / 15178 s; unseen 636 s / 2804 s; eq2 3833 s / 19767 s; liberty 16 s / 16 s; reference 200 s / 1098 s; chain 5 s / 5 s; ring 34 s / 34 s; yosys 35 s / 35 s; correlate 226 s / 224 s
 
-- std: cells INV_X1 (A->Y); INV_X4 (A->Y); NAND2_X1 (A->Y [B=1], B->Y [A=1]); NOR2_X1 (A->Y [B=0], B->Y [A=0]); AOI21_X1 (A1->Y [A2=1 B1=0], A2->Y [A1=1 B1=0], B1->Y [A1=0 A2=0], B1->Y [A1=0 A2=1], B1->Y [A1=1 A2=0]); MUX2_X1 (A0->Y [A1=0 S=0], A0->Y [A1=1 S=0], A1->Y [A0=0 S=1], A1->Y [A0=1 S=1], S->Y [A0=0 A1=1], S->Y [A0=1 A1=0]); 17 arc-states; sample: 7 supplies x 6 temperatures, 9 slews x 7 loads simulated; tables written 21 x 21
+- std: cells INV_X1 (A->Y); INV_X4 (A->Y); NAND2_X1 (A->Y [B=1], B->Y [A=1]); NOR2_X1 (A->Y [B=0], B->Y [A=0]); AOI21_X1 (A1->Y [A2=1 B1=0], A2->Y [A1=1 B1=0], B1->Y [A1=0 A2=0], B1->Y [A1=0 A2=1], B1->Y [A1=1 A2=0]); MUX2_X1 (A0->Y [A1=0 S=0], A0->Y [A1=1 S=0], A1->Y [A0=0 S=1], A1->Y [A0=1 S=1], S->Y [A0=0 A1=1], S->Y [A0=1 A1=0]); 17 arc-states; sample: 7 supplies x 7 temperatures, 9 slews x 7 loads simulated; tables written 21 x 21
   - written std library holds: INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1
-  - points per arc: 2730 (2646 arc points, 42 pin-capacitance points, 42 driver-waveform points shared by every arc at the same (V, T))
-- lvt: cells INV_X1 (A->Y); INV_X4 (A->Y); NAND2_X1 (A->Y [B=1], B->Y [A=1]); NOR2_X1 (A->Y [B=0], B->Y [A=0]); AOI21_X1 (A1->Y [A2=1 B1=0], A2->Y [A1=1 B1=0], B1->Y [A1=0 A2=0], B1->Y [A1=0 A2=1], B1->Y [A1=1 A2=0]); MUX2_X1 (A0->Y [A1=0 S=0], A0->Y [A1=1 S=0], A1->Y [A0=0 S=1], A1->Y [A0=1 S=1], S->Y [A0=0 A1=1], S->Y [A0=1 A1=0]); 17 arc-states; sample: 7 supplies x 6 temperatures, 9 slews x 7 loads simulated; tables written 21 x 21
-  - written lvt library holds: INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1
-  - points per arc: 2730 (2646 arc points, 42 pin-capacitance points, 42 driver-waveform points shared by every arc at the same (V, T))
-- hvt: cells INV_X1 (A->Y); INV_X4 (A->Y); NAND2_X1 (A->Y [B=1], B->Y [A=1]); NOR2_X1 (A->Y [B=0], B->Y [A=0]); AOI21_X1 (A1->Y [A2=1 B1=0], A2->Y [A1=1 B1=0], B1->Y [A1=0 A2=0], B1->Y [A1=0 A2=1], B1->Y [A1=1 A2=0]); MUX2_X1 (A0->Y [A1=0 S=0], A0->Y [A1=1 S=0], A1->Y [A0=0 S=1], A1->Y [A0=1 S=1], S->Y [A0=0 A1=1], S->Y [A0=1 A1=0]); 17 arc-states; sample: 7 supplies x 6 temperatures, 9 slews x 7 loads simulated; tables written 21 x 21
-  - written hvt library holds: INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1
-  - points per arc: 2730 (2646 arc points, 42 pin-capacitance points, 42 driver-waveform points shared by every arc at the same (V, T))
-- g5v0d10v5: cells INV_X1_5V0 (A->Y); 1 arc-states; sample: 7 supplies x 6 temperatures, 9 slews x 7 loads simulated; tables written 21 x 21
-  - written g5v0d10v5 library holds: INV_X1_5V0
-  - points per arc: 2730 (2646 arc points, 42 pin-capacitance points, 42 driver-waveform points shared by every arc at the same (V, T))
-- ngspice sessions run this time: 0, points run: 0 (the rest came from the cache)
+  - points per arc: 3185 (3087 arc points, 49 pin-capacitance points, 49 driver-waveform points shared by every arc at the same (V, T))
+- ngspice sessions run this time: 153, points run: 14894 (the rest came from the cache)
 
 ## Gates
 
 | gate | verdict | summary |
 |---|---|---|
-| unseen points, std: every arc-state (17 arc-states of 6 cells; worst <= 5% or 2 ps) | pass | 1632 values, 0 outside; worst AOI21_X1/std B1->Y [A1=1 A2=0] fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147: error 0.02371 (limit 0.05) |
-| unseen points, lvt: every arc-state (17 arc-states of 6 cells; worst <= 5% or 2 ps) | pass | 1632 values, 0 outside; worst NAND2_X1/lvt B->Y [A=1] fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147: error 0.03586 (limit 0.05) |
-| unseen points, hvt: every arc-state (17 arc-states of 6 cells; worst <= 5% or 2 ps) | pass | 1632 values, 0 outside; worst INV_X4/hvt A->Y rise_transition at V=0.9956 T=110.8 slew=0.5844 load=0.01847: error 0.02008 (limit 0.05) |
-| unseen points, g5v0d10v5: every arc-state (1 arc-states of 1 cells; worst <= 5% or 2 ps) | pass | 96 values, 0 outside; worst INV_X1_5V0/g5v0d10v5 A->Y cell_fall at V=2.755 T=33.03 slew=2.124 load=0.002732: error 0.004898 (limit 0.05) |
-| Liberty parse-back (required groups and attributes) | pass | 12 libraries checked; std: INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; lvt: INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; hvt: INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; g5v0d10v5: INV_X1_5V0 |
-| OpenSTA reads every Liberty with no error or warning | pass | read ['elasticdelay_std_tt_055C_1v20', 'elasticdelay_std_tt_000C_0v96', 'elasticdelay_std_tt_105C_1v65', 'elasticdelay_std_tt_n20C_1v02', 'elasticdelay_std_tt_085C_1v45', 'elasticdelay_lvt_tt_055C_1v20', 'elasticdelay_lvt_tt_095C_1v30', 'elasticdelay_hvt_tt_055C_1v20', 'elasticdelay_hvt_tt_095C_1v30', 'elasticdelay_g5v0d10v5_tt_055C_3v30', 'elasticdelay_g5v0d10v5_tt_000C_3v20', 'elasticdelay_g5v0d |
-| Liberty entries vs independent simulation (std) at tt_055C_1v20 | pass | 468 values, 0 outside; worst (std) INV_X4 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14: error 0.0132 (limit 0.05) |
-| Liberty entries vs independent simulation committed sample (std) at tt_055C_1v20 | pass | 468 values, 0 outside; worst committed sample (std) INV_X4 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14: error 0.0132 (limit 0.05) |
-| Liberty entries vs independent simulation (lvt) at tt_055C_1v20 | pass | 468 values, 0 outside; worst (lvt) INV_X4 A->Y input rise output transition fall_transition at V=1.2 T=55 slew=1.2 load=0.14: error 0.0198 (limit 0.05) |
-| Liberty entries vs independent simulation committed sample (lvt) at tt_055C_1v20 | pass | 468 values, 0 outside; worst committed sample (lvt) INV_X4 A->Y input rise output transition fall_transition at V=1.2 T=55 slew=1.2 load=0.14: error 0.0198 (limit 0.05) |
-| Liberty entries vs independent simulation (hvt) at tt_055C_1v20 | pass | 468 values, 0 outside; worst (hvt) INV_X4 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14: error 0.01138 (limit 0.05) |
-| Liberty entries vs independent simulation committed sample (hvt) at tt_055C_1v20 | pass | 468 values, 0 outside; worst committed sample (hvt) INV_X4 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14: error 0.01138 (limit 0.05) |
-| Liberty entries vs independent simulation (g5v0d10v5) at tt_055C_3v30 | pass | 19 values, 0 outside; worst (g5v0d10v5) INV_X1_5V0 A->Y input rise output transition fall_transition at V=3.3 T=55 slew=2.8 load=0.063: error 0.002607 (limit 0.05) |
-| Liberty entries vs independent simulation committed sample (g5v0d10v5) at tt_055C_3v30 | pass | 19 values, 0 outside; worst committed sample (g5v0d10v5) INV_X1_5V0 A->Y input rise output transition fall_transition at V=3.3 T=55 slew=2.8 load=0.063: error 0.002607 (limit 0.05) |
-| calculator vs OpenSTA stage by stage (|difference| <= 1e-05 ns) | pass | 20 values, 0 outside; worst chain X2/Y fall arrival (input fall): error 4.974e-07 (limit 1e-05) |
-| calculator vs ngspice over the whole chain (<= 10%) | pass | 2 values, 0 outside; worst chain5 whole path, input rise: error 0.02488 (limit 0.1) |
-| ring period vs ngspice (<= 10%) | pass | 5 values, 0 outside; worst ring of 5 INV_X1 (std) at tt_105C_1v65 period: error 0.04269 (limit 0.1) |
-| ring period vs ngspice (<= 10%) | pass | 2 values, 0 outside; worst ring of 5 INV_X1 (lvt) at tt_095C_1v30 period: error 0.07071 (limit 0.1) |
-| ring period vs ngspice (<= 10%) | pass | 2 values, 0 outside; worst ring of 5 INV_X1 (hvt) at tt_095C_1v30 period: error 0.01728 (limit 0.1) |
-| ring period vs ngspice (<= 10%) | pass | 2 values, 0 outside; worst ring of 5 INV_X1_5V0 (g5v0d10v5) at tt_100C_4v70 period: error 0.07386 (limit 0.1) |
+| unseen points, std: every arc-state (17 arc-states of 6 cells; worst <= 5% or 2 ps) | pass | 1632 values, 0 outside; worst AOI21_X1/std B1->Y [A1=0 A2=1] cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248: error 0.0192 (limit 0.05) |
+| edge intervals of the sample, std: every arc-state (17 arc-states of 6 cells; worst <= 5% or 2 ps) | pass | 13056 values, 0 outside; worst AOI21_X1/std B1->Y [A1=0 A2=1] (edge intervals) cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106: error 0.03993 (limit 0.05) |
+| Liberty parse-back (required groups and attributes) | pass | 5 libraries checked; std: INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1 |
+| OpenSTA reads every Liberty with no error or warning | pass | read ['elasticdelay_std_tt_055C_1v20', 'elasticdelay_std_tt_000C_0v96', 'elasticdelay_std_tt_105C_1v65', 'elasticdelay_std_tt_n20C_1v02', 'elasticdelay_std_tt_085C_1v45', 'elasticdelay_std_tt_055C_1v20', 'elasticdelay_lvt_tt_055C_1v20', 'elasticdelay_hvt_tt_055C_1v20', 'elasticdelay_g5v0d10v5_tt_055C_3v30'] |
+| Liberty entries vs independent simulation (std) at tt_055C_1v20 | pass | 468 values, 0 outside; worst (std) INV_X4 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14: error 0.01347 (limit 0.05) |
+| Liberty entries vs independent simulation committed sample (std) at tt_055C_1v20 | pass | 468 values, 0 outside; worst committed sample (std) INV_X4 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14: error 0.0167 (limit 0.05) |
+| Liberty entries vs independent simulation committed sample (lvt) at tt_055C_1v20 | pass | 468 values, 0 outside; worst committed sample (lvt) INV_X4 A->Y input rise delay cell_fall at V=1.2 T=55 slew=0.6 load=0.026: error 0.02459 (limit 0.05) |
+| Liberty entries vs independent simulation committed sample (hvt) at tt_055C_1v20 | pass | 468 values, 0 outside; worst committed sample (hvt) INV_X4 A->Y input fall delay cell_rise at V=1.2 T=55 slew=1.2 load=0.14: error 0.01116 (limit 0.05) |
+| Liberty entries vs independent simulation committed sample (g5v0d10v5) at tt_055C_3v30 | pass | 19 values, 0 outside; worst committed sample (g5v0d10v5) INV_X1_5V0 A->Y input rise output transition fall_transition at V=3.3 T=55 slew=0.2 load=0.015: error 0.004104 (limit 0.05) |
+| calculator vs OpenSTA stage by stage (|difference| <= 1e-05 ns) | pass | 20 values, 0 outside; worst chain X1/Y fall arrival (input rise): error 4.444e-07 (limit 1e-05) |
+| calculator vs ngspice over the whole chain (<= 10%) | pass | 2 values, 0 outside; worst chain5 whole path, input rise: error 0.02136 (limit 0.1) |
+| ring period vs ngspice (<= 10%) | pass | 5 values, 0 outside; worst ring of 5 INV_X1 (std) at tt_105C_1v65 period: error 0.03899 (limit 0.1) |
 | Yosys maps the 4-bit adder and the 4-bit 4:1 multiplexer onto every 1.8 V library (std, lvt, hvt); a multiplexer mapping onto a library with MUX2_X1 holds one; every cell of each library is among its mappings; OpenSTA times them with no warning | pass | std: rca4 {'AOI21_X1': 4, 'INV_X1': 6, 'INV_X4': 10, 'NAND2_X1': 18, 'NOR2_X1': 7}, mux4 {'MUX2_X1': 12}; lvt: rca4 {'AOI21_X1': 2, 'INV_X1': 8, 'INV_X4': 8, 'NAND2_X1': 14, 'NOR2_X1': 13}, mux4 {'MUX2_X1': 12}; hvt: rca4 {'AOI21_X1': 3, 'INV_X1': 12, 'INV_X4': 4, 'NAND2_X1': 17, 'NOR2_X1': 9}, mux4 {'MUX2_X1': 12} |
 | calculator vs OpenSTA along the mapped adder and 4:1 multiplexer on every 1.8 V library, pin by pin, the multiplexer's paths through MUX2 select pins (|difference| <= 1e-05 ns) | pass | 544 values, 0 outside; worst hvt rca4 [from any input to any output, rise start] _71_/Y fall arrival: error 5.729e-07 (limit 1e-05) |
 | kit correlation of sky130_fd_sc_hd__inv_2 (plain and extracted medians against the shipped tt tables) | pass | PASS: every table's median /rel. error/ is within its limit |
@@ -51,165 +35,99 @@
 
 ## Unseen points
 
-std: 24 points drawn with seed 20261217, each run on every arc-state (17); worst AOI21_X1/std B1->Y [A1=1 A2=0] fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147: relative error 0.023714 against 0.05 allowed there, 0.474 of the bound (5% or 2 ps, whichever is larger).
+std: 24 points drawn with seed 20261217, each run on every arc-state (17); worst AOI21_X1/std B1->Y [A1=0 A2=1] cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248: relative error 0.019204 against 0.05 allowed there, 0.384 of the bound (5% or 2 ps, whichever is larger).
 
 | arc-state | worst value | error | allowed there | of the bound | outside |
 |---|---|---|---|---|---|
-| INV_X1/std A->Y | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.01357 | 0.05 | 0.271 | 0 of 96 |
-| INV_X4/std A->Y | fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.016777 | 0.05 | 0.336 | 0 of 96 |
-| NAND2_X1/std A->Y [B=1] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.013661 | 0.05 | 0.273 | 0 of 96 |
-| NAND2_X1/std B->Y [A=1] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.013457 | 0.05 | 0.269 | 0 of 96 |
-| NOR2_X1/std A->Y [B=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.014777 | 0.05 | 0.296 | 0 of 96 |
-| NOR2_X1/std B->Y [A=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.014789 | 0.05 | 0.296 | 0 of 96 |
-| AOI21_X1/std A1->Y [A2=1 B1=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.014848 | 0.05 | 0.297 | 0 of 96 |
-| AOI21_X1/std A2->Y [A1=1 B1=0] | rise_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.014655 | 0.05 | 0.293 | 0 of 96 |
-| AOI21_X1/std B1->Y [A1=0 A2=0] | rise_transition at V=1.737 T=77.62 slew=0.3993 load=0.1043 | 0.01469 | 0.05 | 0.294 | 0 of 96 |
-| AOI21_X1/std B1->Y [A1=0 A2=1] | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.015041 | 0.05 | 0.301 | 0 of 96 |
-| AOI21_X1/std B1->Y [A1=1 A2=0] | fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.023714 | 0.05 | 0.474 | 0 of 96 |
-| MUX2_X1/std A0->Y [A1=0 S=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.013508 | 0.05 | 0.27 | 0 of 96 |
-| MUX2_X1/std A0->Y [A1=1 S=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.013508 | 0.05 | 0.27 | 0 of 96 |
-| MUX2_X1/std A1->Y [A0=0 S=1] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.013507 | 0.05 | 0.27 | 0 of 96 |
-| MUX2_X1/std A1->Y [A0=1 S=1] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.013507 | 0.05 | 0.27 | 0 of 96 |
-| MUX2_X1/std S->Y [A0=0 A1=1] | rise_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.020974 | 0.05 | 0.419 | 0 of 96 |
-| MUX2_X1/std S->Y [A0=1 A1=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.013515 | 0.05 | 0.27 | 0 of 96 |
+| INV_X1/std A->Y | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.013697 | 0.05 | 0.274 | 0 of 96 |
+| INV_X4/std A->Y | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.015027 | 0.05 | 0.301 | 0 of 96 |
+| NAND2_X1/std A->Y [B=1] | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.013826 | 0.05 | 0.277 | 0 of 96 |
+| NAND2_X1/std B->Y [A=1] | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.013721 | 0.05 | 0.274 | 0 of 96 |
+| NOR2_X1/std A->Y [B=0] | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.018527 | 0.05 | 0.371 | 0 of 96 |
+| NOR2_X1/std B->Y [A=0] | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.018713 | 0.05 | 0.374 | 0 of 96 |
+| AOI21_X1/std A1->Y [A2=1 B1=0] | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.018843 | 0.05 | 0.377 | 0 of 96 |
+| AOI21_X1/std A2->Y [A1=1 B1=0] | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.018688 | 0.05 | 0.374 | 0 of 96 |
+| AOI21_X1/std B1->Y [A1=0 A2=0] | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.017699 | 0.05 | 0.354 | 0 of 96 |
+| AOI21_X1/std B1->Y [A1=0 A2=1] | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.019204 | 0.05 | 0.384 | 0 of 96 |
+| AOI21_X1/std B1->Y [A1=1 A2=0] | cell_rise at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.019013 | 0.05 | 0.38 | 0 of 96 |
+| MUX2_X1/std A0->Y [A1=0 S=0] | rise_transition at V=1.737 T=77.62 slew=0.3993 load=0.1043 | 0.012941 | 0.05 | 0.259 | 0 of 96 |
+| MUX2_X1/std A0->Y [A1=1 S=0] | rise_transition at V=1.737 T=77.62 slew=0.3993 load=0.1043 | 0.012941 | 0.05 | 0.259 | 0 of 96 |
+| MUX2_X1/std A1->Y [A0=0 S=1] | rise_transition at V=1.737 T=77.62 slew=0.3993 load=0.1043 | 0.012947 | 0.05 | 0.259 | 0 of 96 |
+| MUX2_X1/std A1->Y [A0=1 S=1] | rise_transition at V=1.737 T=77.62 slew=0.3993 load=0.1043 | 0.012947 | 0.05 | 0.259 | 0 of 96 |
+| MUX2_X1/std S->Y [A0=0 A1=1] | rise_transition at V=1.737 T=77.62 slew=0.3993 load=0.1043 | 0.01293 | 0.05 | 0.259 | 0 of 96 |
+| MUX2_X1/std S->Y [A0=1 A1=0] | rise_transition at V=1.737 T=77.62 slew=0.3993 load=0.1043 | 0.012882 | 0.05 | 0.258 | 0 of 96 |
 
-The specification's form (one quadratic in (Vdd, T) per node, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst AOI21_X1/std A1->Y [A2=1 B1=0] (the specification's form) rise_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248: relative error 0.41682, 8.34 of the bound; 1247 of 1632 values outside it.
+std, the sample's edge intervals (the lowest and the highest supply interval crossed with the lowest and the highest temperature interval, each at its centre, crossed with the centre of every slew and load interval of the simulated nodes; 192 points an arc-state): worst AOI21_X1/std B1->Y [A1=0 A2=1] (edge intervals) cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106: relative error 0.039934 against 0.05 allowed there, 0.799 of the bound; 0 of 13056 values outside it.
 
-The local quadratic (a quadratic in (Vdd, T) per node over the 3 x 3 sample levels around the corner, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst AOI21_X1/std B1->Y [A1=0 A2=1] (the local quadratic) rise_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248: relative error 0.12538, 2.51 of the bound; 174 of 1632 values outside it.
+| arc-state | worst value at the edge intervals | error | allowed there | of the bound | outside |
+|---|---|---|---|---|---|
+| INV_X1/std A->Y | rise_transition at V=0.925 T=-17.5 slew=0.3134 load=0.0008136 | 0.030212 | 0.05 | 0.604 | 0 of 768 |
+| INV_X4/std A->Y | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.02946 | 0.05 | 0.589 | 0 of 768 |
+| NAND2_X1/std A->Y [B=1] | rise_transition at V=0.925 T=-17.5 slew=0.3134 load=0.0008136 | 0.025939 | 0.05 | 0.519 | 0 of 768 |
+| NAND2_X1/std B->Y [A=1] | fall_transition at V=0.925 T=-17.5 slew=0.08954 load=0.0008136 | 0.022948 | 0.05 | 0.459 | 0 of 768 |
+| NOR2_X1/std A->Y [B=0] | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.03842 | 0.05 | 0.768 | 0 of 768 |
+| NOR2_X1/std B->Y [A=0] | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.038497 | 0.05 | 0.77 | 0 of 768 |
+| AOI21_X1/std A1->Y [A2=1 B1=0] | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.039563 | 0.05 | 0.791 | 0 of 768 |
+| AOI21_X1/std A2->Y [A1=1 B1=0] | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.039365 | 0.05 | 0.787 | 0 of 768 |
+| AOI21_X1/std B1->Y [A1=0 A2=0] | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.036142 | 0.05 | 0.723 | 0 of 768 |
+| AOI21_X1/std B1->Y [A1=0 A2=1] | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.039934 | 0.05 | 0.799 | 0 of 768 |
+| AOI21_X1/std B1->Y [A1=1 A2=0] | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.039699 | 0.05 | 0.794 | 0 of 768 |
+| MUX2_X1/std A0->Y [A1=0 S=0] | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.019803 | 0.05 | 0.396 | 0 of 768 |
+| MUX2_X1/std A0->Y [A1=1 S=0] | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.019802 | 0.05 | 0.396 | 0 of 768 |
+| MUX2_X1/std A1->Y [A0=0 S=1] | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.019862 | 0.05 | 0.397 | 0 of 768 |
+| MUX2_X1/std A1->Y [A0=1 S=1] | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.019862 | 0.05 | 0.397 | 0 of 768 |
+| MUX2_X1/std S->Y [A0=0 A1=1] | cell_rise at V=0.925 T=-17.5 slew=0.01368 load=0.106 | 0.020062 | 0.05 | 0.401 | 0 of 768 |
+| MUX2_X1/std S->Y [A0=1 A1=0] | cell_rise at V=0.925 T=-17.5 slew=0.02559 load=0.106 | 0.020068 | 0.05 | 0.401 | 0 of 768 |
+
+The specification's form (one quadratic in (Vdd, T) per node, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst AOI21_X1/std A1->Y [A2=1 B1=0] (the specification's form) rise_transition at V=0.9308 T=7.13 slew=0.06321 load=0.01466: relative error 0.57739, 11.5 of the bound; 1183 of 1632 values outside it.
+
+The local quadratic (a quadratic in (Vdd, T) per node over the 3 x 3 sample levels around the corner, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst AOI21_X1/std B1->Y [A1=0 A2=1] (the local quadratic) rise_transition at V=1.304 T=-25.37 slew=0.02435 load=0.003296: relative error 0.12301, 2.46 of the bound; 120 of 1632 values outside it.
 
 Each form at the same points, arc-state by arc-state: the worst value's share of the bound (values outside it).
 
 | arc-state | shipped spline | the specification's quadratic | local quadratic |
 |---|---|---|---|
-| INV_X1/std A->Y | 0.271 | 5.58 (73 of 96) | 1.52 (4 of 96) |
-| INV_X4/std A->Y | 0.336 | 7.58 (59 of 96) | 2.28 (7 of 96) |
-| NAND2_X1/std A->Y [B=1] | 0.273 | 6.76 (75 of 96) | 1.63 (5 of 96) |
-| NAND2_X1/std B->Y [A=1] | 0.269 | 6.76 (80 of 96) | 1.63 (4 of 96) |
-| NOR2_X1/std A->Y [B=0] | 0.296 | 8.13 (72 of 96) | 2.42 (14 of 96) |
-| NOR2_X1/std B->Y [A=0] | 0.296 | 8.13 (71 of 96) | 2.42 (14 of 96) |
-| AOI21_X1/std A1->Y [A2=1 B1=0] | 0.297 | 8.34 (74 of 96) | 2.51 (14 of 96) |
-| AOI21_X1/std A2->Y [A1=1 B1=0] | 0.293 | 8.31 (75 of 96) | 2.5 (14 of 96) |
-| AOI21_X1/std B1->Y [A1=0 A2=0] | 0.294 | 7.99 (73 of 96) | 2.38 (13 of 96) |
-| AOI21_X1/std B1->Y [A1=0 A2=1] | 0.301 | 8.33 (72 of 96) | 2.51 (13 of 96) |
-| AOI21_X1/std B1->Y [A1=1 A2=0] | 0.474 | 8.31 (71 of 96) | 2.5 (14 of 96) |
-| MUX2_X1/std A0->Y [A1=0 S=0] | 0.27 | 5.6 (76 of 96) | 1.51 (10 of 96) |
-| MUX2_X1/std A0->Y [A1=1 S=0] | 0.27 | 5.6 (76 of 96) | 1.51 (10 of 96) |
-| MUX2_X1/std A1->Y [A0=0 S=1] | 0.27 | 5.6 (76 of 96) | 1.51 (10 of 96) |
-| MUX2_X1/std A1->Y [A0=1 S=1] | 0.27 | 5.6 (76 of 96) | 1.51 (10 of 96) |
-| MUX2_X1/std S->Y [A0=0 A1=1] | 0.419 | 5.6 (74 of 96) | 1.51 (9 of 96) |
-| MUX2_X1/std S->Y [A0=1 A1=0] | 0.27 | 5.6 (74 of 96) | 1.51 (9 of 96) |
+| INV_X1/std A->Y | 0.274 | 8.13 (70 of 96) | 1.5 (3 of 96) |
+| INV_X4/std A->Y | 0.301 | 10.3 (53 of 96) | 1.83 (6 of 96) |
+| NAND2_X1/std A->Y [B=1] | 0.277 | 8.59 (75 of 96) | 1.61 (3 of 96) |
+| NAND2_X1/std B->Y [A=1] | 0.274 | 8.47 (78 of 96) | 1.48 (3 of 96) |
+| NOR2_X1/std A->Y [B=0] | 0.371 | 11.3 (70 of 96) | 2.34 (10 of 96) |
+| NOR2_X1/std B->Y [A=0] | 0.374 | 11.3 (68 of 96) | 2.37 (10 of 96) |
+| AOI21_X1/std A1->Y [A2=1 B1=0] | 0.377 | 11.5 (71 of 96) | 2.4 (10 of 96) |
+| AOI21_X1/std A2->Y [A1=1 B1=0] | 0.374 | 11.4 (74 of 96) | 2.21 (10 of 96) |
+| AOI21_X1/std B1->Y [A1=0 A2=0] | 0.354 | 11.1 (70 of 96) | 2.31 (9 of 96) |
+| AOI21_X1/std B1->Y [A1=0 A2=1] | 0.384 | 11.5 (71 of 96) | 2.46 (10 of 96) |
+| AOI21_X1/std B1->Y [A1=1 A2=0] | 0.38 | 11.4 (67 of 96) | 2.22 (10 of 96) |
+| MUX2_X1/std A0->Y [A1=0 S=0] | 0.259 | 8.11 (69 of 96) | 1.44 (6 of 96) |
+| MUX2_X1/std A0->Y [A1=1 S=0] | 0.259 | 8.11 (69 of 96) | 1.44 (6 of 96) |
+| MUX2_X1/std A1->Y [A0=0 S=1] | 0.259 | 8.11 (69 of 96) | 1.43 (6 of 96) |
+| MUX2_X1/std A1->Y [A0=1 S=1] | 0.259 | 8.11 (69 of 96) | 1.43 (6 of 96) |
+| MUX2_X1/std S->Y [A0=0 A1=1] | 0.259 | 8.11 (71 of 96) | 1.45 (6 of 96) |
+| MUX2_X1/std S->Y [A0=1 A1=0] | 0.258 | 8.11 (69 of 96) | 1.36 (6 of 96) |
 
-lvt: 24 points drawn with seed 20261217, each run on every arc-state (17); worst NAND2_X1/lvt B->Y [A=1] fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147: relative error 0.035855 against 0.05 allowed there, 0.717 of the bound (5% or 2 ps, whichever is larger).
+## Eq. 2
 
-| arc-state | worst value | error | allowed there | of the bound | outside |
-|---|---|---|---|---|---|
-| INV_X1/lvt A->Y | fall_transition at V=1.357 T=88.38 slew=0.2498 load=0.0005399 | 0.016685 | 0.060311 | 0.277 | 0 of 96 |
-| INV_X4/lvt A->Y | fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.022325 | 0.05 | 0.446 | 0 of 96 |
-| NAND2_X1/lvt A->Y [B=1] | fall_transition at V=1.357 T=88.38 slew=0.2498 load=0.0005399 | 0.015879 | 0.051215 | 0.31 | 0 of 96 |
-| NAND2_X1/lvt B->Y [A=1] | fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.035855 | 0.05 | 0.717 | 0 of 96 |
-| NOR2_X1/lvt A->Y [B=0] | fall_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248 | 0.012319 | 0.05 | 0.246 | 0 of 96 |
-| NOR2_X1/lvt B->Y [A=0] | cell_rise at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.01778 | 0.05 | 0.356 | 0 of 96 |
-| AOI21_X1/lvt A1->Y [A2=1 B1=0] | fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.015424 | 0.05 | 0.308 | 0 of 96 |
-| AOI21_X1/lvt A2->Y [A1=1 B1=0] | fall_transition at V=1.677 T=-1.57 slew=0.9348 load=0.004113 | 0.013704 | 0.05 | 0.274 | 0 of 96 |
-| AOI21_X1/lvt B1->Y [A1=0 A2=0] | fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.029105 | 0.05 | 0.582 | 0 of 96 |
-| AOI21_X1/lvt B1->Y [A1=0 A2=1] | fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.029218 | 0.05 | 0.584 | 0 of 96 |
-| AOI21_X1/lvt B1->Y [A1=1 A2=0] | fall_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.021448 | 0.05 | 0.429 | 0 of 96 |
-| MUX2_X1/lvt A0->Y [A1=0 S=0] | rise_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.014406 | 0.05 | 0.288 | 0 of 96 |
-| MUX2_X1/lvt A0->Y [A1=1 S=0] | rise_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.014406 | 0.05 | 0.288 | 0 of 96 |
-| MUX2_X1/lvt A1->Y [A0=0 S=1] | rise_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.015007 | 0.05 | 0.3 | 0 of 96 |
-| MUX2_X1/lvt A1->Y [A0=1 S=1] | rise_transition at V=0.9916 T=33.03 slew=0.9614 load=0.001147 | 0.014997 | 0.05 | 0.3 | 0 of 96 |
-| MUX2_X1/lvt S->Y [A0=0 A1=1] | rise_transition at V=1.737 T=77.62 slew=0.3993 load=0.1043 | 0.012927 | 0.05 | 0.259 | 0 of 96 |
-| MUX2_X1/lvt S->Y [A0=1 A1=0] | rise_transition at V=1.737 T=77.62 slew=0.3993 load=0.1043 | 0.012864 | 0.05 | 0.257 | 0 of 96 |
+std: the paper's eq. 2 exactly (D = P.theta + Q.theta^2, theta = [Vdd (V), T (C), Sin (ns), CL (pF)], lmfit), fitted to 1000 operating points an arc-state drawn with seed 20261218 uniformly over {'v': (0.9, 1.8), 't': (-30.0, 120.0), 'slew': (0.01, 1.5), 'load': (0.0005, 0.1725)}; ngspice points an arc-state: 1000 arc, 1000 pin-capacitance, and 1000 driver points shared by the flavour's arc-states.  Judged at the same 24 unseen points as the shipped form (seed 20261217); relative error over the four tables; a figure, not a gate.
 
-The specification's form (one quadratic in (Vdd, T) per node, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst NAND2_X1/lvt B->Y [A=1] (the specification's form) fall_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248: relative error 0.16364, 3.27 of the bound; 585 of 1632 values outside it.
-
-The local quadratic (a quadratic in (Vdd, T) per node over the 3 x 3 sample levels around the corner, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst INV_X1/lvt A->Y (the local quadratic) fall_transition at V=1.216 T=32.78 slew=0.1919 load=0.001148: relative error 0.023122, 0.433 of the bound; 0 of 1632 values outside it.
-
-Each form at the same points, arc-state by arc-state: the worst value's share of the bound (values outside it).
-
-| arc-state | shipped spline | the specification's quadratic | local quadratic |
-|---|---|---|---|
-| INV_X1/lvt A->Y | 0.277 | 2.22 (27 of 96) | 0.433 (0 of 96) |
-| INV_X4/lvt A->Y | 0.446 | 3.01 (21 of 96) | 0.332 (0 of 96) |
-| NAND2_X1/lvt A->Y [B=1] | 0.31 | 3.27 (32 of 96) | 0.419 (0 of 96) |
-| NAND2_X1/lvt B->Y [A=1] | 0.717 | 3.27 (31 of 96) | 0.392 (0 of 96) |
-| NOR2_X1/lvt A->Y [B=0] | 0.246 | 2.26 (31 of 96) | 0.344 (0 of 96) |
-| NOR2_X1/lvt B->Y [A=0] | 0.356 | 2.24 (30 of 96) | 0.357 (0 of 96) |
-| AOI21_X1/lvt A1->Y [A2=1 B1=0] | 0.308 | 3 (35 of 96) | 0.33 (0 of 96) |
-| AOI21_X1/lvt A2->Y [A1=1 B1=0] | 0.274 | 3 (35 of 96) | 0.358 (0 of 96) |
-| AOI21_X1/lvt B1->Y [A1=0 A2=0] | 0.582 | 2.23 (32 of 96) | 0.336 (0 of 96) |
-| AOI21_X1/lvt B1->Y [A1=0 A2=1] | 0.584 | 2.23 (33 of 96) | 0.335 (0 of 96) |
-| AOI21_X1/lvt B1->Y [A1=1 A2=0] | 0.429 | 2.24 (26 of 96) | 0.335 (0 of 96) |
-| MUX2_X1/lvt A0->Y [A1=0 S=0] | 0.288 | 2.24 (42 of 96) | 0.341 (0 of 96) |
-| MUX2_X1/lvt A0->Y [A1=1 S=0] | 0.288 | 2.22 (41 of 96) | 0.338 (0 of 96) |
-| MUX2_X1/lvt A1->Y [A0=0 S=1] | 0.3 | 2.24 (42 of 96) | 0.347 (0 of 96) |
-| MUX2_X1/lvt A1->Y [A0=1 S=1] | 0.3 | 2.22 (42 of 96) | 0.343 (0 of 96) |
-| MUX2_X1/lvt S->Y [A0=0 A1=1] | 0.259 | 2.22 (40 of 96) | 0.371 (0 of 96) |
-| MUX2_X1/lvt S->Y [A0=1 A1=0] | 0.257 | 2.22 (45 of 96) | 0.348 (0 of 96) |
-
-hvt: 24 points drawn with seed 20261217, each run on every arc-state (17); worst INV_X4/hvt A->Y rise_transition at V=0.9956 T=110.8 slew=0.5844 load=0.01847: relative error 0.020078 against 0.05 allowed there, 0.402 of the bound (5% or 2 ps, whichever is larger).
-
-| arc-state | worst value | error | allowed there | of the bound | outside |
-|---|---|---|---|---|---|
-| INV_X1/hvt A->Y | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.016689 | 0.05 | 0.334 | 0 of 96 |
-| INV_X4/hvt A->Y | rise_transition at V=0.9956 T=110.8 slew=0.5844 load=0.01847 | 0.020078 | 0.05 | 0.402 | 0 of 96 |
-| NAND2_X1/hvt A->Y [B=1] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.016378 | 0.05 | 0.328 | 0 of 96 |
-| NAND2_X1/hvt B->Y [A=1] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.016123 | 0.05 | 0.322 | 0 of 96 |
-| NOR2_X1/hvt A->Y [B=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.01747 | 0.05 | 0.349 | 0 of 96 |
-| NOR2_X1/hvt B->Y [A=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.017466 | 0.05 | 0.349 | 0 of 96 |
-| AOI21_X1/hvt A1->Y [A2=1 B1=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.017429 | 0.05 | 0.349 | 0 of 96 |
-| AOI21_X1/hvt A2->Y [A1=1 B1=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.01705 | 0.05 | 0.341 | 0 of 96 |
-| AOI21_X1/hvt B1->Y [A1=0 A2=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.017816 | 0.05 | 0.356 | 0 of 96 |
-| AOI21_X1/hvt B1->Y [A1=0 A2=1] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.017442 | 0.05 | 0.349 | 0 of 96 |
-| AOI21_X1/hvt B1->Y [A1=1 A2=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.017046 | 0.05 | 0.341 | 0 of 96 |
-| MUX2_X1/hvt A0->Y [A1=0 S=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.016656 | 0.05 | 0.333 | 0 of 96 |
-| MUX2_X1/hvt A0->Y [A1=1 S=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.016656 | 0.05 | 0.333 | 0 of 96 |
-| MUX2_X1/hvt A1->Y [A0=0 S=1] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.016656 | 0.05 | 0.333 | 0 of 96 |
-| MUX2_X1/hvt A1->Y [A0=1 S=1] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.016656 | 0.05 | 0.333 | 0 of 96 |
-| MUX2_X1/hvt S->Y [A0=0 A1=1] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.016652 | 0.05 | 0.333 | 0 of 96 |
-| MUX2_X1/hvt S->Y [A0=1 A1=0] | rise_transition at V=1.319 T=-22.21 slew=0.01471 load=0.04105 | 0.016652 | 0.05 | 0.333 | 0 of 96 |
-
-The specification's form (one quadratic in (Vdd, T) per node, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst AOI21_X1/hvt A1->Y [A2=1 B1=0] (the specification's form) rise_transition at V=0.9093 T=34.34 slew=0.05109 load=0.1248: relative error 0.72312, 14.5 of the bound; 1330 of 1632 values outside it.
-
-The local quadratic (a quadratic in (Vdd, T) per node over the 3 x 3 sample levels around the corner, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst AOI21_X1/hvt A1->Y [A2=1 B1=0] (the local quadratic) rise_transition at V=1.083 T=52.25 slew=0.4002 load=0.002758: relative error 0.49498, 9.9 of the bound; 506 of 1632 values outside it.
-
-Each form at the same points, arc-state by arc-state: the worst value's share of the bound (values outside it).
-
-| arc-state | shipped spline | the specification's quadratic | local quadratic |
-|---|---|---|---|
-| INV_X1/hvt A->Y | 0.334 | 12.8 (76 of 96) | 6.39 (21 of 96) |
-| INV_X4/hvt A->Y | 0.402 | 14.4 (68 of 96) | 5.9 (20 of 96) |
-| NAND2_X1/hvt A->Y [B=1] | 0.328 | 13.2 (79 of 96) | 6.82 (22 of 96) |
-| NAND2_X1/hvt B->Y [A=1] | 0.322 | 13.1 (85 of 96) | 7.05 (21 of 96) |
-| NOR2_X1/hvt A->Y [B=0] | 0.349 | 14.3 (78 of 96) | 9.64 (26 of 96) |
-| NOR2_X1/hvt B->Y [A=0] | 0.349 | 14.3 (74 of 96) | 9.16 (26 of 96) |
-| AOI21_X1/hvt A1->Y [A2=1 B1=0] | 0.349 | 14.5 (80 of 96) | 9.9 (26 of 96) |
-| AOI21_X1/hvt A2->Y [A1=1 B1=0] | 0.341 | 14.4 (81 of 96) | 9.63 (26 of 96) |
-| AOI21_X1/hvt B1->Y [A1=0 A2=0] | 0.356 | 14.4 (75 of 96) | 8.26 (24 of 96) |
-| AOI21_X1/hvt B1->Y [A1=0 A2=1] | 0.349 | 14.5 (77 of 96) | 9.19 (26 of 96) |
-| AOI21_X1/hvt B1->Y [A1=1 A2=0] | 0.341 | 14.4 (74 of 96) | 9.27 (26 of 96) |
-| MUX2_X1/hvt A0->Y [A1=0 S=0] | 0.333 | 12.8 (80 of 96) | 7.36 (40 of 96) |
-| MUX2_X1/hvt A0->Y [A1=1 S=0] | 0.333 | 12.8 (80 of 96) | 7.36 (40 of 96) |
-| MUX2_X1/hvt A1->Y [A0=0 S=1] | 0.333 | 12.8 (80 of 96) | 7.37 (40 of 96) |
-| MUX2_X1/hvt A1->Y [A0=1 S=1] | 0.333 | 12.8 (80 of 96) | 7.37 (40 of 96) |
-| MUX2_X1/hvt S->Y [A0=0 A1=1] | 0.333 | 12.8 (80 of 96) | 7.31 (40 of 96) |
-| MUX2_X1/hvt S->Y [A0=1 A1=0] | 0.333 | 12.8 (83 of 96) | 7.43 (42 of 96) |
-
-g5v0d10v5: 24 points drawn with seed 20261217, each run on every arc-state (1); worst INV_X1_5V0/g5v0d10v5 A->Y cell_fall at V=2.755 T=33.03 slew=2.124 load=0.002732: relative error 0.0048983 against 0.05 allowed there, 0.098 of the bound (5% or 2 ps, whichever is larger).
-
-| arc-state | worst value | error | allowed there | of the bound | outside |
-|---|---|---|---|---|---|
-| INV_X1_5V0/g5v0d10v5 A->Y | cell_fall at V=2.755 T=33.03 slew=2.124 load=0.002732 | 0.0048983 | 0.05 | 0.098 | 0 of 96 |
-
-The specification's form (one quadratic in (Vdd, T) per node, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst INV_X1_5V0/g5v0d10v5 A->Y (the specification's form) cell_fall at V=4.657 T=-1.57 slew=2.065 load=0.006218: relative error 0.030869, 0.617 of the bound; 0 of 96 values outside it.
-
-The local quadratic (a quadratic in (Vdd, T) per node over the 3 x 3 sample levels around the corner, fitted on the same sample; not shipped, not a gate: UNMET.md) at the same points: worst INV_X1_5V0/g5v0d10v5 A->Y (the local quadratic) cell_fall at V=2.755 T=33.03 slew=2.124 load=0.002732: relative error 0.0070523, 0.141 of the bound; 0 of 96 values outside it.
-
-Each form at the same points, arc-state by arc-state: the worst value's share of the bound (values outside it).
-
-| arc-state | shipped spline | the specification's quadratic | local quadratic |
-|---|---|---|---|
-| INV_X1_5V0/g5v0d10v5 A->Y | 0.098 | 0.617 (0 of 96) | 0.141 (0 of 96) |
+| arc-state | eq. 2 worst | eq. 2 median | eq. 2 outside the bound | shipped worst | shipped median | shipped outside |
+|---|---|---|---|---|---|---|
+| INV_X1/std A->Y | 2.385 | 0.3977 | 88 of 96 | 0.0137 | 0.003636 | 0 of 96 |
+| INV_X4/std A->Y | 3.686 | 0.3747 | 86 of 96 | 0.01503 | 0.003021 | 0 of 96 |
+| NAND2_X1/std A->Y [B=1] | 2.391 | 0.3832 | 84 of 96 | 0.01383 | 0.003382 | 0 of 96 |
+| NAND2_X1/std B->Y [A=1] | 2.044 | 0.4122 | 85 of 96 | 0.01372 | 0.002737 | 0 of 96 |
+| NOR2_X1/std A->Y [B=0] | 1.991 | 0.3892 | 89 of 96 | 0.01853 | 0.002911 | 0 of 96 |
+| NOR2_X1/std B->Y [A=0] | 2.336 | 0.35 | 85 of 96 | 0.01871 | 0.003232 | 0 of 96 |
+| AOI21_X1/std A1->Y [A2=1 B1=0] | 1.903 | 0.389 | 89 of 96 | 0.01884 | 0.002794 | 0 of 96 |
+| AOI21_X1/std A2->Y [A1=1 B1=0] | 1.665 | 0.3956 | 90 of 96 | 0.01869 | 0.002552 | 0 of 96 |
+| AOI21_X1/std B1->Y [A1=0 A2=0] | 2.963 | 0.3532 | 84 of 96 | 0.0177 | 0.003218 | 0 of 96 |
+| AOI21_X1/std B1->Y [A1=0 A2=1] | 2.578 | 0.3386 | 85 of 96 | 0.0192 | 0.003062 | 0 of 96 |
+| AOI21_X1/std B1->Y [A1=1 A2=0] | 1.998 | 0.3552 | 88 of 96 | 0.01901 | 0.003088 | 0 of 96 |
+| MUX2_X1/std A0->Y [A1=0 S=0] | 1.468 | 0.3304 | 90 of 96 | 0.01294 | 0.00281 | 0 of 96 |
+| MUX2_X1/std A0->Y [A1=1 S=0] | 1.468 | 0.3304 | 90 of 96 | 0.01294 | 0.002812 | 0 of 96 |
+| MUX2_X1/std A1->Y [A0=0 S=1] | 1.492 | 0.3304 | 90 of 96 | 0.01295 | 0.002775 | 0 of 96 |
+| MUX2_X1/std A1->Y [A0=1 S=1] | 1.492 | 0.3305 | 90 of 96 | 0.01295 | 0.002776 | 0 of 96 |
+| MUX2_X1/std S->Y [A0=0 A1=1] | 1.603 | 0.3325 | 91 of 96 | 0.01293 | 0.002662 | 0 of 96 |
+| MUX2_X1/std S->Y [A0=1 A1=0] | 1.49 | 0.3208 | 87 of 96 | 0.01288 | 0.002852 | 0 of 96 |
 
 ## Independent reference
 
@@ -217,25 +135,12 @@ Each written library's entries against the independent reference (its own transi
 
 | flavour | corner | cell | values | outside | worst value | error | limit | of the limit |
 |---|---|---|---|---|---|---|---|---|
-| std | tt_055C_1v20 | INV_X1 | 19 | 0 | INV_X1 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.01022 | 0.05 | 0.204 |
-| std | tt_055C_1v20 | INV_X4 | 19 | 0 | INV_X4 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.0132 | 0.05 | 0.264 |
-| std | tt_055C_1v20 | NAND2_X1 | 70 | 0 | NAND2_X1 B->Y when A [A=1] input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.009521 | 0.05 | 0.19 |
-| std | tt_055C_1v20 | NOR2_X1 | 70 | 0 | NOR2_X1 B->Y when !A [A=0] input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.009412 | 0.05 | 0.188 |
-| std | tt_055C_1v20 | AOI21_X1 | 137 | 0 | AOI21_X1 B1->Y when !A1 & !A2 [A1=0 A2=0] input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.01081 | 0.05 | 0.216 |
-| std | tt_055C_1v20 | MUX2_X1 | 153 | 0 | MUX2_X1 S->Y when A0 & !A1 [A0=1 A1=0] input rise delay cell_fall at V=1.2 T=55 slew=1.2 load=0.14 | 0.009111 | 0.05 | 0.182 |
-| lvt | tt_055C_1v20 | INV_X1 | 19 | 0 | INV_X1 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.01189 | 0.05 | 0.238 |
-| lvt | tt_055C_1v20 | INV_X4 | 19 | 0 | INV_X4 A->Y input rise output transition fall_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.0198 | 0.05 | 0.396 |
-| lvt | tt_055C_1v20 | NAND2_X1 | 70 | 0 | NAND2_X1 A->Y when B [B=1] input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.01291 | 0.05 | 0.258 |
-| lvt | tt_055C_1v20 | NOR2_X1 | 70 | 0 | NOR2_X1 B->Y when !A [A=0] input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.01295 | 0.05 | 0.259 |
-| lvt | tt_055C_1v20 | AOI21_X1 | 137 | 0 | AOI21_X1 B1->Y when !A1 & !A2 [A1=0 A2=0] input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.01453 | 0.05 | 0.291 |
-| lvt | tt_055C_1v20 | MUX2_X1 | 153 | 0 | MUX2_X1 S->Y when A0 & !A1 [A0=1 A1=0] input rise delay cell_fall at V=1.2 T=55 slew=1.2 load=0.14 | 0.01485 | 0.05 | 0.297 |
-| hvt | tt_055C_1v20 | INV_X1 | 19 | 0 | INV_X1 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.009775 | 0.05 | 0.196 |
-| hvt | tt_055C_1v20 | INV_X4 | 19 | 0 | INV_X4 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.01138 | 0.05 | 0.228 |
-| hvt | tt_055C_1v20 | NAND2_X1 | 70 | 0 | NAND2_X1 A->Y when B [B=1] input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.009709 | 0.05 | 0.194 |
-| hvt | tt_055C_1v20 | NOR2_X1 | 70 | 0 | NOR2_X1 B->Y when !A [A=0] input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.009191 | 0.05 | 0.184 |
-| hvt | tt_055C_1v20 | AOI21_X1 | 137 | 0 | AOI21_X1 B1->Y when !A1 & A2 [A1=0 A2=1] input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.009283 | 0.05 | 0.186 |
-| hvt | tt_055C_1v20 | MUX2_X1 | 153 | 0 | MUX2_X1 S->Y when A0 & !A1 [A0=1 A1=0] input rise output transition fall_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.008417 | 0.05 | 0.168 |
-| g5v0d10v5 | tt_055C_3v30 | INV_X1_5V0 | 19 | 0 | INV_X1_5V0 A->Y input rise output transition fall_transition at V=3.3 T=55 slew=2.8 load=0.063 | 0.002607 | 0.05 | 0.0521 |
+| std | tt_055C_1v20 | INV_X1 | 19 | 0 | INV_X1 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.009787 | 0.05 | 0.196 |
+| std | tt_055C_1v20 | INV_X4 | 19 | 0 | INV_X4 A->Y input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.01347 | 0.05 | 0.269 |
+| std | tt_055C_1v20 | NAND2_X1 | 70 | 0 | NAND2_X1 B->Y when A [A=1] input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.008914 | 0.05 | 0.178 |
+| std | tt_055C_1v20 | NOR2_X1 | 70 | 0 | NOR2_X1 A->Y when !B [B=0] input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.00918 | 0.05 | 0.184 |
+| std | tt_055C_1v20 | AOI21_X1 | 137 | 0 | AOI21_X1 B1->Y when !A1 & !A2 [A1=0 A2=0] input fall output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.01085 | 0.05 | 0.217 |
+| std | tt_055C_1v20 | MUX2_X1 | 153 | 0 | MUX2_X1 S->Y when !A0 & A1 [A0=0 A1=1] input rise output transition rise_transition at V=1.2 T=55 slew=1.2 load=0.14 | 0.008744 | 0.05 | 0.175 |
 
 ## Chain
 
@@ -243,32 +148,26 @@ Each written library's entries against the independent reference (its own transi
 
 | input | stage | edge | calculator | OpenSTA | ngspice | calc slew | OpenSTA slew | ngspice slew |
 |---|---|---|---|---|---|---|---|---|
-| rise | 1 | fall | 0.0831096 | 0.08311 | 0.0824855 | 0.0394623 | 0.039462 | 0.0399758 |
-| rise | 2 | rise | 0.143857 | 0.143857 | 0.140937 | 0.0431471 | 0.043147 | 0.042996 |
-| rise | 3 | fall | 0.19896 | 0.19896 | 0.19461 | 0.0294081 | 0.029408 | 0.0286844 |
-| rise | 4 | rise | 0.254238 | 0.254238 | 0.249671 | 0.0416527 | 0.041653 | 0.0412483 |
-| rise | 5 | fall | 0.337542 | 0.337542 | 0.329347 | 0.0589051 | 0.058905 | 0.0570334 |
-| fall | 1 | rise | 0.0900499 | 0.09005 | 0.0900693 | 0.0542472 | 0.054247 | 0.0551222 |
-| fall | 2 | fall | 0.151157 | 0.151157 | 0.147157 | 0.0314225 | 0.031422 | 0.0296883 |
-| fall | 3 | rise | 0.207548 | 0.207548 | 0.20148 | 0.0419408 | 0.041941 | 0.0423995 |
-| fall | 4 | fall | 0.26196 | 0.26196 | 0.255332 | 0.0291721 | 0.029172 | 0.028605 |
-| fall | 5 | rise | 0.35859 | 0.35859 | 0.351302 | 0.0975658 | 0.097566 | 0.0984718 |
+| rise | 1 | fall | 0.0825124 | 0.082512 | 0.0819035 | 0.0395153 | 0.039515 | 0.0399053 |
+| rise | 2 | rise | 0.14318 | 0.14318 | 0.140239 | 0.0431299 | 0.04313 | 0.0429841 |
+| rise | 3 | fall | 0.197867 | 0.197867 | 0.193888 | 0.0291162 | 0.029116 | 0.0286741 |
+| rise | 4 | rise | 0.252912 | 0.252912 | 0.248946 | 0.0416129 | 0.041613 | 0.041248 |
+| rise | 5 | fall | 0.335642 | 0.335642 | 0.328622 | 0.0586783 | 0.058678 | 0.0570333 |
+| fall | 1 | rise | 0.0898456 | 0.089846 | 0.0898377 | 0.054079 | 0.054079 | 0.0549026 |
+| fall | 2 | fall | 0.150421 | 0.150421 | 0.146805 | 0.0311516 | 0.031152 | 0.0296957 |
+| fall | 3 | rise | 0.206585 | 0.206585 | 0.201133 | 0.0418993 | 0.041899 | 0.0424 |
+| fall | 4 | fall | 0.260572 | 0.260572 | 0.254984 | 0.0288758 | 0.028876 | 0.0286048 |
+| fall | 5 | rise | 0.356911 | 0.356911 | 0.350955 | 0.0975164 | 0.097516 | 0.0984717 |
 
 ## Ring
 
 | flavour | corner | predicted period (ns) | ngspice period (ns) | error |
 |---|---|---|---|---|
-| std | tt_055C_1v20 | 0.546669 | 0.53765 | +1.68% |
-| std | tt_000C_0v96 | 1.86995 | 1.88494 | -0.80% |
-| std | tt_105C_1v65 | 0.272076 | 0.260935 | +4.27% |
-| std | tt_n20C_1v02 | 1.50739 | 1.53682 | -1.91% |
-| std | tt_085C_1v45 | 0.339974 | 0.329304 | +3.24% |
-| lvt | tt_055C_1v20 | 0.637585 | 0.603872 | +5.58% |
-| lvt | tt_095C_1v30 | 0.584402 | 0.545809 | +7.07% |
-| hvt | tt_055C_1v20 | 0.743277 | 0.750956 | -1.02% |
-| hvt | tt_095C_1v30 | 0.534299 | 0.525224 | +1.73% |
-| g5v0d10v5 | tt_000C_3v20 | 0.663189 | 0.621594 | +6.69% |
-| g5v0d10v5 | tt_100C_4v70 | 0.57955 | 0.539689 | +7.39% |
+| std | tt_055C_1v20 | 0.543382 | 0.53765 | +1.07% |
+| std | tt_000C_0v96 | 1.84894 | 1.88494 | -1.91% |
+| std | tt_105C_1v65 | 0.271109 | 0.260935 | +3.90% |
+| std | tt_n20C_1v02 | 1.49823 | 1.53682 | -2.51% |
+| std | tt_085C_1v45 | 0.33849 | 0.329304 | +2.79% |
 
 ## Mapped design
 
@@ -276,16 +175,16 @@ Designs mapped by Yosys and ABC onto each 1.8 V library at tt_055C_1v20 (input t
 
 | flavour | design | cells (route) | holds MUX2 | rows compared | worst abs(calc - OpenSTA) ns |
 |---|---|---|---|---|---|
-| std | rca4 | AOI21_X1 x4, INV_X1 x6, INV_X4 x10, NAND2_X1 x18, NOR2_X1 x7 (abc+sizing) | no | 58 | 5.68e-07 |
-| std | mux4 | MUX2_X1 x12 (abc+sizing) | yes | 40 | 4.7e-07 |
+| std | rca4 | AOI21_X1 x4, INV_X1 x6, INV_X4 x10, NAND2_X1 x18, NOR2_X1 x7 (abc+sizing) | no | 58 | 4.93e-07 |
+| std | mux4 | MUX2_X1 x12 (abc+sizing) | yes | 40 | 3.79e-07 |
 | lvt | rca4 | AOI21_X1 x2, INV_X1 x8, INV_X4 x8, NAND2_X1 x14, NOR2_X1 x13 (abc+sizing) | no | 48 | 4.99e-07 |
 | lvt | mux4 | MUX2_X1 x12 (abc+sizing) | yes | 40 | 4.88e-07 |
 | hvt | rca4 | AOI21_X1 x3, INV_X1 x12, INV_X4 x4, NAND2_X1 x17, NOR2_X1 x9 (abc+sizing) | no | 46 | 5.73e-07 |
 | hvt | mux4 | MUX2_X1 x12 (abc+sizing) | yes | 40 | 4.76e-07 |
 
-- std: this run's std library (<out4>/liberty/elasticdelay_std_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
-- lvt: this run's lvt library (<out4>/liberty/elasticdelay_lvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
-- hvt: this run's hvt library (<out4>/liberty/elasticdelay_hvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
+- std: this run's std library (<out>/liberty/elasticdelay_std_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
+- lvt: the committed lvt sample (this run characterised no cell of lvt) (/work/main/samples/elasticdelay_lvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
+- hvt: the committed hvt sample (this run characterised no cell of hvt) (/work/main/samples/elasticdelay_hvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
 
 std rca4 (4-bit ripple-carry adder), calculator against OpenSTA (ns):
 
@@ -293,62 +192,62 @@ std rca4 (4-bit ripple-carry adder), calculator against OpenSTA (ns):
 |---|---|---|---|---|---|---|---|
 | from any input to any output | rise | b[0] | rise | 0 | 0 | 0.1 | 0.1 |
 | from any input to any output | rise | _43_/B | rise | 0 | 0 | 0.1 | 0.1 |
-| from any input to any output | rise | _43_/Y | fall | 0.153609 | 0.153609 | 0.1051 | 0.1051 |
-| from any input to any output | rise | _44_/B | fall | 0.153609 | 0.153609 | 0.1051 | 0.1051 |
-| from any input to any output | rise | _44_/Y | rise | 0.26676 | 0.26676 | 0.0609639 | 0.060964 |
-| from any input to any output | rise | _45_/A | rise | 0.26676 | 0.26676 | 0.0609639 | 0.060964 |
-| from any input to any output | rise | _45_/Y | fall | 0.338506 | 0.338506 | 0.0395812 | 0.039581 |
-| from any input to any output | rise | _46_/A | fall | 0.338506 | 0.338506 | 0.0395812 | 0.039581 |
-| from any input to any output | rise | _46_/Y | rise | 0.457971 | 0.457971 | 0.134662 | 0.134662 |
-| from any input to any output | rise | _47_/A | rise | 0.457971 | 0.457971 | 0.134662 | 0.134662 |
-| from any input to any output | rise | _47_/Y | fall | 0.544549 | 0.544549 | 0.0400186 | 0.040019 |
-| from any input to any output | rise | _48_/B1 | fall | 0.544549 | 0.544549 | 0.0400186 | 0.040019 |
-| from any input to any output | rise | _48_/Y | rise | 0.702682 | 0.702682 | 0.15989 | 0.15989 |
-| from any input to any output | rise | _49_/A | rise | 0.702682 | 0.702682 | 0.15989 | 0.15989 |
-| from any input to any output | rise | _49_/Y | fall | 0.800812 | 0.800812 | 0.0459077 | 0.045908 |
-| from any input to any output | rise | _55_/A1 | fall | 0.800812 | 0.800812 | 0.0459077 | 0.045908 |
-| from any input to any output | rise | _55_/Y | rise | 0.972659 | 0.972659 | 0.15968 | 0.15968 |
-| from any input to any output | rise | _56_/A | rise | 0.972659 | 0.972659 | 0.15968 | 0.15968 |
-| from any input to any output | rise | _56_/Y | fall | 1.07072 | 1.07072 | 0.0458746 | 0.045875 |
-| from any input to any output | rise | _62_/A1 | fall | 1.07072 | 1.07072 | 0.0458746 | 0.045875 |
-| from any input to any output | rise | _62_/Y | rise | 1.19157 | 1.19157 | 0.0930613 | 0.093061 |
-| from any input to any output | rise | _63_/A | rise | 1.19157 | 1.19157 | 0.0930613 | 0.093061 |
-| from any input to any output | rise | _63_/Y | fall | 1.30558 | 1.30558 | 0.0702096 | 0.07021 |
-| from any input to any output | rise | _73_/A | fall | 1.30558 | 1.30558 | 0.0702096 | 0.07021 |
-| from any input to any output | rise | _73_/Y | rise | 1.39114 | 1.39114 | 0.0635938 | 0.063594 |
-| from any input to any output | rise | _74_/A | rise | 1.39114 | 1.39114 | 0.0635938 | 0.063594 |
-| from any input to any output | rise | _74_/Y | fall | 1.49951 | 1.49951 | 0.0746666 | 0.074667 |
-| from any input to any output | rise | cout | fall | 1.49951 | 1.49951 | 0.0746666 | 0.074667 |
+| from any input to any output | rise | _43_/Y | fall | 0.152575 | 0.152575 | 0.104547 | 0.104547 |
+| from any input to any output | rise | _44_/B | fall | 0.152575 | 0.152575 | 0.104547 | 0.104547 |
+| from any input to any output | rise | _44_/Y | rise | 0.2651 | 0.2651 | 0.0607317 | 0.060732 |
+| from any input to any output | rise | _45_/A | rise | 0.2651 | 0.2651 | 0.0607317 | 0.060732 |
+| from any input to any output | rise | _45_/Y | fall | 0.336216 | 0.336216 | 0.0391681 | 0.039168 |
+| from any input to any output | rise | _46_/A | fall | 0.336216 | 0.336216 | 0.0391681 | 0.039168 |
+| from any input to any output | rise | _46_/Y | rise | 0.455413 | 0.455413 | 0.134768 | 0.134768 |
+| from any input to any output | rise | _47_/A | rise | 0.455413 | 0.455413 | 0.134768 | 0.134768 |
+| from any input to any output | rise | _47_/Y | fall | 0.541153 | 0.541153 | 0.0400293 | 0.040029 |
+| from any input to any output | rise | _48_/B1 | fall | 0.541153 | 0.541153 | 0.0400293 | 0.040029 |
+| from any input to any output | rise | _48_/Y | rise | 0.699328 | 0.699328 | 0.160054 | 0.160054 |
+| from any input to any output | rise | _49_/A | rise | 0.699328 | 0.699328 | 0.160054 | 0.160054 |
+| from any input to any output | rise | _49_/Y | fall | 0.796454 | 0.796454 | 0.0458458 | 0.045846 |
+| from any input to any output | rise | _55_/A1 | fall | 0.796454 | 0.796454 | 0.0458458 | 0.045846 |
+| from any input to any output | rise | _55_/Y | rise | 0.968243 | 0.968243 | 0.159792 | 0.159792 |
+| from any input to any output | rise | _56_/A | rise | 0.968243 | 0.968243 | 0.159792 | 0.159792 |
+| from any input to any output | rise | _56_/Y | fall | 1.06528 | 1.06528 | 0.0458064 | 0.045806 |
+| from any input to any output | rise | _62_/A1 | fall | 1.06528 | 1.06528 | 0.0458064 | 0.045806 |
+| from any input to any output | rise | _62_/Y | rise | 1.18597 | 1.18597 | 0.0930636 | 0.093064 |
+| from any input to any output | rise | _63_/A | rise | 1.18597 | 1.18597 | 0.0930636 | 0.093064 |
+| from any input to any output | rise | _63_/Y | fall | 1.29907 | 1.29907 | 0.0696934 | 0.069693 |
+| from any input to any output | rise | _73_/A | fall | 1.29907 | 1.29907 | 0.0696934 | 0.069693 |
+| from any input to any output | rise | _73_/Y | rise | 1.38418 | 1.38418 | 0.0635368 | 0.063537 |
+| from any input to any output | rise | _74_/A | rise | 1.38418 | 1.38418 | 0.0635368 | 0.063537 |
+| from any input to any output | rise | _74_/Y | fall | 1.49175 | 1.49175 | 0.0743226 | 0.074323 |
+| from any input to any output | rise | cout | fall | 1.49175 | 1.49175 | 0.0743226 | 0.074323 |
 | from any input to any output | fall | b[0] | fall | 0 | 0 | 0.1 | 0.1 |
 | from any input to any output | fall | _41_/A | fall | 0 | 0 | 0.1 | 0.1 |
-| from any input to any output | fall | _41_/Y | rise | 0.0739917 | 0.073992 | 0.0360419 | 0.036042 |
-| from any input to any output | fall | _42_/B | rise | 0.0739917 | 0.073992 | 0.0360419 | 0.036042 |
-| from any input to any output | fall | _42_/Y | fall | 0.186528 | 0.186528 | 0.0874961 | 0.087496 |
-| from any input to any output | fall | _44_/A | fall | 0.186528 | 0.186528 | 0.0874961 | 0.087496 |
-| from any input to any output | fall | _44_/Y | rise | 0.273606 | 0.273606 | 0.0609639 | 0.060964 |
-| from any input to any output | fall | _45_/A | rise | 0.273606 | 0.273606 | 0.0609639 | 0.060964 |
-| from any input to any output | fall | _45_/Y | fall | 0.345352 | 0.345352 | 0.0395812 | 0.039581 |
-| from any input to any output | fall | _46_/A | fall | 0.345352 | 0.345352 | 0.0395812 | 0.039581 |
-| from any input to any output | fall | _46_/Y | rise | 0.464817 | 0.464817 | 0.134662 | 0.134662 |
-| from any input to any output | fall | _47_/A | rise | 0.464817 | 0.464817 | 0.134662 | 0.134662 |
-| from any input to any output | fall | _47_/Y | fall | 0.551396 | 0.551395 | 0.0400186 | 0.040019 |
-| from any input to any output | fall | _48_/B1 | fall | 0.551396 | 0.551395 | 0.0400186 | 0.040019 |
-| from any input to any output | fall | _48_/Y | rise | 0.709528 | 0.709528 | 0.15989 | 0.15989 |
-| from any input to any output | fall | _49_/A | rise | 0.709528 | 0.709528 | 0.15989 | 0.15989 |
-| from any input to any output | fall | _49_/Y | fall | 0.807658 | 0.807658 | 0.0459077 | 0.045908 |
-| from any input to any output | fall | _55_/A1 | fall | 0.807658 | 0.807658 | 0.0459077 | 0.045908 |
-| from any input to any output | fall | _55_/Y | rise | 0.979505 | 0.979505 | 0.15968 | 0.15968 |
-| from any input to any output | fall | _56_/A | rise | 0.979505 | 0.979505 | 0.15968 | 0.15968 |
-| from any input to any output | fall | _56_/Y | fall | 1.07756 | 1.07756 | 0.0458746 | 0.045875 |
-| from any input to any output | fall | _62_/A1 | fall | 1.07756 | 1.07756 | 0.0458746 | 0.045875 |
-| from any input to any output | fall | _62_/Y | rise | 1.19841 | 1.19841 | 0.0930613 | 0.093061 |
-| from any input to any output | fall | _63_/A | rise | 1.19841 | 1.19841 | 0.0930613 | 0.093061 |
-| from any input to any output | fall | _63_/Y | fall | 1.31242 | 1.31242 | 0.0702096 | 0.07021 |
-| from any input to any output | fall | _73_/A | fall | 1.31242 | 1.31242 | 0.0702096 | 0.07021 |
-| from any input to any output | fall | _73_/Y | rise | 1.39798 | 1.39798 | 0.0635938 | 0.063594 |
-| from any input to any output | fall | _74_/A | rise | 1.39798 | 1.39798 | 0.0635938 | 0.063594 |
-| from any input to any output | fall | _74_/Y | fall | 1.50635 | 1.50635 | 0.0746666 | 0.074667 |
-| from any input to any output | fall | cout | fall | 1.50635 | 1.50635 | 0.0746666 | 0.074667 |
+| from any input to any output | fall | _41_/Y | rise | 0.0738832 | 0.073883 | 0.0359136 | 0.035914 |
+| from any input to any output | fall | _42_/B | rise | 0.0738832 | 0.073883 | 0.0359136 | 0.035914 |
+| from any input to any output | fall | _42_/Y | fall | 0.185958 | 0.185958 | 0.0875126 | 0.087513 |
+| from any input to any output | fall | _44_/A | fall | 0.185958 | 0.185958 | 0.0875126 | 0.087513 |
+| from any input to any output | fall | _44_/Y | rise | 0.272822 | 0.272822 | 0.0607317 | 0.060732 |
+| from any input to any output | fall | _45_/A | rise | 0.272822 | 0.272822 | 0.0607317 | 0.060732 |
+| from any input to any output | fall | _45_/Y | fall | 0.343937 | 0.343937 | 0.0391681 | 0.039168 |
+| from any input to any output | fall | _46_/A | fall | 0.343937 | 0.343937 | 0.0391681 | 0.039168 |
+| from any input to any output | fall | _46_/Y | rise | 0.463135 | 0.463135 | 0.134768 | 0.134768 |
+| from any input to any output | fall | _47_/A | rise | 0.463135 | 0.463135 | 0.134768 | 0.134768 |
+| from any input to any output | fall | _47_/Y | fall | 0.548875 | 0.548875 | 0.0400293 | 0.040029 |
+| from any input to any output | fall | _48_/B1 | fall | 0.548875 | 0.548875 | 0.0400293 | 0.040029 |
+| from any input to any output | fall | _48_/Y | rise | 0.70705 | 0.70705 | 0.160054 | 0.160054 |
+| from any input to any output | fall | _49_/A | rise | 0.70705 | 0.70705 | 0.160054 | 0.160054 |
+| from any input to any output | fall | _49_/Y | fall | 0.804175 | 0.804175 | 0.0458458 | 0.045846 |
+| from any input to any output | fall | _55_/A1 | fall | 0.804175 | 0.804175 | 0.0458458 | 0.045846 |
+| from any input to any output | fall | _55_/Y | rise | 0.975965 | 0.975965 | 0.159792 | 0.159792 |
+| from any input to any output | fall | _56_/A | rise | 0.975965 | 0.975965 | 0.159792 | 0.159792 |
+| from any input to any output | fall | _56_/Y | fall | 1.073 | 1.073 | 0.0458064 | 0.045806 |
+| from any input to any output | fall | _62_/A1 | fall | 1.073 | 1.073 | 0.0458064 | 0.045806 |
+| from any input to any output | fall | _62_/Y | rise | 1.19369 | 1.19369 | 0.0930636 | 0.093064 |
+| from any input to any output | fall | _63_/A | rise | 1.19369 | 1.19369 | 0.0930636 | 0.093064 |
+| from any input to any output | fall | _63_/Y | fall | 1.30679 | 1.30679 | 0.0696934 | 0.069693 |
+| from any input to any output | fall | _73_/A | fall | 1.30679 | 1.30679 | 0.0696934 | 0.069693 |
+| from any input to any output | fall | _73_/Y | rise | 1.3919 | 1.3919 | 0.0635368 | 0.063537 |
+| from any input to any output | fall | _74_/A | rise | 1.3919 | 1.3919 | 0.0635368 | 0.063537 |
+| from any input to any output | fall | _74_/Y | fall | 1.49947 | 1.49947 | 0.0743226 | 0.074323 |
+| from any input to any output | fall | cout | fall | 1.49947 | 1.49947 | 0.0743226 | 0.074323 |
 
 std mux4 (4-bit 4:1 multiplexer), calculator against OpenSTA (ns):
 
@@ -356,44 +255,44 @@ std mux4 (4-bit 4:1 multiplexer), calculator against OpenSTA (ns):
 |---|---|---|---|---|---|---|---|
 | from sel[0] to any output rise | rise | sel[0] | rise | 0 | 0 | 0.1 | 0.1 |
 | from sel[0] to any output rise | rise | _14_/S | rise | 0 | 0 | 0.1 | 0.1 |
-| from sel[0] to any output rise | rise | _14_/Y | rise | 0.233105 | 0.233105 | 0.0587192 | 0.058719 |
-| from sel[0] to any output rise | rise | _16_/A0 | rise | 0.233105 | 0.233105 | 0.0587192 | 0.058719 |
-| from sel[0] to any output rise | rise | _16_/Y | rise | 0.509206 | 0.509206 | 0.106855 | 0.106855 |
-| from sel[0] to any output rise | rise | y[0] | rise | 0.509206 | 0.509206 | 0.106855 | 0.106855 |
+| from sel[0] to any output rise | rise | _14_/Y | rise | 0.232824 | 0.232824 | 0.0586718 | 0.058672 |
+| from sel[0] to any output rise | rise | _16_/A0 | rise | 0.232824 | 0.232824 | 0.0586718 | 0.058672 |
+| from sel[0] to any output rise | rise | _16_/Y | rise | 0.508139 | 0.508139 | 0.106841 | 0.106841 |
+| from sel[0] to any output rise | rise | y[0] | rise | 0.508139 | 0.508139 | 0.106841 | 0.106841 |
 | from sel[0] to any output rise | fall | sel[0] | fall | 0 | 0 | 0.1 | 0.1 |
 | from sel[0] to any output rise | fall | _14_/S | fall | 0 | 0 | 0.1 | 0.1 |
-| from sel[0] to any output rise | fall | _14_/Y | rise | 0.233105 | 0.233105 | 0.0587192 | 0.058719 |
-| from sel[0] to any output rise | fall | _16_/A0 | rise | 0.233105 | 0.233105 | 0.0587192 | 0.058719 |
-| from sel[0] to any output rise | fall | _16_/Y | rise | 0.509206 | 0.509206 | 0.106855 | 0.106855 |
-| from sel[0] to any output rise | fall | y[0] | rise | 0.509206 | 0.509206 | 0.106855 | 0.106855 |
+| from sel[0] to any output rise | fall | _14_/Y | rise | 0.232824 | 0.232824 | 0.0586718 | 0.058672 |
+| from sel[0] to any output rise | fall | _16_/A0 | rise | 0.232824 | 0.232824 | 0.0586718 | 0.058672 |
+| from sel[0] to any output rise | fall | _16_/Y | rise | 0.508139 | 0.508139 | 0.106841 | 0.106841 |
+| from sel[0] to any output rise | fall | y[0] | rise | 0.508139 | 0.508139 | 0.106841 | 0.106841 |
 | from sel[0] to any output fall | rise | sel[0] | rise | 0 | 0 | 0.1 | 0.1 |
 | from sel[0] to any output fall | rise | _15_/S | rise | 0 | 0 | 0.1 | 0.1 |
-| from sel[0] to any output fall | rise | _15_/Y | fall | 0.248502 | 0.248502 | 0.041992 | 0.041992 |
-| from sel[0] to any output fall | rise | _16_/A1 | fall | 0.248502 | 0.248502 | 0.041992 | 0.041992 |
-| from sel[0] to any output fall | rise | _16_/Y | fall | 0.469833 | 0.469833 | 0.0692753 | 0.069275 |
-| from sel[0] to any output fall | rise | y[0] | fall | 0.469833 | 0.469833 | 0.0692753 | 0.069275 |
+| from sel[0] to any output fall | rise | _15_/Y | fall | 0.247647 | 0.247647 | 0.0419901 | 0.04199 |
+| from sel[0] to any output fall | rise | _16_/A1 | fall | 0.247647 | 0.247647 | 0.0419901 | 0.04199 |
+| from sel[0] to any output fall | rise | _16_/Y | fall | 0.468856 | 0.468856 | 0.069271 | 0.069271 |
+| from sel[0] to any output fall | rise | y[0] | fall | 0.468856 | 0.468856 | 0.069271 | 0.069271 |
 | from sel[0] to any output fall | fall | sel[0] | fall | 0 | 0 | 0.1 | 0.1 |
 | from sel[0] to any output fall | fall | _15_/S | fall | 0 | 0 | 0.1 | 0.1 |
-| from sel[0] to any output fall | fall | _15_/Y | fall | 0.248502 | 0.248502 | 0.041992 | 0.041992 |
-| from sel[0] to any output fall | fall | _16_/A1 | fall | 0.248502 | 0.248502 | 0.041992 | 0.041992 |
-| from sel[0] to any output fall | fall | _16_/Y | fall | 0.469833 | 0.469833 | 0.0692753 | 0.069275 |
-| from sel[0] to any output fall | fall | y[0] | fall | 0.469833 | 0.469833 | 0.0692753 | 0.069275 |
+| from sel[0] to any output fall | fall | _15_/Y | fall | 0.247647 | 0.247647 | 0.0419901 | 0.04199 |
+| from sel[0] to any output fall | fall | _16_/A1 | fall | 0.247647 | 0.247647 | 0.0419901 | 0.04199 |
+| from sel[0] to any output fall | fall | _16_/Y | fall | 0.468856 | 0.468856 | 0.069271 | 0.069271 |
+| from sel[0] to any output fall | fall | y[0] | fall | 0.468856 | 0.468856 | 0.069271 | 0.069271 |
 | from sel[1] to any output rise | rise | sel[1] | rise | 0 | 0 | 0.1 | 0.1 |
 | from sel[1] to any output rise | rise | _16_/S | rise | 0 | 0 | 0.1 | 0.1 |
-| from sel[1] to any output rise | rise | _16_/Y | rise | 0.274317 | 0.274317 | 0.106855 | 0.106855 |
-| from sel[1] to any output rise | rise | y[0] | rise | 0.274317 | 0.274317 | 0.106855 | 0.106855 |
+| from sel[1] to any output rise | rise | _16_/Y | rise | 0.274016 | 0.274016 | 0.106841 | 0.106841 |
+| from sel[1] to any output rise | rise | y[0] | rise | 0.274016 | 0.274016 | 0.106841 | 0.106841 |
 | from sel[1] to any output rise | fall | sel[1] | fall | 0 | 0 | 0.1 | 0.1 |
 | from sel[1] to any output rise | fall | _16_/S | fall | 0 | 0 | 0.1 | 0.1 |
-| from sel[1] to any output rise | fall | _16_/Y | rise | 0.274317 | 0.274317 | 0.106855 | 0.106855 |
-| from sel[1] to any output rise | fall | y[0] | rise | 0.274317 | 0.274317 | 0.106855 | 0.106855 |
+| from sel[1] to any output rise | fall | _16_/Y | rise | 0.274016 | 0.274016 | 0.106841 | 0.106841 |
+| from sel[1] to any output rise | fall | y[0] | rise | 0.274016 | 0.274016 | 0.106841 | 0.106841 |
 | from sel[1] to any output fall | rise | sel[1] | rise | 0 | 0 | 0.1 | 0.1 |
 | from sel[1] to any output fall | rise | _16_/S | rise | 0 | 0 | 0.1 | 0.1 |
-| from sel[1] to any output fall | rise | _16_/Y | fall | 0.278884 | 0.278884 | 0.0692753 | 0.069275 |
-| from sel[1] to any output fall | rise | y[0] | fall | 0.278884 | 0.278884 | 0.0692753 | 0.069275 |
+| from sel[1] to any output fall | rise | _16_/Y | fall | 0.278023 | 0.278023 | 0.069271 | 0.069271 |
+| from sel[1] to any output fall | rise | y[0] | fall | 0.278023 | 0.278023 | 0.069271 | 0.069271 |
 | from sel[1] to any output fall | fall | sel[1] | fall | 0 | 0 | 0.1 | 0.1 |
 | from sel[1] to any output fall | fall | _16_/S | fall | 0 | 0 | 0.1 | 0.1 |
-| from sel[1] to any output fall | fall | _16_/Y | fall | 0.278884 | 0.278884 | 0.0692753 | 0.069275 |
-| from sel[1] to any output fall | fall | y[0] | fall | 0.278884 | 0.278884 | 0.0692753 | 0.069275 |
+| from sel[1] to any output fall | fall | _16_/Y | fall | 0.278023 | 0.278023 | 0.069271 | 0.069271 |
+| from sel[1] to any output fall | fall | y[0] | fall | 0.278023 | 0.278023 | 0.069271 | 0.069271 |
 
 lvt rca4 (4-bit ripple-carry adder), calculator against OpenSTA (ns):
 
