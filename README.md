@@ -231,8 +231,9 @@ yosys and magic included: CI characterises its fixed sample, std INV X1 over the
 (V, T) sample, and the g5v0d10v5 inverter's and the std MUX2's reduced samples afresh)
 and prints UNMET.md.  The tests run in pytest-xdist's worker processes (one a core, at
 most four; a test file stays in one worker), each with its own work folder and one
-point cache shared by all (`tests/conftest.py`).  pytest-xdist is the one package the
-tests use besides pytest.
+point cache shared by all (`tests/conftest.py`), each running cores / workers ngspice
+processes at a time (`ELASTICDELAY_JOBS`, unless set).  pytest-xdist is the one package
+the tests use besides pytest.
 
 CI's fixed sample was std INV X1 and NAND2 X1, lvt INV X1 and hvt INV X1 until
 2026-12-20.  With the paper's seven temperatures and hvt's 72 corners, CI's run of
@@ -243,7 +244,14 @@ sample (their arcs and states go through the product's steps on small samples in
 tests/test_cell_states_flow.py and tests/test_faults.py; each flavour's committed
 library is checked against the independent reference by the same run; each flavour's
 own run, `elasticdelay run --sample FLAVOUR`, judges the unseen and edge points of
-every cell), and the tests run in worker processes.
+every cell), and the tests run in worker processes.  A clean clone of commit 0a88832
+with `shared/` beside it, `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on
+this 8-core machine with nothing else running (2026-12-20 03:21-03:46 UTC): 1,455
+passed, 24 min 17 s of wall time, 114.2 minutes of CPU (user 6,598 s + system 253 s),
+with four workers each running eight ngspice at a time (32 on 8 cores); the main
+job's run on CI's sample took 847 s of it, the std MUX2's reduced sample 613 s.  That
+is over the 100 CPU minutes the issue allows, so each worker now runs cores / workers
+ngspice (two here); the closing note of the session gives that arrangement's run.
 
 ## Layout
 

@@ -736,9 +736,45 @@ A quadratic in Vdd itself over three levels can't follow the std and hvt delay's
 towards the threshold (the shipped form runs in u = -1/(Vdd - V0) for that reason);
 lvt, whose threshold is lowest, and the 5 V inverter, far above its threshold, it
 follows.  The held-out sets, with the window and weighting choices and the steepest
-arc-state, are in "The local quadratic on the held-out sets" below; eq. 2 is not yet run
-on every arc-state (the main job's eq2 step is built; UNMET.md).  Both forms stay on
-UNMET.md.
+arc-state, are in "The local quadratic on the held-out sets" below; eq. 2 on every std
+arc-state is in "Eq. 2 on every std arc-state" below.  Both forms stay on UNMET.md.
+
+### Eq. 2 on every std arc-state
+
+The std flavour's run of the main job, every step (`ELASTICDELAY_WORK=<work>
+ELASTICDELAY_JOBS=8 elasticdelay run --sample std --out <out>`, 2026-12-20 01:14-03:17
+UTC, commit bc41dbf with this change's step timings and per-flavour samples, not yet
+committed then; seeds 20261217 for the unseen points, 20261218 for eq. 2's operating
+points; reports/main_job.md, "Eq. 2").  Eq. 2 exactly, fitted to its own 1,000 random
+operating points an arc-state over the family's box (0.9-1.8 V, -30..120 C, 0.01-1.5
+ns, 0.5-172.5 fF), judged at the 24 unseen points the shipped form is judged on, the
+four tables together (96 values an arc-state); cost 3,000 ngspice points an arc-state
+(1,000 arc, 1,000 pin capacitance, 1,000 driver points shared by the flavour's
+arc-states), against the shipped form's 3,185:
+
+| arc-state | eq. 2 worst | eq. 2 median | outside the bound | shipped worst | shipped median |
+|---|---|---|---|---|---|
+| INV_X1 A->Y | 238.5% | 39.8% | 88 of 96 | 1.37% | 0.36% |
+| INV_X4 A->Y | 368.6% | 37.5% | 86 of 96 | 1.50% | 0.30% |
+| NAND2_X1 A->Y [B=1] | 239.1% | 38.3% | 84 of 96 | 1.38% | 0.34% |
+| NAND2_X1 B->Y [A=1] | 204.4% | 41.2% | 85 of 96 | 1.37% | 0.27% |
+| NOR2_X1 A->Y [B=0] | 199.1% | 38.9% | 89 of 96 | 1.85% | 0.29% |
+| NOR2_X1 B->Y [A=0] | 233.6% | 35.0% | 85 of 96 | 1.87% | 0.32% |
+| AOI21_X1 A1->Y [A2=1 B1=0] | 190.3% | 38.9% | 89 of 96 | 1.88% | 0.28% |
+| AOI21_X1 A2->Y [A1=1 B1=0] | 166.5% | 39.6% | 90 of 96 | 1.87% | 0.26% |
+| AOI21_X1 B1->Y [A1=0 A2=0] | 296.3% | 35.3% | 84 of 96 | 1.77% | 0.32% |
+| AOI21_X1 B1->Y [A1=0 A2=1] | 257.8% | 33.9% | 85 of 96 | 1.92% | 0.31% |
+| AOI21_X1 B1->Y [A1=1 A2=0] | 199.8% | 35.5% | 88 of 96 | 1.90% | 0.31% |
+| MUX2_X1 A0->Y [A1=0 S=0] | 146.8% | 33.0% | 90 of 96 | 1.29% | 0.28% |
+| MUX2_X1 A0->Y [A1=1 S=0] | 146.8% | 33.0% | 90 of 96 | 1.29% | 0.28% |
+| MUX2_X1 A1->Y [A0=0 S=1] | 149.2% | 33.0% | 90 of 96 | 1.29% | 0.28% |
+| MUX2_X1 A1->Y [A0=1 S=1] | 149.2% | 33.1% | 90 of 96 | 1.29% | 0.28% |
+| MUX2_X1 S->Y [A0=0 A1=1] | 160.3% | 33.2% | 91 of 96 | 1.29% | 0.27% |
+| MUX2_X1 S->Y [A0=1 A1=0] | 149.0% | 32.1% | 87 of 96 | 1.29% | 0.29% |
+
+Eq. 2 misses the bound on every std arc-state, by 29 to 74 times at its worst; the shipped
+form's worst is 0.384 of it.  No variant of eq. 2 was run.  lvt, hvt and the g5v0d10v5
+inverter are not run yet (each flavour's own run; UNMET.md).
 
 ### The local quadratic on the held-out sets
 
