@@ -1,6 +1,7 @@
 """The MUX2 in CI: MUX2_X1 characterised afresh in the flavours of
-config.MUX2_CI_FLAVOURS (std: config gives why) at a reduced fixed sample (config.MUX2_CI_SAMPLE: 3
-supplies x 3 temperatures x 3 slews x 3 loads, each a node of the main job's sample),
+config.MUX2_CI_FLAVOURS (std: config gives why) at a reduced fixed sample (config.MUX2_CI_SAMPLE: 2
+supplies x 2 temperatures x 2 slews x 2 loads, the ends of each axis of the main job's
+sample),
 every arc-state, and compared value by value with what the main job measured at the
 same points (tests/cases/mux2_reduced_sample.json, written by
 studies/mux2_ci_values.py from the main job's model files; its "run" field names that
@@ -59,7 +60,7 @@ def test_case_file_holds_the_reduced_sample():
     want = set(itertools.product(config.MUX2_CI_FLAVOURS, labels, s["v_levels"], s["t_levels"],
                                  s["slews"], s["loads"]))
     got = [tuple(p[k] for k in KEYS) for p in doc["points"]]
-    assert len(got) == len(want) == 6 * 81 and set(got) == want
+    assert len(got) == len(want) == 6 * 16 and set(got) == want
     assert {tuple(c[k] for k in CAP_KEYS) for c in doc["pin_cap"]} == set(
         itertools.product(config.MUX2_CI_FLAVOURS, labels, s["v_levels"], s["t_levels"]))
     for p in doc["points"]:
@@ -142,5 +143,5 @@ def test_mux2_reduced_sample_afresh_matches_the_main_job(flavour, tmp_path, kit,
                      CAP_VALUES, config.G5_CI_REL)
     print(va.summary)
     print(vc.summary)
-    assert va.passed and len(va.items) == 6 * 81 * 4, va.text()
+    assert va.passed and len(va.items) == 6 * 16 * 4, va.text()
     assert vc.passed and len(vc.items) == 6 * 9 * 2, vc.text()

@@ -332,19 +332,21 @@ G5_CI_SAMPLE = {
     "slews": (_g5.SIM_SLEWS[0], _g5.SIM_SLEWS[4], _g5.SIM_SLEWS[-1]),
     "loads": (_g5.SIM_LOADS[0], _g5.SIM_LOADS[3], _g5.SIM_LOADS[-1]),
 }
-#: the MUX2's reduced fixed sample in CI: nodes of its full sample, the two ends and one
-#: inner node of each axis (3 supplies x 3 temperatures x 3 slews x 3 loads), every
-#: arc-state, in the std flavour (tests/test_mux2_reduced_sample.py compares each value
+#: the MUX2's reduced fixed sample in CI: nodes of its full sample, the two ends of each
+#: axis (2 supplies x 2 temperatures x 2 slews x 2 loads), every arc-state, in the std
+#: flavour.  It held one inner node of each axis as well (3 x 3 x 3 x 3) until
+#: 2026-12-20, when its re-run took 580 s of CI's wall time at two ngspice workers, and
+#: CI (commit 62dff89) used 108.4 minutes of CPU, past the 100 the issue allows (tests/test_mux2_reduced_sample.py compares each value
 #: with the main job's at the same point, within the G5_CI_* limits).  The lvt and hvt
 #: MUX2s are not re-run in CI: a clean-clone CI run of commit d14e0a7, which re-ran all
 #: three, used 100.4 minutes of CPU (2026-12-18), past the 100 the issue allows, and
 #: the lvt and hvt re-runs were two of its largest new costs; CI checks their committed
 #: libraries against the independent reference instead (tests/test_pipeline.py)
 MUX2_CI_SAMPLE = {
-    "v_levels": (FIT_VDD[0], FIT_VDD[3], FIT_VDD[-1]),
-    "t_levels": (FIT_TEMP[0], FIT_TEMP[3], FIT_TEMP[-1]),
-    "slews": (SIM_SLEWS[0], SIM_SLEWS[4], SIM_SLEWS[-1]),
-    "loads": (SIM_LOADS[0], SIM_LOADS[3], SIM_LOADS[-1]),
+    "v_levels": (FIT_VDD[0], FIT_VDD[-1]),
+    "t_levels": (FIT_TEMP[0], FIT_TEMP[-1]),
+    "slews": (SIM_SLEWS[0], SIM_SLEWS[-1]),
+    "loads": (SIM_LOADS[0], SIM_LOADS[-1]),
 }
 MUX2_CI_FLAVOURS = ("std",)
 #: the re-run's limit: the same decks on the same ngspice should give the main job's

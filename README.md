@@ -251,7 +251,13 @@ passed, 24 min 17 s of wall time, 114.2 minutes of CPU (user 6,598 s + system 25
 with four workers each running eight ngspice at a time (32 on 8 cores); the main
 job's run on CI's sample took 847 s of it, the std MUX2's reduced sample 613 s.  That
 is over the 100 CPU minutes the issue allows, so each worker now runs cores / workers
-ngspice (two here); the closing note of the session gives that arrangement's run.
+ngspice (two here).  The same measure on commit 62dff89 (2026-12-20 03:47-04:13 UTC):
+1,455 passed, 26 min 0 s of wall time, 108.4 minutes of CPU (user 6,257 s + system
+248 s), still over; the main job's run on CI's sample took 1,313 s, the std MUX2's
+reduced sample 580 s.  So that sample became the two ends of each axis (2 x 2 x 2 x 2
+nodes an arc-state, 96 arc points, `config.MUX2_CI_SAMPLE`; it had one inner node of
+each axis as well, 486 points); the closing note of the session gives the run of that
+arrangement.
 
 ## Layout
 
