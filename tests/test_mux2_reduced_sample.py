@@ -143,5 +143,7 @@ def test_mux2_reduced_sample_afresh_matches_the_main_job(flavour, tmp_path, kit,
                      CAP_VALUES, config.G5_CI_REL)
     print(va.summary)
     print(vc.summary)
-    assert va.passed and len(va.items) == 6 * 16 * 4, va.text()
-    assert vc.passed and len(vc.items) == 6 * 9 * 2, vc.text()
+    s = config.MUX2_CI_SAMPLE
+    nodes = len(s["v_levels"]) * len(s["t_levels"]) * len(s["slews"]) * len(s["loads"])
+    assert va.passed and len(va.items) == 6 * nodes * 4, va.text()
+    assert vc.passed and len(vc.items) == 6 * len(s["v_levels"]) * len(s["t_levels"]) * 2, vc.text()
