@@ -14,10 +14,20 @@ points of the shipped sample (`shipped_points`).
 (d) The whole specification's library (ARC_STATES arc-states) at the measured rates:
     an estimate, labelled as one.
 
+--mode mixed: the main job's own points, MUX2_X1 and INV_X1 std arcs mixed as a
+characterisation step runs them: for each arc (INV_X1 A->Y and the MUX2_X1 arc-states
+of --mux-arcs) its comb_arc bench over the sample's points (or the --points subset)
+and its pin_cap bench at each (V, T) of them, all through one
+SessionRunner.run_many, at each worker count in a fresh work folder: ngspice's own
+analysis time summed, over the workers (the floor), against the wall time; with
+--one-at-a-time also the same benches one run() call each (the pattern before
+run_many).
+
 Run from the repository root:
 
     .venv/bin/python benchmarks/runner_bench.py                   # the whole sample
     .venv/bin/python benchmarks/runner_bench.py --points 64 --workers 1,2 --out /tmp/r.md
+    .venv/bin/python benchmarks/runner_bench.py --mode mixed --workers 8
 
 The one-process-per-point pattern lives here and nowhere in the product: it is a
 comparison.  It renders the same decks (decks.render_point / render_session) and reads
@@ -44,9 +54,9 @@ from types import SimpleNamespace
 import numpy as np
 
 from elasticdelay import config
-from elasticdelay.cells import INV_X1
+from elasticdelay.cells import INV_X1, MUX2_X1
 from elasticdelay.characterise import drivers_at, sample_points
-from elasticdelay.decks import Knobs, render_point, render_session
+from elasticdelay.decks import Knobs, Point, render_point, render_session
 from elasticdelay.kit import get_kit, require_tool
 from elasticdelay.liberty.header import read_header
 from elasticdelay.liberty.tables import TABLES
@@ -103,21 +113,35 @@ def analysis_seconds(stdout: str) -> float:
 
 class TimedRunner(SessionRunner):
     """The product's session runner, each session ending with one rusage line whose
-    figure is summed (the only difference from SessionRunner)."""
+    figure is summed (the only difference from SessionRunner in what ngspice runs).
+    It also sums, by the clock of this process, each ngspice process's wall time
+    (process_s) and the time spent rendering the points' jobs before they run
+    (jobs_s): figures of the report, nothing is limited by them."""
 
     def __init__(self, *a, **kw):
         super().__init__(*a, **kw)
         self.analysis_s = 0.0
+        self.process_s = 0.0
+        self.jobs_s = 0.0
         self._t_lock = threading.Lock()
+
+    def _job(self, *a, **kw):
+        t0 = time.perf_counter()
+        job = super()._job(*a, **kw)
+        self.jobs_s += time.perf_counter() - t0
+        return job
 
     def _session_deck(self, bench, jobs):
         return with_rusage(super()._session_deck(bench, jobs))
 
     def _ngspice(self, folder, deck_path):
+        t0 = time.perf_counter()
         proc = super()._ngspice(folder, deck_path)
+        dt = time.perf_counter() - t0
         s = analysis_seconds(proc.stdout)
         with self._t_lock:
             self.analysis_s += s
+            self.process_s += dt
         return proc
 
 
@@ -287,10 +311,157 @@ def report(args, n_arc: int, pts: list, rows: list, per_point: dict | None, diff
     return "\n".join(lines) + "\n"
 
 
+# ------------------------------------------------------------------ --mode mixed
+#: MUX2_X1's arc-states of the mixed mode by default: one of each input pin
+#: (A0->Y [A1=0 S=0], A1->Y [A0=0 S=1], S->Y [A0=0 A1=1])
+MUX_ARCS = (0, 2, 4)
+
+
+def mixed_work(kit, header, drivers, pts, mux_arcs, work: Path) -> list:
+    """The benches and points of the mixed mode, in the main job's order (INV_X1, then
+    MUX2_X1; each arc's comb_arc bench, then its pin_cap bench): [(bench, points)]."""
+    fam = config.family_of("std")
+    vts = sorted({(p.vdd, p.temp) for p in pts})
+    cpts = [Point(v, t, fam.pin_cap_slew, fam.pin_cap_load) for v, t in vts]
+    out = []
+    for cell, arcs in ((INV_X1, (0,)), (MUX2_X1, mux_arcs)):
+        for a in arcs:
+            arc = cell.arcs[a]
+            out.append((make_bench("comb_arc", cell, arc, "std", kit, header, work,
+                                   driver=drivers), pts))
+            out.append((make_bench("pin_cap", cell, arc, "std", kit, header, work,
+                                   driver=drivers), cpts))
+    return out
+
+
+def run_mixed(kit, header, drivers, pts, mux_arcs, workers: int, work: Path, pps: int,
+              together: bool) -> dict:
+    """The mixed mode's benches in the fresh folder `work`: all through one run_many
+    (together), else one run() call each in turn."""
+    if work.exists():
+        raise SystemExit(f"{work} exists: each measurement needs a fresh work folder")
+    r = TimedRunner(kit, work=work, jobs=workers, points_per_session=pps)
+    bl = mixed_work(kit, header, drivers, pts, mux_arcs, work)
+    t0 = time.perf_counter()
+    if together:
+        values = r.run_many(bl)
+    else:
+        values = [r.run(b, p) for b, p in bl]
+    wall = time.perf_counter() - t0
+    n = sum(len(p) for _b, p in bl)
+    assert r.points_run >= n, (r.points_run, n)          # nothing came from a cache
+    return dict(workers=workers, wall=wall, points=n, points_run=r.points_run,
+                sessions=r.sessions_run, analysis=r.analysis_s, process=r.process_s,
+                jobs=r.jobs_s, benches=len(bl), values=values,
+                pattern="run_many" if together else "run() a bench at a time")
+
+
+def report_mixed(args, pts: list, n_arc: int, mux_arcs, rows: list, started: str,
+                 same: bool | None) -> str:
+    cores = os.cpu_count()
+    try:
+        usable = len(os.sched_getaffinity(0))
+    except AttributeError:
+        usable = cores
+    labels = ", ".join(["INV_X1 A->Y"] + [MUX2_X1.arcs[a].label for a in mux_arcs])
+    lines = [
+        "# Session runner benchmark: the main job's points, MUX2_X1 and INV_X1 mixed",
+        "",
+        f"- command: `{' '.join([Path(sys.executable).name, *sys.argv])}`",
+        f"- date (UTC): {started}",
+        f"- commit: {git_commit()}",
+        f"- machine: {cores} cores ({usable} usable by this process), {cpu_name()}; "
+        f"{ngspice_version()}",
+        f"- benches: std, the characterisation's input waveform (driver shape at each "
+        f"point's supply and temperature); arcs {labels} (MUX2_X1 arc-states {list(mux_arcs)}); "
+        f"each arc's comb_arc bench and its pin_cap bench, {rows[0]['benches']} benches",
+        (f"- points: {len(pts)} comb_arc points an arc (all of the sample)" if len(pts) == n_arc else
+         f"- points: {len(pts)} comb_arc points an arc of the sample's {n_arc} (the first "
+         f"{len(pts)} of a shuffle with seed {SEED})") +
+        f", and a pin_cap point at each of their {len({(p.vdd, p.temp) for p in pts})} (V, T); "
+        f"{rows[0]['points']} points in all",
+        f"- points per session: at most {args.pps}; every measurement in a fresh work folder "
+        f"(no cache hits); the sessions end with one extra `{RUSAGE_LINE}` line",
+        "",
+        "Floor: the summed `Total analysis time` of the points (ngspice's own figure) over "
+        "the workers.  Busy: the summed wall time of the ngspice processes over the workers "
+        "(the floor plus each session's load of the model library and its points' "
+        "reading); the rest of the wall time is idle workers and this process's own work "
+        "(rendering the jobs: the jobs column, before any session starts).",
+        "",
+        "| pattern | workers | wall (s) | summed analysis (s) | floor (s) | floor / wall | "
+        "busy (s) | busy / wall | sessions | points run (with retries) | jobs (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for r in rows:
+        fl = r["analysis"] / r["workers"]
+        busy = r["process"] / r["workers"]
+        lines.append(f"| {r['pattern']} | {r['workers']} | {r['wall']:.1f} | {r['analysis']:.1f} | "
+                     f"{fl:.1f} | {fl / r['wall']:.3g} | {busy:.1f} | {busy / r['wall']:.3g} | "
+                     f"{r['sessions']} | {r['points_run']} | {r['jobs']:.1f} |")
+    if same is not None:
+        lines += ["", "The values of the two patterns at each worker count: "
+                  + ("the same, every value." if same else "**not the same**.")]
+    return "\n".join(lines) + "\n"
+
+
+def main_mixed(args, workers: list) -> int:
+    mux_arcs = tuple(int(x) for x in args.mux_arcs.split(",") if x.strip())
+    if not mux_arcs or any(not 0 <= a < len(MUX2_X1.arcs) for a in mux_arcs):
+        raise SystemExit(f"--mux-arcs {args.mux_arcs!r}: expected indices of MUX2_X1's "
+                         f"{len(MUX2_X1.arcs)} arc-states, e.g. 0,2,4")
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    kit = get_kit(config.KIT_NAME)
+    header = read_header(kit.hd_liberty())
+    all_pts = shipped_points()
+    pts = subset(all_pts, args.points)
+    root = Path(args.work) if args.work else config.work_root() / "benchmark"
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%S")
+    run_root = root / f"mixed-{stamp}-{os.getpid()}"
+    setup = SessionRunner(kit, work=root / "setup", jobs=max(workers))
+    vts = sorted({(p.vdd, p.temp) for p in pts})
+    drivers = drivers_at(setup, kit, header, vts)
+    print(f"driver shapes at {len(vts)} (V, T): {setup.points_run} points run", file=sys.stderr)
+    rows, same = [], None
+    try:
+        for w in workers:
+            r = run_mixed(kit, header, drivers, pts, mux_arcs, w, run_root / f"many-w{w}",
+                          args.pps, together=True)
+            print(f"run_many, {w} workers: wall {r['wall']:.1f} s, floor / wall "
+                  f"{r['analysis'] / w / r['wall']:.3g}", file=sys.stderr)
+            rows.append(r)
+            if not args.keep:
+                shutil.rmtree(run_root / f"many-w{w}", ignore_errors=True)
+            if args.one_at_a_time:
+                r1 = run_mixed(kit, header, drivers, pts, mux_arcs, w, run_root / f"one-w{w}",
+                               args.pps, together=False)
+                print(f"run() a bench at a time, {w} workers: wall {r1['wall']:.1f} s, "
+                      f"floor / wall {r1['analysis'] / w / r1['wall']:.3g}", file=sys.stderr)
+                rows.append(r1)
+                same = (same is not False) and r1["values"] == r["values"]
+                if not args.keep:
+                    shutil.rmtree(run_root / f"one-w{w}", ignore_errors=True)
+    finally:
+        if not args.keep:
+            shutil.rmtree(run_root, ignore_errors=True)
+    text = report_mixed(args, pts, len(all_pts), mux_arcs, rows, started, same)
+    out = args.out or REPO / "benchmarks" / "report_mixed.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".part")
+    tmp.write_text(text)
+    tmp.replace(out)
+    print(text)
+    print(f"wrote {out}", file=sys.stderr)
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--workers", default="1,2,4,8",
-                    help="worker counts of (a), comma-separated (default 1,2,4,8)")
+    ap.add_argument("--mode", choices=("inv", "mixed"), default="inv",
+                    help="inv: INV_X1's arc, (a)-(d) (the default); mixed: MUX2_X1 and "
+                         "INV_X1 arcs through one run_many")
+    ap.add_argument("--workers", default=None,
+                    help="worker counts, comma-separated (default 1,2,4,8; --mode mixed: 8)")
     ap.add_argument("--points", type=int, default=None,
                     help="measure only the first N points of a fixed-seed shuffle (a quick check)")
     ap.add_argument("--per-point-workers", type=int, default=None,
@@ -301,9 +472,17 @@ def main(argv=None) -> int:
     ap.add_argument("--work", type=Path, default=None,
                     help="folder for the benchmark's work folders (default: <work root>/benchmark)")
     ap.add_argument("--keep", action="store_true", help="keep the fresh work folders afterwards")
-    ap.add_argument("--out", type=Path, default=REPO / "benchmarks" / "report.md",
-                    help="the markdown report (default benchmarks/report.md)")
+    ap.add_argument("--out", type=Path, default=None,
+                    help="the markdown report (default benchmarks/report.md; --mode mixed: "
+                         "benchmarks/report_mixed.md)")
+    ap.add_argument("--mux-arcs", default=",".join(str(a) for a in MUX_ARCS),
+                    help="--mode mixed: MUX2_X1's arc-states by index (default "
+                         f"{','.join(str(a) for a in MUX_ARCS)}: one of each input pin)")
+    ap.add_argument("--one-at-a-time", action="store_true",
+                    help="--mode mixed: also run the same benches one run() call each")
     args = ap.parse_args(argv)
+    if args.workers is None:
+        args.workers = "8" if args.mode == "mixed" else "1,2,4,8"
     try:
         workers = [int(x) for x in args.workers.split(",") if x.strip()]
     except ValueError:
@@ -313,6 +492,10 @@ def main(argv=None) -> int:
     wb = args.per_point_workers or max(workers)
     if wb < 1 or args.pps < 1:
         raise SystemExit("--per-point-workers and --pps must be 1 or more")
+    if args.mode == "mixed":
+        return main_mixed(args, workers)
+    if args.out is None:
+        args.out = REPO / "benchmarks" / "report.md"
 
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     kit = get_kit(config.KIT_NAME)

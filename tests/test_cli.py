@@ -428,11 +428,11 @@ def test_characterise_resolves_the_family_once(monkeypatch, tmp_path):
         return {}
 
     def arc(*a, **k):
-        seen["arc"] = k
+        seen["arc"] = {"family": a[-1]}          # arc_work(..., driver, family)
         raise _Stop
 
     monkeypatch.setattr(ch, "drivers_at", drivers)
-    monkeypatch.setattr(ch, "characterise_arc", arc)
+    monkeypatch.setattr(ch, "arc_work", arc)
 
     def cmd(kit, cell, flavour, out, grid, jobs, work, family=None):
         seen["family"] = family

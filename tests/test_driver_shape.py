@@ -4,6 +4,8 @@ made-up crossing times.  Every expected figure below is written out as a literal
 derived from the made-up numbers in closed form (the working is in the comments), not
 computed by the code under test; rise and fall differ everywhere,
 so a swapped edge or a swapped threshold gives other numbers."""
+import math
+import re
 from types import SimpleNamespace
 
 import pytest
@@ -136,9 +138,9 @@ VDD, TSTOP = 1.2, 1e-8
 LIMIT, NPTS = 50000, 10400
 
 
-def _block(first_ts, second_ts, first_end, second_end):
+def _block(first_ts, second_ts, first_end, second_end, counts=(40, 40)):
     vals = {"tend": TSTOP, "npts": NPTS, "v_settle_first": first_end,
-            "v_settle_second": second_end}
+            "v_settle_second": second_end, "n_a": counts[0], "n_b": counts[1]}
     vals.update({f"a_{k}": t for k, t in enumerate(first_ts)})
     vals.update({f"b_{k}": t for k, t in enumerate(second_ts)})
     return {"values": vals, "errors": [], "complete": True}
@@ -169,15 +171,29 @@ def test_driver_reading_fall_first_reads_the_first_edge_as_the_fall():
     assert out["fall_slew"] == pytest.approx(1.88085 / 0.5, rel=1e-12)
 
 
-def test_driver_reading_asks_for_a_finer_step_then_raises():
-    # the rising slew time 1.11225e-10 s allows a step up to 1.11225e-10 * STEP_PER_EDGE
-    tmax = 2 * RISE_ST * config.STEP_PER_EDGE
-    verdict, knobs = judge_point(BENCH, _job("rise", "fall", tmax=tmax), _block(RISE_TS, FALL_TS, VDD, 0.0))
+@pytest.mark.parametrize("counts", [(19, 40), (40, 19)])
+def test_driver_reading_asks_for_a_finer_step_then_raises(counts):
+    """An edge (either one) holding fewer than config.MIN_POINTS_PER_EDGE time points
+    between its slew thresholds is a step too coarse: the step scale doubles, a count
+    of times, then the point fails; at the limit the point is read."""
+    assert config.MIN_POINTS_PER_EDGE == 20
+    block = _block(RISE_TS, FALL_TS, VDD, 0.0, counts)
+    verdict, knobs = judge_point(BENCH, _job("rise", "fall", knobs=Knobs(1.5, 2.0)), block)
     assert verdict == "retry"
-    assert knobs == Knobs(step_scale=pytest.approx(4.0), window_scale=1.0)
-    with pytest.raises(SimulationError, match="time step still coarser"):
-        judge_point(BENCH, _job("rise", "fall", tmax=tmax, tries=config.POINT_RETRIES),
-                    _block(RISE_TS, FALL_TS, VDD, 0.0))
+    assert knobs == Knobs(step_scale=pytest.approx(3.0), window_scale=2.0)
+    # a largest step coarser than the faster edge (rise, 1.11225e-10 s) over twice the
+    # wanted count (1.11225e-10 / 40 = 2.7806e-12 s): the new one is that, 1e-11 s / 3.5964
+    verdict, knobs = judge_point(BENCH, _job("rise", "fall", tmax=1e-11), block)
+    assert knobs == Knobs(step_scale=pytest.approx(1e-11 / (1.11225e-10 / 40), rel=1e-9),
+                          window_scale=1.0)
+    with pytest.raises(SimulationError, match="still holds 19 time points"):
+        judge_point(BENCH, _job("rise", "fall", tries=config.POINT_RETRIES), block)
+    at = _block(RISE_TS, FALL_TS, VDD, 0.0, tuple(20 if c == 19 else c for c in counts))
+    assert judge_point(BENCH, _job("rise", "fall"), at)[0] == "ok"
+    missing = _block(RISE_TS, FALL_TS, VDD, 0.0)
+    del missing["values"]["n_b" if counts[1] == 19 else "n_a"]
+    with pytest.raises(SimulationError, match="no count of time points inside the output edges"):
+        judge_point(BENCH, _job("rise", "fall"), missing)
 
 
 def test_driver_reading_unsettled_output_widens_the_window():
@@ -291,7 +307,7 @@ def test_a_point_without_its_count_or_limit_fails(what):
 
 def test_every_session_deck_carries_its_count_limit():
     """Each of the three session templates stops its transient after the point's count
-    limit (decks.count_limit: COUNT_FACTOR x tstop / tmax, at least COUNT_MIN), prints
+    limit (decks.count_limit: COUNT_FACTOR x the expected count, at least COUNT_MIN), prints
     the count it took, and deletes the stop before the next point."""
     from elasticdelay import decks
     from elasticdelay.decks import count_limit, split_template, template_text
@@ -299,10 +315,13 @@ def test_every_session_deck_carries_its_count_limit():
         _h, block, _t = split_template(template_text(kind))
         lines = [ln.strip() for ln in block.splitlines()]
         i = lines.index("stop after ${count_limit}")
+        assert lines[i - 1] == "option trtol=${trtol}", kind
         assert lines[i + 1].startswith("tran "), kind
         assert "let npts = length(time)" in lines and "print npts" in lines, kind
         assert lines.index("delete all") < lines.index("destroy all"), kind
     assert count_limit(1e-8, 1e-12) == int(config.COUNT_FACTOR * 1e4)
+    assert count_limit(1e-8, 1e-12, 100) == math.ceil(
+        config.COUNT_FACTOR * (1e4 + 100 * config.STEPS_PER_VERTEX))
     assert count_limit(1e-9, 1e-9) == config.COUNT_MIN
     for bad in ((0.0, 1e-12), (1e-9, 0.0), (-1e-9, 1e-12)):
         with pytest.raises(ValueError):
@@ -311,7 +330,11 @@ def test_every_session_deck_carries_its_count_limit():
     b = Bench(kind="comb_arc", cell=INV_X1, arc=INV_X1.arcs[0], flavour="std", header=HEADER,
               model_lib="(none)", process="tt", netlist_file="(none)")
     head, blk, meta = decks.render_point(b, Point(1.2, 25.0, 0.1, 0.01), 0)
-    assert meta["count_limit"] == count_limit(meta["tstop"], meta["tmax"])
+    vertices = len(re.search(r"alter vin pwl = \[ (.*) \]", blk).group(1).split()) // 2
+    assert vertices > 40
+    assert meta["count_limit"] == count_limit(meta["tstop"], meta["tmax"], vertices)
+    assert meta["expected_steps"] == pytest.approx(meta["tstop"] / meta["tmax"]
+                                                   + config.STEPS_PER_VERTEX * vertices)
     assert f"stop after {meta['count_limit']}" in blk
 
 

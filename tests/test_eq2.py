@@ -124,9 +124,12 @@ def test_too_few_points_or_a_value_not_finite_is_refused():
 def test_characterise_in_eq2_draws_the_seeds_points_over_the_familys_box(monkeypatch):
     """build_models(form="eq2") with the benches replaced by stubs that return the
     formula's values (no ngspice): the comb_arc bench gets fit.eq2.EQ2_POINTS points,
-    the seed's, inside the family's box (characterise.eq2_box); the pin-capacitance
-    bench gets each point's (V, T) at the family's condition; the fit recovers the
-    formula's coefficients; the model says how it was made."""
+    the seed's, inside the family's box (characterise.eq2_box), driven by the driver
+    measured at those points' (V, T); the pin-capacitance bench gets the shipped form's
+    points, the family's (V, T) sample at its pin-capacitance condition, driven by the
+    driver measured at the sample's (V, T); the fit recovers the formula's coefficients
+    (the tables' from the comb_arc points, the capacitances' from the sample's); the
+    model says how it was made."""
     from types import SimpleNamespace
 
     from elasticdelay import characterise as ch, config
@@ -136,8 +139,17 @@ def test_characterise_in_eq2_draws_the_seeds_points_over_the_familys_box(monkeyp
     assert box == {"v": (0.9, 1.8), "t": (-30.0, 120.0), "slew": (fam.slew_index[0], fam.slew_index[-1]),
                    "load": (fam.load_index[0], fam.load_index[-1])}
     seen = {}
-    monkeypatch.setattr(ch, "drivers_at", lambda *a, **k: seen.setdefault("drivers", a[3]) and {})
-    monkeypatch.setattr(ch, "make_bench", lambda kind, *a, **k: kind)
+    measured = []       # the (V, T) of each drivers_at call; its answer is a marker
+
+    def drivers(*a, **k):
+        measured.append(list(a[3]))
+        return {"marker": len(measured) - 1}
+
+    def bench(kind, *a, **k):
+        seen[("driver", kind)] = measured[k["driver"]["marker"]]
+        return kind
+    monkeypatch.setattr(ch, "drivers_at", drivers)
+    monkeypatch.setattr(ch, "make_bench", bench)
 
     class Runner:
         work = None
@@ -157,11 +169,18 @@ def test_characterise_in_eq2_draws_the_seeds_points_over_the_familys_box(monkeyp
     pts = seen["comb_arc"]
     want = operating_points(EQ2_POINTS, EQ2_SEED, *box.values())
     assert len(pts) == 1000 and np.allclose([[p.vdd, p.temp, p.slew, p.load] for p in pts], want)
-    assert [(p.vdd, p.temp) for p in seen["pin_cap"]] == [(p.vdd, p.temp) for p in pts]
+    assert sorted(seen[("driver", "comb_arc")]) == sorted({(p.vdd, p.temp) for p in pts})
+    # the pin capacitance: characterise_arc's points, not eq. 2's operating points
+    grid = [(float(v), float(t)) for v in fam.fit_vdd for t in fam.fit_temp]
+    assert [(p.vdd, p.temp) for p in seen["pin_cap"]] == grid
     assert {(p.slew, p.load) for p in seen["pin_cap"]} == {(fam.pin_cap_slew, fam.pin_cap_load)}
-    assert len(seen["drivers"]) == len({(p.vdd, p.temp) for p in pts})
+    assert seen[("driver", "pin_cap")] == grid
     for n in TABLES:
         assert np.allclose(m.coefs[n]["P"], TRUE[n][0], rtol=1e-6, atol=1e-9)
         assert np.allclose(m.coefs[n]["Q"], TRUE[n][1], rtol=1e-6, atol=1e-9)
+    for n in CAPS:
+        assert np.allclose(m.cap_coefs[n]["P"], TRUE_CAP[n][0], rtol=1e-6, atol=1e-12)
+        assert np.allclose(m.cap_coefs[n]["Q"], TRUE_CAP[n][1], rtol=1e-6, atol=1e-12)
     assert (m.meta["points"], m.meta["seed"]) == (EQ2_POINTS, EQ2_SEED)
+    assert m.meta["pin_cap_states"] == [get_cell("INV_X1").arcs[0].label]
     assert list(m.index_1) == list(fam.slew_index) and list(m.index_2) == list(fam.load_index)

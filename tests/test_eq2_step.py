@@ -126,8 +126,8 @@ def test_eq2_worst_and_median_are_the_values_own_in_both_orders(monkeypatch, ord
     fig = state.figures["eq2"][FLAVOUR]
     pts = points()
     assert fig["points"] == len(pts) == config.N_UNSEEN
-    assert fig["points_per_arc"] == {"arc": EQ2_POINTS, "pin_cap": EQ2_POINTS,
-                                     "driver": EQ2_POINTS, "total": 3 * EQ2_POINTS}
+    assert fig["points_per_arc"] == {"arc": EQ2_POINTS, "pin_cap": 0,
+                                     "driver": EQ2_POINTS, "total": 2 * EQ2_POINTS}
     rows = {r["arc"]: r for r in fig["per_arc"]}
     assert list(rows) == [f"{c}/{FLAVOUR} {a.label}" for c, a in arcs()]
     runner = FakeRunner(plants)
@@ -190,7 +190,7 @@ def test_the_report_gives_eq2_beside_the_shipped_form(monkeypatch, tmp_path):
     assert cells[1] == f"{r['eq2']['worst']:.4g}" and cells[2] == f"{r['eq2']['median']:.4g}"
     # the planted value is off both forms
     assert cells[3] == "1 of 96" and cells[6] == "1 of 96"
-    assert "1000 arc, 1000 pin-capacitance, and 1000 driver points" in section
+    assert "1000 arc, 0 pin-capacitance (its pin's capacitance fitted to the shipped" in section
 
 
 def test_a_sample_that_leaves_eq2_out_says_why_in_its_section(tmp_path):

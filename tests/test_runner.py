@@ -2,6 +2,7 @@
 cell, arc and point named, the cache, and the progress shown on a terminal."""
 import dataclasses
 import os
+import re
 import sys
 
 import pytest
@@ -112,9 +113,11 @@ def test_cache_hit_runs_nothing_and_a_changed_netlist_runs_again(tmp_path, kit, 
 
 
 @pytest.mark.ngspice
-def test_step_is_tied_to_the_output_edge(tmp_path, kit, header):
-    # a slow input into a tiny load: the output edge is far faster than the ramp; the
-    # step each point ran with must be under 1/20 of its faster measured edge
+def test_each_output_edge_holds_its_time_points(tmp_path, kit, header):
+    # a slow input into a tiny load: the output edge is far faster than the ramp, and
+    # the largest step (between edges) far coarser than that edge; ngspice's
+    # truncation-error control must still put at least config.MIN_POINTS_PER_EDGE time
+    # points inside each output edge of the point that was read
     r = SessionRunner(kit, work=tmp_path, jobs=1)
     b = make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", kit, header, tmp_path)
     p = Point(1.8, 25.0, 1.5, 0.0005)
@@ -122,7 +125,11 @@ def test_step_is_tied_to_the_output_edge(tmp_path, kit, header):
     edge = min(res["rise_transition"], res["fall_transition"]) * 1e-9
     full_ramp = header.full_ramp(p.slew) * 1e-9
     assert edge < full_ramp / 5                         # the case is what it claims
-    assert r.last_steps[0] <= edge / 20
+    assert r.last_steps[0] > edge / config.MIN_POINTS_PER_EDGE   # ... and its largest step
+    outs = sorted((tmp_path / "runs").glob("w*/session_*.out"))
+    counts = [float(x) for o in outs for x in re.findall(r"^n_(?:first|second) = (\S+)$",
+                                                          o.read_text(), re.M)]
+    assert counts and min(counts[-2:]) >= config.MIN_POINTS_PER_EDGE
 
 
 # ------------------------------------------------------------------ progress

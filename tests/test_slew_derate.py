@@ -214,7 +214,8 @@ def test_the_comb_arc_reading_divides_the_measured_transition_by_the_derate(d):
     delays as they are, the transitions over d."""
     bench = _bench("comb_arc", d)
     vals = {"tend": 1e-8, "npts": 100005, "d_first": 40e-12, "t_first": 30e-12, "d_second": 55e-12,
-            "t_second": 45e-12, "v_settle_first": 0.0, "v_settle_second": VDD}
+            "t_second": 45e-12, "v_settle_first": 0.0, "v_settle_second": VDD,
+            "n_first": 300, "n_second": 450}
     job = SimpleNamespace(point=Point(VDD, TEMP, SLEW, LOAD), knobs=Knobs(), tries=0,
                           meta=dict(tmax=1e-13, tstop=1e-8, vdd=VDD, in1="rise", in2="fall",
                                     out1="fall", out2="rise", count_limit=500000))
@@ -239,7 +240,8 @@ def test_the_driver_reading_divides_the_measured_slew_time_by_the_derate(d):
         bench.header, slew_lower_threshold_pct_rise=RISE_PCT[0],
         slew_upper_threshold_pct_rise=RISE_PCT[1], slew_lower_threshold_pct_fall=FALL_PCT[0],
         slew_upper_threshold_pct_fall=FALL_PCT[1]))
-    vals = {"tend": 1e-8, "npts": 100005, "v_settle_first": VDD, "v_settle_second": 0.0}
+    vals = {"tend": 1e-8, "npts": 100005, "v_settle_first": VDD, "v_settle_second": 0.0,
+            "n_a": 1100, "n_b": 18000}
     vals.update({f"a_{k}": t for k, t in enumerate(RISE_TS)})
     vals.update({f"b_{k}": t for k, t in enumerate(FALL_TS)})
     job = SimpleNamespace(point=Point(VDD, TEMP, 0.03, 0.004), knobs=Knobs(), tries=0,

@@ -59,6 +59,41 @@ def driver_convention(flavour: str = "std", family: config.Family | None = None)
 DRIVER_CONVENTION = driver_convention("std")
 
 
+def run_benches(runner, work: list) -> list:
+    """The values of each (bench, points) of `work`, every bench's points through one
+    pool of the runner's workers (SessionRunner.run_many: a worker that ends one
+    bench's sessions takes another's); a runner without run_many (a test's stand-in)
+    runs them one run() call each, in order."""
+    many = getattr(runner, "run_many", None)
+    if many is None:
+        return [runner.run(b, p) for b, p in work]
+    return many(work)
+
+
+def arc_work(runner: SessionRunner, cell: Cell, arc, flavour: str, kit: Kit,
+             header: KitHeader, v_levels, t_levels, slews, loads, driver,
+             family: config.Family) -> list:
+    """An arc-state's benches and points on the sample: [(its comb_arc bench, the
+    grid's points), (its pin_cap bench, a point at each (V, T) at the family's
+    pin-capacitance condition)]."""
+    bench = make_bench("comb_arc", cell, arc, flavour, kit, header, runner.work, driver=driver)
+    cbench = make_bench("pin_cap", cell, arc, flavour, kit, header, runner.work, driver=driver)
+    return [(bench, sample_points(v_levels, t_levels, slews, loads)),
+            (cbench, sample_points(v_levels, t_levels, [family.pin_cap_slew],
+                                   [family.pin_cap_load]))]
+
+
+def arc_samples(res: list, cres: list, v_levels, t_levels, slews, loads) -> tuple[dict, dict]:
+    """arc_work's values as samples: (table -> (nV, nT, n1, n2) array, cap -> (nV, nT)
+    array)."""
+    shape = (len(v_levels), len(t_levels), len(slews), len(loads))
+    samples = {n: np.array([r[n] for r in res], float).reshape(shape) for n in TABLES}
+    cshape = (len(v_levels), len(t_levels))
+    caps = {n: np.array([r[n] for r in cres], float).reshape(cshape)
+            for n in ("rise_capacitance", "fall_capacitance")}
+    return samples, caps
+
+
 def characterise_arc(runner: SessionRunner, cell: Cell, arc, flavour: str, kit: Kit,
                      header: KitHeader, v_levels=config.FIT_VDD, t_levels=config.FIT_TEMP,
                      slews=config.SIM_SLEWS, loads=config.SIM_LOADS,
@@ -67,18 +102,34 @@ def characterise_arc(runner: SessionRunner, cell: Cell, arc, flavour: str, kit: 
     pin capacitance is measured at the flavour's family's pin-cap condition (family:
     resolved by the caller, else looked up here)."""
     fam = family or config.family_of(flavour)
-    bench = make_bench("comb_arc", cell, arc, flavour, kit, header, runner.work, driver=driver)
-    pts = sample_points(v_levels, t_levels, slews, loads)
-    res = runner.run(bench, pts)
-    shape = (len(v_levels), len(t_levels), len(slews), len(loads))
-    samples = {n: np.array([r[n] for r in res], float).reshape(shape) for n in TABLES}
-    cbench = make_bench("pin_cap", cell, arc, flavour, kit, header, runner.work, driver=driver)
-    cpts = sample_points(v_levels, t_levels, [fam.pin_cap_slew], [fam.pin_cap_load])
-    cres = runner.run(cbench, cpts)
-    cshape = (len(v_levels), len(t_levels))
-    caps = {n: np.array([r[n] for r in cres], float).reshape(cshape)
-            for n in ("rise_capacitance", "fall_capacitance")}
-    return samples, caps
+    res, cres = run_benches(runner, arc_work(runner, cell, arc, flavour, kit, header, v_levels,
+                                             t_levels, slews, loads, driver, fam))
+    return arc_samples(res, cres, v_levels, t_levels, slews, loads)
+
+
+def sample_grid(family: config.Family, grid: dict) -> tuple[list, list, list, list]:
+    """(v_levels, t_levels, slews, loads) of a characterisation: `grid`'s where it
+    names them, else the family's sample."""
+    return ([float(x) for x in grid.get("v_levels", family.fit_vdd)],
+            [float(x) for x in grid.get("t_levels", family.fit_temp)],
+            [float(x) for x in grid.get("slews", family.sim_slews)],
+            [float(x) for x in grid.get("loads", family.sim_loads)])
+
+
+def run_cells(runner: SessionRunner, cells: list, flavour: str, kit: Kit, header: KitHeader,
+              family: config.Family, **grid) -> None:
+    """Every arc-state of `cells` on the sample (build_models' benches and points),
+    all through one pool of the runner's workers, so that a step's cells and arcs
+    share them; the values go to the run cache, where build_models reads them.  A
+    runner without run_many (a test's stand-in) runs nothing here."""
+    if getattr(runner, "run_many", None) is None:
+        return
+    v_levels, t_levels, slews, loads = sample_grid(family, grid)
+    driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels],
+                        flavour, family=family)
+    runner.run_many([w for cell in cells for arc in cell.arcs
+                     for w in arc_work(runner, cell, arc, flavour, kit, header, v_levels,
+                                       t_levels, slews, loads, driver, family)])
 
 
 #: the model forms build_models can fit: the shipped one, the specification's
@@ -167,21 +218,23 @@ def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
     if form == "eq2":
         return build_eq2_models(runner, cell, flavour, kit, header, fam,
                                 cell.arcs if arcs is None else arcs)
-    v_levels = [float(x) for x in grid.get("v_levels", fam.fit_vdd)]
-    t_levels = [float(x) for x in grid.get("t_levels", fam.fit_temp)]
-    slews = [float(x) for x in grid.get("slews", fam.sim_slews)]
-    loads = [float(x) for x in grid.get("loads", fam.sim_loads)]
+    v_levels, t_levels, slews, loads = sample_grid(fam, grid)
     problem = sample_problem(form, fam, v_levels, t_levels, slews, loads)
     if problem:
         raise ValueError(problem)
-    driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels],
-                        flavour, family=fam)
-    models = []
-    for arc in (cell.arcs if arcs is None else arcs):
+    arcs = list(cell.arcs if arcs is None else arcs)
+    for arc in arcs:
         if arc not in cell.arcs:
             raise ValueError(f"{cell.name}: arc {getattr(arc, 'label', arc)!r} is not its own")
-        samples, caps = characterise_arc(runner, cell, arc, flavour, kit, header, v_levels,
-                                         t_levels, slews, loads, driver=driver, family=fam)
+    driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels],
+                        flavour, family=fam)
+    # every arc-state's benches through one pool of the workers (run_benches)
+    got = run_benches(runner, [w for arc in arcs
+                               for w in arc_work(runner, cell, arc, flavour, kit, header,
+                                                 v_levels, t_levels, slews, loads, driver, fam)])
+    models = []
+    for k, arc in enumerate(arcs):
+        samples, caps = arc_samples(got[2 * k], got[2 * k + 1], v_levels, t_levels, slews, loads)
         meta = {"kit": kit.name, "process": config.PROCESS_CORNER,
                 "netlist_sha256": cell.digest(flavour), "model_identity": kit.model_identity(),
                 "header": header.source,
@@ -204,41 +257,81 @@ def eq2_box(family: config.Family) -> dict:
             "load": (float(family.load_index[0]), float(family.load_index[-1]))}
 
 
+def eq2_pin_caps(runner: SessionRunner, cell: Cell, pin: str, flavour: str, kit: Kit,
+                 header: KitHeader, v_levels, t_levels, driver,
+                 family: config.Family) -> tuple[dict, np.ndarray, list]:
+    """The capacitance of input pin `pin` at each (V, T) of the characterisation's
+    sample (v_levels x t_levels), from the very points the shipped form measures there
+    (characterise_arc's pin_cap benches and points, driven by the sample's `driver`,
+    so that the run cache serves them): each arc-state of that pin on its own
+    pin-capacitance bench (its side inputs held as the arc-state holds them), and for
+    each edge the larger over those arc-states at each (V, T), as cell_tables takes a
+    pin's capacitance.  Eq. 2 runs no pin-capacitance point of its own.  Returns
+    ({cap: (n,) array}, the (n, 2) array of (V, T), the arc-states' labels)."""
+    states = [a for a in cell.arcs if a.related_pin == pin]
+    if not states:
+        raise ValueError(f"{cell.name}: no arc-state has related pin {pin!r}")
+    cpts = sample_points(v_levels, t_levels, [family.pin_cap_slew], [family.pin_cap_load])
+    got = run_benches(runner, [(make_bench("pin_cap", cell, arc, flavour, kit, header,
+                                           runner.work, driver=driver), cpts) for arc in states])
+    caps = {n: np.max([[r[n] for r in cres] for cres in got], axis=0)
+            for n in ("rise_capacitance", "fall_capacitance")}
+    vts = np.array([(p.vdd, p.temp) for p in cpts], float)
+    return caps, vts, [a.label for a in states]
+
+
 def build_eq2_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
                      header: KitHeader, family: config.Family, arcs) -> list:
     """The paper's eq. 2 for each arc-state of `arcs`: fit.eq2.EQ2_POINTS operating
     points drawn over the family's box (eq2_box) with fit.eq2.EQ2_SEED, each run
-    directly (its driver waveform measured at its own supply and temperature), and
-    the pin capacitance at each point's (V, T) at the family's pin-capacitance
-    condition; then lmfit's fit.  Its written index is the family's."""
+    directly (its driver waveform measured at its own supply and temperature), every
+    arc-state's points through one pool of the workers; then lmfit's fit.  Its
+    written index is the family's.
+
+    The pin capacitance is the pin's, once per pin (eq2_pin_caps): the shipped form's
+    own pin-capacitance points at the family's (V, T) sample, for each edge the larger
+    over every arc-state of the cell with that related pin, fitted by eq. 2's form in
+    (Vdd, T).  Eq. 2 runs no pin-capacitance point of its own: in a run that
+    characterises the cell, the cache serves them (docs/model.md, "Eq. 2's pin
+    capacitance")."""
     from .fit.eq2 import EQ2_POINTS, EQ2_SEED, build_eq2, operating_points
     box = eq2_box(family)
     theta = operating_points(EQ2_POINTS, EQ2_SEED, box["v"], box["t"], box["slew"], box["load"])
     pts = [Point(float(v), float(t), float(s), float(l)) for v, t, s, l in theta]
-    driver = drivers_at(runner, kit, header, sorted({(p.vdd, p.temp) for p in pts}), flavour,
-                        family=family)
-    models = []
+    arcs = list(arcs)
     for arc in arcs:
         if arc not in cell.arcs:
             raise ValueError(f"{cell.name}: arc {getattr(arc, 'label', arc)!r} is not its own")
-        bench = make_bench("comb_arc", cell, arc, flavour, kit, header, runner.work, driver=driver)
-        res = runner.run(bench, pts)
+    driver = drivers_at(runner, kit, header, sorted({(p.vdd, p.temp) for p in pts}), flavour,
+                        family=family)
+    v_levels = [float(x) for x in family.fit_vdd]
+    t_levels = [float(x) for x in family.fit_temp]
+    cap_driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels],
+                            flavour, family=family)
+    # every arc-state's eq. 2 points through one pool of the workers (run_benches)
+    got = run_benches(runner, [(make_bench("comb_arc", cell, arc, flavour, kit, header,
+                                           runner.work, driver=driver), pts) for arc in arcs])
+    pin_caps: dict = {}     # related pin -> (caps, (V, T), arc-state labels): once per pin
+    models = []
+    for arc, res in zip(arcs, got):
         samples = {n: np.array([r[n] for r in res], float) for n in TABLES}
-        cbench = make_bench("pin_cap", cell, arc, flavour, kit, header, runner.work, driver=driver)
-        cpts = [Point(p.vdd, p.temp, family.pin_cap_slew, family.pin_cap_load) for p in pts]
-        cres = runner.run(cbench, cpts)
-        caps = {n: np.array([r[n] for r in cres], float)
-                for n in ("rise_capacitance", "fall_capacitance")}
+        if arc.related_pin not in pin_caps:
+            pin_caps[arc.related_pin] = eq2_pin_caps(runner, cell, arc.related_pin, flavour, kit,
+                                                     header, v_levels, t_levels, cap_driver,
+                                                     family)
+        caps, cap_theta, cap_states = pin_caps[arc.related_pin]
         meta = {"kit": kit.name, "process": config.PROCESS_CORNER,
                 "netlist_sha256": cell.digest(flavour), "model_identity": kit.model_identity(),
                 "header": header.source, "points": EQ2_POINTS, "seed": EQ2_SEED, "box": box,
                 "pin_cap_bench": {"slew": family.pin_cap_slew, "load": family.pin_cap_load},
+                "pin_cap_points": "the shipped form's, at the family's (V, T) sample",
+                "pin_cap_states": cap_states,
                 "driver": driver_convention(flavour, family)}
         if arc.side_inputs:
             meta.update(side_inputs=[list(x) for x in arc.side_inputs], when=arc.when,
                         sdf_cond=arc.sdf_cond)
         models.append(build_eq2(cell.name, flavour, arc.related_pin, arc.pin, arc.sense, box,
-                                theta, samples, theta[:, :2], caps, family.slew_index,
+                                theta, samples, cap_theta, caps, family.slew_index,
                                 family.load_index, meta=meta))
     return models
 

@@ -98,10 +98,15 @@ SEED_UNSEEN = 20261217
 N_UNSEEN = 24
 
 # ------------------------------------------------------------- run control
-#: points a ngspice session loops over (the model library is loaded once a session)
-POINTS_PER_SESSION = 160
-#: the fewest points a session is cut to where a batch has that many (runner.session.
-#: split_sessions): loading the kit's combined model library costs a session about
+#: the most points a ngspice session loops over (the model library is loaded once a
+#: session: 5.0-5.3 s of ngspice's "Netlist loading time", against about 0.017 s of
+#: analysis an INV X1 point and 0.11 s a MUX2 X1 point on the decks of 2026-12-20,
+#: runner/cost.py).  It was 160 on the decks before, whose points took about eight
+#: times as long; runner.schedule cuts a step's benches into sessions of about equal
+#: estimated cost within it
+POINTS_PER_SESSION = 2000
+#: the fewest points a session is cut to where a batch has that many (runner.schedule),
+#: set on the decks before 2026-12-20: loading the kit's combined model library costs a session about
 #: 4.8 s of CPU, a point about 0.12 s (fitted over the 333 sessions of one CI run at
 #: 3 workers, 2026-12-18), so a 24-point batch cut into 8 sessions of 3 for 8 workers
 #: spent 38 s loading models for 3 s of points.  With sessions of at least 32 points
@@ -118,22 +123,33 @@ MIN_RETRY_POINTS_PER_SESSION = 4
 #: its step had to be made finer
 POINT_RETRIES = 4
 #: every deck's transient stops after a count of time points (ngspice's `stop after`):
-#: COUNT_FACTOR times tstop / tmax, the count the transient takes at its largest step,
-#: and at least COUNT_MIN (decks.count_limit).  A point that reaches it has crept (its
-#: step collapsed, as the g5v0d10v5 inverter's did before its diffusion: docs/g5.md)
-#: and is a named failed point.  Measured (studies/count_limit.py, 2026-12-18): over
-#: 3,141 points at the slowest and fastest corners of every flavour (each 1.8 V
-#: flavour's INV X1 and every MUX2 X1 arc-state at 0.90 V, -30 C and 1.80 V, 120 C,
-#: every slew and load node; the g5v0d10v5 inverter at 2.5 V, -30 C and 5.0 V, 120 C;
-#: their driver and pin-capacitance points; 316 of them after retries) a transient
-#: took at most 1.042 times tstop / tmax time points (hvt INV X1 at 0.9 V, -30 C; the
-#: most points, 82,302, at hvt MUX2 X1 S, 1.8 V, 120 C, slew 1.5 ns, load 0.5 fF).
-#: COUNT_FACTOR = 5 is 4.8 times that largest ratio.  COUNT_MIN binds only a deck whose
-#: end is fewer than 2,000 of its largest steps
+#: COUNT_FACTOR times the count the point is expected to take (decks.expected_steps:
+#: tstop / tmax at the largest step, and STEPS_PER_VERTEX for each vertex of its input
+#: waveform), and at least COUNT_MIN (decks.count_limit).  A point that reaches it has
+#: crept (its step collapsed, as the g5v0d10v5 inverter's did before its diffusion:
+#: docs/g5.md) and is a named failed point.  Measured on the decks of 2026-12-20
+#: (studies/time_step.py, 2,128 points of every cell kind and flavour, 2,157 runs
+#: with the retries): a point took 0.58 to 1.50 times its expected count (median 0.95;
+#: the most, 19,566 time points, after a retry with a finer step); COUNT_FACTOR = 5 is
+#: 3.3 times that largest ratio.  (On the decks before, with a largest step est / 200
+#: everywhere, a transient took at most 1.042 times tstop / tmax, and the limit was 5
+#: times that, at least 10,000.)
 COUNT_FACTOR = 5.0
-COUNT_MIN = 10000
-#: the largest time step is at most this fraction of the measured output edge
-STEP_PER_EDGE = 1.0 / 20.0
+COUNT_MIN = 2000
+#: ngspice's truncation-error tolerance (trtol; its default is 7) of every deck the
+#: runner renders: inside an edge the step is ngspice's own, held fine by this
+#: tolerance, and between edges it grows to the largest step (decks.STEPS_PER_EST).
+#: docs/model.md, "Time step", has the study it was chosen on
+TRTOL = 0.003
+#: time points expected for each vertex of a deck's input waveform (a breakpoint,
+#: where ngspice cuts its step), with the output edges that follow counted in them
+#: (decks.expected_steps): the median over the study's points was 11.3 (87 vertices a
+#: point, the driver-shaped input), the 90th percentile 14.1
+STEPS_PER_VERTEX = 12.0
+#: the fewest time points a point's faster output edge holds between its slew
+#: thresholds (the driver bench: each edge of its output); fewer is a step too coarse
+#: for that edge, and the point is run again with a finer one
+MIN_POINTS_PER_EDGE = 20
 #: threshold shift (V) of a flavour in the rough edge estimate that places a deck's
 #: first step and window (decks.estimate_edge_ns); only a start: every point's window
 #: and step are checked against its measured edges.  std 0 (its estimate was set on

@@ -96,13 +96,17 @@ def sample_path(flavour: str, corner: Corner) -> Path:
 def step_characterise(state: RunState, sample: dict) -> None:
     """Every cell of `sample` (flavour -> cells) in its flavour, on its family's sample;
     the specification's form fitted on the same points (reported, not shipped)."""
-    from .characterise import build_models
+    from .characterise import build_models, run_cells
     fig = {}
     for flavour, cells in sample.items():
         state.models[flavour] = {}
         state.spec_models[flavour] = {}
         state.local_models[flavour] = {}
         fam = config.family_of(flavour)       # once a flavour, passed on
+        # every arc-state of the flavour's cells through one pool of the workers; the
+        # values go to the run cache, where each cell's characterisation below reads them
+        run_cells(state.runner, [get_cell(n) for n in cells], flavour, state.kit, state.header,
+                  fam)
         for name in cells:
             state.models[flavour][name] = characterise(state, name, flavour, family=fam)
             # the same points, read again from the run cache: the specification's form
@@ -222,6 +226,7 @@ def step_unseen(state: RunState) -> None:
     temperature ends), against direct ngspice runs: two gates a flavour.  A cell with
     any value outside the bound at either is left out of its flavour's library
     (state.left_out_cells) and that flavour's gate fails."""
+    from .characterise import run_benches
     from .unseen import edge_points, family_unseen, judge_unseen, judge_unseen_cells, model_values
     figs = {}
     for flavour, cells in state.models.items():
@@ -229,6 +234,14 @@ def step_unseen(state: RunState) -> None:
         pts = family_unseen(fam)
         edge = [p for _n, p in edge_points(fam.fit_vdd, fam.fit_temp, fam.sim_slews, fam.sim_loads)]
         drivers = drivers_for(state, [(p.vdd, p.temp) for p in pts + edge], flavour)
+        # every arc-state's points through one pool of the workers (run_benches)
+        benches = [((name, arc.label), make_bench("comb_arc", get_cell(name), arc, flavour,
+                                                  state.kit, state.header, state.runner.work,
+                                                  driver=drivers))
+                   for name, models in cells.items()
+                   for arc, _m in zip(get_cell(name).arcs, models)]
+        ran = dict(zip([k for k, _b in benches],
+                       run_benches(state.runner, [(b, pts + edge) for _k, b in benches])))
         verdicts, spec_verdicts, local_verdicts, rows = {}, {}, {}, []
         edge_verdicts = {}
         for name, models in cells.items():
@@ -237,9 +250,7 @@ def step_unseen(state: RunState) -> None:
             local = state.local_models.get(flavour, {}).get(name) or [None] * len(models)
             for arc, m, sm, lm, label in zip(cell.arcs, models, spec, local,
                                              arc_labels(name, flavour)):
-                bench = make_bench("comb_arc", cell, arc, flavour, state.kit, state.header,
-                                   state.runner.work, driver=drivers)
-                both = state.runner.run(bench, pts + edge)
+                both = ran[(name, arc.label)]
                 sim, esim = both[:len(pts)], both[len(pts):]
                 mv = [model_values(m, p) for p in pts]
                 verdicts[label] = (name, judge_unseen(label, pts, mv, sim))
@@ -310,7 +321,8 @@ def step_eq2(state: RunState) -> None:
     """The paper's eq. 2, exactly (fit.eq2), on every arc-state of every characterised
     cell: fitted to its own fit.eq2.EQ2_POINTS random operating points over the family's
     box (characterise.build_eq2_models; each point run directly, with its own driver
-    waveform and pin capacitance), its model files written beside the shipped form's,
+    waveform; its pin's capacitance fitted to the shipped form's pin-capacitance
+    points, none of its own), its model files written beside the shipped form's,
     and judged at the same fixed-seed unseen points the shipped form is judged on, arc-
     state by arc-state: its worst and median error beside the shipped form's, and its
     cost in ngspice points an arc.  A figure, not a gate (UNMET.md holds it)."""
@@ -343,11 +355,13 @@ def step_eq2(state: RunState) -> None:
                 rows.append(row)
         figs[flavour] = {"per_arc": rows, "points": len(pts), "seed_unseen": config.SEED_UNSEEN,
                          "eq2_points": EQ2_POINTS, "eq2_seed": EQ2_SEED, "box": eq2_box(fam),
-                         # ngspice points an arc-state: its own arc and pin-capacitance points;
-                         # the driver points are shared by every arc-state of the flavour
-                         "points_per_arc": {"arc": EQ2_POINTS, "pin_cap": EQ2_POINTS,
+                         # ngspice points an arc-state: its own arc points; its pin's
+                         # capacitance is the shipped form's pin-capacitance points (none of
+                         # its own: characterise.eq2_pin_caps); the driver points are shared
+                         # by every arc-state of the flavour
+                         "points_per_arc": {"arc": EQ2_POINTS, "pin_cap": 0,
                                             "driver": EQ2_POINTS,
-                                            "total": 3 * EQ2_POINTS}}
+                                            "total": 2 * EQ2_POINTS}}
     state.figures["eq2"] = figs
 
 
@@ -811,13 +825,28 @@ def status_line(state: RunState) -> str:
 
 
 def _clock() -> tuple:
-    """(wall seconds, CPU seconds: user plus system of this process and of every
-    finished child, ngspice, sta and yosys among them)."""
+    """(wall seconds, CPU seconds of this process, CPU seconds of its finished children),
+    CPU as user plus system.
+
+    This process's figure (RUSAGE_SELF) holds every thread of it, the worker threads
+    of SessionRunner and reference.measure among them.  The children's figure
+    (RUSAGE_CHILDREN) holds each child once it has been waited for, with every
+    descendant that child waited for in turn.  Every child a step starts is waited
+    for before the step ends: ngspice by subprocess.run (SessionRunner._ngspice, and
+    spicelib's run_function for the reference, chain and ring decks), sta and yosys
+    by Popen.communicate (tools.run_tool; yosys waits for yosys-abc), the extraction
+    tools by subprocess.run (correlate.extract); threads that run children are joined
+    (ThreadPoolExecutor shutdown) before their step returns.  So the difference of
+    two readings around a step counts the CPU of every child the step ran (a tool
+    killed on a time-out is waited for, descendants it had not waited for are not;
+    only the correlate step's magic extraction has a time-out).  A step that runs one
+    single-threaded child at a time (chain, ring, yosys) shows CPU about equal to its
+    wall time: this process or one child is busy at every moment."""
     import resource
     import time
     me = resource.getrusage(resource.RUSAGE_SELF)
     ch = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (time.monotonic(), me.ru_utime + me.ru_stime + ch.ru_utime + ch.ru_stime)
+    return (time.monotonic(), me.ru_utime + me.ru_stime, ch.ru_utime + ch.ru_stime)
 
 
 def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
@@ -882,8 +911,10 @@ def run_main(kit_name: str, out: Path, corner: Corner, jobs, work, skip: set, *,
             state.figures.setdefault("errors", {})[name] = traceback.format_exc()
         finally:
             t1 = _clock()
+            own, children = t1[1] - t0[1], t1[2] - t0[2]
             state.figures["run"].setdefault("steps", {})[name] = {
-                "wall_s": round(t1[0] - t0[0], 1), "cpu_s": round(t1[1] - t0[1], 1)}
+                "wall_s": round(t1[0] - t0[0], 1), "cpu_s": round(own + children, 1),
+                "cpu_children_s": round(children, 1)}
     state.figures["run"]["result"] = status_line(state)
     state.figures["run"]["exit_status"] = exit_status(state)
     write_report(state)

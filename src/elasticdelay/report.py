@@ -7,9 +7,24 @@ from pathlib import Path
 
 from .atomic import write_text_atomic
 
+#: the repository this package lies in (a file inside it is named by its path there)
+_REPO = Path(__file__).resolve().parents[2]
+
 #: sections every report has; a report lacking one is incomplete (tests check this)
 SECTIONS = ("## Run", "## Gates", "## Unseen points", "## Eq. 2", "## Independent reference",
             "## Chain", "## Ring", "## Mapped design", "## Not run")
+
+
+def shown_path(path) -> str:
+    """A file's path as the report names it: its path inside the repository (e.g.
+    samples/elasticdelay_lvt_tt_055C_1v20.lib) for a file inside the repository,
+    else the path as given."""
+    if path is None:
+        return "?"
+    try:
+        return Path(path).resolve().relative_to(_REPO.resolve()).as_posix()
+    except (ValueError, OSError, RuntimeError):
+        return str(path)
 
 
 def _fmt(x, nd=5) -> str:
@@ -155,8 +170,9 @@ def write_report(state) -> Path:
                   f"T (C), Sin (ns), CL (pF)], lmfit), fitted to {f['eq2_points']} operating points "
                   f"an arc-state drawn with seed {f['eq2_seed']} uniformly over {f['box']}; "
                   f"ngspice points an arc-state: {ppa['arc']} arc, {ppa['pin_cap']} pin-"
-                  f"capacitance, and {ppa['driver']} driver points shared by the flavour's arc-"
-                  f"states.  Judged at the same {f['points']} unseen points as the shipped form "
+                  f"capacitance (its pin's capacitance fitted to the shipped form's pin-"
+                  f"capacitance points at the (V, T) sample), and {ppa['driver']} driver points "
+                  f"shared by the flavour's arc-states.  Judged at the same {f['points']} unseen points as the shipped form "
                   f"(seed {f['seed_unseen']}); relative error over the four tables; a figure, "
                   f"not a gate.", ""]
         rows = []
@@ -236,7 +252,8 @@ def write_report(state) -> Path:
             if f.get("error"):
                 continue
             missing = f.get("missing_cells", [])
-            lines += [f"- {flavour}: {f.get('which', '?')} ({f.get('library', '?')}); it holds "
+            lines += [f"- {flavour}: {f.get('which', '?')} ({shown_path(f.get('library'))}); "
+                      "it holds "
                       f"{', '.join(f.get('library_cells', []))}; "
                       + (f"in no mapping: {', '.join(missing)}" if missing
                          else "every one of them is in a mapping")

@@ -45,6 +45,22 @@ def draw_unseen(n: int = config.N_UNSEEN, seed: int = config.SEED_UNSEEN,
     raise ValueError(f"only {len(out)} of {n} unseen points found in {max_draws} draws")
 
 
+def draw_box(family, n: int, seed: int) -> list[Point]:
+    """n points drawn with numpy's default_rng(seed) over a family's whole box: supply and
+    temperature uniform over its range, slew and load log-uniform over its simulated
+    nodes' range (rounded to 4, 3, 6 and 7 decimals), on or off the sample's levels
+    alike: the time step's study and its CI test (studies/time_step.py,
+    tests/step_handful.py)."""
+    rng = np.random.default_rng(seed)
+    (v0, v1), (t0, t1) = family.v_range, family.t_range
+    s0, s1 = family.sim_slews[0], family.sim_slews[-1]
+    l0, l1 = family.sim_loads[0], family.sim_loads[-1]
+    return [Point(round(float(rng.uniform(v0, v1)), 4), round(float(rng.uniform(t0, t1)), 3),
+                  round(float(np.exp(rng.uniform(np.log(s0), np.log(s1)))), 6),
+                  round(float(np.exp(rng.uniform(np.log(l0), np.log(l1)))), 7))
+            for _ in range(n)]
+
+
 def family_unseen(family) -> list[Point]:
     """A flavour's family's unseen points (fixed seed): draw_unseen over its own box, off
     its own sample levels, written index and simulated nodes."""

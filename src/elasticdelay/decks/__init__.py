@@ -9,7 +9,7 @@ The package's rooms:
 * ``bench``: an operating point (Point), a bench (Bench), a retry's knobs (Knobs), and
   the edges each timing sense pairs (EDGES, TABLE_OF_EDGE);
 * ``values``: the numbers of one point's deck (point_values: input waveform, window,
-  time step, count limit, thresholds) and the rendered text (render_point,
+  time step, truncation-error tolerance, count limit, thresholds) and the rendered text (render_point,
   render_session).
 
 A session template (comb_arc, pin_cap, driver) holds the circuit (rendered with a
@@ -25,10 +25,11 @@ from __future__ import annotations
 from .bench import EDGES, TABLE_OF_EDGE, Bench, Knobs, Point
 from .shapes import DRIVER_LEVELS, DriverShape, vt_key
 from .template import BEGIN, END, split_template, template_text
-from .values import (RAMP_VERTICES, STEPS_PER_EST, count_limit, estimate_edge_ns, fmt,
-                     point_values, ramp, render_point, render_session)
+from .values import (RAMP_VERTICES, STEPS_PER_EST, count_limit, estimate_edge_ns,
+                     expected_steps, fmt, point_values, ramp, render_point, render_session,
+                     trtol)
 
 __all__ = ["BEGIN", "END", "EDGES", "TABLE_OF_EDGE", "Bench", "Knobs", "Point", "DRIVER_LEVELS",
            "DriverShape", "vt_key", "split_template", "template_text", "RAMP_VERTICES",
-           "STEPS_PER_EST", "count_limit", "estimate_edge_ns", "fmt", "point_values", "ramp",
-           "render_point", "render_session"]
+           "STEPS_PER_EST", "count_limit", "estimate_edge_ns", "expected_steps", "fmt",
+           "point_values", "ramp", "render_point", "render_session", "trtol"]

@@ -13,6 +13,10 @@
 * Delay: input ${in_pct}% to output ${out_pct}%.  Transitions: the time between the
 * ${slew_lo_pct}% and ${slew_hi_pct}% crossings, divided by the derate when read
 * (runner.reading).
+* Time step: the largest step (the last figure of `tran`) is the step between edges;
+* inside an edge ngspice's truncation-error control (trtol, set per point) keeps it
+* fine; the time points inside each output edge between its slew thresholds (n_first,
+* n_second) are printed and checked (runner.reading, config.MIN_POINTS_PER_EDGE).
 * Every transient stops after a count of time points (ngspice's `stop after`, set per
 * point by decks.count_limit): a point that reaches it is a failed point, named.
 .lib ${model_lib} ${process}
@@ -34,6 +38,7 @@ ${alter_sides}
 alter vin pwl = [ ${pwl_vec} ]
 alter cl ${load}
 option temp=${temp}
+option trtol=${trtol}
 stop after ${count_limit}
 tran ${tmax} ${tstop} 0 ${tmax}
 let tend = time[length(time)-1]
@@ -44,12 +49,22 @@ meas tran d_first trig v(in) val=${v_in_first} ${first_in_edge}=1 targ v(out) va
 meas tran t_first trig v(out) val=${v_first_a} ${first_out_edge}=1 targ v(out) val=${v_first_b} ${first_out_edge}=1
 meas tran d_second trig v(in) val=${v_in_second} ${second_in_edge}=1 targ v(out) val=${v_out_second} ${second_out_edge}=1
 meas tran t_second trig v(out) val=${v_second_a} ${second_out_edge}=1 targ v(out) val=${v_second_b} ${second_out_edge}=1
+meas tran ta_first when v(out)=${v_first_a} ${first_out_edge}=1
+meas tran tb_first when v(out)=${v_first_b} ${first_out_edge}=1
+meas tran ta_second when v(out)=${v_second_a} ${second_out_edge}=1
+meas tran tb_second when v(out)=${v_second_b} ${second_out_edge}=1
+let w_first = (time ge ta_first) and (time le tb_first)
+let w_second = (time ge ta_second) and (time le tb_second)
+let n_first = mean(w_first) * length(w_first)
+let n_second = mean(w_second) * length(w_second)
 meas tran v_settle_first find v(out) at=${t_settle_first}
 meas tran v_settle_second find v(out) at=${t_settle_second}
 print d_first
 print t_first
 print d_second
 print t_second
+print n_first
+print n_second
 print v_settle_first
 print v_settle_second
 echo @@end ${idx}

@@ -3,6 +3,10 @@
 * X2 drives X3 and X3 drives X4.  The edges of X2's output (node out: a gate driven
 * by a gate, loaded by a gate) are sampled at fixed fractions of the swing; their
 * normalized shape is the input waveform of the characterisation benches.
+* Time step: the largest step (the last figure of `tran`) is the step between edges;
+* inside an edge ngspice's truncation-error control (trtol, set per point) keeps it
+* fine; the time points inside each output edge between its slew thresholds (n_a, n_b)
+* are printed and checked (runner.reading, config.MIN_POINTS_PER_EDGE).
 * Every transient stops after a count of time points (ngspice's `stop after`, set per
 * point by decks.count_limit): a point that reaches it is a failed point, named.
 .lib ${model_lib} ${process}
@@ -23,6 +27,7 @@ echo @@point ${idx}
 alter vdd dc=${vdd}
 alter vin pwl = [ ${pwl_vec} ]
 option temp=${temp}
+option trtol=${trtol}
 stop after ${count_limit}
 tran ${tmax} ${tstop} 0 ${tmax}
 let tend = time[length(time)-1]

@@ -7,6 +7,9 @@
 * swings: at 1.2 V, 55 C an INV_X1 input drew 1.98 fF over the whole edge, 1.72 fF
 * over the slew-threshold window, and acted on a driving INV_X1 like 1.66-1.77 fF --
 * docs/model.md.)
+* Time step: the largest step (the last figure of `tran`) is the step between edges;
+* inside an edge ngspice's truncation-error control (trtol, set per point) keeps it
+* fine; the input edge is resolved by its vertices (breakpoints).
 * Every transient stops after a count of time points (ngspice's `stop after`, set per
 * point by decks.count_limit): a point that reaches it is a failed point, named.
 .lib ${model_lib} ${process}
@@ -28,6 +31,7 @@ ${alter_sides}
 alter vin pwl = [ ${pwl_vec} ]
 alter cl ${load}
 option temp=${temp}
+option trtol=${trtol}
 stop after ${count_limit}
 tran ${tmax} ${tstop} 0 ${tmax}
 let tend = time[length(time)-1]

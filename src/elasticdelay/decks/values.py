@@ -40,21 +40,43 @@ def estimate_edge_ns(cell: Cell, p: Point, time_unit_s: float, cap_unit_f: float
     return max(2.2 * r * c_pf, 0.3 * slew_ns, 0.002)
 
 
-#: steps per estimated output edge (the largest time step is est / STEPS_PER_EST)
-STEPS_PER_EST = 200.0
+#: the largest time step, est / STEPS_PER_EST: the step between edges, where nothing
+#: moves.  Inside an edge the step is ngspice's own, set by its truncation-error control
+#: at config.TRTOL (docs/model.md, "Time step": with est / 200 everywhere, as until
+#: 2026-12-20, a point took about ten times the time steps for the same values)
+STEPS_PER_EST = 5.0
+#: the largest time step of the driver bench, est / DRIVER_STEPS_PER_EST (point_values)
+DRIVER_STEPS_PER_EST = 200.0
 #: segments each input ramp is written as (each vertex a breakpoint of the transient)
 RAMP_VERTICES = 20
 
 
-def count_limit(tstop: float, tmax: float) -> int:
+def trtol(knobs: Knobs = Knobs()) -> float:
+    """ngspice's truncation-error tolerance of a point: config.TRTOL.  A retry makes
+    the largest step finer (knobs.step_scale), never this tolerance: at a 125 times
+    smaller one (2.4e-5) some lvt points crept (docs/model.md, "Time step")."""
+    return config.TRTOL
+
+
+def expected_steps(tstop: float, tmax: float, vertices: int) -> float:
+    """The time points a point's transient is expected to take: tstop / tmax at the
+    largest step between edges, and config.STEPS_PER_VERTEX for each vertex of the
+    input waveform (each a breakpoint, where ngspice cuts its step; the output edges
+    that follow the input's are counted in it too).  The count limit and the
+    runner's ordering of sessions are set from it; nothing is read from it."""
+    if not (tstop > 0 and tmax > 0):
+        raise ValueError(f"expected_steps: tstop {tstop!r} and tmax {tmax!r} must be above zero")
+    return tstop / tmax + config.STEPS_PER_VERTEX * vertices
+
+
+def count_limit(tstop: float, tmax: float, vertices: int = 0) -> int:
     """The count of time points after which a deck's transient stops (ngspice's `stop
-    after N`): config.COUNT_FACTOR times the count the transient takes at its largest
-    step (tstop / tmax), and at least config.COUNT_MIN.  A point that reaches it has
+    after N`): config.COUNT_FACTOR times the count the point is expected to take
+    (expected_steps), and at least config.COUNT_MIN.  A point that reaches it has
     crept (its step collapsed) and is a failed point (runner.reading.judge_point);
     config.COUNT_FACTOR gives the measured counts it was set from."""
-    if not (tstop > 0 and tmax > 0):
-        raise ValueError(f"count_limit: tstop {tstop!r} and tmax {tmax!r} must be above zero")
-    return max(config.COUNT_MIN, int(math.ceil(config.COUNT_FACTOR * tstop / tmax)))
+    return max(config.COUNT_MIN,
+               int(math.ceil(config.COUNT_FACTOR * expected_steps(tstop, tmax, vertices))))
 
 
 def ramp(t_start: float, full: float, v_from: float, v_to: float, n: int | None = None) -> list:
@@ -77,18 +99,21 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
         full1 = drv.span(in1) * p.slew * h.slew_derate_from_library * tu
         full2 = drv.span(in2) * p.slew * h.slew_derate_from_library * tu
     est = estimate_edge_ns(bench.cell, p, tu, cu, bench.flavour) * 1e-9
-    # The step is tied to the output edge: the faster measured edge may be down to
-    # 0.09 x est, of which the step est / STEPS_PER_EST is 1/18; each point is checked
-    # against its measured edges afterwards (judge_point: at most config.STEP_PER_EDGE
-    # = 1/20 of the faster edge, else a retry with a finer step).  The input edge is
-    # resolved by breakpoints, not by the step: a linear ramp is written as
-    # RAMP_VERTICES segments, a driver shape as its sampled levels and the two rail
-    # ends (DriverShape.waveform), and ngspice lands on every vertex.  With a ramp
-    # resolved by neither, a fast input into a slow output moved cell_fall by 0.6%
-    # (INV X1, 1.09 V, 87 C, slew 0.04 ns, load 0.1 pF: 0.9552 ns at 20 steps per
-    # output edge, 0.9611 ns with a step five times finer); docs/model.md has the step
-    # study.
+    # Between edges the largest step est / STEPS_PER_EST; inside an edge ngspice's
+    # truncation-error control (trtol, config.TRTOL) keeps the step fine, and each
+    # point is checked afterwards against its measured output edges (judge_point: at
+    # least config.MIN_POINTS_PER_EDGE time points between the slew thresholds of the
+    # faster one, else a retry with a finer step).  The input edge is resolved by
+    # breakpoints: a linear ramp is written as RAMP_VERTICES segments, a driver shape
+    # as its sampled levels and the two rail ends (DriverShape.waveform), and ngspice
+    # lands on every vertex.  docs/model.md, "Time step", has the study.
     tmax = est / STEPS_PER_EST / knobs.step_scale
+    if bench.kind == "driver":
+        # the driver waveform is every table's input: its crossing times at 41 levels
+        # are sampled finer, at the largest step of the decks before (est / 200
+        # everywhere): with est / 5 the lvt driver at 0.94 V, 13 C moved an AOI21 X1
+        # cell_rise at a 1.43 ns input by 0.8% (docs/model.md, "Time step")
+        tmax = est / DRIVER_STEPS_PER_EST / knobs.step_scale
     # a cell with stages inside (MUX2) adds its intrinsic delay to the window, never
     # to the step (Cell.c_int_pf; 0 for a single-stage cell, whose window is as before)
     est_delay = estimate_edge_ns(bench.cell, p, tu, cu, bench.flavour, intrinsic=True) * 1e-9
@@ -160,7 +185,8 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
         slew_hi_pct=f"{h.slew_upper_threshold_pct_rise:g}",
         in_pct=f"{h.input_threshold_pct_rise:g}", out_pct=f"{h.output_threshold_pct_rise:g}",
         slew_ns=f"{p.slew:g}",
-        tmax=fmt(tmax), tstop=fmt(tstop), count_limit=count_limit(tstop, tmax),
+        tmax=fmt(tmax), tstop=fmt(tstop), trtol=fmt(trtol(knobs)),
+        count_limit=count_limit(tstop, tmax, len(pwl)),
         t_settle_first=fmt(t1),
         t_settle_second=fmt(tstop - 0.5 * tmax),
         t_win1_from=fmt(win1[0]), t_win1_to=fmt(win1[1]),
@@ -186,11 +212,24 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
                 meas.append(f"meas tran {name}_{k} when v(out)={fmt(lv * v if e == 'rise' else (1 - lv) * v)} "
                             f"{e}=LAST from={fmt(a)} to={fmt(b)}")
                 prints.append(f"print {name}_{k}")
+        # the time points inside each edge, between its slew thresholds (the first
+        # crossing of the earlier threshold and the last of the later one, in the
+        # edge's half of the run), checked against config.MIN_POINTS_PER_EDGE
+        for e, name, a, b in ((in1, "a", 0.0, t1), (in2, "b", t1, tstop)):
+            lo, hi = h.slew_fraction(e)
+            first, last = (lo * v, hi * v) if e == "rise" else (hi * v, lo * v)
+            meas.append(f"meas tran {name}_s0 when v(out)={fmt(first)} {e}=LAST from={fmt(a)} to={fmt(b)}")
+            meas.append(f"meas tran {name}_s1 when v(out)={fmt(last)} {e}=LAST from={fmt(a)} to={fmt(b)}")
+            meas.append(f"let w_{name} = (time ge {name}_s0) and (time le {name}_s1)")
+            meas.append(f"let n_{name} = mean(w_{name}) * length(w_{name})")
+            prints.append(f"print n_{name}")
         vals["level_meas"] = "\n".join(meas)
         vals["level_print"] = "\n".join(prints)
     # numbers the reader needs, not the template
     vals["_meta"] = dict(tmax=tmax, tstop=tstop, vdd=v, out1=out1, out2=out2,
-                         count_limit=count_limit(tstop, tmax),
+                         count_limit=count_limit(tstop, tmax, len(pwl)),
+                         expected_steps=expected_steps(tstop, tmax, len(pwl)),
+                         trtol=trtol(knobs),
                          in1=in1, in2=in2, t1=t1,
                          swing1=(h.slew_fraction(in1)[1] - h.slew_fraction(in1)[0]) * v,
                          swing2=(h.slew_fraction(in2)[1] - h.slew_fraction(in2)[0]) * v)

@@ -16,7 +16,11 @@ its freedom where the bound is tightest.
 
 The pin capacitances, which Liberty holds per pin and which do not depend on Sin or
 CL, are fitted with the same form restricted to theta_c = [Vdd, T] (P, Q 2-vectors),
-at the pin-capacitance bench's condition at each operating point's (Vdd, T).
+to the shipped form's own pin-capacitance points: the pin-capacitance bench's condition
+at each (Vdd, T) of the family's sample.  The values are the pin's
+(characterise.eq2_pin_caps): for each edge, the larger over every arc-state of the
+pin, each measured with its own side inputs, as the shipped form's Liberty takes a
+pin's capacitance; every arc-state of a pin holds the same fit.
 
 It is reported beside the shipped form, not shipped and not gated (UNMET.md holds its
 measured figure).  A table at a corner is the formula evaluated on the written index.

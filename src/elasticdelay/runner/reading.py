@@ -99,6 +99,29 @@ def settle_text(vals: dict, meta: dict, ends: tuple, tol: float) -> str:
     return "; ".join(out) or "every edge within its rail's tolerance"
 
 
+def _edge_points(where: str, job, vals: dict, names: tuple, edges: tuple):
+    """None when every measured output edge of a point holds at least
+    config.MIN_POINTS_PER_EDGE time points between its slew thresholds (the counts
+    the deck prints, `names`); else ('retry', Knobs whose largest step is half the
+    faster edge (`edges`, its slew-threshold time in s) over MIN_POINTS_PER_EDGE, and
+    at least twice finer than before); raises SimulationError when a count is
+    missing or the retries are spent."""
+    counts = [vals.get(n) for n in names]
+    if any(c is None for c in counts):
+        raise SimulationError(f"{where}: no count of time points inside the output edges "
+                              f"({', '.join(n for n, c in zip(names, counts) if c is None)})")
+    fewest = min(counts)
+    if fewest >= config.MIN_POINTS_PER_EDGE:
+        return None
+    if job.tries >= config.POINT_RETRIES:
+        raise SimulationError(f"{where}: an output edge still holds {fewest:g} time points "
+                              f"(at least {config.MIN_POINTS_PER_EDGE} wanted) after "
+                              f"{job.tries} retries")
+    want = min(edges) / (2.0 * config.MIN_POINTS_PER_EDGE)
+    scale = job.knobs.step_scale * max(2.0, job.meta["tmax"] / want)
+    return "retry", Knobs(scale, job.knobs.window_scale)
+
+
 def judge_point(bench, job, res: dict | None) -> tuple[str, object]:
     """('ok', values) | ('retry', new Knobs) for one point's raw block; raises
     SimulationError.
@@ -160,11 +183,10 @@ def judge_point(bench, job, res: dict | None) -> tuple[str, object]:
         edge_min = min(vals["t_first"], vals["t_second"])
         if edge_min <= 0:
             raise SimulationError(f"{where}: non-positive transition {edge_min}")
-        if meta["tmax"] > edge_min * config.STEP_PER_EDGE:
-            if job.tries >= config.POINT_RETRIES:
-                raise SimulationError(f"{where}: time step still coarser than the edge after retries")
-            scale = job.knobs.step_scale * 2.0 * meta["tmax"] / (edge_min * config.STEP_PER_EDGE)
-            return "retry", Knobs(scale, job.knobs.window_scale)
+        verdict = _edge_points(where, job, vals, ("n_first", "n_second"),
+                               (vals["t_first"], vals["t_second"]))
+        if verdict is not None:
+            return verdict
         tu = bench.header.time_unit_s
         d1, t1 = TABLE_OF_EDGE[meta["out1"]]
         d2, t2 = TABLE_OF_EDGE[meta["out2"]]
@@ -199,7 +221,7 @@ def judge_point(bench, job, res: dict | None) -> tuple[str, object]:
                 raise SimulationError(f"{where}: output not settled after {job.tries} retries: "
                                       f"{settle_text(vals, meta, ('in1', 'in2'), tol)}")
             return "retry", Knobs(job.knobs.step_scale, job.knobs.window_scale * 2.0)
-        out = {}
+        out, slews = {}, []
         for e, name in ((meta["in1"], "a"), (meta["in2"], "b")):
             ts = []
             for k in range(len(DRIVER_LEVELS)):
@@ -208,12 +230,11 @@ def judge_point(bench, job, res: dict | None) -> tuple[str, object]:
                     raise SimulationError(f"{where}: .meas gave no value for {name}_{k}")
                 ts.append(x)
             tau, _t_lo, st = driver_edge(ts, e, bench.header.slew_fraction(e), DRIVER_LEVELS, where)
-            if st * config.STEP_PER_EDGE < meta["tmax"]:
-                if job.tries >= config.POINT_RETRIES:
-                    raise SimulationError(f"{where}: time step still coarser than the edge after retries")
-                scale = job.knobs.step_scale * 2.0 * meta["tmax"] / (st * config.STEP_PER_EDGE)
-                return "retry", Knobs(scale, job.knobs.window_scale)
+            slews.append(st)
             out[e] = tau
             out[f"{e}_slew"] = bench.header.table_transition(st) / bench.header.time_unit_s
+        verdict = _edge_points(where, job, vals, ("n_a", "n_b"), tuple(slews))
+        if verdict is not None:
+            return verdict
         return "ok", out
     raise SimulationError(f"unknown bench kind {bench.kind}")

@@ -6,6 +6,11 @@ A session's complete points go into the cache as soon as that session ends, so a
 stopped part-way (an interrupt, a failed session) keeps every point that finished and
 a run started again runs only the rest.
 
+A session holds the points of one bench.  Several benches can share the workers
+(SessionRunner.run_many): their sessions are cut to roughly equal estimated cost
+(runner.cost, runner.schedule) and handed out longest first, so that no worker idles
+at the end of one bench while another's sessions wait.
+
 Nothing here invents a value: a failed .meas, a transient that stops short, an output
 that never settles after the allowed retries, or an ngspice that crashes raises
 SimulationError naming cell, arc and point.
@@ -23,7 +28,9 @@ from pathlib import Path
 from .. import config
 from ..decks import Bench, Knobs, Point, render_point, render_session
 from ..kit import Kit, require_tool
+from . import schedule
 from .cache import Cache, point_key
+from .cost import bench_devices, point_cost, pwl_vertices, step_weight
 from .errors import SimulationError
 from .progress import Progress
 from .reading import judge_point, parse_blocks
@@ -53,26 +60,41 @@ def ngspice_version() -> str:
 
 def split_sessions(todo: list, pps: int, jobs: int,
                    min_pps: int = config.MIN_POINTS_PER_SESSION) -> list[list]:
-    """The points cut into sessions of at most `pps` points, as many sessions as a
-    whole multiple of the workers (the last round keeps every worker busy), but none
-    of fewer than `min_pps` points where the points allow it (a session pays the
+    """One bench's points cut into sessions of at most `pps` points, as many sessions
+    as a whole multiple of the workers (the last round keeps every worker busy), but
+    none of fewer than `min_pps` points where the points allow it (a session pays the
     model library's load once: config.MIN_POINTS_PER_SESSION), of sizes that differ by
-    one at most."""
-    n = len(todo)
-    if n == 0:
-        return []
-    fewest = -(-n // pps)                      # fewest sessions of at most pps points
-    count = -(-fewest // jobs) * jobs          # ... rounded up to a multiple of the workers
-    # ... but not so many that a session holds fewer than min_pps points
-    count = max(fewest, min(count, n // max(1, min_pps)))
-    count = min(count, n)
-    base, extra = divmod(n, count)
-    out, i = [], 0
-    for k in range(count):
-        size = base + (1 if k < extra else 0)
-        out.append(todo[i:i + size])
-        i += size
-    return out
+    one at most where the points' estimated costs (`.cost`) are equal (or absent), the
+    larger first; with unequal costs, consecutive runs of roughly equal estimated cost
+    (schedule.cut)."""
+    return schedule.cut(todo, schedule.session_count(len(todo), pps, jobs, min_pps), pps,
+                        min_pps)
+
+
+def plan_sessions(groups: list[list], pps: int, jobs: int,
+                  min_pps: int = config.MIN_POINTS_PER_SESSION) -> list[list[list]]:
+    """Each bench's points of a round (groups, one list a bench) cut into sessions for
+    `jobs` workers shared by every bench: [sessions of each group].  A lone bench (one
+    group with points) is cut by split_sessions; several by schedule.pool_counts,
+    which picks each bench's count of sessions so that their longest-first hand-out
+    ends soonest, each bench then cut into that many consecutive runs of roughly equal
+    estimated cost (schedule.cut)."""
+    live = [g for g in groups if g]
+    if len(live) <= 1:
+        return [split_sessions(g, pps, jobs, min_pps) if g else [] for g in groups]
+    counts = schedule.pool_counts([(len(g), sum(schedule.item_cost(x) for x in g))
+                                   for g in groups], pps, jobs, min_pps)
+    return [schedule.cut(g, k, pps, min_pps) for g, k in zip(groups, counts)]
+
+
+class _Session(list):
+    """The jobs of one session (a list), with the bench they belong to and the index
+    of that bench in the caller's list (run_many)."""
+
+    def __init__(self, jobs, bench=None, group: int = 0):
+        super().__init__(jobs)
+        self.bench = bench
+        self.group = group
 
 
 @dataclass
@@ -84,10 +106,14 @@ class _Job:
     key: str
     head: str
     meta: dict
+    #: estimated cost (runner.cost: steps times the bench's step weight), for cutting
+    #: and ordering sessions only
+    cost: float = 1.0
 
 
 class SessionRunner:
-    """Runs points of one bench in sessions, with the cache, over `jobs` workers."""
+    """Runs points of benches in sessions, with the cache, over `jobs` workers: run()
+    one bench, run_many() several sharing the workers."""
 
     def __init__(self, kit: Kit, work: Path | None = None, jobs: int | None = None,
                  points_per_session: int = config.POINTS_PER_SESSION):
@@ -114,13 +140,32 @@ class SessionRunner:
         self.progress_stream = None
 
     # -- keys
+    def _netlist_text(self, bench: Bench) -> str:
+        """The bench's netlist as its file holds it: read once a run_many call (its
+        memo, emptied when the call starts), else each time."""
+        memo = getattr(self, "_texts", None)
+        if memo is None:
+            return Path(bench.netlist_file).read_text()
+        if bench.netlist_file not in memo:
+            memo[bench.netlist_file] = Path(bench.netlist_file).read_text()
+        return memo[bench.netlist_file]
+
     def _key(self, bench: Bench, head: str, block0: str) -> str:
-        netlist_text = Path(bench.netlist_file).read_text()
-        return point_key(head, block0, netlist_text, self._model_id, ngspice_version())
+        return point_key(head, block0, self._netlist_text(bench), self._model_id,
+                         ngspice_version())
 
     def _job(self, bench: Bench, pos: int, p: Point, knobs: Knobs, tries: int) -> _Job:
         head, block0, meta = render_point(bench, p, 0, knobs)
-        return _Job(pos, p, knobs, tries, self._key(bench, head, block0), head, meta)
+        return _Job(pos, p, knobs, tries, self._key(bench, head, block0), head, meta,
+                    self._cost(bench, head, block0, meta))
+
+    def _cost(self, bench: Bench, head: str, block0: str, meta: dict) -> float:
+        """A point's estimated cost (runner.cost): its estimated steps times its
+        bench's step weight.  For cutting and ordering sessions only."""
+        devices = bench_devices(head, self._netlist_text(bench), bench.cell.name)
+        # the vertices are counted only for a meta without the deck's expected steps
+        vertices = pwl_vertices(block0) if meta.get("expected_steps") is None else 0
+        return point_cost(meta, vertices) * step_weight(devices)
 
     # -- one session
     def _session_deck(self, bench: Bench, jobs: list[_Job]) -> str:
@@ -178,9 +223,11 @@ class SessionRunner:
                 if n < sno - 4 * self.jobs:
                     old.unlink(missing_ok=True)
 
-    def _run_sessions(self, bench: Bench, sessions: list[list[_Job]],
+    def _run_sessions(self, bench: Bench | None, sessions: list[list[_Job]],
                       progress: Progress) -> list[tuple[list[_Job], dict]]:
-        """Run the sessions over the workers; [(session, blocks)] of those that ended.
+        """Run the sessions over the workers, handed out in the order given; [(session,
+        blocks)] of those that ended.  A session's bench is its own (`.bench` of a
+        _Session), else `bench`.
 
         Each session caches its own complete points when it ends (_run_session).  When
         one raises (or the run is interrupted), the queued sessions are cancelled (a
@@ -191,7 +238,10 @@ class SessionRunner:
         first_error: BaseException | None = None
         ex = ThreadPoolExecutor(max_workers=self.jobs)
         try:
-            futs = {ex.submit(self._run_session, bench, s): k for k, s in enumerate(sessions)}
+            # the executor's queue hands the sessions out in the order submitted
+            futs = {ex.submit(self._run_session,
+                              bench if getattr(s, "bench", None) is None else s.bench, s): k
+                    for k, s in enumerate(sessions)}
             left = set(futs)
             while left:
                 finished, left = wait(left, return_when=FIRST_COMPLETED)
@@ -233,42 +283,97 @@ class SessionRunner:
 
     # -- public
     def run(self, bench: Bench, points: list[Point]) -> list[dict]:
-        """Measured values (library units) for each point, in order.
+        """Measured values (library units) for each point, in order (run_many with one
+        bench).
 
         The cache holds what ngspice printed for a point (its raw block), never a
         value derived from it: the reading (_judge) is applied afresh every time.
         """
-        results: list[dict | None] = [None] * len(points)
+        (results,) = self.run_many([(bench, points)])
         #: the largest time step each returned point ran with (s), for checks
-        self.last_steps = [None] * len(points)
-        pending = [self._job(bench, i, p, Knobs(), 0) for i, p in enumerate(points)]
-        progress = Progress(bench.label, len(pending), self.progress_stream)
+        self.last_steps = self.last_steps_by_bench[0]
+        return results
+
+    def run_many(self, work: list[tuple[Bench, list[Point]]]) -> list[list[dict]]:
+        """Measured values of several benches' points sharing the workers: for each
+        (bench, points) of `work`, the values of its points in order, as run(bench,
+        points) gives them.
+
+        Per bench the same as run(): the cache answers what it holds; the rest runs
+        in sessions of one bench each (one deck head); each point is read by _judge
+        (a SimulationError names the bench and the point; a retry runs the point
+        again with new knobs, in the next round).  Across the benches: one round at a
+        time, every bench's points of that round in one pool, cut by plan_sessions
+        (sessions of roughly equal estimated cost) and handed out longest first
+        (schedule.longest_first: the bench of the longest sessions first, a bench's
+        own sessions in the order of its points), so that a worker that ends one
+        bench's sessions takes another's rather than idling; a point asked for twice
+        in a round (the same cache key) runs once.  A failed session cancels the
+        queued ones, the running ones end and cache their points, and its error goes
+        on; with several errors in one round's reading, the first in the caller's
+        order (bench, then point) goes on.  Progress: one line for the pool (the
+        bench's label when it is one).  After it, `last_steps_by_bench[k]` holds the
+        largest time step each returned point of work[k] ran with (s).
+        """
+        work = [(bench, list(points)) for bench, points in work]
+        if not work:
+            return []
+        self._texts: dict[str, str] = {}        # netlist texts, read once this call
+        results: list[list] = [[None] * len(pts) for _b, pts in work]
+        steps: list[list] = [[None] * len(pts) for _b, pts in work]
+        self.last_steps_by_bench = steps
+        pending = [[self._job(bench, i, p, Knobs(), 0) for i, p in enumerate(pts)]
+                   for bench, pts in work]
+        labels = [b.label for b, _p in work]
+        label = (labels[0] if len(labels) == 1 else
+                 f"{len(labels)} benches ({labels[0]} and {len(labels) - 1} more)")
+        progress = Progress(label, sum(len(p) for p in pending), self.progress_stream)
         first_round = True
-        while pending:
+        while any(pending):
             if not first_round:
-                progress.grow(len(pending))
+                progress.grow(sum(len(p) for p in pending))
             retry, first_round = not first_round, False
-            todo, judged = [], []
-            for job in pending:
-                entry = self.cache.get(job.key)
-                if entry is not None:
-                    judged.append((job, entry["raw"]))
-                else:
-                    todo.append(job)
-            progress.cached(len(judged))
-            sessions = split_sessions(todo, self.pps, self.jobs, self._min_points(retry))
+            todo: list[list[_Job]] = [[] for _ in work]
+            judged: list[list] = [[] for _ in work]
+            # key of a point to run -> the same point asked for again in this round
+            twins: dict[str, list[tuple[int, _Job]]] = {}
+            n_cached = 0
+            for g, jobs in enumerate(pending):
+                for job in jobs:
+                    if job.key in twins:
+                        twins[job.key].append((g, job))
+                        continue
+                    entry = self.cache.get(job.key)
+                    if entry is not None:
+                        judged[g].append((job, entry["raw"]))
+                        n_cached += 1
+                    else:
+                        twins[job.key] = []
+                        todo[g].append(job)
+            progress.cached(n_cached)
+            planned = plan_sessions(todo, self.pps, self.jobs, self._min_points(retry))
+            sessions = schedule.longest_first(
+                [_Session(s, work[g][0], g) for g, ss in enumerate(planned) for s in ss])
             if sessions:
-                for sess, blocks in self._run_sessions(bench, sessions, progress):
+                for sess, blocks in self._run_sessions(work[0][0] if len(work) == 1 else None,
+                                                       sessions, progress):
+                    g = getattr(sess, "group", 0)
                     for i, job in enumerate(sess):
-                        judged.append((job, blocks.get(i)))
-            pending = []
-            # read in the caller's order, whatever order the sessions ended in
-            for job, raw in sorted(judged, key=lambda jr: jr[0].pos):
-                verdict, got = self._judge(bench, job, raw)
-                if verdict == "ok":
-                    results[job.pos] = got
-                    self.last_steps[job.pos] = job.meta["tmax"]
-                else:
-                    pending.append(self._job(bench, job.pos, job.point, got, job.tries + 1))
+                        raw = blocks.get(i)
+                        judged[g].append((job, raw))
+                        for g2, twin in twins.get(job.key, ()):
+                            judged[g2].append((twin, raw))
+            pending = [[] for _ in work]
+            # read in the caller's order (bench, then point), whatever order the
+            # sessions ended in
+            for g, (bench, _pts) in enumerate(work):
+                for job, raw in sorted(judged[g], key=lambda jr: jr[0].pos):
+                    verdict, got = self._judge(bench, job, raw)
+                    if verdict == "ok":
+                        results[g][job.pos] = got
+                        steps[g][job.pos] = job.meta["tmax"]
+                    else:
+                        pending[g].append(self._job(bench, job.pos, job.point, got,
+                                                    job.tries + 1))
         progress.close()
-        return results  # type: ignore[return-value]
+        return results

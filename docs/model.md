@@ -776,6 +776,89 @@ Eq. 2 misses the bound on every std arc-state, by 29 to 74 times at its worst; t
 form's worst is 0.384 of it.  No variant of eq. 2 was run.  lvt, hvt and the g5v0d10v5
 inverter are not run yet (each flavour's own run; UNMET.md).
 
+### Eq. 2's pin capacitance
+
+The shipped form measures an input pin's capacitance on each arc-state's own
+pin-capacitance bench (`characterise_arc`, `arc_work`; `decks/pin_cap.spice` holds the
+arc-state's side inputs at their rails) at each (V, T) of the family's sample
+(`fit_vdd` x `fit_temp`: 7 x 7, hvt's 9 x 8), at the family's pin-capacitance slew
+and load, driven by the driver edges measured at the sample's (V, T).  Its Liberty
+writes, for a pin with several arc-states, the larger of each edge over them at the
+corner (`characterise.cell_tables`); the reference check judges a pin against the
+largest over its states, within 5% of the value with no absolute floor (`refcheck.py`).
+Two arc-states of one pin render different pin-capacitance decks, so the larger over a
+pin's arc-states needs each arc-state's points (`tests/test_eq2_pin_cap.py`: the two
+arc-states of each MUX2 X1 pin, and the three of AOI21 X1 B1, share no deck).
+
+Eq. 2 takes a pin's capacitance by the same convention, from the same points
+(`characterise.eq2_pin_caps`): the shipped form's pin-capacitance points of every
+arc-state of the pin at the family's (V, T) sample, for each edge the larger over
+those arc-states at each (V, T); eq. 2's (Vdd, T) form is fitted to those values (49
+an edge, hvt's 72), and every arc-state of the pin holds the same fit.  The decks are
+the shipped form's (the same bench, points and driver edges), so in a run that
+characterises the cell the run cache serves them: eq. 2 runs no pin-capacitance point
+of its own, and a `build_eq2_models` call asks for each pin's arc-states once, not
+once per arc-state.  `tests/test_eq2_pin_cap.py` checks this without ngspice on MUX2 X1
+and AOI21 X1 (the same cache keys as the shipped form's; after `build_models`,
+`build_eq2_models` runs 0 new pin-capacitance points; the fit is of the point-by-point
+larger, with the larger planted on a pin's first arc-state, on its last, and changing
+inside the box), and with ngspice on AOI21 X1 B1 at two (V, T).  Before, eq. 2 ran
+pin-capacitance points of its own, at the (V, T) of each of its 1,000 operating
+points: 1,000 an arc-state.
+
+Eq. 2 could instead take the shipped form's pin-capacitance model (its spline in
+(u, T) through the same sample points) if that model were within 0.1 of the bound at
+eq. 2's operating points' (V, T).  Measured against direct ngspice at the (V, T) of
+eq. 2's operating points (seed 20261218), std flavour: the points were run 2026-12-20
+07:35-07:58 UTC (3,200 and 3,486 ngspice points) by an earlier version of the same
+script on the same benches and points; the figures below were printed by these
+commands at 08:03 UTC from that run cache (no point run), on the tree of commit
+812e90f with the design before's `characterise.py` and `fit/eq2.py` (eq. 2's own
+pin-capacitance points) and the script, then in `tests/test_eq2_pin_cap.py`, now
+`studies/eq2_pin_cap.py`; the points are those of commit 812e90f's decks (a tree with
+other decks renders other points).  The commands, with the script where it is now:
+
+    ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=2 python studies/eq2_pin_cap.py --flavour std --cells INV_X1,NAND2_X1 --points 1000
+    ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=2 python studies/eq2_pin_cap.py --flavour std --cells INV_X4,NOR2_X1,AOI21_X1,MUX2_X1 --points 200
+
+Error / bound (5% of the measured value), rise / fall capacitance; the last column is
+eq. 2's own form fitted to the same direct points (the design before: each arc-state's
+own points at eq. 2's operating points), judged on them:
+
+| arc-state (eq. 2's points) | shipped model: worst | at (V, C), rise | median | eq. 2's own form: worst |
+|---|---|---|---|---|
+| INV_X1 A->Y (1,000) | 0.0369 / 0.0085 | 1.232, 114.8 | 0.0023 / 0.0008 | 0.927 / 1.070 |
+| NAND2_X1 A->Y [B=1] (1,000) | 0.0507 / 0.0141 | 1.301, 112.4 | 0.0021 / 0.0007 | 1.098 / 1.015 |
+| NAND2_X1 B->Y [A=1] (1,000) | 0.0940 / 0.0134 | 1.298, -26.88 | 0.0142 / 0.0008 | 0.906 / 1.074 |
+| INV_X4 A->Y (200) | 0.0412 / 0.0096 | 1.265, 107.7 | 0.0085 / 0.0012 | 0.653 / 0.639 |
+| NOR2_X1 A->Y [B=0] (200) | 0.0232 / 0.0091 | 1.312, 112.5 | 0.0018 / 0.0021 | 0.708 / 0.904 |
+| NOR2_X1 B->Y [A=0] (200) | 0.0351 / 0.0082 | 1.335, 102.5 | 0.0022 / 0.0009 | 0.582 / 1.006 |
+| AOI21_X1 A1->Y [A2=1 B1=0] (200) | 0.0201 / 0.0133 | 1.495, 84.21 | 0.0018 / 0.0023 | 0.800 / 0.882 |
+| AOI21_X1 A2->Y [A1=1 B1=0] (200) | **0.1109** / 0.0087 | 1.276, -19.94 | 0.0132 / 0.0013 | 0.560 / 0.888 |
+| AOI21_X1 B1->Y [A1=0 A2=0] (200) | 0.0332 / 0.0038 | 1.428, 115 | 0.0022 / 0.0007 | 0.559 / 0.956 |
+| AOI21_X1 B1->Y [A1=0 A2=1] (200) | 0.0324 / 0.0047 | 1.449, 84.58 | 0.0026 / 0.0007 | 0.572 / 1.022 |
+| AOI21_X1 B1->Y [A1=1 A2=0] (200) | 0.0323 / 0.0057 | 1.449, 84.58 | 0.0026 / 0.0007 | 0.572 / 1.060 |
+| MUX2_X1 A0->Y [A1=0 S=0] (200) | 0.0361 / 0.0037 | 1.229, 116 | 0.0033 / 0.0007 | 0.592 / 0.901 |
+| MUX2_X1 A0->Y [A1=1 S=0] (200) | 0.0369 / 0.0037 | 1.229, 116 | 0.0032 / 0.0007 | 0.595 / 0.902 |
+| MUX2_X1 A1->Y [A0=0 S=1] (200) | 0.0351 / 0.0036 | 1.229, 116 | 0.0039 / 0.0007 | 0.592 / 0.896 |
+| MUX2_X1 A1->Y [A0=1 S=1] (200) | 0.0308 / 0.0036 | 1.229, 116 | 0.0038 / 0.0007 | 0.596 / 0.897 |
+| MUX2_X1 S->Y [A0=0 A1=1] (200) | 0.0462 / 0.0119 | 1.312, 112.5 | 0.0048 / 0.0011 | 0.475 / 0.815 |
+| MUX2_X1 S->Y [A0=1 A1=0] (200) | 0.0408 / 0.0045 | 1.344, 71.56 | 0.0056 / 0.0009 | 0.653 / 0.954 |
+
+Taken as the Liberty takes a pin (the larger over its arc-states, model against
+measurement), the worst pin is AOI21_X1 A2's rise capacitance, at the same 0.1109.
+The shipped model misses by 0.111 of the bound there (0.55% of the value at 1.276 V,
+-19.9 C), past the 0.1 allowed, so eq. 2 does not take it; it fits its own form to the
+points that model is built from.  The model's two largest misses (AOI21 A2 at 1.276 V,
+NAND2 B at 1.298 V) are inside the sample's widest supply interval, 1.175-1.40 V.
+Eq. 2's form fitted to an arc-state's own direct points (the design before) missed
+them by up to 1.098 of the bound (NAND2_X1 A->Y rise; 7 of the 34 worsts above, an
+arc-state's edge each, past 1).  lvt, hvt and g5v0d10v5 were not measured.
+
+The error of eq. 2's pin-capacitance form as now built (fitted to a pin's values at
+the sample's (V, T), judged away from them) is the main job's eq. 2 step's to report:
+not yet measured on this design.
+
 ### The local quadratic on the held-out sets
 
 `studies/local_quadratic.py` (its docstring defines the windows and the weighting):

@@ -183,8 +183,8 @@ Designs mapped by Yosys and ABC onto each 1.8 V library at tt_055C_1v20 (input t
 | hvt | mux4 | MUX2_X1 x12 (abc+sizing) | yes | 40 | 4.76e-07 |
 
 - std: this run's std library (<out>/liberty/elasticdelay_std_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
-- lvt: the committed lvt sample (this run characterised no cell of lvt) (/work/main/samples/elasticdelay_lvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
-- hvt: the committed hvt sample (this run characterised no cell of hvt) (/work/main/samples/elasticdelay_hvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
+- lvt: the committed lvt sample (this run characterised no cell of lvt) (samples/elasticdelay_lvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
+- hvt: the committed hvt sample (this run characterised no cell of hvt) (samples/elasticdelay_hvt_tt_055C_1v20.lib); it holds INV_X1, INV_X4, NAND2_X1, NOR2_X1, AOI21_X1, MUX2_X1; every one of them is in a mapping
 
 std rca4 (4-bit ripple-carry adder), calculator against OpenSTA (ns):
 
