@@ -6,12 +6,13 @@ Eq. 2 misses the bound by itself (UNMET.md), so a catch can't be "outside the bo
 it is eq. 2's error at the unseen points on arc A->Y rising past the figure the
 unpatched eq. 2 has there.  Both are computed the same way, without ngspice, from
 tests/cases/eq2_inv_x1_std.json.gz (studies/eq2_case.py: std INV_X1 A->Y measured by
-the product's runner at eq. 2's 1,000 operating points, and at the main job's 24 unseen
-points): the code on PYTHONPATH (the product's, or the patched copy's) fits eq. 2 with
+the product's runner at eq. 2's 1,000 operating points, its pin capacitance at the
+family's (V, T) sample, and at the main job's 24 unseen points): the code on PYTHONPATH (the product's, or the patched copy's) fits eq. 2 with
 fit.eq2.build_eq2 and prints each table's worst relative error at the unseen points.
 
-The unpatched figures, measured (2026-12-18, commit d6d53ae's code and this case):
-cell_rise 2.5045, cell_fall 1.7191, rise_transition 1.8307, fall_transition 1.6717.
+The unpatched figures, measured (2026-12-20, commit 60407ee's decks, the case written
+from the whole library's run of that commit): cell_rise 2.4970, cell_fall 1.7417,
+rise_transition 1.8252, fall_transition 1.6812.
 """
 from __future__ import annotations
 
@@ -27,8 +28,8 @@ from conftest import CASES, REPO
 
 CASE = CASES / "eq2_inv_x1_std.json.gz"
 PATCH = CASES / "faults" / "eq2_vdd2_sign_flipped.patch"
-UNPATCHED = {"cell_rise": 2.5045, "cell_fall": 1.7191, "rise_transition": 1.8307,
-             "fall_transition": 1.6717}
+UNPATCHED = {"cell_rise": 2.4970, "cell_fall": 1.7417, "rise_transition": 1.8252,
+             "fall_transition": 1.6812}
 
 SCRIPT = r'''
 import gzip, json, sys
@@ -38,7 +39,7 @@ from elasticdelay.liberty.tables import TABLES
 doc = json.loads(gzip.decompress(open(sys.argv[1], "rb").read()))
 theta = np.asarray(doc["theta"], float)
 m = build_eq2("INV_X1", "std", "A", "Y", "negative_unate", doc["box"], theta,
-              {n: np.asarray(doc["samples"][n]) for n in TABLES}, theta[:, :2],
+              {n: np.asarray(doc["samples"][n]) for n in TABLES}, np.asarray(doc["cap_theta"]),
               {n: np.asarray(v) for n, v in doc["caps"].items()},
               doc["box"]["slew"], doc["box"]["load"])
 worst = {}

@@ -274,3 +274,22 @@ def test_a_retry_round_is_cut_over_more_workers(monkeypatch):
     assert out == [{"v": 1}] * 16
     assert seen == [(16, config.MIN_POINTS_PER_SESSION), (16, config.MIN_RETRY_POINTS_PER_SESSION)]
     assert sessions == [[16], [4, 4, 4, 4]]
+
+
+@pytest.mark.ngspice
+def test_runners_of_two_work_folders_share_one_cache(tmp_path, kit, header):
+    """The key names the netlist by its text, not by its path in the work folder: a
+    runner whose `cache` is a link to another's is served that runner's point (as the
+    test workers are, tests/conftest.py), and a point with another netlist text is
+    not."""
+    a, b = tmp_path / "a", tmp_path / "b"
+    ra = SessionRunner(kit, work=a, jobs=1)
+    b.mkdir()
+    (b / "cache").symlink_to(a / "cache", target_is_directory=True)
+    rb = SessionRunner(kit, work=b, jobs=1)
+    p = Point(1.2, 55.0, 0.1, 0.005)
+    first = ra.run(make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", kit, header, a), [p])
+    again = rb.run(make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "std", kit, header, b), [p])
+    assert ra.points_run == 1 and rb.points_run == 0 and again == first
+    rb.run(make_bench("comb_arc", INV_X1, INV_X1.arcs[0], "hvt", kit, header, b), [p])
+    assert rb.points_run == 1

@@ -263,3 +263,25 @@ def test_run_many_gives_what_two_runs_give_and_the_cache_answers_again(tmp_path,
     again = many.run_many([(arc, PTS), (cap, caps)])
     assert again == got
     assert (many.points_run, many.sessions_run) == (n, sessions)
+
+
+def test_a_session_numbers_each_block_as_render_point_would():
+    """The session deck reuses each job's block rendered at index 0 (session._numbered):
+    for every deck kind, at several indices, the text equals render_point's at that
+    index; a block without its one index line is refused."""
+    from elasticdelay.cells import MUX2_X1
+    from elasticdelay.decks import Bench, render_point
+    from elasticdelay.kit import get_kit
+    from elasticdelay.liberty.header import read_header
+    header = read_header(get_kit().hd_liberty())
+    p = Point(1.1, 40.0, 0.2, 0.01)
+    for kind, cell, arc in (("comb_arc", MUX2_X1, MUX2_X1.arcs[4]),
+                            ("pin_cap", MUX2_X1, MUX2_X1.arcs[4]),
+                            ("driver", INV_X1, INV_X1.arcs[0])):
+        b = Bench(kind=kind, cell=cell, arc=arc, flavour="std", header=header,
+                  model_lib="(none)", process="tt", netlist_file="(none)")
+        block0 = render_point(b, p, 0)[1]
+        for i in (0, 1, 7, 10, 1999):
+            assert sm._numbered(block0, i) == render_point(b, p, i)[1], (kind, i)
+    with pytest.raises(ValueError, match="@@end 0"):
+        sm._numbered("echo @@point 0\nno end\n", 3)

@@ -6,15 +6,18 @@ session repeats once per point.
 """
 from __future__ import annotations
 
+from functools import lru_cache
 from importlib import resources
 
 BEGIN, END = "*>>> point", "*<<< point"
 
 
+@lru_cache(maxsize=None)
 def template_text(kind: str) -> str:
     return resources.files(__package__).joinpath(f"{kind}.spice").read_text()
 
 
+@lru_cache(maxsize=64)
 def split_template(text: str) -> tuple[str, str, str]:
     """(head, point block, tail) of a deck template."""
     i, j = text.index(BEGIN), text.index(END)

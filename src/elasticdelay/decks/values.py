@@ -166,13 +166,13 @@ def point_values(bench: Bench, p: Point, idx: int, knobs: Knobs = Knobs()) -> di
             ports.append("vss")
         else:
             ports.append(f"n_{port}")
+    pwl_text = " ".join(f"{fmt(t)} {fmt(x)}" for t, x in pwl)
     vals = dict(
         idx=idx, cell=bench.cell.name, subckt=bench.cell.name,
         related_pin=bench.arc.related_pin, pin=bench.arc.pin, sense=bench.arc.sense,
         model_lib=bench.model_lib, process=bench.process, netlist=bench.netlist_file,
         options=bench.options, temp=fmt(p.temp), vdd=fmt(v), load=fmt(p.load * cu),
-        pwl=" ".join(f"{fmt(t)} {fmt(x)}" for t, x in pwl),
-        pwl_vec=" ".join(f"{fmt(t)} {fmt(x)}" for t, x in pwl),
+        pwl=pwl_text, pwl_vec=pwl_text,
         side_sources="\n".join(sides), alter_sides="\n".join(alters),
         ports=" ".join(ports),
         first_in_edge=in1, first_out_edge=out1, second_in_edge=in2, second_out_edge=out2,

@@ -109,6 +109,22 @@ class _Job:
     #: estimated cost (runner.cost: steps times the bench's step weight), for cutting
     #: and ordering sessions only
     cost: float = 1.0
+    #: the point's block as rendered at index 0 (its session renumbers it: _numbered)
+    block0: str = ""
+
+
+def _numbered(block0: str, idx: int) -> str:
+    """A point block rendered at index 0, as it reads at index `idx` of a session: the
+    templates write the index in `echo @@point` and `echo @@end` alone
+    (tests/test_runner_schedule.py compares with render_point at that index)."""
+    if idx == 0:
+        return block0
+    for tag in ("@@point", "@@end"):
+        line = f"echo {tag} 0\n"
+        if block0.count(line) != 1:
+            raise ValueError(f"a point block without one '{line.strip()}' line")
+        block0 = block0.replace(line, f"echo {tag} {idx}\n")
+    return block0
 
 
 class SessionRunner:
@@ -151,25 +167,37 @@ class SessionRunner:
         return memo[bench.netlist_file]
 
     def _key(self, bench: Bench, head: str, block0: str) -> str:
+        """The point's cache key.  The head names the rendered netlist by its path in
+        the work folder (`.include`); the key holds the netlist's text instead, so
+        that runners of two work folders sharing one cache (the test workers,
+        tests/conftest.py) serve each other's points."""
+        head = head.replace(str(bench.netlist_file), "<netlist>")
         return point_key(head, block0, self._netlist_text(bench), self._model_id,
                          ngspice_version())
 
     def _job(self, bench: Bench, pos: int, p: Point, knobs: Knobs, tries: int) -> _Job:
         head, block0, meta = render_point(bench, p, 0, knobs)
         return _Job(pos, p, knobs, tries, self._key(bench, head, block0), head, meta,
-                    self._cost(bench, head, block0, meta))
+                    self._cost(bench, head, block0, meta), block0)
 
     def _cost(self, bench: Bench, head: str, block0: str, meta: dict) -> float:
         """A point's estimated cost (runner.cost): its estimated steps times its
         bench's step weight.  For cutting and ordering sessions only."""
-        devices = bench_devices(head, self._netlist_text(bench), bench.cell.name)
+        memo = self.__dict__.setdefault("_devices", {})
+        at = (bench.netlist_file, bench.kind, bench.cell.name)
+        if at not in memo:                      # the same for every point of a bench
+            memo[at] = bench_devices(head, self._netlist_text(bench), bench.cell.name)
+        devices = memo[at]
         # the vertices are counted only for a meta without the deck's expected steps
         vertices = pwl_vertices(block0) if meta.get("expected_steps") is None else 0
         return point_cost(meta, vertices) * step_weight(devices)
 
     # -- one session
     def _session_deck(self, bench: Bench, jobs: list[_Job]) -> str:
-        blocks = [render_point(bench, j.point, i, j.knobs)[1] for i, j in enumerate(jobs)]
+        """The session's deck: the first point's head and each point's block as its job
+        rendered it (at index 0), numbered by its place in the session (the index is
+        written only in the block's `echo @@point` and `echo @@end` lines)."""
+        blocks = [_numbered(j.block0, i) for i, j in enumerate(jobs)]
         return render_session(jobs[0].head, blocks, bench.kind)
 
     def _ngspice(self, folder: Path, deck_path: Path) -> subprocess.CompletedProcess:

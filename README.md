@@ -62,12 +62,20 @@ on every run.
    (`config.FLAVOUR_EXTRA_VDD`, `config.FLAVOUR_EXTRA_TEMP`; 72 corners, 4,680 points
    per arc; docs/model.md, "Seven temperatures, and the hvt supplies"), with the deck template
    `decks/comb_arc.spice` (both edges in one transient) and `decks/pin_cap.spice`.
-   ngspice sessions load `combined/sky130.lib.spice` once and loop 160 points each
-   (alter, tran, meas, destroy all); every transient stops after a count of time points
-   (ngspice's `stop after`: 5 times its end over its largest step, measured in
-   docs/model.md, "Count limit of every deck"), and a point that reaches it is a failed
-   point naming cell, flavour, arc, state and point; one thread per ngspice, one run
-   folder per worker;
+   ngspice sessions load `combined/sky130.lib.spice` once and loop up to 2,000 points
+   each (alter, tran, meas, destroy all); a step's benches (every arc-state of the
+   flavour's cells, their pin-capacitance points) share one pool of workers, cut into
+   sessions of about equal estimated cost and handed out longest first
+   (`runner/schedule.py`, `runner/cost.py`).  The time step follows the edges: the
+   largest step (between edges, where nothing moves) is est / 5 of the rough edge
+   estimate, ngspice's truncation-error control (trtol 0.003) keeps it fine inside an
+   edge, the input's vertices are breakpoints, and each output edge must hold 20 time
+   points or the point runs again finer (docs/model.md, "Time step": within 0.045 of
+   the bound of a step five times finer on 96 points of every cell kind and flavour).
+   Every transient stops after a count of time points (ngspice's `stop after`: 5 times
+   the count it is expected to take, measured in docs/model.md, "Count limit of every
+   deck"), and a point that reaches it is a failed point naming cell, flavour, arc,
+   state and point; one thread per ngspice, one run folder per worker;
    a cache keyed by the rendered deck, the netlist, the model files' identity and the
    ngspice version means an unchanged point never runs twice.  Each session's points
    enter the cache as soon as it ends, so a run stopped part-way (Ctrl-C, a crash)
@@ -96,7 +104,9 @@ on every run.
    edge intervals (`unseen.edge_points`: the lowest and highest supply interval crossed
    with both temperature ends, at the centre of every slew and load interval, 192
    points an arc-state), where a random draw seldom lands.  The paper's eq. 2 is then
-   fitted on every arc-state (its own 1,000 random operating points) and its worst and
+   fitted on every arc-state (its own 1,000 random operating points; its pin's
+   capacitance fitted to the shipped form's pin-capacitance points, none of its own:
+   docs/model.md, "Eq. 2's pin capacitance") and its worst and
    median error at the same 24 points reported beside the shipped form's: a figure,
    not a gate (step `eq2`; CI's sample leaves it to the main job and says so).  A miss names cell, arc, state, table
    and point; a cell with any miss is left out of the written library (the report
@@ -164,51 +174,34 @@ output (model, Liberty, report, figures, histograms, SDC, mapped netlist) is wri
 to a temporary name in its folder and renamed into place, so a stopped run leaves no
 half-written file.
 
-**Wall time.** (`<work>` stands for the one work folder the runs below shared, `<out1>`, `<out3>`, `<out4>` for their output folders, all outside the repository.)  With the MUX2 and the count limit every cached point changed, so the
-main job's points ran afresh: `ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=6
-elasticdelay run --out <out1> --skip reference,chain,ring,yosys,correlate`
-(2026-12-18 12:42-15:20 UTC, from the working tree later committed as d14e0a7, seed
-20261217, 6 ngspice workers on this 8-core machine while CI runs shared it) ran 144,581
-points in 1,579 sessions in 2 h 38 min: every flavour's six (g5v0d10v5: one) cells,
-the unseen points and the Liberty.  The whole job then ran from that cache with every
-step (`ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=6 elasticdelay run --out
-<out3>`, commit 0ba461e, 2026-12-18 20:55-21:00 UTC: all 24 gates passed)
-in about 5 minutes, most of it the independent reference and the Magic extraction of
-the kit correlation; `reports/main_job.md` is the same job's later run from the same
-cache with the local quadratic reported beside the shipped form (3 workers, commit
-4e02df8, 2026-12-18 22:26 UTC: all 24 gates passed).  A single wall
+**Wall time.** The whole library, every flavour and every step, eq. 2 included, from
+an empty cache: `ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=8 /usr/bin/time -v
+elasticdelay run --out <out>` (`<work>`, `<out>`: folders outside the repository;
+2026-12-20 08:36-10:08 UTC, commit 60407ee, seed 20261217, 8 workers on this 8-core
+machine with nothing else running): 1 h 32 min of wall time and 577 minutes of CPU
+(user 32,631 s + system 2,015 s); 205,238 ngspice points in 358 sessions; 27 of its
+28 gates passed (lvt AOI21_X1 missed at one edge-interval point and is left out of the
+lvt library: UNMET.md); reports/main_job.md is its report.  By step, wall / CPU (user
+plus system, children included): characterise 3,681 s / 24,071 s, unseen 367 / 2,113,
+eq2 1,168 / 7,588, liberty 31 / 31, reference 120 / 666, chain 3 / 3, ring 46 / 46,
+yosys 21 / 21, correlate 105 / 105.  The issue's aim was 60 minutes; where the
+characterisation's hour went, flavour by flavour (read from the times its points
+entered the cache): before each flavour's first point, the driver waveforms and the
+preparation of every point's deck, key and cost in one Python thread (std 2 min 19 s,
+lvt 2 min 32 s, hvt 2 min 54 s); the first round of points (std about 8 minutes, lvt
+10, hvt 14); the points run again with a finer step (an output edge with fewer than
+20 time points; each such point's whole window runs at the finer largest step, a median
+5,000 to 12,000 time steps), a round of its own at the end of the flavour's pool (std
+08:47-08:49 UTC, 2,781 points, 5.2% of its arc points; lvt 09:04-09:05, 1,181, 2.2%;
+hvt 09:25-09:33, 12,961, 16.5%); then each cell's three forms fitted in one Python process
+while the workers idle (std 2.0 min, lvt 2.4, hvt 3.6).  Per point, on average over
+the run: 1,140 to 1,960 time steps on the 1.8 V cells (MUX2 X1 1,744-1,935), where the
+decks before took 6,500 to 10,400 (docs/model.md, "Time step").  Before this run the
+whole library had never been run to its end: on the decks before, it was estimated at
+about 6 hours without eq. 2 (std alone: 1 h 35 min to characterise and 3 h with the
+unseen points and eq. 2, 2026-12-20 01:14-03:17 UTC, commit bc41dbf).  A single wall
 time on a shared machine is a rough figure; `benchmarks/` gives the runner's rates as
 ratios measured in one run.
-
-Since 2026-12-19 (the paper's seven temperatures, hvt's 72 corners, the 41-level driver
-edge) every point changed again, and the whole library's points are about 199,000
-without eq. 2 (std and lvt 52,479 arc points each, hvt 77,112, g5v0d10v5 3,087, the
-pin-capacitance and driver points, 216 unseen and edge points an arc-state) and about
-100,000 more for eq. 2.  On a fresh cache this machine ran them at 700-1,300 points a
-minute (counted from the cache, 2026-12-19 20:29-20:48 UTC, 8 to 16 ngspice workers:
-the MUX2's and hvt's low-supply points are the slowest), so the main job needs 3 to
-5 hours without eq. 2.  The run of commit c4a4649 (`elasticdelay run --out <out3>
---skip eq2`, started 2026-12-19 20:27 UTC) did not finish in its session; the
-figures of that commit in docs/model.md come from runs of single cells.
-
-On 2026-12-20 the main job on the default sample started on an empty cache again
-(`ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=8 elasticdelay run --out <outA> --skip
-eq2`, 00:20 UTC, commit bc41dbf with the step timings not yet committed; test runs
-shared the machine for its first 40 minutes).  The std flavour's first five cells
-(35,035 arc points) took 42 minutes; MUX2 X1 then ran at 240-470 points a minute: its
-points take 9,145 time steps on average (median 8,096, largest 34,626; 3,171 points,
-counted from its sessions' output).  At those rates the whole sample needs about 6
-hours here, more than one working session, so that run was stopped at 01:14 and each
-flavour runs on its own (`--sample std`, `lvt`, `hvt`, `g5v0d10v5`).  The std flavour,
-from that cache: `ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=8 elasticdelay run
---sample std --out <out>` (01:14-03:17 UTC, 2 h 3 min, 8 workers; every step, eq. 2
-included; all 16 gates passed; reports/main_job.md).  Its steps, wall / CPU (user plus
-system, children included): characterise 2,387 s / 15,178 s (the rest of MUX2 X1),
-unseen 636 / 2,804, eq2 3,833 / 19,767, reference 200 / 1,098, the rest 5 minutes; an
-`elasticdelay characterise --cell MUX2_X1 --form eq2` with 3-4 workers shared its cache
-from 01:58 to 03:07 (its CPU is not in those figures).  So the std flavour took about
-1 h 35 min to characterise on an empty cache (54 + 40 minutes) and about 3 hours with
-the unseen points and eq. 2.
 
 The run folders and the cache live outside the repository:
 `$ELASTICDELAY_WORK`, else `$XDG_CACHE_HOME/elasticdelay`, else

@@ -58,3 +58,31 @@ At the one-process-per-point rate (8 workers): 55404 s (15.39 h).
   overlapped its 4-worker measurement.  A repeat of its (a) at 4 and 8 workers alone
   (`runner_bench.py --workers 4,8 --no-per-point`, 00:48 UTC) gave 31.5 and 60.9
   points/s.  The ratios within one run are the figures to quote.
+
+## The main job's own points, MUX2_X1 and INV_X1 mixed (2026-12-20)
+
+- command: `python benchmarks/runner_bench.py --mode mixed --workers 8 --work <work> --out <file>`
+- date (UTC): 2026-12-20 10:13 UTC
+- commit: 60407ee with this report's uncommitted changes (the runner's deck rendering reused, the cache key naming the netlist by its text; no deck's text changed)
+- machine: 8 cores (8 usable by this process), AMD EPYC; ngspice-45
+- benches: std, the characterisation's input waveform (driver shape at each point's supply and temperature); arcs INV_X1 A->Y, A0->Y [A1=0 S=0], A1->Y [A0=0 S=1], S->Y [A0=0 A1=1] (MUX2_X1 arc-states [0, 2, 4]); each arc's comb_arc bench and its pin_cap bench, 8 benches
+- points: 3087 comb_arc points an arc (all of the sample), and a pin_cap point at each of their 49 (V, T); 12544 points in all
+- points per session: at most 2000; every measurement in a fresh work folder (no cache hits); the sessions end with one extra `rusage time` line
+
+Floor: the summed `Total analysis time` of the points (ngspice's own figure) over the workers.  Busy: the summed wall time of the ngspice processes over the workers (the floor plus each session's load of the model library and its points' reading); the rest of the wall time is idle workers and this process's own work (rendering the jobs: the jobs column, before any session starts).
+
+| pattern | workers | wall (s) | summed analysis (s) | floor (s) | floor / wall | busy (s) | busy / wall | sessions | points run (with retries) | jobs (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| run_many | 8 | 292.4 | 1856.3 | 232.0 | 0.794 | 267.0 | 0.913 | 37 | 13478 | 6.5 |
+
+Floor / wall **0.794** at 8 workers, against the issue's aim of 0.85 (not met); busy /
+wall 0.913.  What the rest of the wall holds, from the same run: each of the 37
+sessions loads the kit's model library once (busy minus floor, 35 s of the 8 workers'
+wall time together: about 0.12 of the wall), and the workers wait at the end of the pool
+for the last sessions, most of them the round of points run again with a finer step
+(13,478 points run for 12,544 asked: 934 retries, 7.4%); and the preparation of the
+jobs (6.5 s) comes before the first session.  Before (the decks at est / 200, sessions
+of 160 points, one bench at a time), the INV_X1-only benchmark above gave 0.578 at 8
+workers.  The main job itself ran at 24,071 s of CPU in 3,681 s of wall time in its
+characterise step (6.5 of 8 cores busy on average; reports/main_job.md), its fits and
+its jobs' preparation in one Python thread while the workers wait (README, "Wall time").

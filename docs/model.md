@@ -320,34 +320,120 @@ The 13 x 13 grid (every second point) was shipped then, simulated at every node.
 
 ## Time step
 
-`python studies/model_form.py step` — 96 points drawn with numpy's default_rng(7)
-over the whole (V, T, slew, load) box, run with the shipped deck settings and with a
-step five times finer and ramps of 100 segments.
+Between the edges of a point nothing moves; inside them the output's slope sets the
+accuracy of every crossing `.meas` reads.  Since 2026-12-20 each deck's largest step
+is the step between edges, est / 5 (`decks.values.STEPS_PER_EST`, est the rough
+output-edge estimate, `decks.estimate_edge_ns`), and inside an edge the step is
+ngspice's own, held fine by its truncation-error control at `trtol` 0.003
+(`config.TRTOL`, set per point; ngspice's default is 7).  The input edge is resolved
+by breakpoints (ngspice lands on every vertex of the input waveform: the driver shape's
+41 levels and its two rail ends, or a linear ramp's 20 segments).  Each point is
+checked afterwards against its measured output edges: each must hold at least 20
+time points between its slew thresholds (`config.MIN_POINTS_PER_EDGE`; the deck
+prints the counts, `n_first`, `n_second`), else the point runs again with a largest
+step of half its faster edge over 20 (`runner.reading`).  The driver bench, whose
+41 crossing times are every table's input waveform, keeps the largest step of the
+decks before, est / 200 (`DRIVER_STEPS_PER_EST`): with est / 5 there, the lvt driver
+at 0.94 V, 13 C moved an lvt AOI21 X1 A1->Y cell_rise at a 1.43 ns input into 1 fF by
+0.8% (0.190891 ns against 0.189388-0.189527 ns with the driver measured at est / 200
+or est / 1000; the cell's own deck at every step from est / 5 to est / 1000 and trtol
+from 0.0001 to 7 gave 0.190891-0.190961 ns on one driver).  Before, every deck ran at
+est / 200 throughout (the step tied to the faster output edge, checked at 1/20 of it),
+so a point took about tstop / tmax time steps, most of them between edges.
 
-Run: `ELASTICDELAY_JOBS=8 python studies/model_form.py step`, 2026-12-17 20:58 UTC, commit d8555aa (the linear-ramp input, on which the step was chosen).
+The study: `studies/time_step.py`, 96 points of every cell kind in every flavour
+(INV X1, INV X4, NAND2 X1, NOR2 X1, AOI21 X1 and MUX2 X1 in std, lvt and hvt; the
+g5v0d10v5 inverter), drawn with numpy's default_rng(20261220) over each family's box
+(`unseen.draw_box`: supply and temperature uniform, slew and load log-uniform over the
+simulated range), the k-th point on the cell's arc-state k mod n, and the first 16 of
+them on the pin-capacitance deck; each through the product's decks and reading,
+retries included, with ngspice's `rusage trantime` after each point.  "Fine" is the
+same with every step five times finer: the largest step (and the driver bench's) five
+times smaller, trtol five times smaller (0.0006), and each output edge holding five
+times the points (100), which the reading's retries enforce; the driver waveforms
+measured afresh with it.  (Fine with trtol 125 times smaller, 2.4e-5, was tried first:
+five lvt points crept to the count limit, and one AOI21 value moved by 0.8% from every
+other setting.)  "Before" is the same points on the decks of commit 812e90f.
 
-| steps per estimated edge | ramp segments | points run (with retries) | worst |difference| vs the finest, / allowed | worst relative difference |
-|---|---|---|---|---|
-| 200 | 20 | 96 | 0.00786 | 0.000831 |
+Run (the working tree later committed as 60407ee; 2026-12-20 08:14-08:35 UTC, the
+three runs at once beside a main-job run on CI's sample, 14 to 16 ngspice processes
+on this 8-core machine, so the analysis times below are inflated alike and their
+ratios are the figures to quote):
 
-96 points drawn with numpy default_rng(7) over the whole (V, T, slew, load) box
+```sh
+ELASTICDELAY_WORK=<w1> python studies/time_step.py run --mode new  --out new.json  --jobs 3
+ELASTICDELAY_WORK=<w2> python studies/time_step.py run --mode fine --out fine.json --jobs 5
+ELASTICDELAY_WORK=<w3> PYTHONPATH=<checkout of 812e90f>/src python studies/time_step.py run --mode new --out before.json --jobs 3
+python studies/time_step.py table new.json fine.json before.json
+```
 
-The step is tied to the output edge (est / 200, checked against the measured faster
-edge: at most 1/20 of it, else a retry with a finer step, at most two retries).  The
-input ramp is resolved by breakpoints: it is written as 20 segments.  Before that, a
-fast input into a slow output (1.09 V, 87 C, slew 0.04 ns, load 0.1 pF) gave cell_fall
-0.9552 ns at 20 steps per output edge against 0.9611 ns with a step five times finer
-(0.6%): the step was coarser than the input ramp.
+| cell | flavour | values | worst difference / bound | comb_arc points retried | fewest time points in an output edge (first try) | time steps a point, before / after | analysis ms a point, before / after |
+|---|---|---|---|---|---|---|---|
+| INV_X1 | std | 416 | 0.039 | 0 | 21.0 | 6,743 / 970 (7.0x) | 146 / 29 (5.0x) |
+| INV_X1 | lvt | 416 | 0.028 | 0 | 24.0 | 8,233 / 1,122 (7.3x) | 225 / 40 (5.7x) |
+| INV_X1 | hvt | 416 | 0.045 | 4 | 12.0 | 6,484 / 1,170 (5.5x) | 146 / 39 (3.8x) |
+| INV_X4 | std | 416 | 0.031 | 0 | 25.0 | 7,664 / 1,211 (6.3x) | 217 / 37 (5.9x) |
+| INV_X4 | lvt | 416 | 0.042 | 0 | 29.0 | 10,053 / 1,424 (7.1x) | 280 / 47 (6.0x) |
+| INV_X4 | hvt | 416 | 0.031 | 2 | 18.0 | 7,371 / 1,399 (5.3x) | 171 / 54 (3.2x) |
+| NAND2_X1 | std | 416 | 0.026 | 0 | 23.0 | 6,745 / 1,026 (6.6x) | 230 / 58 (4.0x) |
+| NAND2_X1 | lvt | 416 | 0.031 | 0 | 25.0 | 8,225 / 1,183 (7.0x) | 379 / 71 (5.4x) |
+| NAND2_X1 | hvt | 416 | 0.031 | 1 | 14.0 | 6,473 / 1,060 (6.1x) | 220 / 53 (4.1x) |
+| NOR2_X1 | std | 416 | 0.023 | 0 | 22.0 | 6,752 / 1,106 (6.1x) | 236 / 72 (3.3x) |
+| NOR2_X1 | lvt | 416 | 0.020 | 0 | 25.0 | 8,286 / 1,318 (6.3x) | 401 / 72 (5.5x) |
+| NOR2_X1 | hvt | 416 | 0.026 | 5 | 16.0 | 6,538 / 1,304 (5.0x) | 246 / 67 (3.7x) |
+| AOI21_X1 | std | 416 | 0.020 | 0 | 23.0 | 6,739 / 1,163 (5.8x) | 328 / 76 (4.3x) |
+| AOI21_X1 | lvt | 416 | 0.014 | 0 | 28.0 | 8,215 / 1,374 (6.0x) | 430 / 90 (4.8x) |
+| AOI21_X1 | hvt | 416 | 0.023 | 4 | 17.0 | 6,530 / 1,275 (5.1x) | 269 / 79 (3.4x) |
+| MUX2_X1 | std | 416 | 0.042 | 4 | 16.0 | 8,792 / 1,701 (5.2x) | 898 / 192 (4.7x) |
+| MUX2_X1 | lvt | 416 | 0.037 | 2 | 19.0 | 10,406 / 1,860 (5.6x) | 996 / 223 (4.5x) |
+| MUX2_X1 | hvt | 416 | 0.035 | 8 | 14.0 | 8,653 / 1,644 (5.3x) | 886 / 189 (4.7x) |
+| INV_X1_5V0 | g5v0d10v5 | 416 | 0.012 | 0 | 46.0 | 8,638 / 1,398 (6.2x) | 288 / 57 (5.1x) |
+
+Worst over every cell kind and flavour: 0.045 of the bound (hvt INV X1 A->Y
+rise_transition at 1.3203 V, -22.14 C, slew 0.764 ns, load 0.9 fF: 0.139964 ns against
+0.139654 ns), against the issue's limit of 0.1; every value compared is a table value
+(cell_rise, cell_fall, rise_transition, fall_transition) or a pin capacitance, 7,904 in
+all; no point failed in either run.  30 of the 1,824 comb_arc points ran a second time
+(an output edge with fewer than 20 time points: hvt's and the MUX2's fast edges beside
+slow inputs).  Time steps a point fell 5.0 to 7.3 times, ngspice's analysis time a
+point 3.2 to 6.0 times.
+
+CI repeats this on a handful (`tests/test_time_step.py`, `tests/step_handful.py`: the
+first two of these points of each cell kind, std and g5v0d10v5), each value within 0.1
+of the bound of the five-times-finer run; a patched copy with every step ten times
+coarser (the largest step ten times larger, trtol a thousand times larger) must miss
+on its arc when its decks' values are read as they come, and the product's reading
+must find it (an output edge with fewer than 20 time points) and bring the values back
+within 0.1 of the bound by running finer.
+
+Before 2026-12-20 (the decks at est / 200 everywhere): `python studies/model_form.py
+step`, 96 points drawn with numpy's default_rng(7) over the whole (V, T, slew, load)
+box, INV X1 std with a linear ramp, against a step five times finer and ramps of 100
+segments (2026-12-17 20:58 UTC, commit d8555aa): worst 0.00786 of the bound.  Before
+that, a fast input into a slow output (1.09 V, 87 C, slew 0.04 ns, load 0.1 pF) gave
+cell_fall 0.9552 ns at 20 steps per output edge against 0.9611 ns with a step five
+times finer (0.6%): the step was coarser than the input ramp, which is since written
+as vertices.
 
 ## Count limit of every deck
 
 Every transient the project runs stops after a count of time points (ngspice's
-`stop after N`): N = 5 x tstop / tmax, the count at the deck's largest step, and at
-least 10,000 (`decks.count_limit`, `config.COUNT_FACTOR`, `config.COUNT_MIN`).  A point
-that reaches it has crept (its step collapsed, as the g5v0d10v5 inverter's did before
-its devices had diffusion: docs/g5.md) and is a failed point naming cell, flavour,
-arc, state and point (`runner.reading.judge_point`); the reference's decks carry the
-same limit.  Each point's block prints the count it took (`npts`).
+`stop after N`): N = 5 x the count the point is expected to take, and at least 2,000
+(`decks.count_limit`, `config.COUNT_FACTOR`, `config.COUNT_MIN`).  The expected count
+(`decks.expected_steps`) is tstop / tmax at the largest step between edges and 12 for
+each vertex of the input waveform (`config.STEPS_PER_VERTEX`: each vertex is a
+breakpoint, and the output edges follow the input's).  A point that reaches it has
+crept (its step collapsed, as the g5v0d10v5 inverter's did before its devices had
+diffusion: docs/g5.md) and is a failed point naming cell, flavour, arc, state and
+point (`runner.reading.judge_point`); the reference's decks carry the same rule
+(with no vertex term).  Each point's block prints the count it took (`npts`).
+
+On the decks of 2026-12-20 ("Time step" above; the same study's "new" run, 2,128
+points of every cell kind and flavour, 2,157 transients with the retries) a point
+took 0.58 to 1.50 times its expected count (median 0.95), so the limit leaves 3.3
+times the largest measured ratio; the most points, 19,566, were a retried point's.
+Until then the rule was 5 x tstop / tmax and at least 10,000, measured as follows on
+the decks at est / 200.
 
 Run: `ELASTICDELAY_WORK=/tmp/countlimit ELASTICDELAY_JOBS=7 python studies/count_limit.py`,
 2026-12-18 12:20-12:41 UTC, from the working tree at commit 7b2f8c2 with the MUX2 and
@@ -739,7 +825,102 @@ follows.  The held-out sets, with the window and weighting choices and the steep
 arc-state, are in "The local quadratic on the held-out sets" below; eq. 2 on every std
 arc-state is in "Eq. 2 on every std arc-state" below.  Both forms stay on UNMET.md.
 
-### Eq. 2 on every std arc-state
+### Eq. 2 on every arc-state of every flavour
+
+The whole library's run of the main job (`ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=8
+elasticdelay run --out <out>`, 2026-12-20 08:36-10:08 UTC, commit 60407ee; seeds
+20261217 for the unseen points, 20261218 for eq. 2's operating points;
+reports/main_job.md, "Eq. 2"), on the decks whose time step follows the edges ("Time
+step").  Eq. 2 exactly, fitted to its own 1,000 random operating points an arc-state
+over its family's box, judged at the 24 unseen points the shipped form is judged on,
+the four tables together (96 values an arc-state); cost 2,000 ngspice points an
+arc-state (1,000 arc, 1,000 driver points shared by the flavour's arc-states; its
+pin's capacitance fitted to the shipped form's pin-capacitance points), against the
+shipped form's 3,185 (hvt 4,680).  Relative errors; "outside" counts values outside
+the bound, max(5%, 2 ps).
+
+
+std:
+
+| arc-state | eq. 2 worst | eq. 2 median | outside the bound | shipped worst | shipped median | shipped outside |
+|---|---|---|---|---|---|---|
+| INV_X1 A->Y | 238.4% | 39.8% | 88 of 96 | 1.37% | 0.37% | 0 of 96 |
+| INV_X4 A->Y | 368.6% | 37.4% | 86 of 96 | 1.50% | 0.28% | 0 of 96 |
+| NAND2_X1 A->Y [B=1] | 239.1% | 38.3% | 84 of 96 | 1.39% | 0.34% | 0 of 96 |
+| NAND2_X1 B->Y [A=1] | 204.3% | 41.2% | 85 of 96 | 1.37% | 0.27% | 0 of 96 |
+| NOR2_X1 A->Y [B=0] | 199.0% | 38.9% | 89 of 96 | 1.85% | 0.29% | 0 of 96 |
+| NOR2_X1 B->Y [A=0] | 233.6% | 35.0% | 85 of 96 | 1.87% | 0.31% | 0 of 96 |
+| AOI21_X1 A1->Y [A2=1 B1=0] | 190.2% | 38.9% | 89 of 96 | 1.88% | 0.28% | 0 of 96 |
+| AOI21_X1 A2->Y [A1=1 B1=0] | 166.4% | 39.6% | 90 of 96 | 1.87% | 0.25% | 0 of 96 |
+| AOI21_X1 B1->Y [A1=0 A2=0] | 296.3% | 35.3% | 84 of 96 | 1.77% | 0.32% | 0 of 96 |
+| AOI21_X1 B1->Y [A1=0 A2=1] | 257.8% | 33.9% | 85 of 96 | 1.91% | 0.31% | 0 of 96 |
+| AOI21_X1 B1->Y [A1=1 A2=0] | 199.8% | 35.5% | 88 of 96 | 1.90% | 0.31% | 0 of 96 |
+| MUX2_X1 A0->Y [A1=0 S=0] | 146.7% | 33.0% | 90 of 96 | 1.31% | 0.28% | 0 of 96 |
+| MUX2_X1 A0->Y [A1=1 S=0] | 146.8% | 33.0% | 90 of 96 | 1.30% | 0.28% | 0 of 96 |
+| MUX2_X1 A1->Y [A0=0 S=1] | 149.2% | 33.0% | 90 of 96 | 1.31% | 0.28% | 0 of 96 |
+| MUX2_X1 A1->Y [A0=1 S=1] | 149.2% | 33.1% | 90 of 96 | 1.31% | 0.28% | 0 of 96 |
+| MUX2_X1 S->Y [A0=0 A1=1] | 160.2% | 33.3% | 91 of 96 | 1.29% | 0.26% | 0 of 96 |
+| MUX2_X1 S->Y [A0=1 A1=0] | 149.0% | 32.0% | 87 of 96 | 1.29% | 0.30% | 0 of 96 |
+
+lvt:
+
+| arc-state | eq. 2 worst | eq. 2 median | outside the bound | shipped worst | shipped median | shipped outside |
+|---|---|---|---|---|---|---|
+| INV_X1 A->Y | 227.0% | 32.4% | 85 of 96 | 1.38% | 0.38% | 0 of 96 |
+| INV_X4 A->Y | 544.0% | 32.0% | 82 of 96 | 3.71% | 0.26% | 0 of 96 |
+| NAND2_X1 A->Y [B=1] | 209.1% | 30.2% | 84 of 96 | 1.27% | 0.34% | 0 of 96 |
+| NAND2_X1 B->Y [A=1] | 160.5% | 32.7% | 84 of 96 | 1.32% | 0.31% | 0 of 96 |
+| NOR2_X1 A->Y [B=0] | 163.5% | 23.5% | 81 of 96 | 1.23% | 0.28% | 0 of 96 |
+| NOR2_X1 B->Y [A=0] | 214.1% | 27.5% | 80 of 96 | 2.09% | 0.35% | 0 of 96 |
+| AOI21_X1 A1->Y [A2=1 B1=0] | 167.1% | 22.7% | 84 of 96 | 1.37% | 0.25% | 0 of 96 |
+| AOI21_X1 A2->Y [A1=1 B1=0] | 147.3% | 21.4% | 85 of 96 | 1.34% | 0.23% | 0 of 96 |
+| AOI21_X1 B1->Y [A1=0 A2=0] | 272.5% | 28.4% | 84 of 96 | 5.81% | 0.35% | 0 of 96 |
+| AOI21_X1 B1->Y [A1=0 A2=1] | 229.1% | 28.2% | 81 of 96 | 3.20% | 0.32% | 0 of 96 |
+| AOI21_X1 B1->Y [A1=1 A2=0] | 207.9% | 22.5% | 82 of 96 | 1.36% | 0.28% | 0 of 96 |
+| MUX2_X1 A0->Y [A1=0 S=0] | 107.3% | 24.0% | 86 of 96 | 1.31% | 0.25% | 0 of 96 |
+| MUX2_X1 A0->Y [A1=1 S=0] | 107.0% | 24.1% | 86 of 96 | 1.31% | 0.25% | 0 of 96 |
+| MUX2_X1 A1->Y [A0=0 S=1] | 105.9% | 24.4% | 86 of 96 | 1.32% | 0.26% | 0 of 96 |
+| MUX2_X1 A1->Y [A0=1 S=1] | 105.5% | 24.4% | 86 of 96 | 1.31% | 0.26% | 0 of 96 |
+| MUX2_X1 S->Y [A0=0 A1=1] | 112.7% | 25.8% | 85 of 96 | 1.32% | 0.25% | 0 of 96 |
+| MUX2_X1 S->Y [A0=1 A1=0] | 92.4% | 25.6% | 86 of 96 | 1.30% | 0.25% | 0 of 96 |
+
+hvt:
+
+| arc-state | eq. 2 worst | eq. 2 median | outside the bound | shipped worst | shipped median | shipped outside |
+|---|---|---|---|---|---|---|
+| INV_X1 A->Y | 228.0% | 37.3% | 87 of 96 | 1.45% | 0.38% | 0 of 96 |
+| INV_X4 A->Y | 385.9% | 44.1% | 85 of 96 | 1.43% | 0.29% | 0 of 96 |
+| NAND2_X1 A->Y [B=1] | 226.2% | 38.3% | 88 of 96 | 1.44% | 0.38% | 0 of 96 |
+| NAND2_X1 B->Y [A=1] | 220.8% | 39.0% | 86 of 96 | 1.41% | 0.35% | 0 of 96 |
+| NOR2_X1 A->Y [B=0] | 202.4% | 35.0% | 88 of 96 | 1.58% | 0.31% | 0 of 96 |
+| NOR2_X1 B->Y [A=0] | 214.5% | 37.4% | 90 of 96 | 1.58% | 0.36% | 0 of 96 |
+| AOI21_X1 A1->Y [A2=1 B1=0] | 188.0% | 34.7% | 88 of 96 | 1.56% | 0.28% | 0 of 96 |
+| AOI21_X1 A2->Y [A1=1 B1=0] | 171.2% | 34.2% | 91 of 96 | 1.55% | 0.24% | 0 of 96 |
+| AOI21_X1 B1->Y [A1=0 A2=0] | 191.4% | 36.2% | 84 of 96 | 1.69% | 0.36% | 0 of 96 |
+| AOI21_X1 B1->Y [A1=0 A2=1] | 202.6% | 36.0% | 85 of 96 | 1.61% | 0.38% | 0 of 96 |
+| AOI21_X1 B1->Y [A1=1 A2=0] | 174.6% | 37.4% | 89 of 96 | 1.56% | 0.38% | 0 of 96 |
+| MUX2_X1 A0->Y [A1=0 S=0] | 224.8% | 29.2% | 87 of 96 | 1.30% | 0.26% | 0 of 96 |
+| MUX2_X1 A0->Y [A1=1 S=0] | 224.8% | 29.2% | 87 of 96 | 1.30% | 0.26% | 0 of 96 |
+| MUX2_X1 A1->Y [A0=0 S=1] | 224.1% | 29.2% | 87 of 96 | 1.30% | 0.27% | 0 of 96 |
+| MUX2_X1 A1->Y [A0=1 S=1] | 224.2% | 29.2% | 87 of 96 | 1.30% | 0.27% | 0 of 96 |
+| MUX2_X1 S->Y [A0=0 A1=1] | 213.8% | 29.8% | 89 of 96 | 1.33% | 0.28% | 0 of 96 |
+| MUX2_X1 S->Y [A0=1 A1=0] | 248.1% | 30.5% | 87 of 96 | 1.29% | 0.26% | 0 of 96 |
+
+g5v0d10v5:
+
+| arc-state | eq. 2 worst | eq. 2 median | outside the bound | shipped worst | shipped median | shipped outside |
+|---|---|---|---|---|---|---|
+| INV_X1_5V0 A->Y | 89.0% | 12.1% | 73 of 96 | 0.46% | 0.12% | 0 of 96 |
+
+Eq. 2 misses the bound on every arc-state of every flavour; the shipped form has no
+value outside it at these points (lvt AOI21_X1 B1->Y [A1=0 A2=0]'s 5.81% is within the
+12.2% the 2 ps floor allows at that value).  No variant of eq. 2 was run.  The std
+figures agree with the std flavour's run of 2026-12-20 01:14 UTC below (the decks
+before; 146.8-368.6%, median 32.1-41.2%) to within 0.1 of a percentage point in every
+cell of the table.
+
+
+### Eq. 2 on every std arc-state (the decks before the time step that follows the edges)
 
 The std flavour's run of the main job, every step (`ELASTICDELAY_WORK=<work>
 ELASTICDELAY_JOBS=8 elasticdelay run --sample std --out <out>`, 2026-12-20 01:14-03:17
@@ -774,7 +955,7 @@ arc-states), against the shipped form's 3,185:
 
 Eq. 2 misses the bound on every std arc-state, by 29 to 74 times at its worst; the shipped
 form's worst is 0.384 of it.  No variant of eq. 2 was run.  lvt, hvt and the g5v0d10v5
-inverter are not run yet (each flavour's own run; UNMET.md).
+inverter were run in the whole library's run above.
 
 ### Eq. 2's pin capacitance
 
