@@ -405,11 +405,9 @@ def report_mixed(args, pts: list, n_arc: int, mux_arcs, rows: list, started: str
     return "\n".join(lines) + "\n"
 
 
-def main_mixed(args, workers: list) -> int:
-    mux_arcs = tuple(int(x) for x in args.mux_arcs.split(",") if x.strip())
-    if not mux_arcs or any(not 0 <= a < len(MUX2_X1.arcs) for a in mux_arcs):
-        raise SystemExit(f"--mux-arcs {args.mux_arcs!r}: expected indices of MUX2_X1's "
-                         f"{len(MUX2_X1.arcs)} arc-states, e.g. 0,2,4")
+def _start(args, kind: str):
+    """(start time, kit, header, the shipped sample's points, the measured subset, the
+    work root, this run's folder under it named `kind`-<time>-<pid>)."""
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     kit = get_kit(config.KIT_NAME)
     header = read_header(kit.hd_liberty())
@@ -417,7 +415,15 @@ def main_mixed(args, workers: list) -> int:
     pts = subset(all_pts, args.points)
     root = Path(args.work) if args.work else config.work_root() / "benchmark"
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%S")
-    run_root = root / f"mixed-{stamp}-{os.getpid()}"
+    return started, kit, header, all_pts, pts, root, root / f"{kind}-{stamp}-{os.getpid()}"
+
+
+def main_mixed(args, workers: list) -> int:
+    mux_arcs = tuple(int(x) for x in args.mux_arcs.split(",") if x.strip())
+    if not mux_arcs or any(not 0 <= a < len(MUX2_X1.arcs) for a in mux_arcs):
+        raise SystemExit(f"--mux-arcs {args.mux_arcs!r}: expected indices of MUX2_X1's "
+                         f"{len(MUX2_X1.arcs)} arc-states, e.g. 0,2,4")
+    started, kit, header, all_pts, pts, root, run_root = _start(args, "mixed")
     setup = SessionRunner(kit, work=root / "setup", jobs=max(workers))
     vts = sorted({(p.vdd, p.temp) for p in pts})
     drivers = drivers_at(setup, kit, header, vts)
@@ -497,14 +503,7 @@ def main(argv=None) -> int:
     if args.out is None:
         args.out = REPO / "benchmarks" / "report.md"
 
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    kit = get_kit(config.KIT_NAME)
-    header = read_header(kit.hd_liberty())
-    all_pts = shipped_points()
-    pts = subset(all_pts, args.points)
-    root = Path(args.work) if args.work else config.work_root() / "benchmark"
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%S")
-    run_root = root / f"run-{stamp}-{os.getpid()}"
+    started, kit, header, all_pts, pts, root, run_root = _start(args, "run")
 
     # the driver shapes: measured once (cached under <root>/setup), not timed
     setup = SessionRunner(kit, work=root / "setup", jobs=max(workers + [wb]))

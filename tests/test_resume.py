@@ -265,6 +265,7 @@ def test_resumed_characterisation_writes_the_same_model_and_liberty(kit, header,
     assert lib.read_bytes() == fresh_lib.read_bytes()
     # progress was shown on the terminal-like stream: done/total and a rate
     shown = terminal.getvalue()
-    assert "INV_X1/std comb_arc A->Y: " in shown and "points/s" in shown
-    n_arc = 4 ** 4                        # comb_arc points of the grid
-    assert f"/{n_arc} points" in shown
+    # one line for the pool of the arc's two benches (its comb_arc and pin_cap points)
+    assert "2 benches (INV_X1/std comb_arc A->Y and 1 more): " in shown and "points/s" in shown
+    n_arc, n_cap = 4 ** 4, 4 ** 2         # comb_arc points of the grid, pin_cap points
+    assert f"/{n_arc + n_cap} points" in shown

@@ -228,29 +228,20 @@ point cache shared by all (`tests/conftest.py`), each running cores / workers ng
 processes at a time (`ELASTICDELAY_JOBS`, unless set).  pytest-xdist is the one package
 the tests use besides pytest.
 
-CI's fixed sample was std INV X1 and NAND2 X1, lvt INV X1 and hvt INV X1 until
-2026-12-20.  With the paper's seven temperatures and hvt's 72 corners, CI's run of
-commit bc41dbf took 4,398 s (73 minutes; 1 failed, 1,454 passed; the main job's run
-on that sample, a fixture, 1,669 s of it), past the 35 minutes the issue allows, with
-the tests run one at a time.  NAND2 X1, lvt INV X1 and hvt INV X1 left the fixed
-sample (their arcs and states go through the product's steps on small samples in
-tests/test_cell_states_flow.py and tests/test_faults.py; each flavour's committed
-library is checked against the independent reference by the same run; each flavour's
-own run, `elasticdelay run --sample FLAVOUR`, judges the unseen and edge points of
-every cell), and the tests run in worker processes.  A clean clone of commit 0a88832
-with `shared/` beside it, `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on
-this 8-core machine with nothing else running (2026-12-20 03:21-03:46 UTC): 1,455
-passed, 24 min 17 s of wall time, 114.2 minutes of CPU (user 6,598 s + system 253 s),
-with four workers each running eight ngspice at a time (32 on 8 cores); the main
-job's run on CI's sample took 847 s of it, the std MUX2's reduced sample 613 s.  That
-is over the 100 CPU minutes the issue allows, so each worker now runs cores / workers
-ngspice (two here).  The same measure on commit 62dff89 (2026-12-20 03:47-04:13 UTC):
-1,455 passed, 26 min 0 s of wall time, 108.4 minutes of CPU (user 6,257 s + system
-248 s), still over; the main job's run on CI's sample took 1,313 s, the std MUX2's
-reduced sample 580 s.  So that sample became the two ends of each axis (2 x 2 x 2 x 2
-nodes an arc-state, 96 arc points, `config.MUX2_CI_SAMPLE`; it had one inner node of
-each axis as well, 486 points); the closing note of the session gives the run of that
-arrangement.
+CI's fixed sample has been std INV X1 since 2026-12-20 (it held NAND2 X1, lvt INV X1
+and hvt INV X1 too; with the paper's seven temperatures and hvt's 72 corners, CI's run
+of commit bc41dbf took 73 minutes, past the 35 the issue allows).  Their arcs and states
+go through the product's steps on small samples in tests/test_cell_states_flow.py and
+tests/test_faults.py, each flavour's committed library is checked against the
+independent reference by the same run, and the main job judges every cell of every
+flavour.  With the time step that follows the edges (docs/model.md, "Time step") a
+clean clone of commit b65f2f7 with `shared/` beside it, `HOME=$(mktemp -d) CI=true
+/usr/bin/time -v bash .ci/run` on this 8-core machine with nothing else running
+(2026-12-20 10:20-10:35 UTC): 1,501 passed and 3 failed (one fault patch,
+temperature_in_kelvin, no longer applied to the new decks' code, failing two tests; and
+a progress line's new wording: mended in the next commit), 14 min 24 s of wall time, 57.4 minutes of CPU (user 3,262 s + system
+181 s); before the new decks, the run of commit 62dff89 took 26 min 0 s and 108.4 CPU
+minutes.  The closing note of each session gives the last run's figures.
 
 ## Layout
 
