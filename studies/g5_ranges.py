@@ -41,6 +41,11 @@ from elasticdelay import config
 from elasticdelay import family_5v0 as fam
 from elasticdelay.cells import INV_X1, Arc, Cell
 from elasticdelay.decks import STEPS_PER_EST, Point, estimate_edge_ns
+
+#: the characterisation's step rule when this study ran (config.STEP_PER_EDGE until
+#: 2026-12-20: the largest step at most 1/20 of the measured faster edge; the decks
+#: then took est / 200 throughout, where STEPS_PER_EST is now est / 5)
+STEP_PER_EDGE = 1.0 / 20.0
 from elasticdelay.fit.axes import weight_matrix
 from elasticdelay.kit import get_kit, require_tool
 from elasticdelay.liberty.header import read_header
@@ -171,7 +176,7 @@ def chains_deck(title: str, subckts: str, vdd: float, temp: float, chains: list[
 def read_chains(vals: dict, chains: list[dict], vdd: float, th: dict, where: str,
                 step: float) -> list[dict]:
     """Each chain's values (ns, pF); the time step must be at most 1/20 of every edge
-    measured (config.STEP_PER_EDGE, the characterisation's rule)."""
+    measured (STEP_PER_EDGE, the characterisation's rule)."""
     out = []
     swing = (th["hi"] - th["lo"]) * vdd
     for k, c in enumerate(chains):
@@ -188,7 +193,7 @@ def read_chains(vals: dict, chains: list[dict], vdd: float, th: dict, where: str
             if not r[n] > 0:
                 raise RuntimeError(f"{where} chain {k}: {n} = {r[n]}")
         for n in ("tf", "tr", "sr", "sf"):
-            if step > r[n] * config.STEP_PER_EDGE:
+            if step > r[n] * STEP_PER_EDGE:
                 raise RuntimeError(f"{where} chain {k}: step {step} s is coarser than "
                                    f"1/20 of {n} = {r[n]} s")
         # i(vp) is the current from a into b: positive while X1's input charges
@@ -754,7 +759,7 @@ def proposals(edges: list[dict]) -> dict:
         e1 = estimate_edge_ns(probe, Point(r["vdd"], r["temp"], 0.0, r["cap"]), 1e-9, 1e-12)
         fast = min(r["rise_transition"], r["fall_transition"])
         slow = max(r["rise_transition"], r["fall_transition"])
-        hi_r = min(hi_r, fast * config.STEP_PER_EDGE * STEPS_PER_EST / e1)
+        hi_r = min(hi_r, fast * STEP_PER_EDGE * STEPS_PER_EST / e1)
         lo_r = max(lo_r, slow / 3.0 / e1)
     p["r_band"] = (lo_r, hi_r)
     p["r_drive"] = sig(float(np.sqrt(lo_r * hi_r)), 2)

@@ -241,7 +241,9 @@ clean clone of commit b65f2f7 with `shared/` beside it, `HOME=$(mktemp -d) CI=tr
 temperature_in_kelvin, no longer applied to the new decks' code, failing two tests; and
 a progress line's new wording: mended in the next commit), 14 min 24 s of wall time, 57.4 minutes of CPU (user 3,262 s + system
 181 s); before the new decks, the run of commit 62dff89 took 26 min 0 s and 108.4 CPU
-minutes.  The closing note of each session gives the last run's figures.
+minutes.  The same measure on commit 07f9393 (10:40-10:55 UTC): 1,504 passed, 14 min
+60 s of wall time, 59.1 minutes of CPU (user 3,370 s + system 177 s).  The closing note
+of each session gives the last run's figures.
 
 ## Layout
 
