@@ -228,23 +228,28 @@ def cpu_name() -> str:
     return platform.processor() or "unknown"
 
 
-def report(args, n_arc: int, pts: list, rows: list, per_point: dict | None, diff: float | None,
-           started: str) -> str:
+def _run_lines(started: str) -> list[str]:
+    """A report's lines on the run: its command, date, commit, machine and ngspice."""
     cores = os.cpu_count()
     try:
         usable = len(os.sched_getaffinity(0))
     except AttributeError:
         usable = cores
+    return [f"- command: `{' '.join([Path(sys.executable).name, *sys.argv])}`",
+            f"- date (UTC): {started}",
+            f"- commit: {git_commit()}",
+            f"- machine: {cores} cores ({usable} usable by this process), {cpu_name()}; "
+            f"{ngspice_version()}"]
+
+
+def report(args, n_arc: int, pts: list, rows: list, per_point: dict | None, diff: float | None,
+           started: str) -> str:
     by_w = {r["workers"]: r for r in rows}
     n_vt = len(config.FIT_VDD) * len(config.FIT_TEMP)
     lines = [
         "# Session runner benchmark",
         "",
-        f"- command: `{' '.join([Path(sys.executable).name, *sys.argv])}`",
-        f"- date (UTC): {started}",
-        f"- commit: {git_commit()}",
-        f"- machine: {cores} cores ({usable} usable by this process), {cpu_name()}; "
-        f"{ngspice_version()}",
+        *_run_lines(started),
         f"- bench: INV_X1 std, arc A->Y, comb_arc deck with the characterisation's input "
         f"waveform (driver shape at each point's supply and temperature)",
         f"- points per arc: {n_arc + 2 * n_vt} ({n_arc} comb_arc points, measured here, and "
@@ -358,20 +363,11 @@ def run_mixed(kit, header, drivers, pts, mux_arcs, workers: int, work: Path, pps
 
 def report_mixed(args, pts: list, n_arc: int, mux_arcs, rows: list, started: str,
                  same: bool | None) -> str:
-    cores = os.cpu_count()
-    try:
-        usable = len(os.sched_getaffinity(0))
-    except AttributeError:
-        usable = cores
     labels = ", ".join(["INV_X1 A->Y"] + [MUX2_X1.arcs[a].label for a in mux_arcs])
     lines = [
         "# Session runner benchmark: the main job's points, MUX2_X1 and INV_X1 mixed",
         "",
-        f"- command: `{' '.join([Path(sys.executable).name, *sys.argv])}`",
-        f"- date (UTC): {started}",
-        f"- commit: {git_commit()}",
-        f"- machine: {cores} cores ({usable} usable by this process), {cpu_name()}; "
-        f"{ngspice_version()}",
+        *_run_lines(started),
         f"- benches: std, the characterisation's input waveform (driver shape at each "
         f"point's supply and temperature); arcs {labels} (MUX2_X1 arc-states {list(mux_arcs)}); "
         f"each arc's comb_arc bench and its pin_cap bench, {rows[0]['benches']} benches",

@@ -117,19 +117,27 @@ def sample_grid(family: config.Family, grid: dict) -> tuple[list, list, list, li
 
 
 def run_cells(runner: SessionRunner, cells: list, flavour: str, kit: Kit, header: KitHeader,
-              family: config.Family, **grid) -> None:
+              family: config.Family, **grid) -> dict:
     """Every arc-state of `cells` on the sample (build_models' benches and points),
     all through one pool of the runner's workers, so that a step's cells and arcs
-    share them; the values go to the run cache, where build_models reads them.  A
-    runner without run_many (a test's stand-in) runs nothing here."""
+    share them.  Returns {cell name: {arc label: (samples, caps)}} (arc_samples), what
+    build_models takes as `measured` for each form it fits, so that no point is
+    prepared or read again.  A runner without run_many (a test's stand-in) runs
+    nothing here ({})."""
     if getattr(runner, "run_many", None) is None:
-        return
+        return {}
     v_levels, t_levels, slews, loads = sample_grid(family, grid)
     driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels],
                         flavour, family=family)
-    runner.run_many([w for cell in cells for arc in cell.arcs
-                     for w in arc_work(runner, cell, arc, flavour, kit, header, v_levels,
-                                       t_levels, slews, loads, driver, family)])
+    states = [(cell, arc) for cell in cells for arc in cell.arcs]
+    got = runner.run_many([w for cell, arc in states
+                           for w in arc_work(runner, cell, arc, flavour, kit, header, v_levels,
+                                             t_levels, slews, loads, driver, family)])
+    out: dict = {}
+    for k, (cell, arc) in enumerate(states):
+        out.setdefault(cell.name, {})[arc.label] = arc_samples(
+            got[2 * k], got[2 * k + 1], v_levels, t_levels, slews, loads)
+    return out
 
 
 #: the model forms build_models can fit: the shipped one, the specification's
@@ -206,12 +214,15 @@ def fit_arc(form: str, cell: Cell, arc, flavour: str, v_levels, t_levels, slews,
 
 def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
                  header: KitHeader, form: str = "spline", arcs=None,
-                 family: config.Family | None = None, **grid) -> list:
+                 family: config.Family | None = None, measured: dict | None = None,
+                 **grid) -> list:
     """Characterise every arc of `cell` (or the arc-states `arcs`, of the cell's own) on
     the sample and fit the model `form` (grid: v_levels, t_levels, slews, loads: the
     simulated sample; by default the flavour's family's).  family: the flavour's,
     resolved where the command starts (else looked up here, once) and passed on to
-    every step below."""
+    every step below.  measured: {arc label: (samples, caps)} of this cell on the same
+    grid, as run_cells returns them (then nothing is run or read here); else the
+    points run (or come from the cache) here."""
     if form not in FORMS:
         raise ValueError(f"unknown model form {form!r}; known: {FORMS}")
     fam = family or config.family_of(flavour)
@@ -226,15 +237,19 @@ def build_models(runner: SessionRunner, cell: Cell, flavour: str, kit: Kit,
     for arc in arcs:
         if arc not in cell.arcs:
             raise ValueError(f"{cell.name}: arc {getattr(arc, 'label', arc)!r} is not its own")
-    driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels],
-                        flavour, family=fam)
-    # every arc-state's benches through one pool of the workers (run_benches)
-    got = run_benches(runner, [w for arc in arcs
-                               for w in arc_work(runner, cell, arc, flavour, kit, header,
-                                                 v_levels, t_levels, slews, loads, driver, fam)])
+    if measured is None or any(a.label not in measured for a in arcs):
+        driver = drivers_at(runner, kit, header, [(v, t) for v in v_levels for t in t_levels],
+                            flavour, family=fam)
+        # every arc-state's benches through one pool of the workers (run_benches)
+        got = run_benches(runner, [w for arc in arcs
+                                   for w in arc_work(runner, cell, arc, flavour, kit, header,
+                                                     v_levels, t_levels, slews, loads, driver,
+                                                     fam)])
+        measured = {arc.label: arc_samples(got[2 * k], got[2 * k + 1], v_levels, t_levels,
+                                           slews, loads) for k, arc in enumerate(arcs)}
     models = []
-    for k, arc in enumerate(arcs):
-        samples, caps = arc_samples(got[2 * k], got[2 * k + 1], v_levels, t_levels, slews, loads)
+    for arc in arcs:
+        samples, caps = measured[arc.label]
         meta = {"kit": kit.name, "process": config.PROCESS_CORNER,
                 "netlist_sha256": cell.digest(flavour), "model_identity": kit.model_identity(),
                 "header": header.source,

@@ -103,18 +103,19 @@ def step_characterise(state: RunState, sample: dict) -> None:
         state.spec_models[flavour] = {}
         state.local_models[flavour] = {}
         fam = config.family_of(flavour)       # once a flavour, passed on
-        # every arc-state of the flavour's cells through one pool of the workers; the
-        # values go to the run cache, where each cell's characterisation below reads them
-        run_cells(state.runner, [get_cell(n) for n in cells], flavour, state.kit, state.header,
-                  fam)
+        # every arc-state of the flavour's cells through one pool of the workers, once;
+        # each form below is fitted on those values
+        ran = run_cells(state.runner, [get_cell(n) for n in cells], flavour, state.kit,
+                        state.header, fam)
         for name in cells:
-            state.models[flavour][name] = characterise(state, name, flavour, family=fam)
-            # the same points, read again from the run cache: the specification's form
-            # (one quadratic per node over the whole sample) and the local quadratic
+            state.models[flavour][name] = characterise(state, name, flavour, family=fam,
+                                                       measured=ran.get(name))
+            # the same points: the specification's form (one quadratic per node over the
+            # whole sample) and the local quadratic
             for form, into in (("quadratic", state.spec_models), ("local", state.local_models)):
                 into[flavour][name] = build_models(state.runner, get_cell(name), flavour,
                                                    state.kit, state.header, form=form,
-                                                   family=fam)
+                                                   family=fam, measured=ran.get(name))
         m = state.models[flavour][cells[0]][0]
         fig[flavour] = {
             "sample": f"{len(m.v_levels)} supplies x {len(m.t_levels)} temperatures, "

@@ -56,11 +56,12 @@ def fitted_range(m) -> tuple[tuple[float, float], tuple[float, float]]:
 
 
 def characterise(state: RunState, cell_name: str, flavour: str, grid: dict | None = None,
-                 form: str = "spline", family=None) -> list:
+                 form: str = "spline", family=None, measured: dict | None = None) -> list:
     """Sample and fit a cell (the shipped form, or form="quadratic": the
     specification's) and write its model files.  grid["arcs"], when given, names the
     arc-states (by label) to characterise, in place of every one; each model file of a
-    cell with several arc-states carries the arc-state's index in the cell's arcs."""
+    cell with several arc-states carries the arc-state's index in the cell's arcs.
+    measured: the cell's values, as characterise.run_cells returns them (build_models)."""
     cell = get_cell(cell_name)
     grid = dict(grid or {})
     labels = grid.pop("arcs", None)
@@ -69,7 +70,7 @@ def characterise(state: RunState, cell_name: str, flavour: str, grid: dict | Non
         raise ValueError(f"{cell_name}: arc-states {sorted(set(labels) - {a.label for a in arcs})} "
                          f"are not its own")
     models = build_models(state.runner, cell, flavour, state.kit, state.header, form=form,
-                          arcs=arcs, family=family, **grid)
+                          arcs=arcs, family=family, measured=measured, **grid)
     mp = model_path(state.out, cell_name, flavour, form)
     mp.parent.mkdir(parents=True, exist_ok=True)
     # one arc per model file for a single-arc cell; several arcs: one file each

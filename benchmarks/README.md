@@ -61,8 +61,8 @@ the scheduling apart from the sessions' loads: a worker idle at the end of a ste
 lowers busy / wall, a session's load lowers floor / busy.
 
 ```sh
-.venv/bin/python benchmarks/runner_bench.py --mode mixed --workers 8      # writes benchmarks/report_mixed.md
-.venv/bin/python benchmarks/runner_bench.py --mode mixed --workers 2 --points 64 --one-at-a-time --out /tmp/m.md
+.venv/bin/python benchmarks/runner_bench.py --mode mixed --workers 8      # writes benchmarks/report_mixed.md (the run of 2026-12-20 is in benchmarks/report.md)
+.venv/bin/python benchmarks/runner_bench.py --mode mixed --workers 2 --points 64 --one-at-a-time --out <file>
 ```
 
 `--pps N` sets the points per session as in the default mode, `--work`, `--keep` and
@@ -86,15 +86,15 @@ subset: the first N points of a shuffle with a fixed seed, for a quick check),
 ### What it cost in the quick check
 
 `ELASTICDELAY_JOBS=2 .venv/bin/python benchmarks/runner_bench.py --points 64
---workers 1,2 --pps 32 --out /tmp/ed_runner/bench_report.md` (2026-12-17, 8-core
+--workers 1,2 --pps 32 --out <file>` (2026-12-17, 8-core
 machine, ngspice-45), a check that the code runs, not a result: 2 min 41 s in all,
 of which (b) took 138 s.  One ngspice process of one point spent 4.24 s loading the
 netlist and 0.06 s in its transient (`rusage all` on one point, 1.2 V, 55 C), so (b)
 over the whole sample costs about points x 4.3 s / workers.
 
 The mixed mode's check: `ELASTICDELAY_JOBS=2 .venv/bin/python benchmarks/runner_bench.py
---mode mixed --workers 2 --points 64 --one-at-a-time --work /tmp/edw/sched/bench --out
-/tmp/edw/sched/bench/report_mixed.md` (2026-12-20, the same machine with its other
+--mode mixed --workers 2 --points 64 --one-at-a-time --work <work> --out <file>`
+(2026-12-20, the same machine with its other
 cores busy: a load average of about 10 on 8 cores; the decks of that date, a largest
 step of est / 5 with ngspice's truncation-error control inside the edges): 3 min 14 s
 in all.  8 benches, 396 points (419 run with the retries); run_many: wall 83.4 s,

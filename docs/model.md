@@ -53,7 +53,7 @@ sample level of a candidate judged on them:
 Every value goes through what the product does: the table at the held-out corner
 (V, T model at each simulated node, then the slew/load spline to the written index)
 and the written table's bilinear look-up at the held-out (slew, load).  Runs:
-`ELASTICDELAY_WORK=/tmp/edwork ELASTICDELAY_JOBS=6 python studies/sparse_model.py
+`ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=6 python studies/sparse_model.py
 run` (then `vt`, `sl`, `levels`, `combined`, `confirm`), 2026-12-17 23:03-23:53 UTC,
 on commit 7831591 with this issue's changes in the working tree; `vt`, `combined` and
 `confirm` were run again from the cache with the script of commit 4b91453
@@ -435,7 +435,7 @@ times the largest measured ratio; the most points, 19,566, were a retried point'
 Until then the rule was 5 x tstop / tmax and at least 10,000, measured as follows on
 the decks at est / 200.
 
-Run: `ELASTICDELAY_WORK=/tmp/countlimit ELASTICDELAY_JOBS=7 python studies/count_limit.py`,
+Run: `ELASTICDELAY_WORK=<work> ELASTICDELAY_JOBS=7 python studies/count_limit.py`,
 2026-12-18 12:20-12:41 UTC, from the working tree at commit 7b2f8c2 with the MUX2 and
 the count limit added (then at 10 x tstop / tmax: no point came near it).  The product's
 runner, decks and retries, at the slowest and fastest corners of each flavour: each 1.8 V
